@@ -2,6 +2,7 @@
 # everything from source and runs `signoff run` whole on each configuration in signoff/.
 SHELL := /bin/bash
 PY := build/venv/bin/python
+PYTHON3 := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/chetrack/spec/loop/tt
 
@@ -11,7 +12,7 @@ all: loop-tt
 
 venv: $(PY)
 $(PY): requirements.txt
-	python3 -m venv build/venv
+	$(PYTHON3) -m venv build/venv
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 

@@ -10,8 +10,8 @@ XRL2 vcc la vss rppd w=2u l=3.3u
 XQ5 vcc la op vss npn13G2 Nx=1
 XQ6 vcc lb on vss npn13G2 Nx=1
 XMT t vg vss vss sg13_hv_nmos w=1.25u l=0.45u m=36
-XMF1 op vg vss vss sg13_hv_nmos w=1.25u l=0.45u m=36
-XMF2 on vg vss vss sg13_hv_nmos w=1.25u l=0.45u m=36
+XMF1 op vg vss vss sg13_hv_nmos w=1.25u l=0.45u m=28
+XMF2 on vg vss vss sg13_hv_nmos w=1.25u l=0.45u m=28
 * bias and enable
 XM0 ib ib vss vss sg13_hv_nmos w=1.25u l=0.45u m=1
 XRI ib vg vss rppd w=0.5u l=100u

@@ -14,7 +14,9 @@
 //             registers at once; tracking steps then move them from there.
 //   2 OFFSET  [12:0] signed fine_m - fine_r (reset 0); reads sign-extended.
 //   3 POWER   [0] en_bias, [1] en_main (main ring and DAC), [2] en_out, [3] inj_en, [5:4] pw
-//             (reset 0: everything off). Manual power controls until the sequencer drives them.
+//             (reset: en_bias 1, the rest 0: the bias and its 20 us of settling start with power-on,
+//             in parallel with the SoC's reset, so that calibration never waits for them)
+//             Manual power controls until the sequencer drives them.
 //   4 TEST    [9:0] win32, window length in 32-cycle blocks (reset 313 = 100.2 us; 0 is stored
 //             as 1), [23:12] settle, reference cycles from power-up to window (reset 200 = 2 us;
 //             0 acts as 1), [28] periodic enable (reset 0), [31] track-now (write 1: one
@@ -82,7 +84,7 @@ module regs (
       preset_fine_m <= 12'd2048;
       preset_fine_r <= 12'd2048;
       offset        <= '0;
-      en_bias       <= 1'b0;
+      en_bias       <= 1'b1;
       en_main       <= 1'b0;
       en_out        <= 1'b0;
       inj_en        <= 1'b0;

@@ -1,15 +1,15 @@
 * outbuf_tb: output buffer into 100 fF a side, driven as by the main ring's ob buffer
 .include ../../cells/outbuf.sp
-.param fin=3.2g
+* vin_hi: the ring buffer's high level below vcc, vcc - Vbe(T) of its emitter follower
+.param vswing=0.3 dcm=0 fin=3.2g
 Vvcc vcc 0 {vdd}
 Vvddl vddl 0 {vddl}
 Vss vss 0 0
 Ven en 0 {vddl}
 Iib vcc ib 25u
-* input common mode: ring EF high level vcc - Vbe(T), minus half the 300 mV swing
-Bcm cm 0 V = v(vcc) - (0.85 - 1.0m*(temper-27)) - 0.15
-Vip ip cm dc 0 ac 0.5 sin(0 0.15 {fin})
-Vin in cm dc 0 ac 0.5 180 sin(0 -0.15 {fin})
+Bcm cm 0 V = v(vcc) - (0.85 - 1.0m*(temper-27)) - {vswing/2} + {dcm}
+Vip ip cm dc 0 ac 0.5 sin(0 {vswing/2} {fin})
+Vin in cm dc 0 ac 0.5 180 sin(0 {-vswing/2} {fin})
 Xdut vcc vddl vss ib en ip in op on outbuf
 Clp op 0 100f
 Cln on 0 100f
@@ -24,16 +24,30 @@ meas tran ivcc avg i(vvcc) from=3n to=5n
 meas tran ivddl avg i(vvddl) from=3n to=5n
 let vd = v(op)-v(on)
 meas tran tr1 when vd=0 rise=6
-meas tran tf1 when vd=0 fall=6
 meas tran tr2 when vd=0 rise=7
-let swp = $&opmax - $&opmin
-let swn = $&onmax - $&onmin
-let sw = min(swp,swn)*1000
-echo "out_swing_mv = $&sw"
-let duty = ($&tf1-$&tr1)/($&tr2-$&tr1)*100
-echo "duty_pct = $&duty"
+meas tran tf1 when vd=0 fall=1 td=$&tr1
+let sw = min($&opmax - $&opmin, $&onmax - $&onmin)*1000
+let duty = ($&tf1 - $&tr1)/($&tr2 - $&tr1)*100
 let pw = -($&ivcc*v(vcc)[0] + $&ivddl*v(vddl)[0])*1000
+echo "out_swing_mv = $&sw"
+echo "duty_pct = $&duty"
 echo "power_mw = $&pw"
-print opmax opmin onmax onmin
+alterparam fin = 2e9
+reset
+tran 1p 6n 0 3p
+meas tran opmax2 max v(op) from=3n to=6n
+meas tran opmin2 min v(op) from=3n to=6n
+meas tran onmax2 max v(on) from=3n to=6n
+meas tran onmin2 min v(on) from=3n to=6n
+let sw2 = min($&opmax2 - $&opmin2, $&onmax2 - $&onmin2)*1000
+echo "out_swing_2g_mv = $&sw2"
+let vd2 = v(op)-v(on)
+meas tran tp1 when vd2=0 rise=5
+meas tran tp2 when vd2=0 rise=6
+let f2 = 1/($&tp2 - $&tp1)
+echo "f2 = $&f2"
+ac lin 1 3.2e9 3.2e9
+let cin = imag(-i(vip))/(2*pi*3.2e9*0.5)*1e15
+echo "cin_ff = $&cin"
 .endc
 .end

@@ -22,11 +22,11 @@ module tb_regs;
     check(d[9:0] == 10'd313 && d[23:12] == 12'd200 && d[28] == 1'b0 && d[31] == 1'b0,
           "reset TEST", $sformatf("(win32 %0d settle %0d periodic %0d)", d[9:0], d[23:12], d[28]));
     rd(A_PERIOD, d);  check(d == 32'd100000, "reset PERIOD", $sformatf("(%0d)", d));
-    rd(A_POWER, d);   check(d == 32'd0, "reset POWER", $sformatf("(%h)", d));
+    rd(A_POWER, d);   check(d == 32'd1, "reset POWER", $sformatf("(%h: en_bias only)", d));
     rd(A_OFFSET, d);  check(d == 32'd0, "reset OFFSET", $sformatf("(%h)", d));
     rd(A_STATUS, d);  check(d == 32'd0, "reset STATUS", $sformatf("(%h)", d));
-    check({en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win} == 11'd0,
-          "reset outputs off", "");
+    check({en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win} == 11'b100_0000_0000,
+          "reset outputs: bias on, the rest off", "");
 
     // ---- N out of range refused, fault sticky ----
     wr(A_CTRL, 32'd25 | 32'h100);

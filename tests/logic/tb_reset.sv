@@ -32,7 +32,7 @@ module tb_reset;
   // reset values of the analog-facing outputs
   function automatic bit at_reset_values();
     return band === 4'd8 && fine_m === 12'd2048 && fine_r === 12'd2048 &&
-           {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win} === 11'd0 &&
+           {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win} === 11'b100_0000_0000 &&
            count === 16'd0 && count_done === 1'b0;
   endfunction
 
