@@ -1,12 +1,17 @@
 * bias: bandgap-referenced bias of chetrack (VCC domain)
 *
 * What it does
-*   A Brokaw bandgap of npn13G2 makes vbg (about 1.04 V, flat over -40..125 C). The same loop
-*   drives vbg across one rppd resistor R3, so the driver pMOS carries I = Vbg/R3(rppd); six
-*   cascoded sg13_hv pMOS copies of it are sourced from vcc into the consumers. A consumer that
-*   multiplies its bias onto its own rppd load keeps I x R(rppd) = Vbg x (Rload/R3): swing holds
-*   over process and temperature, while the current itself follows the rppd sheet on purpose.
-*   en (VDDL CMOS, active high) is shifted to VCC by an sg13_hv latch; en low turns all off.
+*   A current-mode bandgap of diode-connected npn13G2 (Banba type). An amplifier holds nodes a and
+*   b equal; each is fed by one pMOS branch of the same current I:
+*     a: Q1 (1 emitter) in parallel with R3A        b: R1 + Q2 (8 emitters) in parallel with R3B
+*   so I = dVbe/R1 + Vbe/R3 = (Vbe + (R3/R1) dVbe)/R3 = Vbg/R3, with Vbg about 1.05 V flat over
+*   temperature. I is a Vbg/R(rppd) current by construction, and so is every pMOS copy on the
+*   gate line x: no separate V-to-I loop. Six cascoded sg13_hv pMOS copies are sourced from vcc
+*   into the consumers; one copy into R4 (= R3) brings out vbg = I x R4. A consumer that multiplies
+*   its bias onto its own rppd load keeps I x R(rppd) = Vbg x (Rload/R3): swing holds over process
+*   and temperature, while the current itself follows the rppd sheet on purpose.
+*   en (VDDL CMOS, active high) is shifted to VCC by a ratioed sg13_hv inverter pair; en low
+*   turns all off.
 *
 * Ports (order fixed)
 *   vcc vddl vss  supplies (2.5 V, 1.2 V, 0 V)
@@ -18,102 +23,125 @@
 *
 * Contract kept: Vbg/R on rppd; cascoded pMOS sources; bias stays on while consumers power down;
 * en low: every supply current under 0.1 uA. Trim: .param bias_ptat_m adds bias_ptat_m x about
-* 1 uA of PTAT current (the Brokaw branch current, copied) to iref only; default 0 until the
-* ring's drift at constant code is measured.
+* 1.1 uA of PTAT current (a copy of Q1's dVbe/R1 current) to iref only; default 0 until the ring's
+* drift at constant code is measured.
 *
-* Why npn13G2 and not pnpMPA: the loop is a Brokaw cell, which needs two npn with free
-* collectors; npn13G2 is the kit's characterised HBT with corners (hbt_wcs/bcs) and matches the
-* rings' devices. Its vbe at 10 uA (0.73 V at 27 C) puts the zero-TC point at
-* 1.04 V, not 1.2 V.
+* Why this topology: the DC operating point with en high must converge in ngspice inside every
+* larger deck. ngspice starts each npn13G2 junction at its critical voltage (milliamperes of
+* collector current) on the first Newton iteration. The previous cut, a Brokaw cell, had both
+* collectors on high-impedance nodes, and its operating point ended in NaN from the npn13G2 at tt,
+* slow and fast; the kit's VBIC model gives no solution once a collector is a few volts below the
+* substrate (one npn13G2 with its collector forced to -10 V fails alone). The same Brokaw netlist
+* with a Gummel-Poon npn in place of the kit's converged in all 8 cases tried. Here both npn are
+* diode-connected, so each carries its own 1/gm, and the only high-impedance node (x) is MOS-only.
+* With the kit's self-heating on, the npn thermal node also went to NaN in the first iterations
+* (one npn13G2 on its own already raises the NaN warning); it is off (selft=0): Q1 dissipates
+* 2.3 uW, 0.03 K of rise at rth 11 kK/W, so nothing is lost.
+* Why npn13G2 and not pnpMPA: the kit's characterised HBT with corners (hbt_wcs/bcs), matched to the
+* rings' devices.
 *
 * Measured (deck: benches/blocks/bias_tb.sp, run with the dev corner headers tt, slow, fast, cold)
-*   corner  vbg_v   each output uA  power_mw  settle_us  compliance 0.5..1.3 V  off (en low)
-*   tt      1.040   25.08           0.518     0.16       0.017 %                0.0005 uA
-*   slow    1.047   22.56           0.457     0.25       0.020 %                0.0038 uA
-*   fast    1.036   27.98           0.595     0.14       0.016 %                0.0005 uA
-*   cold    1.044   23.10           0.443     0.15       0.020 %                0.0005 uA
-*   The output spread (-10 %..+12 %) is the rppd sheet corner (res_wcs / res_bcs) and its
+*   corner  vbg_v   each output uA  power_mw  settle_us  compl_pct  ioff_ua  op_dev_pct  vbe_max_v
+*   tt      1.0491  25.00           0.505     0.61       0.0025     0.0006   0.000       0.75
+*   slow    1.0513  22.34           0.426     1.29       0.023      0.0032   0.000       0.63
+*   fast    1.0483  28.00           0.596     0.26       0.0016     0.0006   0.000       0.83
+*   cold    1.0469  22.89           0.439     0.25       0.0024     0.0006   0.000       0.82
+*   settle: en rising to every output within 1 %; compl: iref's change from a 0.5 V to a 1.3 V port;
+*   op_dev: the outputs straight from the en-high DC operating point against the same outputs after
+*   a power cycle (the operating point is the settled state); vbe_max: both npn are diodes, so vce =
+*   vbe, limit 1.6 V, and neither is ever reverse biased.
+*   The output spread (-11 %..+12 %) is the rppd sheet corner (res_wcs / res_bcs) and its
 *   170 ppm/K: it is the intended Vbg/R(rppd), so a consumer's I x R(rppd) holds.
-*   vbg over temperature, tt process (scratch sweep of the same circuit): 1.0387..1.0404 V from
-*   -40 to 125 C (10 ppm/K box).
-*   Mismatch, tt with mismatch, seeds 1..5: vbg 1.003..1.040 V (XMB1/XMB2 and Q1/Q2 offset,
-*   times 1 + 2 R2/R1); the six outputs within 0.6 % of each other.
-*   Stress over the bench (en rising and falling): npn vce at most 1.39 V (fast, steady state),
-*   vbe at most 1.00 V (start-up overshoot of vbg to 2.1 V for about 50 ns at fast).
-*   Loop (AC, current injection at vbg, tt / fast / cold): gain 66..69 dB, unity gain 8..11 MHz,
-*   phase margin 85..86 degrees; at slow the en-high operating point does not converge (below).
+*   vbg over temperature, tt process (scratch operating points of this cell, -40..125 C):
+*   1.0469..1.0496 V (16 ppm/K box).
+*   Mismatch, tt with mismatch, seeds 1..5 (same deck): vbg 1.010..1.074 V, outputs 24.0..25.7 uA,
+*   the six outputs within 0.5 % of each other in every seed. Over temperature (scratch sweeps)
+*   seed 4 (a-b offset 3.9 mV) stays flat, seed 3 falls 19 mV from -40 to 125 C (-115 ppm/K):
+*   the mismatch moves the PTAT/CTAT balance; the PTAT trim is the lever.
+*   Loop (AC, broken at x with 1 GH / 1 F in a scratch copy; tt, slow, fast, cold): gain 36..42 dB,
+*   unity gain 0.8..1.6 MHz, phase margin 90..93 degrees.
+*   Device count 46 (49 with the PTAT trim). CPU time of the deck at tt: 11 s.
+*
 * Simulation notes
-*   The en-high DC operating point often fails to converge in ngspice (VBIC with self-heating and
-*   PSP); the en-low point converges with .options rshunt=1e12. Start a deck with en low and raise
-*   it (settles in under 0.3 us), or give .nodeset v(vbg)=1.04 plus x, d and cp near 1.4, 1.4, 1.1 V.
-*   Plain trapezoidal integration at 5..20 ns steps rings step to step on vbg and the outputs
-*   (about 1 %, slowly decaying, absent with gear); the bench uses xmu=0.49. At 20 ns steps the
-*   start-up sometimes stops with "timestep too small" in the npn; 5 ns steps run at every corner.
+*   The en-high and en-low DC operating points converge with .options rshunt=1e12 alone (no
+*   .nodeset, no .ic): ngspice's dynamic gmin stepping (its first fallback) or direct Newton.
+*   Checked with op decks in scratch: tt, slow, fast, cold; tt with mismatch, seeds 1..20; ports
+*   loaded by diode-connected sg13_hv nMOS (4u/1u) instead of 0.9 V sources at the four corners and
+*   seeds 1..3; and the deck grown by 100 extra ideal source-resistor loads at the four corners:
+*   39 of 39 runs converged, none needing source stepping or the transient fallback.
+*   The bench uses xmu=0.49 against step-to-step trapezoidal ringing of the output currents.
 
 .param bias_ptat_m=0
 
 .subckt bias vcc vddl vss en iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg
 
-* ---- en level shifter: enb at VDDL (lv, it never sees more than vddl), then an hv latch
+* ---- en level shifter: a defined DC state for every input (no latch, no hysteresis)
 XMI1 enb en vddl vddl sg13_lv_pmos w=1u l=0.13u    ; VDDL inverter, minimum, static load only
 XMI2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-XML1 en_hb en vss vss sg13_hv_nmos w=4u l=0.5u     ; wide: must beat XML3 with 1.14 V on the gate at cold ss
-XML2 en_h enb vss vss sg13_hv_nmos w=4u l=0.5u
-XML3 en_hb en_h vcc vcc sg13_hv_pmos w=0.5u l=1u   ; weak cross-coupled load, zero static current
-XML4 en_h en_hb vcc vcc sg13_hv_pmos w=0.5u l=1u
+XML1 en_hb en vss vss sg13_hv_nmos w=2u l=0.5u     ; en high: pulls en_hb to 2 mV against XML3 (1.14 V gate at cold ss)
+XML3 en_hb vss vcc vcc sg13_hv_pmos w=0.3u l=20u   ; current-limited load: about 1 uA only while en is high, none when low
+XML2 en_h en_hb vss vss sg13_hv_nmos w=1u l=0.5u   ; full-swing VCC inverter: en_h = vcc when enabled
+XML4 en_h en_hb vcc vcc sg13_hv_pmos w=1u l=0.5u
 
-* ---- Brokaw core: Q2 = 8 x Q1, so dVbe = VT ln 8 = 54 mV at 27 C
-XQ1 d vbg e1 vss npn13G2 Nx=1                      ; 10 uA at 27 C (PTAT), collector at d
-XQ2 x vbg e2 vss npn13G2 Nx=1 m=8                  ; 8 unit emitters: dVbe (to be drawn common-centroid with Q1)
-XR1 e2 e1 vss rppd w=1u l=20.8u                    ; 5.4 kohm: I = dVbe/R1 = 10 uA a branch at 27 C
-XR2 e1 vss vss rppd w=1u l=59.5u                   ; 15.5 kohm: PTAT gain 2 R2/R1 = 5.7 puts vbg at its zero TC (1.04 V)
-XMB1 d d vccs vcc sg13_hv_pmos w=5u l=2u m=2        ; diode on Q1: copies I1 into Q2's collector
-XMB2 x d vccs vcc sg13_hv_pmos w=5u l=2u m=2        ; same current density as XMD, so d = x and both npn see one vce
-* x is the loop's high-impedance node: vbg up -> I1 > I2 -> x up -> less drive -> vbg down.
+* ---- core: I = dVbe/R1 + Vbe/R3 in each branch; Q2 = 8 x Q1, so dVbe = VT ln 8 = 54 mV at 27 C
+XQ1 a a vss vss npn13G2 Nx=1 selft=0               ; diode: 3.3 uA at 27 C (PTAT); c = b, so vce = vbe (0.70 V)
+XQ2 q2 q2 vss vss npn13G2 Nx=1 selft=0 m=8         ; diode, 8 unit emitters (to be drawn common-centroid with Q1)
+XR1 b q2 vss rppd w=1u l=63.3u                     ; 16.5 kohm: dVbe/R1 = 3.3 uA at 27 C
+XR3A a vss vss rppd w=1u l=406.5u                  ; 106 kohm: Vbe/R3 = 6.6 uA; R3/R1 = 6.42 puts I x R at its zero TC
+XR3B b vss vss rppd w=1u l=406.5u                  ; equal to R3A (interdigitate): a = b makes both branches carry I
+XM1 a x vccs vcc sg13_hv_pmos w=2.5u l=4u m=2      ; branch a, 10 uA: unit 2.5u/4u (5 uA) everywhere below; long for matching
+XM2 b x vccs vcc sg13_hv_pmos w=2.5u l=4u m=2      ; branch b; the unit's 0.55 V overdrive keeps x near 1 V, leaving the amp 0.6 V at 125 C
 
-* ---- V-to-I: x drives the pMOS that feeds vbg into R3; the outputs copy that pMOS
-XMD vcc2 x vccs vcc sg13_hv_pmos w=5u l=2u m=5      ; 25 uA at vsg about 1.0 V; l=2u for matching and ro
-XMDC vbg cp vcc2 vcc sg13_hv_pmos w=25u l=1u       ; cascode: XMD sees the outputs' vsd, not vcc - vbg
-XR3 vbg vss vss rppd w=1u l=161.4u                 ; 41.5 kohm: Vbg/R3 = 25 uA at tt (plus 0.1 % base current)
-XRZ x xz vss rppd w=1u l=30u                       ; 7.8 kohm zero with XMCC: cancels the vbg-node pole (R3 x 150 fF)
-XMCC vccs xz vccs vcc sg13_hv_pmos w=20u l=20u       ; about 1.7 pF MOS capacitor (inverted: x sits a vsg below vcc); PM 85 deg
+* ---- amplifier: holds a = b; output x is the gate line of every mirror
+XMT t x vccs vcc sg13_hv_pmos w=2.5u l=4u m=2      ; tail, 10 uA, a copy of I (self-biased, so the start-up below)
+XPA na b t vcc sg13_hv_pmos w=20u l=2u             ; pMOS pair: input near Vbe (0.58..0.78 V); wide for gm and matching
+XPB x a t vcc sg13_hv_pmos w=20u l=2u              ; b above a (current too high) -> x up -> I down
+XNA na na vss vss sg13_hv_nmos w=2u l=4u           ; mirror load, long for low mismatch and low channel-length modulation
+XNB x na vss vss sg13_hv_nmos w=2u l=4u
+XRZ x xz vss rppd w=1u l=30u                       ; 7.8 kohm zero with XMCC
+XMCC vccs xz vccs vcc sg13_hv_pmos w=20u l=20u     ; about 1.7 pF MOS capacitor on x: the dominant pole of the loop
 
-* ---- cascode bias: a 5 uA copy sunk from a pMOS diode at 5x the mirror's current density
-XMO7 n7 x vccs vcc sg13_hv_pmos w=5u l=2u           ; 5 uA copy (uncascoded: only sets a bias)
+* ---- vbg monitor: a copy of I into R4 = R3
+XMV vbg x vccs vcc sg13_hv_pmos w=2.5u l=4u m=2    ; 10 uA
+XR4 vbg vss vss rppd w=1u l=406.5u                 ; vbg = I x R3 = Vbe + (R3/R1) dVbe
+
+* ---- cascode bias: a 5 uA copy sunk from a weak pMOS diode
+XMO7 n7 x vccs vcc sg13_hv_pmos w=2.5u l=4u        ; 5 uA copy (uncascoded: only sets a bias)
 XMN7 n7 n7 vss vss sg13_hv_nmos w=2u l=4u          ; 1:1 nMOS mirror, long for low mismatch
 XMN8 cp n7 vss vss sg13_hv_nmos w=2u l=4u
-XMCB cp cp vccs vcc sg13_hv_pmos w=1.5u l=2u        ; cp = vcc - vsg(5 uA, W/L 0.75): mirrors keep 0.26..0.35 V vsd, ports reach 1.3 V
+XMCB cp cp vccs vcc sg13_hv_pmos w=0.6u l=3u       ; cp = vccs - 2.0 V: output units keep 0.65..0.88 V vsd, ports reach 1.3 V
 
-* ---- outputs: 25 uA each, cascoded (compliance 0.5..1.3 V under 0.02 %)
-XMO1 s1 x vccs vcc sg13_hv_pmos w=5u l=2u m=5
-XMC1 iref cp s1 vcc sg13_hv_pmos w=25u l=1u
-XMO2 s2 x vccs vcc sg13_hv_pmos w=5u l=2u m=5
+* ---- outputs: 25 uA each (5 units), cascoded
+XMO1 s1 x vccs vcc sg13_hv_pmos w=2.5u l=4u m=5
+XMC1 iref cp s1 vcc sg13_hv_pmos w=25u l=1u        ; cascode: wide, so its vsg is about a threshold and the port reaches 1.3 V
+XMO2 s2 x vccs vcc sg13_hv_pmos w=2.5u l=4u m=5
 XMC2 ib_rm cp s2 vcc sg13_hv_pmos w=25u l=1u
-XMO3 s3 x vccs vcc sg13_hv_pmos w=5u l=2u m=5
+XMO3 s3 x vccs vcc sg13_hv_pmos w=2.5u l=4u m=5
 XMC3 ib_rr cp s3 vcc sg13_hv_pmos w=25u l=1u
-XMO4 s4 x vccs vcc sg13_hv_pmos w=5u l=2u m=5
+XMO4 s4 x vccs vcc sg13_hv_pmos w=2.5u l=4u m=5
 XMC4 ib_mux cp s4 vcc sg13_hv_pmos w=25u l=1u
-XMO5 s5 x vccs vcc sg13_hv_pmos w=5u l=2u m=5
+XMO5 s5 x vccs vcc sg13_hv_pmos w=2.5u l=4u m=5
 XMC5 ib_pre cp s5 vcc sg13_hv_pmos w=25u l=1u
-XMO6 s6 x vccs vcc sg13_hv_pmos w=5u l=2u m=5
+XMO6 s6 x vccs vcc sg13_hv_pmos w=2.5u l=4u m=5
 XMC6 ib_buf cp s6 vcc sg13_hv_pmos w=25u l=1u
 .if (bias_ptat_m > 0)
-XMPT iref d vccs vcc sg13_hv_pmos w=1u l=2u m={bias_ptat_m}  ; PTAT trim: 1/10 of a Brokaw branch a unit (1.1 uA at 27 C, 0.8 uA at -40 C, 1.3 uA at 125 C)
+XQPT npt a vss vss npn13G2 Nx=1 selft=0            ; PTAT trim: copies Q1's current (3.3 uA at 27 C)
+XMPD npt npt vccs vcc sg13_hv_pmos w=2.5u l=4u m=3 ; 3:1 down
+XMPT iref npt vccs vcc sg13_hv_pmos w=2.5u l=4u m={bias_ptat_m}  ; 1.1 uA a unit at 27 C (0.9 at -40 C, 1.5 at 125 C)
 .endif
 
-* ---- start-up and power-down share one node, su ("vbg is low"):
-*   en low : XMS4 holds su at vcc; the header is open; d, x and cp are held at vss, so no npn
-*            collector floats up toward vcc (vce stays under 1.6 V) and nothing draws current.
-*   en high: su is the output of a ratioed inverter on vbg. While vbg is below an nMOS
-*            threshold su stays high and holds d, x and cp low: every mirror and cascode is
-*            fully on and drives vbg up. When vbg passes an nMOS threshold su falls, the collectors are
-*            released from 0 V and the loop settles from below, so neither vce ever passes its
-*            final value (1.39 V at fast). The all-zero state cannot hold: it keeps su high.
-XMS1 su vbg vss vss sg13_hv_nmos w=2u l=1u         ; sense: at vbg = 1.04 V it holds su near 0 against XMS2 at every corner
+* ---- start-up: the all-off state is also a solution of the self-biased loop
+*   su ("vbg is low") is a ratioed inverter on vbg. While vbg is below an nMOS threshold, XMST
+*   pulls x down with a few uA, so every mirror conducts; once vbg passes it, su falls and XMST is
+*   off (no current, no offset at the operating point).
+XMS1 su vbg vss vss sg13_hv_nmos w=2u l=1u         ; sense: at vbg = 1.05 V it holds su near 10 mV against XMS2 at every corner
 XMS2 su en_hb vcc vcc sg13_hv_pmos w=0.5u l=20u    ; about 1 uA load, on only while en is high
 XMS4 su en_h vcc vcc sg13_hv_pmos w=0.5u l=0.5u    ; en low: su at vcc (no static current: XMS1 is off with vbg at 0)
-XMP1 d su vss vss sg13_hv_nmos w=2u l=0.5u         ; pulls d low fast at en falling, before vbg collapses
-XMP2 x su vss vss sg13_hv_nmos w=2u l=0.5u         ; same for x (1.7 pF of XMCC plus the mirror gates)
-XMS5 cp su vss vss sg13_hv_nmos w=0.5u l=0.5u      ; opens the cascodes at start-up (else XMDC stays off and vbg stays at 0)
+XMST x su vss vss sg13_hv_nmos w=0.5u l=2u         ; current-limited pull on x (long): a start-up kick, not a clamp
+
+* ---- power-down (en low): the header opens, so nothing draws current; every node has a DC path
+XMP1 vbg en_hb vss vss sg13_hv_nmos w=1u l=0.5u    ; vbg to 0
+XMP2 x en_hb vss vss sg13_hv_nmos w=1u l=0.5u      ; mirror gate line to 0 (its sources float with the header open)
+XMS5 cp en_hb vss vss sg13_hv_nmos w=0.5u l=0.5u   ; cascode gate to 0
 XMH vccs en_hb vcc vcc sg13_hv_pmos w=50u l=0.5u   ; header for every mirror source: 30 mV at 200 uA, common to all, so no ratio error
 .ends bias
