@@ -6,7 +6,7 @@ PYTHON3 := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/chetrack/spec/loop/tt
 
-.PHONY: all venv logic loop-tt ring-tt inject-tt behav test clean
+.PHONY: all venv logic loop-tt loop-window64 ring-tt inject-tt behav test clean
 
 all: loop-tt
 
@@ -24,6 +24,10 @@ logic:
 loop-tt: venv
 	signoff sim signoff/chetrack.toml loop --corner tt
 	$(PY) benches/plot_lock.py $(LOOP_TT) doc/plots/lock_transient.png
+
+# a longer recorded run: the loop at tt with the issue's 64-cycle TEST window (CI uses 32)
+loop-window64: venv
+	CHETRACK_WIN32=2 signoff sim signoff/chetrack.toml loop --corner tt | tee build/loop-window64.log
 
 ring-tt: venv
 	signoff sim signoff/chetrack.toml ring --corner tt

@@ -27,6 +27,29 @@ def crossings(t, v, level=0.0, rising=True):
     return t[hits] + (t[hits + 1] - t[hits]) * (-a[hits]) / (b[hits] - a[hits])
 
 
+def clean_rising(t, v, frac=0.3):
+    """Rising zero crossings of a clock v that count as edges: v must have been below -h since the
+    last edge and reach +h after it (h = frac x its amplitude), so that a glitch near zero (the
+    injection's notch on the output) is no edge."""
+    h = frac * 0.5 * (np.percentile(v, 99) - np.percentile(v, 1))
+    zeros = crossings(t, v, 0.0)
+    ups, downs = crossings(t, v, h), crossings(t, v, -h, rising=False)
+    found, k_up, last_down = [], 0, -np.inf
+    marks = np.concatenate([ups, downs])
+    kinds = np.concatenate([np.ones(len(ups)), -np.ones(len(downs))])
+    order = np.argsort(marks)
+    armed = False
+    for m, kind in zip(marks[order], kinds[order]):
+        if kind < 0:
+            armed = True
+        elif armed:
+            before = zeros[zeros <= m]
+            if len(before):
+                found.append(before[-1])
+            armed = False
+    return np.array(found)
+
+
 def edge_phases(ref_edges, out_rising, period):
     """Edge phase (s) at each reference edge: first output rising crossing after it, unwrapped."""
     phases = []

@@ -80,7 +80,10 @@
 *
 .param x_hi = 0.62
 .param dxb  = 0.018
-.param dxf  = '0.06/4096'
+* dxf: the ring bench at tt (ring.py, first cut with 0.06) gave a fine range of 12.7 % of
+* frequency in the top band, where ln f is flattest in x; the tuning budget asks 14 % in every
+* band, so the fine full scale is 0.068 of I_T (13.6 uA, LSB 3.3 nA).
+.param dxf  = '0.068/4096'
 
 *-----------------------------------------------------------------------------------------
 * dac_ls: VDDL -> VCC level shifter, sg13_hv only, no static current, no VDDL inverter:

@@ -1,0 +1,110 @@
+"""What every command bench shares: the corner it was given, its decks, ngspice, and what it prints.
+
+A bench runs where signoff starts it (the project's root), writes its decks into $SIGNOFF_DIR, and
+includes $SIGNOFF_HEADER (the corner's models, temperature and parameters) and $SIGNOFF_NETLIST (the
+cells) in each. It prints each figure as `name = value`, and first the corner and the kit model files
+it loaded, so that the figures can be traced to what was simulated. Any ngspice error, a missing
+output or a measure that found nothing ends the bench with a non-zero exit.
+"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = os.path.join(ROOT, "top", "chetrack_analog.sp")
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                    r"Unable to open|no such vector|is not a valid|Undefined parameter|too few parameters",
+                    re.I | re.M)
+
+
+class Bench:
+    def __init__(self, name):
+        self.name = name
+        try:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.dir = os.environ["SIGNOFF_DIR"]
+        except KeyError as missing:
+            sys.exit(f"{name}: {missing} is not set: run this bench through signoff (signoff sim ...)")
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vddl = float(os.environ["SIGNOFF_VDDL"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.cpu = 0.0
+        self.started = time.time()
+        self.provenance()
+
+    def provenance(self):
+        """The corner and the kit model files, as read from the header that signoff wrote."""
+        print(f"# {self.name} bench at corner {self.corner}: process {os.environ.get('SIGNOFF_PROCESS')}, "
+              f"vdd {self.vdd} V, vddl {self.vddl} V, {self.temp} C, res {os.environ.get('SIGNOFF_RES')}, "
+              f"cap {os.environ.get('SIGNOFF_CAP')}, hbt {os.environ.get('SIGNOFF_HBT')}"
+              + (f", mismatch sample {self.seed}" if self.seed else ""))
+        with open(self.header) as handle:
+            for line in handle:
+                if line.lower().startswith((".lib", ".include")):
+                    print(f"# model file: {line.strip()}")
+
+    def deck(self, name, body, title=None):
+        """Write a deck into the run folder: header, cells, the analog top, then the body."""
+        path = os.path.join(self.dir, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(f"* {title or name}: {self.name} bench at {self.corner}\n")
+            handle.write(f'.include "{self.header}"\n.include "{self.netlist}"\n.include "{TOP}"\n')
+            handle.write(body.strip() + "\n.end\n")
+        return path
+
+    def run(self, name, body, title=None, timeout=3600):
+        """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error."""
+        path = self.deck(name, body, title)
+        log = os.path.join(self.dir, f"{name}.log")
+        before = os.times()
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", path], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT,
+                                  timeout=timeout)
+        after = os.times()
+        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        text = open(log, errors="replace").read()
+        # d_cosim: when ngspice rejects a time step, Icarus has already run to the rejected time
+        # and waits for ngspice to catch up; it says so as an "Error". Not a failed simulation:
+        # counted here and printed, and the loop bench checks the logic against ngspice's own
+        # count of the same edges (fll_count_err).
+        self.time_reversals = len(re.findall(r"Error: time reversal .* in Icarus Shim VPI", text))
+        text_checked = re.sub(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!", "", text)
+        bad = [line for line in text_checked.split("\n") if ERRORS.search(line)]
+        if done.returncode or bad:
+            sys.exit(f"{self.name}: ngspice failed on {name} (exit {done.returncode}): "
+                     + "; ".join(bad[:3]) + f"; see {log}")
+        return text
+
+    def path(self, name):
+        return os.path.join(self.dir, name)
+
+    def figure(self, name, value, fmt="{:.6g}"):
+        if value is None or value != value:
+            sys.exit(f"{self.name}: figure {name} has no value")
+        print(f"{name} = {fmt.format(value)}")
+
+    def done(self):
+        self.figure("cpu_s", self.cpu, "{:.1f}")
+
+
+def measures(text):
+    """{name: value} of the `name = value` lines that ngspice's meas and print wrote."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", text):
+        found[name.lower()] = float(value)
+    failed = re.findall(r"(?im)^\s*(?:Error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)", text)
+    for pair in failed:
+        found.pop((pair[0] or pair[1]).lower(), None)
+    return found
+
+
+def supplies(vdd, vddl):
+    """Bench lines: the ideal supplies behind the package network of top/chetrack_analog.sp."""
+    return (f"Vvcc vcc_pad 0 {vdd}\nVvddl vddl_pad 0 {vddl}\n"
+            "Xsup vcc_pad vddl_pad vcc vddl vss supply\n")

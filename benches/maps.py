@@ -1,0 +1,260 @@
+"""The DAC's currents over its codes and the rings' frequency against the split, at one corner.
+
+Shared by the ring, inject and loop benches (each runs them afresh: benches share no results).
+
+dac_map: one DC run of bias, DAC and both rings (injection off) gives each ring's input currents
+  isig and ilat over all 4096 fine codes (band 8) and over the 16 bands (fine 0), and the bias
+  currents of the rings' isolation buffers. A code's split x = ilat / (isig + ilat) is the band's
+  plus the fine word's excursion: the band and fine sub-DACs are separate current sources (the
+  ring bench checks this at the range ends, figure super_err_lsb).
+ring_freqs: transients of the two rings on ideal inputs equal to the DAC's currents, loaded as in
+  the top (the mux behind both oa buffers, wire estimates, 26 fF on ob), give f at given splits.
+"""
+
+import re
+import sys
+
+import numpy as np
+
+from common import measures, supplies
+import edges
+
+BITS = ("b0 b1 b2 b3", " ".join(f"m{k}" for k in range(12)), " ".join(f"r{k}" for k in range(12)))
+TSTOP, T_SETTLE, T_SETTLE_S = "9n", "3n", 3e-9   # each point: 3 ns to settle, 6 ns measured
+TMAX = "6p"   # 50 steps a cycle at 3.2 GHz (tool notes: frequency)
+
+
+def bit_sources(ops):
+    """Bench B-sources: every DAC control bit as a table of the swept code index v(kidx): at index k
+    the band and both fine words hold ops[k] = (band, word)."""
+    lines = []
+    for name, value in [(f"b{j}", lambda o, j=j: o[0] >> j & 1) for j in range(4)] + \
+            [(f"{r}{j}", lambda o, j=j: o[1] >> j & 1) for r in "mr" for j in range(12)]:
+        pts = ",".join(f"{k - 0.4:g},{value(o)},{k + 0.4:g},{value(o)}" for k, o in enumerate(ops))
+        lines.append(f"B{name} {name} 0 V = {{vddl}}*pwl(v(kidx),{pts})")
+    return "\n".join(lines)
+
+
+# the codes of the superposition: the base, each binary fine bit alone, each unary level, each
+# band, and direct checks
+BINARY, UNARY = 9, 7
+CHECKS = (4095, 2047, 1234, 3333)
+
+
+def dac_ops():
+    ops = [(8, 0)] + [(8, 1 << j) for j in range(BINARY)] + [(8, 512 * k) for k in range(1, UNARY + 1)]
+    ops += [(band, 0) for band in range(16)] + [(8, w) for w in CHECKS] + [(0, 4095), (15, 0)]
+    return ops
+
+
+def dac_deck(b):
+    ops = dac_ops()
+    return f"""
+{supplies(b.vdd, b.vddl)}
+Ven vddl_on 0 {{vddl}}
+Vkidx kidx 0 0
+{bit_sources(ops)}
+Xbias vcc vddl vss vddl_on iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
+Xdac vcc vddl vss iref vddl_on vddl_on {BITS[0]} {BITS[1]} {BITS[2]} isig_m ilat_m isig_r ilat_r dac
+* current probes between the DAC and the rings' inputs, and at the bias outputs
+Vsm isig_m sm 0
+Vlm ilat_m lm 0
+Vsr isig_r sr 0
+Vlr ilat_r lr 0
+Vbm ib_rm bm 0
+Vbr ib_rr br 0
+Vbx ib_mux bx 0
+Vbp ib_pre bp 0
+Vbo ib_buf bo 0
+Xmain vcc vddl vss sm lm bm vddl_on vss oap_m oan_m obp_m obn_m ring
+Xrep vcc vddl vss sr lr br vddl_on vss oap_r oan_r obp_r obn_r ring
+* the other consumers' inputs, at a typical port voltage
+Vlx bx 0 0.9
+Vlp bp 0 0.9
+Vlo bo 0 0.9
+* an LSB is 3e-5 of a ring's current: tight tolerances for these operating points
+.option reltol=1e-7 abstol=1e-15
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)
+dc Vkidx 0 {len(ops) - 1} 1
+wrdata dac_ops.dat i(vsm) i(vlm) i(vsr) i(vlr)
+.endc
+"""
+
+
+class DacMap:
+    """x = ilat / (isig + ilat) of each ring at every band and fine code: x[ring][band, word].
+
+    The DAC's sources are long-L pMOS steered into summing nodes held by output cascodes, so a
+    source's current does not hang on where the others go: a code's current is the base's plus
+    its bits' and unary levels' own (superposition, as benches/blocks/dac_tb.sp does), and the
+    band's part adds to the fine word's. Direct operating points at six more codes check it
+    (super_err_lsb)."""
+
+    def __init__(self, b):
+        text = b.run("dac_map", dac_deck(b), "DAC currents by superposition over all codes")
+        got = {}
+        for name in ("vbm", "vbr", "vbx", "vbp", "vbo"):
+            found = re.findall(rf"i\({name}\)\s*=\s*([-+0-9.eE]+)", text)
+            if not found:
+                sys.exit(f"{b.name}: the bias current i({name}) was not printed")
+            got[name] = abs(float(found[0]))
+        self.ib = got
+        ops = dac_ops()
+        sweep = edges.read_wrdata(b.path("dac_ops.dat"))
+        if len(sweep["i(vsm)"]) != len(ops):
+            sys.exit(f"{b.name}: the DAC sweep gave {len(sweep['i(vsm)'])} of {len(ops)} points; see {b.path('dac_map.log')}")
+        cur = {op: [abs(sweep[v][k]) for v in ("i(vsm)", "i(vlm)", "i(vsr)", "i(vlr)")] for k, op in enumerate(ops)}
+        words = np.arange(4096)
+        self.x, self.total = {}, []
+        for r, (si, li) in (("m", (0, 1)), ("r", (2, 3))):
+            base = cur[(8, 0)]
+            lat = np.full(4096, base[li])
+            sig = np.full(4096, base[si])
+            for j in range(BINARY):
+                on = (words >> j) & 1
+                lat += on * (cur[(8, 1 << j)][li] - base[li])
+                sig += on * (cur[(8, 1 << j)][si] - base[si])
+            level = words >> BINARY
+            for k in range(1, UNARY + 1):
+                lat += (level >= k) * (cur[(8, 512 * k)][li] - cur[(8, 512 * (k - 1))][li])
+                sig += (level >= k) * (cur[(8, 512 * k)][si] - cur[(8, 512 * (k - 1))][si])
+            band_lat = np.array([cur[(bd, 0)][li] for bd in range(16)]) - base[li]
+            band_sig = np.array([cur[(bd, 0)][si] for bd in range(16)]) - base[si]
+            lat2 = lat[None, :] + band_lat[:, None]
+            sig2 = sig[None, :] + band_sig[:, None]
+            self.x[r] = lat2 / (lat2 + sig2)
+            self.total.append((lat2 + sig2).ravel())
+            if r == "m":
+                self.lsb = abs(self.x["m"][8, -1] - self.x["m"][8, 0]) / 4095
+                errs = []
+                for bd, w in [(8, c) for c in CHECKS] + [(0, 4095), (15, 0)]:
+                    d = cur[(bd, w)]
+                    errs.append(abs(d[li] / (d[li] + d[si]) - self.x["m"][bd, w]) / self.lsb)
+                self.super_err_lsb = max(errs)
+        self.total = np.concatenate(self.total)
+        self.itot = float(np.mean(self.total))
+
+    def span(self):
+        both = np.concatenate([self.x["m"].ravel(), self.x["r"].ravel()])
+        return float(both.min()), float(both.max())
+
+    def code_for(self, ring, x):
+        """(band, word) whose split is nearest x, in the band that puts the word nearest 2048."""
+        best = None
+        for band in range(16):
+            row = self.x[ring][band]
+            word = int(np.argmin(np.abs(row - x)))
+            if abs(row[word] - x) <= 1.5 * self.lsb:
+                score = abs(word - 2048)
+                if best is None or score < best[0]:
+                    best = (score, band, word)
+        if best is None:
+            sys.exit(f"no code gives the split {x:.5f}")
+        return best[1], best[2]
+
+def tran_runs(points, tstop=TSTOP, extra="", replica=True, name="ring_f"):
+    """Control lines: one transient a point (isig_m, ilat_m, isig_r, ilat_r), each writing the
+    rings' oa outputs to NAME<k>.dat; the frequencies come from their crossings (ring_freqs)."""
+    runs = ["set wr_singlescale", "set wr_vecnames"]
+    for k, (sm, lm, sr, lr) in enumerate(points):
+        runs.append(f"alter Ism dc={sm:.6e}\nalter Ilm dc={lm:.6e}\nalter Isr dc={sr:.6e}\nalter Ilr dc={lr:.6e}\n"
+                    + (extra[k] if extra else "")
+                    + f"tran {TMAX} {tstop} 0 {TMAX}\n"
+                    + f"wrdata {name}{k}.dat v(oap_m) v(oan_m)" + (" v(oap_r) v(oan_r)" if replica else "")
+                    + (f"\nmeas tran swing{k} pp v(oap_m) from={T_SETTLE} to={tstop}\nmeas tran isup{k} avg i(vvcc) from={T_SETTLE} to={tstop}" if k == 0 else ""))
+    return "\n".join(runs)
+
+
+def frequency(t, v, start=None):
+    """Mean frequency from the rising zero crossings of v after start (the ring settled)."""
+    r = edges.crossings(t, v, 0.0)
+    r = r[r > (start if start is not None else T_SETTLE_S)]
+    if len(r) < 5:
+        return float("nan")
+    return (len(r) - 1) / (r[-1] - r[0])
+
+
+def rings_deck(b, dmap, control, replica=True):
+    """Both rings on ideal inputs, loaded as in the top; the mux behind their oa buffers. Without
+    mismatch the replica's core is switched off (en low: its buffers and loads stay)."""
+    ib = dmap.ib
+    return f"""
+{supplies(b.vdd, b.vddl)}
+Ven vddl_on 0 {{vddl}}
+Ism vcc sm 100u
+Ilm vcc lm 100u
+Isr vcc sr 100u
+Ilr vcc lr 100u
+Ibm vcc bm {ib['vbm']:.6e}
+Ibr vcc br {ib['vbr']:.6e}
+Ibx vcc bx {ib['vbx']:.6e}
+* the rings start by themselves from their balanced operating point (within 0.5 ns)
+Vkick kick 0 0
+Vmen men 0 0
+Vsel sel 0 0
+Xmain vcc vddl vss sm lm bm men_main kick oap_m oan_m obp_m obn_m ring
+Xrep vcc vddl vss sr lr br men_rep kick oap_r oan_r obp_r obn_r ring
+Vmain men_main 0 {{vddl}}
+Vrep men_rep 0 {'{vddl}' if replica else 0}
+Xmux vcc vddl vss bx men sel oap_m oan_m oap_r oan_r mp mn mux
+Cmp mp vss 20f ; the prescaler's input and the wire to it (estimate)
+Cmn mn vss 20f
+Cwam1 oap_m vss 8f ; wire estimates as in top/chetrack_analog.sp
+Cwam2 oan_m vss 8f
+Cwar1 oap_r vss 8f
+Cwar2 oan_r vss 8f
+Cwbm1 obp_m vss 26f ; the output buffer's input (estimate) and 6 fF of wire
+Cwbm2 obn_m vss 26f
+Cwbr1 obp_r vss 26f
+Cwbr2 obn_r vss 26f
+.option method=trap
+.control
+{control}
+.endc
+"""
+
+
+def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP):
+    """f of the main and the replica at each split in xs: (f_m, f_r, measures). The replica runs
+    only in a mismatch sample; otherwise it is the main's circuit and f_r = f_m."""
+    it = dmap.itot
+    points = [(it * (1 - x), it * x, it * (1 - x), it * x) for x in xs]
+    replica = bool(b.seed)
+    text = b.run(name, rings_deck(b, dmap, tran_runs(points, tstop, extra, replica, name), replica), "f against the split")
+    got = measures(text)
+    f_m, f_r = [], []
+    for k in range(len(xs)):
+        w = edges.read_wrdata(b.path(f"{name}{k}.dat"))
+        f_m.append(frequency(w["time"], w["v(oap_m)"] - w["v(oan_m)"]))
+        f_r.append(frequency(w["time"], w["v(oap_r)"] - w["v(oan_r)"]) if replica else f_m[-1])
+    f_m, f_r = np.array(f_m), np.array(f_r)
+    if not np.all(np.isfinite(f_m)) or not np.all(np.isfinite(f_r)):
+        sys.exit(f"{b.name}: a ring did not oscillate at every split; see {b.path(name + '.log')}")
+    return f_m, f_r, got
+
+
+def pchip(x, y, xq):
+    """Monotone piecewise-cubic interpolation (Fritsch-Carlson) of y(x) at xq; x increasing."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    h, d = np.diff(x), np.diff(y) / np.diff(x)
+    m = np.zeros_like(y)
+    m[0], m[-1] = d[0], d[-1]
+    for k in range(1, len(x) - 1):
+        if d[k - 1] * d[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            m[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k])
+    xq = np.asarray(xq, float)
+    k = np.clip(np.searchsorted(x, xq) - 1, 0, len(x) - 2)
+    t = (xq - x[k]) / h[k]
+    h00, h10, h01, h11 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2
+    return h00 * y[k] + h10 * h[k] * m[k] + h01 * y[k + 1] + h11 * h[k] * m[k + 1]
+
+
+def split_for(xs, f, target):
+    """The split at which f (falling with x) reaches target, by interpolation of x in ln f."""
+    order = np.argsort(np.log(f))
+    return float(pchip(np.log(f)[order], np.asarray(xs)[order], np.log(target)))

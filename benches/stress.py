@@ -1,0 +1,128 @@
+"""Safe operating limits in a transient: which devices of a deck pass the kit's limits.
+
+Flattens the bench's subcircuits from its top-level instances, finds every npn13G2 and sg13_lv MOS
+with its terminal nets as ngspice names them (xtop.xmain.n1), and writes the ngspice measures that
+give each terminal pair's extreme voltages over the run. The limits are the kit's: npn13G2 vce and
+vbe 1.6 V (its model card's vce_max and vbe_max; vbe in both directions), sg13_lv 1.32 V between
+any two terminals.
+"""
+
+import itertools
+import re
+
+NPN_MAX, LV_MAX = 1.6, 1.32
+
+
+def _cards(text):
+    """Lines with continuations joined, comments and control blocks dropped. Devices inside
+    .if blocks are left out: in the cells they are options that are off by default (the bias's
+    PTAT trim), and a device that is not instantiated has no nets to measure."""
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
+    text = re.sub(r"(?ims)^\.if\b.*?^\.endif\b", "", text)
+    lines = []
+    for raw in text.split("\n"):
+        line = re.sub(r"\s[;$].*", "", raw).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(*texts):
+    """{name: (ports, [instance cards])} of every .subckt in the texts."""
+    found, current = {}, None
+    for text in texts:
+        for line in _cards(text):
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                ports = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
+                current = found[words[1].lower()] = (ports, [])
+            elif head == ".ends":
+                current = None
+            elif current is not None and head[0] == "x":
+                current[1].append(words)
+    return found
+
+
+def devices(subs, instances):
+    """[(kind, name, {terminal: net})] of the kit devices under the given top-level X cards."""
+    found = []
+
+    def walk(words, prefix, netmap):
+        nodes = [w for w in words[1:] if "=" not in w]
+        model = nodes[-1].lower()
+        nodes = nodes[:-1]
+        mapped = [netmap.get(n.lower(), n.lower()) if n not in ("0", "gnd") else "0" for n in nodes]
+        name = prefix + words[0].lower()
+        if model == "npn13g2":
+            found.append(("npn", name, dict(zip(("c", "b", "e"), mapped[:3]))))
+        elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            found.append(("lv", name, dict(zip(("d", "g", "s", "b"), mapped[:4]))))
+        elif model in subs:
+            ports, cards = subs[model]
+            inner = {port.lower(): net for port, net in zip(ports, mapped)}
+            for card in cards:
+                local = {}
+                for w in card[1:]:
+                    if "=" in w:
+                        continue
+                    key = w.lower()
+                    if key in inner:
+                        local[key] = inner[key]
+                    elif key not in ("0", "gnd"):
+                        local[key] = f"{name}.{key}"
+                walk(card, name + ".", local)
+
+    for words in instances:
+        walk(words, "", {})
+    return found
+
+
+def pairs(kind, terms):
+    """The terminal pairs to bound, with each pair's limit."""
+    if kind == "npn":
+        return [("c", "e", NPN_MAX), ("b", "e", NPN_MAX)]
+    return [(a, b, LV_MAX) for a, b in itertools.combinations(("d", "g", "s", "b"), 2)]
+
+
+def measures(found):
+    """ngspice control lines: max and min of each terminal pair's voltage; and the lookup to judge them."""
+    lines, table, seen = [], [], {}
+    for kind, name, terms in found:
+        for a, b, limit in pairs(kind, terms):
+            na, nb = terms[a], terms[b]
+            if na == nb:
+                continue
+            key = (na, nb)
+            if key not in seen:
+                k = seen[key] = len(seen)
+                va = "0" if na == "0" else f"v({na})"
+                vb = "0" if nb == "0" else f"v({nb})"
+                lines.append(f"let sd{k} = {va} - {vb}")
+                lines.append(f"meas tran shi{k} max sd{k}")
+                lines.append(f"meas tran slo{k} min sd{k}")
+            table.append((name, f"{a}{b}", seen[key], limit))
+    return lines, table
+
+
+def saved_nodes(found):
+    return sorted({net for _, _, terms in found for net in terms.values() if net != "0"})
+
+
+def judge(values, table, vdd_note=""):
+    """(violations, worst margin line): a device counts once however many pairs pass its limit."""
+    over, worst = set(), (-1e9, "")
+    for name, pair, k, limit in table:
+        hi, lo = values.get(f"shi{k}"), values.get(f"slo{k}")
+        if hi is None or lo is None:
+            raise SystemExit(f"stress: the measure of {name} {pair} found nothing")
+        peak = max(abs(hi), abs(lo))
+        if peak > limit:
+            over.add(name)
+        if peak - limit > worst[0]:
+            worst = (peak - limit, f"{name} {pair} {peak:.3f} V against {limit} V")
+    return len(over), worst

@@ -1,0 +1,152 @@
+# Design failures
+
+Each failure met while building chetrack, with its cause and its fix. Figures name the deck and
+corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.toml.
+
+## Logic (rtl/, benches/loop_ctrl.sv)
+- **One 39-bit output vector could not cross into ngspice.** Cause: both co-simulation shims (Icarus
+  and Verilator) carry a port in one 32-bit word, and Verilator orders ports by width. Fix: two
+  output vectors, the 11-bit one declared first, so that Icarus and Verilator give one bit order.
+- **Verilator stopped on a comment.** Cause: a `//` comment beginning with the word "Verilator" was
+  read as a directive. Fix: the comment was reworded.
+- **The RTL inherited a time scale from whichever file came first.** Fix: `timescale 1ns/1ps` in
+  every RTL file.
+- **A race in the register bench.** Cause: an output was checked in the same time step as the
+  write's clock edge and read the old value. Fix: checks moved to the next falling edge.
+
+## Mux (cells/mux.sp)
+- **No tail headroom at cold.** Cause: a pair fed directly at vcc - Vbe has no room for its tail when
+  Vbe is 1.1 to 1.2 V at -40 C (design review R12). Fix: the inputs are AC-coupled through MIM
+  capacitors and the bases biased 0.5 V below vcc.
+- **One input's common mode reached the other input.** Cause: a bias line shared by both inputs
+  (-67 to -87 dB with one input driven alone). Fix: one bias line an input, 54 fF of decoupling
+  each, and 96 fF on the tails' gate line.
+- **Input common mode became output common mode.** Cause: a 384 um tail drain. Fix: diode W/L of 8,
+  so that the tails shrink to 96 um.
+- **The deselected input reached the output at -41 dB.** Cause: the deselected pair's
+  collector-base capacitance. Fix: cross-coupled neutralising npn13G2: -91 to -102 dB nominal,
+  -51 dB worst with mismatch.
+- **A select change took 20 ns, and the gate line floated at 0.14 V when disabled.** Cause: sel
+  switched the tails' gate lines through lv pMOS, which cannot pass 0 V, refilled from 25 uA.
+  Fix: lv nMOS switches in the tails' sources, with a matching always-on switch under the ib
+  diode: 1.6 ns, and 9 lv devices instead of 12.
+- **191 mV out at 6 GHz at slow.** Cause: an 8 fF coupling capacitor. Fix: 13.5 fF gives 231 mV; the
+  input capacitance change rose from 0.41 to 0.61 fF.
+- **Bench error:** the prescaler model's base current was counted as the mux's off current (0.6 uA).
+  Fix: the model load has its own supply and its tail follows en.
+
+## Output buffer (cells/outbuf.sp)
+- **No operating point for the cell without loads at tt.** Cause: npn13G2's self-heating node goes
+  out of range in Newton's steps. Fix: `.options rshunt=1e12` in the deck; signoff/chetrack.toml sets
+  it for every run ([spice] options).
+- **A plain CML pair would pass the 1.6 V vce limit** (found by arithmetic before simulation). Cause:
+  the pair's emitters sit two Vbe below vcc while the off side's collector sits at vcc: about
+  1.85 V at fast. Fix: common-base cascodes with their bases at vcc: pair vce at most 1.34 V.
+- **The 2.0 GHz run repeated 3.2 GHz.** Cause: `alter` of a source with a brace expression is
+  ignored in `.control`. Fix: `alterparam` and `reset`, with the period checked.
+- **Bench figures printed empty.** Cause: vectors made with `let` belong to the current plot and
+  went with the next analysis. Fix: each figure is printed right after its own analysis.
+
+## Bias (cells/bias.sp)
+- **The first cut rested at zero.** Cause: the start-up pulled only the mirror gate; the driver's
+  cascode gate depended on Vbg, so the cascodes stayed off. Fix: the start-up also pulls the
+  cascode gate low; the cascode bias comes from a 5 uA copy of the output current.
+- **The loop had no compensation** (42 degrees of phase margin, failing transients). Fix: 7.8 kohm
+  of rppd in series with a 1.7 pF hv pMOS capacitor on the gate node: 85 degrees.
+- **npn vce at vcc (2.625 V) in power-down.** Cause: the collectors were pulled to vcc. Fix: a switch
+  cuts the mirror supply and the collectors go to vss.
+- **npn vce of 1.9 V for 20 ns at en rising and 1.7 V at en falling (fast).** Fix: one start-up node
+  holds the collectors at 0 V until Vbg rises and pulls them down hard at en falling.
+- **A false stable state at fast (Vbg 0.72 V).** Cause: diode clamps from the collectors to Vbg.
+  Fix: removed.
+- **A latched saturated state at slow (Vbg 1.43 V, 34 uA).** Cause: smaller mirror devices, tried to
+  lower vce. Fix: reverted.
+- **Mismatch runs broke with the PTAT trim at zero.** Cause: a zero multiplier, and the kit divides by
+  its square root. Fix: the trim device sits under `.if (bias_ptat_m > 0)`.
+- **A false 2 to 16 us settling time.** Cause: trapezoidal ringing of the currents at 5 to 20 ns
+  steps. Fix: measured through 1 kohm with xmu = 0.49; gear integration shows the loop settling
+  in 0.2 us.
+- **The operating point with en high failed at tt, slow and fast** (the state every bench starts
+  from, since the logic enables the bias from reset). Causes: npn13G2's self-heating node went to
+  NaN in the first Newton iterations; the Brokaw core's collectors sat on high-impedance nodes,
+  which the first iteration drives below the substrate, where the npn model has no solution; the
+  cross-coupled enable shifter gave Newton no defined state. Fix: the npn with `selft=0`
+  (2.3 uW, 0.03 K of rise), a current-mode (Banba) core with diode-connected npn whose only
+  high-impedance node is MOS-only, and a current-limited hv inverter pair for en. 39 of 39
+  operating points converge (four corners, en high and low, mismatch seeds 1 to 20, loaded ports).
+- **Amplifier offset grew from 1 to 6 mV at 125 C** in the first current-mode cut: the gate line sat
+  too high and the input pair left saturation. Fix: mirror unit 2.5u/4u.
+- **vbg fell 21 mV from -40 to 125 C**: R3/R1 of 5.71 gave too little PTAT. Fix: 6.42 (2.7 mV).
+- **Outputs at 24.0 uA at tt**: the cascode gate sat too high and the units ran in triode. Fix:
+  cascode-bias diode 0.6u/3u.
+
+## Ring (cells/ring.sp)
+- **Tuning cut from 2.5:1 to 2.1:1.** Cause: the hv tail mirror's drain (about 60 fF) on the signal
+  pair's common emitter fed current at every edge. Fix: an npn13G2 cascode on the signal tail.
+- **The operating point with .ic failed at some splits** with a cascoded latch tail. Fix: the latch
+  tail is left uncascoded; its capacitance matters less.
+- **The frequency spread over corners was 0.79 to 1.19 of tt** with cap_cmim node loads, which move
+  with rppd the same way. Fix: hv nMOS gate capacitors, whose oxide capacitance moves against
+  rppd: 0.85 to 1.07.
+- **The injection's cascode emitter was pinned at 1.03 to 1.32 V and the lv switch had no headroom**
+  with the switch in the copy's drain. Fix: the switch in the copy's source (at most 0.73 V).
+- **|d ln f/dx| rose to 5.2 near x = 0.62** with no latch degeneration. Fix: 55 ohm of rppd on each
+  latch emitter (slope ratio 2.3 over the range).
+- **A 0.8 mA injection copy gave at most +0.92 rad of advance.** Fix: six units a line (0.95 mA),
+  with line capacitors to hold the kick.
+- **The bias chain came out five times too large**: rppd's l was read as the total length with
+  bends, but it is per segment. Fix: straight resistors (b = 0).
+
+## DAC (cells/dac.sp)
+- **The unary carry stepped back 2.2 LSB with no mismatch.** Cause: binary fine bits scaled by W in
+  one finger each (0.5 to 64 um); the kit's narrow-width excess (19% at 0.5 um, 3.7% at 2 um,
+  temperature-dependent) made them 3 LSB too large. Fix: one 2 um finger width for every fine source
+  and the fine diode; below one finger the length grows instead.
+- **The main's ilat moved 34% for 0.5 us when the replica switched off.** Cause: break-before-make
+  output and dump cascodes on a weak shared bias: the replica's summing nodes rose to vcc, its
+  sources starved and kicked the shared gate lines. Fix: one cascode bias a ring, make-before-break
+  with strong pull-downs, and 5 pF of cap_cmim on each bias: 0.76% of I_T for a few ns.
+- **Operating points went to NaN in mismatch samples during code steps**: decoder stack nodes
+  between two off devices have no DC path. Fix: `.option rshunt=1e12` (at most 2.5 pA a node),
+  set for every run by signoff/chetrack.toml.
+
+## Prescaler (cells/prescaler.sp)
+- **Duty 20%**: the output pMOS pair (4 um, 100 uA) only half-switched on a 300 mV input. Fix: a
+  32 um pair and a drain load switching 0 to 1.0 V.
+- **A 16 kohm level shift in front of the wide pair was too slow.** Fix: an npn diode shift.
+- **The transient stopped at steps of 11 ps and more** with "temperature limiting function received
+  NaN": npn13G2 self-heating in ngspice 45. Fix: `selft=0` on every npn13G2 of the cell (each
+  dissipates at most 0.3 mW: under 4 K).
+- **The first stage's clock pair saturated at power-up** and the transient stopped: its 25 uA bias
+  generator could not pull the coupling capacitors down before the tail came on. Fix: 100 uA
+  generator, coupling capacitors cut to 60 fF.
+- **Duty 52.7% at cold, 6 GHz**: unequal rise and fall of the output inverters. Fix: matched edges:
+  50.7%.
+- **ib was pulled to 0.05 V when off.** Fix: the diode stays on; a pass switch and a rail pull-down do
+  the power-down.
+- **div toggled 5 to 15 ns after en fell at slow**: a 10 um enable pull-up. Fix: 2 um (off in 3.5 ns).
+- **An emitter-follower input could not take a 1 V common-mode range** ahead of a three-level latch
+  stack (at cold the first clock pair works only in a 0.3 V window). Fix: AC-coupled input.
+
+## Pulse generator and reference buffer (cells/pulsegen.sp, cells/refbuf.sp)
+- **The base pulse was 120 to 140 ps** with a three-inverter delay chain. Fix: one delay inverter fed
+  from the NAND, beside the direct path, with the switched capacitors on its output.
+- **The width swung between 40 and 170 ps** in a NOR form (inj = NOR(rn, m)): the series pMOS rise
+  raced the delayed node. Fix: back to the NAND and one driver.
+- **A three-inverter output taper swallowed the 60 ps pulse.** Fix: one driver stage, the NAND sized
+  to swing fully inside the narrowest pulse.
+- **Wide single-finger lv devices lost current** (the pMOS gave a tenth at 32 um), which broke the
+  reference buffer's switching point. Fix: fingers or m= units of at most 5 um.
+- **Sine jitter of 0.27 ps rms** with an 8/16 um first stage. Fix: 64/112 um and 150 fF: 0.10 ps at
+  tt, an estimate; slow is 0.13 ps, still open.
+
+## Benches (benches/)
+- **A DC sweep over all 4096 codes of the whole bias, DAC and rings took 8 minutes** for one ring.
+  Fix: superposition from 39 operating points (the DAC's sources are long-L and cascoded), in one
+  warm-started DC sweep over a code index: 40 s, checked against six direct codes.
+- **The ring's free-running frequency drifted 0.45% over 12 ns after a start-up kick on inj.** Cause:
+  the kick pulls the ring's reference lines, which recover in 2 to 3 ns (the same effect that
+  every injection has: see the ring's injection entry). Fix in the benches: no kick (the rings start
+  by themselves from their operating point in 0.5 ns) and frequencies from crossings after 3 ns.
+- **A calibration window of 40 cycles did not fit in 12 ns.** Fix: 32 cycles from the tenth edge, in
+  15 ns.
