@@ -3,9 +3,10 @@
 * What it shows: the tuning law of R1. isig + ilat is held at 200 uA and x steps from 0.29 to 0.62
 * (the DAC's range) in 12 points. Injection is off (inj at vss), ib = 25 uA, en high, 15 fF on
 * each oa output (the mux input and its wire) and 20 fF on each ob output (outbuf's input).
-* At each point the ring starts from its own operating point (the cell's injection switch makes it
-* asymmetric enough to start in under 0.5 ns), runs 4.5 ns, and then 8 periods of v(oap) - v(oan)
-* are timed.
+* At each point the ring starts from its own operating point (it swings fully within 1 ns), runs
+* 4.5 ns, and then 8 periods of v(oap) - v(oan) are timed. The period is still settling then
+* (about 0.2 % long over 4.5..7 ns, tt: see the ring cell's note on its latch tails), so f reads
+* about 0.2 % low.
 * Prints, for k = 0..11: x<k> and f_x<k>_ghz; then split_ratio (fmax / fmin), split_monotonic
 * (1 if f falls at every step), swing_mv (smallest single-ended peak-to-peak at oap),
 * swing_max_mv (largest), supply_ma (largest current into the cell's vcc pin; the 0.225 mA that
