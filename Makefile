@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PY := build/venv/bin/python
 PYTHON3 := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LOOP_TT := build/signoff/chetrack/spec/loop/tt
+LOOP_TT := build/signoff/chetrack.sim.loop/spec/loop/tt
 
 .PHONY: all venv logic loop-tt loop-window64 ring-tt inject-tt behav test clean
 

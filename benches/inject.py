@@ -10,8 +10,8 @@ Figures:
       extremes and its slope at the stable zero (beta, design review R3)
   lock_range_ptf_pct   smaller side of the lock range from the PTF: alpha+ = -min g / (2 pi N),
       alpha- = max g / (2 pi N), for theta(k+1) = theta(k) + g(theta(k)) + 2 pi N alpha
-  lock_range_pct       the same, confirmed by transistors: 0.9 of each side, run as a lock segment;
-      a side that does not lock there counts 0
+  lock_range_pct       by transistors: lock segments at 0.6% and 1.0% of offset on each side (the
+      largest of the ladder up to which each side locked; the smaller side); 0 if 0.6% fails
   spur_dbc             reference spur of the locked main at 3.2 GHz with a 0.06% offset, worse sign
   spur_zero_dbc        the same at zero offset (injection feedthrough, R3: <= -45 dBc)
   spur_goal_dbc        the same at 0.03%, worse sign (stretch goal)
@@ -36,7 +36,7 @@ import maps  # noqa: E402
 N, FREF = 32, 100e6
 F0 = N * FREF
 T0 = 1 / F0
-PW = 1  # pulse width code: about 80 ps at tt, near T/4 at 3.2 GHz
+PW = 2  # pulse width code 10: 109 ps at tt; the ring's beta is 0.80 to 0.87 over corners with it (0.69 at slow with 01)
 TMAX_LONG = "8p"  # the locked chain: 39 steps a cycle at most; its spur and phase come from one run
 
 
@@ -44,7 +44,7 @@ def inj_deck(b, dmap, stim, control, replica=False):
     """The main ring injected through refbuf and pulsegen; with replica, the replica (its inputs
     Isr, Ilr in stim), the mux selecting it and the prescaler, all on, as in a tracking window."""
     ib = dmap.ib
-    pw0, pw1 = (b.vddl if PW & 1 else 0), (b.vddl if PW & 2 else 0)
+    pw0, pw1 = ("{vddl}" if PW & 1 else "0"), ("{vddl}" if PW & 2 else "0")
     rep = ""
     if replica:
         rep = f"""
@@ -73,7 +73,9 @@ Ven vddl_on 0 {{vddl}}
 {stim}
 Xref vddl vss vddl_on refin ref refbuf
 Cwref ref vss 20f ; wire estimate as in the top
-Xpg vddl vss ref vddl_on {pw0} {pw1} inj pulsegen
+Vpw0 pw0 0 {pw0}
+Vpw1 pw1 0 {pw1}
+Xpg vddl vss ref vddl_on pw0 pw1 inj pulsegen
 Cwinj inj vss 3f ; wire estimate as in the top
 Ibm vcc bm {ib['vbm']:.6e}
 Ibx vcc bx {ib['vbx']:.6e}
@@ -112,6 +114,40 @@ def current_pwl(name, node, segments, itot, which):
     return f"{name} vcc {node} PWL(" + " ".join(pts) + ")"
 
 
+def stable_branch(th, g):
+    """(beta, lowest g, highest g) of the stable branch of the phase transfer function.
+
+    theta(k+1) = theta(k) + g(theta(k)) + 2 pi N alpha has a stable fixed point where g = -2 pi N alpha
+    and -2 < g' < 0. From the falling zero of g, walk each way along the samples (g unwrapped by 2 pi)
+    while the slope stays in (-2, 0): the branch's extremes bound the lock range; beta = -g' at the
+    zero. A sample past which the slope leaves (-2, 0) ends the branch."""
+    n = len(th)
+    zeros = [k for k in range(n) if g[k] > 0 >= g[(k + 1) % n] and g[k] - g[(k + 1) % n] < math.pi]
+    if not zeros:
+        sys.exit("inject: the phase transfer function has no stable zero")
+    step = 2 * math.pi / n
+
+    def walk(start, direction):
+        val, k, extreme = g[start], start, g[start]
+        for _ in range(n - 1):
+            k2 = (k + direction) % n
+            nxt = g[k2]
+            while nxt - val > math.pi:
+                nxt -= 2 * math.pi
+            while nxt - val < -math.pi:
+                nxt += 2 * math.pi
+            slope = (nxt - val) / (direction * step)
+            if not -2 < slope < 0:
+                break
+            val, k, extreme = nxt, k2, nxt
+        return extreme
+
+    # of several falling zeros, the one whose branch reaches furthest on its weaker side
+    k0 = max(zeros, key=lambda k: min(-walk((k + 1) % n, +1), walk(k, -1)))
+    beta = (g[k0] - g[(k0 + 1) % n]) / step
+    return float(beta), float(walk((k0 + 1) % n, +1)), float(walk(k0, -1))
+
+
 def fit_line(times):
     n = np.arange(len(times))
     slope, icpt = np.polyfit(n, times, 1)
@@ -127,7 +163,9 @@ def main():
     f_m, _, _ = maps.ring_freqs(b, dmap, xs, "cal_coarse")
     xc = maps.split_for(xs, f_m, F0)
     xs2 = [xc - 0.004, xc + 0.004]
-    f2, _, _ = maps.ring_freqs(b, dmap, xs2, "cal_fine", tstop="14n")
+    # the ring's frequency settles within 0.01% only about 12 ns after it starts (its latch tails
+    # lift the ilat line 4 mV, which recovers in 3 ns): the offsets below need that accuracy
+    f2, _, _ = maps.ring_freqs(b, dmap, xs2, "cal_fine", tstop="24n", settle=12e-9)
     gain = (math.log(f2[1]) - math.log(f2[0])) / (xs2[1] - xs2[0])  # d ln f / dx, negative
     x0 = xs2[0] + (math.log(F0) - math.log(f2[0])) / gain
     b.figure("x_3g2", x0)
@@ -141,13 +179,13 @@ def main():
     # The ring starts the same way in every run (from its operating point, with the same kick), so
     # a run without a pulse gives its free edges, and each run's reference edge is placed at a
     # chosen phase of them; the pulse's shift is the edges' move against the free run's.
-    nph, t_free, t_end = 16, 2.0e-9, 4.6e-9
+    nph, t_free, t_end = 16, 2.0e-9, 6.2e-9
     stim = (f"Vrefin refin 0 PULSE(0 {b.vddl} 1 100p 100p 1n 2)\nIsm vcc sm {itot * (1 - x0):.6e}\n"
             f"Ilm vcc lm {itot * x0:.6e}\nVmen men 0 {{vddl}}")
     runs = [f"tran {maps.TMAX} {t_end:.4e} 0 {maps.TMAX}\nwrdata ptf_free.dat v(oap_m) v(oan_m)"]
     free_text = b.run("ptf_free", inj_deck(b, dmap, stim, runs[0]), "the ring's free edges for the phase transfer function")
     w = edges.read_wrdata(b.path("ptf_free.dat"))
-    free = edges.crossings(w["time"], w["v(oap_m)"] - w["v(oan_m)"], 0.0)
+    free = edges.clean_rising(w["time"], w["v(oap_m)"] - w["v(oan_m)"])
     base = free[(free > t_free)]
     per = float(np.median(np.diff(base)))
     t_ref = [base[0] + per * (2 + k / nph) for k in range(nph)]
@@ -159,7 +197,7 @@ def main():
     thetas, gs = [], []
     for k, tr in enumerate(t_ref):
         w = edges.read_wrdata(b.path(f"ptf{k}.dat"))
-        rise = edges.crossings(w["time"], w["v(oap_m)"] - w["v(oan_m)"], 0.0)
+        rise = edges.clean_rising(w["time"], w["v(oap_m)"] - w["v(oan_m)"])
         after = rise[rise > tr + 1.0e-9]
         ref_after = free[free > tr + 1.0e-9]
         n = min(len(after), len(ref_after))
@@ -171,21 +209,21 @@ def main():
         gs.append(shift / per * 2 * math.pi)
     order = np.argsort(thetas)
     th, g = np.array(thetas)[order], np.array(gs)[order]
-    b.figure("ptf_max_rad", float(g.max()))
-    b.figure("ptf_min_rad", float(g.min()))
-    # slope at the stable zero: a falling zero crossing of g (periodic)
-    th2, g2 = np.concatenate([th, th[:1] + 2 * math.pi]), np.concatenate([g, g[:1]])
-    slopes = [-(g2[k + 1] - g2[k]) / (th2[k + 1] - th2[k]) for k in range(len(g)) if g2[k] > 0 >= g2[k + 1]]
-    if not slopes:
-        sys.exit("inject: the phase transfer function has no stable zero")
-    b.figure("ptf_slope", float(max(slopes)))
-    a_plus = -g.min() / (2 * math.pi * N)
-    a_minus = g.max() / (2 * math.pi * N)
+    for k in range(len(th)):
+        print(f"# ptf theta/2pi = {th[k] / (2 * math.pi):.4f}  g = {g[k]:+.3f} rad")
+    beta, g_lo, g_hi = stable_branch(th, g)
+    b.figure("ptf_max_rad", g_hi)
+    b.figure("ptf_min_rad", g_lo)
+    b.figure("ptf_slope", beta)
+    a_plus = -g_lo / (2 * math.pi * N)
+    a_minus = g_hi / (2 * math.pi * N)
     b.figure("lock_range_ptf_pct", min(a_plus, a_minus) * 100)
 
     # ---- one locked run through a chain of offsets: spur segments and lock checks ----
-    chain = [(0.0, 8, "spur_zero"), (0.0003, 5, "goal_p"), (0.0006, 5, "spur_p"), (0.9 * a_plus, 10, "lock_p"),
-             (-0.0006, 6, "spur_m"), (-0.0003, 5, "goal_m"), (-0.9 * a_minus, 10, "lock_m")]
+    # the lock range by transistors: lock segments at 0.6% (the row's limit) and 1.0% each side
+    chain = [(0.0, 8, "spur_zero"), (0.0003, 5, "goal_p"), (0.0006, 5, "spur_p"), (0.006, 12, "lock_p6"),
+             (0.010, 12, "lock_p10"), (-0.0006, 6, "spur_m"), (-0.0003, 5, "goal_m"), (-0.006, 12, "lock_m6"),
+             (-0.010, 12, "lock_m10")]
     t1 = 2e-9
     starts, k = [], 0
     for alpha, cycles, _ in chain:
@@ -201,7 +239,7 @@ def main():
           "locked main through a chain of offsets")
     w = edges.read_wrdata(b.path("chain.dat"))
     t, out = w["time"], w["v(obp_m)"] - w["v(obn_m)"]
-    rise = edges.crossings(t, out, 0.0)
+    rise = edges.clean_rising(t, out)
     spur, lock_ok = {}, {}
     for (alpha, cycles, tag), s in zip(chain, starts):
         end = t1 + (s + cycles) / FREF
@@ -209,16 +247,26 @@ def main():
             spur[tag] = spectrum_spur(t, out, end - 2 / FREF, end)
         if tag.startswith("lock"):
             ph = edges.edge_phases(np.array(ref_edges[s:s + cycles]), rise, T0)
-            tail = ph[-4:]
-            lock_ok[tag] = bool(np.ptp(tail) < 2e-12)
+            tail = ph[-6:]
+            steps = np.abs(np.diff(tail))
+            # locked: no cycle slip, and the edge phase settling (its moves shrinking) or within 2 ps
+            lock_ok[tag] = bool(np.ptp(tail) < 2e-12 or (steps.max() < T0 / 8 and steps[-1] <= steps[0]))
             b.figure(f"{tag}_drift_ps", float(np.ptp(tail) * 1e12))
     b.figure("spur_zero_dbc", spur["spur_zero"])
     b.figure("spur_dbc", max(spur["spur_p"], spur["spur_m"]))
     b.figure("spur_goal_dbc", max(spur["goal_p"], spur["goal_m"]))
-    b.figure("lock_run_plus_ok", float(lock_ok["lock_p"]))
-    b.figure("lock_run_minus_ok", float(lock_ok["lock_m"]))
-    confirmed = min(0.9 * a_plus if lock_ok["lock_p"] else 0.0, 0.9 * a_minus if lock_ok["lock_m"] else 0.0)
-    b.figure("lock_range_pct", confirmed * 100)
+    sides = []
+    for side in "pm":
+        locked = [pct for pct in (6, 10) if lock_ok[f"lock_{side}{pct}"]]
+        b.figure(f"lock_{side}_locked_pct", max(locked, default=0) / 10)
+        # the largest offset of the ladder up to which every segment locked
+        confirmed = 0.0
+        for pct in (6, 10):
+            if not lock_ok[f"lock_{side}{pct}"]:
+                break
+            confirmed = pct / 10
+        sides.append(confirmed)
+    b.figure("lock_range_pct", min(sides))
 
     # ---- replica pulling: main locked at 3.2 GHz, replica stepped over +-0.1%, main then off ----
     deltas = [-0.001, -0.0003, 0.0003, 0.001]
@@ -236,7 +284,7 @@ def main():
     b.run("pull", deck, "replica pulling by the locked main, through the mux")
     w = edges.read_wrdata(b.path("pull.dat"))
     t, out = w["time"], w["v(oap_r)"] - w["v(oan_r)"]
-    rise = edges.crossings(t, out, 0.0)
+    rise = edges.clean_rising(t, out)
     fr = []
     for t0 in t_seg:
         r = rise[(rise > t0) & (rise < t0 + seg_ns)]

@@ -49,20 +49,25 @@ WIN32 = int(os.environ.get("CHETRACK_WIN32", "1"))   # TEST window in 32-cycle b
 F0 = N * FREF
 T0 = 1 / F0
 T1 = 5e-9                      # first reference edge
-KSTEP, TRACK_AT, SETTLE = 14, 22, 4
+KSTEP, TRACK_AT, SETTLE = 18, 26, 8   # SETTLE: the replica runs 25 ns after en, the prescaler divides right from 45 ns
 NEDGES = TRACK_AT + 6 + SETTLE + 32 * WIN32 + 4   # to four edges after the power-down
-FIRST_INJ = 7                  # the first reference edge with the codes and injection on
+FIRST_INJ = 9                  # the main runs from about edge 7 (codes and enables at edge 6, its tails charge 10 ns)
 PRESET_ALPHA = 0.0015
 REPLICA_COUNTS = -2.5          # the replica's preset, in counts of the TEST window
 TMAX = "10p"                   # 31 steps a cycle at 3.2 GHz: the calibration runs use the same
 LOGIC_MW = 0.33
-PW = 1
+PW = 2                         # pulse width 10 (109 ps at tt): the ring's beta 0.80 to 0.87 over corners
 CODE_NETS = ("b3 b2 b1 b0 m11 m10 m9 m8 m7 m6 m5 m4 m3 m2 m1 m0 "
              "r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0").split()
 CTRL_NETS = "en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw1 pw0 win".split()
 TOP_PORTS = ("vcc vddl vss refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1 "
              "b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11")
 XTOP = "Xtop " + TOP_PORTS + " chetrack_analog"
+# In the loop run the bias's enable comes from the bench, held high: the logic's reset state turns
+# the bias on at power-up, but d_cosim's outputs are 0 at the operating point that the transient
+# starts from, and the bias's start-up (0.3 to 1.3 us) is not this bench's subject. The logic's own
+# en_bias output is left open (en_bias_logic).
+XTOP_LOOP = XTOP.replace(" en_bias ", " en_bias_bench ", 1)
 
 
 def bits(value, prefix, width):
@@ -75,7 +80,7 @@ def cal_deck(b, codes):
               "inj_en": 0, "pw0": PW & 1, "pw1": PW >> 1 & 1}
     levels |= bits(codes["band"], "b", 4) | bits(codes["m"], "m", 12) | bits(codes["r"], "r", 12)
     sources = "\n".join(f"V{net} {net} 0 {{vddl*{lvl}}}" for net, lvl in levels.items())
-    n0, n1 = 10, 42
+    n0, n1 = 42, 78                # after 13 ns: the ring's frequency is within 0.01% 12 ns after it starts
     return f"""
 {supplies(b.vdd, b.vddl)}
 Vrefin refin 0 0
@@ -83,7 +88,7 @@ Vrefin refin 0 0
 {XTOP}
 .option method=trap klu
 .control
-tran {TMAX} 15n 0 {TMAX}
+tran {TMAX} 27n 0 {TMAX}
 meas tran tm1 when v(xtop.oap_m)=v(xtop.oan_m) rise={n0}
 meas tran tm2 when v(xtop.oap_m)=v(xtop.oan_m) rise={n1}
 meas tran tr1 when v(xtop.oap_r)=v(xtop.oan_r) rise={n0}
@@ -120,18 +125,20 @@ def build_logic(b, codes):
 def loop_deck(b, ref_src, stress_lines, saved):
     nets = CTRL_NETS + CODE_NETS
     outs = " ".join(f"{n}_d" for n in nets)
+    analog = " ".join(nets).replace("en_bias", "en_bias_logic", 1)
     tstop = T1 + (NEDGES - 0.5) / FREF
     return f"""
 {supplies(b.vdd, b.vddl)}
 {ref_src}
-{XTOP}
+Ven_bias en_bias_bench 0 {{vddl}}
+{XTOP_LOOP}
 * the logic: ref_clk from the reference buffer, div_clk from the prescaler
 aadc [div ref] [div_d ref_d] adc_in
 .model adc_in adc_bridge(in_low={{vddl/2}} in_high={{vddl/2}} rise_delay=1p fall_delay=1p)
 actrl [div_d ref_d] [{outs}] ctrl
 .model ctrl d_cosim(simulation="ivlng" sim_args=["ctrl.vvp"] delay=1p)
 * its outputs at VDDL levels (the logic's drivers are ideal here: the logic is not transistors)
-adac [{outs}] [{' '.join(nets)}] dac_out
+adac [{outs}] [{analog}] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={{vddl}} out_undef={{vddl/2}} t_rise=30p t_fall=30p)
 .option method=trap klu
 .save v(outp) v(outn) v(refin) v(ref) v(div) v(win) i(vvcc) i(vvddl) {' '.join(f'v({n})' for n in saved)}
@@ -180,7 +187,7 @@ def main():
     ref_src, ref_edges = ref_pwl()
     with open(b.netlist) as handle, open(os.path.join(ROOT, "top", "chetrack_analog.sp")) as top:
         subs = stress.subcircuits(handle.read(), top.read())
-    devs = stress.devices(subs, [XTOP.split()])
+    devs = stress.devices(subs, [XTOP_LOOP.split()])
     lines, table = stress.measures(devs)
     text = b.run("loop", loop_deck(b, ref_src, lines, stress.saved_nodes(devs)), "the whole loop with the logic")
     b.figure("cosim_time_reversals", b.time_reversals)

@@ -20,7 +20,8 @@ from common import measures, supplies
 import edges
 
 BITS = ("b0 b1 b2 b3", " ".join(f"m{k}" for k in range(12)), " ".join(f"r{k}" for k in range(12)))
-TSTOP, T_SETTLE, T_SETTLE_S = "9n", "3n", 3e-9   # each point: 3 ns to settle, 6 ns measured
+TSTOP, T_SETTLE, T_SETTLE_S = "11n", "5n", 5e-9   # each point: 5 ns to settle, 6 ns measured
+# (the ring is within 0.3% of its final frequency 3 ns after it starts, within 0.01% after 12 ns)
 TMAX = "6p"   # 50 steps a cycle at 3.2 GHz (tool notes: frequency)
 
 
@@ -218,7 +219,7 @@ Cwbr2 obn_r vss 26f
 """
 
 
-def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP):
+def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP, settle=None):
     """f of the main and the replica at each split in xs: (f_m, f_r, measures). The replica runs
     only in a mismatch sample; otherwise it is the main's circuit and f_r = f_m."""
     it = dmap.itot
@@ -229,8 +230,8 @@ def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP):
     f_m, f_r = [], []
     for k in range(len(xs)):
         w = edges.read_wrdata(b.path(f"{name}{k}.dat"))
-        f_m.append(frequency(w["time"], w["v(oap_m)"] - w["v(oan_m)"]))
-        f_r.append(frequency(w["time"], w["v(oap_r)"] - w["v(oan_r)"]) if replica else f_m[-1])
+        f_m.append(frequency(w["time"], w["v(oap_m)"] - w["v(oan_m)"], settle))
+        f_r.append(frequency(w["time"], w["v(oap_r)"] - w["v(oan_r)"], settle) if replica else f_m[-1])
     f_m, f_r = np.array(f_m), np.array(f_r)
     if not np.all(np.isfinite(f_m)) or not np.all(np.isfinite(f_r)):
         sys.exit(f"{b.name}: a ring did not oscillate at every split; see {b.path(name + '.log')}")
