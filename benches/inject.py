@@ -163,9 +163,23 @@ def main():
     f_m, _, _ = maps.ring_freqs(b, dmap, xs, "cal_coarse")
     xc = maps.split_for(xs, f_m, F0)
     xs2 = [xc - 0.004, xc + 0.004]
-    # the ring's frequency settles within 0.01% only about 12 ns after it starts (its latch tails
-    # lift the ilat line 4 mV, which recovers in 3 ns): the offsets below need that accuracy
-    f2, _, _ = maps.ring_freqs(b, dmap, xs2, "cal_fine", tstop="24n", settle=12e-9)
+    # then two points in this bench's own circuit (pulse generator idle): the offsets below need
+    # 0.01% (the ring bench's load differs by about 150 ppm), and the ring's frequency settles to
+    # 0.01% only about 12 ns after it starts (its latch tails lift the ilat line 4 mV, which
+    # recovers in 3 ns)
+    f2 = []
+    itot0 = dmap.itot
+    runs = ["set wr_singlescale", "set wr_vecnames"]
+    for k, x in enumerate(xs2):
+        runs += [f"alter Ism dc={itot0 * (1 - x):.6e}", f"alter Ilm dc={itot0 * x:.6e}",
+                 f"tran {maps.TMAX} 24n 0 {maps.TMAX}", f"wrdata cal_fine{k}.dat v(oap_m) v(oan_m)"]
+    stim = f"Vrefin refin 0 0\nIsm vcc sm 100u\nIlm vcc lm 100u\nVmen men 0 {{vddl}}"
+    b.run("cal_fine", inj_deck(b, dmap, stim, "\n".join(runs)), "the main's frequency near 3.2 GHz, injection idle")
+    for k in range(2):
+        w = edges.read_wrdata(b.path(f"cal_fine{k}.dat"))
+        f2.append(maps.frequency(w["time"], w["v(oap_m)"] - w["v(oan_m)"], 12e-9))
+    if not all(np.isfinite(f2)):
+        sys.exit("inject: the main did not run in the calibration")
     gain = (math.log(f2[1]) - math.log(f2[0])) / (xs2[1] - xs2[0])  # d ln f / dx, negative
     x0 = xs2[0] + (math.log(F0) - math.log(f2[0])) / gain
     b.figure("x_3g2", x0)

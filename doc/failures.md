@@ -150,3 +150,23 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   by themselves from their operating point in 0.5 ns) and frequencies from crossings after 3 ns.
 - **A calibration window of 40 cycles did not fit in 12 ns.** Fix: 32 cycles from the tenth edge, in
   15 ns.
+- **The loop's DAC saw no codes.** Cause: the logic's code outputs were left as XSPICE digital nets
+  on the top's analog ports (no dac_bridge); ngspice gave no error and the DAC read 0 V. Fix: every
+  logic output goes through a dac_bridge.
+- **Nothing ran in the first loop runs: the bias was off.** Cause: d_cosim's outputs are 0 at the
+  operating point that the transient starts from, so the logic's reset state (bias on) came a few
+  nanoseconds late and the bias needed 0.3 to 1.3 us to start. Fix: the loop bench holds the bias's
+  enable high itself (the logic's reset state does the same on silicon); the bias's start-up has
+  its own deck (benches/blocks/bias_tb.sp).
+- **The logic counted 363 edges in a 32-cycle window** (64 expected). Cause: the prescaler, AC-coupled,
+  oscillates on its own while its input is still quiet; the replica runs 25 ns after its enable and
+  the prescaler divides right from 45 ns. Fix: the TEST window starts 8 reference cycles after the
+  power-up (SETTLE = 8), not 4.
+- **The phase transfer function sampled only five phases.** Cause: single pulses at a constant spacing
+  form a circle map that locks onto an orbit. Fix: one pulse a run, placed at a chosen phase of the
+  ring's free edges (the ring starts identically every run).
+- **The inject bench ran the 60 ps pulse width** while meaning 80 ps: the pw pins were given as
+  numbers in the pulse generator's port list, which ngspice reads as node names (found by the
+  ring's second helper). Fix: pw0 and pw1 from voltage sources.
+- **A locked output showed a zero crossing at each injection** to the plain crossing search. Fix: edges
+  need the output to pass +-30% of its amplitude (edges.clean_rising).
