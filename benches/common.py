@@ -35,6 +35,7 @@ class Bench:
         self.vddl = float(os.environ["SIGNOFF_VDDL"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.cpu = 0.0
+        self._bias_ns = None
         self.started = time.time()
         self.provenance()
 
@@ -58,8 +59,40 @@ class Bench:
             handle.write(body.strip() + "\n.end\n")
         return path
 
-    def run(self, name, body, title=None, timeout=3600):
+    def bias_nodesets(self):
+        """{node: volts} of the bias cell alone at this corner, en high, its outputs into 0.9 V.
+
+        The bandgap's operating point is the hard part of every deck's: with the whole top around
+        it, ngspice's gmin and source stepping failed at random codes (at slow and fast), and
+        once its nodes start near this solution every deck tried converged. Run once a bench."""
+        if self._bias_ns is None:
+            loads = "\n".join(f"V{o} {o} 0 0.9" for o in ("iref", "ib_rm", "ib_rr", "ib_mux", "ib_pre", "ib_buf"))
+            body = (supplies(self.vdd, self.vddl) + "Ven en 0 {vddl}\n"
+                    "Xbias vcc vddl vss en iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias\n" + loads +
+                    "\n.control\nset numdgt=12\nop\nprint all\n.endc\n")
+            text = self.run("bias_op", body, "the bias cell's operating point, the starting point of every deck",
+                            nodeset=False)
+            self._bias_ns = {n: float(v) for n, v in
+                             re.findall(r"(?m)^xbias\.([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+            if len(self._bias_ns) < 10:
+                sys.exit(f"{self.name}: the bias operating point gave {len(self._bias_ns)} nodes; see bias_op.log")
+        return self._bias_ns
+
+    def nodesets(self, body):
+        """.nodeset lines for each bias cell in a deck: a bias instance (Xname ... bias) or the
+        analog top's (Xname ... chetrack_analog, whose bias is Xbias)."""
+        paths = []
+        for inst, sub in re.findall(r"(?im)^(X\S+)\s[^\n]*?\s(bias|chetrack_analog)\s*$", body):
+            paths.append(inst.lower() + (".xbias" if sub.lower() == "chetrack_analog" else ""))
+        if not paths:
+            return ""
+        ns = self.bias_nodesets()
+        return "\n".join(f".nodeset v({p}.{n})={v:.9g}" for p in paths for n, v in ns.items()) + "\n"
+
+    def run(self, name, body, title=None, timeout=3600, nodeset=True):
         """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error."""
+        if nodeset:
+            body = self.nodesets(body) + body
         path = self.deck(name, body, title)
         log = os.path.join(self.dir, f"{name}.log")
         before = os.times()

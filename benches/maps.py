@@ -2,9 +2,12 @@
 
 Shared by the ring, inject and loop benches (each runs them afresh: benches share no results).
 
-dac_map: one DC run of bias, DAC and both rings (injection off) gives each ring's input currents
-  isig and ilat over all 4096 fine codes (band 8) and over the 16 bands (fine 0), and the bias
-  currents of the rings' isolation buffers. A code's split x = ilat / (isig + ilat) is the band's
+dac_map: DC operating points of bias and DAC give each ring's input currents isig and ilat over
+  all 4096 fine codes (band 8) and over the 16 bands (fine 0), and the bias currents of the rings'
+  isolation buffers. The DAC's outputs go into sources at 1.0 V, mid the rings' port range (0.86
+  to 1.23 V), not into the rings: a ring at DC is a chain of latches, and with the rings in the
+  deck ngspice lost the operating point at random codes at slow; the DAC's output cascodes hold
+  its currents against the port voltage (its own deck, benches/blocks/dac_tb.sp). A code's split x = ilat / (isig + ilat) is the band's
   plus the fine word's excursion: the band and fine sub-DACs are separate current sources (the
   ring bench checks this at the range ends, figure super_err_lsb).
 ring_freqs: transients of the two rings on ideal inputs equal to the DAC's currents, loaded as in
@@ -50,6 +53,8 @@ def dac_ops():
 
 def dac_deck(b):
     ops = dac_ops()
+    per_code = "\n".join(f"alter Vkidx dc = {k}\nop\necho kidx {k}\nprint i(vsm) i(vlm) i(vsr) i(vlr)"
+                         for k in range(len(ops)))
     return f"""
 {supplies(b.vdd, b.vddl)}
 Ven vddl_on 0 {{vddl}}
@@ -57,31 +62,27 @@ Vkidx kidx 0 0
 {bit_sources(ops)}
 Xbias vcc vddl vss vddl_on iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
 Xdac vcc vddl vss iref vddl_on vddl_on {BITS[0]} {BITS[1]} {BITS[2]} isig_m ilat_m isig_r ilat_r dac
-* current probes between the DAC and the rings' inputs, and at the bias outputs
-Vsm isig_m sm 0
-Vlm ilat_m lm 0
-Vsr isig_r sr 0
-Vlr ilat_r lr 0
-Vbm ib_rm bm 0
-Vbr ib_rr br 0
-Vbx ib_mux bx 0
-Vbp ib_pre bp 0
-Vbo ib_buf bo 0
-Xmain vcc vddl vss sm lm bm vddl_on vss oap_m oan_m obp_m obn_m ring
-Xrep vcc vddl vss sr lr br vddl_on vss oap_r oan_r obp_r obn_r ring
+* the rings' input ports held at 1.0 V, the buffers' bias ports at 0.97 V; the sources measure
+Vsm isig_m 0 1.0
+Vlm ilat_m 0 1.0
+Vsr isig_r 0 1.0
+Vlr ilat_r 0 1.0
+Vbm ib_rm 0 0.97
+Vbr ib_rr 0 0.97
 * the other consumers' inputs, at a typical port voltage
-Vlx bx 0 0.9
-Vlp bp 0 0.9
-Vlo bo 0 0.9
+Vbx ib_mux 0 0.9
+Vbp ib_pre 0 0.9
+Vbo ib_buf 0 0.9
 * an LSB is 3e-5 of a ring's current: tight tolerances for these operating points
 .option reltol=1e-7 abstol=1e-15
 .control
-set wr_singlescale
-set wr_vecnames
+set numdgt=12
 op
 print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)
-dc Vkidx 0 {len(ops) - 1} 1
-wrdata dac_ops.dat i(vsm) i(vlm) i(vsr) i(vlr)
+* one operating point a code, each from ngspice's own start: the level shifters are latches, and a
+* .dc sweep that carries one code's state into the next had to fall back to gmin stepping at
+* many codes
+{per_code}
 .endc
 """
 
@@ -105,10 +106,18 @@ class DacMap:
             got[name] = abs(float(found[0]))
         self.ib = got
         ops = dac_ops()
-        sweep = edges.read_wrdata(b.path("dac_ops.dat"))
-        if len(sweep["i(vsm)"]) != len(ops):
-            sys.exit(f"{b.name}: the DAC sweep gave {len(sweep['i(vsm)'])} of {len(ops)} points; see {b.path('dac_map.log')}")
-        cur = {op: [abs(sweep[v][k]) for v in ("i(vsm)", "i(vlm)", "i(vsr)", "i(vlr)")] for k, op in enumerate(ops)}
+        cur = {}
+        blocks = re.split(r"(?m)^kidx\s+", text)[1:]
+        if len(blocks) != len(ops):
+            sys.exit(f"{b.name}: the DAC map gave {len(blocks)} of {len(ops)} operating points; see {b.path('dac_map.log')}")
+        for k, block in enumerate(blocks):
+            vals = []
+            for v in ("vsm", "vlm", "vsr", "vlr"):
+                found = re.search(rf"i\({v}\)\s*=\s*([-+0-9.eE]+)", block)
+                if found is None or not block.startswith(f"{k}"):
+                    sys.exit(f"{b.name}: code index {k} of the DAC map has no i({v}); see {b.path('dac_map.log')}")
+                vals.append(abs(float(found.group(1))))
+            cur[ops[k]] = vals
         words = np.arange(4096)
         self.x, self.total = {}, []
         for r, (si, li) in (("m", (0, 1)), ("r", (2, 3))):

@@ -22,9 +22,10 @@
 *   vbg           bandgap voltage, monitor only (load at most 10 fF)
 *
 * Contract kept: Vbg/R on rppd; cascoded pMOS sources; bias stays on while consumers power down;
-* en low: every supply current under 0.1 uA. Trim: .param bias_ptat_m adds bias_ptat_m x about
-* 1.1 uA of PTAT current (a copy of Q1's dVbe/R1 current) to iref only; default 0 until the ring's
-* drift at constant code is measured.
+* en low: every supply current under 0.1 uA. No PTAT trim yet: a copy of Q1's dVbe/R1 current
+* into iref comes once the ring's drift at constant code is measured (an optional trim written
+* with .if and m=0 broke the mismatch decks: ngspice built the device with mult=0 and -inf
+* mismatch, so it is left out until it is sized).
 *
 * Why this topology: the DC operating point with en high must converge in ngspice inside every
 * larger deck. ngspice starts each npn13G2 junction at its critical voltage (milliamperes of
@@ -70,8 +71,6 @@
 *   seeds 1..3; and the deck grown by 100 extra ideal source-resistor loads at the four corners:
 *   39 of 39 runs converged, none needing source stepping or the transient fallback.
 *   The bench uses xmu=0.49 against step-to-step trapezoidal ringing of the output currents.
-
-.param bias_ptat_m=0
 
 .subckt bias vcc vddl vss en iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg
 
@@ -124,11 +123,6 @@ XMO5 s5 x vccs vcc sg13_hv_pmos w=2.5u l=4u m=5
 XMC5 ib_pre cp s5 vcc sg13_hv_pmos w=25u l=1u
 XMO6 s6 x vccs vcc sg13_hv_pmos w=2.5u l=4u m=5
 XMC6 ib_buf cp s6 vcc sg13_hv_pmos w=25u l=1u
-.if (bias_ptat_m > 0)
-XQPT npt a vss vss npn13G2 Nx=1 selft=0            ; PTAT trim: copies Q1's current (3.3 uA at 27 C)
-XMPD npt npt vccs vcc sg13_hv_pmos w=2.5u l=4u m=3 ; 3:1 down
-XMPT iref npt vccs vcc sg13_hv_pmos w=2.5u l=4u m={bias_ptat_m}  ; 1.1 uA a unit at 27 C (0.9 at -40 C, 1.5 at 125 C)
-.endif
 
 * ---- start-up: the all-off state is also a solution of the self-biased loop
 *   su ("vbg is low") is a ratioed inverter on vbg. While vbg is below an nMOS threshold, XMST

@@ -62,7 +62,9 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **A latched saturated state at slow (Vbg 1.43 V, 34 uA).** Cause: smaller mirror devices, tried to
   lower vce. Fix: reverted.
 - **Mismatch runs broke with the PTAT trim at zero.** Cause: a zero multiplier, and the kit divides by
-  its square root. Fix: the trim device sits under `.if (bias_ptat_m > 0)`.
+  its square root. First fix: the trim device under `.if (bias_ptat_m > 0)`. That did not hold:
+  inside the subcircuit ngspice still built it with mult = 0 (the ring bench's mismatch samples
+  stopped on delvto = -inf). Fix: the unsized trim is left out of the cell.
 - **A false 2 to 16 us settling time.** Cause: trapezoidal ringing of the currents at 5 to 20 ns
   steps. Fix: measured through 1 kohm with xmu = 0.49; gear integration shows the loop settling
   in 0.2 us.
@@ -170,3 +172,14 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   ring's second helper). Fix: pw0 and pw1 from voltage sources.
 - **A locked output showed a zero crossing at each injection** to the plain crossing search. Fix: edges
   need the output to pass +-30% of its amplitude (edges.clean_rising).
+- **The first whole sign-off run stopped on operating points at slow and fast** (ring, inject and loop
+  benches at slow on the DAC map, code index 29; the loop at fast on a whole-top deck whose codes
+  differed from a converged one only in the fine bits). Causes: the DAC map's .dc sweep carried
+  the rings' DC state (a chain of latches) and the level shifters' latches from code to code, and
+  the bandgap's nodes sent gmin and source stepping astray in the whole top. Fix: the DAC map is one
+  operating point a code, from ngspice's own start, with the DAC's outputs into 1.0 V sources
+  instead of the rings (its cascodes hold the currents: the total moved 0.01% at tt); and every deck
+  that holds the bias starts its nodes from the bias cell's own operating point at the corner
+  (.nodeset, from a small deck run first in each bench). Both converged at the four corners.
+- **The ring bench's mismatch samples stopped at once** (delvto = -inf): the bias's unsized PTAT trim
+  at m = 0 (see Bias).
