@@ -189,7 +189,8 @@ def main():
         subs = stress.subcircuits(handle.read(), top.read())
     devs = stress.devices(subs, [XTOP_LOOP.split()])
     lines, table = stress.measures(devs)
-    text = b.run("loop", loop_deck(b, ref_src, lines, stress.saved_nodes(devs)), "the whole loop with the logic")
+    text = b.run("loop", loop_deck(b, ref_src, lines, stress.saved_nodes(devs)), "the whole loop with the logic",
+                 timeout=7200)
     b.figure("cosim_time_reversals", b.time_reversals)
     report(b, text, ref_edges, table, len(devs))
     b.done()

@@ -202,8 +202,10 @@ Ilr vcc lr 100u
 Ibm vcc bm {ib['vbm']:.6e}
 Ibr vcc br {ib['vbr']:.6e}
 Ibx vcc bx {ib['vbx']:.6e}
-* the rings start by themselves from their balanced operating point (within 0.5 ns)
-Vkick kick 0 0
+* the operating point is solved with both rings' injection devices on (inj at vddl), which
+* pulls stage 0 to one side: with mismatch, the balanced point of four latched stages is nearly
+* singular and ngspice lost it at random splits. inj falls in 20 ps and the rings start from there.
+Vkick kick 0 PULSE({{vddl}} 0 0 20p 20p 1 2)
 Vmen men 0 0
 Vsel sel 0 0
 Xmain vcc vddl vss sm lm bm men_main kick oap_m oan_m obp_m obn_m ring
