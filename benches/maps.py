@@ -192,6 +192,10 @@ def rings_deck(b, dmap, control, replica=True):
     """Both rings on ideal inputs, loaded as in the top; the mux behind their oa buffers. Without
     mismatch the replica's core is switched off (en low: its buffers and loads stay)."""
     ib = dmap.ib
+    # With mismatch, direct Newton on the rings at DC (four latched stages: a nearly singular
+    # balanced point) failed at some splits (sample 1 at tt); straight to gmin stepping converged
+    # for samples 3 to 5. Without mismatch the default converged at the four corners.
+    mismatch_option = ".option noopiter" if b.seed else ""
     return f"""
 {supplies(b.vdd, b.vddl)}
 Ven vddl_on 0 {{vddl}}
@@ -202,10 +206,8 @@ Ilr vcc lr 100u
 Ibm vcc bm {ib['vbm']:.6e}
 Ibr vcc br {ib['vbr']:.6e}
 Ibx vcc bx {ib['vbx']:.6e}
-* the operating point is solved with both rings' injection devices on (inj at vddl), which
-* pulls stage 0 to one side: with mismatch, the balanced point of four latched stages is nearly
-* singular and ngspice lost it at random splits. inj falls in 20 ps and the rings start from there.
-Vkick kick 0 PULSE({{vddl}} 0 0 20p 20p 1 2)
+* the rings start by themselves from their balanced operating point (within 0.5 ns)
+Vkick kick 0 0
 Vmen men 0 0
 Vsel sel 0 0
 Xmain vcc vddl vss sm lm bm men_main kick oap_m oan_m obp_m obn_m ring
@@ -223,6 +225,7 @@ Cwbm1 obp_m vss 26f ; the output buffer's input (estimate) and 6 fF of wire
 Cwbm2 obn_m vss 26f
 Cwbr1 obp_r vss 26f
 Cwbr2 obn_r vss 26f
+{mismatch_option}
 .option method=trap
 .control
 {control}

@@ -183,3 +183,9 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   (.nodeset, from a small deck run first in each bench). Both converged at the four corners.
 - **The ring bench's mismatch samples stopped at once** (delvto = -inf): the bias's unsized PTAT trim
   at m = 0 (see Bias).
+- **The ring bench's mismatch samples 1 and 2 find no operating point at some splits** (still open).
+  Cause: at DC the ring is four latched stages whose balanced point is nearly singular; with
+  mismatch ngspice's direct Newton, gmin and source stepping and its transient start all failed
+  at some splits. Tried: noopiter (straight to gmin stepping) mended samples 3 to 5; solving the
+  point with the injection devices on, then kicking, did not mend 1 and 2. Listed in
+  signoff/pending (fine_lsb_mismatch, fine_monotonic).
