@@ -95,13 +95,16 @@ class Bench:
             body = self.nodesets(body) + body
         path = self.deck(name, body, title)
         log = os.path.join(self.dir, f"{name}.log")
+        err = os.path.join(self.dir, f"{name}.err")
         before = os.times()
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", path], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT,
+        # stdout and stderr in separate files: ngspice's notes on stderr otherwise land inside the
+        # printed values ("i(Note: Starting dynamic gmin stepping ...")
+        with open(log, "w") as out, open(err, "w") as errs:
+            done = subprocess.run(["ngspice", "-b", path], cwd=self.dir, stdout=out, stderr=errs,
                                   timeout=timeout)
         after = os.times()
         self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        text = open(log, errors="replace").read()
+        text = open(log, errors="replace").read() + "\n" + open(err, errors="replace").read()
         # d_cosim: when ngspice rejects a time step, Icarus has already run to the rejected time
         # and waits for ngspice to catch up; it says so as an "Error". Not a failed simulation:
         # counted here and printed, and the loop bench checks the logic against ngspice's own
