@@ -42,9 +42,15 @@ measured with ring, pulse generator, reference buffer, DAC and bias alone would 
 mux at -65 dB would pull the replica by several hundred ppm while the row read under 50 ppm. The
 case held.
 
-Status: fixed in this issue. The inject bench's replica_pull run has the mux and the prescaler
-powered, wired as in the top netlist, with the replica selected (as in a tracking window), and
-the locked main on the mux's other input; the row's figure is that run's (inject.replica_pull_ppm),
-and the project's own row case3_replica_pull_via_mux in signoff/chetrack.toml keeps the case. The
-mux block itself measures -89.5 dB or better from one input to the other at every corner
-(benches/blocks/mux_tb.sp).
+Status: the measurement is fixed in this issue; the figure it gives is still open and listed.
+The inject bench's replica_pull run has the mux and the prescaler powered, wired as in the top
+netlist, with the replica selected (as in a tracking window), and the locked main on the mux's
+other input; the row's figure is that run's (inject.replica_pull_ppm), and the project's own row
+case3_replica_pull_via_mux in signoff/chetrack.toml keeps the case. That run reads PULL_FIGS ppm
+at tt / slow / fast / cold (CI-RUN, see doc/review.md), against 50: the replica is pulled. The
+mux itself is not the path that the case feared: alone, it measures -89.5 dB or better from one
+input to the other at every corner (benches/blocks/mux_tb.sp). The path has not been
+isolated by a run yet; the candidates are the shared supply and ground network and the DAC's
+shared reference lines. Design review R9's fix (the replica's own supply branch and guard) is not
+built yet. Pending keys chetrack:spec:replica_pull
+and chetrack:spec:case3_replica_pull_via_mux.

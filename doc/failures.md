@@ -189,3 +189,11 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   at some splits. Tried: noopiter (straight to gmin stepping) mended samples 3 to 5; solving the
   point with the injection devices on, then kicking, did not mend 1 and 2. Listed in
   signoff/pending (fine_lsb_mismatch, fine_monotonic).
+- **The loop bench timed out at tt and cold in the first whole run** (the deck's own limit of one hour
+  of wall time, with ten simulations sharing eight cores). Cause: the whole top runs at about 5 s
+  of CPU a simulated nanosecond and the loop run is 760 ns. Fix: the loop deck's limit is two hours
+  (the bench's in signoff/chetrack.toml, 110 minutes); the CPU budget of design review R11 stays
+  missed and is recorded in doc/review.md.
+- **A DAC map value read as missing in CI** ("code index 15 has no i(vsm)"). Cause: ngspice's notes
+  go to stderr and landed inside a printed value in the merged log. Fix: every deck's stdout and
+  stderr go to separate files (NAME.log, NAME.err).
