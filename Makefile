@@ -27,7 +27,7 @@ loop-tt: venv
 
 # a longer recorded run: the loop at tt with the issue's 64-cycle TEST window (CI uses 32)
 loop-window64: venv
-	CHETRACK_WIN32=2 signoff sim signoff/chetrack.toml loop --corner tt | tee build/loop-window64.log
+	set -o pipefail; CHETRACK_WIN32=2 signoff sim signoff/chetrack.toml loop --corner tt | tee build/loop-window64.log
 
 ring-tt: venv
 	signoff sim signoff/chetrack.toml ring --corner tt

@@ -7,9 +7,10 @@ dac_map: DC operating points of bias and DAC give each ring's input currents isi
   isolation buffers. The DAC's outputs go into sources at 1.0 V, mid the rings' port range (0.86
   to 1.23 V), not into the rings: a ring at DC is a chain of latches, and with the rings in the
   deck ngspice lost the operating point at random codes at slow; the DAC's output cascodes hold
-  its currents against the port voltage (its own deck, benches/blocks/dac_tb.sp). A code's split x = ilat / (isig + ilat) is the band's
-  plus the fine word's excursion: the band and fine sub-DACs are separate current sources (the
-  ring bench checks this at the range ends, figure super_err_lsb).
+  its currents against the port voltage (its own deck, benches/blocks/dac_tb.sp). A code's split
+  x = ilat / (isig + ilat) is the band's plus the fine word's excursion: the band and fine
+  sub-DACs are separate current sources (the ring bench checks this at the range ends, figure
+  super_err_lsb).
 ring_freqs: transients of the two rings on ideal inputs equal to the DAC's currents, loaded as in
   the top (the mux behind both oa buffers, wire estimates, 26 fF on ob), give f at given splits.
 """
@@ -114,7 +115,7 @@ class DacMap:
             vals = []
             for v in ("vsm", "vlm", "vsr", "vlr"):
                 found = re.search(rf"i\({v}\)\s*=\s*([-+0-9.eE]+)", block)
-                if found is None or not block.startswith(f"{k}"):
+                if found is None or not re.match(rf"{k}\b", block):
                     sys.exit(f"{b.name}: code index {k} of the DAC map has no i({v}); see {b.path('dac_map.log')}")
                 vals.append(abs(float(found.group(1))))
             cur[ops[k]] = vals

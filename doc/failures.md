@@ -197,3 +197,12 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **A DAC map value read as missing in CI** ("code index 15 has no i(vsm)"). Cause: ngspice's notes
   go to stderr and landed inside a printed value in the merged log. Fix: every deck's stdout and
   stderr go to separate files (NAME.log, NAME.err).
+- **The lock row misses at tt in the first whole loop runs (settle 58 cycles, hold 0)** (still open).
+  The main settles within 2 ps about 3 injections after the quarter-period step, but the run ends
+  4 cycles after the tracking window's power-down, which kicks the edge by 16 ps: the bench's
+  final phase (the last five injections) lies in that kick. The bench must judge the lock before
+  the window or run past its recovery, and the kick itself misses R4 (window_disturb).
+- **The replica's pull reads largest on its first segment** (still open): that segment starts 10 ns
+  after the rings do, while a ring's frequency settles to 0.01% only after about 12 ns. A 20 ns
+  lead-in (development run at tt) read 304 ppm instead of 477; the +-0.03% steps still read about
+  100 ppm.
