@@ -46,8 +46,8 @@ Status: the measurement is fixed in this issue; the figure it gives is still ope
 The inject bench's replica_pull run has the mux and the prescaler powered, wired as in the top
 netlist, with the replica selected (as in a tracking window), and the locked main on the mux's
 other input; the row's figure is that run's (inject.replica_pull_ppm), and the project's own row
-case3_replica_pull_via_mux in signoff/chetrack.toml keeps the case. That run reads PULL_FIGS ppm
-at tt / slow / fast / cold (CI-RUN, see doc/review.md), against 50: the replica is pulled. The
+case3_replica_pull_via_mux in signoff/chetrack.toml keeps the case. That run reads 477 / 675 / 159 / 467 ppm
+at tt / slow / fast / cold (the CI run of commit ebfc14f, see doc/review.md), against 50: the replica is pulled. The
 mux itself is not the path that the case feared: alone, it measures -89.5 dB or better from one
 input to the other at every corner (benches/blocks/mux_tb.sp). The path has not been
 isolated by a run yet; the candidates are the shared supply and ground network and the DAC's

@@ -25,7 +25,46 @@ ground; 150 pF of MIM on vcc with a damped 60 pF branch, 40 pF on vddl).
 
 ## Loop figures
 
-LOOP_TABLE
+From the CI run of commit ebfc14f (`.ci/run` on a clean clone of commit ebfc14f; see doc/review.md), the sign-off
+benches at each corner: tt / slow / fast / cold.
+
+| bench | figure | tt | slow | fast | cold | limit |
+|---|---|---|---|---|---|---|
+| ring | lowest / highest frequency (GHz) | 1.7 / 4.405 | 1.599 / 3.708 | 1.737 / 5.029 | 1.544 / 4.181 | <= 2.0 / >= 3.2 |
+| | f against the split, ratio over x = 0.28 to 0.62 | 2.591 | 2.319 | 2.895 | 2.709 | >= 2.5 at tt, monotonic |
+| | least band overlap (%) | 10.52 | 9.491 | 11.54 | 10.73 | >= 0.5 |
+| | largest / smallest fine step (%) | 0.007541 / 0.003083 | 0.006816 / 0.002693 | 0.009162 / 0.003083 | 0.00849 / 0.002807 | <= 0.02 / > 0 |
+| | least fine range of a band (%) | 14.33 | 12.93 | 15.74 | 14.6 | plan >= 14 |
+| | fine gain near 3.2 GHz (ppm/LSB) | 43.91 | 32.8 | 48.05 | 40.96 | |
+| | main's f over mux off / on main / on replica (ppm) | 34.82 | 39.26 | 40.11 | 45.19 | plan <= 50 (R4) |
+| | both rings' supply (mA) | 6.778 | 5.917 | 7.706 | 6.127 | |
+| inject | lock range at N = 32 (%, transistor lock segments at 0.6 and 1.0) | 1 | 1 | 0.6 | 1 | >= 0.6 |
+| | phase transfer: slope at the stable zero (beta) | 0.8656 | 0.8335 | 0.8758 | 0.8975 | plan 0.8 to 1.6 |
+| | spur at 0 / 0.03 / 0.06 % offset (dBc) | -37.32 / -32.98 / -29.82 | -28.85 / -26.64 / -24.85 | -29.09 / -26.69 / -24.86 | -38.12 / -34.24 / -30.93 | plan -45 / stretch -38 / -32 |
+| | replica pull through the mux (ppm) | 477.2 | 674.7 | 158.5 | 467 | <= 50 |
+| loop | offset of the main / replica from presets (%) | 0.1531 / -3.904 | 0.1499 / -3.906 | 0.1695 / -3.885 | 0.1591 / -3.902 | 0.15 / 2 counts or more |
+| | acquisition from presets, then settle after the quarter-period step (cycles) | 3 / 58 | 9 / 58 | 2 / 58 | 3 / 58 | settle <= 15 |
+| | hold at the end (cycles) | 0 | 0 | 0 | 0 | >= 20 |
+| | edge move while the window powers up, counts, powers down (ps) | 15.84 | 14.64 | 19.68 | 15.34 | <= 2 |
+| | logic's count / ngspice's count in the 32-cycle window | 62 / 62 | 62 / 62 | 61 / 61 | 62 / 62 | equal |
+| | tracking step toward N fref (1 = yes) | 1 | 1 | 1 | 1 | 1 |
+| | output swing into 100 fF a side (mVpp) | 584.9 | 503.2 | 637.7 | 526.9 | >= 300 |
+| | devices past the safe limits / least margin (V) | 14 / -0.03751 | 0 / 0.06087 | 28 / -0.1217 | 0 / 0.03004 | 0 |
+| | power with the window on / off (mW) | 41.45 / 23.52 | 34.42 / 19.56 | 49.79 / 28.22 | 35.22 / 20.04 | |
+| | power, 0.102 on + 0.898 off + logic estimate 0.33 mW | 25.67 | | | | <= 40 at tt |
+| | Icarus time reversals (d_cosim), counted | 7 | 8 | 13 | 13 | |
+
+Settle and hold above read the tracking window's power-down (reference cycle 73, four cycles before
+the run ends), which moves the main's edge by 15 to 20 ps. Read against the mean of the five
+injections before the window instead (the same runs' loop_phases.npz, read outside the bench), the
+edge is within 2 ps from 2 to 3 injections after the quarter-period step at every corner (2 at tt,
+slow and cold, 3 at fast). That is not a sign-off figure: only 8 injections lie between the step
+and the window, so it could not show a settle of 8 or more.
+
+The logic's power (0.33 mW) is an estimate, not a simulation: chetrack_ctrl synthesises to about
+2,000 generic cells with 383 flip-flops; at 100 MHz and 1.2 V, 1.5 fF switched a cell at activity
+0.5 gives 0.22 mW and the flip-flops' clock pins (2 fF each) 0.11 mW (benches/loop.py).
+
 
 ## Blocks
 
