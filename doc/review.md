@@ -22,7 +22,7 @@ tt / slow / fast / cold. A bench can be run alone with
 | R8 | a radix-2 search with doubling windows decides on noise | logic bench cases near each decision; model cal_time | not built | next issue (search) |
 | R9 | the locked main pulls the replica | inject bench: replica_pull, main locked, replica over +-0.1 %, through the mux and prescaler with the replica selected | replica_pull 477.2 / 674.7 / 158.5 / 467 ppm (limit 50) | unmet (pending: replica_pull, case3_replica_pull_via_mux): the buffered mux inputs are built (mux alone -89.5 dB or better input to input, benches/blocks/mux_tb.sp); the replica's own supply branch and guard are not |
 | R10 | the loop bench could not print fll_count, fll_sign or power | loop bench: TEST window (32 cycles), replica preset about 2.5 counts off, ngspice's own count of div; power from replica-on and replica-off runs | count error 0 / 0 / 0 / 0; sign ok 1 / 1 / 1 / 1; replica counts off -2 / -2 / -3 / -2; power at tt 25.67 mW (on 41.45, off 23.52, logic estimate 0.33) | built here (TEST register: window from 32 cycles, track-now strobe, rtl/regs.sv). CI runs the 32-cycle window; the 64-cycle window of the issue is `make loop-window64` (started once in this issue and stopped after about 65 minutes of CPU to leave the cores to CI; no figure yet) |
-| R11 | sign-off would outrun CI | each bench's CPU time (table below); CI's wall time | ring 307.8 s, inject 1408 s, loop 4291 s at tt; CI wall time 6185 s | unmet: every bench is over its CPU budget (ring 3, inject 5, loop 20 min); the loop's whole top takes about 5 s of CPU a simulated nanosecond |
+| R11 | sign-off would outrun CI | each bench's CPU time (table below); CI's wall time | ring 307.8 s, inject 1408 s, loop 4291 s at tt; CI wall time 6185 s | unmet: every bench is over its CPU budget (ring 3, inject 5, loop 20 min); the loop's whole top takes 5 to 7 s of CPU a simulated nanosecond, and CI's 103 minutes are far over the project's 30 and near its hard 120: the loop bench is the first to shrink |
 | R12 | no corner checks CML headroom | every transistor row at cold | cold is the fourth corner of every ring, inject and loop row (figures above) | built here |
 | R13 | FAULT and N limits were ill-defined | tests/logic/tb_regs.sv: N = 19 and 33 refused with FAULT | PASS in `make test` (the CI run of commit ebfc14f) | partly: regs refuse N outside 20..32 and raise FAULT; the search's FAULT and restarts come with the sequencer (next issue) |
 | R14 | lock detection at odd N | tests/logic/tb_freq_counter.sv: locked counts at N = 20, 21, 31, 32, windows of 32 and 64 cycles, four phases | every count equal to 2 N W / 32 (PASS in `make test`, the CI run of commit ebfc14f) | partly: windows are multiples of 32 cycles; the lock detector comes with the sequencer (next issue) |
