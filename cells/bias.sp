@@ -58,10 +58,10 @@
 *   Mismatch, tt with mismatch, seeds 1..5 (same deck): vbg 1.010..1.074 V, outputs 24.0..25.7 uA,
 *   the six outputs within 0.5 % of each other in every seed. Over temperature (scratch sweeps)
 *   seed 4 (a-b offset 3.9 mV) stays flat, seed 3 falls 19 mV from -40 to 125 C (-115 ppm/K):
-*   the mismatch moves the PTAT/CTAT balance; the PTAT trim is the lever.
+*   the mismatch moves the PTAT/CTAT balance; a PTAT trim (not built yet) is the lever.
 *   Loop (AC, broken at x with 1 GH / 1 F in a scratch copy; tt, slow, fast, cold): gain 36..42 dB,
 *   unity gain 0.8..1.6 MHz, phase margin 90..93 degrees.
-*   Device count 46 (49 with the PTAT trim). CPU time of the deck at tt: 11 s.
+*   Device count 46. CPU time of the deck at tt: 11 s.
 *
 * Simulation notes
 *   The en-high and en-low DC operating points converge with .options rshunt=1e12 alone (no
