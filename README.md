@@ -74,7 +74,8 @@ On a fresh machine, from a clone of this repository:
     make          # the main job: the whole transistor loop at tt from presets, and its lock-transient plot
     make test     # build everything from source, run the logic tests and `signoff run` whole
 
-`make test` prints signoff/pending and its wall time, and fails on SIGNOFF FAIL or ERROR. `.ci/run`
+`make test` prints signoff/pending and its wall time, and fails on SIGNOFF FAIL or ERROR. It takes
+about 100 minutes on 8 cores (6185 s in the CI run of commit ebfc14f), most of it the loop bench. `.ci/run`
 installs what these use (Python's venv and pip, make, patch) and calls `make test`.
 
 Tools the project needs (installed on the machine, not in this repository):
