@@ -13,7 +13,7 @@ tt / slow / fast / cold. A bench can be run alone with
 | id | finding (short) | test or run | figure (the CI run of commit ebfc14f unless named) | status |
 |---|---|---|---|---|
 | R1 | tail current alone cannot tune a ring with fixed loads | ring bench: f against the split x at nine points, then the range rows at every corner | split ratio tt / slow / fast / cold: 2.591 / 2.319 / 2.895 / 2.709, monotonic 1 / 1 / 1 / 1; fmin 1.7 / 1.599 / 1.737 / 1.544 GHz, fmax 4.405 / 3.708 / 5.029 / 4.181 GHz; overlap 10.52 / 9.491 / 11.54 / 10.73 % | built here: each stage a signal pair and a latch pair on one rppd load, the DAC's complementary outputs splitting a constant total; >= 2.5:1 and monotonic at tt; range rows met at every corner (the mismatch samples 1 and 2 find no operating point (pending)) |
-| R2 | the injection device cannot be driven by a VDDL pulse near 2.35 V | inject bench at every corner: lock_range; loop bench: stress | lock_range 1 / 1 / 0.6 / 1 %; stress violations 14 / 0 / 28 / 0, least margin -0.03751 / 0.06087 / -0.1217 / 0.03004 V | built here: an lv nMOS gated by the pulse in the source of an hv copy, under an npn13G2 common-base cascode into stage 0, dummy on the other side; the replica is the same cell with inj at vss. Lock range met at every corner; the stress row misses at tt and fast (vddl-domain devices, pending) |
+| R2 | the injection device cannot be driven by a VDDL pulse near 2.35 V | inject bench at every corner: lock_range; loop bench: stress | lock_range 1 / 1 / 0.6 / 1 %; stress violations 14 / 0 / 28 / 0, least margin -0.03751 / 0.06087 / -0.1217 / 0.03004 V | built here: an lv nMOS gated by the pulse in the source of an hv copy, under an npn13G2 common-base cascode into stage 0, dummy on the other side; the replica is the same cell with inj at vss. Lock range met at every corner; the stress row misses at tt and fast (pending): sg13_lv devices past 1.32 V, worst the pulse generator's xp2 at tt (1.358 V) and the mux's enable switch at fast (1.442 V) |
 | R3 | injection strength needs a window (beta 0.8 to 1.6), zero-offset spur <= -45 dBc | inject bench: phase transfer function (16 single-pulse runs), lock segments, spur at 0 and +-0.06%; loop settle at fast and cold | beta (slope at the stable zero) 0.8656 / 0.8335 / 0.8758 / 0.8975; spur at zero offset -37.32 / -28.85 / -29.09 / -38.12 dBc; spur at 0.06% -29.82 / -24.85 / -24.86 / -30.93 dBc; settle at fast / cold 58 / 58 cycles | partly: beta inside the window at every corner; the zero-offset feedthrough misses -45 dBc by far and the spur row misses at every corner (pending: spur); the loop's settle at fast and cold is read in the window's power-down kick (pending: lock) |
 | R4 | the mux and the tracking window load and kick the locked main | loop bench: window_disturb; ring bench: main's free-running frequency with the mux off, on main, on replica | window_disturb 15.84 / 14.64 / 19.68 / 15.34 ps; main's f spread over the three mux states 34.82 / 39.26 / 40.11 / 45.19 ppm (plan: <= 50) | built here: two always-on isolation buffers a ring, equal dummy loads on the replica, the replica's DAC outputs off at the cascode while its reference side draws. The main's f moves under 50 ppm with the mux's state at every corner; window_disturb misses at every corner (pending): the window's power-down kicks the edge by 15 to 20 ps |
 | R5 | the trim turns a count difference into codes with an assumed LSB | model: residual just after trim for every N | not built | next issue (trim and model) |
