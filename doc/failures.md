@@ -206,3 +206,13 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   after the rings do, while a ring's frequency settles to 0.01% only after about 12 ns. A 20 ns
   lead-in (development run at tt) read 304 ppm instead of 477; the +-0.03% steps still read about
   100 ppm.
+- **The tracking window's power-down kicks the locked main by 15 to 20 ps** (still open; design review
+  R4 allows 2). Seen in every loop run at reference cycle 73, when replica, mux and prescaler turn
+  off; their power-up moves the edge about 1 ps. Cause not isolated yet (candidates: the supply
+  network's step, the shared bias and DAC lines). Listed: window_disturb.
+- **sg13_lv devices past 1.32 V in the loop runs at tt (14) and fast (28)** (still open): worst the
+  pulse generator's xp2, drain to gate 1.358 V at tt, and the mux's enable switch xie1, gate to
+  source 1.442 V at fast. The block decks had not shown it. Cause not isolated yet. Listed: stress.
+- **The reference spur misses at every corner** (still open): -24.9 to -30.9 dBc at 0.06% offset, and
+  -28.9 to -38.1 dBc already at zero offset, where design review R3 budgets -45: the injection's
+  kick on the waveform, not the phase sawtooth, dominates. Listed: spur.
