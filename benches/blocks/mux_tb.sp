@@ -1,23 +1,5 @@
-* chetrack mux bench: output swing, isolation a to b, feedthrough, input capacitance, power
-* Inputs are ideal 50 ohm sources at vdd - 0.9 V (the rings' isolation buffers). The output drives
-* the prescaler's input as the contract states it: 20 fF a side plus an npn13G2 pair of Nx = 2.
-* Figures, each printed as name = value:
-*   out_swing_mv_6g, _3g2, _1g  single-ended peak-to-peak at op, a selected, 250 mV a side in
-*   out_swing_b_mv_6g           the same through b (sel = 1)
-*   iso_ab_db    b selected, a driven at 3.2 GHz, b held by 50 ohm at its DC level: the largest
-*                signal at bp, bn or bp-bn against the a signal, en high and low, for two drives:
-*                antiphase on ap/an (iso_ab_diff_db) and ap alone, half of it common mode, a
-*                stress for a ring buffer's imbalance (iso_ab_se_db); the worst of the two
-*   feed_db      the same cases, op-on against the a signal
-*   cin_delta_ff input capacitance at ap, large signal (300 mV a side, 3.2 GHz): the least-squares
-*                fit of i(ap) to C dv/dt over four periods, for sel = 0, sel = 1 and en = 0;
-*                printed as cin_state0/1/2_ff (sel = 0, sel = 1, en = 0) and their spread
-*   power_mw     en high: vcc and vddl into the mux plus the 25 uA of ib at vdd (DC; the CML
-*                current does not depend on the signal)
-*   off_current_ua  en low: vcc plus vddl current of the mux; ib's 25 uA, which the bias keeps
-*                sourcing by contract, is left out
-* Without mismatch the antiphase isolation is limited only by the circuit's symmetry (below
-* -190 dB); run it with the mismatch header for a figure that means something.
+* mux bench
+* a corner header goes in front: models, .temp, vdd, vddl
 .include ../../cells/mux.sp
 
 .param fin=3.2g amp_a=0.125 amp_b=0 en_s=1 sel_s=0 ac_n=1 vin_dc={vdd-0.9}
@@ -28,12 +10,12 @@ Iib vbias ib 25u
 Ven en 0 {vddl*en_s}
 Vsel sel 0 {vddl*sel_s}
 
-* inputs: ideal 50 ohm sources, antiphase; Vsa senses the current into ap
+* inputs, 50 ohm at vdd - 0.9 V, as the rings' buffers
 Vap xap 0 dc {vin_dc} ac 1 sin({vin_dc} {amp_a} {fin})
 Van xan 0 dc {vin_dc} ac {-ac_n} sin({vin_dc} {-amp_a} {fin})
 Rap xap yap 50
 Ran xan an 50
-Vsa yap ap 0
+Vsa yap ap 0 ; i(ap)
 Vbp xbp 0 dc {vin_dc} sin({vin_dc} {amp_b} {fin})
 Vbn xbn 0 dc {vin_dc} sin({vin_dc} {-amp_b} {fin})
 Rbp xbp bp 50
@@ -41,7 +23,7 @@ Rbn xbn bn 50
 
 X1 vcc vddl 0 ib en sel ap an bp bn op on mux
 
-* prescaler input: 20 fF a side plus an npn13G2 Nx = 2 pair (0.5 mA tail, own supply)
+* prescaler input, 20 fF and an Nx = 2 pair
 Cl1 op 0 20f
 Cl2 on 0 20f
 XQL1 pl1 op el 0 npn13G2 Nx=2
@@ -54,7 +36,7 @@ RL2 vpre pl2 600
 .option method=trap reltol=1e-4
 .control
 
-* ---- power (en high, a selected) and off current (en low)
+* power with ib, en high; off current without ib, en low
 op
 let p_on = -(v(vcc)*i(vcc) + v(vbias)*i(vbias) + v(vddl)*i(vdl))
 set s_p_on = $&p_on
@@ -64,7 +46,7 @@ op
 let i_off = -(i(vcc) + i(vdl))
 set s_i_off = $&i_off
 
-* ---- output swing: a selected, 250 mV a side in; steps under 1/80 of a period
+* swing at op, 250 mV a side in, steps under 1/80 of a period
 alterparam en_s=1
 alterparam sel_s=0
 alterparam fin=6g
@@ -88,7 +70,7 @@ meas tran vmax1 max v(op) from=5n to=8n
 set s_vmax1 = $&vmax1
 meas tran vmin1 min v(op) from=5n to=8n
 set s_vmin1 = $&vmin1
-* b selected, b driven at 6 GHz
+* through b at 6 GHz
 alterparam fin=6g
 alterparam amp_a=0
 alterparam amp_b=0.125
@@ -100,7 +82,10 @@ set s_vmax6b = $&vmax6b
 meas tran vmin6b min v(op) from=2.5n to=4n
 set s_vmin6b = $&vmin6b
 
-* ---- isolation and feedthrough at 3.2 GHz: b selected, a driven, b held at its DC level
+* isolation and feedthrough at 3.2 GHz, b selected, a driven
+* a is driven in antiphase and from ap alone, whose half common mode stands for an unbalanced
+* ring buffer; without mismatch the antiphase figure reads only the circuit's symmetry, so it
+* means something only with a mismatch header
 alterparam amp_b=0
 alterparam fin=3.2g
 set s_iso_d = -999
@@ -141,8 +126,8 @@ foreach drive 1 0
 end
 alterparam ac_n=1
 
-* ---- input capacitance at ap, 300 mV a side at 3.2 GHz, periods 4 to 8 (the base nodes settle
-*      from the operating point within 1 ns)
+* input capacitance at ap, 300 mV a side, sel = 0, sel = 1, en = 0
+* least-squares fit of i(ap) to C dv/dt over periods 4 to 8, after the base nodes settle
 alterparam amp_a=0.15
 alterparam en_s=1
 alterparam sel_s=0
@@ -172,7 +157,7 @@ foreach state 0 1 2
   set s_cmin = $&cmn
 end
 
-* ---- figures
+* figures
 let out_swing_mv_6g = 1000*($s_vmax6 - $s_vmin6)
 let out_swing_mv_3g2 = 1000*($s_vmax3 - $s_vmin3)
 let out_swing_mv_1g = 1000*($s_vmax1 - $s_vmin1)

@@ -1,7 +1,8 @@
-* prescaler_tb: divide-by-32 from 1 to 6 GHz, duty of div, power, power-up after en, div while off
+* prescaler bench
+* a corner header goes in front: models, .temp, vdd, vddl
 .include ../../cells/prescaler.sp
-* input as the mux gives it: CML, mean vdd - 1.05 V (high level vdd - 0.9 V), 200 mV a side, the
-* least the prescaler is specified for; the cell is AC-coupled, so the mean is free (see its header)
+
+* input as the mux gives it, 200 mV a side, the least allowed
 .param vin_cm = {vdd - 1.05}
 .param vin_a = 0.2
 .csparam cm_cs = {vin_cm}
@@ -9,19 +10,19 @@
 .csparam vddl_cs = {vddl}
 Vvcc vcc 0 {vdd}
 Vvddl vddl 0 {vddl}
-* ib from the bias: 25 uA drawn from vcc, counted in the block's power
+* ib from vcc, counted in the power
 Iib vcc ib 25u
-* en rises at 1 ns (the cell starts from its off state); the 6 GHz run drops it again at 45 ns
+* en rises at 1 ns from the off state, and falls at 45 ns in the 6 GHz run
 Ven en 0 pwl(0 0 1n 0 1.05n {vddl})
 Vip ip 0 dc {vin_cm} sin({vin_cm} {vin_a} 3.2g)
 Vin in 0 dc {vin_cm} sin({vin_cm} {-vin_a} 3.2g)
 Xdut vcc vddl 0 ib en ip in div prescaler
-* div load: 15 fF of wire to the counter (as the analog top's estimate) and its clock pin
+* wire to the counter and its clock pin
 Cdiv div 0 20f
 .options method=trap
 .control
 let pu_max = 0
-* ---- one run a frequency: edges of div at vddl/2 after en rises at 1 ns ------------------------
+* one run a frequency, div edges at vddl/2
 foreach fin 1e9 3.2e9 6e9
   alter @vip[sin] = [ $&cm_cs $&a_cs $fin ]
   alter @vin[sin] = [ $&cm_cs -$&a_cs $fin ]
@@ -41,8 +42,8 @@ foreach fin 1e9 3.2e9 6e9
   if $fin > 5e9
     let tlim = 45n
   end
-  * every crossing of div before tlim (div starts low, so odd crossings rise); the number of
-  * crossings is counted first, so that no measure is asked for an edge that is not there
+  * crossings before tlim, odd ones rising
+  * the crossings are counted first, so that no measure asks for an edge that is not there
   let sd = v(div) gt thr
   let n1 = length(sd) - 1
   let n2 = length(sd) - 2
@@ -61,8 +62,8 @@ foreach fin 1e9 3.2e9 6e9
     let nedg = k
     let k = k + 1
   end
-  * power-up: en rising to the first edge from which on every period of div is 32 input periods
-  * (+-0.5) and every half period 16 (+-2.5: the duty limit of +-5% and a margin)
+  * power-up, en to the first edge after which every period is 32 (+-0.5) and every half period
+  * 16 (+-2.5, the duty limit of +-5% with margin)
   let ifirst = nedg
   let j = nedg - 1
   while j ge 1
@@ -83,9 +84,8 @@ foreach fin 1e9 3.2e9 6e9
   if nedg ge 2
     let pu = (tc[ifirst-1] - 1n)*1e9
   end
-  * ratio: input periods per div period over the last two whole periods;
-  * duty: high time over period, for the last whole period that starts with a rising edge
-  * (fewer than five edges: the run failed; ratio and duty print 0, power-up 999)
+  * ratio over the last two periods, duty over the last one from a rising edge
+  * fewer than five edges is a failed run: ratio and duty print 0, power-up 999
   let ratio = 0
   let duty = 0
   if nedg lt 5
@@ -115,7 +115,7 @@ foreach fin 1e9 3.2e9 6e9
   echo "powerup_ns_$lab = $&pu"
   if $fin > 3e9
     if $fin < 4e9
-      * power over the last two periods of div at 3.2 GHz
+      * power, last two periods at 3.2 GHz
       let t0 = tc[nedg-5]
       let t1 = tc[nedg-1]
       meas tran ivcc avg i(vvcc) from=$&t0 to=$&t1
@@ -125,7 +125,7 @@ foreach fin 1e9 3.2e9 6e9
     end
   end
   if $fin > 5e9
-    * en fell at 45 ns: div 5 to 15 ns later
+    * div after en falls
     meas tran divoff max v(div) from=50n to=60n
     echo "div_off_max_v = $&divoff"
   end
@@ -133,9 +133,9 @@ foreach fin 1e9 3.2e9 6e9
     let pu_max = pu
   end
 end
-* the slowest of the three runs
+* slowest of the three runs
 echo "powerup_ns = $&pu_max"
-* ---- supply current with en low (static), ib's 25 uA excluded -----------------------------------
+* static current with en low, without ib
 alter @ven[pwl] = [ 0 0 1 0 ]
 op
 let ioffua = -i(vvcc)*1e6 - 25 - i(vvddl)*1e6
