@@ -6,7 +6,7 @@ PYTHON3 := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/chetrack.sim.loop/spec/loop/tt
 
-.PHONY: all venv logic loop-tt loop-window64 ring-tt inject-tt behav test clean
+.PHONY: all venv logic measure loop-tt ring-tt inject-tt behav test clean
 
 all: loop-tt
 
@@ -19,6 +19,10 @@ $(PY): requirements.txt
 # the logic's own tests (Icarus), and the co-simulation build they share with the loop bench
 logic:
 	bash tests/logic/run.sh
+
+# the measurement code's own tests (known answers, both orders, garbled input)
+measure: venv
+	$(PY) -m pytest -q tests/measure
 
 # the main job: the whole transistor loop at tt, with its lock-transient plot
 loop-tt: venv
@@ -39,7 +43,7 @@ inject-tt: venv
 behav: venv
 	mkdir -p build/behav && cd build/behav && ../venv/bin/python ../../benches/loop_behav.py
 
-test: venv logic
+test: venv logic measure
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \

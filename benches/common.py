@@ -13,6 +13,8 @@ import subprocess
 import sys
 import time
 
+from measure import MeasureError, measures  # noqa: F401
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "top", "chetrack_analog.sp")
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
@@ -129,15 +131,22 @@ class Bench:
         self.figure("cpu_s", self.cpu, "{:.1f}")
 
 
-def measures(text):
-    """{name: value} of the `name = value` lines that ngspice's meas and print wrote."""
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", text):
-        found[name.lower()] = float(value)
-    failed = re.findall(r"(?im)^\s*(?:Error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)", text)
-    for pair in failed:
-        found.pop((pair[0] or pair[1]).lower(), None)
-    return found
+def set_params(text, **values):
+    """A plain deck's text with the named .param inputs set: each name must stand once as
+    name=value on a .param line."""
+    for name, value in values.items():
+        text, hits = re.subn(rf"(?m)^(\.param\b[^\n]*?\s){name}=\S+", lambda m: f"{m.group(1)}{name}={value}", text, count=1)
+        if hits != 1:
+            raise SystemExit(f"the deck has no .param input {name}")
+    return text
+
+
+def plain_deck(name, **values):
+    """benches/NAME.sp with its .param inputs set, as the body of a bench deck."""
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
+        text = handle.read()
+    text = re.sub(r"(?m)^\.end\s*$", "", text)
+    return set_params(text.split("\n", 1)[1], **values)
 
 
 def supplies(vdd, vddl):

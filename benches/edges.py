@@ -1,23 +1,55 @@
-"""Edge timing of the loop benches: crossings, the edge phase at each injection, and settling.
-
-The lock criterion of the specification's lock row: the edge phase at each injection is the time of
-the output's first rising crossing after that reference edge, less the reference edge's time,
-unwrapped by whole output periods; its final value is the mean of the last five injections; the
-loop has settled at the first injection after which every edge phase stays within 2 ps of the
-final value.
-"""
+import os
+import warnings
+from typing import NamedTuple
 
 import numpy as np
+
+from measure import MeasureError, finite
+
+LOCK_BAND = 2e-12
+LOCK_WINDOW = 20
+LOCK_TREND = 0.5e-12
 
 
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames: {name: array}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
         names = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
+        if not names:
+            raise MeasureError(f"{path}: empty, no vector names")
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                data = np.loadtxt(handle, ndmin=2)
+        except ValueError:
+            data = None
+    if data is None:
+        diagnose(path, len(names))
+    if data.shape[0] == 0:
+        raise MeasureError(f"{path}: vector names but no rows")
     if data.shape[1] != len(names):
-        raise SystemExit(f"{path}: {len(names)} names but {data.shape[1]} columns")
+        raise MeasureError(f"{path}: {len(names)} names but {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        row = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
+        raise MeasureError(f"{path}: row {row + 1} holds a non-finite value")
     return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def diagnose(path, columns):
+    """Raise on the first row of a wrdata file that loadtxt could not read."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle.readlines()[1:] if line.strip()]
+    for k, row in enumerate(lines):
+        if len(row) != columns:
+            ending = " (the file ends mid-row)" if k == len(lines) - 1 else ""
+            raise MeasureError(f"{path}: row {k + 1} has {len(row)} columns against {columns} names{ending}")
+        try:
+            [float(word) for word in row]
+        except ValueError:
+            raise MeasureError(f"{path}: row {k + 1} holds no number: {' '.join(row)}") from None
+    raise MeasureError(f"{path}: unreadable")
 
 
 def crossings(t, v, level=0.0, rising=True):
@@ -34,11 +66,11 @@ def clean_rising(t, v, frac=0.3):
     h = frac * 0.5 * (np.percentile(v, 99) - np.percentile(v, 1))
     zeros = crossings(t, v, 0.0)
     ups, downs = crossings(t, v, h), crossings(t, v, -h, rising=False)
-    found, k_up, last_down = [], 0, -np.inf
+    found = []
     marks = np.concatenate([ups, downs])
     kinds = np.concatenate([np.ones(len(ups)), -np.ones(len(downs))])
     order = np.argsort(marks)
-    armed = False
+    armed = bool(v[0] < -h)
     for m, kind in zip(marks[order], kinds[order]):
         if kind < 0:
             armed = True
@@ -58,17 +90,51 @@ def edge_phases(ref_edges, out_rising, period):
         if not len(after):
             break
         phase = after[0] - edge
-        if phases:  # unwrap by whole output periods towards the previous injection's phase
+        if phases:
             phase -= period * round((phase - phases[-1]) / period)
         phases.append(phase)
     return np.array(phases)
 
 
-def settling(phases, band=2e-12, tail=5):
-    """(final phase, injections until every later one stays within band, injections at the end within band)."""
-    final = float(np.mean(phases[-tail:]))
-    off = np.abs(phases - final) > band
-    bad = np.nonzero(off)[0]
-    settle = int(bad[-1] + 1) if len(bad) else 0
-    hold = int(len(phases) - settle)
-    return final, settle, hold
+class Lock(NamedTuple):
+    final: float
+    settle: int
+    hold: int
+    trend_ps: float
+    steady: bool
+
+
+def lock_settling(phases, band=LOCK_BAND, window=LOCK_WINDOW, trend_bound=LOCK_TREND):
+    """Lock criterion on the edge phase (s) at each injection.
+
+    The final value is the mean over the last `window` injections. The run settles at the first
+    injection after which every edge phase stays within band of it, and holds from there to the
+    end. A trend across the window above trend_bound is no lock: steady is then false, settle
+    the whole length and hold 0."""
+    phases = np.asarray(phases, float)
+    if window < 4:
+        raise MeasureError(f"lock criterion: a window of {window} injections holds no trend")
+    if phases.ndim != 1 or len(phases) < window + 1:
+        raise MeasureError(f"lock criterion: {phases.size} edge phases, at least {window + 1} needed "
+                           f"(a window of {window} and one injection before it)")
+    finite("lock criterion", phases)
+    tail = phases[-window:]
+    final = float(np.mean(tail))
+
+    # the line is fitted to the means of adjacent pairs, because a period-2 alternation (the
+    # injection near period doubling) is no drift
+    pairs = tail[len(tail) % 2:].reshape(-1, 2).mean(axis=1)
+    slope = np.polyfit(2 * np.arange(len(pairs)) + 0.5, pairs, 1)[0]
+    trend = float(slope * window)
+    if abs(trend) > trend_bound:
+        return Lock(final, len(phases), 0, trend * 1e12, False)
+
+    outside = np.flatnonzero(np.abs(phases - final) > band)
+    settle = int(outside[-1] + 1) if len(outside) else 0
+    return Lock(final, settle, len(phases) - settle, trend * 1e12, True)
+
+
+def settling(phases, band=LOCK_BAND, tail=LOCK_WINDOW):
+    """(final phase, settle, hold) of lock_settling, with tail as its window."""
+    result = lock_settling(phases, band, tail)
+    return result.final, result.settle, result.hold

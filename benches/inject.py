@@ -32,6 +32,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import Bench, supplies  # noqa: E402
 import edges  # noqa: E402
 import maps  # noqa: E402
+from measure import spectrum_spur, stable_branch  # noqa: E402
 
 N, FREF = 32, 100e6
 F0 = N * FREF
@@ -112,40 +113,6 @@ def current_pwl(name, node, segments, itot, which):
         else:
             pts.append(f"0 {i:.6e}")
     return f"{name} vcc {node} PWL(" + " ".join(pts) + ")"
-
-
-def stable_branch(th, g):
-    """(beta, lowest g, highest g) of the stable branch of the phase transfer function.
-
-    theta(k+1) = theta(k) + g(theta(k)) + 2 pi N alpha has a stable fixed point where g = -2 pi N alpha
-    and -2 < g' < 0. From the falling zero of g, walk each way along the samples (g unwrapped by 2 pi)
-    while the slope stays in (-2, 0): the branch's extremes bound the lock range; beta = -g' at the
-    zero. A sample past which the slope leaves (-2, 0) ends the branch."""
-    n = len(th)
-    zeros = [k for k in range(n) if g[k] > 0 >= g[(k + 1) % n] and g[k] - g[(k + 1) % n] < math.pi]
-    if not zeros:
-        sys.exit("inject: the phase transfer function has no stable zero")
-    step = 2 * math.pi / n
-
-    def walk(start, direction):
-        val, k, extreme = g[start], start, g[start]
-        for _ in range(n - 1):
-            k2 = (k + direction) % n
-            nxt = g[k2]
-            while nxt - val > math.pi:
-                nxt -= 2 * math.pi
-            while nxt - val < -math.pi:
-                nxt += 2 * math.pi
-            slope = (nxt - val) / (direction * step)
-            if not -2 < slope < 0:
-                break
-            val, k, extreme = nxt, k2, nxt
-        return extreme
-
-    # of several falling zeros, the one whose branch reaches furthest on its weaker side
-    k0 = max(zeros, key=lambda k: min(-walk((k + 1) % n, +1), walk(k, -1)))
-    beta = (g[k0] - g[(k0 + 1) % n]) / step
-    return float(beta), float(walk((k0 + 1) % n, +1)), float(walk(k0, -1))
 
 
 def fit_line(times):
@@ -258,7 +225,7 @@ def main():
     for (alpha, cycles, tag), s in zip(chain, starts):
         end = t1 + (s + cycles) / FREF
         if tag.startswith(("spur", "goal")):
-            spur[tag] = spectrum_spur(t, out, end - 2 / FREF, end)
+            spur[tag] = spectrum_spur(t, out, end - 2 / FREF, end, F0, FREF)
         if tag.startswith("lock"):
             ph = edges.edge_phases(np.array(ref_edges[s:s + cycles]), rise, T0)
             tail = ph[-6:]
@@ -311,17 +278,6 @@ def main():
         b.figure(f"pull_{'m' if d < 0 else 'p'}{abs(d) * 1e4:.0f}_ppm", p)
     b.figure("replica_pull_ppm", float(max(abs(p) for p in pulls)))
     b.done()
-
-
-def spectrum_spur(t, v, start, end, npts=16384):
-    """Worse reference sideband against the carrier (dBc) of v over [start, end], two reference periods."""
-    tu = np.linspace(start, end, npts, endpoint=False)
-    vu = np.interp(tu, t, v)
-    spec = np.abs(np.fft.rfft(vu - vu.mean()))
-    carrier = int(round(F0 * (end - start)))
-    side = int(round(FREF * (end - start)))
-    c = spec[carrier]
-    return float(20 * math.log10(max(spec[carrier - side], spec[carrier + side]) / c))
 
 
 if __name__ == "__main__":

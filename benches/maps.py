@@ -22,6 +22,7 @@ import numpy as np
 
 from common import measures, supplies
 import edges
+from measure import dac_currents, pchip, split_for  # noqa: F401
 
 BITS = ("b0 b1 b2 b3", " ".join(f"m{k}" for k in range(12)), " ".join(f"r{k}" for k in range(12)))
 TSTOP, T_SETTLE, T_SETTLE_S = "11n", "5n", 5e-9   # each point: 5 ns to settle, 6 ns measured
@@ -107,18 +108,7 @@ class DacMap:
             got[name] = abs(float(found[0]))
         self.ib = got
         ops = dac_ops()
-        cur = {}
-        blocks = re.split(r"(?m)^kidx\s+", text)[1:]
-        if len(blocks) != len(ops):
-            sys.exit(f"{b.name}: the DAC map gave {len(blocks)} of {len(ops)} operating points; see {b.path('dac_map.log')}")
-        for k, block in enumerate(blocks):
-            vals = []
-            for v in ("vsm", "vlm", "vsr", "vlr"):
-                found = re.search(rf"i\({v}\)\s*=\s*([-+0-9.eE]+)", block)
-                if found is None or not re.match(rf"{k}\b", block):
-                    sys.exit(f"{b.name}: code index {k} of the DAC map has no i({v}); see {b.path('dac_map.log')}")
-                vals.append(abs(float(found.group(1))))
-            cur[ops[k]] = vals
+        cur = dict(zip(ops, dac_currents(text, len(ops))))
         words = np.arange(4096)
         self.x, self.total = {}, []
         for r, (si, li) in (("m", (0, 1)), ("r", (2, 3))):
@@ -167,14 +157,14 @@ class DacMap:
             sys.exit(f"no code gives the split {x:.5f}")
         return best[1], best[2]
 
-def tran_runs(points, tstop=TSTOP, extra="", replica=True, name="ring_f"):
+def tran_runs(points, tstop=TSTOP, extra="", replica=True, name="ring_f", tmax=TMAX):
     """Control lines: one transient a point (isig_m, ilat_m, isig_r, ilat_r), each writing the
     rings' oa outputs to NAME<k>.dat; the frequencies come from their crossings (ring_freqs)."""
     runs = ["set wr_singlescale", "set wr_vecnames"]
     for k, (sm, lm, sr, lr) in enumerate(points):
         runs.append(f"alter Ism dc={sm:.6e}\nalter Ilm dc={lm:.6e}\nalter Isr dc={sr:.6e}\nalter Ilr dc={lr:.6e}\n"
                     + (extra[k] if extra else "")
-                    + f"tran {TMAX} {tstop} 0 {TMAX}\n"
+                    + f"tran {tmax} {tstop} 0 {tmax}\n"
                     + f"wrdata {name}{k}.dat v(oap_m) v(oan_m)" + (" v(oap_r) v(oan_r)" if replica else "")
                     + (f"\nmeas tran swing{k} pp v(oap_m) from={T_SETTLE} to={tstop}\nmeas tran isup{k} avg i(vvcc) from={T_SETTLE} to={tstop}" if k == 0 else ""))
     return "\n".join(runs)
@@ -234,13 +224,13 @@ Cwbr2 obn_r vss 26f
 """
 
 
-def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP, settle=None):
+def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP, settle=None, tmax=TMAX):
     """f of the main and the replica at each split in xs: (f_m, f_r, measures). The replica runs
     only in a mismatch sample; otherwise it is the main's circuit and f_r = f_m."""
     it = dmap.itot
     points = [(it * (1 - x), it * x, it * (1 - x), it * x) for x in xs]
     replica = bool(b.seed)
-    text = b.run(name, rings_deck(b, dmap, tran_runs(points, tstop, extra, replica, name), replica), "f against the split")
+    text = b.run(name, rings_deck(b, dmap, tran_runs(points, tstop, extra, replica, name, tmax), replica), "f against the split")
     got = measures(text)
     f_m, f_r = [], []
     for k in range(len(xs)):
@@ -251,26 +241,3 @@ def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP, settle=None)
     if not np.all(np.isfinite(f_m)) or not np.all(np.isfinite(f_r)):
         sys.exit(f"{b.name}: a ring did not oscillate at every split; see {b.path(name + '.log')}")
     return f_m, f_r, got
-
-
-def pchip(x, y, xq):
-    """Monotone piecewise-cubic interpolation (Fritsch-Carlson) of y(x) at xq; x increasing."""
-    x, y = np.asarray(x, float), np.asarray(y, float)
-    h, d = np.diff(x), np.diff(y) / np.diff(x)
-    m = np.zeros_like(y)
-    m[0], m[-1] = d[0], d[-1]
-    for k in range(1, len(x) - 1):
-        if d[k - 1] * d[k] > 0:
-            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
-            m[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k])
-    xq = np.asarray(xq, float)
-    k = np.clip(np.searchsorted(x, xq) - 1, 0, len(x) - 2)
-    t = (xq - x[k]) / h[k]
-    h00, h10, h01, h11 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2
-    return h00 * y[k] + h10 * h[k] * m[k] + h01 * y[k + 1] + h11 * h[k] * m[k + 1]
-
-
-def split_for(xs, f, target):
-    """The split at which f (falling with x) reaches target, by interpolation of x in ln f."""
-    order = np.argsort(np.log(f))
-    return float(pchip(np.log(f)[order], np.asarray(xs)[order], np.log(target)))

@@ -1,16 +1,17 @@
-"""Safe operating limits in a transient: which devices of a deck pass the kit's limits.
-
-Flattens the bench's subcircuits from its top-level instances, finds every npn13G2 and sg13_lv MOS
-with its terminal nets as ngspice names them (xtop.xmain.n1), and writes the ngspice measures that
-give each terminal pair's extreme voltages over the run. The limits are the kit's: npn13G2 vce and
-vbe 1.6 V (its model card's vce_max and vbe_max; vbe in both directions), sg13_lv 1.32 V between
-any two terminals.
-"""
-
 import itertools
+import math
 import re
 
+from measure import MeasureError
+
 NPN_MAX, LV_MAX = 1.6, 1.32
+# the kit's sg13_hv card gives 3.0 V for vgs, vgd, vgb and vds. Its 1.6 V for vdb and vsb would
+# flag every hv device whose drain sits at VCC, and the bulk pairs are bounded at 3.0 V as well
+# (the supply is at most 2.625 V).
+HV_MAX, HV_BULK_MAX = 3.0, 3.0
+BOUNDED = {"npn13g2": "npn", "sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv",
+           "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv"}
+KIT_ACTIVE = re.compile(r"npn13g2|pnpmpa|sg13_(lv|hv)_")
 
 
 def _cards(text):
@@ -22,6 +23,7 @@ def _cards(text):
     lines = []
     for raw in text.split("\n"):
         line = re.sub(r"\s[;$].*", "", raw).rstrip()
+        line = re.sub(r"\s*=\s*", "=", line)
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+") and lines:
@@ -58,10 +60,13 @@ def devices(subs, instances):
         nodes = nodes[:-1]
         mapped = [netmap.get(n.lower(), n.lower()) if n not in ("0", "gnd") else "0" for n in nodes]
         name = prefix + words[0].lower()
-        if model == "npn13g2":
-            found.append(("npn", name, dict(zip(("c", "b", "e"), mapped[:3]))))
-        elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            found.append(("lv", name, dict(zip(("d", "g", "s", "b"), mapped[:4]))))
+        kind = BOUNDED.get(model)
+        if kind == "npn":
+            found.append((kind, name, dict(zip(("c", "b", "e"), mapped[:3]))))
+        elif kind:
+            found.append((kind, name, dict(zip(("d", "g", "s", "b"), mapped[:4]))))
+        elif KIT_ACTIVE.match(model):
+            raise MeasureError(f"stress: {name} is a {model}, for which no limit is stated")
         elif model in subs:
             ports, cards = subs[model]
             inner = {port.lower(): net for port, net in zip(ports, mapped)}
@@ -86,6 +91,9 @@ def pairs(kind, terms):
     """The terminal pairs to bound, with each pair's limit."""
     if kind == "npn":
         return [("c", "e", NPN_MAX), ("b", "e", NPN_MAX)]
+    if kind == "hv":
+        return [(a, b, HV_BULK_MAX if "b" in (a, b) else HV_MAX)
+                for a, b in itertools.combinations(("d", "g", "s", "b"), 2)]
     return [(a, b, LV_MAX) for a, b in itertools.combinations(("d", "g", "s", "b"), 2)]
 
 
@@ -115,11 +123,15 @@ def saved_nodes(found):
 
 def judge(values, table, vdd_note=""):
     """(violations, worst margin line): a device counts once however many pairs pass its limit."""
-    over, worst = set(), (-1e9, "")
+    if not table:
+        raise MeasureError("stress: no device to judge")
+    over, worst = set(), (-math.inf, "")
     for name, pair, k, limit in table:
         hi, lo = values.get(f"shi{k}"), values.get(f"slo{k}")
         if hi is None or lo is None:
-            raise SystemExit(f"stress: the measure of {name} {pair} found nothing")
+            raise MeasureError(f"stress: the measure of {name} {pair} found nothing")
+        if not (math.isfinite(hi) and math.isfinite(lo)):
+            raise MeasureError(f"stress: the measure of {name} {pair} is not finite ({hi}, {lo})")
         peak = max(abs(hi), abs(lo))
         if peak > limit:
             over.add(name)

@@ -1,0 +1,200 @@
+import math
+import re
+
+import numpy as np
+
+WHOLE_PERIOD_TOLERANCE = 1e-3
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot give a figure from what it was handed."""
+
+
+def finite(name, *arrays):
+    for values in arrays:
+        values = np.asarray(values, float)
+        if values.size == 0:
+            raise MeasureError(f"{name}: empty input")
+        if not np.all(np.isfinite(values)):
+            first = int(np.flatnonzero(~np.isfinite(values.ravel()))[0])
+            raise MeasureError(f"{name}: non-finite input at sample {first}")
+
+
+def spectrum_spur(t, v, start, end, f0, fref, npts=16384):
+    """Larger reference sideband of v against its carrier f0 (dBc), over [start, end].
+
+    The window must hold a whole number of reference periods, so that the carrier and both
+    sidebands fall on FFT bins and no window function is needed."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    finite("spectrum_spur", t, v)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError(f"spectrum_spur: time and signal differ in shape ({t.shape}, {v.shape})")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("spectrum_spur: time is not strictly increasing")
+    if not (end > start and start >= t[0] and end <= t[-1]):
+        raise MeasureError(f"spectrum_spur: window {start:.6e} to {end:.6e} s is not inside the run "
+                           f"({t[0]:.6e} to {t[-1]:.6e} s)")
+    ratio = f0 / fref
+    if not (ratio >= 1 and abs(ratio - round(ratio)) < 1e-6):
+        raise MeasureError(f"spectrum_spur: f0 is {ratio:.6g} times fref, not a whole multiple")
+    periods = fref * (end - start)
+    if round(periods) < 1 or abs(periods - round(periods)) > WHOLE_PERIOD_TOLERANCE:
+        raise MeasureError(f"spectrum_spur: the window holds {periods:.6f} reference periods, not a whole number")
+    side = int(round(periods))
+    carrier = side * int(round(ratio))
+    if carrier + side >= npts // 2:
+        raise MeasureError(f"spectrum_spur: {npts} points cannot resolve bin {carrier + side}")
+
+    uniform = np.linspace(start, end, npts, endpoint=False)
+    samples = np.interp(uniform, t, v)
+    if not np.ptp(samples) > 0:
+        raise MeasureError("spectrum_spur: the signal is flat over the window")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    if not spectrum[carrier] > 0:
+        raise MeasureError("spectrum_spur: no carrier at f0")
+    sideband = max(spectrum[carrier - side], spectrum[carrier + side])
+    return float(20 * math.log10(sideband / spectrum[carrier]))
+
+
+def stable_branch(th, g):
+    """(beta, lowest g, highest g) of the stable branch of the phase transfer function.
+
+    th holds n equal steps over one ring period and g the phase correction there (rad).
+    theta(k+1) = theta(k) + g(theta(k)) + 2 pi N alpha has a stable fixed point where
+    g = -2 pi N alpha and -2 < g' < 0. From a falling zero of g, the walk goes each way along the
+    samples (g unwrapped by 2 pi) while the slope stays in (-2, 0), and the branch's extremes
+    bound the lock range. beta is -g' at the zero, from the cubic through the four samples
+    around it."""
+    th, g = np.asarray(th, float), np.asarray(g, float)
+    finite("stable_branch", th, g)
+    n = len(th)
+    if g.shape != th.shape or th.ndim != 1 or n < 8:
+        raise MeasureError(f"stable_branch: need at least 8 phases with one g each ({th.shape}, {g.shape})")
+    step = 2 * math.pi / n
+    if not np.allclose(np.diff(th), step, rtol=1e-6, atol=1e-9):
+        raise MeasureError(f"stable_branch: the phases are not {n} equal steps over one period")
+
+    def unwrapped(value, reference):
+        while value - reference > math.pi:
+            value -= 2 * math.pi
+        while value - reference < -math.pi:
+            value += 2 * math.pi
+        return value
+
+    def walk(start, direction):
+        value, k = g[start], start
+        for _ in range(n - 1):
+            following = (k + direction) % n
+            next_value = unwrapped(g[following], value)
+            slope = (next_value - value) / (direction * step)
+            if not -2 < slope < 0:
+                break
+            value, k = next_value, following
+        return value
+
+    def slope_at_zero(k):
+        # four samples about the zero, unwrapped
+        local = np.array([unwrapped(g[(k + j) % n], g[k]) for j in (-1, 0, 1, 2)])
+        cubic = np.polyfit(np.arange(-1, 3) * step, local, 3)
+        roots = [r.real for r in np.roots(cubic) if abs(r.imag) < 1e-12 and -1e-12 <= r.real <= step + 1e-12]
+        if not roots:
+            return (local[2] - local[1]) / step
+        return float(np.polyval(np.polyder(cubic), min(roots, key=lambda r: abs(r - step / 2))))
+
+    falling = [k for k in range(n)
+               if g[k] > 0 >= g[(k + 1) % n] and g[k] - g[(k + 1) % n] < math.pi]
+    if not falling:
+        raise MeasureError("stable_branch: the phase transfer function has no falling zero")
+    stable = [k for k in falling if -2 < slope_at_zero(k) < 0]
+    if not stable:
+        slopes = ", ".join(f"{slope_at_zero(k):.3f}" for k in falling)
+        raise MeasureError(f"stable_branch: no stable zero: the falling zeros' slopes are {slopes}, "
+                           "none inside (-2, 0)")
+
+    # of several stable zeros, the one whose branch reaches furthest on its weaker side
+    k0 = max(stable, key=lambda k: min(-walk((k + 1) % n, +1), walk(k, -1)))
+    return float(-slope_at_zero(k0)), float(walk((k0 + 1) % n, +1)), float(walk(k0, -1))
+
+
+def pchip(x, y, xq):
+    """Monotone piecewise-cubic interpolation (Fritsch-Carlson) of y(x) at xq; x increasing."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    finite("pchip", x, y)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < 2:
+        raise MeasureError(f"pchip: need two or more points with one y each ({x.shape}, {y.shape})")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("pchip: x is not strictly increasing")
+    h, d = np.diff(x), np.diff(y) / np.diff(x)
+    m = np.zeros_like(y)
+    m[0], m[-1] = d[0], d[-1]
+    for k in range(1, len(x) - 1):
+        if d[k - 1] * d[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            m[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k])
+    xq = np.asarray(xq, float)
+    k = np.clip(np.searchsorted(x, xq) - 1, 0, len(x) - 2)
+    t = (xq - x[k]) / h[k]
+    h00, h10, h01, h11 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2
+    return h00 * y[k] + h10 * h[k] * m[k] + h01 * y[k + 1] + h11 * h[k] * m[k + 1]
+
+
+def split_for(xs, f, target):
+    """The split at which the frequency f(x) reaches target, by interpolation of x in ln f."""
+    xs, f = np.asarray(xs, float), np.asarray(f, float)
+    finite("split_for", xs, f, [target])
+    if xs.shape != f.shape or len(xs) < 2:
+        raise MeasureError(f"split_for: need two or more splits with one frequency each ({xs.shape}, {f.shape})")
+    if np.any(f <= 0) or target <= 0:
+        raise MeasureError("split_for: frequencies must be positive")
+    order = np.argsort(xs)
+    xs, f = xs[order], f[order]
+    steps = np.diff(f)
+    if not (np.all(steps < 0) or np.all(steps > 0)):
+        raise MeasureError(f"split_for: f is not monotonic in x ({', '.join(f'{v:.6g}' for v in f)})")
+    if not f.min() <= target <= f.max():
+        raise MeasureError(f"split_for: {target:.6g} lies outside the sampled {f.min():.6g} to {f.max():.6g}")
+    if steps[0] < 0:
+        xs, f = xs[::-1], f[::-1]
+    return float(pchip(np.log(f), xs, math.log(target)))
+
+
+def measures(text):
+    """{name: value} of the `name = value` lines that ngspice's meas and print wrote, less the
+    measures that ngspice reports as failed (a failed meas keeps its old value)."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]\S*)", text):
+        if not re.fullmatch(NUMBER, value):
+            raise MeasureError(f"measures: {name} = {value!r} is no number")
+        found[name.lower()] = float(value)
+    failed = re.findall(r"(?im)^\s*(?:Error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)", text)
+    for pair in failed:
+        found.pop((pair[0] or pair[1]).lower(), None)
+    return found
+
+
+DAC_CURRENTS = ("vsm", "vlm", "vsr", "vlr")
+
+
+def dac_currents(text, nops):
+    """[(isig_m, ilat_m, isig_r, ilat_r)] magnitudes (A) of the DAC map's nops operating points,
+    from its log: one block a code index, opened by the line `kidx K`."""
+    # echo writes one space after kidx, and ngspice's node tables pad the node name kidx with many
+    parts = re.split(r"(?m)^kidx (\S+)[ \t]*$", text)[1:]
+    labels, blocks = parts[0::2], parts[1::2]
+    if len(blocks) != nops:
+        raise MeasureError(f"dac_currents: the log holds {len(blocks)} of {nops} operating points")
+    rows = []
+    for k, (label, block) in enumerate(zip(labels, blocks)):
+        if label != str(k):
+            raise MeasureError(f"dac_currents: block {k} is labelled kidx {label}")
+        row = []
+        for source in DAC_CURRENTS:
+            line = re.search(rf"(?m)^\s*i\({source}\)\s*=\s*(\S*)\s*$", block)
+            if line is None:
+                raise MeasureError(f"dac_currents: code index {k} has no i({source})")
+            if not re.fullmatch(NUMBER, line.group(1)):
+                raise MeasureError(f"dac_currents: code index {k} gives i({source}) = {line.group(1)!r}")
+            row.append(abs(float(line.group(1))))
+        rows.append(tuple(row))
+    return rows

@@ -1,0 +1,72 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, spectrum_spur
+
+F0, FREF, N = 3.2e9, 100e6, 32
+START, END = 10e-9, 30e-9
+TIME = np.arange(0, 40e-9, 2e-12)
+
+
+def bessel(order, argument):
+    angle = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    return float(np.mean(np.cos(order * angle - argument * np.sin(angle))))
+
+
+@pytest.mark.parametrize("deviation", [0.1, 0.5])
+def test_sinusoidal_phase_modulation(deviation):
+    v = np.sin(2 * np.pi * F0 * TIME + deviation * np.sin(2 * np.pi * FREF * TIME + 0.3))
+    expected = 20 * math.log10(bessel(1, deviation) / bessel(0, deviation))
+    assert spectrum_spur(TIME, v, START, END, F0, FREF) == pytest.approx(expected, abs=0.2)
+
+
+def test_phase_sawtooth():
+    # the phase ramps by 2 pi N alpha in each reference period. 20 log10(N alpha) is -34.33 dBc,
+    # and this FFT of a real sine gives -34.03 dBc above the carrier and -34.64 dBc below it. The
+    # sawtooth's harmonics fall slowly and reach the sidebands from -f0 as well.
+    alpha = 6e-4
+    ramp = 2 * np.pi * N * alpha * (np.mod(TIME, 1 / FREF) * FREF - 0.5)
+    v = np.sin(2 * np.pi * F0 * TIME + ramp)
+    spur = spectrum_spur(TIME, v, START, END, F0, FREF)
+    assert spur == pytest.approx(-34.03, abs=0.02)
+    assert spur == pytest.approx(20 * math.log10(N * alpha), abs=0.35)
+
+
+@pytest.mark.parametrize("upper, lower", [(0.03, 0.01), (0.01, 0.03)])
+def test_larger_sideband_is_taken(upper, lower):
+    v = (np.cos(2 * np.pi * F0 * TIME) + upper * np.cos(2 * np.pi * (F0 + FREF) * TIME)
+         + lower * np.cos(2 * np.pi * (F0 - FREF) * TIME))
+    assert spectrum_spur(TIME, v, START, END, F0, FREF) == pytest.approx(20 * math.log10(0.03), abs=0.01)
+
+
+def test_flat_signal_raises():
+    with pytest.raises(MeasureError, match="flat"):
+        spectrum_spur(TIME, np.full(len(TIME), 1.2), START, END, F0, FREF)
+
+
+def test_non_finite_signal_raises():
+    v = np.sin(2 * np.pi * F0 * TIME)
+    v[12345] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        spectrum_spur(TIME, v, START, END, F0, FREF)
+
+
+def test_window_of_a_fractional_period_count_raises():
+    v = np.sin(2 * np.pi * F0 * TIME)
+    with pytest.raises(MeasureError, match="not a whole number"):
+        spectrum_spur(TIME, v, START, START + 2.5 / FREF, F0, FREF)
+    spectrum_spur(TIME, v, START, START + 2.00005 / FREF, F0, FREF)
+
+
+def test_window_outside_the_run_raises():
+    v = np.sin(2 * np.pi * F0 * TIME)
+    with pytest.raises(MeasureError, match="not inside"):
+        spectrum_spur(TIME, v, 30e-9, 50e-9, F0, FREF)
+
+
+def test_carrier_off_the_reference_grid_raises():
+    v = np.sin(2 * np.pi * F0 * TIME)
+    with pytest.raises(MeasureError, match="not a whole multiple"):
+        spectrum_spur(TIME, v, START, END, 3.25e9, FREF)
