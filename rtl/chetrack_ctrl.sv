@@ -1,21 +1,3 @@
-// chetrack_ctrl: chetrack's logic, clocked by the 100 MHz reference (first cut).
-//
-// Holds the register block (regs), the frequency-locked loop's code registers and tracking step
-// (fll) and the div_clk counter (freq_counter). The sequencer, band and fine search, trim, lock
-// detector and APB wrapper of the next issue plug in here: the search drives the fll's code
-// registers and the counter's window, the sequencer takes over the POWER register's outputs.
-// Until then the analog enables en_bias, en_main, en_out, inj_en and pw come straight from the
-// POWER register, and en_rep, en_mux, en_pre, sel come from the fll's tracking step.
-//
-// Ports:
-//   ref_clk        reference clock, 100 MHz (from refbuf); the only clock but for the counter
-//   rst_n          reset, active low: asserts asynchronously, releases on ref_clk (2 flops)
-//   div_clk        prescaler output, mux output / 32, 50% duty
-//   we, addr, wdata, rdata   register port (regs)
-//   band, fine_m, fine_r     DAC codes: shared band, main and replica fine words
-//   en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw   analog controls (VDDL CMOS)
-//   win, count, count_done   for the benches: the count window, the last count, its strobe
-
 `timescale 1ns / 1ps
 
 module chetrack_ctrl (
@@ -27,11 +9,12 @@ module chetrack_ctrl (
   input  logic [3:0]  addr,
   input  logic [31:0] wdata,
   output logic [31:0] rdata,
-  // to the DAC
+  // to the dac
   output logic [3:0]  band,
   output logic [11:0] fine_m,
   output logic [11:0] fine_r,
-  // to the analog blocks
+  output logic        ld,
+  // analog controls
   output logic        en_bias,
   output logic        en_main,
   output logic        en_rep,
@@ -41,13 +24,13 @@ module chetrack_ctrl (
   output logic        en_out,
   output logic        inj_en,
   output logic [1:0]  pw,
-  // for the benches
+  // bench observation
   output logic        win,
   output logic [15:0] count,
   output logic        count_done
 );
 
-  // ---- reset: asynchronous assertion, release synchronised to ref_clk ----
+  // reset release synchroniser
   logic rst_meta_n, rst_sync_n;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -58,13 +41,13 @@ module chetrack_ctrl (
       rst_sync_n <= rst_meta_n;
     end
 
-  // ---- registers ----
+  // registers
   logic [5:0]         n_mult;
   logic               enable, manual, preset_load, periodic_en, track_now, fault;
   logic [3:0]         preset_band;
   logic [11:0]        preset_fine_m, preset_fine_r, settle;
   logic signed [12:0] offset;
-  logic [9:0]         win32;
+  logic [11:0]        win8;
   logic [19:0]        period;
   logic               busy, step_done;
   logic [15:0]        last_count;
@@ -81,7 +64,7 @@ module chetrack_ctrl (
     .last_sign     (last_sign),
     .busy          (busy),
     .win           (win),
-    .fault_in      (1'b0),            // no search yet: nothing else raises a fault
+    .fault_in      (1'b0),
     .band          (band),
     .fine_m        (fine_m),
     .fine_r        (fine_r),
@@ -98,7 +81,7 @@ module chetrack_ctrl (
     .en_out        (en_out),
     .inj_en        (inj_en),
     .pw            (pw),
-    .win32         (win32),
+    .win8          (win8),
     .settle        (settle),
     .periodic_en   (periodic_en),
     .track_now     (track_now),
@@ -106,12 +89,12 @@ module chetrack_ctrl (
     .fault         (fault)
   );
 
-  // ---- frequency-locked loop: code registers and tracking step ----
+  // code registers and tracking step
   fll u_fll (
     .clk           (ref_clk),
     .rst_n         (rst_sync_n),
     .n_mult        (n_mult),
-    .win32         (win32),
+    .win8          (win8),
     .settle        (settle),
     .period        (period),
     .periodic_en   (periodic_en && enable),
@@ -127,6 +110,7 @@ module chetrack_ctrl (
     .band          (band),
     .fine_m        (fine_m),
     .fine_r        (fine_r),
+    .ld            (ld),
     .en_rep        (en_rep),
     .en_mux        (en_mux),
     .en_pre        (en_pre),
@@ -137,7 +121,7 @@ module chetrack_ctrl (
     .step_done     (step_done)
   );
 
-  // ---- div_clk counter ----
+  // div_clk counter
   freq_counter u_cnt (
     .ref_clk (ref_clk),
     .rst_n   (rst_sync_n),
@@ -147,7 +131,6 @@ module chetrack_ctrl (
     .done    (count_done)
   );
 
-  // manual and fault are read through regs; the sequencer of the next issue uses them.
   logic unused;
   assign unused = manual ^ fault ^ step_done;
 

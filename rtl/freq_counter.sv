@@ -1,35 +1,8 @@
-// freq_counter: counts both edges of the prescaler output over a window of reference cycles.
-//
-// div_clk is the mux output divided by 32 (50% duty), so a ring at N x fref gives N/32 div_clk
-// periods and N/16 edges per reference cycle. Two Gray-coded counters run in the div_clk domain,
-// one on each edge. Each is read into the ref_clk domain through a two-flop synchroniser (a Gray
-// value changes one bit per edge, so a sample is either the old or the new value, never a mix)
-// and converted to binary there. The count of a window is the difference of the samples at its
-// two ends, modulo 2^CW, summed over both counters.
-//
-// The window is the fll's win, a ref_clk register. win rises after edge k and falls after edge
-// k+W; the synchroniser samples taken at those two edges are compared, two cycles later when they
-// come out of the synchroniser (win is delayed by the same two flops). The count is therefore the
-// number of div_clk edges in [t_k, t_k+W): an edge coincident with the window's first reference
-// edge is counted, one coincident with its last is not. With W a multiple of 32 (design review
-// R14) a ring locked at N x fref puts its edges at the same phase at both ends, so the count is
-// exactly N x W / 16; an unlocked ring reads within one count of 2 x f_div x W x Tref.
-//
-// Ports:
-//   ref_clk   100 MHz reference clock, all outputs in its domain
-//   rst_n     reset, active low, asynchronous assertion; released synchronously to ref_clk by the
-//             top while the prescaler is off (en_pre resets to 0, so div_clk is held low)
-//   div_clk   prescaler output (the only use of div_clk in the logic)
-//   win       count window, high for W reference cycles (from the fll)
-//   count     edges counted in the last window, saturated at 65535
-//   done      one-cycle strobe with each new count, two reference cycles after win falls
-//
-// Width: each edge counter must not wrap inside one window. The longest window (win32 = 1023,
-// 327 us) at a 6 GHz mux input (the prescaler's top) is 61,380 edges of one kind: CW = 16 holds it.
-
 `timescale 1ns / 1ps
 
 module freq_counter #(
+  // An edge counter must not wrap inside a window. The longest window (32,760 cycles) at the
+  // prescaler's 6 GHz top holds 61,425 edges of one kind.
   parameter int CW = 16
 ) (
   input  logic        ref_clk,
@@ -51,7 +24,10 @@ module freq_counter #(
     return b;
   endfunction
 
-  // ---- div_clk domain: one counter on each edge, Gray code held in flops (glitch-free) ----
+  // div_clk domain, one counter on each edge
+  // The Gray word is held in flops, so that a sample taken mid-change reads the old or the new
+  // value and never a mix. rst_n releases while the prescaler is off (en_pre resets low and holds
+  // div_clk low), so that release needs no synchroniser on div_clk.
   logic [CW-1:0] bin_rise, gray_rise;
   logic [CW-1:0] bin_fall, gray_fall;
 
@@ -73,7 +49,7 @@ module freq_counter #(
       gray_fall <= bin2gray(bin_fall + 1'b1);
     end
 
-  // ---- ref_clk domain: two-flop synchronisers, window delayed to match ----
+  // synchronisers, window delayed to match
   logic [CW-1:0] sync_rise1, sync_rise2, sync_fall1, sync_fall2;
   logic          win_d1, win_d2;
 
@@ -94,11 +70,15 @@ module freq_counter #(
       win_d2     <= win_d1;
     end
 
-  logic [CW-1:0] now_rise, now_fall;    // counter values sampled two cycles ago, in binary
+  logic [CW-1:0] now_rise, now_fall;
   assign now_rise = gray2bin(sync_rise2);
   assign now_fall = gray2bin(sync_fall2);
 
-  // ---- window ends: difference of the samples, modulo 2^CW, both counters summed ----
+  // window ends, both counters summed
+  // The samples at the window's first and last reference edges are compared, so an edge on the
+  // first is counted and one on the last is not. A locked ring reads exactly N x W / 16 when that
+  // is an integer. When N x W / 32 is not an integer as well (W = 16 at odd N), the exact count
+  // also needs the prescaler's 50% duty. A half-integer N x W / 16 reads either neighbour.
   logic [CW-1:0] base_rise, base_fall;
   logic [CW-1:0] diff_rise, diff_fall;
   logic [CW:0]   total;
@@ -115,12 +95,12 @@ module freq_counter #(
       done      <= 1'b0;
     end else begin
       done <= 1'b0;
-      if (win_d1 && !win_d2) begin          // sample of the window's first edge
+      if (win_d1 && !win_d2) begin
         base_rise <= now_rise;
         base_fall <= now_fall;
       end
-      if (!win_d1 && win_d2) begin          // sample of the window's last edge
-        count <= (total > (CW+1)'(16'hFFFF)) ? 16'hFFFF : total[15:0];
+      if (!win_d1 && win_d2) begin
+        count <= (total > (CW+1)'(16'hFFFF)) ? 16'hFFFF : total[15:0];   // saturating
         done  <= 1'b1;
       end
     end

@@ -1,37 +1,9 @@
-// regs: chetrack's register block on a plain synchronous port (an APB wrapper sits on it later).
-//
-// Port: a write takes effect on the rising clk edge with we = 1 (addr, wdata); rdata is the
-// register at addr, combinational (valid in the same cycle, as APB's access phase needs).
-//
-// Map (word addresses; bits not listed read 0 and ignore writes):
-//   0 CTRL    [5:0] N (reset 32), [8] enable (reset 0).
-//             A write whose N lies outside 20..32 is refused whole (N and enable keep their
-//             values) and raises STATUS.fault (design review R13).
-//             enable: with TEST.periodic, lets periodic tracking run (the sequencer of the next
-//             issue starts calibration from it).
-//   1 MANUAL  [0] override, [7:4] band, [19:8] fine_m, [31:20] fine_r (reset 0, 8, 2048, 2048).
-//             A write with override = 1 loads band, fine_m and fine_r into the loop's code
-//             registers at once; tracking steps then move them from there.
-//   2 OFFSET  [12:0] signed fine_m - fine_r (reset 0); reads sign-extended.
-//   3 POWER   [0] en_bias, [1] en_main (main ring and DAC), [2] en_out, [3] inj_en, [5:4] pw
-//             (reset: en_bias 1, the rest 0: the bias and its 20 us of settling start with power-on,
-//             in parallel with the SoC's reset, so that calibration never waits for them)
-//             Manual power controls until the sequencer drives them.
-//   4 TEST    [9:0] win32, window length in 32-cycle blocks (reset 313 = 100.2 us; 0 is stored
-//             as 1), [23:12] settle, reference cycles from power-up to window (reset 200 = 2 us;
-//             0 acts as 1), [28] periodic enable (reset 0), [31] track-now (write 1: one
-//             tracking step at once; self-clearing, reads 0).
-//   5 PERIOD  [19:0] reference cycles between periodic steps (reset 100,000 = 1 ms).
-//   6 STATUS  read: [15:0] last count, [17:16] last step sign (01 up, 11 down, 00 hold),
-//             [20] step busy, [21] window open, [24] fault (sticky; write 1 to clear).
-//   7 CODES   read: the loop's codes, MANUAL's layout: [7:4] band, [19:8] fine_m, [31:20] fine_r.
-
 `timescale 1ns / 1ps
 
 module regs (
   input  logic               clk,
   input  logic               rst_n,
-  // register port
+  // register port, rdata combinational
   input  logic               we,
   input  logic [3:0]         addr,
   input  logic [31:0]        wdata,
@@ -41,7 +13,7 @@ module regs (
   input  logic [1:0]         last_sign,
   input  logic               busy,
   input  logic               win,
-  input  logic               fault_in,      // calibration failure (from the search, next issue)
+  input  logic               fault_in,
   input  logic [3:0]         band,
   input  logic [11:0]        fine_m,
   input  logic [11:0]        fine_r,
@@ -59,7 +31,7 @@ module regs (
   output logic               en_out,
   output logic               inj_en,
   output logic [1:0]         pw,
-  output logic [9:0]         win32,
+  output logic [11:0]        win8,
   output logic [11:0]        settle,
   output logic               periodic_en,
   output logic               track_now,
@@ -71,6 +43,7 @@ module regs (
                          A_TEST = 4'd4, A_PERIOD = 4'd5, A_STATUS = 4'd6, A_CODES  = 4'd7;
   localparam logic [5:0] N_MIN = 6'd20, N_MAX = 6'd32;
 
+  // writes
   logic n_ok;
   assign n_ok = (wdata[5:0] >= N_MIN) && (wdata[5:0] <= N_MAX);
 
@@ -84,12 +57,12 @@ module regs (
       preset_fine_m <= 12'd2048;
       preset_fine_r <= 12'd2048;
       offset        <= '0;
-      en_bias       <= 1'b1;
+      en_bias       <= 1'b1;                   // bias settles during the soc's own reset
       en_main       <= 1'b0;
       en_out        <= 1'b0;
       inj_en        <= 1'b0;
       pw            <= 2'd0;
-      win32         <= 10'd313;
+      win8          <= 12'd1250;
       settle        <= 12'd200;
       periodic_en   <= 1'b0;
       track_now     <= 1'b0;
@@ -106,7 +79,7 @@ module regs (
               n_mult <= wdata[5:0];
               enable <= wdata[8];
             end else
-              fault  <= 1'b1;                       // refused: N outside 20..32
+              fault  <= 1'b1;                       // N outside 20..32: refused whole
           A_MANUAL: begin
             manual        <= wdata[0];
             preset_band   <= wdata[7:4];
@@ -124,7 +97,7 @@ module regs (
             pw      <= wdata[5:4];
           end
           A_TEST: begin
-            win32       <= (wdata[9:0] == 10'd0) ? 10'd1 : wdata[9:0];
+            win8        <= (wdata[11:0] == 12'd0) ? 12'd1 : wdata[11:0];
             settle      <= wdata[23:12];
             periodic_en <= wdata[28];
             track_now   <= wdata[31];
@@ -137,8 +110,9 @@ module regs (
         endcase
     end
 
+  // reads
   logic [31:0] offset_sx;
-  assign offset_sx = 32'(offset);                    // sign-extended
+  assign offset_sx = 32'(offset);
 
   always_comb
     case (addr)
@@ -146,7 +120,7 @@ module regs (
       A_MANUAL: rdata = {preset_fine_r, preset_fine_m, preset_band, 3'd0, manual};
       A_OFFSET: rdata = offset_sx;
       A_POWER:  rdata = {26'd0, pw, inj_en, en_out, en_main, en_bias};
-      A_TEST:   rdata = {3'd0, periodic_en, 4'd0, settle, 2'd0, win32};
+      A_TEST:   rdata = {3'd0, periodic_en, 4'd0, settle, win8};
       A_PERIOD: rdata = {12'd0, period};
       A_STATUS: rdata = {7'd0, fault, 2'd0, win, busy, 2'd0, last_sign, last_count};
       A_CODES:  rdata = {fine_r, fine_m, band, 4'd0};

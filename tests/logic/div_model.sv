@@ -1,9 +1,3 @@
-// div_model: the prescaler output as the logic sees it, for the logic benches.
-// While en is high, a square wave of half period half_ns with its first rising edge delay_ns after
-// en rises (or after a restart); while en is low, held low (the prescaler's contract: en low turns
-// it off, div held low). Edge n lies at t0 + n x half_ns computed from absolute time, so rounding
-// to the time precision never accumulates. half_ns and delay_ns are set by the bench
-// (hierarchically); a restart event starts a new train with them.
 `timescale 1ns/1fs
 
 module div_model (
@@ -12,10 +6,12 @@ module div_model (
 );
   real  half_ns  = 5.0;
   real  delay_ns = 1.0;
+  real  duty     = 0.5;
   event restart;
-  int   edges = 0;                 // edges made, both kinds
+  int   edges = 0;
   real  last_edge_ns = 0.0;
 
+  // held low while en is low, as the prescaler holds it
   initial div_clk = 1'b0;
 
   always begin
@@ -26,8 +22,9 @@ module div_model (
         longint n;
         t0 = $realtime + delay_ns;
         n  = 0;
+        // each edge from absolute time, so rounding never accumulates
         forever begin
-          t = t0 + n * half_ns;
+          t = t0 + (n - n[0]) * half_ns + (n[0] ? 2.0 * duty * half_ns : 0.0);
           if (t > $realtime) #(t - $realtime);
           div_clk      = ~n[0];
           edges        = edges + 1;

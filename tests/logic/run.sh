@@ -1,14 +1,4 @@
 #!/usr/bin/env bash
-# run.sh: chetrack's logic benches (Icarus Verilog), optionally synthesis and the ngspice demo.
-#
-#   tests/logic/run.sh            the self-checking benches
-#   tests/logic/run.sh --synth    also Yosys synthesis of chetrack_ctrl (prints the cell count)
-#   tests/logic/run.sh --cosim    also benches/blocks/cosim_tb.sp in ngspice through d_cosim
-#
-# Prints each bench's PASS/FAIL lines and summary, then the figures failures, reset_unknown_bits
-# (and cells, cosim_count_err), and exits non-zero on any failure. Work files go to a temporary
-# folder (LOGIC_WORK to keep them). --cosim runs the deck with .param vddl = 1.2, or with the
-# header in SPICE_HEADER (a corner header that sets vddl) if given.
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -20,11 +10,11 @@ for a in "$@"; do
   case $a in
     --synth) do_synth=1 ;;
     --cosim) do_cosim=1 ;;
-    *) echo "usage: $0 [--synth] [--cosim]"; exit 2 ;;
+    *) echo "usage: $0 [--synth] [--cosim]   (LOGIC_WORK keeps the work files, SPICE_HEADER sets the cosim corner)"; exit 2 ;;
   esac
 done
 
-benches="tb_freq_counter tb_fll tb_regs tb_reset"
+benches="tb_freq_counter tb_fll tb_regs tb_ld tb_reset"
 failures=0
 unknown_bits=-1
 
@@ -74,9 +64,10 @@ fi
 if [ $do_cosim -eq 1 ]; then
   cdir="$work/cosim"
   mkdir -p "$cdir"
-  # the deck's header names these values
+  # the deck's header names these values. WIN32 and WIN8 are both set, so the window is
+  # 16 cycles whichever name the wrapper reads.
   (cd "$root" && iverilog -g2012 -o "$cdir/ctrl.vvp" -DN=32 -DPRESET_BAND=8 -DPRESET_FINE_M=2048 \
-     -DPRESET_FINE_R=2048 -DOFFSET=0 -DWIN32=2 -DSETTLE=20 -DTRACK_AT=20 -DINJ_EN=1 -DPW=2 \
+     -DPRESET_FINE_R=2048 -DOFFSET=0 -DWIN32=2 -DWIN8=2 -DSETTLE=20 -DTRACK_AT=20 -DINJ_EN=1 -DPW=2 \
      benches/loop_ctrl.sv rtl/*.sv) || { echo "FAIL cosim build"; exit 1; }
   {
     echo "* run cosim_tb"

@@ -1,15 +1,3 @@
-// tb_freq_counter: the div_clk counter against a model of the edges it must count.
-//
-// For every case the bench opens windows of W reference cycles (win high from reference edge k
-// to edge k+W, as the fll drives it) and checks the count against two things:
-//   model  the div_clk edges the bench itself made in [t_k, t_k+W) (an edge on the window's first
-//          reference edge belongs to it, one on its last does not): must be equal, every window;
-//   ideal  2 x f_div x W x Tref: a ring locked at N x fref must give exactly N x W / 16 in every
-//          window; an unlocked one must lie within one count.
-// Cases: N = 20, 21, 31, 32; W = 32 and 64; div_clk phases from coincident with the reference
-// edges to 0.91 of a half period; offsets of -2.1e-3 to +1.3e-2 and an unrelated 2.4567 GHz;
-// the 100 us tracking window at N = 32 and the longest window (win32 = 1023) at N = 32; windows
-// one reference cycle apart.
 `timescale 1ns/1fs
 
 module tb_freq_counter;
@@ -38,7 +26,7 @@ module tb_freq_counter;
     .done    (done)
   );
 
-  // every div_clk edge, as simulated
+  // div_clk edges as simulated
   real edge_t[$];
   always @(div_clk) edge_t.push_back($realtime);
 
@@ -48,7 +36,7 @@ module tb_freq_counter;
     return n;
   endfunction
 
-  // set the div_clk train: frequency and the delay of its first rising edge
+  // div_clk frequency and first rising edge
   task automatic set_div(input real f_hz, input real delay_ns);
     u_div.half_ns  = 0.5e9 / f_hz;
     u_div.delay_ns = delay_ns;
@@ -56,7 +44,7 @@ module tb_freq_counter;
     repeat (3) @(posedge ref_clk);
   endtask
 
-  // one window of w cycles; returns the count and the window's reference edge times
+  // one window of w cycles, as the fll drives it
   task automatic window(input int w, output int cnt, output real t_a, output real t_b);
     @(posedge ref_clk);
     t_a = $realtime;
@@ -68,7 +56,9 @@ module tb_freq_counter;
     cnt = count;
   endtask
 
-  // n_win windows, each checked against the model and the ideal count
+  // windows against the edge model and the ideal count
+  // An edge on the window's first reference edge belongs to it, one on its last does not. A
+  // locked case must read the ideal count exactly, an unlocked one within one count.
   task automatic run_case(input string name, input real f_hz, input real delay_ns, input int w,
                           input int n_win, input bit locked, input int gap = 3);
     int  cnt, m;
@@ -101,6 +91,7 @@ module tb_freq_counter;
   int  w_list[2] = '{32, 64};
   real ph_list[4] = '{0.0, 0.37, 0.5, 0.91};   // first edge, in half periods after a ref edge
   real eps_list[3] = '{3.7e-3, -2.1e-3, 1.3e-2};
+  int  w_short[3] = '{8, 16, 24};
 
   initial begin
     real f, half;
@@ -108,16 +99,47 @@ module tb_freq_counter;
     rst_n <= 1'b1;
     repeat (2) @(posedge ref_clk);
 
-    // locked rings: exact N x W / 16 in every window, at several phases
+    // locked, multiples of 32 cycles: exact at any N
     foreach (n_list[i]) foreach (w_list[j]) foreach (ph_list[k]) begin
       f    = n_list[i] * 1.0e8 / 32.0;
       half = 0.5e9 / f;
-      // delay from the next reference edge: the bench's set_div starts just after one
       run_case($sformatf("locked N=%0d W=%0d phase=%.2f", n_list[i], w_list[j], ph_list[k]),
                f, TREF * 1 + ph_list[k] * half, w_list[j], 4, 1);
     end
 
-    // unlocked rings: within one count, equal to the model
+    // locked, 8 to 24 cycles: exact where N x W / 16 is whole, else within one count
+    foreach (n_list[i]) foreach (w_short[j]) foreach (ph_list[k]) begin
+      f    = n_list[i] * 1.0e8 / 32.0;
+      half = 0.5e9 / f;
+      run_case($sformatf("locked N=%0d W=%0d phase=%.2f", n_list[i], w_short[j], ph_list[k]),
+               f, TREF * 1 + ph_list[k] * half, w_short[j], 4, (n_list[i] * w_short[j]) % 16 == 0);
+    end
+
+    // duty 0.47: W = 32 stays exact at N = 21, W = 16 reads 20 to 22 with the phase
+    u_div.duty = 0.47;
+    begin
+      int  cnt, lo = 99, hi = 0;
+      real t_a, t_b;
+      bit  ok = 1;
+      f    = 21 * 1.0e8 / 32.0;
+      half = 0.5e9 / f;
+      for (int k = 0; k < 64; k++) begin
+        set_div(f, TREF + k / 32.0 * half);
+        window(16, cnt, t_a, t_b);
+        if (cnt != model_count(t_a, t_b)) ok = 0;
+        lo = (cnt < lo) ? cnt : lo;
+        hi = (cnt > hi) ? cnt : hi;
+        repeat (2) @(posedge ref_clk);
+        window(32, cnt, t_a, t_b);
+        if (cnt != model_count(t_a, t_b) || cnt != 42) ok = 0;
+        edge_t.delete();
+      end
+      check(ok && lo >= 20 && hi <= 22 && hi - lo >= 1, "duty 0.47 locked N=21 W=16 and W=32",
+            $sformatf("(64 phases over a period: W = 16 reads %0d to %0d, W = 32 reads 42)", lo, hi));
+    end
+    u_div.duty = 0.5;
+
+    // unlocked
     foreach (n_list[i]) foreach (eps_list[j]) begin
       f = n_list[i] * 1.0e8 / 32.0 * (1.0 + eps_list[j]);
       run_case($sformatf("offset N=%0d eps=%+.4f W=64", n_list[i], eps_list[j]),
@@ -129,10 +151,21 @@ module tb_freq_counter;
     // windows one reference cycle apart
     run_case("locked N=21 W=32 gap=1", 21 * 1.0e8 / 32.0, 4.1, 32, 4, 1, 1);
 
-    // the tracking window (win32 = 313) and the longest (win32 = 1023, count 65,472)
-    run_case("locked N=32 W=32x313", 3.2e9 / 32.0, 2.2, 32 * 313, 2, 1);
-    run_case("locked N=20 W=32x313", 2.0e9 / 32.0, 2.2, 32 * 313, 2, 1);
-    run_case("locked N=32 W=32x1023", 3.2e9 / 32.0, 2.2, 32 * 1023, 1, 1);
+    // the tracking window (win8 = 1250) and the longest (win8 = 4095, count 65,520)
+    run_case("locked N=32 W=10000", 3.2e9 / 32.0, 2.2, 10000, 2, 1);
+    run_case("locked N=21 W=10000", 2.1e9 / 32.0, 2.2, 10000, 2, 1);
+    run_case("locked N=20 W=10000", 2.0e9 / 32.0, 2.2, 10000, 2, 1);
+    run_case("locked N=32 W=32760", 3.2e9 / 32.0, 2.2, 32760, 1, 1);
+    begin
+      int  cnt, m;
+      real t_a, t_b;
+      set_div(6.0e9 / 32.0, 2.2);
+      window(32760, cnt, t_a, t_b);
+      m = model_count(t_a, t_b);
+      check(cnt == 65535 && m > 65535, "6GHz W=32760 saturates",
+            $sformatf("(count %0d, model %0d)", cnt, m));
+      edge_t.delete();
+    end
 
     summary("tb_freq_counter");
   end

@@ -1,7 +1,3 @@
-// tb_util.svh: checking helpers shared by the logic benches (included inside a bench module).
-// Each check prints one PASS or FAIL line; summary() prints the totals and ends the run, with
-// $fatal on any failure so that vvp's exit status is non-zero.
-
 int n_pass = 0;
 int n_fail = 0;
 
@@ -15,6 +11,7 @@ task automatic check(input bit ok, input string name, input string detail = "");
   end
 endtask
 
+// $fatal on a failure, so that vvp exits non-zero
 task automatic summary(input string bench);
   $display("SUMMARY %s passed = %0d failed = %0d", bench, n_pass, n_fail);
   if (n_fail != 0) $fatal(1, "%s: %0d checks failed", bench, n_fail);
