@@ -52,12 +52,12 @@ class Bench:
                 if line.lower().startswith((".lib", ".include")):
                     print(f"# model file: {line.strip()}")
 
-    def deck(self, name, body, title=None):
+    def deck(self, name, body, title=None, netlist=None):
         """Write a deck into the run folder: header, cells, the analog top, then the body."""
         path = os.path.join(self.dir, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(f"* {title or name}: {self.name} bench at {self.corner}\n")
-            handle.write(f'.include "{self.header}"\n.include "{self.netlist}"\n.include "{TOP}"\n')
+            handle.write(f'.include "{self.header}"\n.include "{netlist or self.netlist}"\n.include "{TOP}"\n')
             handle.write(body.strip() + "\n.end\n")
         return path
 
@@ -91,11 +91,11 @@ class Bench:
         ns = self.bias_nodesets()
         return "\n".join(f".nodeset v({p}.{n})={v:.9g}" for p in paths for n, v in ns.items()) + "\n"
 
-    def run(self, name, body, title=None, timeout=3600, nodeset=True):
+    def run(self, name, body, title=None, timeout=3600, nodeset=True, netlist=None):
         """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error."""
         if nodeset:
             body = self.nodesets(body) + body
-        path = self.deck(name, body, title)
+        path = self.deck(name, body, title, netlist)
         log = os.path.join(self.dir, f"{name}.log")
         err = os.path.join(self.dir, f"{name}.err")
         before = os.times()
@@ -118,6 +118,24 @@ class Bench:
             sys.exit(f"{self.name}: ngspice failed on {name} (exit {done.returncode}): "
                      + "; ".join(bad[:3]) + f"; see {log}")
         return text
+
+    def heatless_nodesets(self, name, body):
+        """.nodeset lines from the deck's operating point solved with every npn13G2's self-heating
+        off. With mismatch, the kit's thermal node can stop the operating point outright (NaN in
+        its temperature limiting function); started from this solution it converges."""
+        path = os.path.join(self.dir, "cells_heatless.spice")
+        if not os.path.exists(path):
+            with open(self.netlist) as handle:
+                text = handle.read()
+            text = re.sub(r"(?im)^(x\S*\s[^\n]*\snpn13g2\b[^\n]*?)(\s+selft=\S+)?\s*$", r"\1 selft=0", text)
+            with open(path, "w") as handle:
+                handle.write(text)
+        text = self.run(name, body + "\n.control\nop\nprint all\n.endc\n", "operating point without self-heating",
+                        netlist=path)
+        found = re.findall(r"(?m)^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", text)
+        if len(found) < 20:
+            sys.exit(f"{self.name}: the operating point without self-heating gave {len(found)} nodes; see {name}.log")
+        return "\n".join(f".nodeset v({n})={v}" for n, v in found) + "\n"
 
     def path(self, name):
         return os.path.join(self.dir, name)

@@ -15,6 +15,7 @@ ring_freqs: transients of the two rings on ideal inputs equal to the DAC's curre
   the top (the mux behind both oa buffers, wire estimates, 26 fF on ob), give f at given splits.
 """
 
+import os
 import re
 import sys
 
@@ -230,8 +231,26 @@ def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP, settle=None,
     it = dmap.itot
     points = [(it * (1 - x), it * x, it * (1 - x), it * x) for x in xs]
     replica = bool(b.seed)
-    text = b.run(name, rings_deck(b, dmap, tran_runs(points, tstop, extra, replica, name, tmax), replica), "f against the split")
-    got = measures(text)
+    if replica:
+        # a deck a point, each started from its own operating point without self-heating
+        got = {}
+        for k, point in enumerate(points):
+            runs = tran_runs([point], tstop, [extra[k]] if extra else "", replica, f"{name}{k}_", tmax)
+            currents = runs.split("\n")[2:6]
+            fixed = rings_deck(b, dmap, "", replica).replace(".control\n", "")
+            fixed = fixed[:fixed.rindex(".endc")]
+            for line in currents:
+                _, source, value = line.split()
+                fixed = re.sub(rf"(?m)^{source} (\S+) (\S+) \S+$", rf"{source} \1 \2 {value[3:]}", fixed)
+            ns = b.heatless_nodesets(f"{name}{k}_op", fixed)
+            text = b.run(f"{name}{k}", ns + rings_deck(b, dmap, runs, replica), "f against the split, one point")
+            if k == 0:
+                got = measures(text)
+            os.replace(b.path(f"{name}{k}_0.dat"), b.path(f"{name}{k}.dat"))
+    else:
+        text = b.run(name, rings_deck(b, dmap, tran_runs(points, tstop, extra, replica, name, tmax), replica),
+                     "f against the split")
+        got = measures(text)
     f_m, f_r = [], []
     for k in range(len(xs)):
         w = edges.read_wrdata(b.path(f"{name}{k}.dat"))

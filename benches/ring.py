@@ -18,10 +18,14 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Bench  # noqa: E402
+from common import Bench, plain_deck  # noqa: E402
+import edges  # noqa: E402
 import maps  # noqa: E402
 
 NPOINTS = 9
+DRIFT_STEP = 25.0              # C, towards the inside of -40 to 125 C
+PUSH_STEP = 0.05               # V at the package pin
+FIX_STOP, FIX_FROM = "18n", 12e-9   # the ring's frequency is within 0.01 % of its final value from 12 ns
 
 
 def main():
@@ -63,7 +67,39 @@ def main():
     b.figure("fine_gain_ppm_lsb", float(abs(slope) * dmap.lsb * 1e6))
     b.figure("r4_fdelta_ppm", float((f_mux.max() - f_mux.min()) / f_mux.mean() * 1e6))
     np.savez(b.path("ring_map.npz"), xs=xs, f_m=f_m, f_r=f_r, fbm=fbm, fbr=fbr)
+    if not b.seed:
+        drift_and_pushing(b, dmap, maps.split_for(xs, f_m, 3.2e9))
     b.done()
+
+
+def drift_and_pushing(b, dmap, x32):
+    """The main at a fixed code near 3.2 GHz with bias and DAC: f at the corner, 25 C further
+    inside the temperature range, and 50 mV either side of vdd at the package pin."""
+    band, word = dmap.code_for("m", x32)
+    t_other = b.temp + DRIFT_STEP if b.temp + DRIFT_STEP <= 125 else b.temp - DRIFT_STEP
+    runs = [("nominal", ""), ("vcc_up", f"alter vvcc dc={b.vdd + PUSH_STEP}"),
+            ("vcc_down", f"alter vvcc dc={b.vdd - PUSH_STEP}"),
+            ("warmer" if t_other > b.temp else "cooler", f"alter vvcc dc={b.vdd}\noption temp={t_other}")]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for k, (_, change) in enumerate(runs):
+        control += [change, f"tran {maps.TMAX} {FIX_STOP} 0 {maps.TMAX}", f"wrdata fixed{k}.dat v(oap_m) v(oan_m)"]
+    body = plain_deck("ring_fixed", band=band, fine=word) + ".control\n" + "\n".join(c for c in control if c) + "\n.endc\n"
+    b.run("fixed", body, "the main at a fixed code: drift and pushing")
+    freqs = []
+    for k, (name, _) in enumerate(runs):
+        w = edges.read_wrdata(b.path(f"fixed{k}.dat"))
+        freqs.append(maps.frequency(w["time"], w["v(oap_m)"] - w["v(oan_m)"], FIX_FROM))
+        b.figure(f"f_{name}_ghz", freqs[-1] / 1e9, "{:.7g}")
+    if not np.all(np.isfinite(freqs)):
+        sys.exit("ring: the main did not run at its fixed code")
+    b.figure("fixed_band", band)
+    b.figure("fixed_fine", word)
+    drift = (freqs[3] - freqs[0]) / freqs[0] / (t_other - b.temp) * 1e6
+    push = (freqs[1] - freqs[2]) / freqs[0] / (2 * PUSH_STEP * 1e3) * 1e6
+    b.figure("drift_signed_ppm_c", drift)
+    b.figure("drift_ppm_c", abs(drift))
+    b.figure("pushing_signed_ppm_mv", push)
+    b.figure("pushing_ppm_mv", abs(push))
 
 
 if __name__ == "__main__":

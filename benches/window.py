@@ -1,0 +1,166 @@
+"""Window bench: the whole top locked, the logic in d_cosim runs one tracking step.
+
+The deck is benches/window_top.sp and the logic's bench-side wrapper benches/window_ctrl.sv,
+built with Verilator. This driver picks the codes, builds the logic, runs and measures.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import ROOT, Bench, measures, plain_deck  # noqa: E402
+import edges  # noqa: E402
+import maps  # noqa: E402
+import stress  # noqa: E402
+
+N = 32
+TMAX = "12.5p"
+T1 = 1e-9
+WIN8, SETTLE, TRACK_AT, PW = 1, 4, 10, 2
+REPLICA_COUNTS = -1.5           # the replica's preset, in counts of the window
+NEDGES = 34                     # to five edges after the step's load strobe
+BEFORE = range(6, 11)           # locked, before the track-now strobe
+# chetrack_ctrl synthesises to about 2,300 generic cells with about 400 flip-flops: at 100 MHz
+# and 1.2 V, 1.5 fF a cell at activity 0.5 gives 0.25 mW and 2 fF of clock pin a flip-flop 0.11 mW
+LOGIC_MW = 0.36
+
+
+def codes_for(b):
+    """The main on a unary carry of its fine word near 3.2 GHz, the replica 1.5 counts slow, and
+    the reference that puts the main at N fref."""
+    dmap = maps.DacMap(b)
+    xlo, xhi = dmap.span()
+    xs = list(np.linspace(xlo, xhi, 5))
+    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "law", tmax=TMAX)
+    lnf = maps.pchip(xs, np.log(f_m), dmap.x["m"])              # ln f at every band and word
+    best = None
+    for band in range(16):
+        for word in (512 * k - 1 for k in range(1, 8)):
+            err = abs(lnf[band, word] - math.log(3.2e9))
+            if best is None or err < best[0]:
+                best = (err, band, word)
+    _, band, word_m = best
+    target_r = lnf[band, word_m] + math.log(1 + REPLICA_COUNTS * 16 / (N * 8 * WIN8))
+    word_r = int(np.argmin(np.abs(lnf[band] - target_r)))
+    codes = {"band": band, "m": word_m, "r": word_r}
+
+    # the main's own frequency at that code, in the whole top, injection off, at this step
+    tstop = 18e-9
+    cal = plain_deck("loop_lock", band=band, fine_m=word_m, fine_m2=word_m, fine_r=word_r, pw=PW, inj=0,
+                     kstep=1, ncyc=2, t1="30n", tmax=TMAX, tstop=f"{tstop:.4g}")
+    b.run("cal", cal, "the main's frequency at its preset code, injection off")
+    w = edges.read_wrdata(b.path("loop.dat"))
+    rise = edges.clean_rising(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"])
+    rise = rise[rise > 8e-9]
+    if len(rise) < 10:
+        sys.exit("window: the main did not run in the calibration")
+    f_main = (len(rise) - 1) / (rise[-1] - rise[0])
+    return codes, f_main / N
+
+
+def build_logic(b, codes):
+    source = b.path("window_ctrl.v")
+    with open(source, "w") as out:
+        for name in ["benches/window_ctrl.sv"] + sorted(f"rtl/{f}" for f in os.listdir(os.path.join(ROOT, "rtl"))
+                                                        if f.endswith(".sv")):
+            with open(os.path.join(ROOT, name)) as handle:
+                out.write(handle.read() + "\n")
+    defines = {"N": N, "PRESET_BAND": codes["band"], "PRESET_FINE_M": codes["m"], "PRESET_FINE_R": codes["r"],
+               "OFFSET": codes["m"] - codes["r"], "WIN8": WIN8, "SETTLE": SETTLE, "TRACK_AT": TRACK_AT, "PW": PW}
+    script = shutil.which("vlnggen") or "/usr/local/share/ngspice/scripts/vlnggen"
+    cmd = ["ngspice", script, "--"] + [f"-D{k}={v}" for k, v in defines.items()] + ["window_ctrl.v"]
+    done = subprocess.run(cmd, cwd=b.dir, capture_output=True, text=True)
+    if done.returncode or not os.path.exists(b.path("window_ctrl.so")):
+        sys.exit("window: the logic did not build with Verilator:\n" + done.stdout[-2000:] + done.stderr[-2000:])
+
+
+def main():
+    b = Bench("window")
+    codes, fref = codes_for(b)
+    for key, value in codes.items():
+        b.figure(f"preset_{key}", value)
+    b.figure("fref_mhz", fref / 1e6, "{:.7g}")
+    build_logic(b, codes)
+    tstop = T1 + (NEDGES - 0.5) / fref
+    body = plain_deck("window_top", fref=f"{fref:.9g}", t1=f"{T1:.4g}", tmax=TMAX, tstop=f"{tstop:.6g}")
+    with open(b.netlist) as handle, open(os.path.join(ROOT, "top", "chetrack_analog.sp")) as top:
+        subs = stress.subcircuits(handle.read(), top.read(), body)
+    tops = [line.split() for line in stress._cards(body) if line[:1] in "Xx"]
+    devs = stress.devices(subs, tops)
+    lines, table = stress.measures(devs)
+    body = body.replace(".endc", "\n".join(lines) + "\n.endc")
+    text = b.run("window", body, "one tracking step in lock, the logic in d_cosim", timeout=3600)
+    report(b, text, fref, table, len(devs))
+    b.done()
+
+
+def report(b, text, fref, table, ndevs):
+    w = edges.read_wrdata(b.path("window.dat"))
+    t = w["time"]
+    b.figure("sim_ns", float(t[-1] * 1e9))
+    t0 = 1 / (N * fref)
+    ref_edges = np.array([T1 + k / fref for k in range(NEDGES)])
+    rise = edges.clean_rising(t, w["v(outp)"] - w["v(outn)"])
+    phases = edges.edge_phases(ref_edges, rise, t0)
+    if len(phases) < NEDGES:
+        sys.exit(f"window: {len(phases)} edge phases of {NEDGES}: the output stopped")
+    for k, p in enumerate(phases):
+        print(f"# edge {k} phase {p * 1e12:.2f} ps")
+    before = float(np.mean(phases[list(BEFORE)]))
+    if np.ptp(phases[list(BEFORE)]) > 2e-12:
+        sys.exit(f"window: the main is not locked before the window ({np.ptp(phases[list(BEFORE)]) * 1e12:.1f} ps)")
+    after = phases[BEFORE[-1] + 1:]
+    b.figure("window_disturb_ps", float(np.max(np.abs(after - before)) * 1e12))
+    b.figure("window_end_ps", float((np.mean(phases[-3:]) - before) * 1e12))
+
+    # the logic's count against ngspice's own count of the same div edges
+    found = re.findall(r"logic_count = (\d+) fine_r_before = (\d+) fine_r_after = (\d+) "
+                       r"fine_m_before = (\d+) fine_m_after = (\d+)", text)
+    if len(found) != 1:
+        sys.exit(f"window: the logic printed {len(found)} counts, not one")
+    lcount, r0, r1, m0, m1 = (int(v) for v in found[0])
+    vh = b.vddl / 2
+    win = w["v(win)"]
+    t_on, t_off = edges.crossings(t, win, vh), edges.crossings(t, win, vh, rising=False)
+    if len(t_on) != 1 or len(t_off) != 1:
+        sys.exit("window: no single window in the run")
+    ref_rise = edges.crossings(t, w["v(ref)"], vh)
+    ta = ref_rise[ref_rise <= t_on[0]].max()
+    tb = ref_rise[ref_rise <= t_off[0]].max()
+    div = w["v(div)"]
+    div_edges = np.concatenate([edges.crossings(t, div, vh), edges.crossings(t, div, vh, rising=False)])
+    ng_count = int(np.sum((div_edges >= ta) & (div_edges < tb)))
+    target = N * 8 * WIN8 / 16
+    b.figure("logic_count", lcount)
+    b.figure("ngspice_count", ng_count)
+    b.figure("fll_count_err", abs(lcount - ng_count))
+    b.figure("replica_counts_off", ng_count - target)
+    wanted = 1 if ng_count < target else -1 if ng_count > target else 0
+    b.figure("fll_sign_ok", float(wanted != 0 and r1 - r0 == wanted and m1 - m0 == wanted))
+    b.figure("main_word_before", m0)
+    b.figure("main_word_after", m1)
+
+    over, worst = stress.judge(measures(text), table)
+    print(f"# stress: {ndevs} devices checked; the closest to its limit: {worst[1]}")
+    b.figure("stress_violations", over)
+    b.figure("stress_margin_v", -worst[0])
+
+    def power(t_a, t_b):
+        s = (t >= t_a) & (t <= t_b)
+        return b.vdd * abs(np.mean(w["i(vvcc)"][s])) + b.vddl * abs(np.mean(w["i(vvddl)"][s]))
+    p_off = power(ref_edges[BEFORE[0]], ref_edges[BEFORE[-1]])
+    p_on = power(ta, tb)
+    b.figure("power_off_mw", p_off * 1e3)
+    b.figure("power_on_mw", p_on * 1e3)
+    b.figure("power_logic_est_mw", LOGIC_MW)
+    b.figure("power_mw", (0.102 * p_on + 0.898 * p_off) * 1e3 + LOGIC_MW)
+
+
+if __name__ == "__main__":
+    main()

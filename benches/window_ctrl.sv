@@ -1,0 +1,124 @@
+// bench-side wrapper of chetrack_ctrl for the window bench, run in ngspice through d_cosim
+// (Verilator: cat benches/window_ctrl.sv rtl/*.sv > window_ctrl.v; ngspice vlnggen -- -DN=32 ...
+// window_ctrl.v). It plays the SoC: reset, the register writes, and one track-now strobe.
+// Until the logic is programmed the outputs show the programmed values themselves, so the main
+// runs and locks from the first reference edge instead of ten cycles later.
+
+`timescale 1ns / 1ps
+
+`ifndef N
+  `define N 32
+`endif
+`ifndef PRESET_BAND
+  `define PRESET_BAND 8
+`endif
+`ifndef PRESET_FINE_M
+  `define PRESET_FINE_M 2048
+`endif
+`ifndef PRESET_FINE_R
+  `define PRESET_FINE_R 2048
+`endif
+`ifndef OFFSET
+  `define OFFSET 0
+`endif
+`ifndef WIN8
+  `define WIN8 1
+`endif
+`ifndef SETTLE
+  `define SETTLE 4
+`endif
+`ifndef TRACK_AT
+  `define TRACK_AT 10
+`endif
+`ifndef PW
+  `define PW 2
+`endif
+
+module window_ctrl (
+  input  logic [1:0]  din,          // {div_clk, ref_clk}
+  output logic [11:0] dout_ctrl,    // {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw[1:0], win, ld}
+  output logic [27:0] dout_code     // {band[3:0], fine_m[11:0], fine_r[11:0]}
+);
+
+  localparam int LIVE_AT = 10;
+  localparam logic [3:0] A_CTRL = 4'd0, A_MANUAL = 4'd1, A_OFFSET = 4'd2, A_POWER = 4'd3, A_TEST = 4'd4;
+  localparam logic [31:0] W_CTRL   = {23'd0, 1'b1, 2'd0, 6'(`N)};
+  localparam logic [31:0] W_MANUAL = {12'(`PRESET_FINE_R), 12'(`PRESET_FINE_M), 4'(`PRESET_BAND), 3'd0, 1'b1};
+  localparam logic [31:0] W_OFFSET = 32'(`OFFSET);
+  localparam logic [31:0] W_POWER  = {26'd0, 2'(`PW), 1'b1, 1'b1, 1'b1, 1'b1};
+  localparam logic [31:0] W_TEST   = {3'd0, 1'b0, 4'd0, 12'(`SETTLE), 12'(`WIN8)};
+
+  logic ref_clk, div_clk;
+  assign ref_clk = din[0];
+  assign div_clk = din[1];
+
+  // soc side
+  logic [31:0] cyc = 32'd0;
+  always_ff @(posedge ref_clk) if (cyc != 32'hFFFF_FFFF) cyc <= cyc + 1;
+
+  logic        rst_n, we, live;
+  logic [3:0]  addr;
+  logic [31:0] wdata, rdata;
+  assign rst_n = (cyc >= 2);
+  assign live  = (cyc >= LIVE_AT);
+
+  always_comb begin
+    we    = 1'b1;
+    addr  = 4'd0;
+    wdata = 32'd0;
+    case (cyc)
+      32'd4:   begin addr = A_MANUAL; wdata = W_MANUAL; end
+      32'd5:   begin addr = A_POWER;  wdata = W_POWER;  end
+      32'd6:   begin addr = A_OFFSET; wdata = W_OFFSET; end
+      32'd7:   begin addr = A_CTRL;   wdata = W_CTRL;   end
+      32'd8:   begin addr = A_TEST;   wdata = W_TEST;   end
+      32'(`TRACK_AT): begin addr = A_TEST; wdata = W_TEST | 32'h8000_0000; end
+      default: we = 1'b0;
+    endcase
+  end
+
+  // the logic
+  logic [3:0]  band;
+  logic [11:0] fine_m, fine_r;
+  logic        ld, en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, win, count_done;
+  logic [1:0]  pw;
+  logic [15:0] count;
+
+  chetrack_ctrl u_ctrl (
+    .ref_clk (ref_clk), .rst_n (rst_n), .div_clk (div_clk),
+    .we (we), .addr (addr), .wdata (wdata), .rdata (rdata),
+    .band (band), .fine_m (fine_m), .fine_r (fine_r), .ld (ld),
+    .en_bias (en_bias), .en_main (en_main), .en_rep (en_rep), .en_mux (en_mux), .sel (sel),
+    .en_pre (en_pre), .en_out (en_out), .inj_en (inj_en), .pw (pw),
+    .win (win), .count (count), .count_done (count_done)
+  );
+
+  // programmed values until the logic holds them
+  assign dout_ctrl = live ? {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win, ld}
+                          : {1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 2'(`PW), 1'b0, 1'b1};
+  assign dout_code = live ? {band, fine_m, fine_r}
+                          : {4'(`PRESET_BAND), 12'(`PRESET_FINE_M), 12'(`PRESET_FINE_R)};
+
+  // the logic's count, into the ngspice log
+  logic [15:0] cnt_q = 16'd0;
+  logic [11:0] fr_before = 12'd0, fm_before = 12'd0;
+  logic [3:0]  print_in = 4'd0;
+
+  always @(posedge ref_clk) begin
+    if (count_done) begin
+      cnt_q     <= count;
+      fr_before <= fine_r;
+      fm_before <= fine_m;
+      print_in  <= 4'd6;
+    end else if (print_in != 4'd0) begin
+      print_in <= print_in - 4'd1;
+      if (print_in == 4'd1)
+        $display("logic_count = %0d fine_r_before = %0d fine_r_after = %0d fine_m_before = %0d fine_m_after = %0d",
+                 cnt_q, fr_before, fine_r, fm_before, fine_m);
+    end
+  end
+
+  logic unused;
+  assign unused = ^rdata;
+
+endmodule

@@ -1,0 +1,82 @@
+* chetrack tracking window: the whole top locked, the logic in d_cosim runs one tracking step
+
+.param fref=100e6 t1=1n tmax=12.5p tstop=320n
+
+* supplies through the package
+Vvcc vcc_pad 0 {vdd}
+Vvddl vddl_pad 0 {vddl}
+Xsup vcc_pad vddl_pad vcc vddl vss supply
+
+* reference from a 50 ohm source off chip
+Vra ra 0 PULSE(0 {vddl} {t1-50p} 100p 100p {0.5/fref-100p} {1/fref})
+Rref ra refin 50
+
+* the logic: ref_clk from the reference buffer, div_clk from the prescaler
+* every bridge and co-simulation delay is set, because xspice defaults them to 1 ns
+aadc [div ref] [div_d ref_d] adc_in
+.model adc_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
+actrl [div_d ref_d]
++ [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d ld_d]
++ [b3_d b2_d b1_d b0_d m11_d m10_d m9_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] ctrl
+.model ctrl d_cosim(simulation="./window_ctrl.so" delay=1p)
+
+* the logic's output drivers: inverters from the chip's rails, fed inverted
+.subckt drv a y vddl vss
+XMp y a vddl vddl sg13_lv_pmos w=2u l=0.13u
+XMn y a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends drv
+adrv [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d ld_d b3_d b2_d b1_d b0_d m11_d m10_d m9_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] [en_bias_a en_main_a en_rep_a en_mux_a sel_a en_pre_a en_out_a inj_en_a pw1_a pw0_a win_a ld_a b3_a b2_a b1_a b0_a m11_a m10_a m9_a m8_a m7_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a r11_a r10_a r9_a r8_a r7_a r6_a r5_a r4_a r3_a r2_a r1_a r0_a] dac_out
+.model dac_out dac_bridge(out_low={vddl} out_high=0 out_undef={vddl/2} t_rise=30p t_fall=30p)
+Xd_en_bias en_bias_a en_bias vddl vss drv
+Xd_en_main en_main_a en_main vddl vss drv
+Xd_en_rep en_rep_a en_rep vddl vss drv
+Xd_en_mux en_mux_a en_mux vddl vss drv
+Xd_sel sel_a sel vddl vss drv
+Xd_en_pre en_pre_a en_pre vddl vss drv
+Xd_en_out en_out_a en_out vddl vss drv
+Xd_inj_en inj_en_a inj_en vddl vss drv
+Xd_pw1 pw1_a pw1 vddl vss drv
+Xd_pw0 pw0_a pw0 vddl vss drv
+Xd_win win_a win vddl vss drv
+Xd_ld ld_a ld vddl vss drv
+Xd_b3 b3_a b3 vddl vss drv
+Xd_b2 b2_a b2 vddl vss drv
+Xd_b1 b1_a b1 vddl vss drv
+Xd_b0 b0_a b0 vddl vss drv
+Xd_m11 m11_a m11 vddl vss drv
+Xd_m10 m10_a m10 vddl vss drv
+Xd_m9 m9_a m9 vddl vss drv
+Xd_m8 m8_a m8 vddl vss drv
+Xd_m7 m7_a m7 vddl vss drv
+Xd_m6 m6_a m6 vddl vss drv
+Xd_m5 m5_a m5 vddl vss drv
+Xd_m4 m4_a m4 vddl vss drv
+Xd_m3 m3_a m3 vddl vss drv
+Xd_m2 m2_a m2 vddl vss drv
+Xd_m1 m1_a m1 vddl vss drv
+Xd_m0 m0_a m0 vddl vss drv
+Xd_r11 r11_a r11 vddl vss drv
+Xd_r10 r10_a r10 vddl vss drv
+Xd_r9 r9_a r9 vddl vss drv
+Xd_r8 r8_a r8 vddl vss drv
+Xd_r7 r7_a r7 vddl vss drv
+Xd_r6 r6_a r6 vddl vss drv
+Xd_r5 r5_a r5 vddl vss drv
+Xd_r4 r4_a r4 vddl vss drv
+Xd_r3 r3_a r3 vddl vss drv
+Xd_r2 r2_a r2 vddl vss drv
+Xd_r1 r1_a r1 vddl vss drv
+Xd_r0 r0_a r0 vddl vss drv
+
+Xtop vcc vddl vss refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
++ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 chetrack_analog
+
+.option method=trap klu
+.save v(outp) v(outn) v(ref) v(div) v(win) v(ld) i(vvcc) i(vvddl)
+.tran {tmax} {tstop} 0 {tmax}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata window.dat v(outp) v(outn) v(ref) v(div) v(win) v(ld) i(vvcc) i(vvddl)
+.endc
