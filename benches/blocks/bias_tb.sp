@@ -1,21 +1,15 @@
-* bias_tb: bandgap bias - operating point with en high, power-down, start-up from en, currents, compliance
-* Prints vbg_v, iref_ua, ib_rm_ua, ib_rr_ua, ib_mux_ua, ib_pre_ua, ib_buf_ua, power_mw,
-* op_dev_pct (largest difference between an output's current in the first microsecond, straight
-* from the DC operating point with en high, and its current after a full power cycle, in %),
-* settle_us (en rising to every output within 1 % of its final value), compl_pct (iref's change
-* from a 0.5 V to a 1.3 V port, in % of its value), ioff_ua (vcc + vddl current with en low),
-* vbe_max_v (highest collector-base node of the two diode-connected npn13G2 over the run: their
-* vce = vbe, limit 1.6 V).
-* Timeline: en is high from t = 0, so the run starts from the en-high DC operating point (the state
-* every larger deck starts from); currents read over 0.5..0.9 us; en falls at 1 us; off current read
-* over 10..14 us; en rises at 15 us; currents read over 38..39 us; iref's port ramps 0.5 -> 1.3 V
-* over 40..50 us.
+* bias_tb
 .include ../../cells/bias.sp
+
 Vcc vcc 0 {vdd}
 Vdl vddl 0 {vddl}
+* en is high at t = 0, so the run starts from the en-high operating point that every larger deck
+* starts from; the power cycle at 1 us and 15 us then checks the start-up.
 Ven en 0 pwl(0 {vddl} 1u {vddl} 1.0001u 0 15u 0 15.0001u {vddl})
-* consumers: ideal 0.9 V sinks, each read through 1 kohm (the port sits 25 mV above 0.9 V) so that
-* the measured current is a node-voltage difference, free of trapezoidal ringing on the port
+
+* consumers
+* Each port is read through 1 k into 0.9 V, so that a current is a node-voltage difference free
+* of trapezoidal ringing.
 V1 c1 0 pwl(0 0.9 39.9u 0.9 40u 0.5 50u 1.3)
 Rm1 iref c1 1k
 V2 c2 0 0.9
@@ -28,15 +22,18 @@ V5 c5 0 0.9
 Rm5 ib_pre c5 1k
 V6 c6 0 0.9
 Rm6 ib_buf c6 1k
-* vbg monitor load
 Cvbg vbg 0 10f
+
 X1 vcc vddl 0 en iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
-* rshunt: the all-off state (en low) has nodes held only by sub-threshold leakage; 1 pA/V is far
-* below every current read here. It is the only option the operating point relies on.
-* xmu=0.49: slightly damped trapezoidal rule, against step-to-step ringing of the output currents.
+
+* With en low some nodes are held only by leakage: rshunt (1 pA/V) gives them a DC path. xmu
+* damps the step-to-step ringing of the trapezoidal rule on the output currents.
 .options method=trap rshunt=1e12 xmu=0.49
+
 .control
 tran 5n 51u 0 5n
+
+* currents after the power cycle
 meas tran vbg_v avg v(vbg) from=38u to=39u
 meas tran i1 avg i(v1) from=38u to=39u
 meas tran i2 avg i(v2) from=38u to=39u
@@ -44,22 +41,31 @@ meas tran i3 avg i(v3) from=38u to=39u
 meas tran i4 avg i(v4) from=38u to=39u
 meas tran i5 avg i(v5) from=38u to=39u
 meas tran i6 avg i(v6) from=38u to=39u
+meas tran icc avg i(vcc) from=38u to=39u
+meas tran idl avg i(vdl) from=38u to=39u
+meas tran vcc_v avg v(vcc) from=38u to=39u
+meas tran vdl_v avg v(vddl) from=38u to=39u
+
+* currents straight from the operating point
 meas tran o1 avg i(v1) from=0.5u to=0.9u
 meas tran o2 avg i(v2) from=0.5u to=0.9u
 meas tran o3 avg i(v3) from=0.5u to=0.9u
 meas tran o4 avg i(v4) from=0.5u to=0.9u
 meas tran o5 avg i(v5) from=0.5u to=0.9u
 meas tran o6 avg i(v6) from=0.5u to=0.9u
-meas tran icc avg i(vcc) from=38u to=39u
-meas tran idl avg i(vdl) from=38u to=39u
-meas tran vcc_v avg v(vcc) from=38u to=39u
-meas tran vdl_v avg v(vddl) from=38u to=39u
+
+* compliance, off current, npn voltages
 meas tran i05 avg i(v1) from=40.05u to=40.15u
 meas tran i13 avg i(v1) from=49.85u to=49.95u
 meas tran iccoff avg i(vcc) from=10u to=14u
 meas tran idloff avg i(vdl) from=10u to=14u
 meas tran va_max max v(x1.a)
 meas tran vq2_max max v(x1.q2)
+meas tran vce_q5_max_v max v(x1.p5)
+meas tran vce_q5_min_v min v(x1.p5) from=38u to=39u
+meas tran vbe_q5_v avg v(x1.a) from=38u to=39u
+
+* settling from en rising
 let e1=abs(i(v1)/i1-1)
 let e2=abs(i(v2)/i2-1)
 let e3=abs(i(v3)/i3-1)
@@ -73,6 +79,7 @@ let emax=(emax gt e5)*emax+(emax le e5)*e5
 let emax=(emax gt e6)*emax+(emax le e6)*e6
 meas tran tset when emax=0.01 fall=last from=15u to=38u
 let settle_us=(tset-15u)*1e6
+
 let d1=abs(o1/i1-1)
 let d2=abs(o2/i2-1)
 let d3=abs(o3/i3-1)
@@ -85,6 +92,7 @@ let dmax=(dmax gt d4)*dmax+(dmax le d4)*d4
 let dmax=(dmax gt d5)*dmax+(dmax le d5)*d5
 let dmax=(dmax gt d6)*dmax+(dmax le d6)*d6
 let op_dev_pct=100*dmax
+
 let iref_ua=i1*1e6
 let ib_rm_ua=i2*1e6
 let ib_rr_ua=i3*1e6
@@ -95,6 +103,25 @@ let power_mw=(-icc*vcc_v-idl*vdl_v)*1e3
 let compl_pct=100*abs(i05-i13)/i1
 let ioff_ua=(abs(iccoff)+abs(idloff))*1e6
 let vbe_max_v=(va_max gt vq2_max)*va_max+(va_max le vq2_max)*vq2_max
-print vbg_v iref_ua ib_rm_ua ib_rr_ua ib_mux_ua ib_pre_ua ib_buf_ua power_mw op_dev_pct settle_us compl_pct ioff_ua vbe_max_v
+let vbc_q5_v=vbe_q5_v-vce_q5_min_v
+print vbg_v iref_ua ib_rm_ua ib_rr_ua ib_mux_ua ib_pre_ua ib_buf_ua power_mw op_dev_pct settle_us compl_pct ioff_ua vbe_max_v vce_q5_max_v vbc_q5_v
+
+* iref and a Vbg/R output over the temperature range, at this corner's process and supplies
+* These operating points come last: option temp holds for every analysis after it.
+option temp=-40
+op
+let iref_m40_ua=i(v1)*1e6
+let ib_m40_ua=i(v2)*1e6
+print iref_m40_ua ib_m40_ua
+option temp=27
+op
+let iref_27_ua=i(v1)*1e6
+let ib_27_ua=i(v2)*1e6
+print iref_27_ua ib_27_ua
+option temp=125
+op
+let iref_125_ua=i(v1)*1e6
+let ib_125_ua=i(v2)*1e6
+print iref_125_ua ib_125_ua
 .endc
 .end
