@@ -6,7 +6,7 @@ PYTHON3 := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/chetrack.sim.loop/spec/loop/tt
 
-.PHONY: all venv logic measure loop-tt ring-tt inject-tt behav test clean
+.PHONY: all venv logic measure loop-tt lock-full ring-tt inject-tt behav cpu test clean
 
 all: loop-tt
 
@@ -29,9 +29,11 @@ loop-tt: venv
 	signoff sim signoff/chetrack.toml loop --corner tt
 	$(PY) benches/plot_lock.py $(LOOP_TT) doc/plots/lock_transient.png
 
-# a longer recorded run: the loop at tt with the issue's 64-cycle TEST window (CI uses 32)
-loop-window64: venv
-	set -o pipefail; CHETRACK_WIN32=2 signoff sim signoff/chetrack.toml loop --corner tt | tee build/loop-window64.log
+# the transistor lock run at every corner, one after the other, its figures kept in build/lock-full.log
+lock-full: venv
+	set -o pipefail; for corner in tt slow fast cold; do \
+	  signoff sim signoff/chetrack.toml loop --corner $$corner || exit 1; \
+	done | tee build/lock-full.log
 
 ring-tt: venv
 	signoff sim signoff/chetrack.toml ring --corner tt
@@ -50,10 +52,21 @@ test: venv logic measure
 	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
+	$(MAKE) --no-print-directory cpu; \
 	echo "---- signoff/pending (every figure not yet met, every part not yet built)"; \
 	cat signoff/pending; \
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# CPU seconds of each bench at each corner and sample in the last whole run
+cpu:
+	@echo "---- CPU time by bench and corner (s)"
+	@for log in build/signoff/chetrack/spec/*/*/command.log; do \
+	  run=$${log#build/signoff/chetrack/spec/}; \
+	  printf '%-28s %s\n' "$${run%/command.log}" "$$(sed -n 's/^cpu_s = //p' $$log | tail -n 1)"; \
+	done
+	@awk '/^cpu_s = /{s += $$3} END {printf "total %.0f s, %.1f core-minutes\n", s, s / 60}' \
+	  build/signoff/chetrack/spec/*/*/command.log
 
 clean:
 	rm -rf build

@@ -84,16 +84,20 @@ class Bench:
         """.nodeset lines for each bias cell in a deck: a bias instance (Xname ... bias) or the
         analog top's (Xname ... chetrack_analog, whose bias is Xbias)."""
         paths = []
-        for inst, sub in re.findall(r"(?im)^(X\S+)\s[^\n]*?\s(bias|chetrack_analog)\s*$", body):
+        joined = re.sub(r"\n\+", " ", body)
+        for inst, sub in re.findall(r"(?im)^(X\S+)\s[^\n]*?\s(bias|chetrack_analog)\s*$", joined):
             paths.append(inst.lower() + (".xbias" if sub.lower() == "chetrack_analog" else ""))
         if not paths:
             return ""
         ns = self.bias_nodesets()
         return "\n".join(f".nodeset v({p}.{n})={v:.9g}" for p in paths for n, v in ns.items()) + "\n"
 
-    def run(self, name, body, title=None, timeout=3600, nodeset=True, netlist=None):
-        """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error."""
-        if nodeset:
+    def run(self, name, body, title=None, timeout=3600, nodeset=True, netlist=None, heatless=False):
+        """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error.
+        heatless: start from the operating point solved without self-heating (heatless_nodesets)."""
+        if heatless:
+            body = self.heatless_start(f"{name}_op", body) + body
+        elif nodeset:
             body = self.nodesets(body) + body
         path = self.deck(name, body, title, netlist)
         log = os.path.join(self.dir, f"{name}.log")
@@ -119,7 +123,22 @@ class Bench:
                      + "; ".join(bad[:3]) + f"; see {log}")
         return text
 
-    def heatless_nodesets(self, name, body):
+    def heatless_start(self, name, body):
+        """.nodeset lines for a transient deck: its circuit's operating point without self-heating."""
+        static = re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", body)
+        static = re.sub(r"(?m)^\.(tran|save)\b.*$", "", static)
+        # the whole top's operating point follows a chaotic path through ngspice's fallbacks:
+        # a start that fails from the bias's own solution may converge from ngspice's own
+        tries = [(self.nodesets(static), True), ("", False), (".option noopiter\n", False)]
+        for k, (start, nodeset) in enumerate(tries):
+            try:
+                return self.heatless_nodesets(name if k == 0 else f"{name}{k}", start + static, nodeset)
+            except SystemExit as failed:
+                last = failed
+                print(f"# {name}: operating point try {k + 1} of {len(tries)} failed")
+        raise last
+
+    def heatless_nodesets(self, name, body, nodeset=True):
         """.nodeset lines from the deck's operating point solved with every npn13G2's self-heating
         off. With mismatch, the kit's thermal node can stop the operating point outright (NaN in
         its temperature limiting function); started from this solution it converges."""
@@ -131,7 +150,7 @@ class Bench:
             with open(path, "w") as handle:
                 handle.write(text)
         text = self.run(name, body + "\n.control\nop\nprint all\n.endc\n", "operating point without self-heating",
-                        netlist=path)
+                        netlist=path, nodeset=nodeset)
         found = re.findall(r"(?m)^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", text)
         if len(found) < 20:
             sys.exit(f"{self.name}: the operating point without self-heating gave {len(found)} nodes; see {name}.log")
@@ -170,4 +189,4 @@ def plain_deck(name, **values):
 def supplies(vdd, vddl):
     """Bench lines: the ideal supplies behind the package network of top/chetrack_analog.sp."""
     return (f"Vvcc vcc_pad 0 {vdd}\nVvddl vddl_pad 0 {vddl}\n"
-            "Xsup vcc_pad vddl_pad vcc vddl vss supply\n")
+            "Xsup vcc_pad vddl_pad vcc vddl vss vccr vssr supply\n")

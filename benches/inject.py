@@ -30,6 +30,7 @@ CHAIN = [(0.0, 6, "zero"), (0.0003, 4, "goal_p"), (0.0006, 4, "spur_p"), (0.006,
          (-0.0003, 5, "goal_m"), (-0.0006, 4, "spur_m"), (-0.006, 4, "lock_m")]
 PULL = [0.001, 0.0003, -0.0003, -0.001]
 PULL_LEAD, PULL_GUARD, PULL_READ = 20e-9, 4e-9, 8e-9
+SEGMENTS = 8                    # code segments of benches/inject_top.sp
 
 
 def ring_law(b):
@@ -46,7 +47,7 @@ def ring_law(b):
     tstop = 18e-9
     values = dict(band=band, pw=PW, tmax=TMAX, t1="30n", tstop=f"{tstop:.4g}", rep=0, inj=0)
     values.update({f"m{j}": word for j in range(8)})
-    b.run("cal", plain_deck("inject_top", **values), "the main's code for 3.2 GHz in the whole top")
+    b.run("cal", plain_deck("inject_top", **values), "the main's code for 3.2 GHz in the whole top", heatless=True)
     w = edges.read_wrdata(b.path("inject.dat"))
     rise = edges.clean_rising(w["time"], w["v(xtop.obp_m)"] - w["v(xtop.obn_m)"])
     rise = rise[rise > 12e-9]
@@ -89,7 +90,10 @@ def chain(b, band, word, per_lnf):
         values[f"r{j}"] = word
         if j:
             values[f"ts{j}"] = f"{ref_edges[starts[j]] - 5e-9:.6g}"      # mid-cycle, between pulses
-    b.run("chain", plain_deck("inject_top", **values), "the main through a chain of codes")
+    for j in range(len(CHAIN), SEGMENTS):                                 # the deck's spare segments
+        values[f"m{j}"], values[f"r{j}"] = codes[-1], word
+        values[f"ts{j}"] = f"{ref_edges[-1] + j * 1e-9:.6g}"
+    b.run("chain", plain_deck("inject_top", **values), "the main through a chain of codes", heatless=True)
     w = edges.read_wrdata(b.path("inject.dat"))
     t, out = w["time"], w["v(xtop.obp_m)"] - w["v(xtop.obn_m)"]
     rise = edges.clean_rising(t, out)
@@ -130,7 +134,7 @@ def pull(b, band, word, per_lnf):
         values[f"on{j}"] = on
         if j:
             values[f"ts{j}"] = f"{t_seg[j]:.6g}"
-    b.run("pull", plain_deck("inject_top", **values), "the replica's pull through the mux")
+    b.run("pull", plain_deck("inject_top", **values), "the replica's pull through the mux", heatless=True)
     w = edges.read_wrdata(b.path("inject.dat"))
     t, rep = w["time"], w["v(xtop.oap_r)"] - w["v(xtop.oan_r)"]
     rise = edges.clean_rising(t, rep)

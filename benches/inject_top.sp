@@ -9,7 +9,7 @@
 * supplies through the package
 Vvcc vcc_pad 0 {vdd}
 Vvddl vddl_pad 0 {vddl}
-Xsup vcc_pad vddl_pad vcc vddl vss supply
+Xsup vcc_pad vddl_pad vcc vddl vss vccr vssr supply
 
 * reference from a 50 ohm source off chip
 Vra ra 0 PULSE(0 {vddl*tref} {t1-50p} 100p 100p {0.5/fref-100p} {1/fref})
@@ -26,6 +26,7 @@ Rl n vss {v > 0.5 ? 1T : 1k}
 .param b2={floor(band/4) - 2*floor(band/8)}
 .param b3={floor(band/8) - 2*floor(band/16)}
 Xt_en_bias en_bias vddl vss tie v=1
+Xt_ld ld vddl vss tie v=1
 Xt_en_out en_out vddl vss tie v=1
 Xt_inj_en inj_en vddl vss tie v={inj}
 Xt_en_rep en_rep vddl vss tie v={rep}
@@ -95,8 +96,8 @@ Xd_r11 dr11 r11 vddl vss drv
 Vd_en den vss PWL(0 {vddl*(1-on0)} {ts1} {vddl*(1-on0)} {ts1+50p} {vddl*(1-on1)} {ts2} {vddl*(1-on1)} {ts2+50p} {vddl*(1-on2)} {ts3} {vddl*(1-on2)} {ts3+50p} {vddl*(1-on3)} {ts4} {vddl*(1-on3)} {ts4+50p} {vddl*(1-on4)} {ts5} {vddl*(1-on4)} {ts5+50p} {vddl*(1-on5)} {ts6} {vddl*(1-on5)} {ts6+50p} {vddl*(1-on6)} {ts7} {vddl*(1-on6)} {ts7+50p} {vddl*(1-on7)})
 Xd_en den en_main vddl vss drv
 
-Xtop vcc vddl vss refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
-+ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 chetrack_analog
+Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
++ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ld chetrack_analog
 
 .option method=trap klu
 .save v(outp) v(outn) v(xtop.obp_m) v(xtop.obn_m) v(xtop.oap_r) v(xtop.oan_r) v(div)

@@ -59,27 +59,34 @@ def preset_codes(b):
     # the whole top, injection off, the same deck and step as the lock run
     tstop = 18e-9
     cal = deck(b, codes, inj=0, kstep=1, ncyc=2, t1="30n", tstop=f"{tstop:.4g}")
-    b.run("cal", cal, "preset codes in the whole top, injection off")
+    start = b.heatless_start("cal_op", cal)
+    b.run("cal", start + cal, "preset codes in the whole top, injection off", nodeset=False)
     w = edges.read_wrdata(b.path("loop.dat"))
     f_now = free_frequency(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"], FREE_FROM, tstop)
     gain = float(np.interp(xm, xs, np.gradient(np.log(f_m), xs)))     # d ln f / dx, negative
     dx = math.log(target / f_now) / gain
     codes["m"] = int(np.clip(round(codes["m"] - dx / dmap.lsb), 0, 4095))
     codes["r"] = codes["m"]
-    return codes
+    return codes, start
 
 
 def main():
     b = Bench("loop")
-    codes = preset_codes(b)
+    # the lock run starts from the calibration's operating point without self-heating: solved
+    # afresh with its injection enabled, the whole top's operating point failed at tt
+    codes, start = preset_codes(b)
     body = deck(b, codes)
     with open(b.netlist) as handle, open(os.path.join(ROOT, "top", "chetrack_analog.sp")) as top:
         subs = stress.subcircuits(handle.read(), top.read(), body)
-    tops = [line.split() for line in stress._cards(body) if line[:1] in "Xx" and not line.startswith("Xt_")]
+    tops = stress.top_instances(body, skip=("Xt_",))
     devs = stress.devices(subs, tops)
     lines, table = stress.measures(devs)
+    nodes = [f"v({n})" for n in stress.saved_nodes(devs)]
+    saves = "".join(".save " + " ".join(nodes[k:k + 16]) + "\n" for k in range(0, len(nodes), 16))
+    body = body.replace(".control", saves + ".control", 1)
     body = body.replace(".endc", "\n".join(lines) + "\n.endc")
-    text = b.run("lock", body, "the whole loop: lock, a quarter-period step, a code step", timeout=3600)
+    text = b.run("lock", start + body, "the whole loop: lock, a quarter-period step, a code step", timeout=3600,
+                 nodeset=False)
     report(b, codes, text, table, len(devs))
     b.done()
 

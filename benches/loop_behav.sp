@@ -1,19 +1,7 @@
 * chetrack behavioural loop: phase oscillator with injection, ideal pulse generator, divide-by-32
-*
-* Fixes the loop bench's timing, measures and lock criterion before any transistor runs (issue:
-* close the loop on behavioural blocks first). Not a model of record: the C++ model comes later.
-*
-* Oscillator: a quadrature phase oscillator (x, y on 1 F, amplitude held at 1), phase theta =
-* atan2(y, x), free-running at f0 = N fref (1 + alpha). Injection: while the pulse p is high the
-* phase is pulled towards theta = 0 at the rate kinj sin(theta), so one pulse of width pw corrects
-* the phase by about beta sin(e), beta = kinj pw: the phase transfer function of an injection-locked
-* ring to first order. Per injection e(k+1) = e(k) - beta sin e(k) + 2 pi N alpha: it locks while
-* |2 pi N alpha| < beta, at sin e = 2 pi N alpha / beta.
-* Output: x (rising crossing at theta = -pi/2). Prescaler: XSPICE divide-by-32 of x > 0.
-* Protocol (the transistor loop bench keeps it): preset offset alpha = 0.15%, injection from the
-* first reference edge (acquisition from whatever phase the ring has), then at reference edge
-* kstep the reference moves late by a quarter output period: a quarter-period phase error, from
-* which settle_cycles and hold_cycles are measured over the following ncyc injections.
+
+* one pulse of width pw corrects the phase by about beta sin(e), beta = kinj pw, so per injection
+* e(k+1) = e(k) - beta sin e(k) + 2 pi N alpha: the phase transfer function to first order
 
 .param fref=100e6 nn=32 alpha=0.0015 beta=1.3 pw=100p
 .param f0={nn*fref*(1+alpha)} w0={2*3.141592653589793*f0} kinj={beta/pw} tq={0.25/(nn*fref)}

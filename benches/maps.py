@@ -64,7 +64,7 @@ Ven vddl_on 0 {{vddl}}
 Vkidx kidx 0 0
 {bit_sources(ops)}
 Xbias vcc vddl vss vddl_on iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
-Xdac vcc vddl vss iref vddl_on vddl_on {BITS[0]} {BITS[1]} {BITS[2]} isig_m ilat_m isig_r ilat_r dac
+Xdac vcc vddl vss iref vddl_on vddl_on {BITS[0]} {BITS[1]} {BITS[2]} isig_m ilat_m isig_r ilat_r vddl_on dac
 * the rings' input ports held at 1.0 V, the buffers' bias ports at 0.97 V; the sources measure
 Vsm isig_m 0 1.0
 Vlm ilat_m 0 1.0

@@ -50,6 +50,20 @@ def subcircuits(*texts):
     return found
 
 
+def top_instances(text, skip=()):
+    """The X cards of a deck that lie outside its .subckt definitions, as word lists."""
+    found, depth = [], 0
+    for line in _cards(text):
+        head = line.split()[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+        elif depth == 0 and head[0] == "x" and not head.startswith(tuple(s.lower() for s in skip)):
+            found.append(line.split())
+    return found
+
+
 def devices(subs, instances):
     """[(kind, name, {terminal: net})] of the kit devices under the given top-level X cards."""
     found = []

@@ -39,22 +39,27 @@ def codes_for(b):
     xs = list(np.linspace(xlo, xhi, 5))
     f_m, _, _ = maps.ring_freqs(b, dmap, xs, "law", tmax=TMAX)
     lnf = maps.pchip(xs, np.log(f_m), dmap.x["m"])              # ln f at every band and word
+    slow = math.log(1 + REPLICA_COUNTS * 16 / (N * 8 * WIN8))
     best = None
     for band in range(16):
         for word in (512 * k - 1 for k in range(1, 8)):
+            # the replica, slower, must still lie inside the band's fine range
+            if lnf[band, 0] > lnf[band, word] + slow - 0.002:
+                continue
             err = abs(lnf[band, word] - math.log(3.2e9))
             if best is None or err < best[0]:
                 best = (err, band, word)
+    if best is None:
+        sys.exit("window: no band holds the main on a unary carry with the replica 1.5 counts below it")
     _, band, word_m = best
-    target_r = lnf[band, word_m] + math.log(1 + REPLICA_COUNTS * 16 / (N * 8 * WIN8))
-    word_r = int(np.argmin(np.abs(lnf[band] - target_r)))
+    word_r = int(np.argmin(np.abs(lnf[band] - (lnf[band, word_m] + slow))))
     codes = {"band": band, "m": word_m, "r": word_r}
 
     # the main's own frequency at that code, in the whole top, injection off, at this step
     tstop = 18e-9
     cal = plain_deck("loop_lock", band=band, fine_m=word_m, fine_m2=word_m, fine_r=word_r, pw=PW, inj=0,
                      kstep=1, ncyc=2, t1="30n", tmax=TMAX, tstop=f"{tstop:.4g}")
-    b.run("cal", cal, "the main's frequency at its preset code, injection off")
+    b.run("cal", cal, "the main's frequency at its preset code, injection off", heatless=True)
     w = edges.read_wrdata(b.path("loop.dat"))
     rise = edges.clean_rising(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"])
     rise = rise[rise > 8e-9]
@@ -91,11 +96,14 @@ def main():
     body = plain_deck("window_top", fref=f"{fref:.9g}", t1=f"{T1:.4g}", tmax=TMAX, tstop=f"{tstop:.6g}")
     with open(b.netlist) as handle, open(os.path.join(ROOT, "top", "chetrack_analog.sp")) as top:
         subs = stress.subcircuits(handle.read(), top.read(), body)
-    tops = [line.split() for line in stress._cards(body) if line[:1] in "Xx"]
+    tops = stress.top_instances(body, skip=("Xt_",))
     devs = stress.devices(subs, tops)
     lines, table = stress.measures(devs)
+    nodes = [f"v({n})" for n in stress.saved_nodes(devs)]
+    saves = "".join(".save " + " ".join(nodes[k:k + 16]) + "\n" for k in range(0, len(nodes), 16))
+    body = body.replace(".control", saves + ".control", 1)
     body = body.replace(".endc", "\n".join(lines) + "\n.endc")
-    text = b.run("window", body, "one tracking step in lock, the logic in d_cosim", timeout=3600)
+    text = b.run("window", body, "one tracking step in lock, the logic in d_cosim", timeout=3600, heatless=True)
     report(b, text, fref, table, len(devs))
     b.done()
 

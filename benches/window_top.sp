@@ -5,7 +5,7 @@
 * supplies through the package
 Vvcc vcc_pad 0 {vdd}
 Vvddl vddl_pad 0 {vddl}
-Xsup vcc_pad vddl_pad vcc vddl vss supply
+Xsup vcc_pad vddl_pad vcc vddl vss vccr vssr supply
 
 * reference from a 50 ohm source off chip
 Vra ra 0 PULSE(0 {vddl} {t1-50p} 100p 100p {0.5/fref-100p} {1/fref})
@@ -68,8 +68,8 @@ Xd_r2 r2_a r2 vddl vss drv
 Xd_r1 r1_a r1 vddl vss drv
 Xd_r0 r0_a r0 vddl vss drv
 
-Xtop vcc vddl vss refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
-+ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 chetrack_analog
+Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
++ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ld chetrack_analog
 
 .option method=trap klu
 .save v(outp) v(outn) v(ref) v(div) v(win) v(ld) i(vvcc) i(vvddl)

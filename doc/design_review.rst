@@ -1,56 +1,242 @@
-Second review of the plan: the cases that held
-===============================================
+Design review
+=============
 
-The second review read the plan and the specification (nothing was simulated) and raised three
-cases. Each is entered here as this project reads it, with what was done. Figures name the run
-that made them.
+This table holds every finding of the plan's review (R1 to R15), of the first closed loop's review
+(L1 to L13), of the revised plan's review (P1 to P5) and the second review's cases 1 to 3. Each row
+gives the failing case, its severity, the fix or the reason for none, the test or run that covers
+it, its figure and its status. Figures name their run and say whether they come from the schematic,
+the model or an extracted layout; RUNS below names the runs. Severity: high (a specification row
+fails or the loop does not work), medium (a budget or a plan figure misses, or a row is measured
+wrongly), low (documentation or procedure).
 
-1. A stored main/replica offset drifts with the fine gain
----------------------------------------------------------
+RUNS
+  ``tt-dev``: ``signoff sim signoff/chetrack.toml BENCH --corner tt`` on the commit that carries
+  this table's figures, schematic, in build/signoff/chetrack.sim.BENCH/spec/BENCH/tt.
+  ``ci``: the closing CI run (``.ci/run`` on a clean clone), schematic, named in README.md.
 
-The trim stores the main/replica frequency difference once, as a difference of fine codes. If the
-fine gain (frequency per LSB) later moves by a fraction g with temperature, the main is off by the
-stored offset times g: a 1% offset (about 200 LSB) and a 5% gain change give 500 ppm, most of the
-600 ppm residual budget. The fine gain comes from the split of current between the signal and
-latch pairs, and kT/q rises 70% over the temperature range, so a gain constant to 1% is not to be
-assumed. The case held: it is plain arithmetic on the plan's own budget.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 18 24
 
-Status: not built yet. The trim and the model that would show it come in the next issue. The rule
-for them: budget the offset times the gain change explicitly, and set the main/replica matching
-limit from it (about 0.1% of offset if the gain moves 5%); check it from ring benches with
-mismatch at three temperatures holding the code difference fixed. The ring bench already prints
-the fine gain near 3.2 GHz at each corner (ring.fine_gain_ppm_lsb). Pending key review2-case1.
-
-2. The trim can be a whole count wrong in each of its two final counts
-----------------------------------------------------------------------
-
-A count window is asynchronous to the ring, so each final count can be wrong by almost one count,
-not half: at N = 20 and 8,192 cycles one count is 98 ppm, and the trim's two counts give 196 ppm
-before rounding, against 150 budgeted. With the worst permitted LSB the total comes to about
-676 ppm, over the 600 ppm limit, and five fixed seeds need not find the worst phases. The case
-held.
-
-Status: not built yet (the trim is in the next issue). The rule for it: lengthen both of the trim's
-final counts to 16,384 cycles (98 ppm for the two), which keeps calibration within 600 us (about
-534 us), or budget a whole count for each. Pending key review2-case2.
-
-3. The replica's pulling was measured without the mux, where the two rings meet
-------------------------------------------------------------------------------
-
-Both rings' oa buffers drive the mux, so the locked main reaches the replica through it. A pull
-measured with ring, pulse generator, reference buffer, DAC and bias alone would miss that path: a
-mux at -65 dB would pull the replica by several hundred ppm while the row read under 50 ppm. The
-case held.
-
-Status: the measurement is fixed in this issue; the figure it gives is still open and listed.
-The inject bench's replica_pull run has the mux and the prescaler powered, wired as in the top
-netlist, with the replica selected (as in a tracking window), and the locked main on the mux's
-other input; the row's figure is that run's (inject.replica_pull_ppm), and the project's own row
-case3_replica_pull_via_mux in signoff/chetrack.toml keeps the case. That run reads 477 / 675 / 159 / 467 ppm
-at tt / slow / fast / cold (the CI run of commit ebfc14f, see doc/review.md), against 50: the replica is pulled. The
-mux itself is not the path that the case feared: alone, it measures -89.5 dB or better from one
-input to the other at every corner (benches/blocks/mux_tb.sp). The path has not been
-isolated by a run yet; the candidates are the shared supply and ground network and the DAC's
-shared reference lines. Design review R9's fix (the replica's own supply branch and guard) is not
-built yet. Pending keys chetrack:spec:replica_pull
-and chetrack:spec:case3_replica_pull_via_mux.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - figure and status
+   * - R1
+     - tail current alone cannot tune a ring with fixed loads (1.15:1 against 2.46:1)
+     - high
+     - each stage a signal pair and a latch pair on one rppd load; the DAC's complementary outputs split a constant total
+     - ring bench: f against the split; range rows at every corner
+     - FIGURE_R1
+   * - R2
+     - the injection device cannot be driven by a VDDL pulse near 2.35 V
+     - high
+     - a ground-referenced current pulse: lv nMOS gated by the pulse under npn13G2 cascodes
+     - inject bench lock_range; loop bench stress
+     - FIGURE_R2
+   * - R3
+     - injection strength needs a window: beta 0.8 to 1.6, zero-offset feedthrough under -45 dBc
+     - high
+     - pulse width from the band; differential injection (L6)
+     - inject bench: spur at 0 and +-0.06 %; loop bench settle at every corner
+     - FIGURE_R3
+   * - R4
+     - the mux and the tracking window load and kick the locked main
+     - high
+     - two always-on isolation buffers a ring, equal dummy loads, the replica's DAC outputs off at the cascode
+     - window bench window_disturb; ring bench r4_fdelta_ppm
+     - FIGURE_R4
+   * - R5
+     - the trim turns a count difference into codes with an assumed LSB
+     - high
+     - the replica searched to the same count target in the trim
+     - model residual after trim
+     - not built: the trim and the model come with the calibration logic (pending model, sequencer)
+   * - R6
+     - the fine word runs off its end during the temperature ramp
+     - high
+     - 12-bit segmented fine words, range >= 14 % a band; bias drift compensation (L9)
+     - ring bench fine_range_min_pct and drift; model ramp
+     - FIGURE_R6
+   * - R7
+     - the residual budget did not close
+     - high
+     - both div_clk edges counted, LSB 0.005 % design, replica searched in the trim, thermal and pulling lines
+     - model residual over 5 seeds
+     - counter built (logic tests); residual not built (pending residual)
+   * - R8
+     - a radix-2 search with doubling windows decides on noise
+     - high
+     - binary search with steps 0.6 of the previous, windows lengthening to 40 us, then a proportional correction
+     - logic bench cases, model cal_time
+     - not built (pending sequencer, cal_time)
+   * - R9
+     - the locked main pulls the replica
+     - high
+     - buffered mux inputs, the replica path on a supply branch of its own
+     - inject bench replica_pull (odd part of +-d readings through the mux)
+     - FIGURE_R9
+   * - R10
+     - the loop bench could not print the count, sign or power rows
+     - medium
+     - TEST register window from 8 cycles and a track-now strobe; ngspice counts div edges itself; power from the window's on and off parts
+     - window bench fll_count, fll_sign, power
+     - FIGURE_R10
+   * - R11
+     - sign-off would outrun CI
+     - medium
+     - lean block runs, one window-free lock run, a short window run, CPU time printed by bench and corner
+     - every bench's cpu_s; CI wall time
+     - FIGURE_R11
+   * - R12
+     - no corner checks CML headroom
+     - medium
+     - the fourth corner cold (ss, 2.375 V, -40 C)
+     - every transistor row at cold
+     - built: cold is a corner of every bench
+   * - R13
+     - FAULT and N limits were ill-defined
+     - medium
+     - regs refuse N outside 20..32 and raise FAULT
+     - tests/logic/tb_regs.sv
+     - partly built: N refused with FAULT (logic tests pass); search FAULT and restarts pending (sequencer)
+   * - R14
+     - lock detection at odd N
+     - medium
+     - windows that are multiples of 32 cycles give exact counts; TEST windows from 8 cycles compare twice the count
+     - tests/logic/tb_freq_counter.sv, tb_fll.sv
+     - counter built and tested at N = 20, 21, 31, 32; the lock detector is pending (sequencer)
+   * - R15
+     - the replica runs cooler than the main
+     - medium
+     - trim in the tracking's power state; a 50 ppm budget line
+     - model residual with the thermal term
+     - not built (pending model)
+   * - L1
+     - the lock rows were judged across the tracking window's power-down
+     - high
+     - the lock on its own window-free run (benches/loop_lock.sp); the window in its own bench
+     - loop bench lock, lock_tt, lock_hold at every corner
+     - FIGURE_L1
+   * - L2
+     - the lock criterion passed garbage, and no measurement had a test
+     - high
+     - final value over a 20-injection hold window with a trend bound, non-finite and short input rejected; known-answer tests of every measurement
+     - tests/measure (pytest, in make test)
+     - FIGURE_L2
+   * - L3
+     - the tracking step's fine-word update kicks the locked main (20 to 73 ps)
+     - high
+     - every bit retimed at VCC on one strobe ld, make-before-break unary steering, switching charge kept off isig and ilat
+     - window bench window_disturb with a unary carry of the main's word
+     - FIGURE_L3
+   * - L4
+     - the rings follow VCC at about -50 ppm/mV
+     - high
+     - FIX_L4
+     - ring bench pushing; inject bench replica_pull; window bench window_disturb
+     - FIGURE_L4
+   * - L5
+     - the spur was measured at the wrong offset
+     - high
+     - one time step for every compared pair; the offset read in the spur's own run from the ring's periods between injections
+     - inject bench spur, spur_stretch_goal
+     - FIGURE_L5
+   * - L6
+     - the injection is single-ended and stronger than the stage
+     - high
+     - FIX_L6
+     - inject bench lock_range, spur, spur_zero_dbc
+     - FIGURE_L6
+   * - L7
+     - the stress violations were the benches' own
+     - medium
+     - controls from ties and inverters on the chip's own vddl and vss, refin through 50 ohm, vddl damped, the hv limit stated (3.0 V on every pair, from the kit's card)
+     - loop bench stress; window bench stress_window
+     - FIGURE_L7
+   * - L8
+     - mismatch samples 1 and 2 failed on self-heating
+     - medium
+     - every deck that failed so starts from an operating point solved without self-heating
+     - ring bench fine_lsb_mismatch, fine_monotonic, samples 1 to 5
+     - FIGURE_L8
+   * - L9
+     - at a fixed code the ring drifts faster than tracking can follow
+     - high
+     - FIX_L9
+     - ring bench drift at every corner
+     - FIGURE_L9
+   * - L10
+     - CI cannot land on a smaller machine
+     - medium
+     - the loop split into a window-free lock run and a short window run; see P1
+     - cpu_s of every bench and corner
+     - FIGURE_L10
+   * - L11
+     - ideal parts stood in for blocks in the sign-off benches
+     - medium
+     - the real DAC and bias feed the rings in every bench; clocks through 50 ohm; logic outputs through lv inverters on the chip's rails
+     - read in the decks benches/*.sp
+     - built; the ring bench's split sweep still feeds the rings from ideal currents equal to the DAC's DC currents (the method of R11), and the block decks in benches/blocks are not sign-off benches
+   * - L12
+     - the logic cannot flag a failure
+     - medium
+     - fault on a zero or full count and on an end reached twice; the count window as one service
+     - logic bench cases
+     - not built (pending sequencer)
+   * - L13
+     - files spoke of issues and reviewers, and figures hid their source
+     - low
+     - cells without opening summaries and figures; one review table; each figure names its run and source
+     - read
+     - FIGURE_L13
+   * - P1
+     - the CPU budget did not close (229 core-minutes in eight jobs)
+     - medium
+     - FIX_P1
+     - doc/cpu_budget.md; cpu_s by bench and corner
+     - FIGURE_P1
+   * - P2
+     - a substituted corner lost four rows
+     - medium
+     - substitute only where a corner's transistor run would take over 30 minutes; a short transistor run in lock keeps the rows
+     - loop bench
+     - FIGURE_P2
+   * - P3
+     - calibration took about 695 us
+     - medium
+     - the main's final count made in the trim's power state and reused: about 526 us
+     - model cal_time
+     - not built (pending cal_time)
+   * - P4
+     - the stored-offset line failed at the plan's own offset
+     - medium
+     - rings matched to 0.2 %; fine gain held within 5 % over temperature
+     - ring bench fine gain; model residual
+     - not built (pending review2-case1)
+   * - P5
+     - the proportional correction's error was not budgeted
+     - medium
+     - counts per LSB fitted over all the search's counts; a 40 ppm budget line
+     - logic bench at N = 20
+     - not built (pending sequencer)
+   * - case 1
+     - a stored main/replica offset drifts with the fine gain
+     - medium
+     - budget the offset times the gain's change; matching limit from it
+     - ring benches with mismatch at three temperatures
+     - not built (pending review2-case1)
+   * - case 2
+     - the trim can be a whole count wrong in each final count
+     - medium
+     - both final counts 16,384 cycles, or a whole count each in the budget
+     - model residual
+     - not built (pending review2-case2)
+   * - case 3
+     - the replica's pull was measured without the mux
+     - medium
+     - the pull run has the mux and prescaler on the replica; the row takes the odd part of the +-d readings
+     - inject bench replica_pull
+     - FIGURE_R9

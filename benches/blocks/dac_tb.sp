@@ -1,35 +1,22 @@
-* chetrack DAC bench: I_T and code law, replica off, reference step, compliance, all fine codes
-*
-* DC only (design review R11: the fine-word figures come from the DAC's DC currents over all
-* codes). The outputs sink into 0.9 V sources (mid-range of the rings' diode inputs);
-* iref is an ideal 25 uA source into the port; bits are ideal sources at 0 / vddl.
-*
-* All 4096 fine codes by superposition (main ring, band 8): every unit source is a long-L pMOS
-* (Early voltage ~1000 V) steered by a switch pair into summing nodes held by the output
-* cascodes, so a source's current does not depend on where the other sources go. Hence
-*   ilat(w) = ilat(0) - sum_j w_j x d_j - sum_(k <= u) U_k,   u = w >> 9,
-* with d_j = ilat(0) - ilat(2^j) (j = 0..8) and U_k = ilat(512(k-1)) - ilat(512k) (k = 1..7),
-* 17 operating points instead of 4096. The bench checks this at eight more codes by a direct
-* operating point and prints the worst difference (superpos_err_lsb), which must stay far below
-* 1 LSB. Figures printed: dnl_min_lsb, dnl_max_lsb, step_min_lsb, step_max_lsb, inl_max_lsb.
-* it_spread_pct (I_T over every code operated here) stays under 0.01 % unless an operating
-* point failed. CPU at tt, one thread: about 50 s for the deck, 38 s of it the all-codes part.
-*
+* chetrack dac bench: code law, replica off, compliance, all fine codes
 .include ../../cells/dac.sp
-* reltol 1e-7: an LSB is 3e-5 of ilat. rshunt 1e12 (2.5 pA a node at most, < 0.001 LSB):
-* the decoders' series stacks leave nodes between two off devices with no DC path, and
-* without it an operating point can fail (seen at tt in mismatch samples 1 and 2).
-.option reltol=1e-7 abstol=1e-15 klu rshunt=1e12
+* reltol 1e-7: an LSB is 3e-5 of ilat.
+* rshunt 1e12 gives the nodes between two off devices of the decoders a DC path, or an
+* operating point can fail. It costs 2.5 pA a node, under 0.001 LSB.
+.option reltol=1e-7 abstol=1e-15 klu rshunt=1e12 itl1=1000
 
 Vcc  vcc  0 {vdd}
 Vdl  vddl 0 {vddl}
 Iref vcc iref 25u
-* the code-law parameters, read back by the control script
+* code-law parameters, read back below
 Vpx  pxhi 0 {x_hi}
 Vpb  pdxb 0 {dxb}
 Vpf  pdxf 0 {dxf}
 
 * control bits: Vc* are 0 / 1 V, E* turn them into 0 / vddl
+* ld high: the latches pass the code, so every operating point sees it
+Vcld cld 0 1
+Eld ld 0 cld 0 {vddl}
 Vcem cem 0 1
 Vcer cer 0 1
 Eem en_m 0 cem 0 {vddl}
@@ -91,7 +78,7 @@ Er9  r9  0 cr9  0 {vddl}
 Er10 r10 0 cr10 0 {vddl}
 Er11 r11 0 cr11 0 {vddl}
 
-* outputs: 0.9 V sinks (the ring's diode inputs sit between 0.5 and 1.3 V)
+* outputs into 0.9 V, mid the rings' port range
 Vsm isig_m 0 0.9
 Vlm ilat_m 0 0.9
 Vsr isig_r 0 0.9
@@ -100,11 +87,12 @@ Vlr ilat_r 0 0.9
 XDAC vcc vddl 0 iref en_m en_r b0 b1 b2 b3
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11
-+ isig_m ilat_m isig_r ilat_r dac
++ isig_m ilat_m isig_r ilat_r ld dac
 
 .control
 set noaskquit
-* ---- first point: band 0, fine 0 (both rings), both enabled
+set num_threads=1
+* band 0, fine 0, both rings on
 op
 let vdd_is = v(vcc)
 let vddl_is = v(vddl)
@@ -187,7 +175,7 @@ foreach i 0 1 2 3 4
   set npt = "$&tmp"
 end
 
-* ---- replica off and the reference: main at band 8, fine 2048 (last set: band 12, 3072)
+* replica off: main at band 8, fine 2048
 foreach j 0 1 2 3
   let bit = floor(8/2^$j) - 2*floor(8/2^($j+1))
   alter vcb$j dc = bit
@@ -277,7 +265,10 @@ echo "main_off_out_a = $&im_off"
 alter vcem dc = 1
 alter vcer dc = 1
 
-* ---- all fine codes of the main at band 8 by superposition (17 operating points)
+* all fine codes of the main at band 8 by superposition
+* Every source is a long-L pMOS steered into summing nodes held by the output cascodes, so
+* ilat(w) = ilat(0) - sum of bit j's own step - sum of the unary levels up to w >> 9, from
+* 17 operating points in place of 4096. Eight direct codes check it (superpos_err_lsb).
 set cp = $curplot
 setplot const
 let pu = vector(8)
@@ -337,7 +328,7 @@ let lsb_nominal_na = 1e9*lsbn
 let fine_fs_ratio = 4095*lsb/(4095*lsbn)
 print dnl_min_lsb dnl_max_lsb step_min_lsb step_max_lsb inl_max_lsb lsb_na lsb_nominal_na fine_fs_ratio
 setplot $cp
-* ---- superposition check: direct operating points at eight codes
+* superposition check at eight codes
 set cp = $curplot
 setplot const
 let chk = vector(8)
