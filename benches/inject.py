@@ -20,7 +20,7 @@ from measure import spectrum_spur  # noqa: E402
 N, FREF = 32, 100e6
 F0 = N * FREF
 T0 = 1 / F0
-PW = 2
+PW = 0                          # pulse width code 00: about one and a half to two stage delays at 3.2 GHz
 TMAX = "12.5p"
 T1 = 12e-9
 

@@ -24,7 +24,7 @@ def main():
     period = float(np.median(np.diff(out)))
     acq = edges.edge_phases(ref[:KSTEP], out, period)
     after = edges.edge_phases(ref[KSTEP:], out, period)
-    _, acq_settle, _ = edges.settling(acq)
+    _, acq_settle, _ = edges.settling(acq, tail=10)
     final, settle, hold = edges.settling(after)
     print(f"acq_cycles = {acq_settle}")
     print(f"step_err_ps = {(after[0] - final) * 1e12:.2f}")

@@ -1,7 +1,6 @@
-"""Plots the loop bench's lock transient: the edge phase at each injection (from loop_phases.npz).
+"""Lock transient of the loop bench: the edge phase at each injection, from loop_phases.npz.
 
     build/venv/bin/python benches/plot_lock.py RUN_FOLDER OUT.png
-RUN_FOLDER is the loop bench's run folder ($SIGNOFF_DIR of `signoff sim ... loop --corner tt`).
 """
 
 import os
@@ -16,23 +15,22 @@ import numpy as np  # noqa: E402
 def main():
     folder, out = sys.argv[1], sys.argv[2]
     data = np.load(os.path.join(folder, "loop_phases.npz"))
-    ph, kstep, track = data["phases"] * 1e12, int(data["kstep"]), int(data["track_at"])
+    ph, kstep, kcode = data["phases"] * 1e12, int(data["kstep"]), int(data["kcode"])
     k = np.arange(len(ph))
-    final = np.nanmean(ph[-5:])
+    final = np.mean(ph[kcode - 20:kcode])
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for axis in (a1, a2):
+        axis.axvline(kstep, color="k", ls=":", lw=0.8)
+        axis.axvline(kcode, color="k", ls="--", lw=0.8)
     a1.plot(k, ph, ".-", lw=0.8)
-    a1.axvline(kstep, color="k", ls=":", lw=0.8)
-    a1.axvspan(track, len(ph) - 1, color="0.9")
     a1.set_ylabel("edge phase (ps)")
     a1.set_title("chetrack loop at tt: output edge after each injection")
     a2.plot(k, ph - final, ".-", lw=0.8)
     a2.axhline(2, color="r", lw=0.6)
     a2.axhline(-2, color="r", lw=0.6)
     a2.set_ylim(-10, 10)
-    a2.axvline(kstep, color="k", ls=":", lw=0.8)
-    a2.axvspan(track, len(ph) - 1, color="0.9")
     a2.set_ylabel("from final (ps)")
-    a2.set_xlabel("reference cycle (dotted: quarter-period step; grey: tracking window)")
+    a2.set_xlabel("reference cycle (dotted: quarter-period step; dashed: fine-code step)")
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 

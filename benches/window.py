@@ -22,7 +22,7 @@ import stress  # noqa: E402
 N = 32
 TMAX = "12.5p"
 T1 = 1e-9
-WIN8, SETTLE, TRACK_AT, PW = 1, 4, 10, 2
+WIN8, SETTLE, TRACK_AT, PW = 1, 4, 10, 0
 REPLICA_COUNTS = -1.5           # the replica's preset, in counts of the window
 NEDGES = 34                     # to five edges after the step's load strobe
 BEFORE = range(6, 11)           # locked, before the track-now strobe

@@ -12,7 +12,7 @@
 * supplies through the package, sources referred to the chip's own rails
 Vvcc  vcc_pad  0 {vdd}
 Vvddl vddl_pad 0 {vddl}
-Xsup  vcc_pad vddl_pad vcc vddl vss supply
+Xsup  vcc_pad vddl_pad vcc vddl vss vccr vssr supply
 Iis vcc isig {itot*(1-x)}
 Iil vcc ilat {itot*x}
 Iib vcc ib   25u
@@ -34,32 +34,39 @@ Clc obp vss 26f ; output buffer input and wire (estimate)
 Cld obn vss 26f
 
 .option method=trap
+* the operating point with en low stopped on the npn self-heating limiter without these
+.nodeset v(xr.vb)=1.85 v(xr.vcb)=1.57 v(xr.vq)=1.48 v(xr.vm)=0.74 v(xr.gi)=1.28 v(isig)=1.06 v(ilat)=1.01
 .control
 set noaskquit
 set num_threads=1
 tran 2p 38n 0 6p
 let vd = v(oap) - v(oan)
+let visig = v(isig) - v(vss)
+let vilat = v(ilat) - v(vss)
+let vib = v(ib) - v(vss)
+let vgi = v(xr.gi) - v(vss)
+let vvb = v(xr.vb) - v(vss)
 meas tran ioff avg i(vvcc) from=2n to=3n
-meas tran isoff avg v(isig,vss) from=2n to=3n
+meas tran isoff avg visig from=2n to=3n
 meas tran ion avg i(vvcc) from=30n to=36n
-meas tran isig_v avg v(isig,vss) from=30n to=36n
-meas tran ilat_v avg v(ilat,vss) from=30n to=36n
-meas tran ib_v avg v(ib,vss) from=30n to=36n
-meas tran gi_v avg v(xr.gi,vss) from=30n to=36n
+meas tran isig_v avg visig from=30n to=36n
+meas tran ilat_v avg vilat from=30n to=36n
+meas tran ib_v avg vib from=30n to=36n
+meas tran gi_v avg vgi from=30n to=36n
 let tst = 0
 meas tran tst when vd=0.1 cross=1 td=3n
 let ta = -1
 let tb = -1
 meas tran ta when vd=0 rise=1 td=30n
 meas tran tb when vd=0 rise=9 td=30n
-meas tran is0 avg v(isig,vss) from=35n to=36n
-meas tran is1 avg v(isig,vss) from=36.5n to=37.5n
-meas tran il0 avg v(ilat,vss) from=35n to=36n
-meas tran il1 avg v(ilat,vss) from=36.5n to=37.5n
-meas tran gi0 avg v(xr.gi,vss) from=35n to=36n
-meas tran gimin min v(xr.gi,vss) from=36n to=38n
-meas tran vb0 avg v(xr.vb,vss) from=35n to=36n
-meas tran vbmin min v(xr.vb,vss) from=36n to=38n
+meas tran is0 avg visig from=35n to=36n
+meas tran is1 avg visig from=36.5n to=37.5n
+meas tran il0 avg vilat from=35n to=36n
+meas tran il1 avg vilat from=36.5n to=37.5n
+meas tran gi0 avg vgi from=35n to=36n
+meas tran gimin min vgi from=36n to=38n
+meas tran vb0 avg vvb from=35n to=36n
+meas tran vbmin min vvb from=36n to=38n
 let ioff_ma = -ioff*1e3
 let ion_ma = -ion*1e3
 let restart_ns = (tst - 3.02e-9)*1e9
