@@ -52,12 +52,26 @@ class Bench:
                 if line.lower().startswith((".lib", ".include")):
                     print(f"# model file: {line.strip()}")
 
+    def heatless_netlist(self):
+        """The cells with every npn13G2's self-heating off (selft=0), the netlist of every deck.
+        With it on, the operating points of the ring and the bias stop in the model's temperature
+        limiting function at some codes and corners; a device's own rise (about 1 K at 0.5 mA) is
+        left out of every figure."""
+        path = os.path.join(self.dir, "cells_heatless.spice")
+        if not os.path.exists(path):
+            with open(self.netlist) as handle:
+                text = handle.read()
+            text = re.sub(r"(?im)^(x\S*\s[^\n]*\snpn13g2\b[^\n]*?)(\s+selft=\S+)?\s*$", r"\1 selft=0", text)
+            with open(path, "w") as handle:
+                handle.write(text)
+        return path
+
     def deck(self, name, body, title=None, netlist=None):
         """Write a deck into the run folder: header, cells, the analog top, then the body."""
         path = os.path.join(self.dir, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(f"* {title or name}: {self.name} bench at {self.corner}\n")
-            handle.write(f'.include "{self.header}"\n.include "{netlist or self.netlist}"\n.include "{TOP}"\n')
+            handle.write(f'.include "{self.header}"\n.include "{netlist or self.heatless_netlist()}"\n.include "{TOP}"\n')
             handle.write(body.strip() + "\n.end\n")
         return path
 
@@ -92,11 +106,11 @@ class Bench:
         ns = self.bias_nodesets()
         return "\n".join(f".nodeset v({p}.{n})={v:.9g}" for p in paths for n, v in ns.items()) + "\n"
 
-    def run(self, name, body, title=None, timeout=3600, nodeset=True, netlist=None, heatless=False):
+    def run(self, name, body, title=None, timeout=3600, nodeset=True, netlist=None, op_first=False):
         """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error.
-        heatless: start from the operating point solved without self-heating (heatless_nodesets)."""
-        if heatless:
-            body = self.heatless_start(f"{name}_op", body) + body
+        op_first: start from the deck's own operating point, solved first (op_start)."""
+        if op_first:
+            body = self.op_start(f"{name}_op", body) + body
         elif nodeset:
             body = self.nodesets(body) + body
         path = self.deck(name, body, title, netlist)
@@ -123,8 +137,8 @@ class Bench:
                      + "; ".join(bad[:3]) + f"; see {log}")
         return text
 
-    def heatless_start(self, name, body):
-        """.nodeset lines for a transient deck: its circuit's operating point without self-heating."""
+    def op_start(self, name, body):
+        """.nodeset lines for a transient deck: its own circuit's operating point, solved first."""
         static = re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", body)
         static = re.sub(r"(?m)^\.(tran|save)\b.*$", "", static)
         # the whole top's operating point follows a chaotic path through ngspice's fallbacks:
@@ -132,28 +146,20 @@ class Bench:
         tries = [(self.nodesets(static), True), ("", False), (".option noopiter\n", False)]
         for k, (start, nodeset) in enumerate(tries):
             try:
-                return self.heatless_nodesets(name if k == 0 else f"{name}{k}", start + static, nodeset)
+                return self.op_nodesets(name if k == 0 else f"{name}{k}", start + static, nodeset)
             except SystemExit as failed:
                 last = failed
                 print(f"# {name}: operating point try {k + 1} of {len(tries)} failed")
         raise last
 
-    def heatless_nodesets(self, name, body, nodeset=True):
-        """.nodeset lines from the deck's operating point solved with every npn13G2's self-heating
-        off. With mismatch, the kit's thermal node can stop the operating point outright (NaN in
-        its temperature limiting function); started from this solution it converges."""
-        path = os.path.join(self.dir, "cells_heatless.spice")
-        if not os.path.exists(path):
-            with open(self.netlist) as handle:
-                text = handle.read()
-            text = re.sub(r"(?im)^(x\S*\s[^\n]*\snpn13g2\b[^\n]*?)(\s+selft=\S+)?\s*$", r"\1 selft=0", text)
-            with open(path, "w") as handle:
-                handle.write(text)
-        text = self.run(name, body + "\n.control\nop\nprint all\n.endc\n", "operating point without self-heating",
-                        netlist=path, nodeset=nodeset)
+    def op_nodesets(self, name, body, nodeset=True):
+        """.nodeset lines from the deck's operating point: a transient started from it converges
+        where ngspice's own start of the transient failed."""
+        text = self.run(name, body + "\n.control\nop\nprint all\n.endc\n", "operating point",
+                        nodeset=nodeset)
         found = re.findall(r"(?m)^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", text)
         if len(found) < 20:
-            sys.exit(f"{self.name}: the operating point without self-heating gave {len(found)} nodes; see {name}.log")
+            sys.exit(f"{self.name}: the operating point gave {len(found)} nodes; see {name}.log")
         return "\n".join(f".nodeset v({n})={v}" for n, v in found) + "\n"
 
     def path(self, name):

@@ -26,7 +26,6 @@ Rl n vss {v > 0.5 ? 1T : 1k}
 .param b2={floor(band/4) - 2*floor(band/8)}
 .param b3={floor(band/8) - 2*floor(band/16)}
 Xt_en_bias en_bias vddl vss tie v=1
-Xt_ld ld vddl vss tie v=1
 Xt_en_out en_out vddl vss tie v=1
 Xt_inj_en inj_en vddl vss tie v={inj}
 Xt_en_rep en_rep vddl vss tie v={rep}
@@ -97,7 +96,7 @@ Vd_en den vss PWL(0 {vddl*(1-on0)} {ts1} {vddl*(1-on0)} {ts1+50p} {vddl*(1-on1)}
 Xd_en den en_main vddl vss drv
 
 Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
-+ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ld chetrack_analog
++ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 chetrack_analog
 
 .option method=trap klu
 .save v(outp) v(outn) v(xtop.obp_m) v(xtop.obn_m) v(xtop.oap_r) v(xtop.oan_r) v(div)

@@ -59,7 +59,7 @@ def preset_codes(b):
     # the whole top, injection off, the same deck and step as the lock run
     tstop = 18e-9
     cal = deck(b, codes, inj=0, kstep=1, ncyc=2, t1="30n", tstop=f"{tstop:.4g}")
-    start = b.heatless_start("cal_op", cal)
+    start = b.op_start("cal_op", cal)
     b.run("cal", start + cal, "preset codes in the whole top, injection off", nodeset=False)
     w = edges.read_wrdata(b.path("loop.dat"))
     f_now = free_frequency(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"], FREE_FROM, tstop)

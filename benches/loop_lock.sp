@@ -107,12 +107,8 @@ Xd_m10 dm10 m10 vddl vss drv
 Vd_m11 dm11 vss PWL(0 {vddl*(1-ma11)} {tcode} {vddl*(1-ma11)} {tcode+50p} {vddl*(1-mb11)})
 Xd_m11 dm11 m11 vddl vss drv
 
-* the load strobe: transparent, closed around the code step, then loading the new code at once
-Vd_ld dld vss PWL(0 0 {tcode-2n} 0 {tcode-2n+50p} {vddl} {tcode+5n} {vddl} {tcode+5n+50p} 0)
-Xd_ld dld ld vddl vss drv
-
 Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
-+ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ld chetrack_analog
++ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 chetrack_analog
 
 .option method=trap klu
 .save v(outp) v(outn) v(ref) v(xtop.oap_m) v(xtop.oan_m) i(vvcc) i(vvddl)

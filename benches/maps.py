@@ -64,7 +64,7 @@ Ven vddl_on 0 {{vddl}}
 Vkidx kidx 0 0
 {bit_sources(ops)}
 Xbias vcc vddl vss vddl_on iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
-Xdac vcc vddl vss iref vddl_on vddl_on {BITS[0]} {BITS[1]} {BITS[2]} isig_m ilat_m isig_r ilat_r vddl_on dac
+Xdac vcc vddl vss iref vddl_on vddl_on {BITS[0]} {BITS[1]} {BITS[2]} isig_m ilat_m isig_r ilat_r dac
 * the rings' input ports held at 1.0 V, the buffers' bias ports at 0.97 V; the sources measure
 Vsm isig_m 0 1.0
 Vlm ilat_m 0 1.0
@@ -242,7 +242,7 @@ def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP, settle=None,
             for line in currents:
                 _, source, value = line.split()
                 fixed = re.sub(rf"(?m)^{source} (\S+) (\S+) \S+$", rf"{source} \1 \2 {value[3:]}", fixed)
-            ns = b.heatless_nodesets(f"{name}{k}_op", fixed)
+            ns = b.op_nodesets(f"{name}{k}_op", fixed)
             text = b.run(f"{name}{k}", ns + rings_deck(b, dmap, runs, replica), "f against the split, one point")
             if k == 0:
                 got = measures(text)

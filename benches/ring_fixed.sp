@@ -30,7 +30,6 @@ Rh n vddl {v > 0.5 ? 1k : 1T}
 Rl n vss {v > 0.5 ? 1T : 1k}
 .ends tie
 Xt_en_bias en_bias vddl vss tie v=1
-Xt_ld ld vddl vss tie v=1
 Xt_en_m en_m vddl vss tie v=1
 Xt_en_r en_r vddl vss tie v=0
 Xt_en_mux en_mux vddl vss tie v=0
@@ -66,7 +65,7 @@ Xt_r11 r11 vddl vss tie v={f11}
 
 Xbias vcc vddl vss en_bias iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
 Xdac vcc vddl vss iref en_m en_r b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11
-+ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 isig_m ilat_m isig_r ilat_r ld dac
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 isig_m ilat_m isig_r ilat_r dac
 Xmain vcc vddl vss isig_m ilat_m ib_rm en_m vss oap_m oan_m obp_m obn_m ring
 Xrep vcc vddl vss isig_r ilat_r ib_rr en_r vss oap_r oan_r obp_r obn_r ring
 Xmux vcc vddl vss ib_mux en_mux sel oap_m oan_m oap_r oan_r mp mn mux

@@ -59,7 +59,7 @@ def codes_for(b):
     tstop = 18e-9
     cal = plain_deck("loop_lock", band=band, fine_m=word_m, fine_m2=word_m, fine_r=word_r, pw=PW, inj=0,
                      kstep=1, ncyc=2, t1="30n", tmax=TMAX, tstop=f"{tstop:.4g}")
-    b.run("cal", cal, "the main's frequency at its preset code, injection off", heatless=True)
+    b.run("cal", cal, "the main's frequency at its preset code, injection off", op_first=True)
     w = edges.read_wrdata(b.path("loop.dat"))
     rise = edges.clean_rising(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"])
     rise = rise[rise > 8e-9]
@@ -103,7 +103,7 @@ def main():
     saves = "".join(".save " + " ".join(nodes[k:k + 16]) + "\n" for k in range(0, len(nodes), 16))
     body = body.replace(".control", saves + ".control", 1)
     body = body.replace(".endc", "\n".join(lines) + "\n.endc")
-    text = b.run("window", body, "one tracking step in lock, the logic in d_cosim", timeout=3600, heatless=True)
+    text = b.run("window", body, "one tracking step in lock, the logic in d_cosim", timeout=3600, op_first=True)
     report(b, text, fref, table, len(devs))
     b.done()
 

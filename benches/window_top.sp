@@ -20,12 +20,13 @@ actrl [div_d ref_d]
 + [b3_d b2_d b1_d b0_d m11_d m10_d m9_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] ctrl
 .model ctrl d_cosim(simulation="./window_ctrl.so" delay=1p)
 
-* the logic's output drivers: inverters from the chip's rails, fed inverted
+* the logic's output drivers: inverters from the chip's rails, fed inverted; ld stays open, since
+* the DAC takes its code directly
 .subckt drv a y vddl vss
 XMp y a vddl vddl sg13_lv_pmos w=2u l=0.13u
 XMn y a vss vss sg13_lv_nmos w=1u l=0.13u
 .ends drv
-adrv [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d ld_d b3_d b2_d b1_d b0_d m11_d m10_d m9_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] [en_bias_a en_main_a en_rep_a en_mux_a sel_a en_pre_a en_out_a inj_en_a pw1_a pw0_a win_a ld_a b3_a b2_a b1_a b0_a m11_a m10_a m9_a m8_a m7_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a r11_a r10_a r9_a r8_a r7_a r6_a r5_a r4_a r3_a r2_a r1_a r0_a] dac_out
+adrv [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d b3_d b2_d b1_d b0_d m11_d m10_d m9_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] [en_bias_a en_main_a en_rep_a en_mux_a sel_a en_pre_a en_out_a inj_en_a pw1_a pw0_a win_a b3_a b2_a b1_a b0_a m11_a m10_a m9_a m8_a m7_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a r11_a r10_a r9_a r8_a r7_a r6_a r5_a r4_a r3_a r2_a r1_a r0_a] dac_out
 .model dac_out dac_bridge(out_low={vddl} out_high=0 out_undef={vddl/2} t_rise=30p t_fall=30p)
 Xd_en_bias en_bias_a en_bias vddl vss drv
 Xd_en_main en_main_a en_main vddl vss drv
@@ -38,7 +39,6 @@ Xd_inj_en inj_en_a inj_en vddl vss drv
 Xd_pw1 pw1_a pw1 vddl vss drv
 Xd_pw0 pw0_a pw0 vddl vss drv
 Xd_win win_a win vddl vss drv
-Xd_ld ld_a ld vddl vss drv
 Xd_b3 b3_a b3 vddl vss drv
 Xd_b2 b2_a b2 vddl vss drv
 Xd_b1 b1_a b1 vddl vss drv
@@ -69,14 +69,14 @@ Xd_r1 r1_a r1 vddl vss drv
 Xd_r0 r0_a r0 vddl vss drv
 
 Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
-+ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ld chetrack_analog
++ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 chetrack_analog
 
 .option method=trap klu
-.save v(outp) v(outn) v(ref) v(div) v(win) v(ld) i(vvcc) i(vvddl)
+.save v(outp) v(outn) v(ref) v(div) v(win) i(vvcc) i(vvddl)
 .tran {tmax} {tstop} 0 {tmax}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata window.dat v(outp) v(outn) v(ref) v(div) v(win) v(ld) i(vvcc) i(vvddl)
+wrdata window.dat v(outp) v(outn) v(ref) v(div) v(win) i(vvcc) i(vvddl)
 .endc

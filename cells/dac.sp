@@ -1,96 +1,21 @@
-* chetrack DAC: sg13_hv current-steering DAC, complementary outputs, shared reference
-*
-* What it does
-*   Sinks the 25 uA reference iref in one diode-connected sg13_hv nMOS and mirrors it into
-*   two pMOS gate lines shared by both rings, vc (coarse: fixed parts and band) and vf (fine
-*   word), and into one cascode bias a ring. Each ring (main: fine word m11..m0, replica: r11..r0)
-*   gets I_T = 8 x iref = 200 uA split between isig and ilat:
-*       ilat = I_T x (x_hi - b x dxb - w x dxf),   isig = I_T - ilat
-*   b = band b3..b0 (0..15, shared by both rings), w = fine word (0..4095).
-*   Per ring: a fixed part to ilat, a fixed part to isig, a 4-bit binary band (15 x dxb x I_T)
-*   and a 12-bit segmented fine DAC (3 MSBs thermometer-coded into 7 unary units of 512 LSB,
-*   9 LSBs binary), every unit a pMOS source steered by a pMOS switch pair into the ring's two
-*   summing nodes, which feed the ring through two pMOS output cascodes. en low moves that
-*   ring's current from the output cascodes to two identical dump cascodes into vss: the unit
-*   sources, the summing-node voltages and the shared gate lines do not move, so the shared
-*   reference never steps when the replica powers up and down (design review R4).
-*   Every control bit arrives at VDDL levels and is shifted to VCC levels by an sg13_hv latch
-*   (dac_ls) before it drives a switch; the 3-bit thermometer decoders are sg13_hv CMOS after
-*   the shifters.
-*
-* Ports (order fixed)
-*   vcc vddl vss iref en_m en_r b0 b1 b2 b3 m0..m11 r0..r11 isig_m ilat_m isig_r ilat_r
-*
-* Electrical contract
-*   vcc 2.5 V +-5 %, vddl 1.2 V +-5 %, vss 0 V. iref: 25 uA sourced into the port by the bias,
-*   port voltage 0.5 to 1.3 V. Controls at VDDL CMOS levels, en active high. Outputs source
-*   from vcc into a diode-connected ring input at 0.5 V to 1.3 V. Code law above with the
-*   .param lines below (the lead retunes them to the ring's measured f(x)).
-*
-* Why a fine LSB of 2.9 nA is made this way (reference-scaled sub-DAC, no attenuator)
-*   The fine word's matching needs gate area, not current: with pMOS sources at
-*   Vov ~ 0.35 V, gm/I ~ 5 /V and the kit's hv pMOS mismatch (A_Vt 4.5 mV um,
-*   A_beta 0.4 % um), sigma(I)/I = sqrt((5 x 4.5 mV)^2 + 0.4 %^2) / sqrt(WL) = 2.3 % um / sqrt(WL).
-*   A source of n LSB with area n x A1 has sigma = sigma1 x sqrt(n) LSB.
-*   Worst transition is the unary carry (w = 512k-1 -> 512k): one unary unit (512 LSB) against
-*   the nine binary bits (511 LSB): sigma_step = sigma1 x sqrt(1023) = 32 sigma1. For no step
-*   backwards in 5 samples x 7 carries (plus 40 bit-8 carries at 22.6 sigma1) we want
-*   sigma_step <= 0.25 LSB (4 sigma to -1 LSB): sigma1 <= 0.78 %, A1 >= (2.3/0.78)^2 = 8.6 um2,
-*   unit 512 x 8.6 = 4400 um2 -> W = 64 um, L = 70 um (sigma 0.034 % = 0.17 LSB a unit).
-*   At Vov ~ 0.35 V that area carries 1.5 uA = 512 LSB: the fine DAC runs at its own scale
-*   (fine full scale 12 uA, no current wasted), biased from its own gate line vf whose diode
-*   current is set by dxf. Steering it at 8x and attenuating would cost 2 x 84 uA more supply
-*   for the same matching, since the area, not the current, sets the mismatch.
-*   The kit draws dw, dl (3 nm) once per instance, not per finger: every precision source is
-*   one instance with W scaled by its weight, so dw/W x weight = 3 nm / 64 um x 512 = 0.024 LSB
-*   for every bit alike; dl/L = 3 nm / 70 um. All fine sources and the fine diode use one
-*   finger width (2 um): the kit's narrow-width excess (3.7 % at 2 um at 27 C, 2.2 % at 125 C,
-*   5.2 % at -40 C; 19 % at 0.5 um) then cancels. A first cut with W scaled in one finger
-*   (W = 0.5..64 um) put 3 LSB of excess into the binary bits and stepped back 2.2 LSB at
-*   every unary carry.
-*   L = 70 um gives about 1000 V of Early voltage (1.6e-4 per 0.1 V at Vsd 0.6 V, tt): the two
-*   summing nodes differ by at most about 50 mV, so a unit moving from ilat to isig changes
-*   by < 1e-4 and the unary carry errs by < 0.1 LSB without a cascode per unit.
-*   Binary to unary transition: 3 thermometer MSBs (7 units) cost 44 decoder devices a ring;
-*   2 MSBs would save 32 devices but the carry of 1024 LSB needs twice the area; 4 MSBs need
-*   about 96 decoder devices a ring, beyond the device budget.
-*
-* Measured with the DAC block bench (DC, outputs into 0.9 V), main ring, corners tt / slow /
-* fast / cold (dev headers of the kit's corner libraries):
-*   I_T at (b 0, w 0):          200.38 / 200.20 / 200.71 / 199.77 uA (8 x iref = 200 uA)
-*   x = ilat/I_T at (0, 0):     0.6196 / 0.6197 / 0.6195 / 0.6195   (law 0.6200)
-*   x at (15, 4095):            0.2904 / 0.2903 / 0.2905 / 0.2905   (law 0.2900)
-*   I_T spread over 21 codes:   0.008 / 0.008 / 0.008 / 0.009 %
-*   fine word at band 8 (all 4096 codes, superposition checked to 0.012 LSB):
-*     DNL -0.023..+0.018 / -0.057..+0.099 / -0.116..+0.056 / -0.120..+0.060 LSB,
-*     LSB 2.936 / 2.932 / 2.941 / 2.928 nA
-*   tt with the kit's mismatch, samples 1..5: smallest step 0.86 / 0.91 / 0.81 / 0.89 / 0.84 LSB,
-*     largest step 1.42 / 1.48 / 1.31 / 1.43 / 1.70 LSB (no step backwards, none over 4 LSB)
-*   output change 0.5 V..1.3 V: < 0.005 % at every corner; output with en low: < 1 nA
-*   en_r 1 -> 0: in DC the main's outputs move < 0.01 ppm, vc, vf, vcas < 11 uV, the vcc
-*     current 0.002 %. A transient of en_r 1 -> 0 -> 1 (scratch deck, tt, gear, reltol 1e-5,
-*     outputs into 0.9 V): at each swap the main's I_T dips 0.76 % and x moves 530 ppm for a
-*     few ns (shared vc, vf kicked through the replica's sources), within 25 ppm after 2 us;
-*     the replica's x is within 21 ppm of the main's 0.5 us after en_r rises.
-*   supply: vcc 466.8 uA at tt with both rings on (2 x 200 uA + iref's 25 uA from the bench
-*     source + 25 uA coarse diode + 6 uA fine diode + 2 x 5 uA cascode bias).
-*   iref port 0.88 (fast) .. 0.99 V (cold); source Vsd >= 0.45 V, cascode Vsd >= 0.47 V at
-*     1.3 V out (slow).
-* Devices: 357 sg13_hv MOS and 2 cap_cmim (30 level shifters of 4, 2 decoders of 44).
-*
+* dac: sg13_hv current steering, complementary outputs, one reference for both rings
+
+* law: ilat = I_T (x_hi - band dxb - word dxf), isig = I_T - ilat, I_T = 8 iref
+* The fine word's matching needs gate area, not current: sigma(I)/I is about 2.3 % um / sqrt(WL)
+* for these pMOS, and the unary carry (512 LSB against the nine binary bits) must stay under a
+* quarter LSB of sigma. So each 512-LSB unit is 64 um by 70 um at about 1.5 uA, and the fine part
+* runs on its own gate line vf at its own small scale rather than being steered at 8x and divided.
+* Every fine source uses 2 um fingers, so the kit's narrow-width excess is common to all bits and
+* the diode and cancels.
 .param x_hi = 0.62
 .param dxb  = 0.018
-* dxf: the ring bench at tt (ring.py, first cut with 0.06) gave a fine range of 12.7 % of
-* frequency in the top band, where ln f is flattest in x; the tuning budget asks 14 % in every
-* band, so the fine full scale is 0.068 of I_T (13.6 uA, LSB 3.3 nA).
+* fine full scale 0.068 of I_T: the tuning budget's 14 % of frequency in the flattest band
 .param dxf  = '0.068/4096'
 
-*-----------------------------------------------------------------------------------------
-* dac_ls: VDDL -> VCC level shifter, sg13_hv only, no static current, no VDDL inverter:
+* level shifter, vddl to vcc, sg13_hv only, no static current:
 * MA is gated by the input, MB is gated by vddl with its source on the input, so MB conducts
 * when in = 0 and MA when in = vddl. q = in at VCC levels, qb = its complement.
 * The input (a VDDL CMOS output) sinks MB's current only while the latch flips.
-*-----------------------------------------------------------------------------------------
 .subckt dac_ls vcc vddl vss in q qb
 * nMOS 2u/0.5u at Vgs = 1.14 V (cold) give about 40 uA, 5x the fully-on 0.5u/2u pMOS (about
 * 8 uA at Vsg = 2.625 V): the latch always flips and the low side sits below 50 mV.
@@ -100,14 +25,10 @@ XPA qb q    vcc vcc sg13_hv_pmos w=0.5u l=2u
 XPB q  qb   vcc vcc sg13_hv_pmos w=0.5u l=2u
 .ends dac_ls
 
-*-----------------------------------------------------------------------------------------
-* dac_ring: one ring's DAC (fixed parts, band, 12-bit fine, output and dump cascodes).
-* iref: gate of the reference diode; vc, vf: shared pMOS gate lines; bq/bqb: shifted band bits (shared); f0..f11: fine bits at
-* VDDL levels, shifted here; en: ring enable at VDDL levels.
-*-----------------------------------------------------------------------------------------
+* one ring's part: fixed parts, band, 12-bit fine word, output and dump cascodes
 .subckt dac_ring vcc vddl vss iref vc vf en bq0 bq1 bq2 bq3 bqb0 bqb1 bqb2 bqb3
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 isig ilat
-* --- level shifters: enable and fine word
+* level shifters: enable and fine word
 XLE  vcc vddl vss en  eq  eqb  dac_ls
 XL0  vcc vddl vss f0  q0  qb0  dac_ls
 XL1  vcc vddl vss f1  q1  qb1  dac_ls
@@ -122,12 +43,12 @@ XL9  vcc vddl vss f9  q9  qb9  dac_ls
 XL10 vcc vddl vss f10 q10 qb10 dac_ls
 XL11 vcc vddl vss f11 q11 qb11 dac_ls
 
-* --- fixed parts, on the coarse line vc (diode 120u/8u at 25 uA: 4.8 um per uA, Vov ~0.35 V)
+* fixed parts, on the coarse line vc (diode 120u/8u at 25 uA: 4.8 um per uA, Vov ~0.35 V)
 * L = 8 um: Early voltage ~300 V, 0.3 V of summing-node travel moves them < 0.1 %.
 XPFL sl vc vcc vcc sg13_hv_pmos w={960u*(x_hi-15*dxb-4095*dxf)} l=8u ng=28 ; I_T(x_hi-15dxb-4095dxf) = 58 uA to ilat
 XPFS ss vc vcc vcc sg13_hv_pmos w={960u*(1-x_hi)} l=8u ng=36               ; I_T(1-x_hi) = 76 uA to isig
 
-* --- band: binary 1,2,4,8 x dxb x I_T (3.6 uA unit). A step is 1229 fine LSB; a 0.2 %
+* band: binary 1,2,4,8 x dxb x I_T (3.6 uA unit). A step is 1229 fine LSB; a 0.2 %
 * mismatch of the 8-unit source is 0.06 uA, 2 % of a band step: binary is monotonic here.
 XPB0 nb0 vc vcc vcc sg13_hv_pmos w={960u*dxb*1} l=8u         ; 3.6 uA
 XPB1 nb1 vc vcc vcc sg13_hv_pmos w={960u*dxb*2} l=8u ng=2    ; 7.2 uA
@@ -143,7 +64,7 @@ XSB2L sl bq2  nb2 vcc sg13_hv_pmos w=4u l=0.5u
 XSB3S ss bqb3 nb3 vcc sg13_hv_pmos w=8u l=0.5u
 XSB3L sl bq3  nb3 vcc sg13_hv_pmos w=8u l=0.5u
 
-* --- fine word: 7 unary units of 512 LSB (1.5 uA) on the fine line vf (see header for sizes)
+* fine word: 7 unary units of 512 LSB (1.5 uA) on the fine line vf (see header for sizes)
 XPU1 nu1 vf vcc vcc sg13_hv_pmos w=64u l=70u ng=32 ; 512 LSB, sigma 0.034 %
 XPU2 nu2 vf vcc vcc sg13_hv_pmos w=64u l=70u ng=32
 XPU3 nu3 vf vcc vcc sg13_hv_pmos w=64u l=70u ng=32
@@ -184,7 +105,7 @@ XS1L sl q1  nf1 vcc sg13_hv_pmos w=1u l=0.5u
 XS0S ss qb0 nf0 vcc sg13_hv_pmos w=1u l=0.5u
 XS0L sl q0  nf0 vcc sg13_hv_pmos w=1u l=0.5u
 
-* --- thermometer decoder of u = (w11 w10 w9), sg13_hv CMOS at VCC levels (static; speed is
+* thermometer decoder of u = (w11 w10 w9), sg13_hv CMOS at VCC levels (static; speed is
 * irrelevant: minimum devices). Unit k goes to isig when u >= k. tbk = NOT(u >= k), tk = u >= k.
 * tb1 = NOR3(q11,q10,q9)
 XD1P1 d1a q11 vcc  vcc sg13_hv_pmos w=1u l=0.5u
@@ -254,7 +175,7 @@ XU6L sl t6   nu6 vcc sg13_hv_pmos w=1u l=0.5u
 XU7S ss tb7  nu7 vcc sg13_hv_pmos w=1u l=0.5u
 XU7L sl t7   nu7 vcc sg13_hv_pmos w=1u l=0.5u
 
-* --- output and dump cascodes. Summing nodes ss, sl sit at vcas + Vsg (vcc - 0.45..0.61 V
+* output and dump cascodes. Summing nodes ss, sl sit at vcas + Vsg (vcc - 0.45..0.61 V
 * over corners), which leaves the sources >= 0.45 V and the cascode >= 0.47 V at 1.3 V out.
 * 100u/0.5u: Vov ~0.25 V at 142 uA; gm x ro ~ 100 makes the output current move < 0.01 %
 * over 0.5..1.3 V. The dump pair is an exact copy, so in DC ss and sl do not move when en
@@ -281,12 +202,11 @@ XGKN gk eqb vcas vss sg13_hv_nmos w=2u l=0.5u
 XCV  vcc vcas cap_cmim w=58u l=58u   ; 5 pF
 .ends dac_ring
 
-*-----------------------------------------------------------------------------------------
 .subckt dac vcc vddl vss iref en_m en_r b0 b1 b2 b3
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11
 + isig_m ilat_m isig_r ilat_r
-* --- reference: iref in a diode nMOS. L = 8 um: the mirror outputs sit 0.6 V above the
+* reference: iref in a diode nMOS. L = 8 um: the mirror outputs sit 0.6 V above the
 * diode and err by < 0.3 %; 40u/8u in 5 um fingers: port at 0.88 V (fast) to 0.99 V (cold).
 XNR  iref iref vss vss sg13_hv_nmos w=40u l=8u ng=8
 XNC  vc   iref vss vss sg13_hv_nmos w=40u l=8u ng=8           ; 25 uA into the coarse diode
@@ -296,12 +216,12 @@ XPC  vc vc vcc vcc sg13_hv_pmos w=120u l=8u ng=12
 * fine diode: four unary units in the same 2 um fingers (6 uA): four times the gm of one unit
 * for the large gate area on vf (16 units of 4480 um2 and the bits), same narrow-width excess
 XPF  vf vf vcc vcc sg13_hv_pmos w=64u l=70u ng=32 m=4
-* --- band shifters, shared by both rings
+* band shifters, shared by both rings
 XLB0 vcc vddl vss b0 bq0 bqb0 dac_ls
 XLB1 vcc vddl vss b1 bq1 bqb1 dac_ls
 XLB2 vcc vddl vss b2 bq2 bqb2 dac_ls
 XLB3 vcc vddl vss b3 bq3 bqb3 dac_ls
-* --- the two rings
+* the two rings
 XM vcc vddl vss iref vc vf en_m bq0 bq1 bq2 bq3 bqb0 bqb1 bqb2 bqb3
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 isig_m ilat_m dac_ring
 XR vcc vddl vss iref vc vf en_r bq0 bq1 bq2 bq3 bqb0 bqb1 bqb2 bqb3

@@ -14,9 +14,6 @@ Vpb  pdxb 0 {dxb}
 Vpf  pdxf 0 {dxf}
 
 * control bits: Vc* are 0 / 1 V, E* turn them into 0 / vddl
-* ld high: the latches pass the code, so every operating point sees it
-Vcld cld 0 1
-Eld ld 0 cld 0 {vddl}
 Vcem cem 0 1
 Vcer cer 0 1
 Eem en_m 0 cem 0 {vddl}
@@ -87,7 +84,7 @@ Vlr ilat_r 0 0.9
 XDAC vcc vddl 0 iref en_m en_r b0 b1 b2 b3
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11
-+ isig_m ilat_m isig_r ilat_r ld dac
++ isig_m ilat_m isig_r ilat_r dac
 
 .control
 set noaskquit
