@@ -1,12 +1,10 @@
-# chetrack datasheet (first cut)
+# chetrack datasheet
 
-A 2.0 to 3.2 GHz dual-loop injection-locked ring PLL on IHP SG13G2: N x 100 MHz, N = 20 to 32.
-Every figure names the run that made it. "ring bench", "inject bench" and "loop bench" are the
-sign-off benches of signoff/chetrack.toml (run by `signoff run` at each corner, or one at a time by
-`signoff sim signoff/chetrack.toml BENCH --corner CORNER`); "block deck" figures come from the plain
-decks in benches/blocks/, run with the corner's models (not part of CI). This first cut is
-schematics with estimated wire capacitances: no block is drawn, so nothing here includes
-extraction (an extracted ring is expected to run at 0.45 to 0.8 of its schematic's speed).
+chetrack is a 2.0 to 3.2 GHz dual-loop injection-locked ring PLL on IHP SG13G2. It multiplies a
+100 MHz reference by N = 20 to 32. Every figure below names its run and is schematic, with
+estimated wire capacitances: no block is drawn yet, and an extracted ring is expected to run at
+0.45 to 0.8 of its schematic's speed. "ci" is the closing CI run named in README.md; a block deck
+is a plain deck in benches/blocks/ run by hand with the corner's models, outside sign-off.
 
 ## Conditions
 
@@ -18,102 +16,97 @@ extraction (an extracted ring is expected to run at 0.45 to 0.8 of its schematic
 | reference | | 100 MHz | |
 | N | 20 | | 32 |
 
-Corners: tt (tt, 2.5 V, 1.2 V, 27 C); slow (ss, 2.375 V, 1.14 V, 125 C, passives and HBT wcs);
-fast (ff, 2.625 V, 1.26 V, -40 C, bcs); cold (ss, 2.375 V, 1.14 V, -40 C, wcs). Supplies reach the
-chip through the package network of top/chetrack_analog.sp (1 nH and 0.2 ohm in each supply and the
-ground; 150 pF of MIM on vcc with a damped 60 pF branch, 40 pF on vddl).
+Corners: tt (tt, 2.5 V, 1.2 V, 27 C), slow (ss, 2.375 V, 1.14 V, 125 C, passives and HBT wcs),
+fast (ff, 2.625 V, 1.26 V, -40 C, bcs), cold (ss, 2.375 V, 1.14 V, -40 C, wcs). Supplies reach the
+chip through the package network of top/chetrack_analog.sp: 1 nH and 0.2 ohm in each bond wire,
+the replica, mux and prescaler on a vcc and ground branch of their own, and every decoupling bank
+(vcc 150 pF, vccr 75 pF, vddl 40 pF) with an equal damped branch. Every simulation runs npn13G2
+with its self-heating off (selft = 0), because with it the operating points of the ring and the
+bias stop in the model's temperature limiting function at some codes and corners.
 
 ## Loop figures
 
-From the CI run of commit ebfc14f (`.ci/run` on a clean clone of commit ebfc14f; see doc/review.md), the sign-off
-benches at each corner: tt / slow / fast / cold.
+LOOP_TABLE
 
-| bench | figure | tt | slow | fast | cold | limit |
-|---|---|---|---|---|---|---|
-| ring | lowest / highest frequency (GHz) | 1.7 / 4.405 | 1.599 / 3.708 | 1.737 / 5.029 | 1.544 / 4.181 | <= 2.0 / >= 3.2 |
-| | f against the split, ratio over x = 0.28 to 0.62 | 2.591 | 2.319 | 2.895 | 2.709 | >= 2.5 at tt, monotonic |
-| | least band overlap (%) | 10.52 | 9.491 | 11.54 | 10.73 | >= 0.5 |
-| | largest / smallest fine step (%) | 0.007541 / 0.003083 | 0.006816 / 0.002693 | 0.009162 / 0.003083 | 0.00849 / 0.002807 | <= 0.02 / > 0 |
-| | least fine range of a band (%) | 14.33 | 12.93 | 15.74 | 14.6 | plan >= 14 |
-| | fine gain near 3.2 GHz (ppm/LSB) | 43.91 | 32.8 | 48.05 | 40.96 | |
-| | main's f over mux off / on main / on replica (ppm) | 34.82 | 39.26 | 40.11 | 45.19 | plan <= 50 (R4) |
-| | both rings' supply (mA) | 6.778 | 5.917 | 7.706 | 6.127 | |
-| inject | lock range at N = 32 (%, transistor lock segments at 0.6 and 1.0) | 1 | 1 | 0.6 | 1 | >= 0.6 |
-| | phase transfer: slope at the stable zero (beta) | 0.8656 | 0.8335 | 0.8758 | 0.8975 | plan 0.8 to 1.6 |
-| | spur at 0 / 0.03 / 0.06 % offset (dBc) | -37.32 / -32.98 / -29.82 | -28.85 / -26.64 / -24.85 | -29.09 / -26.69 / -24.86 | -38.12 / -34.24 / -30.93 | plan -45 / stretch -38 / -32 |
-| | replica pull through the mux (ppm) | 477.2 | 674.7 | 158.5 | 467 | <= 50 |
-| loop | offset of the main / replica from presets (%) | 0.1531 / -3.904 | 0.1499 / -3.906 | 0.1695 / -3.885 | 0.1591 / -3.902 | 0.15 / 2 counts or more |
-| | acquisition from presets, then settle after the quarter-period step (cycles) | 3 / 58 | 9 / 58 | 2 / 58 | 3 / 58 | settle <= 15 |
-| | hold at the end (cycles) | 0 | 0 | 0 | 0 | >= 20 |
-| | edge move while the window powers up, counts, powers down (ps) | 15.84 | 14.64 | 19.68 | 15.34 | <= 2 |
-| | logic's count / ngspice's count in the 32-cycle window | 62 / 62 | 62 / 62 | 61 / 61 | 62 / 62 | equal |
-| | tracking step toward N fref (1 = yes) | 1 | 1 | 1 | 1 | 1 |
-| | output swing into 100 fF a side (mVpp) | 584.9 | 503.2 | 637.7 | 526.9 | >= 300 |
-| | devices past the safe limits / least margin (V) | 14 / -0.03751 | 0 / 0.06087 | 28 / -0.1217 | 0 / 0.03004 | 0 |
-| | power with the window on / off (mW) | 41.45 / 23.52 | 34.42 / 19.56 | 49.79 / 28.22 | 35.22 / 20.04 | |
-| | power, 0.102 on + 0.898 off + logic estimate 0.33 mW | 25.67 | | | | <= 40 at tt |
-| | Icarus time reversals (d_cosim), counted | 7 | 8 | 13 | 13 | |
+## Registers
 
-Settle and hold above read the tracking window's power-down (reference cycle 73, four cycles before
-the run ends), which moves the main's edge by 15 to 20 ps. Read against the mean of the five
-injections before the window instead (the same runs' loop_phases.npz, read outside the bench), the
-edge is within 2 ps from 2 to 3 injections after the quarter-period step at every corner (2 at tt,
-slow and cold, 3 at fast). That is not a sign-off figure: only 8 injections lie between the step
-and the window, so it could not show a settle of 8 or more.
+The logic's register port is a plain synchronous port (a write takes effect on the rising
+reference edge with we = 1; rdata is combinational). Addresses are word addresses; addresses 8 to
+15 and bits not listed read 0 and ignore writes.
 
-The logic's power (0.33 mW) is an estimate, not a simulation: chetrack_ctrl synthesises to about
-2,000 generic cells with 383 flip-flops; at 100 MHz and 1.2 V, 1.5 fF switched a cell at activity
-0.5 gives 0.22 mW and the flip-flops' clock pins (2 fF each) 0.11 mW (benches/loop.py).
+| addr | register | field | reset | function |
+|---|---|---|---|---|
+| 0 | CTRL | [5:0] N | 32 | a write with N outside 20..32 is refused whole and sets STATUS.fault |
+| | | [8] enable | 0 | enables periodic tracking |
+| 1 | MANUAL | [0] override | 0 | writing 1 loads band, fine_m and fine_r into the code registers |
+| | | [7:4] band, [19:8] fine_m, [31:20] fine_r | 8, 2048, 2048 | |
+| 2 | OFFSET | [12:0] fine_m - fine_r, signed | 0 | reads sign-extended |
+| 3 | POWER | [0] en_bias, [1] en_main, [2] en_out, [3] inj_en, [5:4] pw | 1, 0, 0, 0, 0 | |
+| 4 | TEST | [11:0] win8 | 1250 | tracking window W = 8 win8 reference cycles; 0 is stored as 1 |
+| | | [23:12] settle | 200 | reference cycles from power-up to the window; 0 acts as 1 |
+| | | [28] periodic | 0 | periodic tracking |
+| | | [31] track-now | 0 | write 1 for one tracking step; reads 0 |
+| 5 | PERIOD | [19:0] cycles between periodic steps | 100,000 | 0 acts as 1 |
+| 6 | STATUS | [15:0] last count (saturating), [17:16] last sign (01 up, 11 down, 00 hold), [20] busy, [21] window open, [24] fault (sticky, write 1 to clear) | 0 | read only, but fault |
+| 7 | CODES | [7:4] band, [19:8] fine_m, [31:20] fine_r | | read only |
 
+A tracking step powers up the replica, mux and prescaler, waits settle cycles, counts both edges
+of div_clk over the window, compares twice the count with N win8 (below: the replica's fine word
+goes up one LSB, above: down, equal: holds), sets the main's word to the replica's plus OFFSET and
+powers the path down. Both fine words change on the power-down edge. The logic's output ld is high
+for exactly the cycle after any code change, for a DAC that retimes its code on it; the DAC of
+this release takes its code directly and leaves ld open.
 
 ## Blocks
 
-Each block's own deck (benches/blocks/NAME_tb.sp) at each corner, with the corner's models; the
-deck and its header name what it measured. tt / slow / fast / cold.
+Each block's own deck at each corner, tt / slow / fast / cold, schematic.
 
-| block | figure | tt | slow | fast | cold | budget |
+| block (deck) | figure | tt | slow | fast | cold | budget |
 |---|---|---|---|---|---|---|
-| bias (bias_tb) | vbg (V) | 1.049 | 1.051 | 1.048 | 1.047 | |
-| | each output (uA) | 25.00 | 22.34 | 28.00 | 22.89 | Vbg/R |
-| | power (mW) | 0.505 | 0.426 | 0.596 | 0.439 | <= 1.0 |
-| | settling from en (us) | 0.61 | 1.29 | 0.26 | 0.25 | <= 20 |
-| dac (dac_tb, dxf = 0.06/4096 when run) | I_T (uA) | 200.38 | 200.20 | 200.71 | 199.77 | 200 |
-| | DNL min / max (LSB), band 8 | -0.023 / +0.018 | -0.057 / +0.099 | -0.116 / +0.056 | -0.120 / +0.060 | no step back |
-| | smallest step, mismatch seeds 1-5 at tt (LSB) | 0.81 | | | | > 0 |
-| ring (ring_split, ideal 200 uA split) | f at x = 0.29 / 0.62 (GHz) | 4.339 / 1.697 | 3.703 / 1.574 | 4.892 / 1.775 | 4.156 / 1.517 | covers 2.0-3.2 |
-| | split ratio, monotonic | 2.56, yes | 2.35, yes | 2.76, yes | 2.74, yes | >= 2.5:1 at tt (R1) |
-| | supply (mA) | 5.16 | 5.08 | 5.24 | 5.08 | <= 6 |
-| pulsegen (pulsegen_tb) | width pw = 00/01/10/11 (ps) | 60.5/79.0/109.3/120.5 | 85.6/113.6/159.3/176.5 | 43.3/55.2/75.2/82.4 | 79.4/107.1/151.5/168.1 | 60-130 |
-| | power (mW) | 0.041 | 0.036 | 0.046 | 0.036 | <= 0.5 |
-| refbuf (refbuf_tb) | delay square / sine (ps) | 124 / 258 | 165 / 329 | 95 / 211 | 167 / 438 | |
+| bias (bias_tb) | vbg (V) | 1.0473 | 1.0445 | 1.0479 | 1.0456 | |
+| | iref / each other output (uA) | 24.75 / 24.96 | 31.25 / 22.19 | 19.49 / 27.99 | 15.03 / 22.86 | Vbg/R for the others |
+| | power (mW) | 0.579 | 0.521 | 0.650 | 0.475 | <= 1.0 |
+| | settling from en (us) | 0.91 | 1.56 | 0.52 | 0.61 | <= 20 |
+| dac (dac_tb, before the bias's PTAT share) | I_T (uA) | 200.38 | 200.20 | 200.71 | 199.77 | 8 iref |
+| | spread of I_T over codes (%) | 0.008 | 0.008 | 0.008 | 0.009 | |
+| | DNL, band 8 (LSB) | -0.023 / +0.018 | -0.057 / +0.099 | -0.116 / +0.056 | -0.120 / +0.060 | no step back |
+| | smallest step, mismatch samples 1 to 5 at tt (LSB) | 0.81 to 0.91 | | | | > 0 |
+| ring (ideal 200 uA split, DAC and bias for pushing) | f at x = 0.29 / 0.44 / 0.62 (GHz) | 4.326 / 3.104 / 1.712 | 3.748 / 2.746 / 1.590 | 4.899 / 3.442 / 1.805 | 4.034 / 2.830 / 1.443 | covers 2.0 to 3.2 |
+| | split ratio | 2.53 | 2.36 | 2.71 | 2.80 | >= 2.5 at tt |
+| | pushing near 3.2 GHz (ppm/mV) | -1.57 | -0.41 | -3.62 | -4.48 | <= 10 |
+| pulsegen (pulsegen_tb, ring-loaded) | width pw = 00 / 01 / 10 / 11 (ps) | 88.0 / 101.2 / 114.9 / 126.1 | no operating point | 71.2 / 80.7 / 90.9 / 99.3 | 111.6 / 130.5 / 149.7 / 165.2 | about one to two stage delays |
+| refbuf (refbuf_tb, 30 fF) | delay, square / sine input (ps) | 124 / 258 | 165 / 329 | 95 / 211 | 167 / 438 | |
 | | power, sine input (mW) | 0.259 | 0.187 | 0.443 | 0.092 | <= 0.5 |
-| | jitter estimate, sine input (ps rms) | 0.10 | 0.13 (unmet) | | | <= 0.1 |
-| mux (mux_tb) | swing out at 6 GHz (mV a side) | 263 | 231 | 279 | 274 | >= 200 |
-| | a to b isolation (dB) | -92.1 | -89.5 | -94.9 | -90.1 | <= -80 (R9) |
-| | input capacitance change with sel, en (fF) | 0.46 | 0.61 | 0.37 | 0.49 | about 1 (R4) |
+| | jitter estimate, sine input (ps rms) | 0.10 | 0.13 (over) | | | <= 0.1 |
+| mux (mux_tb) | swing out at 6 GHz (mV a side) | 263 | 231 | 279 | 274 | |
+| | a to b isolation, ap alone (dB) | -92.1 | -89.5 | -94.9 | -90.1 | <= -80 |
+| | input capacitance change with sel, en (fF) | 0.46 | 0.61 | 0.37 | 0.49 | about 1 |
 | | power (mW) | 1.84 | 1.68 | 2.02 | 1.70 | |
 | prescaler (prescaler_tb) | ratio at 1 / 3.2 / 6 GHz | 32 / 32 / 32 | 32 / 32 / 31.97 | 32 / 32 / 32 | 32 / 32 / 32 | 32 |
-| | duty at 3.2 GHz (%) | 49.5 | 50.1 | 49.1 | 50.4 | 50 +- 5 |
 | | power (mW) | 5.72 | 5.32 | 6.21 | 5.16 | <= 8 |
-| | counts right after en (ns) | 27.2 | 28.5 | 26.0 | 18.8 | <= 50 |
-| outbuf (outbuf_tb) | swing at 3.2 GHz into 100 fF (mVpp) | 419 | 448 | 392 | 429 | >= 300 |
+| | counts right after en (ns) | 26.2 | 28.5 | 26.0 | 18.8 | <= 50 |
+| outbuf (outbuf_tb, 100 fF) | swing at 3.2 GHz (mVpp a side) | 419 | 448 | 392 | 429 | >= 300 |
+| | swing with 187 mV a side in (mVpp) | | | | 416 | |
 | | power (mW) | 6.12 | 5.64 | 6.70 | 5.58 | <= 8 |
 
-The refbuf's jitter and the pulse widths' spread (2.0 to 2.1 times from fast to slow) are
-estimates from edge rates and charge kicks, not .noise; the jitter study comes with the model.
+The bias figures are its deck with the PTAT share in iref. The DAC's figures come from its deck
+before that share (iref 25 uA at every corner); the code law is ratios of iref and does not move.
+The ring's figures come from its development decks with the package network: the split's
+frequencies with ideal input currents, the pushing with the DAC and bias at codes near 3.2 GHz.
+The pulse generator's deck finds no operating point at slow. The refbuf's jitter is an estimate
+from charge kicks, not .noise.
 
 ## Interfaces between blocks
 
-- Logic controls (en, sel, band and fine bits, pw) are VDDL CMOS (0 / vddl); each VCC-domain block
-  shifts them itself with sg13_hv devices, or (the mux's sel and en) uses them only on
-  ground-referenced lv switches. inj is the one VDDL pulse that gates a device inside a VCC block
-  (design review R2).
-- The bias sources 25 uA at tt (Vbg/R on rppd: 22.3 to 28.0 uA over the corners, so that I x R on
-  rppd holds) into each consumer's diode: iref (DAC), ib_rm and ib_rr (the rings' isolation
-  buffers), ib_mux, ib_pre, ib_buf. It stays on while the replica, mux and prescaler cycle.
-- The DAC sources isig and ilat into each ring (I_T = 8 x iref, about 200 uA at tt), constant
-  over codes; raising the band or the fine word moves current from ilat to isig and raises the
-  frequency: ilat = I_T (x_hi - b dxb - w dxf) with x_hi = 0.62, dxb = 0.018, dxf = 0.068/4096.
-- The ring multiplies each input by 5 into each of its four stages (1 mA a stage); its oa outputs
-  drive the mux, its ob outputs the output buffer (main) or a dummy (the replica).
-- The logic's register map is in rtl/regs.sv; its power-on state enables only the bias.
+- Logic controls (en, sel, band and fine bits, pw) are VDDL CMOS. Each VCC-domain block shifts them
+  itself with sg13_hv devices, or uses them only on ground-referenced lv switches. inj and its
+  complement, made inside the ring from vddl, are the one pulse that gates devices inside a VCC
+  block.
+- The bias sources about 25 uA into each consumer's diode. ib_rm, ib_rr, ib_mux, ib_pre and ib_buf
+  are Vbg/R on rppd, so I x R on rppd holds. iref, into the DAC, is a PTAT share less a Vbg/R part:
+  it rises with temperature so that the ring's frequency at a fixed code holds.
+- The DAC sources isig and ilat into each ring, I_T = 8 iref in total, constant over codes. Raising
+  the band or the fine word moves current from ilat to isig and raises the frequency:
+  ilat = I_T (x_hi - b dxb - w dxf) with x_hi = 0.62, dxb = 0.018 and dxf = 0.068/4096.
+- The ring multiplies each input by 5 into each of its four stages (1 mA a stage). Its oa outputs
+  drive the mux, its ob outputs the output buffer (main) or a dummy (replica).

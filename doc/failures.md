@@ -13,6 +13,15 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   every RTL file.
 - **A race in the register bench.** Cause: an output was checked in the same time step as the
   write's clock edge and read the old value. Fix: checks moved to the next falling edge.
+- **Two code changes on consecutive edges.** The first tracking step moved fine_r on one edge and
+  fine_m on the next, so with the DAC's load strobe the second change would land on the strobe's
+  edge. Fix: both words move on the power-down edge.
+- **A load held off by the strobe could take the wrong codes.** A MANUAL load waiting behind ld took
+  the fields of a later MANUAL write without override. Fix: the codes are copied when the load is
+  requested.
+- **A 16-cycle window at odd N is exact only at 50 % duty.** At N = 21 and duty 0.47 it reads 20 to 22
+  with phase, where W = 32 stays at 42. Kept: the TEST windows of 8 and 16 cycles are used at N = 32,
+  where N W / 32 is whole.
 
 ## Mux (cells/mux.sp)
 - **No tail headroom at cold.** Cause: a pair fed directly at vcc - Vbe has no room for its tail when
@@ -81,6 +90,16 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **vbg fell 21 mV from -40 to 125 C**: R3/R1 of 5.71 gave too little PTAT. Fix: 6.42 (2.7 mV).
 - **Outputs at 24.0 uA at tt**: the cascode gate sat too high and the units ran in triode. Fix:
   cascode-bias diode 0.6u/3u.
+- **The ring's drift at a fixed code cannot be cancelled through iref alone** (still open at slow).
+  At a fixed code the frequency follows the total current only weakly (d ln f / d ln I of 0.004 to
+  0.095 over the corners) and the split is fixed by the DAC's ratios. A PTAT share in iref (1.39
+  times dVbe/R1 less 10 uA of Vbg/R) holds the ring within 150 ppm/K at tt, fast and cold in
+  development decks, not at slow (about -930 ppm/K between 125 and 100 C). Listed: drift.
+- **The ring slows steeply when hot.** At fixed currents it drifts about -790 ppm/K at slow and
+  -650 ppm/K at tt between 100 and 125 C, and more current makes it worse. Not fixed: it needs a
+  temperature-shaped split in the DAC or work in the ring.
+- **The PTAT share magnifies the core's offset.** With mismatch iref spreads -20 % to +12 % against
+  -4 % to +2 % for vbg. Not fixed: a larger amplifier pair or a common-centroid Q1 and Q5.
 
 ## Ring (cells/ring.sp)
 - **Tuning cut from 2.5:1 to 2.1:1.** Cause: the hv tail mirror's drain (about 60 fF) on the signal
@@ -98,6 +117,21 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   with line capacitors to hold the kick.
 - **The bias chain came out five times too large**: rppd's l was read as the total length with
   bends, but it is per segment. Fix: straight resistors (b = 0).
+- **The ring followed vcc by -50 ppm/mV** (design review L4). Causes, found one at a time at tt:
+  the uncascoded latch tails' channel-length modulation as el follows vcc (about -53 ppm/mV), the
+  delay capacitors biased from vss (-11), and the tail cascodes' base chain from vcc (+11, and
+  +17 at slow once the chain sagged under eight base currents). Fixes: npn cascodes on the latch
+  tails from vcb, vcb from an hv nMOS shunt fed from a copy of ib, the capacitors' channels on a
+  line 1.8 V below vcc. An npn shunt would have seen 1.67 V at cold.
+- **The injection's feed from vcc through 5.7 k moved the ring with vcc** once the injection put a
+  constant current into stages 0 and 1 (-54.5 ppm/mV at tt). Fix: gi fed from a pMOS copy of ib.
+- **One injected stage corrects too little.** With the pulse's peak held at the stage's tail, a
+  stage can only pull its output back to zero: beta 0.35 to 0.45. Fix: a second injected stage
+  (stage 1, same polarity) and a wider pulse.
+- **Injecting the stage that drives the buffers shows at the output** (-40.9 dBc of feedthrough with
+  stages 3, 0 and 1). Fix: stages 0 and 1 only.
+- **The steering switch's gate charge lifted the cascode emitters** to 1.374 V on the lv pair at fast
+  when injb rose. Fix: 20 fF on each emitter, a 60 uA keep-alive and vb 40 mV lower: 1.313 V.
 
 ## DAC (cells/dac.sp)
 - **The unary carry stepped back 2.2 LSB with no mismatch.** Cause: binary fine bits scaled by W in
@@ -216,3 +250,28 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **The reference spur misses at every corner** (still open): -24.9 to -30.9 dBc at 0.06% offset, and
   -28.9 to -38.1 dBc already at zero offset, where design review R3 budgets -45: the injection's
   kick on the waveform, not the phase sawtooth, dominates. Listed: spur.
+- **The lock rows were judged across the tracking window's power-down** (design review L1). Fix: the
+  lock on its own window-free run (benches/loop_lock.sp) and the window on its own bench
+  (benches/window_top.sp).
+- **The lock criterion passed garbage** (L2): NaN, empty input and a drift that never locks passed,
+  a settled +-1.9 ps alternation failed. Fix: the final value over a 20-injection hold window,
+  a bound on the trend of its pair means, non-finite and short input rejected; tests/measure.
+- **A settled alternation read as a drift.** A line fitted straight through the hold window reads a
+  +-1.9 ps alternation as a 0.54 ps trend. Fix: the line is fitted to the means of adjacent pairs.
+- **clean_rising dropped the first edge of a record that starts low.** Fix: armed at the start.
+- **The DAC map's log split on a node table.** ngspice's initial-solution table pads the node name
+  kidx, which the split read as an extra block. Fix: the block header matched as echo writes it.
+- **The spur was measured at the wrong offset** (L5): a separate calibration at another time step set
+  it, 382 ppm off. Fix: the offset read in the spur's own run, from the ring's periods between
+  injections, at one time step.
+- **Mismatch samples 1 and 2 found no operating point** (L8): NaN in the temperature limiting
+  function at a diode-connected npn. Fix: each mismatch deck starts from the operating point
+  solved with every npn13G2's self-heating off (.nodeset); samples 1 to 5 give figures.
+- **The whole top's operating point fails at some codes and enables** (the bias's Q1 in the
+  trouble report), with or without the bias's own nodesets. Fix: every transistor deck starts
+  from the operating point without self-heating, tried from the bias's solution, then from
+  ngspice's own start, then straight to gmin stepping; the lock run reuses its calibration's.
+- **Stress measures named a subcircuit's own nodes** (v(y) - v(a)): the flattening took the X cards
+  inside a bench's driver subcircuit as top-level instances. Fix: stress.top_instances.
+- **Stress vectors were not saved** behind a .save card, so every measure failed. Fix: the nodes
+  that the stress measures read are saved with the others.
