@@ -61,7 +61,8 @@ class Bench:
         if not os.path.exists(path):
             with open(self.netlist) as handle:
                 text = handle.read()
-            text = re.sub(r"(?im)^(x\S*\s[^\n]*\snpn13g2\b[^\n]*?)(\s+selft=\S+)?\s*$", r"\1 selft=0", text)
+            text = re.sub(r"(?im)^(x\S*\s[^\n;$]*\snpn13g2\b[^\n;$]*?)(\s+selft=\S+)?[ \t]*([;$][^\n]*)?$",
+                          r"\1 selft=0", text)
             with open(path, "w") as handle:
                 handle.write(text)
         return path
