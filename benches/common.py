@@ -144,7 +144,8 @@ class Bench:
         static = re.sub(r"(?m)^\.(tran|save)\b.*$", "", static)
         # the whole top's operating point follows a chaotic path through ngspice's fallbacks:
         # a start that fails from the bias's own solution may converge from ngspice's own
-        tries = [(self.nodesets(static), True), ("", False), (".option noopiter\n", False)]
+        tries = [(self.nodesets(static), True), (".option gmin=1e-10 itl1=500\n" + self.nodesets(static), False),
+                 ("", False), (".option noopiter\n", False)]
         for k, (start, nodeset) in enumerate(tries):
             try:
                 return self.op_nodesets(name if k == 0 else f"{name}{k}", start + static, nodeset)

@@ -5,7 +5,7 @@
 // Build, from the repository root into the folder where ngspice runs (keep the output name lower
 // case: ngspice may lower the case of a path in sim_args):
 //   iverilog -g2012 -o ctrl.vvp -DN=32 -DPRESET_BAND=8 -DPRESET_FINE_M=2048 -DPRESET_FINE_R=2048 \
-//            -DOFFSET=0 -DWIN32=2 -DSETTLE=20 -DTRACK_AT=20 -DINJ_EN=1 -DPW=2 \
+//            -DOFFSET=0 -DWIN8=2 -DSETTLE=20 -DTRACK_AT=20 -DINJ_EN=1 -DPW=2 \
 //            benches/loop_ctrl.sv rtl/*.sv
 // and in the deck:
 //   .model ctrl d_cosim(simulation="ivlng" sim_args=["ctrl.vvp"] delay=1p)
@@ -37,11 +37,11 @@
 //   6   OFFSET fine_m - fine_r for the tracking step's follow
 //   7   CTRL   N, enable (ENABLE, default 1)
 //   8   PERIOD period of periodic tracking (PERIOD, default 100000)
-//   9   TEST   win32, settle, periodic (PERIODIC, default 0)
+//   9   TEST   win8, settle, periodic (PERIODIC, default 0)
 //   TRACK_AT  TEST again with the track-now strobe (TRACK_AT >= 10; 0 = never)
 // Until then the outputs hold the logic's reset values: everything off, band 8, fine words 2048.
 // The tracking step then powers up the replica path (en_rep, en_mux, en_pre, sel), waits SETTLE
-// cycles, opens win for 32 x WIN32 cycles, steps fine_r and fine_m and powers down.
+// cycles, opens win for 8 x WIN8 cycles, steps fine_r and fine_m and powers down.
 //
 // Output: at the end of each window one line,
 //   logic_count = 128 at_ns = 1060.0 fine_r_before = 2048 fine_r_after = 2048
@@ -68,8 +68,8 @@
 `ifndef OFFSET
   `define OFFSET 0
 `endif
-`ifndef WIN32
-  `define WIN32 2
+`ifndef WIN8
+  `define WIN8 2
 `endif
 `ifndef SETTLE
   `define SETTLE 200
@@ -117,7 +117,7 @@ module loop_ctrl (
   localparam logic [31:0] W_POWER  = {26'd0, 2'(`PW), 1'(`INJ_EN), 1'(`EN_OUT), 1'(`EN_MAIN),
                                       1'(`EN_BIAS)};
   localparam logic [31:0] W_PERIOD = 32'(`PERIOD);
-  localparam logic [31:0] W_TEST   = {3'd0, 1'(`PERIODIC), 4'd0, 12'(`SETTLE), 2'd0, 10'(`WIN32)};
+  localparam logic [31:0] W_TEST   = {3'd0, 1'(`PERIODIC), 4'd0, 12'(`SETTLE), 12'(`WIN8)};
 
   logic ref_clk, div_clk;
   assign ref_clk = din[0];

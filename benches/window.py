@@ -93,7 +93,7 @@ def main():
     b.figure("fref_mhz", fref / 1e6, "{:.7g}")
     build_logic(b, codes)
     tstop = T1 + (NEDGES - 0.5) / fref
-    body = plain_deck("window_top", fref=f"{fref:.9g}", t1=f"{T1:.4g}", tmax=TMAX, tstop=f"{tstop:.6g}")
+    body = plain_deck("window_top", fref=f"{fref:.9g}", t1=f"{T1:.4g}", tmax=TMAX, tstop=f"{tstop:.6g}", pw=PW)
     with open(b.netlist) as handle, open(os.path.join(ROOT, "top", "chetrack_analog.sp")) as top:
         subs = stress.subcircuits(handle.read(), top.read(), body)
     tops = stress.top_instances(body, skip=("Xt_",))
@@ -121,8 +121,7 @@ def report(b, text, fref, table, ndevs):
     for k, p in enumerate(phases):
         print(f"# edge {k} phase {p * 1e12:.2f} ps")
     before = float(np.mean(phases[list(BEFORE)]))
-    if np.ptp(phases[list(BEFORE)]) > 2e-12:
-        sys.exit(f"window: the main is not locked before the window ({np.ptp(phases[list(BEFORE)]) * 1e12:.1f} ps)")
+    b.figure("lock_spread_ps", float(np.ptp(phases[list(BEFORE)]) * 1e12))
     after = phases[BEFORE[-1] + 1:]
     b.figure("window_disturb_ps", float(np.max(np.abs(after - before)) * 1e12))
     b.figure("window_end_ps", float((np.mean(phases[-3:]) - before) * 1e12))

@@ -28,18 +28,22 @@ XMn y a vss vss sg13_lv_nmos w=1u l=0.13u
 .ends drv
 adrv [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d b3_d b2_d b1_d b0_d m11_d m10_d m9_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] [en_bias_a en_main_a en_rep_a en_mux_a sel_a en_pre_a en_out_a inj_en_a pw1_a pw0_a win_a b3_a b2_a b1_a b0_a m11_a m10_a m9_a m8_a m7_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a r11_a r10_a r9_a r8_a r7_a r6_a r5_a r4_a r3_a r2_a r1_a r0_a] dac_out
 .model dac_out dac_bridge(out_low={vddl} out_high=0 out_undef={vddl} t_rise=30p t_fall=30p)
-* the bias's enable from the bench: at the operating point the logic's outputs are low, and the
-* bias would need about a microsecond to start after the first reference edge
+* the main's static controls from the bench, as the logic holds them long before a window: at the
+* operating point the logic's outputs are low, the bias would need about a microsecond to start,
+* and the DAC's cascode gates about half a microsecond to settle after en_main
 Rt_en_bias en_bias vddl 1k
-Xd_en_main en_main_a en_main vddl vss drv
+Rt_en_main en_main vddl 1k
+Rt_en_out en_out vddl 1k
+Rt_inj_en inj_en vddl 1k
+.param pw=0
+Rt_pw0h pw0 vddl {pw - 2*floor(pw/2) > 0.5 ? 1k : 1T}
+Rt_pw0l pw0 vss {pw - 2*floor(pw/2) > 0.5 ? 1T : 1k}
+Rt_pw1h pw1 vddl {floor(pw/2) > 0.5 ? 1k : 1T}
+Rt_pw1l pw1 vss {floor(pw/2) > 0.5 ? 1T : 1k}
 Xd_en_rep en_rep_a en_rep vddl vss drv
 Xd_en_mux en_mux_a en_mux vddl vss drv
 Xd_sel sel_a sel vddl vss drv
 Xd_en_pre en_pre_a en_pre vddl vss drv
-Xd_en_out en_out_a en_out vddl vss drv
-Xd_inj_en inj_en_a inj_en vddl vss drv
-Xd_pw1 pw1_a pw1 vddl vss drv
-Xd_pw0 pw0_a pw0 vddl vss drv
 Xd_win win_a win vddl vss drv
 Xd_b3 b3_a b3 vddl vss drv
 Xd_b2 b2_a b2 vddl vss drv
