@@ -24,9 +24,9 @@ PRESET_ALPHA = 0.0015
 PW = 0                          # pulse width code 00: about one and a half to two stage delays at 3.2 GHz
 T1 = 14e-9                     # first reference edge; the main runs free before it
 FREE_FROM = 8e-9               # free-running frequency measured from here to T1
-KSTEP = 5                      # acquisition injections before the quarter-period step
+KSTEP = 4                      # acquisition injections before the quarter-period step
 AFTER_STEP = 35                # 15 to settle and 20 to hold
-AFTER_CODE = 8
+AFTER_CODE = 6
 NCYC = KSTEP + AFTER_STEP + AFTER_CODE
 DCODE = -32                    # the main's fine-code step: about 0.14 % down, 16 ps of static phase
 
