@@ -144,11 +144,14 @@ class Bench:
         static = re.sub(r"(?m)^\.(tran|save)\b.*$", "", static)
         # the whole top's operating point follows a chaotic path through ngspice's fallbacks:
         # a start that fails from the bias's own solution may converge from ngspice's own
-        tries = [(self.nodesets(static), True), (".option gmin=1e-10 itl1=500\n" + self.nodesets(static), False),
-                 ("", False), (".option noopiter\n", False)]
-        for k, (start, nodeset) in enumerate(tries):
+        # a start that needed options keeps them in the transient, whose own operating point needs
+        # them as well
+        larger_gmin = ".option gmin=1e-10 itl1=500\n"
+        tries = [(self.nodesets(static), True, ""), (larger_gmin + self.nodesets(static), False, larger_gmin),
+                 ("", False, ""), (".option noopiter\n", False, ".option noopiter\n")]
+        for k, (start, nodeset, keep) in enumerate(tries):
             try:
-                return self.op_nodesets(name if k == 0 else f"{name}{k}", start + static, nodeset)
+                return keep + self.op_nodesets(name if k == 0 else f"{name}{k}", start + static, nodeset)
             except SystemExit as failed:
                 last = failed
                 print(f"# {name}: operating point try {k + 1} of {len(tries)} failed")

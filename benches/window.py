@@ -59,14 +59,15 @@ def codes_for(b):
     tstop = 18e-9
     cal = plain_deck("loop_lock", band=band, fine_m=word_m, fine_m2=word_m, fine_r=word_r, pw=PW, inj=0,
                      kstep=1, ncyc=2, t1="30n", tmax=TMAX, tstop=f"{tstop:.4g}")
-    b.run("cal", cal, "the main's frequency at its preset code, injection off", op_first=True)
+    start = b.op_start("cal_op", cal)
+    b.run("cal", start + cal, "the main's frequency at its preset code, injection off", nodeset=False)
     w = edges.read_wrdata(b.path("loop.dat"))
     rise = edges.clean_rising(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"])
     rise = rise[rise > 8e-9]
     if len(rise) < 10:
         sys.exit("window: the main did not run in the calibration")
     f_main = (len(rise) - 1) / (rise[-1] - rise[0])
-    return codes, f_main / N
+    return codes, f_main / N, start
 
 
 def build_logic(b, codes):
@@ -87,7 +88,9 @@ def build_logic(b, codes):
 
 def main():
     b = Bench("window")
-    codes, fref = codes_for(b)
+    # the window run starts from the calibration's operating point: solved afresh with the logic's
+    # outputs low, the whole top's operating point failed at tt from every start tried
+    codes, fref, start = codes_for(b)
     for key, value in codes.items():
         b.figure(f"preset_{key}", value)
     b.figure("fref_mhz", fref / 1e6, "{:.7g}")
@@ -103,7 +106,8 @@ def main():
     saves = "".join(".save " + " ".join(nodes[k:k + 16]) + "\n" for k in range(0, len(nodes), 16))
     body = body.replace(".control", saves + ".control", 1)
     body = body.replace(".endc", "\n".join(lines) + "\n.endc")
-    text = b.run("window", body, "one tracking step in lock, the logic in d_cosim", timeout=3600, op_first=True)
+    text = b.run("window", start + body, "one tracking step in lock, the logic in d_cosim", timeout=3600,
+                 nodeset=False)
     report(b, text, fref, table, len(devs))
     b.done()
 
