@@ -107,12 +107,9 @@ class Bench:
         ns = self.bias_nodesets()
         return "\n".join(f".nodeset v({p}.{n})={v:.9g}" for p in paths for n, v in ns.items()) + "\n"
 
-    def run(self, name, body, title=None, timeout=3600, nodeset=True, netlist=None, op_first=False):
-        """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error.
-        op_first: start from the deck's own operating point, solved first (op_start)."""
-        if op_first:
-            body = self.op_start(f"{name}_op", body) + body
-        elif nodeset:
+    def run(self, name, body, title=None, timeout=3600, nodeset=True, netlist=None):
+        """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error."""
+        if nodeset:
             body = self.nodesets(body) + body
         path = self.deck(name, body, title, netlist)
         log = os.path.join(self.dir, f"{name}.log")
@@ -138,23 +135,37 @@ class Bench:
                      + "; ".join(bad[:3]) + f"; see {log}")
         return text
 
-    def op_start(self, name, body):
-        """.nodeset lines for a transient deck: its own circuit's operating point, solved first."""
-        static = re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", body)
-        static = re.sub(r"(?m)^\.(tran|save)\b.*$", "", static)
-        # the whole top's operating point follows a chaotic path through ngspice's fallbacks:
-        # a start that fails from the bias's own solution may converge from ngspice's own
-        # a start that needed options keeps them in the transient, whose own operating point needs
-        # them as well
+    @staticmethod
+    def static(body):
+        body = re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", body)
+        return re.sub(r"(?m)^\.(tran|save)\b.*$", "", body)
+
+    def op_tries(self, static):
+        """(start, bias nodesets, what the transient keeps) of each start tried for an operating
+        point. The whole top's operating point follows a chaotic path through ngspice's fallbacks:
+        a start that fails from the bias's own solution may converge with a larger gmin or from
+        ngspice's own start, and a start that needed options keeps them in the transient."""
         larger_gmin = ".option gmin=1e-10 itl1=500\n"
-        tries = [(self.nodesets(static), True, ""), (larger_gmin + self.nodesets(static), False, larger_gmin),
-                 ("", False, ""), (".option noopiter\n", False, ".option noopiter\n")]
-        for k, (start, nodeset, keep) in enumerate(tries):
+        return [(self.nodesets(static), True, ""), (larger_gmin + self.nodesets(static), False, larger_gmin),
+                ("", False, ""), (".option noopiter\n", False, ".option noopiter\n")]
+
+    def run_from_op(self, name, body, title=None, timeout=3600, first=None):
+        """(log, start): a transient deck run from a solved operating point, the given start first,
+        then each start of op_tries; a start whose transient fails at its own operating point gives
+        way to the next."""
+        static = self.static(body)
+        tries = [("given", lambda: first)] if first is not None else []
+        for k, (start, nodeset, keep) in enumerate(self.op_tries(static)):
+            tries.append((f"try {k + 1}", lambda start=start, nodeset=nodeset, keep=keep, k=k:
+                          keep + self.op_nodesets(f"{name}_op{k}", start + static, nodeset)))
+        last = None
+        for label, make in tries:
             try:
-                return keep + self.op_nodesets(name if k == 0 else f"{name}{k}", start + static, nodeset)
+                start = make()
+                return self.run(name, start + body, title, timeout, nodeset=False), start
             except SystemExit as failed:
                 last = failed
-                print(f"# {name}: operating point try {k + 1} of {len(tries)} failed")
+                print(f"# {name}: start {label} failed")
         raise last
 
     def op_nodesets(self, name, body, nodeset=True):

@@ -47,7 +47,7 @@ def ring_law(b):
     tstop = 18e-9
     values = dict(band=band, pw=PW, tmax=TMAX, t1="30n", tstop=f"{tstop:.4g}", rep=0, inj=0)
     values.update({f"m{j}": word for j in range(8)})
-    b.run("cal", plain_deck("inject_top", **values), "the main's code for 3.2 GHz in the whole top", op_first=True)
+    b.run_from_op("cal", plain_deck("inject_top", **values), "the main's code for 3.2 GHz in the whole top")
     w = edges.read_wrdata(b.path("inject.dat"))
     rise = edges.clean_rising(w["time"], w["v(xtop.obp_m)"] - w["v(xtop.obn_m)"])
     rise = rise[rise > 12e-9]
@@ -93,7 +93,7 @@ def chain(b, band, word, per_lnf):
     for j in range(len(CHAIN), SEGMENTS):                                 # the deck's spare segments
         values[f"m{j}"], values[f"r{j}"] = codes[-1], word
         values[f"ts{j}"] = f"{ref_edges[-1] + j * 1e-9:.6g}"
-    b.run("chain", plain_deck("inject_top", **values), "the main through a chain of codes", op_first=True)
+    b.run_from_op("chain", plain_deck("inject_top", **values), "the main through a chain of codes")
     w = edges.read_wrdata(b.path("inject.dat"))
     t, out = w["time"], w["v(xtop.obp_m)"] - w["v(xtop.obn_m)"]
     rise = edges.clean_rising(t, out)
@@ -134,7 +134,7 @@ def pull(b, band, word, per_lnf):
         values[f"on{j}"] = on
         if j:
             values[f"ts{j}"] = f"{t_seg[j]:.6g}"
-    b.run("pull", plain_deck("inject_top", **values), "the replica's pull through the mux", op_first=True)
+    b.run_from_op("pull", plain_deck("inject_top", **values), "the replica's pull through the mux")
     w = edges.read_wrdata(b.path("inject.dat"))
     t, rep = w["time"], w["v(xtop.oap_r)"] - w["v(xtop.oan_r)"]
     rise = edges.clean_rising(t, rep)

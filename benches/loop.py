@@ -59,8 +59,7 @@ def preset_codes(b):
     # the whole top, injection off, the same deck and step as the lock run
     tstop = 18e-9
     cal = deck(b, codes, inj=0, kstep=1, ncyc=2, t1="30n", tstop=f"{tstop:.4g}")
-    start = b.op_start("cal_op", cal)
-    b.run("cal", start + cal, "preset codes in the whole top, injection off", nodeset=False)
+    _, start = b.run_from_op("cal", cal, "preset codes in the whole top, injection off")
     w = edges.read_wrdata(b.path("loop.dat"))
     f_now = free_frequency(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"], FREE_FROM, tstop)
     gain = float(np.interp(xm, xs, np.gradient(np.log(f_m), xs)))     # d ln f / dx, negative
@@ -85,8 +84,7 @@ def main():
     saves = "".join(".save " + " ".join(nodes[k:k + 16]) + "\n" for k in range(0, len(nodes), 16))
     body = body.replace(".control", saves + ".control", 1)
     body = body.replace(".endc", "\n".join(lines) + "\n.endc")
-    text = b.run("lock", start + body, "the whole loop: lock, a quarter-period step, a code step", timeout=3600,
-                 nodeset=False)
+    text, _ = b.run_from_op("lock", body, "the whole loop: lock, a quarter-period step, a code step", first=start)
     report(b, codes, text, table, len(devs))
     b.done()
 

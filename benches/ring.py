@@ -84,7 +84,7 @@ def drift_and_pushing(b, dmap, x32):
     for k, (_, change) in enumerate(runs):
         control += [change, f"tran {maps.TMAX} {FIX_STOP} 0 {maps.TMAX}", f"wrdata fixed{k}.dat v(oap_m) v(oan_m)"]
     body = plain_deck("ring_fixed", band=band, fine=word) + ".control\n" + "\n".join(c for c in control if c) + "\n.endc\n"
-    b.run("fixed", body, "the main at a fixed code: drift and pushing", op_first=True)
+    b.run_from_op("fixed", body, "the main at a fixed code: drift and pushing")
     freqs = []
     for k, (name, _) in enumerate(runs):
         w = edges.read_wrdata(b.path(f"fixed{k}.dat"))

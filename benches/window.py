@@ -59,8 +59,7 @@ def codes_for(b):
     tstop = 18e-9
     cal = plain_deck("loop_lock", band=band, fine_m=word_m, fine_m2=word_m, fine_r=word_r, pw=PW, inj=0,
                      kstep=1, ncyc=2, t1="30n", tmax=TMAX, tstop=f"{tstop:.4g}")
-    start = b.op_start("cal_op", cal)
-    b.run("cal", start + cal, "the main's frequency at its preset code, injection off", nodeset=False)
+    _, start = b.run_from_op("cal", cal, "the main's frequency at its preset code, injection off")
     w = edges.read_wrdata(b.path("loop.dat"))
     rise = edges.clean_rising(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"])
     rise = rise[rise > 8e-9]
@@ -106,8 +105,7 @@ def main():
     saves = "".join(".save " + " ".join(nodes[k:k + 16]) + "\n" for k in range(0, len(nodes), 16))
     body = body.replace(".control", saves + ".control", 1)
     body = body.replace(".endc", "\n".join(lines) + "\n.endc")
-    text = b.run("window", start + body, "one tracking step in lock, the logic in d_cosim", timeout=3600,
-                 nodeset=False)
+    text, _ = b.run_from_op("window", body, "one tracking step in lock, the logic in d_cosim", first=start)
     report(b, text, fref, table, len(devs))
     b.done()
 

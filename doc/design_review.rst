@@ -10,9 +10,10 @@ fails or the loop does not work), medium (a budget or a plan figure misses, or a
 wrongly), low (documentation or procedure).
 
 RUNS
-  ``tt-dev``: ``signoff sim signoff/chetrack.toml BENCH --corner tt`` on the commit that carries
-  this table's figures, schematic, in build/signoff/chetrack.sim.BENCH/spec/BENCH/tt.
-  ``ci``: the closing CI run (``.ci/run`` on a clean clone), schematic, named in README.md.
+  ``ci``: the CI run of commit f642686, ``.ci/run`` on a clean clone of that commit, which ran
+  ``signoff run signoff/chetrack.toml`` whole; schematic; each bench's figures at a corner are in
+  build/signoff/chetrack/spec/BENCH/CORNER/command.log of that run. Four figures are
+  tt / slow / fast / cold.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +188,7 @@ RUNS
      - logic bench cases
      - not built (pending sequencer)
    * - L13
-     - files spoke of issues and reviewers, and figures hid their source
+     - files named their work items and people, and figures hid their source
      - low
      - cells without opening summaries and figures; one review table; each figure names its run and source
      - read

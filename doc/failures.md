@@ -134,6 +134,16 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   when injb rose. Fix: 20 fF on each emitter, a 60 uA keep-alive and vb 40 mV lower: 1.313 V.
 
 ## DAC (cells/dac.sp)
+- **A unary carry kicks the locked main** (design review L3; still open). A DAC with a VCC latch a
+  switch on a load strobe, make-before-break drivers, cross-coupled dummy switches and an equalizer
+  that holds the two summing nodes equal brought the error charge of a carry from 6.5 fC to 0.15 fC
+  at tt (1.1 ps of extra edge move, 2.85 ps at cold, in replays of its currents into the locked
+  ring). Nine attempts are recorded with it. It has 1125 devices against 357 and every operating
+  point needs gmin stepping, which would about double every whole-top run, so it is not adopted.
+  Causes found on the way: summing nodes 20 mV apart move C dV at every unit's swap (about 2 fC a
+  carry); weak-keeper latches overlap for 2 ns; half-size dummies assume a 50/50 charge split.
+- **The DAC's level shifters undershoot vss while the fine word steps** (still open): their pMOS see
+  3.02 to 3.16 V drain to source in the lock run at tt and fast. Listed: stress, stress_window.
 - **The unary carry stepped back 2.2 LSB with no mismatch.** Cause: binary fine bits scaled by W in
   one finger each (0.5 to 64 um); the kit's narrow-width excess (19% at 0.5 um, 3.7% at 2 um,
   temperature-dependent) made them 3 LSB too large. Fix: one 2 um finger width for every fine source
@@ -217,39 +227,32 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   (.nodeset, from a small deck run first in each bench). Both converged at the four corners.
 - **The ring bench's mismatch samples stopped at once** (delvto = -inf): the bias's unsized PTAT trim
   at m = 0 (see Bias).
-- **The ring bench's mismatch samples 1 and 2 find no operating point at some splits** (still open).
-  Cause: at DC the ring is four latched stages whose balanced point is nearly singular; with
-  mismatch ngspice's direct Newton, gmin and source stepping and its transient start all failed
-  at some splits. Tried: noopiter (straight to gmin stepping) mended samples 3 to 5; solving the
-  point with the injection devices on, then kicking, did not mend 1 and 2. Listed in
-  signoff/pending (fine_lsb_mismatch, fine_monotonic).
-- **The loop bench timed out at tt and cold in the first whole run** (the deck's own limit of one hour
-  of wall time, with ten simulations sharing eight cores). Cause: the whole top runs at about 5 s
-  of CPU a simulated nanosecond and the loop run is 760 ns. Fix: the loop deck's limit is two hours
-  (the bench's in signoff/chetrack.toml, 110 minutes); the CPU budget of design review R11 stays
-  missed and is recorded in doc/review.md.
+- **The ring bench's mismatch samples 1 and 2 found no operating point at some splits.** Cause: NaN in
+  npn13G2's temperature limiting function (design review L8). Fix: see the entry on mismatch decks
+  below; samples 1 to 5 give figures.
+- **The loop bench timed out at tt and cold in the first whole run** (one hour of wall time, ten
+  simulations on eight cores, 760 ns of the whole top). Fix: the loop split into a 489 ns lock run
+  and a separate window bench; the CPU budget is in doc/cpu_budget.md.
 - **A DAC map value read as missing in CI** ("code index 15 has no i(vsm)"). Cause: ngspice's notes
   go to stderr and landed inside a printed value in the merged log. Fix: every deck's stdout and
   stderr go to separate files (NAME.log, NAME.err).
-- **The lock row misses at tt in the first whole loop runs (settle 58 cycles, hold 0)** (still open).
-  The main settles within 2 ps about 3 injections after the quarter-period step, but the run ends
-  4 cycles after the tracking window's power-down, which kicks the edge by 16 ps: the bench's
-  final phase (the last five injections) lies in that kick. The bench must judge the lock before
-  the window or run past its recovery, and the kick itself misses R4 (window_disturb).
-- **The replica's pull reads largest on its first segment** (still open): that segment starts 10 ns
-  after the rings do, while a ring's frequency settles to 0.01% only after about 12 ns. A 20 ns
-  lead-in (development run at tt) read 304 ppm instead of 477; the +-0.03% steps still read about
-  100 ppm.
-- **The tracking window's power-down kicks the locked main by 15 to 20 ps** (still open; design review
-  R4 allows 2). Seen in every loop run at reference cycle 73, when replica, mux and prescaler turn
-  off; their power-up moves the edge about 1 ps. Cause not isolated yet (candidates: the supply
-  network's step, the shared bias and DAC lines). Listed: window_disturb.
-- **sg13_lv devices past 1.32 V in the loop runs at tt (14) and fast (28)** (still open): worst the
-  pulse generator's xp2, drain to gate 1.358 V at tt, and the mux's enable switch xie1, gate to
-  source 1.442 V at fast. The block decks had not shown it. Cause not isolated yet. Listed: stress.
-- **The reference spur misses at every corner** (still open): -24.9 to -30.9 dBc at 0.06% offset, and
-  -28.9 to -38.1 dBc already at zero offset, where design review R3 budgets -45: the injection's
-  kick on the waveform, not the phase sawtooth, dominates. Listed: spur.
+- **The lock row missed at tt in the first whole loop runs (settle 58 cycles, hold 0).** The run ended
+  4 cycles after the tracking window's power-down, which kicked the edge by 16 ps. Fix: the
+  window-free lock run (design review L1).
+- **The replica's pull read largest on its first segment**: that segment started 10 ns after the rings.
+  Fix: a 20 ns lead-in and the odd part of +-d readings. The pull itself stays open (replica_pull).
+- **The tracking window kicks the locked main** (still open). The first loop's power-down moved the
+  edge 15 to 20 ps; with the replica path on its own supply branch, the kick left is the DAC's:
+  a unary carry of the main's word moved the edge by more than a cycle at tt in a development run.
+  A DAC with retiming latches was designed (see DAC) and held aside. Listed: window_disturb.
+- **sg13_lv devices past 1.32 V in the first loop runs** were the benches' own: controls driven
+  against node 0 while the chip's ground bounced (design review L7). Fix: ties and inverters on the
+  chip's rails. What remains are hv level shifters in the DAC (see DAC); listed: stress.
+- **The reference spur misses at every corner** (still open). The first loop's injection kicked the
+  waveform (-28.9 to -38.1 dBc at zero offset). The differential injection reaches -47 dBc of
+  feedthrough in the ring's development decks, but the whole top reads -21.7 to -31.2 dBc, and the
+  in-run offsets of the spur segments miss the codes' intended offsets by 0.1 to 0.25 %. Listed: spur,
+  lock_range.
 - **The lock rows were judged across the tracking window's power-down** (design review L1). Fix: the
   lock on its own window-free run (benches/loop_lock.sp) and the window on its own bench
   (benches/window_top.sp).
