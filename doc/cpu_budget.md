@@ -23,12 +23,12 @@ the logic.
 
 | bench | runs a corner | simulated ns | CPU s at tt, plan | measured tt / slow / fast / cold |
 |---|---|---|---|---|
-| ring | DAC map (45 operating points), 12 split points of 11 ns on the rings alone, 4 fixed-code runs of 18 ns with bias and DAC | 132 + 72 | 400 | CPU_RING |
-| ring, mismatch samples 1 to 5 at tt | DAC map, 9 split points, each from its own operating point | 99 | 250 each | CPU_SAMPLES |
-| inject | DAC map, split law, calibration 18 ns, chain 322 ns, pull 108 ns (whole top) | 448 | 1300 | CPU_INJECT |
-| loop | DAC map, split law, calibration 18 ns, lock run 489 ns (whole top) | 507 | 1500 | CPU_LOOP |
-| window | DAC map, split law, calibration 18 ns, window run 334 ns (whole top, logic under Verilator) | 352 | 1200 | CPU_WINDOW |
-| total | 21 jobs | | about 20,000 s, 330 core-minutes | CPU_TOTAL |
+| ring | DAC map (45 operating points), 12 split points of 11 ns on the rings alone, 4 fixed-code runs of 18 ns with bias and DAC | 132 + 72 | 400 | 467 / 514 / 474 / 489 |
+| ring, mismatch samples 1 to 5 at tt | DAC map, 9 split points, each from its own operating point | 99 | 250 each | 248, 245, 240, 246, 272 |
+| inject | DAC map, split law, calibration 18 ns, chain 322 ns, pull 108 ns (whole top) | 448 | 1300 | 1308 / 1417 / 1721 / 1446 |
+| loop | DAC map, split law, calibration 18 ns, lock run 489 ns (whole top) | 507 | 1500 | 1281 / 1419 / 1812 / 1493 |
+| window | DAC map, split law, calibration 18 ns, window run 334 ns (whole top, logic under Verilator) | 352 | 1200 | 1565 / 1630 / nan / 1547 |
+| total | 21 jobs | | about 20,000 s, 330 core-minutes | total 19834 s = 331 core-minutes |
 
 The sum does not close: about 330 core-minutes against 200. The loop bench's lock run at fast is
 near the 30-minute line by itself. What would close it, in order of yield: a leaner DAC (its
