@@ -10,7 +10,7 @@ fails or the loop does not work), medium (a budget or a plan figure misses, or a
 wrongly), low (documentation or procedure).
 
 RUNS
-  ``ci``: the CI run of commit f642686, ``.ci/run`` on a clean clone of that commit, which ran
+  ``ci``: the CI run of commit 29d647f, ``.ci/run`` on a clean clone of that commit (wall time 3671 s, SIGNOFF OPEN), which ran
   ``signoff run signoff/chetrack.toml`` whole; schematic; each bench's figures at a corner are in
   build/signoff/chetrack/spec/BENCH/CORNER/command.log of that run. Four figures are
   tt / slow / fast / cold.
@@ -48,7 +48,7 @@ RUNS
      - high
      - two always-on isolation buffers a ring, equal dummy loads, the replica's DAC outputs off at the cascode
      - window bench window_disturb; ring bench r4_fdelta_ppm
-     - main's f over the mux states 21.7 / 31.01 / 22.56 / 31.26 ppm; window_disturb 308.9 / 110.7 / no value / 316.9 ps (ci); unmet, pending (window_disturb)
+     - main's f over the mux states 21.7 / 31.01 / 22.56 / 31.26 ppm; window_disturb 308.9 / 110.7 / 49.02 / 316.9 ps (ci); unmet, pending (window_disturb)
    * - R5
      - the trim turns a count difference into codes with an assumed LSB
      - high
@@ -84,13 +84,13 @@ RUNS
      - medium
      - TEST register window from 8 cycles and a track-now strobe; ngspice counts div edges itself; power from the window's on and off parts
      - window bench fll_count, fll_sign, power
-     - count error 0 / 0 / no value / 0, sign 1 / 1 / no value / 1, replica counts off -2 / -2 / no value / -1; power at tt 30.89 mW (on 49.23, off 28.41) (ci)
+     - count error 0 / 0 / 0 / 0, sign 1 / 1 / 1 / 1, replica counts off -2 / -2 / -1 / -1; power at tt 30.89 mW (on 49.23, off 28.41) (ci)
    * - R11
      - sign-off would outrun CI
      - medium
      - lean block runs, one window-free lock run, a short window run, CPU time printed by bench and corner
      - every bench's cpu_s; CI wall time
-     - cpu_s ring 467.4 / 514.5 / 473.7 / 489, inject 1308 / 1417 / 1721 / 1446, loop 1281 / 1419 / 1812 / 1493, window 1565 / 1630 / no value / 1547 (ci); over budget, see P1
+     - cpu_s ring 467.4 / 514.5 / 473.7 / 489, inject 1308 / 1417 / 1721 / 1446, loop 1281 / 1419 / 1812 / 1493, window 1565 / 1630 / 1877 / 1547 (ci); over budget, see P1
    * - R12
      - no corner checks CML headroom
      - medium
@@ -132,7 +132,7 @@ RUNS
      - high
      - every bit retimed at VCC on one strobe ld, make-before-break unary steering, switching charge kept off isig and ilat
      - window bench window_disturb with a unary carry of the main's word
-     - window_disturb 308.9 / 110.7 / no value / 316.9 ps (ci); a DAC with VCC latches on a load strobe, make-before-break drivers and an equalizer (development decks: 1.1 ps extra edge move at a carry at tt, 2.85 at cold) is held aside: 1125 devices against 357 triple the DAC's share of every whole-top run; unmet, pending
+     - window_disturb 308.9 / 110.7 / 49.02 / 316.9 ps (ci); a DAC with VCC latches on a load strobe, make-before-break drivers and an equalizer (development decks: 1.1 ps extra edge move at a carry at tt, 2.85 at cold) is held aside: 1125 devices against 357 triple the DAC's share of every whole-top run; unmet, pending
    * - L4
      - the rings follow VCC at about -50 ppm/mV
      - high
@@ -156,7 +156,7 @@ RUNS
      - medium
      - controls from ties and inverters on the chip's own vddl and vss, refin through 50 ohm, vddl damped, the hv limit stated (3.0 V on every pair, from the kit's card)
      - loop bench stress; window bench stress_window
-     - stress in the lock run 3 / 0 / 29 / 0 devices, in the window run 113 / 65 / no value / 62 (ci); the benches' own violations are gone; the DAC's level shifters undershoot vss while the fine word steps; pending (stress, stress_window)
+     - stress in the lock run 3 / 0 / 29 / 0 devices, in the window run 113 / 65 / 138 / 62 (ci); the benches' own violations are gone; the DAC's level shifters undershoot vss while the fine word steps; pending (stress, stress_window)
    * - L8
      - mismatch samples 1 and 2 failed on self-heating
      - medium
@@ -198,7 +198,7 @@ RUNS
      - medium
      - the sum on paper in doc/cpu_budget.md; the logic under Verilator; no lead-in that measures nothing; the loop and the window on separate runs
      - doc/cpu_budget.md; cpu_s by bench and corner
-     - whole run 19834 CPU s (ci) against 12,000; unmet, pending (cpu-budget)
+     - whole run 21712 CPU s (ci) against 12,000; unmet, pending (cpu-budget)
    * - P2
      - a substituted corner lost four rows
      - medium

@@ -27,8 +27,8 @@ the logic.
 | ring, mismatch samples 1 to 5 at tt | DAC map, 9 split points, each from its own operating point | 99 | 250 each | 248, 245, 240, 246, 272 |
 | inject | DAC map, split law, calibration 18 ns, chain 322 ns, pull 108 ns (whole top) | 448 | 1300 | 1308 / 1417 / 1721 / 1446 |
 | loop | DAC map, split law, calibration 18 ns, lock run 489 ns (whole top) | 507 | 1500 | 1281 / 1419 / 1812 / 1493 |
-| window | DAC map, split law, calibration 18 ns, window run 334 ns (whole top, logic under Verilator) | 352 | 1200 | 1565 / 1630 / nan / 1547 |
-| total | 21 jobs | | about 20,000 s, 330 core-minutes | total 19834 s = 331 core-minutes |
+| window | DAC map, split law, calibration 18 ns, window run 334 ns (whole top, logic under Verilator) | 352 | 1200 | 1565 / 1630 / 1877 / 1547 |
+| total | 21 jobs | | about 20,000 s, 330 core-minutes | total 21712 s = 362 core-minutes |
 
 The sum does not close: about 330 core-minutes against 200. The loop bench's lock run at fast is
 near the 30-minute line by itself. What would close it, in order of yield: a leaner DAC (its

@@ -46,11 +46,11 @@ From the CI run of commit 29d647f, the sign-off benches at each corner (schemati
 | lock_hold (cycles) | >= 20 | 33 / 31 / 33 / 33 |
 | out_swing into 100 fF (mV) | >= 300 | 485.1 / 447 / 449.4 / 426.4 |
 | stress, lock run (devices) | 0 | 3 / 0 / 29 / 0 |
-| window_disturb (ps) | <= 2 | 308.9 / 110.7 / no value / 316.9 |
-| fll_count, 8-cycle TEST window (counts) | 0 | 0 / 0 / no value / 0 |
-| fll_sign | 1 | 1 / 1 / no value / 1 |
-| stress_window (devices) | 0 | 113 / 65 / no value / 62 |
-| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 30.89 / 29.57 / no value / 22.99 |
+| window_disturb (ps) | <= 2 | 308.9 / 110.7 / 49.02 / 316.9 |
+| fll_count, 8-cycle TEST window (counts) | 0 | 0 / 0 / 0 / 0 |
+| fll_sign | 1 | 1 / 1 / 1 / 1 |
+| stress_window (devices) | 0 | 113 / 65 / 138 / 62 |
+| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 30.89 / 29.57 / 32.87 / 22.99 |
 | fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.0106, 0.009456, 0.008223, 0.01018, 0.008797 |
 | fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.003029, 0.001268, 0.001855, 0.002464, 0.001013 |
 
