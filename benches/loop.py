@@ -71,21 +71,14 @@ def preset_codes(b):
 
 def main():
     b = Bench("loop")
-    # the lock run starts from the calibration's operating point without self-heating: solved
-    # afresh with its injection enabled, the whole top's operating point failed at tt
+    # the lock run starts from the calibration's operating point: solved afresh with its
+    # injection enabled, the whole top's operating point failed at tt
     codes, start = preset_codes(b)
     body = deck(b, codes)
     with open(b.netlist) as handle, open(os.path.join(ROOT, "top", "chetrack_analog.sp")) as top:
-        subs = stress.subcircuits(handle.read(), top.read(), body)
-    tops = stress.top_instances(body, skip=("Xt_",))
-    devs = stress.devices(subs, tops)
-    lines, table = stress.measures(devs)
-    nodes = [f"v({n})" for n in stress.saved_nodes(devs)]
-    saves = "".join(".save " + " ".join(nodes[k:k + 16]) + "\n" for k in range(0, len(nodes), 16))
-    body = body.replace(".control", saves + ".control", 1)
-    body = body.replace(".endc", "\n".join(lines) + "\n.endc")
+        body, table, ndevs = stress.instrument(body, handle.read(), top.read())
     text, _ = b.run_from_op("lock", body, "the whole loop: lock, a quarter-period step, a code step", first=start)
-    report(b, codes, text, table, len(devs))
+    report(b, codes, text, table, ndevs)
     b.done()
 
 

@@ -152,3 +152,15 @@ def judge(values, table, vdd_note=""):
         if peak - limit > worst[0]:
             worst = (peak - limit, f"{name} {pair} {peak:.3f} V against {limit} V")
     return len(over), worst
+
+
+def instrument(body, *texts, skip=("Xt_",)):
+    """(deck, table, devices): body with the stress measures of every kit device under its top-level
+    instances, their nodes saved; texts hold the subcircuits it uses besides its own."""
+    subs = subcircuits(*texts, body)
+    devs = devices(subs, top_instances(body, skip=skip))
+    lines, table = measures(devs)
+    nodes = [f"v({n})" for n in saved_nodes(devs)]
+    saves = "".join(".save " + " ".join(nodes[k:k + 16]) + "\n" for k in range(0, len(nodes), 16))
+    body = body.replace(".control", saves + ".control", 1)
+    return body.replace(".endc", "\n".join(lines) + "\n.endc"), table, len(devs)

@@ -97,16 +97,9 @@ def main():
     tstop = T1 + (NEDGES - 0.5) / fref
     body = plain_deck("window_top", fref=f"{fref:.9g}", t1=f"{T1:.4g}", tmax=TMAX, tstop=f"{tstop:.6g}", pw=PW)
     with open(b.netlist) as handle, open(os.path.join(ROOT, "top", "chetrack_analog.sp")) as top:
-        subs = stress.subcircuits(handle.read(), top.read(), body)
-    tops = stress.top_instances(body, skip=("Xt_",))
-    devs = stress.devices(subs, tops)
-    lines, table = stress.measures(devs)
-    nodes = [f"v({n})" for n in stress.saved_nodes(devs)]
-    saves = "".join(".save " + " ".join(nodes[k:k + 16]) + "\n" for k in range(0, len(nodes), 16))
-    body = body.replace(".control", saves + ".control", 1)
-    body = body.replace(".endc", "\n".join(lines) + "\n.endc")
+        body, table, ndevs = stress.instrument(body, handle.read(), top.read())
     text, _ = b.run_from_op("window", body, "one tracking step in lock, the logic in d_cosim", first=start)
-    report(b, text, fref, table, len(devs))
+    report(b, text, fref, table, ndevs)
     b.done()
 
 

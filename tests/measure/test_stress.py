@@ -121,3 +121,14 @@ def test_unbounded_kit_device_raises():
     cells = CELLS.replace("npn13G2 Nx=1", "npn13G2v Nx=1")
     with pytest.raises(MeasureError, match="npn13g2v"):
         stress.devices(stress.subcircuits(cells), [TOP])
+
+
+def test_instrument_saves_and_measures_only_top_level_devices():
+    body = ("Xt_x a vss tie\n.subckt drv a y vddl vss\nXMn y a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends drv\n"
+            "Xd1 in1 out1 vddl vss drv\n.control\nrun\n.endc\n")
+    deck, table, ndevs = stress.instrument(body, CELLS)
+    assert ndevs == 1
+    assert {name for name, _, _, _ in table} == {"xd1.xmn"}
+    assert ".save v(in1) v(out1) v(vss)\n.control" in deck
+    assert "v(y)" not in deck and "v(a)" not in deck
+    assert deck.count("meas tran shi") == len({k for _, _, k, _ in table})
