@@ -126,7 +126,7 @@ RUNS
      - high
      - final value over a 20-injection hold window with a trend bound, non-finite and short input rejected; known-answer tests of every measurement
      - tests/measure (pytest, in make test)
-     - 101 tests pass in make test (tests/measure); built
+     - 102 tests pass in make test (tests/measure); built
    * - L3
      - the tracking step's fine-word update kicks the locked main (20 to 73 ps)
      - high
