@@ -94,9 +94,74 @@ Vd_r11 dr11 vss PWL(0 {vddl*(1-(floor(r0/2048) - 2*floor(r0/4096)))} {ts1} {vddl
 Xd_r11 dr11 r11 vddl vss drv
 Vd_en den vss PWL(0 {vddl*(1-on0)} {ts1} {vddl*(1-on0)} {ts1+50p} {vddl*(1-on1)} {ts2} {vddl*(1-on1)} {ts2+50p} {vddl*(1-on2)} {ts3} {vddl*(1-on2)} {ts3+50p} {vddl*(1-on3)} {ts4} {vddl*(1-on3)} {ts4+50p} {vddl*(1-on4)} {ts5} {vddl*(1-on4)} {ts5+50p} {vddl*(1-on5)} {ts6} {vddl*(1-on5)} {ts6+50p} {vddl*(1-on6)} {ts7} {vddl*(1-on6)} {ts7+50p} {vddl*(1-on7)})
 Xd_en den en_main vddl vss drv
+Vd_m0 dm0 vss PWL(0 {vddl*(1-(floor(m0/1) - 2*floor(m0/2)))} {ts1} {vddl*(1-(floor(m0/1) - 2*floor(m0/2)))} {ts1+50p} {vddl*(1-(floor(m1/1) - 2*floor(m1/2)))} {ts2} {vddl*(1-(floor(m1/1) - 2*floor(m1/2)))} {ts2+50p} {vddl*(1-(floor(m2/1) - 2*floor(m2/2)))} {ts3} {vddl*(1-(floor(m2/1) - 2*floor(m2/2)))} {ts3+50p} {vddl*(1-(floor(m3/1) - 2*floor(m3/2)))} {ts4} {vddl*(1-(floor(m3/1) - 2*floor(m3/2)))} {ts4+50p} {vddl*(1-(floor(m4/1) - 2*floor(m4/2)))} {ts5} {vddl*(1-(floor(m4/1) - 2*floor(m4/2)))} {ts5+50p} {vddl*(1-(floor(m5/1) - 2*floor(m5/2)))} {ts6} {vddl*(1-(floor(m5/1) - 2*floor(m5/2)))} {ts6+50p} {vddl*(1-(floor(m6/1) - 2*floor(m6/2)))} {ts7} {vddl*(1-(floor(m6/1) - 2*floor(m6/2)))} {ts7+50p} {vddl*(1-(floor(m7/1) - 2*floor(m7/2)))})
+Xd_m0 dm0 m0 vddl vss drv
+Vd_m1 dm1 vss PWL(0 {vddl*(1-(floor(m0/2) - 2*floor(m0/4)))} {ts1} {vddl*(1-(floor(m0/2) - 2*floor(m0/4)))} {ts1+50p} {vddl*(1-(floor(m1/2) - 2*floor(m1/4)))} {ts2} {vddl*(1-(floor(m1/2) - 2*floor(m1/4)))} {ts2+50p} {vddl*(1-(floor(m2/2) - 2*floor(m2/4)))} {ts3} {vddl*(1-(floor(m2/2) - 2*floor(m2/4)))} {ts3+50p} {vddl*(1-(floor(m3/2) - 2*floor(m3/4)))} {ts4} {vddl*(1-(floor(m3/2) - 2*floor(m3/4)))} {ts4+50p} {vddl*(1-(floor(m4/2) - 2*floor(m4/4)))} {ts5} {vddl*(1-(floor(m4/2) - 2*floor(m4/4)))} {ts5+50p} {vddl*(1-(floor(m5/2) - 2*floor(m5/4)))} {ts6} {vddl*(1-(floor(m5/2) - 2*floor(m5/4)))} {ts6+50p} {vddl*(1-(floor(m6/2) - 2*floor(m6/4)))} {ts7} {vddl*(1-(floor(m6/2) - 2*floor(m6/4)))} {ts7+50p} {vddl*(1-(floor(m7/2) - 2*floor(m7/4)))})
+Xd_m1 dm1 m1 vddl vss drv
+Vd_m2 dm2 vss PWL(0 {vddl*(1-(floor(m0/4) - 2*floor(m0/8)))} {ts1} {vddl*(1-(floor(m0/4) - 2*floor(m0/8)))} {ts1+50p} {vddl*(1-(floor(m1/4) - 2*floor(m1/8)))} {ts2} {vddl*(1-(floor(m1/4) - 2*floor(m1/8)))} {ts2+50p} {vddl*(1-(floor(m2/4) - 2*floor(m2/8)))} {ts3} {vddl*(1-(floor(m2/4) - 2*floor(m2/8)))} {ts3+50p} {vddl*(1-(floor(m3/4) - 2*floor(m3/8)))} {ts4} {vddl*(1-(floor(m3/4) - 2*floor(m3/8)))} {ts4+50p} {vddl*(1-(floor(m4/4) - 2*floor(m4/8)))} {ts5} {vddl*(1-(floor(m4/4) - 2*floor(m4/8)))} {ts5+50p} {vddl*(1-(floor(m5/4) - 2*floor(m5/8)))} {ts6} {vddl*(1-(floor(m5/4) - 2*floor(m5/8)))} {ts6+50p} {vddl*(1-(floor(m6/4) - 2*floor(m6/8)))} {ts7} {vddl*(1-(floor(m6/4) - 2*floor(m6/8)))} {ts7+50p} {vddl*(1-(floor(m7/4) - 2*floor(m7/8)))})
+Xd_m2 dm2 m2 vddl vss drv
+Vd_m3 dm3 vss PWL(0 {vddl*(1-(floor(m0/8) - 2*floor(m0/16)))} {ts1} {vddl*(1-(floor(m0/8) - 2*floor(m0/16)))} {ts1+50p} {vddl*(1-(floor(m1/8) - 2*floor(m1/16)))} {ts2} {vddl*(1-(floor(m1/8) - 2*floor(m1/16)))} {ts2+50p} {vddl*(1-(floor(m2/8) - 2*floor(m2/16)))} {ts3} {vddl*(1-(floor(m2/8) - 2*floor(m2/16)))} {ts3+50p} {vddl*(1-(floor(m3/8) - 2*floor(m3/16)))} {ts4} {vddl*(1-(floor(m3/8) - 2*floor(m3/16)))} {ts4+50p} {vddl*(1-(floor(m4/8) - 2*floor(m4/16)))} {ts5} {vddl*(1-(floor(m4/8) - 2*floor(m4/16)))} {ts5+50p} {vddl*(1-(floor(m5/8) - 2*floor(m5/16)))} {ts6} {vddl*(1-(floor(m5/8) - 2*floor(m5/16)))} {ts6+50p} {vddl*(1-(floor(m6/8) - 2*floor(m6/16)))} {ts7} {vddl*(1-(floor(m6/8) - 2*floor(m6/16)))} {ts7+50p} {vddl*(1-(floor(m7/8) - 2*floor(m7/16)))})
+Xd_m3 dm3 m3 vddl vss drv
+Vd_m4 dm4 vss PWL(0 {vddl*(1-(floor(m0/16) - 2*floor(m0/32)))} {ts1} {vddl*(1-(floor(m0/16) - 2*floor(m0/32)))} {ts1+50p} {vddl*(1-(floor(m1/16) - 2*floor(m1/32)))} {ts2} {vddl*(1-(floor(m1/16) - 2*floor(m1/32)))} {ts2+50p} {vddl*(1-(floor(m2/16) - 2*floor(m2/32)))} {ts3} {vddl*(1-(floor(m2/16) - 2*floor(m2/32)))} {ts3+50p} {vddl*(1-(floor(m3/16) - 2*floor(m3/32)))} {ts4} {vddl*(1-(floor(m3/16) - 2*floor(m3/32)))} {ts4+50p} {vddl*(1-(floor(m4/16) - 2*floor(m4/32)))} {ts5} {vddl*(1-(floor(m4/16) - 2*floor(m4/32)))} {ts5+50p} {vddl*(1-(floor(m5/16) - 2*floor(m5/32)))} {ts6} {vddl*(1-(floor(m5/16) - 2*floor(m5/32)))} {ts6+50p} {vddl*(1-(floor(m6/16) - 2*floor(m6/32)))} {ts7} {vddl*(1-(floor(m6/16) - 2*floor(m6/32)))} {ts7+50p} {vddl*(1-(floor(m7/16) - 2*floor(m7/32)))})
+Xd_m4 dm4 m4 vddl vss drv
+Vd_m5 dm5 vss PWL(0 {vddl*(1-(floor(m0/32) - 2*floor(m0/64)))} {ts1} {vddl*(1-(floor(m0/32) - 2*floor(m0/64)))} {ts1+50p} {vddl*(1-(floor(m1/32) - 2*floor(m1/64)))} {ts2} {vddl*(1-(floor(m1/32) - 2*floor(m1/64)))} {ts2+50p} {vddl*(1-(floor(m2/32) - 2*floor(m2/64)))} {ts3} {vddl*(1-(floor(m2/32) - 2*floor(m2/64)))} {ts3+50p} {vddl*(1-(floor(m3/32) - 2*floor(m3/64)))} {ts4} {vddl*(1-(floor(m3/32) - 2*floor(m3/64)))} {ts4+50p} {vddl*(1-(floor(m4/32) - 2*floor(m4/64)))} {ts5} {vddl*(1-(floor(m4/32) - 2*floor(m4/64)))} {ts5+50p} {vddl*(1-(floor(m5/32) - 2*floor(m5/64)))} {ts6} {vddl*(1-(floor(m5/32) - 2*floor(m5/64)))} {ts6+50p} {vddl*(1-(floor(m6/32) - 2*floor(m6/64)))} {ts7} {vddl*(1-(floor(m6/32) - 2*floor(m6/64)))} {ts7+50p} {vddl*(1-(floor(m7/32) - 2*floor(m7/64)))})
+Xd_m5 dm5 m5 vddl vss drv
+Vd_m6 dm6 vss PWL(0 {vddl*(1-(floor(m0/64) - 2*floor(m0/128)))} {ts1} {vddl*(1-(floor(m0/64) - 2*floor(m0/128)))} {ts1+50p} {vddl*(1-(floor(m1/64) - 2*floor(m1/128)))} {ts2} {vddl*(1-(floor(m1/64) - 2*floor(m1/128)))} {ts2+50p} {vddl*(1-(floor(m2/64) - 2*floor(m2/128)))} {ts3} {vddl*(1-(floor(m2/64) - 2*floor(m2/128)))} {ts3+50p} {vddl*(1-(floor(m3/64) - 2*floor(m3/128)))} {ts4} {vddl*(1-(floor(m3/64) - 2*floor(m3/128)))} {ts4+50p} {vddl*(1-(floor(m4/64) - 2*floor(m4/128)))} {ts5} {vddl*(1-(floor(m4/64) - 2*floor(m4/128)))} {ts5+50p} {vddl*(1-(floor(m5/64) - 2*floor(m5/128)))} {ts6} {vddl*(1-(floor(m5/64) - 2*floor(m5/128)))} {ts6+50p} {vddl*(1-(floor(m6/64) - 2*floor(m6/128)))} {ts7} {vddl*(1-(floor(m6/64) - 2*floor(m6/128)))} {ts7+50p} {vddl*(1-(floor(m7/64) - 2*floor(m7/128)))})
+Xd_m6 dm6 m6 vddl vss drv
+Vd_m7 dm7 vss PWL(0 {vddl*(1-(floor(m0/128) - 2*floor(m0/256)))} {ts1} {vddl*(1-(floor(m0/128) - 2*floor(m0/256)))} {ts1+50p} {vddl*(1-(floor(m1/128) - 2*floor(m1/256)))} {ts2} {vddl*(1-(floor(m1/128) - 2*floor(m1/256)))} {ts2+50p} {vddl*(1-(floor(m2/128) - 2*floor(m2/256)))} {ts3} {vddl*(1-(floor(m2/128) - 2*floor(m2/256)))} {ts3+50p} {vddl*(1-(floor(m3/128) - 2*floor(m3/256)))} {ts4} {vddl*(1-(floor(m3/128) - 2*floor(m3/256)))} {ts4+50p} {vddl*(1-(floor(m4/128) - 2*floor(m4/256)))} {ts5} {vddl*(1-(floor(m4/128) - 2*floor(m4/256)))} {ts5+50p} {vddl*(1-(floor(m5/128) - 2*floor(m5/256)))} {ts6} {vddl*(1-(floor(m5/128) - 2*floor(m5/256)))} {ts6+50p} {vddl*(1-(floor(m6/128) - 2*floor(m6/256)))} {ts7} {vddl*(1-(floor(m6/128) - 2*floor(m6/256)))} {ts7+50p} {vddl*(1-(floor(m7/128) - 2*floor(m7/256)))})
+Xd_m7 dm7 m7 vddl vss drv
+Vd_m8 dm8 vss PWL(0 {vddl*(1-(floor(m0/256) - 2*floor(m0/512)))} {ts1} {vddl*(1-(floor(m0/256) - 2*floor(m0/512)))} {ts1+50p} {vddl*(1-(floor(m1/256) - 2*floor(m1/512)))} {ts2} {vddl*(1-(floor(m1/256) - 2*floor(m1/512)))} {ts2+50p} {vddl*(1-(floor(m2/256) - 2*floor(m2/512)))} {ts3} {vddl*(1-(floor(m2/256) - 2*floor(m2/512)))} {ts3+50p} {vddl*(1-(floor(m3/256) - 2*floor(m3/512)))} {ts4} {vddl*(1-(floor(m3/256) - 2*floor(m3/512)))} {ts4+50p} {vddl*(1-(floor(m4/256) - 2*floor(m4/512)))} {ts5} {vddl*(1-(floor(m4/256) - 2*floor(m4/512)))} {ts5+50p} {vddl*(1-(floor(m5/256) - 2*floor(m5/512)))} {ts6} {vddl*(1-(floor(m5/256) - 2*floor(m5/512)))} {ts6+50p} {vddl*(1-(floor(m6/256) - 2*floor(m6/512)))} {ts7} {vddl*(1-(floor(m6/256) - 2*floor(m6/512)))} {ts7+50p} {vddl*(1-(floor(m7/256) - 2*floor(m7/512)))})
+Xd_m8 dm8 m8 vddl vss drv
+Vd_mt1 dmt1 vss PWL(0 {vddl*(1-(floor(m0/512) >= 1 ? 1 : 0))} {ts1} {vddl*(1-(floor(m0/512) >= 1 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(m1/512) >= 1 ? 1 : 0))} {ts2} {vddl*(1-(floor(m1/512) >= 1 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(m2/512) >= 1 ? 1 : 0))} {ts3} {vddl*(1-(floor(m2/512) >= 1 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(m3/512) >= 1 ? 1 : 0))} {ts4} {vddl*(1-(floor(m3/512) >= 1 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(m4/512) >= 1 ? 1 : 0))} {ts5} {vddl*(1-(floor(m4/512) >= 1 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(m5/512) >= 1 ? 1 : 0))} {ts6} {vddl*(1-(floor(m5/512) >= 1 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(m6/512) >= 1 ? 1 : 0))} {ts7} {vddl*(1-(floor(m6/512) >= 1 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(m7/512) >= 1 ? 1 : 0))})
+Xd_mt1 dmt1 mt1 vddl vss drv
+Vd_mt2 dmt2 vss PWL(0 {vddl*(1-(floor(m0/512) >= 2 ? 1 : 0))} {ts1} {vddl*(1-(floor(m0/512) >= 2 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(m1/512) >= 2 ? 1 : 0))} {ts2} {vddl*(1-(floor(m1/512) >= 2 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(m2/512) >= 2 ? 1 : 0))} {ts3} {vddl*(1-(floor(m2/512) >= 2 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(m3/512) >= 2 ? 1 : 0))} {ts4} {vddl*(1-(floor(m3/512) >= 2 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(m4/512) >= 2 ? 1 : 0))} {ts5} {vddl*(1-(floor(m4/512) >= 2 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(m5/512) >= 2 ? 1 : 0))} {ts6} {vddl*(1-(floor(m5/512) >= 2 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(m6/512) >= 2 ? 1 : 0))} {ts7} {vddl*(1-(floor(m6/512) >= 2 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(m7/512) >= 2 ? 1 : 0))})
+Xd_mt2 dmt2 mt2 vddl vss drv
+Vd_mt3 dmt3 vss PWL(0 {vddl*(1-(floor(m0/512) >= 3 ? 1 : 0))} {ts1} {vddl*(1-(floor(m0/512) >= 3 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(m1/512) >= 3 ? 1 : 0))} {ts2} {vddl*(1-(floor(m1/512) >= 3 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(m2/512) >= 3 ? 1 : 0))} {ts3} {vddl*(1-(floor(m2/512) >= 3 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(m3/512) >= 3 ? 1 : 0))} {ts4} {vddl*(1-(floor(m3/512) >= 3 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(m4/512) >= 3 ? 1 : 0))} {ts5} {vddl*(1-(floor(m4/512) >= 3 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(m5/512) >= 3 ? 1 : 0))} {ts6} {vddl*(1-(floor(m5/512) >= 3 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(m6/512) >= 3 ? 1 : 0))} {ts7} {vddl*(1-(floor(m6/512) >= 3 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(m7/512) >= 3 ? 1 : 0))})
+Xd_mt3 dmt3 mt3 vddl vss drv
+Vd_mt4 dmt4 vss PWL(0 {vddl*(1-(floor(m0/512) >= 4 ? 1 : 0))} {ts1} {vddl*(1-(floor(m0/512) >= 4 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(m1/512) >= 4 ? 1 : 0))} {ts2} {vddl*(1-(floor(m1/512) >= 4 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(m2/512) >= 4 ? 1 : 0))} {ts3} {vddl*(1-(floor(m2/512) >= 4 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(m3/512) >= 4 ? 1 : 0))} {ts4} {vddl*(1-(floor(m3/512) >= 4 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(m4/512) >= 4 ? 1 : 0))} {ts5} {vddl*(1-(floor(m4/512) >= 4 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(m5/512) >= 4 ? 1 : 0))} {ts6} {vddl*(1-(floor(m5/512) >= 4 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(m6/512) >= 4 ? 1 : 0))} {ts7} {vddl*(1-(floor(m6/512) >= 4 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(m7/512) >= 4 ? 1 : 0))})
+Xd_mt4 dmt4 mt4 vddl vss drv
+Vd_mt5 dmt5 vss PWL(0 {vddl*(1-(floor(m0/512) >= 5 ? 1 : 0))} {ts1} {vddl*(1-(floor(m0/512) >= 5 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(m1/512) >= 5 ? 1 : 0))} {ts2} {vddl*(1-(floor(m1/512) >= 5 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(m2/512) >= 5 ? 1 : 0))} {ts3} {vddl*(1-(floor(m2/512) >= 5 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(m3/512) >= 5 ? 1 : 0))} {ts4} {vddl*(1-(floor(m3/512) >= 5 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(m4/512) >= 5 ? 1 : 0))} {ts5} {vddl*(1-(floor(m4/512) >= 5 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(m5/512) >= 5 ? 1 : 0))} {ts6} {vddl*(1-(floor(m5/512) >= 5 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(m6/512) >= 5 ? 1 : 0))} {ts7} {vddl*(1-(floor(m6/512) >= 5 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(m7/512) >= 5 ? 1 : 0))})
+Xd_mt5 dmt5 mt5 vddl vss drv
+Vd_mt6 dmt6 vss PWL(0 {vddl*(1-(floor(m0/512) >= 6 ? 1 : 0))} {ts1} {vddl*(1-(floor(m0/512) >= 6 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(m1/512) >= 6 ? 1 : 0))} {ts2} {vddl*(1-(floor(m1/512) >= 6 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(m2/512) >= 6 ? 1 : 0))} {ts3} {vddl*(1-(floor(m2/512) >= 6 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(m3/512) >= 6 ? 1 : 0))} {ts4} {vddl*(1-(floor(m3/512) >= 6 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(m4/512) >= 6 ? 1 : 0))} {ts5} {vddl*(1-(floor(m4/512) >= 6 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(m5/512) >= 6 ? 1 : 0))} {ts6} {vddl*(1-(floor(m5/512) >= 6 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(m6/512) >= 6 ? 1 : 0))} {ts7} {vddl*(1-(floor(m6/512) >= 6 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(m7/512) >= 6 ? 1 : 0))})
+Xd_mt6 dmt6 mt6 vddl vss drv
+Vd_mt7 dmt7 vss PWL(0 {vddl*(1-(floor(m0/512) >= 7 ? 1 : 0))} {ts1} {vddl*(1-(floor(m0/512) >= 7 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(m1/512) >= 7 ? 1 : 0))} {ts2} {vddl*(1-(floor(m1/512) >= 7 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(m2/512) >= 7 ? 1 : 0))} {ts3} {vddl*(1-(floor(m2/512) >= 7 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(m3/512) >= 7 ? 1 : 0))} {ts4} {vddl*(1-(floor(m3/512) >= 7 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(m4/512) >= 7 ? 1 : 0))} {ts5} {vddl*(1-(floor(m4/512) >= 7 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(m5/512) >= 7 ? 1 : 0))} {ts6} {vddl*(1-(floor(m5/512) >= 7 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(m6/512) >= 7 ? 1 : 0))} {ts7} {vddl*(1-(floor(m6/512) >= 7 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(m7/512) >= 7 ? 1 : 0))})
+Xd_mt7 dmt7 mt7 vddl vss drv
+Vd_r0 dr0 vss PWL(0 {vddl*(1-(floor(r0/1) - 2*floor(r0/2)))} {ts1} {vddl*(1-(floor(r0/1) - 2*floor(r0/2)))} {ts1+50p} {vddl*(1-(floor(r1/1) - 2*floor(r1/2)))} {ts2} {vddl*(1-(floor(r1/1) - 2*floor(r1/2)))} {ts2+50p} {vddl*(1-(floor(r2/1) - 2*floor(r2/2)))} {ts3} {vddl*(1-(floor(r2/1) - 2*floor(r2/2)))} {ts3+50p} {vddl*(1-(floor(r3/1) - 2*floor(r3/2)))} {ts4} {vddl*(1-(floor(r3/1) - 2*floor(r3/2)))} {ts4+50p} {vddl*(1-(floor(r4/1) - 2*floor(r4/2)))} {ts5} {vddl*(1-(floor(r4/1) - 2*floor(r4/2)))} {ts5+50p} {vddl*(1-(floor(r5/1) - 2*floor(r5/2)))} {ts6} {vddl*(1-(floor(r5/1) - 2*floor(r5/2)))} {ts6+50p} {vddl*(1-(floor(r6/1) - 2*floor(r6/2)))} {ts7} {vddl*(1-(floor(r6/1) - 2*floor(r6/2)))} {ts7+50p} {vddl*(1-(floor(r7/1) - 2*floor(r7/2)))})
+Xd_r0 dr0 r0 vddl vss drv
+Vd_r1 dr1 vss PWL(0 {vddl*(1-(floor(r0/2) - 2*floor(r0/4)))} {ts1} {vddl*(1-(floor(r0/2) - 2*floor(r0/4)))} {ts1+50p} {vddl*(1-(floor(r1/2) - 2*floor(r1/4)))} {ts2} {vddl*(1-(floor(r1/2) - 2*floor(r1/4)))} {ts2+50p} {vddl*(1-(floor(r2/2) - 2*floor(r2/4)))} {ts3} {vddl*(1-(floor(r2/2) - 2*floor(r2/4)))} {ts3+50p} {vddl*(1-(floor(r3/2) - 2*floor(r3/4)))} {ts4} {vddl*(1-(floor(r3/2) - 2*floor(r3/4)))} {ts4+50p} {vddl*(1-(floor(r4/2) - 2*floor(r4/4)))} {ts5} {vddl*(1-(floor(r4/2) - 2*floor(r4/4)))} {ts5+50p} {vddl*(1-(floor(r5/2) - 2*floor(r5/4)))} {ts6} {vddl*(1-(floor(r5/2) - 2*floor(r5/4)))} {ts6+50p} {vddl*(1-(floor(r6/2) - 2*floor(r6/4)))} {ts7} {vddl*(1-(floor(r6/2) - 2*floor(r6/4)))} {ts7+50p} {vddl*(1-(floor(r7/2) - 2*floor(r7/4)))})
+Xd_r1 dr1 r1 vddl vss drv
+Vd_r2 dr2 vss PWL(0 {vddl*(1-(floor(r0/4) - 2*floor(r0/8)))} {ts1} {vddl*(1-(floor(r0/4) - 2*floor(r0/8)))} {ts1+50p} {vddl*(1-(floor(r1/4) - 2*floor(r1/8)))} {ts2} {vddl*(1-(floor(r1/4) - 2*floor(r1/8)))} {ts2+50p} {vddl*(1-(floor(r2/4) - 2*floor(r2/8)))} {ts3} {vddl*(1-(floor(r2/4) - 2*floor(r2/8)))} {ts3+50p} {vddl*(1-(floor(r3/4) - 2*floor(r3/8)))} {ts4} {vddl*(1-(floor(r3/4) - 2*floor(r3/8)))} {ts4+50p} {vddl*(1-(floor(r4/4) - 2*floor(r4/8)))} {ts5} {vddl*(1-(floor(r4/4) - 2*floor(r4/8)))} {ts5+50p} {vddl*(1-(floor(r5/4) - 2*floor(r5/8)))} {ts6} {vddl*(1-(floor(r5/4) - 2*floor(r5/8)))} {ts6+50p} {vddl*(1-(floor(r6/4) - 2*floor(r6/8)))} {ts7} {vddl*(1-(floor(r6/4) - 2*floor(r6/8)))} {ts7+50p} {vddl*(1-(floor(r7/4) - 2*floor(r7/8)))})
+Xd_r2 dr2 r2 vddl vss drv
+Vd_r3 dr3 vss PWL(0 {vddl*(1-(floor(r0/8) - 2*floor(r0/16)))} {ts1} {vddl*(1-(floor(r0/8) - 2*floor(r0/16)))} {ts1+50p} {vddl*(1-(floor(r1/8) - 2*floor(r1/16)))} {ts2} {vddl*(1-(floor(r1/8) - 2*floor(r1/16)))} {ts2+50p} {vddl*(1-(floor(r2/8) - 2*floor(r2/16)))} {ts3} {vddl*(1-(floor(r2/8) - 2*floor(r2/16)))} {ts3+50p} {vddl*(1-(floor(r3/8) - 2*floor(r3/16)))} {ts4} {vddl*(1-(floor(r3/8) - 2*floor(r3/16)))} {ts4+50p} {vddl*(1-(floor(r4/8) - 2*floor(r4/16)))} {ts5} {vddl*(1-(floor(r4/8) - 2*floor(r4/16)))} {ts5+50p} {vddl*(1-(floor(r5/8) - 2*floor(r5/16)))} {ts6} {vddl*(1-(floor(r5/8) - 2*floor(r5/16)))} {ts6+50p} {vddl*(1-(floor(r6/8) - 2*floor(r6/16)))} {ts7} {vddl*(1-(floor(r6/8) - 2*floor(r6/16)))} {ts7+50p} {vddl*(1-(floor(r7/8) - 2*floor(r7/16)))})
+Xd_r3 dr3 r3 vddl vss drv
+Vd_r4 dr4 vss PWL(0 {vddl*(1-(floor(r0/16) - 2*floor(r0/32)))} {ts1} {vddl*(1-(floor(r0/16) - 2*floor(r0/32)))} {ts1+50p} {vddl*(1-(floor(r1/16) - 2*floor(r1/32)))} {ts2} {vddl*(1-(floor(r1/16) - 2*floor(r1/32)))} {ts2+50p} {vddl*(1-(floor(r2/16) - 2*floor(r2/32)))} {ts3} {vddl*(1-(floor(r2/16) - 2*floor(r2/32)))} {ts3+50p} {vddl*(1-(floor(r3/16) - 2*floor(r3/32)))} {ts4} {vddl*(1-(floor(r3/16) - 2*floor(r3/32)))} {ts4+50p} {vddl*(1-(floor(r4/16) - 2*floor(r4/32)))} {ts5} {vddl*(1-(floor(r4/16) - 2*floor(r4/32)))} {ts5+50p} {vddl*(1-(floor(r5/16) - 2*floor(r5/32)))} {ts6} {vddl*(1-(floor(r5/16) - 2*floor(r5/32)))} {ts6+50p} {vddl*(1-(floor(r6/16) - 2*floor(r6/32)))} {ts7} {vddl*(1-(floor(r6/16) - 2*floor(r6/32)))} {ts7+50p} {vddl*(1-(floor(r7/16) - 2*floor(r7/32)))})
+Xd_r4 dr4 r4 vddl vss drv
+Vd_r5 dr5 vss PWL(0 {vddl*(1-(floor(r0/32) - 2*floor(r0/64)))} {ts1} {vddl*(1-(floor(r0/32) - 2*floor(r0/64)))} {ts1+50p} {vddl*(1-(floor(r1/32) - 2*floor(r1/64)))} {ts2} {vddl*(1-(floor(r1/32) - 2*floor(r1/64)))} {ts2+50p} {vddl*(1-(floor(r2/32) - 2*floor(r2/64)))} {ts3} {vddl*(1-(floor(r2/32) - 2*floor(r2/64)))} {ts3+50p} {vddl*(1-(floor(r3/32) - 2*floor(r3/64)))} {ts4} {vddl*(1-(floor(r3/32) - 2*floor(r3/64)))} {ts4+50p} {vddl*(1-(floor(r4/32) - 2*floor(r4/64)))} {ts5} {vddl*(1-(floor(r4/32) - 2*floor(r4/64)))} {ts5+50p} {vddl*(1-(floor(r5/32) - 2*floor(r5/64)))} {ts6} {vddl*(1-(floor(r5/32) - 2*floor(r5/64)))} {ts6+50p} {vddl*(1-(floor(r6/32) - 2*floor(r6/64)))} {ts7} {vddl*(1-(floor(r6/32) - 2*floor(r6/64)))} {ts7+50p} {vddl*(1-(floor(r7/32) - 2*floor(r7/64)))})
+Xd_r5 dr5 r5 vddl vss drv
+Vd_r6 dr6 vss PWL(0 {vddl*(1-(floor(r0/64) - 2*floor(r0/128)))} {ts1} {vddl*(1-(floor(r0/64) - 2*floor(r0/128)))} {ts1+50p} {vddl*(1-(floor(r1/64) - 2*floor(r1/128)))} {ts2} {vddl*(1-(floor(r1/64) - 2*floor(r1/128)))} {ts2+50p} {vddl*(1-(floor(r2/64) - 2*floor(r2/128)))} {ts3} {vddl*(1-(floor(r2/64) - 2*floor(r2/128)))} {ts3+50p} {vddl*(1-(floor(r3/64) - 2*floor(r3/128)))} {ts4} {vddl*(1-(floor(r3/64) - 2*floor(r3/128)))} {ts4+50p} {vddl*(1-(floor(r4/64) - 2*floor(r4/128)))} {ts5} {vddl*(1-(floor(r4/64) - 2*floor(r4/128)))} {ts5+50p} {vddl*(1-(floor(r5/64) - 2*floor(r5/128)))} {ts6} {vddl*(1-(floor(r5/64) - 2*floor(r5/128)))} {ts6+50p} {vddl*(1-(floor(r6/64) - 2*floor(r6/128)))} {ts7} {vddl*(1-(floor(r6/64) - 2*floor(r6/128)))} {ts7+50p} {vddl*(1-(floor(r7/64) - 2*floor(r7/128)))})
+Xd_r6 dr6 r6 vddl vss drv
+Vd_r7 dr7 vss PWL(0 {vddl*(1-(floor(r0/128) - 2*floor(r0/256)))} {ts1} {vddl*(1-(floor(r0/128) - 2*floor(r0/256)))} {ts1+50p} {vddl*(1-(floor(r1/128) - 2*floor(r1/256)))} {ts2} {vddl*(1-(floor(r1/128) - 2*floor(r1/256)))} {ts2+50p} {vddl*(1-(floor(r2/128) - 2*floor(r2/256)))} {ts3} {vddl*(1-(floor(r2/128) - 2*floor(r2/256)))} {ts3+50p} {vddl*(1-(floor(r3/128) - 2*floor(r3/256)))} {ts4} {vddl*(1-(floor(r3/128) - 2*floor(r3/256)))} {ts4+50p} {vddl*(1-(floor(r4/128) - 2*floor(r4/256)))} {ts5} {vddl*(1-(floor(r4/128) - 2*floor(r4/256)))} {ts5+50p} {vddl*(1-(floor(r5/128) - 2*floor(r5/256)))} {ts6} {vddl*(1-(floor(r5/128) - 2*floor(r5/256)))} {ts6+50p} {vddl*(1-(floor(r6/128) - 2*floor(r6/256)))} {ts7} {vddl*(1-(floor(r6/128) - 2*floor(r6/256)))} {ts7+50p} {vddl*(1-(floor(r7/128) - 2*floor(r7/256)))})
+Xd_r7 dr7 r7 vddl vss drv
+Vd_r8 dr8 vss PWL(0 {vddl*(1-(floor(r0/256) - 2*floor(r0/512)))} {ts1} {vddl*(1-(floor(r0/256) - 2*floor(r0/512)))} {ts1+50p} {vddl*(1-(floor(r1/256) - 2*floor(r1/512)))} {ts2} {vddl*(1-(floor(r1/256) - 2*floor(r1/512)))} {ts2+50p} {vddl*(1-(floor(r2/256) - 2*floor(r2/512)))} {ts3} {vddl*(1-(floor(r2/256) - 2*floor(r2/512)))} {ts3+50p} {vddl*(1-(floor(r3/256) - 2*floor(r3/512)))} {ts4} {vddl*(1-(floor(r3/256) - 2*floor(r3/512)))} {ts4+50p} {vddl*(1-(floor(r4/256) - 2*floor(r4/512)))} {ts5} {vddl*(1-(floor(r4/256) - 2*floor(r4/512)))} {ts5+50p} {vddl*(1-(floor(r5/256) - 2*floor(r5/512)))} {ts6} {vddl*(1-(floor(r5/256) - 2*floor(r5/512)))} {ts6+50p} {vddl*(1-(floor(r6/256) - 2*floor(r6/512)))} {ts7} {vddl*(1-(floor(r6/256) - 2*floor(r6/512)))} {ts7+50p} {vddl*(1-(floor(r7/256) - 2*floor(r7/512)))})
+Xd_r8 dr8 r8 vddl vss drv
+Vd_rt1 drt1 vss PWL(0 {vddl*(1-(floor(r0/512) >= 1 ? 1 : 0))} {ts1} {vddl*(1-(floor(r0/512) >= 1 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(r1/512) >= 1 ? 1 : 0))} {ts2} {vddl*(1-(floor(r1/512) >= 1 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(r2/512) >= 1 ? 1 : 0))} {ts3} {vddl*(1-(floor(r2/512) >= 1 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(r3/512) >= 1 ? 1 : 0))} {ts4} {vddl*(1-(floor(r3/512) >= 1 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(r4/512) >= 1 ? 1 : 0))} {ts5} {vddl*(1-(floor(r4/512) >= 1 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(r5/512) >= 1 ? 1 : 0))} {ts6} {vddl*(1-(floor(r5/512) >= 1 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(r6/512) >= 1 ? 1 : 0))} {ts7} {vddl*(1-(floor(r6/512) >= 1 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(r7/512) >= 1 ? 1 : 0))})
+Xd_rt1 drt1 rt1 vddl vss drv
+Vd_rt2 drt2 vss PWL(0 {vddl*(1-(floor(r0/512) >= 2 ? 1 : 0))} {ts1} {vddl*(1-(floor(r0/512) >= 2 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(r1/512) >= 2 ? 1 : 0))} {ts2} {vddl*(1-(floor(r1/512) >= 2 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(r2/512) >= 2 ? 1 : 0))} {ts3} {vddl*(1-(floor(r2/512) >= 2 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(r3/512) >= 2 ? 1 : 0))} {ts4} {vddl*(1-(floor(r3/512) >= 2 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(r4/512) >= 2 ? 1 : 0))} {ts5} {vddl*(1-(floor(r4/512) >= 2 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(r5/512) >= 2 ? 1 : 0))} {ts6} {vddl*(1-(floor(r5/512) >= 2 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(r6/512) >= 2 ? 1 : 0))} {ts7} {vddl*(1-(floor(r6/512) >= 2 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(r7/512) >= 2 ? 1 : 0))})
+Xd_rt2 drt2 rt2 vddl vss drv
+Vd_rt3 drt3 vss PWL(0 {vddl*(1-(floor(r0/512) >= 3 ? 1 : 0))} {ts1} {vddl*(1-(floor(r0/512) >= 3 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(r1/512) >= 3 ? 1 : 0))} {ts2} {vddl*(1-(floor(r1/512) >= 3 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(r2/512) >= 3 ? 1 : 0))} {ts3} {vddl*(1-(floor(r2/512) >= 3 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(r3/512) >= 3 ? 1 : 0))} {ts4} {vddl*(1-(floor(r3/512) >= 3 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(r4/512) >= 3 ? 1 : 0))} {ts5} {vddl*(1-(floor(r4/512) >= 3 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(r5/512) >= 3 ? 1 : 0))} {ts6} {vddl*(1-(floor(r5/512) >= 3 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(r6/512) >= 3 ? 1 : 0))} {ts7} {vddl*(1-(floor(r6/512) >= 3 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(r7/512) >= 3 ? 1 : 0))})
+Xd_rt3 drt3 rt3 vddl vss drv
+Vd_rt4 drt4 vss PWL(0 {vddl*(1-(floor(r0/512) >= 4 ? 1 : 0))} {ts1} {vddl*(1-(floor(r0/512) >= 4 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(r1/512) >= 4 ? 1 : 0))} {ts2} {vddl*(1-(floor(r1/512) >= 4 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(r2/512) >= 4 ? 1 : 0))} {ts3} {vddl*(1-(floor(r2/512) >= 4 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(r3/512) >= 4 ? 1 : 0))} {ts4} {vddl*(1-(floor(r3/512) >= 4 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(r4/512) >= 4 ? 1 : 0))} {ts5} {vddl*(1-(floor(r4/512) >= 4 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(r5/512) >= 4 ? 1 : 0))} {ts6} {vddl*(1-(floor(r5/512) >= 4 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(r6/512) >= 4 ? 1 : 0))} {ts7} {vddl*(1-(floor(r6/512) >= 4 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(r7/512) >= 4 ? 1 : 0))})
+Xd_rt4 drt4 rt4 vddl vss drv
+Vd_rt5 drt5 vss PWL(0 {vddl*(1-(floor(r0/512) >= 5 ? 1 : 0))} {ts1} {vddl*(1-(floor(r0/512) >= 5 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(r1/512) >= 5 ? 1 : 0))} {ts2} {vddl*(1-(floor(r1/512) >= 5 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(r2/512) >= 5 ? 1 : 0))} {ts3} {vddl*(1-(floor(r2/512) >= 5 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(r3/512) >= 5 ? 1 : 0))} {ts4} {vddl*(1-(floor(r3/512) >= 5 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(r4/512) >= 5 ? 1 : 0))} {ts5} {vddl*(1-(floor(r4/512) >= 5 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(r5/512) >= 5 ? 1 : 0))} {ts6} {vddl*(1-(floor(r5/512) >= 5 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(r6/512) >= 5 ? 1 : 0))} {ts7} {vddl*(1-(floor(r6/512) >= 5 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(r7/512) >= 5 ? 1 : 0))})
+Xd_rt5 drt5 rt5 vddl vss drv
+Vd_rt6 drt6 vss PWL(0 {vddl*(1-(floor(r0/512) >= 6 ? 1 : 0))} {ts1} {vddl*(1-(floor(r0/512) >= 6 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(r1/512) >= 6 ? 1 : 0))} {ts2} {vddl*(1-(floor(r1/512) >= 6 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(r2/512) >= 6 ? 1 : 0))} {ts3} {vddl*(1-(floor(r2/512) >= 6 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(r3/512) >= 6 ? 1 : 0))} {ts4} {vddl*(1-(floor(r3/512) >= 6 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(r4/512) >= 6 ? 1 : 0))} {ts5} {vddl*(1-(floor(r4/512) >= 6 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(r5/512) >= 6 ? 1 : 0))} {ts6} {vddl*(1-(floor(r5/512) >= 6 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(r6/512) >= 6 ? 1 : 0))} {ts7} {vddl*(1-(floor(r6/512) >= 6 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(r7/512) >= 6 ? 1 : 0))})
+Xd_rt6 drt6 rt6 vddl vss drv
+Vd_rt7 drt7 vss PWL(0 {vddl*(1-(floor(r0/512) >= 7 ? 1 : 0))} {ts1} {vddl*(1-(floor(r0/512) >= 7 ? 1 : 0))} {ts1+50p} {vddl*(1-(floor(r1/512) >= 7 ? 1 : 0))} {ts2} {vddl*(1-(floor(r1/512) >= 7 ? 1 : 0))} {ts2+50p} {vddl*(1-(floor(r2/512) >= 7 ? 1 : 0))} {ts3} {vddl*(1-(floor(r2/512) >= 7 ? 1 : 0))} {ts3+50p} {vddl*(1-(floor(r3/512) >= 7 ? 1 : 0))} {ts4} {vddl*(1-(floor(r3/512) >= 7 ? 1 : 0))} {ts4+50p} {vddl*(1-(floor(r4/512) >= 7 ? 1 : 0))} {ts5} {vddl*(1-(floor(r4/512) >= 7 ? 1 : 0))} {ts5+50p} {vddl*(1-(floor(r5/512) >= 7 ? 1 : 0))} {ts6} {vddl*(1-(floor(r5/512) >= 7 ? 1 : 0))} {ts6+50p} {vddl*(1-(floor(r6/512) >= 7 ? 1 : 0))} {ts7} {vddl*(1-(floor(r6/512) >= 7 ? 1 : 0))} {ts7+50p} {vddl*(1-(floor(r7/512) >= 7 ? 1 : 0))})
+Xd_rt7 drt7 rt7 vddl vss drv
 
 Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
-+ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 chetrack_analog
++ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 rt1 rt2 rt3 rt4 rt5 rt6 rt7 chetrack_analog
 
 .option method=trap klu
 .save v(outp) v(outn) v(xtop.obp_m) v(xtop.obn_m) v(xtop.oap_r) v(xtop.oan_r) v(div)

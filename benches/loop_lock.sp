@@ -18,9 +18,13 @@
 .param ma6={floor(fine_m/64) - 2*floor(fine_m/128)} mb6={floor(fine_m2/64) - 2*floor(fine_m2/128)}
 .param ma7={floor(fine_m/128) - 2*floor(fine_m/256)} mb7={floor(fine_m2/128) - 2*floor(fine_m2/256)}
 .param ma8={floor(fine_m/256) - 2*floor(fine_m/512)} mb8={floor(fine_m2/256) - 2*floor(fine_m2/512)}
-.param ma9={floor(fine_m/512) - 2*floor(fine_m/1024)} mb9={floor(fine_m2/512) - 2*floor(fine_m2/1024)}
-.param ma10={floor(fine_m/1024) - 2*floor(fine_m/2048)} mb10={floor(fine_m2/1024) - 2*floor(fine_m2/2048)}
-.param ma11={floor(fine_m/2048) - 2*floor(fine_m/4096)} mb11={floor(fine_m2/2048) - 2*floor(fine_m2/4096)}
+.param mat1={floor(fine_m/512) >= 1 ? 1 : 0} mbt1={floor(fine_m2/512) >= 1 ? 1 : 0}
+.param mat2={floor(fine_m/512) >= 2 ? 1 : 0} mbt2={floor(fine_m2/512) >= 2 ? 1 : 0}
+.param mat3={floor(fine_m/512) >= 3 ? 1 : 0} mbt3={floor(fine_m2/512) >= 3 ? 1 : 0}
+.param mat4={floor(fine_m/512) >= 4 ? 1 : 0} mbt4={floor(fine_m2/512) >= 4 ? 1 : 0}
+.param mat5={floor(fine_m/512) >= 5 ? 1 : 0} mbt5={floor(fine_m2/512) >= 5 ? 1 : 0}
+.param mat6={floor(fine_m/512) >= 6 ? 1 : 0} mbt6={floor(fine_m2/512) >= 6 ? 1 : 0}
+.param mat7={floor(fine_m/512) >= 7 ? 1 : 0} mbt7={floor(fine_m2/512) >= 7 ? 1 : 0}
 .param r0={floor(fine_r/1) - 2*floor(fine_r/2)}
 .param r1={floor(fine_r/2) - 2*floor(fine_r/4)}
 .param r2={floor(fine_r/4) - 2*floor(fine_r/8)}
@@ -30,9 +34,13 @@
 .param r6={floor(fine_r/64) - 2*floor(fine_r/128)}
 .param r7={floor(fine_r/128) - 2*floor(fine_r/256)}
 .param r8={floor(fine_r/256) - 2*floor(fine_r/512)}
-.param r9={floor(fine_r/512) - 2*floor(fine_r/1024)}
-.param r10={floor(fine_r/1024) - 2*floor(fine_r/2048)}
-.param r11={floor(fine_r/2048) - 2*floor(fine_r/4096)}
+.param rt1={floor(fine_r/512) >= 1 ? 1 : 0}
+.param rt2={floor(fine_r/512) >= 2 ? 1 : 0}
+.param rt3={floor(fine_r/512) >= 3 ? 1 : 0}
+.param rt4={floor(fine_r/512) >= 4 ? 1 : 0}
+.param rt5={floor(fine_r/512) >= 5 ? 1 : 0}
+.param rt6={floor(fine_r/512) >= 6 ? 1 : 0}
+.param rt7={floor(fine_r/512) >= 7 ? 1 : 0}
 .param pw0={pw - 2*floor(pw/2)} pw1={floor(pw/2)}
 
 * supplies through the package
@@ -73,9 +81,13 @@ Xt_r5 r5 vddl vss tie v={r5}
 Xt_r6 r6 vddl vss tie v={r6}
 Xt_r7 r7 vddl vss tie v={r7}
 Xt_r8 r8 vddl vss tie v={r8}
-Xt_r9 r9 vddl vss tie v={r9}
-Xt_r10 r10 vddl vss tie v={r10}
-Xt_r11 r11 vddl vss tie v={r11}
+Xt_rt1 rt1 vddl vss tie v={rt1}
+Xt_rt2 rt2 vddl vss tie v={rt2}
+Xt_rt3 rt3 vddl vss tie v={rt3}
+Xt_rt4 rt4 vddl vss tie v={rt4}
+Xt_rt5 rt5 vddl vss tie v={rt5}
+Xt_rt6 rt6 vddl vss tie v={rt6}
+Xt_rt7 rt7 vddl vss tie v={rt7}
 
 * main fine word: lv inverters from the chip's rails, stepping at tcode
 .subckt drv a y vddl vss
@@ -100,15 +112,24 @@ Vd_m7 dm7 vss PWL(0 {vddl*(1-ma7)} {tcode} {vddl*(1-ma7)} {tcode+50p} {vddl*(1-m
 Xd_m7 dm7 m7 vddl vss drv
 Vd_m8 dm8 vss PWL(0 {vddl*(1-ma8)} {tcode} {vddl*(1-ma8)} {tcode+50p} {vddl*(1-mb8)})
 Xd_m8 dm8 m8 vddl vss drv
-Vd_m9 dm9 vss PWL(0 {vddl*(1-ma9)} {tcode} {vddl*(1-ma9)} {tcode+50p} {vddl*(1-mb9)})
-Xd_m9 dm9 m9 vddl vss drv
-Vd_m10 dm10 vss PWL(0 {vddl*(1-ma10)} {tcode} {vddl*(1-ma10)} {tcode+50p} {vddl*(1-mb10)})
-Xd_m10 dm10 m10 vddl vss drv
-Vd_m11 dm11 vss PWL(0 {vddl*(1-ma11)} {tcode} {vddl*(1-ma11)} {tcode+50p} {vddl*(1-mb11)})
-Xd_m11 dm11 m11 vddl vss drv
+Vd_mt1 dmt1 vss PWL(0 {vddl*(1-mat1)} {tcode} {vddl*(1-mat1)} {tcode+50p} {vddl*(1-mbt1)})
+Xd_mt1 dmt1 mt1 vddl vss drv
+Vd_mt2 dmt2 vss PWL(0 {vddl*(1-mat2)} {tcode} {vddl*(1-mat2)} {tcode+50p} {vddl*(1-mbt2)})
+Xd_mt2 dmt2 mt2 vddl vss drv
+Vd_mt3 dmt3 vss PWL(0 {vddl*(1-mat3)} {tcode} {vddl*(1-mat3)} {tcode+50p} {vddl*(1-mbt3)})
+Xd_mt3 dmt3 mt3 vddl vss drv
+Vd_mt4 dmt4 vss PWL(0 {vddl*(1-mat4)} {tcode} {vddl*(1-mat4)} {tcode+50p} {vddl*(1-mbt4)})
+Xd_mt4 dmt4 mt4 vddl vss drv
+Vd_mt5 dmt5 vss PWL(0 {vddl*(1-mat5)} {tcode} {vddl*(1-mat5)} {tcode+50p} {vddl*(1-mbt5)})
+Xd_mt5 dmt5 mt5 vddl vss drv
+Vd_mt6 dmt6 vss PWL(0 {vddl*(1-mat6)} {tcode} {vddl*(1-mat6)} {tcode+50p} {vddl*(1-mbt6)})
+Xd_mt6 dmt6 mt6 vddl vss drv
+Vd_mt7 dmt7 vss PWL(0 {vddl*(1-mat7)} {tcode} {vddl*(1-mat7)} {tcode+50p} {vddl*(1-mbt7)})
+Xd_mt7 dmt7 mt7 vddl vss drv
 
 Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
-+ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 chetrack_analog
++ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 rt1 rt2 rt3 rt4 rt5 rt6 rt7 chetrack_analog
 
 .option method=trap klu
 .save v(outp) v(outn) v(ref) v(xtop.oap_m) v(xtop.oan_m) i(vvcc) i(vvddl)

@@ -25,18 +25,30 @@ from common import measures, supplies
 import edges
 from measure import dac_currents, pchip, split_for  # noqa: F401
 
-BITS = ("b0 b1 b2 b3", " ".join(f"m{k}" for k in range(12)), " ".join(f"r{k}" for k in range(12)))
+LINES = [f"b{j}" for j in range(4)] + [f"{r}{j}" for r in "mr" for j in range(9)] + \
+    [f"{r}t{k}" for r in "mr" for k in range(1, 8)]
+BITS = ("b0 b1 b2 b3", " ".join([f"m{j}" for j in range(9)] + [f"mt{k}" for k in range(1, 8)]),
+        " ".join([f"r{j}" for j in range(9)] + [f"rt{k}" for k in range(1, 8)]))
 TSTOP, T_SETTLE, T_SETTLE_S = "11n", "5n", 5e-9   # each point: 5 ns to settle, 6 ns measured
 # (the ring is within 0.3% of its final frequency 3 ns after it starts, within 0.01% after 12 ns)
 TMAX = "6p"   # 50 steps a cycle at 3.2 GHz (tool notes: frequency)
 
 
+def line_levels(band, word):
+    """{line: 0 or 1} of the DAC's inputs for a band and a fine word (both rings): four band bits,
+    the word's nine binary bits and seven thermometer lines, as the logic's dac_code drives them."""
+    levels = {f"b{j}": band >> j & 1 for j in range(4)}
+    for r in "mr":
+        levels.update({f"{r}{j}": word >> j & 1 for j in range(9)})
+        levels.update({f"{r}t{k}": int(word >> 9 >= k) for k in range(1, 8)})
+    return levels
+
+
 def bit_sources(ops):
-    """Bench B-sources: every DAC control bit as a table of the swept code index v(kidx): at index k
+    """Bench B-sources: every DAC input line as a table of the swept code index v(kidx): at index k
     the band and both fine words hold ops[k] = (band, word)."""
     lines = []
-    for name, value in [(f"b{j}", lambda o, j=j: o[0] >> j & 1) for j in range(4)] + \
-            [(f"{r}{j}", lambda o, j=j: o[1] >> j & 1) for r in "mr" for j in range(12)]:
+    for name, value in [(n, lambda o, n=n: line_levels(*o)[n]) for n in LINES]:
         pts = ",".join(f"{k - 0.4:g},{value(o)},{k + 0.4:g},{value(o)}" for k, o in enumerate(ops))
         lines.append(f"B{name} {name} 0 V = {{vddl}}*pwl(v(kidx),{pts})")
     return "\n".join(lines)
@@ -64,7 +76,7 @@ Ven vddl_on 0 {{vddl}}
 Vkidx kidx 0 0
 {bit_sources(ops)}
 Xbias vcc vddl vss vddl_on iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
-Xdac vcc vddl vss iref vddl_on vddl_on {BITS[0]} {BITS[1]} {BITS[2]} isig_m ilat_m isig_r ilat_r dac
+Xdac vcc vddl vss iref {BITS[0]} {BITS[1]} {BITS[2]} isig_m ilat_m isig_r ilat_r dac
 * the rings' input ports held at 1.0 V, the buffers' bias ports at 0.97 V; the sources measure
 Vsm isig_m 0 1.0
 Vlm ilat_m 0 1.0
@@ -82,9 +94,7 @@ Vbo ib_buf 0 0.9
 set numdgt=12
 op
 print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)
-* one operating point a code, each from ngspice's own start: the level shifters are latches, and a
-* .dc sweep that carries one code's state into the next had to fall back to gmin stepping at
-* many codes
+* one operating point a code, each from ngspice's own start
 {per_code}
 .endc
 """

@@ -9,7 +9,8 @@ Figures (design review R1, R4, R11):
   split_ratio, split_monotonic, x<k>, f_x<k>_ghz   the f-against-split sweep (R1)
   r4_fdelta_ppm          the main's free-running frequency with the mux off, on main, on replica
 Method (R11): the DAC's DC currents over all codes (maps.DacMap) and the rings' f at nine splits
-across the whole range (maps.ring_freqs); a monotone interpolation of ln f in x maps every code.
+across the whole range, seven in a mismatch sample (maps.ring_freqs); a monotone interpolation of
+ln f in x maps every code.
 """
 
 import os
@@ -23,6 +24,7 @@ import edges  # noqa: E402
 import maps  # noqa: E402
 
 NPOINTS = 9
+SAMPLE_POINTS = 7              # a mismatch sample gives the DAC's steps, for which seven splits serve
 DRIFT_STEP = 25.0              # C, towards the inside of -40 to 125 C
 PUSH_STEP = 0.05               # V at the package pin
 FIX_STOP, FIX_FROM = "18n", 12e-9   # the ring's frequency is within 0.01 % of its final value from 12 ns
@@ -35,14 +37,19 @@ def main():
     b.figure("itot_spread_pct", float(np.ptp(dmap.total) / dmap.itot) * 100)
     b.figure("super_err_lsb", dmap.super_err_lsb)
     xlo, xhi = dmap.span()
-    xs = np.linspace(xlo, xhi, NPOINTS)
+    npoints = SAMPLE_POINTS if b.seed else NPOINTS
+    xs = np.linspace(xlo, xhi, npoints)
     mid = "alter Vmen dc=0\nalter Vsel dc=0\n"
-    extra = [mid] * NPOINTS + [mid, f"alter Vmen dc={b.vddl}\nalter Vsel dc=0\n", f"alter Vmen dc={b.vddl}\nalter Vsel dc={b.vddl}\n"]
-    xall = list(xs) + [xs[NPOINTS // 2]] * 3
+    extra = [mid] * npoints
+    xall = list(xs)
+    if not b.seed:
+        # the mux off, on the main and on the replica (R4)
+        extra += [mid, f"alter Vmen dc={b.vddl}\nalter Vsel dc=0\n", f"alter Vmen dc={b.vddl}\nalter Vsel dc={b.vddl}\n"]
+        xall += [xs[npoints // 2]] * 3
     f_m, f_r, got = maps.ring_freqs(b, dmap, xall, "ring_split", extra)
-    f_mux = f_m[NPOINTS:]
-    f_m, f_r = f_m[:NPOINTS], f_r[:NPOINTS]
-    for k in range(NPOINTS):
+    f_mux = f_m[npoints:]
+    f_m, f_r = f_m[:npoints], f_r[:npoints]
+    for k in range(npoints):
         b.figure(f"x{k}", xs[k])
         b.figure(f"f_x{k}_ghz", f_m[k] / 1e9)
     b.figure("split_ratio", float(f_m.max() / f_m.min()))
@@ -65,7 +72,8 @@ def main():
     x32 = maps.split_for(xs, f_m, 3.2e9)
     slope = np.gradient(np.log(f_m), xs)[np.argmin(np.abs(xs - x32))]
     b.figure("fine_gain_ppm_lsb", float(abs(slope) * dmap.lsb * 1e6))
-    b.figure("r4_fdelta_ppm", float((f_mux.max() - f_mux.min()) / f_mux.mean() * 1e6))
+    if not b.seed:
+        b.figure("r4_fdelta_ppm", float((f_mux.max() - f_mux.min()) / f_mux.mean() * 1e6))
     np.savez(b.path("ring_map.npz"), xs=xs, f_m=f_m, f_r=f_r, fbm=fbm, fbr=fbr)
     if not b.seed:
         drift_and_pushing(b, dmap, maps.split_for(xs, f_m, 3.2e9))

@@ -15,9 +15,13 @@
 .param f6={floor(fine/64) - 2*floor(fine/128)}
 .param f7={floor(fine/128) - 2*floor(fine/256)}
 .param f8={floor(fine/256) - 2*floor(fine/512)}
-.param f9={floor(fine/512) - 2*floor(fine/1024)}
-.param f10={floor(fine/1024) - 2*floor(fine/2048)}
-.param f11={floor(fine/2048) - 2*floor(fine/4096)}
+.param ft1={floor(fine/512) >= 1 ? 1 : 0}
+.param ft2={floor(fine/512) >= 2 ? 1 : 0}
+.param ft3={floor(fine/512) >= 3 ? 1 : 0}
+.param ft4={floor(fine/512) >= 4 ? 1 : 0}
+.param ft5={floor(fine/512) >= 5 ? 1 : 0}
+.param ft6={floor(fine/512) >= 6 ? 1 : 0}
+.param ft7={floor(fine/512) >= 7 ? 1 : 0}
 
 * supplies through the package
 Vvcc vcc_pad 0 {vdd}
@@ -47,9 +51,13 @@ Xt_m5 m5 vddl vss tie v={f5}
 Xt_m6 m6 vddl vss tie v={f6}
 Xt_m7 m7 vddl vss tie v={f7}
 Xt_m8 m8 vddl vss tie v={f8}
-Xt_m9 m9 vddl vss tie v={f9}
-Xt_m10 m10 vddl vss tie v={f10}
-Xt_m11 m11 vddl vss tie v={f11}
+Xt_mt1 mt1 vddl vss tie v={ft1}
+Xt_mt2 mt2 vddl vss tie v={ft2}
+Xt_mt3 mt3 vddl vss tie v={ft3}
+Xt_mt4 mt4 vddl vss tie v={ft4}
+Xt_mt5 mt5 vddl vss tie v={ft5}
+Xt_mt6 mt6 vddl vss tie v={ft6}
+Xt_mt7 mt7 vddl vss tie v={ft7}
 Xt_r0 r0 vddl vss tie v={f0}
 Xt_r1 r1 vddl vss tie v={f1}
 Xt_r2 r2 vddl vss tie v={f2}
@@ -59,13 +67,17 @@ Xt_r5 r5 vddl vss tie v={f5}
 Xt_r6 r6 vddl vss tie v={f6}
 Xt_r7 r7 vddl vss tie v={f7}
 Xt_r8 r8 vddl vss tie v={f8}
-Xt_r9 r9 vddl vss tie v={f9}
-Xt_r10 r10 vddl vss tie v={f10}
-Xt_r11 r11 vddl vss tie v={f11}
+Xt_rt1 rt1 vddl vss tie v={ft1}
+Xt_rt2 rt2 vddl vss tie v={ft2}
+Xt_rt3 rt3 vddl vss tie v={ft3}
+Xt_rt4 rt4 vddl vss tie v={ft4}
+Xt_rt5 rt5 vddl vss tie v={ft5}
+Xt_rt6 rt6 vddl vss tie v={ft6}
+Xt_rt7 rt7 vddl vss tie v={ft7}
 
 Xbias vcc vddl vss en_bias iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
-Xdac vcc vddl vss iref en_m en_r b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11
-+ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 isig_m ilat_m isig_r ilat_r dac
+Xdac vcc vddl vss iref b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 rt1 rt2 rt3 rt4 rt5 rt6 rt7 isig_m ilat_m isig_r ilat_r dac
 Xmain vcc vddl vss isig_m ilat_m ib_rm en_m vss oap_m oan_m obp_m obn_m ring
 Xrep vcc vddl vss isig_r ilat_r ib_rr en_r vss oap_r oan_r obp_r obn_r ring
 Xmux vcc vddl vss ib_mux en_mux sel oap_m oan_m oap_r oan_r mp mn mux

@@ -95,7 +95,8 @@ def main():
     b.figure("fref_mhz", fref / 1e6, "{:.7g}")
     build_logic(b, codes)
     tstop = T1 + (NEDGES - 0.5) / fref
-    body = plain_deck("window_top", fref=f"{fref:.9g}", t1=f"{T1:.4g}", tmax=TMAX, tstop=f"{tstop:.6g}", pw=PW)
+    body = plain_deck("window_top", fref=f"{fref:.9g}", t1=f"{T1:.4g}", tmax=TMAX, tstop=f"{tstop:.6g}", pw=PW,
+                      band=codes["band"])
     with open(b.netlist) as handle, open(os.path.join(ROOT, "top", "chetrack_analog.sp")) as top:
         body, table, ndevs = stress.instrument(body, handle.read(), top.read())
     text, _ = b.run_from_op("window", body, "one tracking step in lock, the logic in d_cosim", first=start)

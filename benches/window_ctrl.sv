@@ -37,7 +37,7 @@
 module window_ctrl (
   input  logic [1:0]  din,          // {div_clk, ref_clk}
   output logic [11:0] dout_ctrl,    // {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw[1:0], win, ld}
-  output logic [27:0] dout_code     // {band[3:0], fine_m[11:0], fine_r[11:0]}
+  output logic [35:0] dout_code     // {band[3:0], dac_m[15:0], dac_r[15:0]}
 );
 
   localparam int LIVE_AT = 10;
@@ -80,6 +80,7 @@ module window_ctrl (
   // the logic
   logic [3:0]  band;
   logic [11:0] fine_m, fine_r;
+  logic [15:0] dac_m, dac_r;
   logic        ld, en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, win, count_done;
   logic [1:0]  pw;
   logic [15:0] count;
@@ -87,7 +88,7 @@ module window_ctrl (
   chetrack_ctrl u_ctrl (
     .ref_clk (ref_clk), .rst_n (rst_n), .div_clk (div_clk),
     .we (we), .addr (addr), .wdata (wdata), .rdata (rdata),
-    .band (band), .fine_m (fine_m), .fine_r (fine_r), .ld (ld),
+    .band (band), .fine_m (fine_m), .fine_r (fine_r), .dac_m (dac_m), .dac_r (dac_r), .ld (ld),
     .en_bias (en_bias), .en_main (en_main), .en_rep (en_rep), .en_mux (en_mux), .sel (sel),
     .en_pre (en_pre), .en_out (en_out), .inj_en (inj_en), .pw (pw),
     .win (win), .count (count), .count_done (count_done)
@@ -96,8 +97,15 @@ module window_ctrl (
   // programmed values until the logic holds them
   assign dout_ctrl = live ? {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win, ld}
                           : {1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 2'(`PW), 1'b0, 1'b1};
-  assign dout_code = live ? {band, fine_m, fine_r}
-                          : {4'(`PRESET_BAND), 12'(`PRESET_FINE_M), 12'(`PRESET_FINE_R)};
+  // the preset words as the dac lines carry them: seven thermometer lines above nine binary bits
+  function automatic logic [15:0] lines(input logic [11:0] word);
+    logic [6:0] therm;
+    for (int k = 0; k < 7; k++) therm[k] = (word[11:9] > 3'(k));
+    return {therm, word[8:0]};
+  endfunction
+
+  assign dout_code = live ? {band, dac_m, dac_r}
+                          : {4'(`PRESET_BAND), lines(12'(`PRESET_FINE_M)), lines(12'(`PRESET_FINE_R))};
 
   // the logic's count, into the ngspice log
   logic [15:0] cnt_q = 16'd0;

@@ -17,7 +17,7 @@ aadc [div ref] [div_d ref_d] adc_in
 .model adc_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
 actrl [div_d ref_d]
 + [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d ld_d]
-+ [b3_d b2_d b1_d b0_d m11_d m10_d m9_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] ctrl
++ [b3_d b2_d b1_d b0_d mt7_d mt6_d mt5_d mt4_d mt3_d mt2_d mt1_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d rt7_d rt6_d rt5_d rt4_d rt3_d rt2_d rt1_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] ctrl
 .model ctrl d_cosim(simulation="./window_ctrl.so" delay=1p)
 
 * the logic's output drivers: inverters from the chip's rails, fed inverted; ld stays open, since
@@ -26,11 +26,12 @@ actrl [div_d ref_d]
 XMp y a vddl vddl sg13_lv_pmos w=2u l=0.13u
 XMn y a vss vss sg13_lv_nmos w=1u l=0.13u
 .ends drv
-adrv [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d b3_d b2_d b1_d b0_d m11_d m10_d m9_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] [en_bias_a en_main_a en_rep_a en_mux_a sel_a en_pre_a en_out_a inj_en_a pw1_a pw0_a win_a b3_a b2_a b1_a b0_a m11_a m10_a m9_a m8_a m7_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a r11_a r10_a r9_a r8_a r7_a r6_a r5_a r4_a r3_a r2_a r1_a r0_a] dac_out
+adrv [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d mt7_d mt6_d mt5_d mt4_d mt3_d mt2_d mt1_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d rt7_d rt6_d rt5_d rt4_d rt3_d rt2_d rt1_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d]
++ [en_bias_a en_main_a en_rep_a en_mux_a sel_a en_pre_a en_out_a inj_en_a pw1_a pw0_a win_a mt7_a mt6_a mt5_a mt4_a mt3_a mt2_a mt1_a m8_a m7_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a rt7_a rt6_a rt5_a rt4_a rt3_a rt2_a rt1_a r8_a r7_a r6_a r5_a r4_a r3_a r2_a r1_a r0_a] dac_out
 .model dac_out dac_bridge(out_low={vddl} out_high=0 out_undef={vddl} t_rise=30p t_fall=30p)
-* the main's static controls from the bench, as the logic holds them long before a window: at the
-* operating point the logic's outputs are low, the bias would need about a microsecond to start,
-* and the DAC's cascode gates about half a microsecond to settle after en_main
+* the main's static controls and the band from the bench, as the logic holds them long before a
+* window: at the operating point the logic's outputs are low, and the bias would need about a
+* microsecond to start
 Rt_en_bias en_bias vddl 1k
 Rt_en_main en_main vddl 1k
 Rt_en_out en_out vddl 1k
@@ -40,18 +41,27 @@ Rt_pw0h pw0 vddl {pw - 2*floor(pw/2) > 0.5 ? 1k : 1T}
 Rt_pw0l pw0 vss {pw - 2*floor(pw/2) > 0.5 ? 1T : 1k}
 Rt_pw1h pw1 vddl {floor(pw/2) > 0.5 ? 1k : 1T}
 Rt_pw1l pw1 vss {floor(pw/2) > 0.5 ? 1T : 1k}
+.param band=8
+Rt_b0h b0 vddl {floor(band/1) - 2*floor(band/2) > 0.5 ? 1k : 1T}
+Rt_b0l b0 vss {floor(band/1) - 2*floor(band/2) > 0.5 ? 1T : 1k}
+Rt_b1h b1 vddl {floor(band/2) - 2*floor(band/4) > 0.5 ? 1k : 1T}
+Rt_b1l b1 vss {floor(band/2) - 2*floor(band/4) > 0.5 ? 1T : 1k}
+Rt_b2h b2 vddl {floor(band/4) - 2*floor(band/8) > 0.5 ? 1k : 1T}
+Rt_b2l b2 vss {floor(band/4) - 2*floor(band/8) > 0.5 ? 1T : 1k}
+Rt_b3h b3 vddl {floor(band/8) - 2*floor(band/16) > 0.5 ? 1k : 1T}
+Rt_b3l b3 vss {floor(band/8) - 2*floor(band/16) > 0.5 ? 1T : 1k}
 Xd_en_rep en_rep_a en_rep vddl vss drv
 Xd_en_mux en_mux_a en_mux vddl vss drv
 Xd_sel sel_a sel vddl vss drv
 Xd_en_pre en_pre_a en_pre vddl vss drv
 Xd_win win_a win vddl vss drv
-Xd_b3 b3_a b3 vddl vss drv
-Xd_b2 b2_a b2 vddl vss drv
-Xd_b1 b1_a b1 vddl vss drv
-Xd_b0 b0_a b0 vddl vss drv
-Xd_m11 m11_a m11 vddl vss drv
-Xd_m10 m10_a m10 vddl vss drv
-Xd_m9 m9_a m9 vddl vss drv
+Xd_mt7 mt7_a mt7 vddl vss drv
+Xd_mt6 mt6_a mt6 vddl vss drv
+Xd_mt5 mt5_a mt5 vddl vss drv
+Xd_mt4 mt4_a mt4 vddl vss drv
+Xd_mt3 mt3_a mt3 vddl vss drv
+Xd_mt2 mt2_a mt2 vddl vss drv
+Xd_mt1 mt1_a mt1 vddl vss drv
 Xd_m8 m8_a m8 vddl vss drv
 Xd_m7 m7_a m7 vddl vss drv
 Xd_m6 m6_a m6 vddl vss drv
@@ -61,9 +71,13 @@ Xd_m3 m3_a m3 vddl vss drv
 Xd_m2 m2_a m2 vddl vss drv
 Xd_m1 m1_a m1 vddl vss drv
 Xd_m0 m0_a m0 vddl vss drv
-Xd_r11 r11_a r11 vddl vss drv
-Xd_r10 r10_a r10 vddl vss drv
-Xd_r9 r9_a r9 vddl vss drv
+Xd_rt7 rt7_a rt7 vddl vss drv
+Xd_rt6 rt6_a rt6 vddl vss drv
+Xd_rt5 rt5_a rt5 vddl vss drv
+Xd_rt4 rt4_a rt4 vddl vss drv
+Xd_rt3 rt3_a rt3 vddl vss drv
+Xd_rt2 rt2_a rt2 vddl vss drv
+Xd_rt1 rt1_a rt1 vddl vss drv
 Xd_r8 r8_a r8 vddl vss drv
 Xd_r7 r7_a r7 vddl vss drv
 Xd_r6 r6_a r6 vddl vss drv
@@ -75,7 +89,8 @@ Xd_r1 r1_a r1 vddl vss drv
 Xd_r0 r0_a r0 vddl vss drv
 
 Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
-+ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 chetrack_analog
++ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 rt1 rt2 rt3 rt4 rt5 rt6 rt7 chetrack_analog
 
 .option method=trap klu
 .save v(outp) v(outn) v(ref) v(div) v(win) i(vvcc) i(vvddl)

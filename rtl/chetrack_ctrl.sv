@@ -13,6 +13,8 @@ module chetrack_ctrl (
   output logic [3:0]  band,
   output logic [11:0] fine_m,
   output logic [11:0] fine_r,
+  output logic [15:0] dac_m,
+  output logic [15:0] dac_r,
   output logic        ld,
   // analog controls
   output logic        en_bias,
@@ -119,6 +121,16 @@ module chetrack_ctrl (
     .last_count    (last_count),
     .last_sign     (last_sign),
     .step_done     (step_done)
+  );
+
+  // dac lines, retimed
+  dac_code u_dac (
+    .clk    (ref_clk),
+    .rst_n  (rst_sync_n),
+    .fine_m (fine_m),
+    .fine_r (fine_r),
+    .dac_m  (dac_m),
+    .dac_r  (dac_r)
   );
 
   // div_clk counter

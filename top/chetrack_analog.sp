@@ -34,12 +34,14 @@ XRld cl1 vss vss rppd w=20u l=0.31u
 * ---- the analog top ----
 .subckt chetrack_analog vcc vddl vss vccr vssr refin outp outn div ref
 + en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
-+ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11
++ b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 rt1 rt2 rt3 rt4 rt5 rt6 rt7
 * bias: one reference for the whole chip; it stays on while the replica, mux and prescaler cycle
 Xbias vcc vddl vss en_bias iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
-* one DAC: shared band, a fine word a ring; en_m with the main ring, en_r with the replica
-Xdac vcc vddl vss iref en_main en_rep b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11
-+ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 isig_m ilat_m isig_r ilat_r dac
+* one DAC: shared band, a fine word a ring
+* It runs while a ring is off, and the ring's own shunts take its current.
+Xdac vcc vddl vss iref b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 rt1 rt2 rt3 rt4 rt5 rt6 rt7 isig_m ilat_m isig_r ilat_r dac
 * reference buffer: always on (en to vddl), since it clocks the logic that enables the rest
 Xref vddl vss vddl refin ref refbuf
 Cwref ref vss 20f ; wire estimate: 100 um of Metal2 to the pulse generator and the logic's clock root

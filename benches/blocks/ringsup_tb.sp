@@ -26,12 +26,18 @@ Rb0 sb0 b0 1k
 Rb1 sb1 b1 1k
 Rb2 sb2 b2 1k
 Rb3 sb3 b3 1k
-.param m0v={vddl*(word-2*floor(word/2))} m1v={vddl*(floor(word/2)-2*floor(word/4))}
+.param m0v={vddl*(floor(word/1)-2*floor(word/2))} m1v={vddl*(floor(word/2)-2*floor(word/4))}
 .param m2v={vddl*(floor(word/4)-2*floor(word/8))} m3v={vddl*(floor(word/8)-2*floor(word/16))}
 .param m4v={vddl*(floor(word/16)-2*floor(word/32))} m5v={vddl*(floor(word/32)-2*floor(word/64))}
 .param m6v={vddl*(floor(word/64)-2*floor(word/128))} m7v={vddl*(floor(word/128)-2*floor(word/256))}
-.param m8v={vddl*(floor(word/256)-2*floor(word/512))} m9v={vddl*(floor(word/512)-2*floor(word/1024))}
-.param m10v={vddl*(floor(word/1024)-2*floor(word/2048))} m11v={vddl*(floor(word/2048)-2*floor(word/4096))}
+.param m8v={vddl*(floor(word/256)-2*floor(word/512))}
+.param mt1v={floor(word/512) >= 1 ? vddl : 0}
+.param mt2v={floor(word/512) >= 2 ? vddl : 0}
+.param mt3v={floor(word/512) >= 3 ? vddl : 0}
+.param mt4v={floor(word/512) >= 4 ? vddl : 0}
+.param mt5v={floor(word/512) >= 5 ? vddl : 0}
+.param mt6v={floor(word/512) >= 6 ? vddl : 0}
+.param mt7v={floor(word/512) >= 7 ? vddl : 0}
 Vm0 sm0 vss {m0v}
 Vm1 sm1 vss {m1v}
 Vm2 sm2 vss {m2v}
@@ -41,9 +47,13 @@ Vm5 sm5 vss {m5v}
 Vm6 sm6 vss {m6v}
 Vm7 sm7 vss {m7v}
 Vm8 sm8 vss {m8v}
-Vm9 sm9 vss {m9v}
-Vm10 sm10 vss {m10v}
-Vm11 sm11 vss {m11v}
+Vmt1 smt1 vss {mt1v}
+Vmt2 smt2 vss {mt2v}
+Vmt3 smt3 vss {mt3v}
+Vmt4 smt4 vss {mt4v}
+Vmt5 smt5 vss {mt5v}
+Vmt6 smt6 vss {mt6v}
+Vmt7 smt7 vss {mt7v}
 Rm0 sm0 m0 1k
 Rm1 sm1 m1 1k
 Rm2 sm2 m2 1k
@@ -53,16 +63,20 @@ Rm5 sm5 m5 1k
 Rm6 sm6 m6 1k
 Rm7 sm7 m7 1k
 Rm8 sm8 m8 1k
-Rm9 sm9 m9 1k
-Rm10 sm10 m10 1k
-Rm11 sm11 m11 1k
+Rmt1 smt1 mt1 1k
+Rmt2 smt2 mt2 1k
+Rmt3 smt3 mt3 1k
+Rmt4 smt4 mt4 1k
+Rmt5 smt5 mt5 1k
+Rmt6 smt6 mt6 1k
+Rmt7 smt7 mt7 1k
 Ven sen vss {vddl}
 Ren sen en 1k
 
 * bias and DAC, the replica's outputs off into diode loads
 Xbias vcc vddl vss en iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
-Xdac vcc vddl vss iref en vss b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11
-+ vss vss vss vss vss vss vss vss vss vss vss vss isig ilat isig_r ilat_r dac
+Xdac vcc vddl vss iref b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss isig ilat isig_r ilat_r dac
 XMr1 isig_r isig_r vss vss sg13_hv_nmos w=10u l=0.5u
 XMr2 ilat_r ilat_r vss vss sg13_hv_nmos w=10u l=0.5u
 XMr3 ib_rr ib_rr vss vss sg13_hv_nmos w=4u l=1u

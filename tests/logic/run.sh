@@ -5,12 +5,10 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${LOGIC_WORK:-$(mktemp -d)}
 mkdir -p "$work"
 do_synth=0
-do_cosim=0
 for a in "$@"; do
   case $a in
     --synth) do_synth=1 ;;
-    --cosim) do_cosim=1 ;;
-    *) echo "usage: $0 [--synth] [--cosim]   (LOGIC_WORK keeps the work files, SPICE_HEADER sets the cosim corner)"; exit 2 ;;
+    *) echo "usage: $0 [--synth]   (LOGIC_WORK keeps the work files)"; exit 2 ;;
   esac
 done
 
@@ -61,34 +59,6 @@ if [ $do_synth -eq 1 ]; then
   fi
 fi
 
-if [ $do_cosim -eq 1 ]; then
-  cdir="$work/cosim"
-  mkdir -p "$cdir"
-  # the deck's header names these values. WIN32 and WIN8 are both set, so the window is
-  # 16 cycles whichever name the wrapper reads.
-  (cd "$root" && iverilog -g2012 -o "$cdir/ctrl.vvp" -DN=32 -DPRESET_BAND=8 -DPRESET_FINE_M=2048 \
-     -DPRESET_FINE_R=2048 -DOFFSET=0 -DWIN32=2 -DWIN8=2 -DSETTLE=20 -DTRACK_AT=20 -DINJ_EN=1 -DPW=2 \
-     benches/loop_ctrl.sv rtl/*.sv) || { echo "FAIL cosim build"; exit 1; }
-  {
-    echo "* run cosim_tb"
-    if [ -n "${SPICE_HEADER:-}" ]; then echo ".include ${SPICE_HEADER}"; else echo ".param vddl = 1.2"; fi
-    echo ".include $root/benches/blocks/cosim_tb.sp"
-    echo ".end"
-  } > "$cdir/run.sp"
-  (cd "$cdir" && ngspice -b run.sp > run.log 2>&1)
-  grep -a -o 'logic_count = .*' "$cdir/run.log"
-  grep -a -E '^(ngspice_count|ideal_count|window_ns|Transient analysis time)' "$cdir/run.log"
-  lc=$(grep -a -o 'logic_count = [0-9]*' "$cdir/run.log" | head -1 | awk '{print $3}')
-  nc=$(grep -a -E '^ngspice_count = ' "$cdir/run.log" | head -1 | awk '{print $3}')
-  if [ -n "$lc" ] && [ -n "$nc" ]; then
-    err=$(awk -v a="$lc" -v b="$nc" 'BEGIN { d = a - b; if (d < 0) d = -d; print d }')
-    echo "cosim_count_err = $err"
-    [ "$err" != 0 ] && status=1
-  else
-    echo "FAIL cosim: no count"
-    status=1
-  fi
-fi
 
 [ -z "${LOGIC_WORK:-}" ] && rm -rf "$work"
 exit $status

@@ -113,6 +113,9 @@ module tb_ld;
           "presets back to back: the second after ld",
           $sformatf("(band %0d fine_m %0d fine_r %0d, %0d pulses)", band, fine_m, fine_r,
                     mon_pulses - p0));
+    check(dac_m == {7'b0000011, 9'd176} && dac_r == {7'b0000011, 9'd76},
+          "dac lines: two thermometer lines above the binary bits",
+          $sformatf("(dac_m %h dac_r %h)", dac_m, dac_r));
 
     // a waiting preset keeps its codes when MANUAL is written again without override
     p0 = mon_pulses;

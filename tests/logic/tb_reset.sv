@@ -4,10 +4,10 @@ module tb_reset;
   `include "tb_util.svh"
   `include "tb_top.svh"
 
-  localparam int NBITS = 32 + 4 + 12 + 12 + 1 + 8 + 2 + 1 + 16 + 1;
+  localparam int NBITS = 32 + 4 + 12 + 12 + 16 + 16 + 1 + 8 + 2 + 1 + 16 + 1;
 
   logic [NBITS-1:0] outs, bad_mask = '0;
-  assign outs = {rdata, band, fine_m, fine_r, ld, en_bias, en_main, en_rep, en_mux, sel, en_pre,
+  assign outs = {rdata, band, fine_m, fine_r, dac_m, dac_r, ld, en_bias, en_main, en_rep, en_mux, sel, en_pre,
                  en_out, inj_en, pw, win, count, count_done};
 
   bit checking = 0;

@@ -14,6 +14,7 @@ logic [11:0] fine_m, fine_r;
 logic        ld;
 logic        en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en;
 logic [1:0]  pw;
+logic [15:0] dac_m, dac_r;
 logic        win;
 logic [15:0] count;
 logic        count_done;

@@ -134,6 +134,20 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   when injb rose. Fix: 20 fF on each emitter, a 60 uA keep-alive and vb 40 mV lower: 1.313 V.
 
 ## DAC (cells/dac.sp)
+- **The DAC cost more than half of every whole-top nanosecond.** Its 357 hv MOS (level shifters,
+  a VCC thermometer decoder, pMOS sources and output cascodes) took 1.8 of 3.2 CPU s a simulated ns
+  at tt, measured by putting ideal currents in its place in a 5 ns copy of the lock deck. Fix: a
+  sink DAC of 209 devices. The logic decodes the thermometer lines and retimes every line on one
+  clock edge (rtl/dac_code.sv), the nMOS switches take vddl levels directly and work as cascodes,
+  and 1:1 pMOS mirrors give the outputs. The enable went to the rings' own shunts.
+- **The new DAC's unary carry stepped 1.37 LSB.** Bits 0 and 1 in 0.5 and 1 um fingers carried 0.69
+  and 1.76 LSB: the nMOS narrow-width excess goes the other way from the pMOS one. Fix: shorter L
+  for those two bits (220 and 255 um).
+- **Doubling the fine sinks' length for matching broke monotonicity at slow** (a -1.6 LSB carry).
+  At 125 C the longer sinks sat near the edge of saturation, and a unit's switch, at twice the
+  current density of bit 8's, left its sink 0.07 V lower. Fix: the original 70 um, and every fine
+  switch sized to carry its sink's current at one density, so that every sink's drain sits at one
+  voltage. The carry steps 0.74 to 1.14 LSB over the four corners.
 - **A unary carry kicks the locked main** (design review L3; still open). A DAC with a VCC latch a
   switch on a load strobe, make-before-break drivers, cross-coupled dummy switches and an equalizer
   that holds the two summing nodes equal brought the error charge of a carry from 6.5 fC to 0.15 fC
@@ -142,8 +156,8 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   point needs gmin stepping, which would about double every whole-top run, so it is not adopted.
   Causes found on the way: summing nodes 20 mV apart move C dV at every unit's swap (about 2 fC a
   carry); weak-keeper latches overlap for 2 ns; half-size dummies assume a 50/50 charge split.
-- **The DAC's level shifters undershoot vss while the fine word steps** (still open): their pMOS see
-  3.02 to 3.16 V drain to source in the lock run at tt and fast. Listed: stress, stress_window.
+- **The DAC's level shifters undershot vss while the fine word stepped**: their pMOS saw 3.02 to
+  3.16 V drain to source in the lock run at tt and fast. The sink DAC has no level shifters.
 - **The unary carry stepped back 2.2 LSB with no mismatch.** Cause: binary fine bits scaled by W in
   one finger each (0.5 to 64 um); the kit's narrow-width excess (19% at 0.5 um, 3.7% at 2 um,
   temperature-dependent) made them 3 LSB too large. Fix: one 2 um finger width for every fine source
