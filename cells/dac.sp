@@ -28,8 +28,12 @@ XIN bitn bit vss  vss  sg13_hv_nmos w=0.5u l=0.5u
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 t1 t2 t3 t4 t5 t6 t7 isig ilat
 
 * fixed parts on the iref line (diode 80u/8u at 25 uA, Vov about 0.18 V at cold)
-XNFL sl iref vss vss sg13_hv_nmos w={640u*(x_hi-15*dxb-4095*dxf)} l=8u ng=16 ; 56 uA to ilat
-XNFS ss iref vss vss sg13_hv_nmos w={640u*(1-x_hi)} l=8u ng=24              ; 76 uA to isig
+XNFL fl iref vss vss sg13_hv_nmos w={640u*(x_hi-15*dxb-4095*dxf)} l=8u ng=16 ; 56 uA to ilat
+XNFS fs iref vss vss sg13_hv_nmos w={640u*(1-x_hi)} l=8u ng=24              ; 76 uA to isig
+* cascodes at vddl, as the switches: the mirror diodes kick when a ring's port steps at its
+* enable, and their wide drains on the iref line would carry that into the other ring
+XKFL sl vddl fl vss sg13_hv_nmos w=256u l=0.5u ng=32
+XKFS ss vddl fs vss sg13_hv_nmos w=352u l=0.5u ng=44
 
 * band: binary 1, 2, 4, 8 x dxb x I_T (3.6 uA unit)
 * A step is 1229 fine LSB, so a 0.2 % error of the 8-unit sink is 2 % of a step.
@@ -88,13 +92,13 @@ XU6 vddl vss t6 nu6 ss sl dac_sw
 XU7 vddl vss t7 nu7 ss sl dac_sw
 
 * output mirrors, 1:1
-* 160u/4u: Vsg about 1.2 V at 130 uA, so the diodes sit over 1.1 V and every switch stays
-* saturated. The ports differ from the diodes by 0.3 V at most, 0.4 % of current at this L, and
-* by the same in both mirrors, so the split x keeps it out.
-XPDS ss ss   vcc vcc sg13_hv_pmos w=160u l=4u ng=16
-XPOS isig ss vcc vcc sg13_hv_pmos w=160u l=4u ng=16
-XPDL sl sl   vcc vcc sg13_hv_pmos w=160u l=4u ng=16
-XPOL ilat sl vcc vcc sg13_hv_pmos w=160u l=4u ng=16
+* 80u/2u: Vsg about 1.1 V at 130 uA, so every switch stays saturated, and a code step settles
+* in about 20 ns. A 160u/4u pair took 100 ns, longer than the window bench's lead-in. The ports
+* differ from the diodes by about the same in both mirrors, so the split x keeps it out.
+XPDS ss ss   vcc vcc sg13_hv_pmos w=80u l=2u ng=8
+XPOS isig ss vcc vcc sg13_hv_pmos w=80u l=2u ng=8
+XPDL sl sl   vcc vcc sg13_hv_pmos w=80u l=2u ng=8
+XPOL ilat sl vcc vcc sg13_hv_pmos w=80u l=2u ng=8
 .ends dac_ring
 
 .subckt dac vcc vddl vss iref b0 b1 b2 b3

@@ -79,9 +79,9 @@ reference edge with we = 1; rdata is combinational). Addresses are word addresse
 A tracking step powers up the replica, mux and prescaler, waits settle cycles, counts both edges
 of div_clk over the window, compares twice the count with N win8 (below: the replica's fine word
 goes up one LSB, above: down, equal: holds), sets the main's word to the replica's plus OFFSET and
-powers the path down. Both fine words change on the power-down edge. The logic's output ld is high
-for exactly the cycle after any code change, for a DAC that retimes its code on it; the DAC of
-this release takes its code directly and leaves ld open.
+powers the path down. Both fine words change on the power-down edge, and the DAC's lines follow
+on the next reference edge, all from one register (dac_m, dac_r). The logic's output ld is high
+for exactly the cycle after any code change; the DAC of this release does not use it.
 
 ## Blocks
 
@@ -93,10 +93,10 @@ Each block's own deck at each corner, tt / slow / fast / cold, schematic.
 | | iref / each other output (uA) | 24.75 / 24.96 | 31.25 / 22.19 | 19.49 / 27.99 | 15.03 / 22.86 | Vbg/R for the others |
 | | power (mW) | 0.579 | 0.521 | 0.650 | 0.475 | <= 1.0 |
 | | settling from en (us) | 0.91 | 1.56 | 0.52 | 0.61 | <= 20 |
-| dac (dac_tb, before the bias's PTAT share) | I_T (uA) | 200.38 | 200.20 | 200.71 | 199.77 | 8 iref |
-| | spread of I_T over codes (%) | 0.008 | 0.008 | 0.008 | 0.009 | |
-| | DNL, band 8 (LSB) | -0.023 / +0.018 | -0.057 / +0.099 | -0.116 / +0.056 | -0.120 / +0.060 | no step back |
-| | smallest step, mismatch samples 1 to 5 at tt (LSB) | 0.81 to 0.91 | | | | > 0 |
+| dac (dac_tb, iref 25 uA) | I_T (uA) | 203.05 | 202.24 | 204.03 | 201.86 | 8 iref |
+| | spread of I_T over codes (%) | 0.015 | 0.020 | 0.012 | 0.014 | |
+| | bit 0 / unary carry step (LSB) | 1.03 / 0.94 | 1.14 / 0.72 | 0.94 / 1.10 | 0.96 / 1.01 | no step back |
+| | unit sink / band sink drain (V) | 0.479 / 0.412 | 0.435 / 0.356 | 0.553 / 0.494 | 0.341 / 0.282 | saturated |
 | ring (ideal 200 uA split, DAC and bias for pushing) | f at x = 0.29 / 0.44 / 0.62 (GHz) | 4.326 / 3.104 / 1.712 | 3.748 / 2.746 / 1.590 | 4.899 / 3.442 / 1.805 | 4.034 / 2.830 / 1.443 | covers 2.0 to 3.2 |
 | | split ratio | 2.53 | 2.36 | 2.71 | 2.80 | >= 2.5 at tt |
 | | pushing near 3.2 GHz (ppm/mV) | -1.57 | -0.41 | -3.62 | -4.48 | <= 10 |
@@ -116,7 +116,8 @@ Each block's own deck at each corner, tt / slow / fast / cold, schematic.
 | | power (mW) | 6.12 | 5.64 | 6.70 | 5.58 | <= 8 |
 
 The bias figures are its deck with the PTAT share in iref. The DAC's figures come from its deck
-before that share (iref 25 uA at every corner); the code law is ratios of iref and does not move.
+with iref held at 25 uA at every corner; the code law is ratios of iref and does not move. The
+smallest step with mismatch is the ring bench's (fine_step_min_pct).
 The ring's figures come from its development decks with the package network: the split's
 frequencies with ideal input currents, the pushing with the DAC and bias at codes near 3.2 GHz.
 The pulse generator's deck finds no operating point at slow. The refbuf's jitter is an estimate
@@ -124,14 +125,19 @@ from charge kicks, not .noise.
 
 ## Interfaces between blocks
 
-- Logic controls (en, sel, band and fine bits, pw) are VDDL CMOS. Each VCC-domain block shifts them
-  itself with sg13_hv devices, or uses them only on ground-referenced lv switches. inj and its
+- Logic controls (en, sel, band and fine lines, pw) are VDDL CMOS. Each VCC-domain block shifts
+  them itself with sg13_hv devices, uses them on ground-referenced switches, or (the DAC) on hv
+  nMOS gates whose sources sit below vddl less a threshold. inj and its
   complement, made inside the ring from vddl, are the one pulse that gates devices inside a VCC
   block.
 - The bias sources about 25 uA into each consumer's diode. ib_rm, ib_rr, ib_mux, ib_pre and ib_buf
   are Vbg/R on rppd, so I x R on rppd holds. iref, into the DAC, is a PTAT share less a Vbg/R part:
   it rises with temperature so that the ring's frequency at a fixed code holds.
-- The DAC sources isig and ilat into each ring, I_T = 8 iref in total, constant over codes. Raising
+- The DAC sources isig and ilat into each ring through 1:1 pMOS mirrors, I_T = 8 iref in total,
+  constant over codes. Its lines are the band's four bits and, for each ring, nine binary bits
+  and seven thermometer lines, which the logic decodes from the 12-bit word and retimes on one
+  reference edge (rtl/dac_code.sv). The switches are hv nMOS whose gates take the lines' vddl
+  levels directly. The DAC has no enable; a ring that is off shunts its inputs to vss. Raising
   the band or the fine word moves current from ilat to isig and raises the frequency:
   ilat = I_T (x_hi - b dxb - w dxf) with x_hi = 0.62, dxb = 0.018 and dxf = 0.068/4096.
 - The ring multiplies each input by 5 into each of its four stages (1 mA a stage). Its oa outputs
