@@ -21,7 +21,8 @@ actrl [div_d ref_d]
 .model ctrl d_cosim(simulation="./window_ctrl.so" delay=1p)
 
 * the logic's output drivers: inverters from the chip's rails, fed inverted; ld stays open, since
-* the DAC takes its code directly
+* the DAC takes no strobe. The bridges' levels are carried onto the chip's vss, since the chip
+* rides on its package: referred to node 0, their first step threw vss 0.69 V down.
 .subckt drv a y vddl vss
 XMp y a vddl vddl sg13_lv_pmos w=2u l=0.13u
 XMn y a vss vss sg13_lv_nmos w=1u l=0.13u
@@ -50,43 +51,80 @@ Rt_b2h b2 vddl {floor(band/4) - 2*floor(band/8) > 0.5 ? 1k : 1T}
 Rt_b2l b2 vss {floor(band/4) - 2*floor(band/8) > 0.5 ? 1T : 1k}
 Rt_b3h b3 vddl {floor(band/8) - 2*floor(band/16) > 0.5 ? 1k : 1T}
 Rt_b3l b3 vss {floor(band/8) - 2*floor(band/16) > 0.5 ? 1T : 1k}
-Xd_en_rep en_rep_a en_rep vddl vss drv
-Xd_en_mux en_mux_a en_mux vddl vss drv
-Xd_sel sel_a sel vddl vss drv
-Xd_en_pre en_pre_a en_pre vddl vss drv
-Xd_win win_a win vddl vss drv
-Xd_mt7 mt7_a mt7 vddl vss drv
-Xd_mt6 mt6_a mt6 vddl vss drv
-Xd_mt5 mt5_a mt5 vddl vss drv
-Xd_mt4 mt4_a mt4 vddl vss drv
-Xd_mt3 mt3_a mt3 vddl vss drv
-Xd_mt2 mt2_a mt2 vddl vss drv
-Xd_mt1 mt1_a mt1 vddl vss drv
-Xd_m8 m8_a m8 vddl vss drv
-Xd_m7 m7_a m7 vddl vss drv
-Xd_m6 m6_a m6 vddl vss drv
-Xd_m5 m5_a m5 vddl vss drv
-Xd_m4 m4_a m4 vddl vss drv
-Xd_m3 m3_a m3 vddl vss drv
-Xd_m2 m2_a m2 vddl vss drv
-Xd_m1 m1_a m1 vddl vss drv
-Xd_m0 m0_a m0 vddl vss drv
-Xd_rt7 rt7_a rt7 vddl vss drv
-Xd_rt6 rt6_a rt6 vddl vss drv
-Xd_rt5 rt5_a rt5 vddl vss drv
-Xd_rt4 rt4_a rt4 vddl vss drv
-Xd_rt3 rt3_a rt3 vddl vss drv
-Xd_rt2 rt2_a rt2 vddl vss drv
-Xd_rt1 rt1_a rt1 vddl vss drv
-Xd_r8 r8_a r8 vddl vss drv
-Xd_r7 r7_a r7 vddl vss drv
-Xd_r6 r6_a r6 vddl vss drv
-Xd_r5 r5_a r5 vddl vss drv
-Xd_r4 r4_a r4 vddl vss drv
-Xd_r3 r3_a r3 vddl vss drv
-Xd_r2 r2_a r2 vddl vss drv
-Xd_r1 r1_a r1 vddl vss drv
-Xd_r0 r0_a r0 vddl vss drv
+Een_rep en_rep_i vss en_rep_a 0 1
+Xd_en_rep en_rep_i en_rep vddl vss drv
+Een_mux en_mux_i vss en_mux_a 0 1
+Xd_en_mux en_mux_i en_mux vddl vss drv
+Esel sel_i vss sel_a 0 1
+Xd_sel sel_i sel vddl vss drv
+Een_pre en_pre_i vss en_pre_a 0 1
+Xd_en_pre en_pre_i en_pre vddl vss drv
+Ewin win_i vss win_a 0 1
+Xd_win win_i win vddl vss drv
+Emt7 mt7_i vss mt7_a 0 1
+Xd_mt7 mt7_i mt7 vddl vss drv
+Emt6 mt6_i vss mt6_a 0 1
+Xd_mt6 mt6_i mt6 vddl vss drv
+Emt5 mt5_i vss mt5_a 0 1
+Xd_mt5 mt5_i mt5 vddl vss drv
+Emt4 mt4_i vss mt4_a 0 1
+Xd_mt4 mt4_i mt4 vddl vss drv
+Emt3 mt3_i vss mt3_a 0 1
+Xd_mt3 mt3_i mt3 vddl vss drv
+Emt2 mt2_i vss mt2_a 0 1
+Xd_mt2 mt2_i mt2 vddl vss drv
+Emt1 mt1_i vss mt1_a 0 1
+Xd_mt1 mt1_i mt1 vddl vss drv
+Em8 m8_i vss m8_a 0 1
+Xd_m8 m8_i m8 vddl vss drv
+Em7 m7_i vss m7_a 0 1
+Xd_m7 m7_i m7 vddl vss drv
+Em6 m6_i vss m6_a 0 1
+Xd_m6 m6_i m6 vddl vss drv
+Em5 m5_i vss m5_a 0 1
+Xd_m5 m5_i m5 vddl vss drv
+Em4 m4_i vss m4_a 0 1
+Xd_m4 m4_i m4 vddl vss drv
+Em3 m3_i vss m3_a 0 1
+Xd_m3 m3_i m3 vddl vss drv
+Em2 m2_i vss m2_a 0 1
+Xd_m2 m2_i m2 vddl vss drv
+Em1 m1_i vss m1_a 0 1
+Xd_m1 m1_i m1 vddl vss drv
+Em0 m0_i vss m0_a 0 1
+Xd_m0 m0_i m0 vddl vss drv
+Ert7 rt7_i vss rt7_a 0 1
+Xd_rt7 rt7_i rt7 vddl vss drv
+Ert6 rt6_i vss rt6_a 0 1
+Xd_rt6 rt6_i rt6 vddl vss drv
+Ert5 rt5_i vss rt5_a 0 1
+Xd_rt5 rt5_i rt5 vddl vss drv
+Ert4 rt4_i vss rt4_a 0 1
+Xd_rt4 rt4_i rt4 vddl vss drv
+Ert3 rt3_i vss rt3_a 0 1
+Xd_rt3 rt3_i rt3 vddl vss drv
+Ert2 rt2_i vss rt2_a 0 1
+Xd_rt2 rt2_i rt2 vddl vss drv
+Ert1 rt1_i vss rt1_a 0 1
+Xd_rt1 rt1_i rt1 vddl vss drv
+Er8 r8_i vss r8_a 0 1
+Xd_r8 r8_i r8 vddl vss drv
+Er7 r7_i vss r7_a 0 1
+Xd_r7 r7_i r7 vddl vss drv
+Er6 r6_i vss r6_a 0 1
+Xd_r6 r6_i r6 vddl vss drv
+Er5 r5_i vss r5_a 0 1
+Xd_r5 r5_i r5 vddl vss drv
+Er4 r4_i vss r4_a 0 1
+Xd_r4 r4_i r4 vddl vss drv
+Er3 r3_i vss r3_a 0 1
+Xd_r3 r3_i r3 vddl vss drv
+Er2 r2_i vss r2_a 0 1
+Xd_r2 r2_i r2 vddl vss drv
+Er1 r1_i vss r1_a 0 1
+Xd_r1 r1_i r1 vddl vss drv
+Er0 r0_i vss r0_a 0 1
+Xd_r0 r0_i r0 vddl vss drv
 
 Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
 + b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
