@@ -146,12 +146,14 @@ class Bench:
         a start that fails from the bias's own solution may converge with a larger gmin or from
         ngspice's own start, and a start that needed options keeps them in the transient."""
         larger_gmin = ".option gmin=1e-10 itl1=500\n"
-        # At fast the whole top with the sink DAC went to NaN from every start below but this one:
-        # 1 nS on every node (about 0.5 nA at a fine bit's tail, 0.2 LSB of bit 0, none of a code
-        # step's span), kept in the transient.
+        # At fast the whole top with the sink DAC went to NaN from every other start: 1 nS on every
+        # node (about 0.5 nA at a fine bit's tail, 0.2 LSB of bit 0, none of a code step's span),
+        # and for some decks a gmin of 1 nS as well, kept in the transient.
         shunt = ".option rshunt=1e9\n"
+        shunt_gmin = ".option rshunt=1e9 gmin=1e-9\n"
         return [(self.nodesets(static), True, ""), (larger_gmin + self.nodesets(static), False, larger_gmin),
-                (shunt, False, shunt), ("", False, ""), (".option noopiter\n", False, ".option noopiter\n")]
+                (shunt, False, shunt), (shunt_gmin, False, shunt_gmin), ("", False, ""),
+                (".option noopiter\n", False, ".option noopiter\n")]
 
     def run_from_op(self, name, body, title=None, timeout=3600, first=None):
         """(log, start): a transient deck run from a solved operating point, the given start first,

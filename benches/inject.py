@@ -1,12 +1,13 @@
-"""Inject bench: the main ring locked by the pulse generator at N = 32, in the whole top.
+"""Inject bench: the main ring locked by the pulse generator at N = 32.
 
-The deck is benches/inject_top.sp, run twice: a chain of fine codes with injection on (spur,
-feedthrough, lock checks) and the replica's pull through the mux and prescaler. The DAC and the
-bias feed both rings in both runs.
+The ring's code stays fixed in each run and the reference's period sets the offset: a step of the
+fine word kicks the ring through the DAC for several nanoseconds, which a chain of short segments
+cannot wait out. Every offset is taken against the free frequency read in the same run, with the
+pulse generator disabled.
 """
 
-import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -15,154 +16,217 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import Bench, plain_deck  # noqa: E402
 import edges  # noqa: E402
 import maps  # noqa: E402
-from measure import spectrum_spur  # noqa: E402
+from measure import MeasureError, dac_currents, free_offset, spectrum_spur  # noqa: E402
 
 N, FREF = 32, 100e6
 F0 = N * FREF
 T0 = 1 / F0
 PW = 0                          # pulse width code 00: about one and a half to two stage delays at 3.2 GHz
-TMAX = "12.5p"
-T1 = 12e-9
+TMAX = "12.5p"                  # every run of this bench
+T1 = 10e-9                      # first reference edge; the rings start from their operating point at 0
+EDGE = 100e-12                  # the reference's rise and fall
+WAKE = 2e-9                     # the ring's recovery after a pulse, left out of the free reading
+WINDOW_DELAY = 1e-9             # a spur window starts and ends this long after a pulse
+LOCK_REST = 10e-12              # a rung locks when its edge phase converges with no more than this to go
 
-# (offset, reference cycles); a spur is read over the last two cycles of its segment, a lock check
-# over the last three
-CHAIN = [(0.0, 6, "zero"), (0.0003, 4, "goal_p"), (0.0006, 4, "spur_p"), (0.006, 4, "lock_p"),
-         (-0.0003, 5, "goal_m"), (-0.0006, 4, "spur_m"), (-0.006, 4, "lock_m")]
-PULL = [0.001, 0.0003, -0.0003, -0.001]
-PULL_LEAD, PULL_GUARD, PULL_READ = 20e-9, 4e-9, 8e-9
-SEGMENTS = 8                    # code segments of benches/inject_top.sp
+# (tag, offset, pulses): the spur is read over the period that ends with a segment's last pulse, a
+# lock rung is judged on its last four edge phases. A segment's pulses let the edge phase settle
+# from the segment before, to about 0.2 ps at tt (each pulse closes about 0.8 of the error), the
+# first from the ring's free start. After the chain the pulses and the reference stop, and the free
+# frequency against which every offset is taken is read over 10 ns, as in the calibration run.
+CHAIN = [("zero", 0.0, 5), ("goal_p", 0.0003, 3), ("spur_p", 0.0006, 4), ("lock_p6", 0.006, 5),
+         ("lock_p8", 0.008, 4), ("goal_m", -0.0003, 5), ("spur_m", -0.0006, 4), ("lock_m6", -0.006, 5),
+         ("lock_m8", -0.008, 4)]
+RUNGS = (0.6, 0.8)
+
+# the replica's offset from the locked main, set by the reference, one reference period each; the
+# first is read again at the end, so that the replica's drift can be taken out as a line
+PULL = [0.001, 0.0003, -0.0003, -0.001, 0.001]
+PULL_LEAD = 20e-9               # from the rings' start to the first reading, two reference periods
 
 
-def ring_law(b):
-    """(dmap, band, word of 3.2 GHz, words per unit of ln f) at this bench's time step."""
-    dmap = maps.DacMap(b)
+def reference(b, periods, inj_off=None, tstop=None, first=T1):
+    """inject_schedule.sp: the reference source's PWL, its first rising edge at first and then one
+    edge a period, and the input of inj_en's inverter, high (inj_en low) from inj_off on. Returns
+    the rising edges' times."""
+    vddl = b.vddl
+    rising = first + np.concatenate([[0.0], np.cumsum(periods)])
+    points = ["0 0"]
+    for t, period in zip(rising[:-1], periods):
+        half = t + period / 2
+        points += [f"{t - EDGE / 2:.7g} 0", f"{t + EDGE / 2:.7g} {vddl:.4g}",
+                   f"{half - EDGE / 2:.7g} {vddl:.4g}", f"{half + EDGE / 2:.7g} 0"]
+    lines = [f"Vra ra vss PWL({' '.join(points)})" if len(periods) else "Vra ra vss 0"]
+    if inj_off == 0:
+        lines.append(f"Vd_inj dinj vss {vddl:.4g}")
+    elif inj_off is not None:
+        lines.append(f"Vd_inj dinj vss PWL(0 0 {inj_off:.7g} 0 {inj_off + 50e-12:.7g} {vddl:.4g} {tstop:.7g} {vddl:.4g})")
+    with open(b.path("inject_schedule.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return rising
+
+
+class BandMap:
+    """The main's split x = ilat / (isig + ilat) at each band and fine word, from four operating
+    points of the DAC (bands 0 and 15 at word 0, band 8 at words 0 and 4095), band and word taken
+    as linear. The bench needs only a code near 3.2 GHz, whose frequency the calibration run then
+    reads, so the 45 operating points of maps.DacMap are not spent here."""
+
+    OPS = [(0, 0), (15, 0), (8, 0), (8, 4095)]
+
+    def __init__(self, b):
+        per_code = "\n".join(f"alter Vkidx dc = {k}\nop\necho kidx {k}\nprint i(vsm) i(vlm) i(vsr) i(vlr)"
+                             for k in range(len(self.OPS)))
+        deck = maps.dac_deck(b)
+        body = deck[:deck.index(".control")].replace(maps.bit_sources(maps.dac_ops()), maps.bit_sources(self.OPS))
+        body += ".control\nset numdgt=12\nop\nprint i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)\n" + per_code + "\n.endc\n"
+        text = b.run("band_map", body, "DAC currents at four codes")
+        self.ib = {}
+        for name in ("vbm", "vbr", "vbx", "vbp", "vbo"):
+            found = re.findall(rf"i\({name}\)\s*=\s*([-+0-9.eE]+)", text)
+            if not found:
+                sys.exit(f"{b.name}: the bias current i({name}) was not printed")
+            self.ib[name] = abs(float(found[0]))
+        cur = dac_currents(text, len(self.OPS))
+        split = [lat / (lat + sig) for sig, lat, _, _ in cur]
+        per_band = (split[1] - split[0]) / 15
+        per_word = (split[3] - split[2]) / 4095
+        bands, words = np.arange(16)[:, None], np.arange(4096)[None, :]
+        self.x = {"m": split[0] + per_band * bands + per_word * words}
+        self.lsb = abs(per_word)
+        self.itot = float(np.mean([sig + lat for sig, lat, _, _ in cur]))
+
+    def span(self):
+        return float(self.x["m"].min()), float(self.x["m"].max())
+
+    code_for = maps.DacMap.code_for
+
+
+def calibrate(b):
+    """(band, word, free frequency): a code near 3.2 GHz, and the main's frequency at it in its
+    own deck, injection off, at the bench's step."""
+    dmap = BandMap(b)
     xlo, xhi = dmap.span()
-    xs = list(np.linspace(xlo, xhi, 5))
-    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "law", tmax=TMAX)
-    x0 = maps.split_for(xs, f_m, F0)
-    band, word = dmap.code_for("m", x0)
-    gain = float(np.interp(x0, xs, np.gradient(np.log(f_m), xs)))      # d ln f / dx
-    per_lnf = -1 / (gain * dmap.lsb)                                    # words per unit of ln f
-    # the whole top, injection off, the same deck and step as the runs below
-    tstop = 18e-9
-    values = dict(band=band, pw=PW, tmax=TMAX, t1="30n", tstop=f"{tstop:.4g}", rep=0, inj=0)
-    values.update({f"m{j}": word for j in range(8)})
-    b.run_from_op("cal", plain_deck("inject_top", **values), "the main's code for 3.2 GHz in the whole top")
-    w = edges.read_wrdata(b.path("inject.dat"))
-    rise = edges.clean_rising(w["time"], w["v(xtop.obp_m)"] - w["v(xtop.obn_m)"])
-    rise = rise[rise > 12e-9]
-    if len(rise) < 10:
-        sys.exit("inject: the main did not run in the calibration")
-    f_cal = (len(rise) - 1) / (rise[-1] - rise[0])
-    word = int(round(word + per_lnf * math.log(F0 / f_cal)))
+    xs = list(np.linspace(xlo, xhi, 4))
+    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "law", tstop="8n", settle=4e-9, tmax=TMAX)
+    band, word = dmap.code_for("m", maps.split_for(xs, f_m, F0))
+
+    # The reference is held low: each of its edges moves the ring's phase by up to about 0.6 ps,
+    # by an amount that depends on where in the ring's cycle it falls, so a free frequency read
+    # over a few reference periods with the reference running scatters by about 100 ppm.
+    reading = (11e-9, 21e-9)
+    tstop = reading[1] + 0.3e-9
+    reference(b, [], inj_off=0.0, tstop=tstop)
+    values = dict(band=band, fine=word, pw=PW, tmax=TMAX, tstop=f"{tstop:.4g}")
+    b.run_from_op("cal", plain_deck("inject_ring", **values), "the main at its code, injection off")
+    w = edges.read_wrdata(b.path("inject_ring.dat"))
+    rise = edges.clean_rising(w["time"], w["v(obp_m)"] - w["v(obn_m)"])
+    f_cal = F0 * (1 + free_offset(rise, *reading, F0))
+    b.figure("band_3g2", band)
+    b.figure("word_3g2", word)
     b.figure("cal_offset_pct", (f_cal / F0 - 1) * 100)
-    return dmap, band, word, per_lnf
+    return band, word, f_cal
 
 
-def free_periods(rise, ref_edges, skip=6):
-    """The free-running frequency between injections: the ring's periods from the skip-th edge
-    after each reference edge to the last before the next, where the pulse's wake has died."""
-    periods = []
-    for a, c in zip(ref_edges[:-1], ref_edges[1:]):
-        r = rise[(rise > a) & (rise < c)]
-        if len(r) > skip + 4:
-            periods.append((r[-1] - r[skip]) / (len(r) - 1 - skip))
-    if not periods:
-        sys.exit("inject: no free-running stretch between injections")
-    return 1 / float(np.mean(periods))
+def settling_rest(phases):
+    """How far the edge phase has still to go after the last pulse (s), from its last three moves
+    taken as geometric; infinite unless each of them is at most 0.8 of the one before, as it is
+    while the phase converges. Moves under 0.2 ps count as settled whatever their ratio."""
+    moves = np.abs(np.diff(np.asarray(phases, float)))
+    if len(moves) < 3 or not np.all(np.isfinite(moves)):
+        raise MeasureError(f"settling_rest: {len(phases)} edge phases, at least 4 needed")
+    if np.all(moves[-3:] < 0.2e-12):
+        return float(moves[-1])
+    ratios = moves[-2:] / np.maximum(moves[-3:-1], 1e-18)
+    if np.any(ratios > 0.8):
+        return float("inf")
+    ratio = ratios[-1]
+    return float(moves[-1] * ratio / (1 - ratio))
 
 
-def chain(b, band, word, per_lnf):
-    starts, k = [], 0
-    for _, cycles, _ in CHAIN:
-        starts.append(k)
-        k += cycles
-    ncyc = k
-    ref_edges = np.array([T1 + c / FREF for c in range(ncyc + 1)])
-    values = dict(band=band, pw=PW, tmax=TMAX, t1=f"{T1:.4g}", tstop=f"{ref_edges[-1]:.6g}", rep=0, inj=1)
-    codes = []
-    for j, (alpha, _, _) in enumerate(CHAIN):
-        code = int(round(word + per_lnf * math.log(1 + alpha)))
-        if not 0 <= code <= 4095:
-            sys.exit(f"inject: the offset {alpha:+.2%} needs fine word {code}, outside the band")
-        codes.append(code)
-        values[f"m{j}"] = code
-        values[f"r{j}"] = word
-        if j:
-            values[f"ts{j}"] = f"{ref_edges[starts[j]] - 5e-9:.6g}"      # mid-cycle, between pulses
-    for j in range(len(CHAIN), SEGMENTS):                                 # the deck's spare segments
-        values[f"m{j}"], values[f"r{j}"] = codes[-1], word
-        values[f"ts{j}"] = f"{ref_edges[-1] + j * 1e-9:.6g}"
-    b.run_from_op("chain", plain_deck("inject_top", **values), "the main through a chain of codes")
-    w = edges.read_wrdata(b.path("inject.dat"))
-    t, out = w["time"], w["v(xtop.obp_m)"] - w["v(xtop.obn_m)"]
-    rise = edges.clean_rising(t, out)
+def chain(b, band, word, f_cal):
+    periods, segments = [], []
+    for tag, alpha, pulses in CHAIN:
+        segments.append((tag, alpha, len(periods), pulses))
+        periods += [N * (1 + alpha) / f_cal] * pulses
+    last_pulse = T1 + sum(periods[:-1])
+    free = (last_pulse + periods[-1] / 2 + WAKE, last_pulse + periods[-1] / 2 + WAKE + 10e-9)
+    tstop = free[1] + 0.3e-9
+    ref_edges = reference(b, periods, inj_off=last_pulse + 0.6 * periods[-1], tstop=tstop)
+    values = dict(band=band, fine=word, pw=PW, tmax=TMAX, tstop=f"{tstop:.7g}")
+    b.run_from_op("chain", plain_deck("inject_ring", **values), "the main through a chain of reference periods")
+
+    w = edges.read_wrdata(b.path("inject_ring.dat"))
+    t = w["time"]
+    ring_out = w["v(obp_m)"] - w["v(obn_m)"]
+    chip_out = w["v(outp)"] - w["v(outn)"]
+    rise = edges.clean_rising(t, ring_out)
+    f_free = F0 * (1 + free_offset(rise, *free, F0))
+    b.figure("free_offset_pct", (f_free / F0 - 1) * 100)
+
     found = {}
-    for (alpha, cycles, tag), s, code in zip(CHAIN, starts, codes):
-        edges_seg = ref_edges[s:s + cycles + 1]
-        if tag in ("zero", "goal_p", "spur_p", "goal_m", "spur_m"):
-            end = edges_seg[-1]
-            found[tag] = spectrum_spur(t, out, end - 2 / FREF, end, F0, FREF)
-            offset = free_periods(rise, edges_seg[-3:]) / F0 - 1
-            b.figure(f"{tag}_offset_pct", offset * 100)
-            b.figure(f"{tag}_dbc", found[tag])
+    for tag, alpha, first, pulses in segments:
+        period = periods[first]
+        offset = f_free * period / N - 1
+        mine = ref_edges[first:first + pulses]
+        phases = edges.edge_phases(mine, rise, T0)
+        if len(phases) != pulses:
+            sys.exit(f"inject: segment {tag} has {len(phases)} edge phases for {pulses} pulses")
+        b.figure(f"{tag}_offset_pct", offset * 100)
+        b.figure(f"{tag}_move_ps", abs(phases[-1] - phases[-2]) * 1e12)
+        print(f"# segment {tag}: offset meant {alpha * 100:+.3f} %, edge phases "
+              + " ".join(f"{p * 1e12:.1f}" for p in phases) + " ps")
+        if tag.startswith("lock"):
+            rest = settling_rest(phases)
+            b.figure(f"{tag}_rest_ps", rest * 1e12)
+            found[tag] = rest < LOCK_REST
         else:
-            ph = edges.edge_phases(edges_seg[:-1], rise, T0)
-            tail = ph[-3:]
-            moves = np.abs(np.diff(ph))
-            # locked: settled within 2 ps, or no slip and the moves shrinking
-            ok = bool(len(ph) == cycles and (np.ptp(tail) < 2e-12 or (moves.max() < T0 / 8 and moves[-1] < moves[-2])))
-            b.figure(f"{tag}_move_ps", float(np.ptp(tail) * 1e12))
-            found[tag] = ok
-        print(f"# segment {tag}: code {code}")
+            # one reference period ending just after the last pulse, so that the window's two ends
+            # differ by the last pulse's move alone
+            start, end = mine[-2] + WINDOW_DELAY, mine[-1] + WINDOW_DELAY
+            found[tag] = spectrum_spur(t, chip_out, start, end, 1 / period * N, 1 / period)
+            b.figure(f"{tag}_dbc", found[tag])
+            b.figure(f"{tag}_ring_dbc", spectrum_spur(t, ring_out, start, end, 1 / period * N, 1 / period))
     b.figure("spur_zero_dbc", found["zero"])
     b.figure("spur_dbc", max(found["spur_p"], found["spur_m"]))
     b.figure("spur_goal_dbc", max(found["goal_p"], found["goal_m"]))
-    b.figure("lock_range_pct", 0.6 if found["lock_p"] and found["lock_m"] else 0.0)
+    reached = 0.0
+    for rung in RUNGS:
+        if not (found[f"lock_p{rung * 10:.0f}"] and found[f"lock_m{rung * 10:.0f}"]):
+            break
+        reached = rung
+    b.figure("lock_range_pct", reached)
 
 
-def pull(b, band, word, per_lnf):
-    """The replica at +-d from the locked main, mux and prescaler on it, then the same codes with
-    the main off: the odd part of the shift is the pull."""
-    segs = [(d, 1) for d in PULL] + [(d, 0) for d in PULL]
-    t_seg = [PULL_LEAD + j * (PULL_GUARD + PULL_READ) for j in range(len(segs))]
-    tstop = t_seg[-1] + PULL_GUARD + PULL_READ
-    values = dict(band=band, pw=PW, tmax=TMAX, t1="2n", tstop=f"{tstop:.6g}", rep=1, inj=1)
-    for j, (d, on) in enumerate(segs):
-        values[f"m{j}"] = word
-        values[f"r{j}"] = int(round(word + per_lnf * math.log(1 + d)))
-        values[f"on{j}"] = on
-        if j:
-            values[f"ts{j}"] = f"{t_seg[j]:.6g}"
-    b.run_from_op("pull", plain_deck("inject_top", **values), "the replica's pull through the mux")
-    w = edges.read_wrdata(b.path("inject.dat"))
-    t, rep = w["time"], w["v(xtop.oap_r)"] - w["v(xtop.oan_r)"]
-    rise = edges.clean_rising(t, rep)
-    freqs = []
-    for t0 in t_seg:
-        r = rise[(rise > t0 + PULL_GUARD) & (rise < t0 + PULL_GUARD + PULL_READ)]
-        if len(r) < 20:
-            sys.exit("inject: the replica did not run in a pull segment")
-        freqs.append((len(r) - 1) / (r[-1] - r[0]))
-    half = len(PULL)
-    shift = {d: freqs[j] / freqs[j + half] - 1 for j, d in enumerate(PULL)}
+def pull(b, band, word, f_cal):
+    """The main locked at N times the reference, the replica free at the same code with the mux
+    and prescaler on it, and the reference set so that the replica sits d above the main. The
+    part of the replica's frequency that changes sign with d is the pull."""
+    periods = [N * (1 + d) / f_cal for d in PULL[:1] * 2 + PULL]
+    ref_edges = reference(b, periods, first=PULL_LEAD - sum(periods[:2]) + 2e-9)
+    tstop = ref_edges[-1]
+    values = dict(band=band, fine_m=word, fine_r=word, pw=PW, tmax=TMAX, tstop=f"{tstop:.7g}")
+    b.run_from_op("pull", plain_deck("inject_top", **values), "the replica beside the locked main")
+
+    w = edges.read_wrdata(b.path("inject_top.dat"))
+    rise = edges.clean_rising(w["time"], w["v(xtop.oap_r)"] - w["v(xtop.oan_r)"])
+    reads = [1 + free_offset(rise, ref_edges[2 + j], ref_edges[3 + j], F0) for j in range(len(PULL))]
+    drift = (reads[-1] - reads[0]) / (len(PULL) - 1)
+    level = [r - drift * j for j, r in enumerate(reads)]
+    b.figure("pull_drift_ppm", drift * 1e6)
     odd = []
     for d in (0.0003, 0.001):
-        part = (shift[d] - shift[-d]) / 2 * 1e6
-        even = (shift[d] + shift[-d]) / 2 * 1e6
+        part = (level[PULL.index(d)] - level[PULL.index(-d)]) / (level[PULL.index(d)] + level[PULL.index(-d)]) * 1e6
         b.figure(f"pull_odd_{d * 1e4:.0f}_ppm", part)
-        b.figure(f"pull_even_{d * 1e4:.0f}_ppm", even)
         odd.append(abs(part))
     b.figure("replica_pull_ppm", max(odd))
 
 
 def main():
     b = Bench("inject")
-    _, band, word, per_lnf = ring_law(b)
-    b.figure("band_3g2", band)
-    b.figure("word_3g2", word)
-    chain(b, band, word, per_lnf)
-    pull(b, band, word, per_lnf)
+    band, word, f_cal = calibrate(b)
+    chain(b, band, word, f_cal)
+    pull(b, band, word, f_cal)
     b.done()
 
 

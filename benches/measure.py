@@ -198,3 +198,27 @@ def dac_currents(text, nops):
             row.append(abs(float(line.group(1))))
         rows.append(tuple(row))
     return rows
+
+
+def free_offset(rising, start, stop, f0, least=8):
+    """Relative offset of a clock's mean frequency from f0, from its rising edges (s) inside
+    [start, stop]: the period is the slope of a line fitted to the edge times against their count,
+    which averages the interpolation error of every edge rather than of the first and last."""
+    rising = np.asarray(rising, float)
+    finite("free_offset", rising, [start, stop, f0])
+    if rising.ndim != 1:
+        raise MeasureError(f"free_offset: the edges are not one list ({rising.shape})")
+    if np.any(np.diff(rising) <= 0):
+        raise MeasureError("free_offset: the edges are not strictly increasing")
+    if not (stop > start and f0 > 0):
+        raise MeasureError(f"free_offset: no window from {start:.6e} to {stop:.6e} s at f0 {f0:.6g}")
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if len(inside) < least:
+        raise MeasureError(f"free_offset: {len(inside)} edges from {start:.6e} to {stop:.6e} s, "
+                           f"at least {least} needed")
+    periods = np.diff(inside)
+    if periods.max() > 1.5 * np.median(periods):
+        raise MeasureError(f"free_offset: an edge is missing between {start:.6e} and {stop:.6e} s "
+                           f"(a period of {periods.max():.4e} s against {np.median(periods):.4e} s)")
+    period = np.polyfit(np.arange(len(inside)), inside, 1)[0]
+    return float(1 / (period * f0) - 1)

@@ -55,9 +55,11 @@ def codes_for(b):
     word_r = int(np.argmin(np.abs(lnf[band] - (lnf[band, word_m] + slow))))
     codes = {"band": band, "m": word_m, "r": word_r}
 
-    # the main's own frequency at that code, in the whole top, injection off, at this step
+    # the main's own frequency at that code, in the whole top, injection off, at this step; the
+    # replica, off, holds the main's word here, since at fast the operating point was found with
+    # both words equal and not with the replica's own
     tstop = 18e-9
-    cal = plain_deck("loop_lock", band=band, fine_m=word_m, fine_m2=word_m, fine_r=word_r, pw=PW, inj=0,
+    cal = plain_deck("loop_lock", band=band, fine_m=word_m, fine_m2=word_m, fine_r=word_m, pw=PW, inj=0,
                      kstep=1, ncyc=2, t1="30n", tmax=TMAX, tstop=f"{tstop:.4g}")
     _, start = b.run_from_op("cal", cal, "the main's frequency at its preset code, injection off")
     w = edges.read_wrdata(b.path("loop.dat"))

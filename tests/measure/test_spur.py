@@ -70,3 +70,18 @@ def test_carrier_off_the_reference_grid_raises():
     v = np.sin(2 * np.pi * F0 * TIME)
     with pytest.raises(MeasureError, match="not a whole multiple"):
         spectrum_spur(TIME, v, START, END, 3.25e9, FREF)
+
+
+@pytest.mark.parametrize("alpha, expected", [(6e-4, -34.03), (-6e-4, -34.30), (12e-4, -27.84), (3e-4, -40.14)])
+def test_phase_sawtooth_over_one_reference_period(alpha, expected):
+    # the inject bench reads one period, placed anywhere in the settled stretch; doubling the
+    # offset raises the spur by 6 dB and its sign moves it by 0.3 dB only
+    ramp = 2 * np.pi * N * alpha * (np.mod(TIME, 1 / FREF) * FREF - 0.5)
+    v = np.sin(2 * np.pi * F0 * TIME + ramp)
+    for start in (10e-9, 13e-9):
+        assert spectrum_spur(TIME, v, start, start + 1 / FREF, F0, FREF) == pytest.approx(expected, abs=0.02)
+
+
+def test_pure_tone_has_no_spur():
+    v = np.sin(2 * np.pi * F0 * TIME + 0.7)
+    assert spectrum_spur(TIME, v, 13e-9, 23e-9, F0, FREF) < -100

@@ -23,8 +23,8 @@ yet; signoff/pending lists everything not yet built or not yet met.
                              |                       ring replica -ob-> dummy load (inj tied off)         |
                              v                                                                            v
                     ctrl (SystemVerilog, clk = ref_clk; div_clk only in the counter):
-                    registers, count window, tracking step, load strobe
-                    band b0..b3, fine m0..m11 / r0..r11, enables, sel, inj_en, pw0..pw1 -> level shifters
+                    registers, count window, tracking step, dac lines retimed on one edge
+                    band b0..b3, fine m0..m8 mt1..mt7 / r0..r8 rt1..rt7, enables, sel, inj_en, pw0..pw1
 ```
 
 ## Results

@@ -95,9 +95,20 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   0.095 over the corners) and the split is fixed by the DAC's ratios. A PTAT share in iref (1.39
   times dVbe/R1 less 10 uA of Vbg/R) holds the ring within 150 ppm/K at tt, fast and cold in
   development decks, not at slow (about -930 ppm/K between 125 and 100 C). Listed: drift.
-- **The ring slows steeply when hot.** At fixed currents it drifts about -790 ppm/K at slow and
-  -650 ppm/K at tt between 100 and 125 C, and more current makes it worse. Not fixed: it needs a
-  temperature-shaped split in the DAC or work in the ring.
+- **The ring slows steeply when hot, and current stops helping there.** At fixed tail currents
+  it drifts -456 ppm/K between 100 and 125 C at slow (the ring_fixed deck with 0 V probes at one
+  temperature a run). At a fixed split d ln f / d ln I falls from 0.09 near 19 uA of iref to 0.01
+  at 31 uA at slow and 125 C, so the PTAT-heavy iref bought +78 ppm/K there. Attempts at the drift
+  row, ring bench or that deck at two temperatures (ppm/C tt / slow / fast / cold):
+  - PTAT 22 uA less 3.9 uA of Vbg/R: slow -261, cold +127 (two-temperature deck).
+  - the same with a hot-side npn on a tap of the vbg resistor: slow -250, cold +154 (same deck).
+  - PTAT 20 uA less 2 uA, hot-side term softened by 20 k: -67 / -181 / +23 / +73 (same deck).
+  - the hot-side term at 0.54 vbg through 11 k, mirrored twice: 72.4 / 98.0 / 24.5 / 70.2 (ring bench).
+  - the same mirrored three times: 67.1 / 54.0 / 24.5 / 70.2 (ring bench): met at every corner.
+  The last lowers iref to 18 uA at 27 C tt and the rings' swing to 130 mV at cold and 142 mV at
+  fast, and puts range_low at fast at 1.98 GHz. It is kept on the branch drift and not adopted in
+  this release, because its effect on the lock, injection and window benches has not been run.
+  Listed: drift.
 - **The PTAT share magnifies the core's offset.** With mismatch iref spreads -20 % to +12 % against
   -4 % to +2 % for vbg. Not fixed: a larger amplifier pair or a common-centroid Q1 and Q5.
 
@@ -261,7 +272,7 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   A DAC with retiming latches was designed (see DAC) and held aside. Listed: window_disturb.
 - **sg13_lv devices past 1.32 V in the first loop runs** were the benches' own: controls driven
   against node 0 while the chip's ground bounced (design review L7). Fix: ties and inverters on the
-  chip's rails. What remains are hv level shifters in the DAC (see DAC); listed: stress.
+  chip's rails. The DAC's hv level shifters remained (see DAC) until the sink DAC removed them.
 - **The reference spur misses at every corner** (still open). The first loop's injection kicked the
   waveform (-28.9 to -38.1 dBc at zero offset). The differential injection reaches -47 dBc of
   feedthrough in the ring's development decks, but the whole top reads -21.7 to -31.2 dBc, and the
@@ -292,3 +303,12 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   inside a bench's driver subcircuit as top-level instances. Fix: stress.top_instances.
 - **Stress vectors were not saved** behind a .save card, so every measure failed. Fix: the nodes
   that the stress measures read are saved with the others.
+- **The window run threw vss 0.69 V below node 0 at its first picosecond.** The logic's bridges,
+  referred to node 0, stepped every control at once while the chip sat on its package inductance,
+  and the bench's own drivers read 1.9 V gate to source. Fix: each bridge's level is carried onto
+  the chip's vss before its driver; the first step moves vss by 45 mV.
+- **The whole top had no operating point at fast with the sink DAC** from any of the four starts
+  (NaN through the bias's Q1, a singular node in the powered-down prescaler). Fix: two more starts,
+  1 nS on every node (.option rshunt=1e9) and that with a gmin of 1 nS, and the window bench's
+  calibration with the replica at the main's word, with which the first converged where the
+  replica's own word did not. The cause of the NaN is not found.
