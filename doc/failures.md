@@ -273,11 +273,22 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **sg13_lv devices past 1.32 V in the first loop runs** were the benches' own: controls driven
   against node 0 while the chip's ground bounced (design review L7). Fix: ties and inverters on the
   chip's rails. The DAC's hv level shifters remained (see DAC) until the sink DAC removed them.
-- **The reference spur misses at every corner** (still open). The first loop's injection kicked the
-  waveform (-28.9 to -38.1 dBc at zero offset). The differential injection reaches -47 dBc of
-  feedthrough in the ring's development decks, but the whole top reads -21.7 to -31.2 dBc, and the
-  in-run offsets of the spur segments miss the codes' intended offsets by 0.1 to 0.25 %. Listed: spur,
-  lock_range.
+- **The inject chain stepped codes into short segments.** A fine-word step of 24 LSB kicks the free
+  ring by -0.73 % and settles in about 3 ns at tt, so the old chain's spur windows, lock checks and
+  between-pulse offsets read the kick: spur about -20 dBc, lock range 0, offsets 0.1 to 0.25 % off.
+  Fix: one code a run, each offset set by the reference's period and read against the free
+  frequency of the same run over 10 ns with the reference stopped.
+- **Lock rungs of four periods behind a kick never settled** (moves of 26 to 46 ps). Fix: rungs of
+  five then four pulses; a rung locks when each move is at most 0.8 of the one before and less than
+  10 ps remains.
+- **A spur window that ended before its segment's last pulse** read -39.8 or -35.7 dBc for one
+  segment, by where it ended. Fix: the window ends 1 ns after the last pulse.
+- **The 12.5 ps step scatters the free ring's frequency** by about 100 ppm over 10 ns windows
+  (4 ppm at 6 ps), which moves each spur by about 1 dB and the replica's pull by tens of ppm.
+  Attempts at the spur row (dBc at 0.06 %): old bench -20.4 / -20.2 / -20.6 / -19.0; main-ring
+  deck with code steps, tt, -30.4; reference-period chain, tt, -32.56, cold -31.79; pulse width
+  code 10 at tt, -30.85; the bench as released on the sink DAC -33.79 / -34.69 / -29.68 / -33.42.
+  At 6 ps, tt, a hand run read -32.49. Listed: spur (fast), lock_range (slow), replica_pull.
 - **The lock rows were judged across the tracking window's power-down** (design review L1). Fix: the
   lock on its own window-free run (benches/loop_lock.sp) and the window on its own bench
   (benches/window_top.sp).
