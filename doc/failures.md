@@ -3,7 +3,7 @@
 Each failure met while building chetrack, with its cause and its fix. Figures name the deck and
 corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.toml.
 
-## Logic (rtl/, benches/loop_ctrl.sv)
+## Logic (rtl/, benches/window_ctrl.sv)
 - **One 39-bit output vector could not cross into ngspice.** Cause: both co-simulation shims (Icarus
   and Verilator) carry a port in one 32-bit word, and Verilator orders ports by width. Fix: two
   output vectors, the 11-bit one declared first, so that Icarus and Verilator give one bit order.
