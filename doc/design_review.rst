@@ -30,25 +30,25 @@ RUNS
      - high
      - each stage a signal pair and a latch pair on one rppd load; the DAC's complementary outputs split a constant total
      - ring bench: f against the split; range rows at every corner
-     - split ratio 2.561 / 2.488 / 2.567 / 2.452, fmin 1.714 / 1.563 / 1.893 / 1.61 GHz, fmax 4.39 / 3.887 / 4.86 / 3.949 GHz, overlap 10.9 / 10.52 / 11.08 / 10.46 % (ci); met
+     - FIGURE_R1
    * - R2
      - the injection device cannot be driven by a VDDL pulse near 2.35 V
      - high
      - a ground-referenced current pulse: lv nMOS gated by the pulse under npn13G2 cascodes
      - inject bench lock_range; loop bench stress
-     - lock_range 0 / 0 / 0 / 0 % (ci); unmet, pending (lock_range); stress in the lock run 3 / 0 / 29 / 0 devices, all in the DAC's level shifters
+     - FIGURE_R2
    * - R3
      - injection strength needs a window: beta 0.8 to 1.6, zero-offset feedthrough under -45 dBc
      - high
      - pulse width from the band; differential injection (L6)
      - inject bench: spur at 0 and +-0.06 %; loop bench settle at every corner
-     - spur at 0 % -22.83 / -31.18 / -18.36 / -21.67 dBc, worst at +-0.06 % -20.36 / -20.15 / -20.63 / -18.96 dBc (ci); settle 2 / 4 / 2 / 2 cycles; the spur unmet, pending
+     - FIGURE_R3
    * - R4
      - the mux and the tracking window load and kick the locked main
      - high
-     - two always-on isolation buffers a ring, equal dummy loads, the replica's DAC outputs off at the cascode
+     - two always-on isolation buffers a ring, equal dummy loads; the DAC runs while a ring is off and the ring's own shunts take its current
      - window bench window_disturb; ring bench r4_fdelta_ppm
-     - main's f over the mux states 21.7 / 31.01 / 22.56 / 31.26 ppm; window_disturb 308.9 / 110.7 / 49.02 / 316.9 ps (ci); unmet, pending (window_disturb)
+     - FIGURE_R4
    * - R5
      - the trim turns a count difference into codes with an assumed LSB
      - high
@@ -78,19 +78,19 @@ RUNS
      - high
      - buffered mux inputs, the replica path on a supply branch of its own
      - inject bench replica_pull (odd part of +-d readings through the mux)
-     - odd part at 0.1 % 676.2 / 830.3 / 292.5 / 2347 ppm, at 0.03 % -348.4 / 51.57 / -287.2 / 278.7 ppm (ci); unmet, pending (replica_pull)
+     - FIGURE_R9
    * - R10
      - the loop bench could not print the count, sign or power rows
      - medium
      - TEST register window from 8 cycles and a track-now strobe; ngspice counts div edges itself; power from the window's on and off parts
      - window bench fll_count, fll_sign, power
-     - count error 0 / 0 / 0 / 0, sign 1 / 1 / 1 / 1, replica counts off -2 / -2 / -1 / -1; power at tt 30.89 mW (on 49.23, off 28.41) (ci)
+     - FIGURE_R10
    * - R11
      - sign-off would outrun CI
      - medium
      - lean block runs, one window-free lock run, a short window run, CPU time printed by bench and corner
      - every bench's cpu_s; CI wall time
-     - cpu_s ring 467.4 / 514.5 / 473.7 / 489, inject 1308 / 1417 / 1721 / 1446, loop 1281 / 1419 / 1812 / 1493, window 1565 / 1630 / 1877 / 1547 (ci); over budget, see P1
+     - FIGURE_R11
    * - R12
      - no corner checks CML headroom
      - medium
@@ -102,7 +102,7 @@ RUNS
      - medium
      - regs refuse N outside 20..32 and raise FAULT
      - tests/logic/tb_regs.sv
-     - partly built: N refused with FAULT (logic tests pass); search FAULT and restarts pending (sequencer)
+     - FIGURE_R13
    * - R14
      - lock detection at odd N
      - medium
@@ -120,55 +120,55 @@ RUNS
      - high
      - the lock on its own window-free run (benches/loop_lock.sp); the window in its own bench
      - loop bench lock, lock_tt, lock_hold at every corner
-     - settle 2 / 4 / 2 / 2 cycles, hold 33 / 31 / 33 / 33, trend over the hold window 0.007061 / 0.01715 / 0.006785 / 0.01799 ps, preset offset 0.156 / 0.1515 / 0.1548 / 0.1488 % (ci); met
+     - FIGURE_L1
    * - L2
      - the lock criterion passed garbage, and no measurement had a test
      - high
      - final value over a 20-injection hold window with a trend bound, non-finite and short input rejected; known-answer tests of every measurement
      - tests/measure (pytest, in make test)
-     - 102 tests pass in make test (tests/measure); built
+     - FIGURE_L2
    * - L3
      - the tracking step's fine-word update kicks the locked main (20 to 73 ps)
      - high
-     - every bit retimed at VCC on one strobe ld, make-before-break unary steering, switching charge kept off isig and ilat
+     - a sink DAC whose lines the logic retimes on one reference edge (rtl/dac_code.sv), its nMOS switches on vddl levels working as cascodes at one current density, so that a unit's drain never moves and the switches' charge at a carry nearly cancels; 209 devices against 357
      - window bench window_disturb with a unary carry of the main's word
-     - window_disturb 308.9 / 110.7 / 49.02 / 316.9 ps (ci); a DAC with VCC latches on a load strobe, make-before-break drivers and an equalizer (development decks: 1.1 ps extra edge move at a carry at tt, 2.85 at cold) is held aside: 1125 devices against 357 triple the DAC's share of every whole-top run; unmet, pending
+     - FIGURE_L3
    * - L4
      - the rings follow VCC at about -50 ppm/mV
      - high
      - latch tails cascoded from vcb, vcb from an hv nMOS shunt fed by a copy of ib, the delay capacitors' channels on a line that follows vcc, the injection fed from a copy of ib; the replica path on a supply branch of its own
      - ring bench pushing; inject bench replica_pull; window bench window_disturb
-     - pushing 0.7727 / 1.381 / 4.545 / 3.37 ppm/mV (ci); met
+     - FIGURE_L4
    * - L5
      - the spur was measured at the wrong offset
      - high
-     - one time step for every compared pair; the offset read in the spur's own run from the ring's periods between injections
+     - one code a run with each offset set by the reference's period, read against the free frequency of the same run over 10 ns with the reference stopped, at one 12.5 ps step for the calibration and the run
      - inject bench spur, spur_stretch_goal
-     - in-run offsets at the spur segments: +0.06 % -0.05259 / -0.07413 / -0.2323 / -0.2399 %, -0.06 % -0.295 / -0.3092 / -0.1463 / -0.3429 % (ci); they miss the codes' intended offsets by 0.1 to 0.25 %, so the measure itself is under study; pending (spur)
+     - FIGURE_L5
    * - L6
      - the injection is single-ended and stronger than the stage
      - high
      - a differential pulse steered between o0p and o0n by an npn pair into stages 0 and 1, each stage's total current and common mode fixed; pulse width from rppd into MIM
      - inject bench lock_range, spur, spur_zero_dbc
-     - development decks of the ring (ideal tail currents): spur -32.4 / -33.4 / -32.2 / -33.5 dBc, feedthrough -47.0 / -46.9 / -49.5 / -47.5 dBc, beta 0.82 / 0.85 / 0.67 / 0.92; in the whole top (ci) the spur reads -20.36 / -20.15 / -20.63 / -18.96 dBc; unmet, pending
+     - FIGURE_L6
    * - L7
      - the stress violations were the benches' own
      - medium
-     - controls from ties and inverters on the chip's own vddl and vss, refin through 50 ohm, vddl damped, the hv limit stated (3.0 V on every pair, from the kit's card)
+     - controls from ties and inverters on the chip's own vddl and vss, the logic's bridges carried onto the chip's vss, refin through 50 ohm, vddl damped, the hv limit stated (3.0 V on every pair, from the kit's card)
      - loop bench stress; window bench stress_window
-     - stress in the lock run 3 / 0 / 29 / 0 devices, in the window run 113 / 65 / 138 / 62 (ci); the benches' own violations are gone; the DAC's level shifters undershoot vss while the fine word steps; pending (stress, stress_window)
+     - FIGURE_L7
    * - L8
      - mismatch samples 1 and 2 failed on self-heating
      - medium
      - every deck that failed so starts from an operating point solved without self-heating
      - ring bench fine_lsb_mismatch, fine_monotonic, samples 1 to 5
-     - fine_lsb samples 1 to 5 at tt: 0.0106, 0.009456, 0.008223, 0.01018, 0.008797 %; smallest step 0.003029, 0.001268, 0.001855, 0.002464, 0.001013 % (ci); met
+     - FIGURE_L8
    * - L9
      - at a fixed code the ring drifts faster than tracking can follow
      - high
      - iref a PTAT share (1.39 times the core's dVbe/R1) less 10 uA of Vbg/R; the other outputs stay Vbg/R
      - ring bench drift at every corner
-     - drift 111.8 / 381.9 / 35.5 / 136.1 ppm/C (ci); met but at slow, pending (drift)
+     - FIGURE_L9
    * - L10
      - CI cannot land on a smaller machine
      - medium
@@ -178,7 +178,7 @@ RUNS
    * - L11
      - ideal parts stood in for blocks in the sign-off benches
      - medium
-     - the real DAC and bias feed the rings in every bench; clocks through 50 ohm; logic outputs through lv inverters on the chip's rails
+     - the real DAC and bias feed the rings in every bench, the spur and lock ladder on a main-ring deck with its own DAC and bias; clocks through 50 ohm; logic outputs through lv inverters on the chip's rails
      - read in the decks benches/*.sp
      - built; the ring bench's split sweep still feeds the rings from ideal currents equal to the DAC's DC currents (the method of R11), and the block decks in benches/blocks are not sign-off benches
    * - L12
@@ -196,15 +196,15 @@ RUNS
    * - P1
      - the CPU budget did not close (229 core-minutes in eight jobs)
      - medium
-     - the sum on paper in doc/cpu_budget.md; the logic under Verilator; no lead-in that measures nothing; the loop and the window on separate runs
+     - the sum by job in doc/cpu_budget.md; the logic under Verilator; a sink DAC of 209 devices against 357; the spur chain on a main-ring deck; seven splits a mismatch sample
      - doc/cpu_budget.md; cpu_s by bench and corner
-     - whole run 21712 CPU s (ci) against 12,000; unmet, pending (cpu-budget)
+     - FIGURE_P1
    * - P2
      - a substituted corner lost four rows
      - medium
      - substitute only where a corner's transistor run would take over 30 minutes; a short transistor run in lock keeps the rows
      - loop bench
-     - no corner substituted: the transistor lock run at every corner, cpu_s 1281 / 1419 / 1812 / 1493 (ci)
+     - FIGURE_P2
    * - P3
      - calibration took about 695 us
      - medium

@@ -29,55 +29,7 @@ yet; signoff/pending lists everything not yet built or not yet met.
 
 ## Results
 
-All figures below come from one run, the CI run of commit 29d647f: `.ci/run` on a clean clone of
-that commit, which ran `signoff run signoff/chetrack.toml` whole (wall time 3671 s, verdict
-SIGNOFF OPEN, exit 0). Every figure is schematic, with estimated wire capacitances; nothing is extracted yet.
-Each bench's figures at a corner are in build/signoff/chetrack/spec/BENCH/CORNER/command.log of
-that run. Unmet rows stand in signoff/pending with their reasons; the model, logic-bench, flow and
-bring-up rows are not built yet.
-
-| row | limit | tt / slow / fast / cold |
-|---|---|---|
-| range_low: lowest frequency (GHz) | <= 2.0 | 1.714 / 1.563 / 1.893 / 1.61 |
-| range_high: highest frequency (GHz) | >= 3.2 | 4.39 / 3.887 / 4.86 / 3.949 |
-| band_overlap (%) | >= 0.5 | 10.9 / 10.52 / 11.08 / 10.46 |
-| fine_lsb (%) | <= 0.02 | 0.007205 / 0.007491 / 0.007439 / 0.007147 |
-| drift at a fixed code (ppm/C) | <= 150 | 111.8 / 381.9 / 35.5 / 136.1 |
-| pushing at a fixed code (ppm/mV) | <= 10 | 0.7727 / 1.381 / 4.545 / 3.37 |
-| lock_range at N = 32 (%) | >= 0.6 | 0 / 0 / 0 / 0 |
-| spur at +-0.06 % (dBc) | <= -32 | -20.36 / -20.15 / -20.63 / -18.96 |
-| zero-offset feedthrough (dBc) | budget -45 | -22.83 / -31.18 / -18.36 / -21.67 |
-| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -21.49 / -20.48 / -25.67 / -23.81 |
-| replica_pull, odd part at 0.1 % (ppm) | <= 50 | 676.2 / 830.3 / 292.5 / 2347 |
-| preset offset of the lock run (%) | 0.15 | 0.156 / 0.1515 / 0.1548 / 0.1488 |
-| lock: settle_cycles after the quarter-period step | <= 15 | 2 / 4 / 2 / 2 |
-| lock_hold (cycles) | >= 20 | 33 / 31 / 33 / 33 |
-| out_swing into 100 fF (mV) | >= 300 | 485.1 / 447 / 449.4 / 426.4 |
-| stress, lock run (devices) | 0 | 3 / 0 / 29 / 0 |
-| window_disturb (ps) | <= 2 | 308.9 / 110.7 / 49.02 / 316.9 |
-| fll_count, 8-cycle TEST window (counts) | 0 | 0 / 0 / 0 / 0 |
-| fll_sign | 1 | 1 / 1 / 1 / 1 |
-| stress_window (devices) | 0 | 113 / 65 / 138 / 62 |
-| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 30.89 / 29.57 / 32.87 / 22.99 |
-| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.0106, 0.009456, 0.008223, 0.01018, 0.008797 |
-| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.003029, 0.001268, 0.001855, 0.002464, 0.001013 |
-
-The loop locks on transistors at every corner: from preset codes 0.15 % off, the edge phase is
-within 2 ps of its final value two injections after a quarter-period step, and holds to the end of
-the run. Plots: doc/plots/lock_transient.png (edge phase per injection at tt) and
-doc/plots/tuning.png.
-
-CPU seconds of each bench (cpu_s, the same run; total 21712 s = 362 core-minutes):
-
-| bench | tt | slow | fast | cold |
-|---|---|---|---|---|
-| ring | 467.4 | 514.5 | 473.7 | 489 |
-| inject | 1307.7 | 1417.2 | 1721.4 | 1446.3 |
-| loop | 1281.3 | 1419 | 1812.3 | 1493.1 |
-| window | 1564.7 | 1629.5 | 1877.4 | 1546.6 |
-| ring, mismatch samples 1 to 5 | 247.8, 244.9, 239.5, 246.5, 272 | | | |
-
-The whole run is over the 200 core-minutes that a 2-core machine would need (doc/cpu_budget.md).
+RESULTS
 
 ## Set-up
 

@@ -1,39 +1,40 @@
 # CPU budget of the sign-off run
 
-The whole `signoff run` must stay within 200 core-minutes, with no bench at one corner over 30
-minutes, so that CI lands on a 2-core machine within its 120 minutes. This page sums the planned
-runs on paper and sets the measured figures beside them. CPU seconds are each bench's own figure
-cpu_s (the sum over its ngspice runs, one thread each); the measured column comes from the run
-named in doc/design_review.rst (RUNS), with eight or more jobs sharing eight cores.
+The whole `signoff run` must stay within 200 core-minutes (12,000 CPU s), with no bench at one
+corner over 30 minutes, so that CI lands on a 2-core machine within its 120 minutes. This page sums
+the runs by job and sets the measured figures beside them. CPU seconds are each bench's own figure
+cpu_s (the sum over its ngspice runs, one thread each), from the run named in doc/design_review.rst
+(RUNS), with eight or more jobs sharing eight cores.
 
 ## Rates
 
-One simulated nanosecond of the whole top (bias, DAC, both rings, pulse generator, reference
-buffer, mux, prescaler, output buffers, 12.5 ps maximum step, trap, KLU) costs 2.9 to 3.3 CPU
-seconds at tt. The step is the maximum step throughout, at 4.5 Newton iterations a step; neither
-tolerances nor the integration method moved the iteration count by more than 10 %. By elimination
-in a 4 ns deck at tt, the DAC's 357 hv MOS cost about 45 % of the time, the replica ring 20 % and
-the mux with the prescaler 16 %. The corner factors are about 0.92 at slow, 1.3 at fast and 1.2 at
-cold. Co-simulation itself is cheap: a deck of the logic alone over 1.3 us costs 10.2 s with Icarus,
-2.9 s with Verilator and 1.6 s with static levels, so the window bench runs the logic under
-Verilator; what made the first loop's co-simulated run dearer was its active replica path, not
-the logic.
+The device evaluations set the cost: at tt a whole-top Newton iteration took 27.5 ms with the
+first DAC (357 hv MOS) and 15.2 ms with ideal currents in the DAC's place, in a copy of the lock
+deck cut to 5 ns (ngspice's own load-time count). With 12.5 ps steps and about 3.3 iterations a
+step, that first DAC took 1.8 of 3.2 CPU s a simulated ns. The sink DAC (209 devices) brought the
+same copy to 1.5 CPU s a ns on a busier machine. The kit's rppd is an r3_cmc device with its own
+thermal node and costs about as much as a transistor, so the 124 resistors of the top count with
+the 640 transistors. The stress measures of the lock and window runs cost about 9 s a run. A
+whole-top operating point costs 15 to 50 s, and a start that fails costs as much again; at fast
+the first two starts fail in most decks. The corner factors are about 1.0 at slow, 1.2 at fast
+and 1.0 at cold.
 
 ## Sum
 
-| bench | runs a corner | simulated ns | CPU s at tt, plan | measured tt / slow / fast / cold |
-|---|---|---|---|---|
-| ring | DAC map (45 operating points), 12 split points of 11 ns on the rings alone, 4 fixed-code runs of 18 ns with bias and DAC | 132 + 72 | 400 | 467 / 514 / 474 / 489 |
-| ring, mismatch samples 1 to 5 at tt | DAC map, 9 split points, each from its own operating point | 99 | 250 each | 248, 245, 240, 246, 272 |
-| inject | DAC map, split law, calibration 18 ns, chain 322 ns, pull 108 ns (whole top) | 448 | 1300 | 1308 / 1417 / 1721 / 1446 |
-| loop | DAC map, split law, calibration 18 ns, lock run 489 ns (whole top) | 507 | 1500 | 1281 / 1419 / 1812 / 1493 |
-| window | DAC map, split law, calibration 18 ns, window run 334 ns (whole top, logic under Verilator) | 352 | 1200 | 1565 / 1630 / 1877 / 1547 |
-| total | 21 jobs | | about 20,000 s, 330 core-minutes | total 21712 s = 362 core-minutes |
+| bench | runs a corner | simulated ns | measured CPU s, tt / slow / fast / cold |
+|---|---|---|---|
+| ring | DAC map (45 operating points), 12 split points of 11 ns on the rings alone, 4 fixed-code runs of 18 ns with bias, DAC, rings and mux | 132 + 72 | CPU_RING |
+| ring, mismatch samples 1 to 5 at tt | DAC map, 7 split points | 77 | CPU_SAMPLES |
+| inject | 4-point DAC map, 5 split points, calibration and chain on the main-ring deck (about 420 ns), pull on the whole top (about 70 ns) | 55 + 490 | CPU_INJECT |
+| loop | DAC map, 5 split points, calibration 18 ns, lock run 459 ns (whole top) | 55 + 477 | CPU_LOOP |
+| window | DAC map, 5 split points, calibration 18 ns, window run 335 ns (whole top, logic under Verilator) | 55 + 353 | CPU_WINDOW |
+| total | 21 jobs | | CPU_TOTAL |
 
-The sum does not close: about 330 core-minutes against 200. The loop bench's lock run at fast is
-near the 30-minute line by itself. What would close it, in order of yield: a leaner DAC (its
-devices cost almost half of every whole-top nanosecond, and the DAC with retiming latches held
-aside in this release would triple them), the spur chain and the pull run on the main ring's own
-blocks rather than the whole top, fewer acquisition cycles before the loop's quarter-period step,
-and one DAC map shared by the decks of a bench. Until then the row stays open in signoff/pending
-(cpu-budget), and CI fits this 8-core machine (its wall time is in README.md) but not a 2-core one.
+The sum does not close. The lock and window runs carry the whole top for 459 and 335 ns at every
+corner and take about two thirds of it; their length is set by the lock rows (a lead-in, 15 + 20
+injections and the code step) and by the tracking step's sequence. What would close it, in order
+of yield: one DAC map and split law a corner shared by the benches (about 100 s a job, which the
+sign-off's rule that benches share no results forbids), the spur chain's +-0.03 and +-0.8 % rungs
+(about 270 s a corner, but the stretch row reads the first), a prescaler and replica ring that cost
+less while powered down, and operating-point starts that do not fail at fast. Until then the row
+stays open in signoff/pending (cpu-budget).

@@ -26,33 +26,7 @@ bias stop in the model's temperature limiting function at some codes and corners
 
 ## Loop figures
 
-From the CI run of commit 29d647f, the sign-off benches at each corner (schematic).
-
-| row | limit | tt / slow / fast / cold |
-|---|---|---|
-| range_low: lowest frequency (GHz) | <= 2.0 | 1.714 / 1.563 / 1.893 / 1.61 |
-| range_high: highest frequency (GHz) | >= 3.2 | 4.39 / 3.887 / 4.86 / 3.949 |
-| band_overlap (%) | >= 0.5 | 10.9 / 10.52 / 11.08 / 10.46 |
-| fine_lsb (%) | <= 0.02 | 0.007205 / 0.007491 / 0.007439 / 0.007147 |
-| drift at a fixed code (ppm/C) | <= 150 | 111.8 / 381.9 / 35.5 / 136.1 |
-| pushing at a fixed code (ppm/mV) | <= 10 | 0.7727 / 1.381 / 4.545 / 3.37 |
-| lock_range at N = 32 (%) | >= 0.6 | 0 / 0 / 0 / 0 |
-| spur at +-0.06 % (dBc) | <= -32 | -20.36 / -20.15 / -20.63 / -18.96 |
-| zero-offset feedthrough (dBc) | budget -45 | -22.83 / -31.18 / -18.36 / -21.67 |
-| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -21.49 / -20.48 / -25.67 / -23.81 |
-| replica_pull, odd part at 0.1 % (ppm) | <= 50 | 676.2 / 830.3 / 292.5 / 2347 |
-| preset offset of the lock run (%) | 0.15 | 0.156 / 0.1515 / 0.1548 / 0.1488 |
-| lock: settle_cycles after the quarter-period step | <= 15 | 2 / 4 / 2 / 2 |
-| lock_hold (cycles) | >= 20 | 33 / 31 / 33 / 33 |
-| out_swing into 100 fF (mV) | >= 300 | 485.1 / 447 / 449.4 / 426.4 |
-| stress, lock run (devices) | 0 | 3 / 0 / 29 / 0 |
-| window_disturb (ps) | <= 2 | 308.9 / 110.7 / 49.02 / 316.9 |
-| fll_count, 8-cycle TEST window (counts) | 0 | 0 / 0 / 0 / 0 |
-| fll_sign | 1 | 1 / 1 / 1 / 1 |
-| stress_window (devices) | 0 | 113 / 65 / 138 / 62 |
-| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 30.89 / 29.57 / 32.87 / 22.99 |
-| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.0106, 0.009456, 0.008223, 0.01018, 0.008797 |
-| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.003029, 0.001268, 0.001855, 0.002464, 0.001013 |
+LOOP_TABLE
 
 ## Registers
 

@@ -288,7 +288,15 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   Attempts at the spur row (dBc at 0.06 %): old bench -20.4 / -20.2 / -20.6 / -19.0; main-ring
   deck with code steps, tt, -30.4; reference-period chain, tt, -32.56, cold -31.79; pulse width
   code 10 at tt, -30.85; the bench as released on the sink DAC -33.79 / -34.69 / -29.68 / -33.42.
-  At 6 ps, tt, a hand run read -32.49. Listed: spur (fast), lock_range (slow), replica_pull.
+  At 6 ps, tt, a hand run read -32.49.
+  Attempts at the lock_range row (% tt / slow / fast / cold): the old chain 0 / 0 / 0 / 0; rungs of
+  four pulses on the main-ring deck, 0 at slow; rungs of five then four pulses on the first DAC
+  0.8 / 0.6 / 0.8 / 0.8; the same on the sink DAC 0.8 / 0 / 0.8 / 0.8, where at slow each pulse
+  leaves 0.3 to 0.6 of the phase error and the -0.6 % rung does not settle in time.
+  Attempts at the replica_pull row (ppm): the old +-d chain 676 / 830 / 293 / 2347; one code with
+  five one-period readings and the drift taken out, first DAC, 22.8 / 9.6 / 53.8 / 9.2; four lead
+  periods at fast, 31.8; the sink DAC 66.8 / 7.6 / 33.8 / 9.2; at 6 ps, fast, a hand run read 4.9.
+  Listed: spur (fast), lock_range (slow), replica_pull (tt).
 - **The lock rows were judged across the tracking window's power-down** (design review L1). Fix: the
   lock on its own window-free run (benches/loop_lock.sp) and the window on its own bench
   (benches/window_top.sp).
