@@ -23,12 +23,12 @@ and 1.0 at cold.
 
 | bench | runs a corner | simulated ns | measured CPU s, tt / slow / fast / cold |
 |---|---|---|---|
-| ring | DAC map (45 operating points), 12 split points of 11 ns on the rings alone, 4 fixed-code runs of 18 ns with bias, DAC, rings and mux | 132 + 72 | CPU_RING |
-| ring, mismatch samples 1 to 5 at tt | DAC map, 7 split points | 77 | CPU_SAMPLES |
-| inject | 4-point DAC map, 5 split points, calibration and chain on the main-ring deck (about 420 ns), pull on the whole top (about 70 ns) | 55 + 490 | CPU_INJECT |
-| loop | DAC map, 5 split points, calibration 18 ns, lock run 459 ns (whole top) | 55 + 477 | CPU_LOOP |
-| window | DAC map, 5 split points, calibration 18 ns, window run 335 ns (whole top, logic under Verilator) | 55 + 353 | CPU_WINDOW |
-| total | 21 jobs | | CPU_TOTAL |
+| ring | DAC map (45 operating points), 12 split points of 11 ns on the rings alone, 4 fixed-code runs of 18 ns with bias, DAC, rings and mux | 132 + 72 | 349 / 384 / 385 / 369 |
+| ring, mismatch samples 1 to 5 at tt | DAC map, 7 split points | 77 | 125, 128, 136, 130, 154 |
+| inject | 4-point DAC map, 5 split points, calibration and chain on the main-ring deck (about 420 ns), pull on the whole top (about 70 ns) | 55 + 490 | 694 / 690 / 948 / 703 |
+| loop | DAC map, 5 split points, calibration 18 ns, lock run 459 ns (whole top) | 55 + 477 | 1034 / 1056 / 1227 / 1070 |
+| window | DAC map, 5 split points, calibration 18 ns, window run 335 ns (whole top, logic under Verilator) | 55 + 353 | 1012 / 1030 / 1180 / 987 |
+| total | 21 jobs | | total 13793 s = 230 core-minutes |
 
 The sum does not close. The lock and window runs carry the whole top for 459 and 335 ns at every
 corner and take about two thirds of it; their length is set by the lock rows (a lead-in, 15 + 20
