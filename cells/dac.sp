@@ -36,7 +36,7 @@ XKFL sl vddl fl vss sg13_hv_nmos w=256u l=0.5u ng=32
 XKFS ss vddl fs vss sg13_hv_nmos w=352u l=0.5u ng=44
 
 * band: binary 1, 2, 4, 8 x dxb x I_T (3.6 uA unit)
-* A step is 1229 fine LSB, so a 0.2 % error of the 8-unit sink is 2 % of a step.
+* A step is about 1080 fine LSB, so a 0.2 % error of the 8-unit sink is 2 % of a step.
 XNB0 nb0 iref vss vss sg13_hv_nmos w={640u*dxb*1} l=8u ng=2
 XNB1 nb1 iref vss vss sg13_hv_nmos w={640u*dxb*2} l=8u ng=4
 XNB2 nb2 iref vss vss sg13_hv_nmos w={640u*dxb*4} l=8u ng=8

@@ -35,6 +35,8 @@ SIGNOFF OPEN, exit 0). Every figure is schematic, with estimated wire capacitanc
 Each bench's figures at a corner are in build/signoff/chetrack/spec/BENCH/CORNER/command.log of
 that run. Unmet rows stand in signoff/pending with their reasons; the model, logic-bench, flow and
 bring-up rows are not built yet.
+A second clean-clone CI run, of commit a1ca7aa (documents only changed), gave every figure the
+same and took 2095 s of wall time and 13,204 CPU s (220 core-minutes) on a less loaded machine.
 
 | row | limit | tt / slow / fast / cold |
 |---|---|---|

@@ -30,6 +30,9 @@ and 1.0 at cold.
 | window | DAC map, 5 split points, calibration 18 ns, window run 335 ns (whole top, logic under Verilator) | 55 + 353 | 1012 / 1030 / 1180 / 987 |
 | total | 21 jobs | | total 13793 s = 230 core-minutes |
 
+A second clean-clone CI run of commit a1ca7aa, with every figure the same, took 13,204 CPU s
+(220 core-minutes): cpu_s moves by several percent with the machine's load.
+
 The sum does not close. The lock and window runs carry the whole top for 459 and 335 ns at every
 corner and take about two thirds of it; their length is set by the lock rows (a lead-in, 15 + 20
 injections and the code step) and by the tracking step's sequence. What would close it, in order
