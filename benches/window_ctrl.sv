@@ -97,15 +97,12 @@ module window_ctrl (
   // programmed values until the logic holds them
   assign dout_ctrl = live ? {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win, ld}
                           : {1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 2'(`PW), 1'b0, 1'b1};
-  // the preset words as the dac lines carry them: seven thermometer lines above nine binary bits
-  function automatic logic [15:0] lines(input logic [11:0] word);
-    logic [6:0] therm;
-    for (int k = 0; k < 7; k++) therm[k] = (word[11:9] > 3'(k));
-    return {therm, word[8:0]};
-  endfunction
+  // the preset words as the dac lines carry them
+  logic [15:0] preset_m, preset_r;
+  dac_split u_pm (.word(12'(`PRESET_FINE_M)), .lines(preset_m));
+  dac_split u_pr (.word(12'(`PRESET_FINE_R)), .lines(preset_r));
 
-  assign dout_code = live ? {band, dac_m, dac_r}
-                          : {4'(`PRESET_BAND), lines(12'(`PRESET_FINE_M)), lines(12'(`PRESET_FINE_R))};
+  assign dout_code = live ? {band, dac_m, dac_r} : {4'(`PRESET_BAND), preset_m, preset_r};
 
   // the logic's count, into the ngspice log
   logic [15:0] cnt_q = 16'd0;

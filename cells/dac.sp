@@ -18,7 +18,7 @@
 .subckt dac_sw vddl vss bit tail ss sl params: w=8u l=0.5u
 XS  ss bit  tail vss sg13_hv_nmos w={w} l={l}
 XL  sl bitn tail vss sg13_hv_nmos w={w} l={l}
-XIP bitn bit vddl vddl sg13_hv_pmos w=1u l=0.5u
+XIP bitn bit vddl vddl sg13_hv_pmos w=1u l=0.5u   ; complement, only the switch gate to drive
 XIN bitn bit vss  vss  sg13_hv_nmos w=0.5u l=0.5u
 .ends dac_sw
 
@@ -32,8 +32,8 @@ XNFL fl iref vss vss sg13_hv_nmos w={640u*(x_hi-15*dxb-4095*dxf)} l=8u ng=16 ; 5
 XNFS fs iref vss vss sg13_hv_nmos w={640u*(1-x_hi)} l=8u ng=24              ; 76 uA to isig
 * cascodes at vddl, as the switches: the mirror diodes kick when a ring's port steps at its
 * enable, and their wide drains on the iref line would carry that into the other ring
-XKFL sl vddl fl vss sg13_hv_nmos w=256u l=0.5u ng=32
-XKFS ss vddl fs vss sg13_hv_nmos w=352u l=0.5u ng=44
+XKFL sl vddl fl vss sg13_hv_nmos w=256u l=0.5u ng=32 ; the fine switches' density
+XKFS ss vddl fs vss sg13_hv_nmos w=352u l=0.5u ng=44 ; the same
 
 * band: binary 1, 2, 4, 8 x dxb x I_T (3.6 uA unit)
 * A step is about 1080 fine LSB, so a 0.2 % error of the 8-unit sink is 2 % of a step.
@@ -51,7 +51,7 @@ XSB3S ss bp3 nb3 vss sg13_hv_nmos w=32u l=0.5u
 XSB3L sl bn3 nb3 vss sg13_hv_nmos w=32u l=0.5u
 
 * fine unary units, 512 LSB each
-XNU1 nu1 vfn vss vss sg13_hv_nmos w=64u l=140u ng=32
+XNU1 nu1 vfn vss vss sg13_hv_nmos w=64u l=140u ng=32 ; 1.7 uA, Vov about 0.2 V
 XNU2 nu2 vfn vss vss sg13_hv_nmos w=64u l=140u ng=32
 XNU3 nu3 vfn vss vss sg13_hv_nmos w=64u l=140u ng=32
 XNU4 nu4 vfn vss vss sg13_hv_nmos w=64u l=140u ng=32
@@ -110,11 +110,11 @@ XPOL ilat sl vcc vcc sg13_hv_pmos w=80u l=2u ng=8
 XNR  iref iref vss vss sg13_hv_nmos w=80u l=8u ng=16
 * fine line: a copy of iref folded into a diode of four unary units (6.8 uA)
 XNC  fc   iref vss vss sg13_hv_nmos w={80u*32*512*dxf} l=8u ng=4
-XPC1 fc   fc   vcc vcc sg13_hv_pmos w=20u l=4u ng=2
+XPC1 fc   fc   vcc vcc sg13_hv_pmos w=20u l=4u ng=2 ; 1:1 fold, L for matching
 XPC2 vfn  fc   vcc vcc sg13_hv_pmos w=20u l=4u ng=2
 XNFD vfn  vfn  vss vss sg13_hv_nmos w=64u l=140u ng=32 m=4
 * band complements, shared by both rings
-XBP0 bn0 b0 vddl vddl sg13_hv_pmos w=1u l=0.5u
+XBP0 bn0 b0 vddl vddl sg13_hv_pmos w=1u l=0.5u  ; static: minimum devices
 XBN0 bn0 b0 vss  vss  sg13_hv_nmos w=0.5u l=0.5u
 XBP1 bn1 b1 vddl vddl sg13_hv_pmos w=1u l=0.5u
 XBN1 bn1 b1 vss  vss  sg13_hv_nmos w=0.5u l=0.5u

@@ -9,12 +9,9 @@ module dac_code (
   output logic [15:0] dac_r
 );
 
-  // seven thermometer lines above the nine binary bits
-  function automatic logic [15:0] split(input logic [11:0] word);
-    logic [6:0] therm;
-    for (int k = 0; k < 7; k++) therm[k] = (word[11:9] > 3'(k));
-    return {therm, word[8:0]};
-  endfunction
+  logic [15:0] lines_m, lines_r;
+  dac_split u_m (.word(fine_m), .lines(lines_m));
+  dac_split u_r (.word(fine_r), .lines(lines_r));
 
   // every line of both words moves on one clock edge
   always_ff @(posedge clk or negedge rst_n)
@@ -22,8 +19,8 @@ module dac_code (
       dac_m <= '0;
       dac_r <= '0;
     end else begin
-      dac_m <= split(fine_m);
-      dac_r <= split(fine_r);
+      dac_m <= lines_m;
+      dac_r <= lines_r;
     end
 
 endmodule
