@@ -38,6 +38,7 @@ class Bench:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.cpu = 0.0
         self._bias_ns = None
+        self.plain_failed = False
         self.started = time.time()
         self.provenance()
 
@@ -95,13 +96,19 @@ class Bench:
                 sys.exit(f"{self.name}: the bias operating point gave {len(self._bias_ns)} nodes; see bias_op.log")
         return self._bias_ns
 
-    def nodesets(self, body):
-        """.nodeset lines for each bias cell in a deck: a bias instance (Xname ... bias) or the
+    @staticmethod
+    def bias_paths(body):
+        """Each bias cell's instance path in a deck: a bias instance (Xname ... bias) or the
         analog top's (Xname ... chetrack_analog, whose bias is Xbias)."""
         paths = []
         joined = re.sub(r"\n\+", " ", body)
         for inst, sub in re.findall(r"(?im)^(X\S+)\s[^\n]*?\s(bias|chetrack_analog)\s*$", joined):
             paths.append(inst.lower() + (".xbias" if sub.lower() == "chetrack_analog" else ""))
+        return paths
+
+    def nodesets(self, body):
+        """.nodeset lines for each bias cell in a deck."""
+        paths = self.bias_paths(body)
         if not paths:
             return ""
         ns = self.bias_nodesets()
@@ -155,12 +162,31 @@ class Bench:
                 (shunt, False, shunt), (shunt_gmin, False, shunt_gmin), ("", False, ""),
                 (".option noopiter\n", False, ".option noopiter\n")]
 
+    def plain_start(self, name, static):
+        """ngspice's own operating point with no nodesets and no options, the cheapest start:
+        accepted only where every bias node lies within 50 mV of the bias cell's own solution.
+        Nodesets on the whole top's 945 named nodes made each Newton iteration of the operating
+        point about ten times dearer (55 s against 3 s for the lock deck at tt, one solution)."""
+        paths = self.bias_paths(static)
+        if not paths:
+            sys.exit(f"{self.name}: {name} has no bias cell to check ngspice's own operating point by")
+        text = self.run(f"{name}_plain", static + "\n.control\nop\nprint all\n.endc\n",
+                        "operating point from ngspice's own start", nodeset=False)
+        err, node = bias_state_error(text, paths, self.bias_nodesets())
+        if err > 0.05:
+            sys.exit(f"{self.name}: ngspice's own operating point left the bias {err:.3g} V off at {node or 'no node'}")
+        return ""
+
     def run_from_op(self, name, body, title=None, timeout=3600, first=None):
-        """(log, start): a transient deck run from a solved operating point, the given start first,
-        then each start of op_tries; a start whose transient fails at its own operating point gives
-        way to the next."""
+        """(log, start): a transient deck run from a solved operating point: ngspice's own start
+        (plain_start) unless it failed before in this bench, the given start, then each start of
+        op_tries; a start whose transient fails at its own operating point gives way to the next."""
         static = self.static(body)
-        tries = [("given", lambda: first)] if first is not None else []
+        tries = []
+        if not self.plain_failed:
+            tries.append(("plain", lambda: self.plain_start(name, static)))
+        if first is not None:
+            tries.append(("given", lambda: first))
         for k, (start, nodeset, keep) in enumerate(self.op_tries(static)):
             tries.append((f"try {k + 1}", lambda start=start, nodeset=nodeset, keep=keep, k=k:
                           keep + self.op_nodesets(f"{name}_op{k}", start + static, nodeset)))
@@ -171,6 +197,7 @@ class Bench:
                 return self.run(name, start + body, title, timeout, nodeset=False), start
             except SystemExit as failed:
                 last = failed
+                self.plain_failed |= label == "plain"
                 print(f"# {name}: start {label} failed")
         raise last
 
@@ -194,6 +221,23 @@ class Bench:
 
     def done(self):
         self.figure("cpu_s", self.cpu, "{:.1f}")
+
+
+def bias_state_error(text, paths, reference):
+    """(volts, node): the bias node furthest from its reference value {node: volts} in a printed
+    operating point (lines `node = value`), over each bias instance path; a node missing from the
+    print counts as infinitely far, and no node at all is an error."""
+    found = {n.lower(): float(v) for n, v in re.findall(r"(?m)^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", text)}
+    if not paths or not reference:
+        raise MeasureError("bias_state_error: no bias instance or no reference node")
+    worst = (-1.0, "")
+    for p in paths:
+        for n, v in reference.items():
+            got = found.get(f"{p}.{n}".lower())
+            err = float("inf") if got is None or got != got else abs(got - v)
+            if err > worst[0]:
+                worst = (err, f"{p}.{n}")
+    return worst
 
 
 def set_params(text, **values):

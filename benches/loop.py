@@ -48,10 +48,10 @@ def free_frequency(t, v, start, stop):
 
 def preset_codes(b):
     """Codes for the main 0.15 % fast of N fref: block runs, then one run of the whole top."""
-    dmap = maps.DacMap(b)
+    dmap = maps.BandMap(b)
     xlo, xhi = dmap.span()
-    xs = list(np.linspace(xlo, xhi, 5))
-    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "cal_rings", tmax=TMAX)
+    xs = list(np.linspace(xlo, xhi, 4))
+    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "cal_rings", tstop="8n", settle=4e-9, tmax=TMAX)
     target = F0 * (1 + PRESET_ALPHA)
     xm = maps.split_for(xs, f_m, target)
     band, wm = dmap.code_for("m", xm)

@@ -48,8 +48,8 @@ Vvcc vcc_pad 0 {vdd}
 Vvddl vddl_pad 0 {vddl}
 Xsup vcc_pad vddl_pad vcc vddl vss vccr vssr supply
 
-* reference from a 50 ohm source off chip, late by dstep from edge kstep on
-Vra ra 0 PULSE(0 {vddl} {t1-50p} 100p 100p {0.5/fref-100p} {1/fref} {kstep})
+* reference through 50 ohm, referred to the chip's vss, late by dstep from edge kstep on
+Vra ra vss PULSE(0 {vddl} {t1-50p} 100p 100p {0.5/fref-100p} {1/fref} {kstep})
 Vrb rb ra PULSE(0 {vddl} {t1-50p+kstep/fref+dstep} 100p 100p {0.5/fref-100p} {1/fref} {ncyc-kstep})
 Rref rb refin 50
 

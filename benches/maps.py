@@ -168,6 +168,43 @@ class DacMap:
             sys.exit(f"no code gives the split {x:.5f}")
         return best[1], best[2]
 
+
+class BandMap:
+    """The main's split x = ilat / (isig + ilat) at each band and fine word, from four operating
+    points of the DAC (bands 0 and 15 at word 0, band 8 at words 0 and 4095), band and word taken
+    as linear. The bench needs only a code near 3.2 GHz, whose frequency the calibration run then
+    reads, so the 45 operating points of DacMap are not spent here (inject, loop and window)."""
+
+    OPS = [(0, 0), (15, 0), (8, 0), (8, 4095)]
+
+    def __init__(self, b):
+        per_code = "\n".join(f"alter Vkidx dc = {k}\nop\necho kidx {k}\nprint i(vsm) i(vlm) i(vsr) i(vlr)"
+                             for k in range(len(self.OPS)))
+        deck = dac_deck(b)
+        body = deck[:deck.index(".control")].replace(bit_sources(dac_ops()), bit_sources(self.OPS))
+        body += ".control\nset numdgt=12\nop\nprint i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)\n" + per_code + "\n.endc\n"
+        text = b.run("band_map", body, "DAC currents at four codes")
+        self.ib = {}
+        for name in ("vbm", "vbr", "vbx", "vbp", "vbo"):
+            found = re.findall(rf"i\({name}\)\s*=\s*([-+0-9.eE]+)", text)
+            if not found:
+                sys.exit(f"{b.name}: the bias current i({name}) was not printed")
+            self.ib[name] = abs(float(found[0]))
+        cur = dac_currents(text, len(self.OPS))
+        split = [lat / (lat + sig) for sig, lat, _, _ in cur]
+        per_band = (split[1] - split[0]) / 15
+        per_word = (split[3] - split[2]) / 4095
+        bands, words = np.arange(16)[:, None], np.arange(4096)[None, :]
+        self.x = {"m": split[0] + per_band * bands + per_word * words}
+        self.lsb = abs(per_word)
+        self.itot = float(np.mean([sig + lat for sig, lat, _, _ in cur]))
+
+    def span(self):
+        return float(self.x["m"].min()), float(self.x["m"].max())
+
+    code_for = DacMap.code_for
+
+
 def tran_runs(points, tstop=TSTOP, extra="", replica=True, name="ring_f", tmax=TMAX):
     """Control lines: one transient a point (isig_m, ilat_m, isig_r, ilat_r), each writing the
     rings' oa outputs to NAME<k>.dat; the frequencies come from their crossings (ring_freqs)."""

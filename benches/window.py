@@ -34,10 +34,10 @@ LOGIC_MW = 0.36
 def codes_for(b):
     """The main on a unary carry of its fine word near 3.2 GHz, the replica 1.5 counts slow, and
     the reference that puts the main at N fref."""
-    dmap = maps.DacMap(b)
+    dmap = maps.BandMap(b)
     xlo, xhi = dmap.span()
-    xs = list(np.linspace(xlo, xhi, 5))
-    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "law", tmax=TMAX)
+    xs = list(np.linspace(xlo, xhi, 4))
+    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "law", tstop="8n", settle=4e-9, tmax=TMAX)
     lnf = maps.pchip(xs, np.log(f_m), dmap.x["m"])              # ln f at every band and word
     slow = math.log(1 + REPLICA_COUNTS * 16 / (N * 8 * WIN8))
     best = None

@@ -7,8 +7,8 @@ Vvcc vcc_pad 0 {vdd}
 Vvddl vddl_pad 0 {vddl}
 Xsup vcc_pad vddl_pad vcc vddl vss vccr vssr supply
 
-* reference from a 50 ohm source off chip
-Vra ra 0 PULSE(0 {vddl} {t1-50p} 100p 100p {0.5/fref-100p} {1/fref})
+* reference through 50 ohm, referred to the chip's vss
+Vra ra vss PULSE(0 {vddl} {t1-50p} 100p 100p {0.5/fref-100p} {1/fref})
 Rref ra refin 50
 
 * the logic: ref_clk from the reference buffer, div_clk from the prescaler
