@@ -16,6 +16,7 @@ import time
 from measure import MeasureError, measures  # noqa: F401
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+POWER_UP = object()             # the start of op_tries solved by Bench.power_up
 TOP = os.path.join(ROOT, "top", "chetrack_analog.sp")
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open|no such vector|is not a valid|Undefined parameter|too few parameters",
@@ -149,16 +150,19 @@ class Bench:
 
     def op_tries(self, static):
         """(start, bias nodesets, what the transient keeps) of each start tried for an operating
-        point. The whole top's operating point follows a chaotic path through ngspice's fallbacks:
-        a start that fails from the bias's own solution may converge with a larger gmin or from
-        ngspice's own start, and a start that needed options keeps them in the transient."""
+        point, after ngspice's own (plain_start). The whole top's operating point follows a chaotic
+        path through ngspice's fallbacks: a start that fails from the bias's own solution may
+        converge with a larger gmin or from ngspice's own start, and a start that needed options
+        keeps them in the transient. The power-up comes first: at fast it converged where every
+        other start failed."""
         larger_gmin = ".option gmin=1e-10 itl1=500\n"
         # At fast the whole top with the sink DAC went to NaN from every other start: 1 nS on every
         # node (about 0.5 nA at a fine bit's tail, 0.2 LSB of bit 0, none of a code step's span),
         # and for some decks a gmin of 1 nS as well, kept in the transient.
         shunt = ".option rshunt=1e9\n"
         shunt_gmin = ".option rshunt=1e9 gmin=1e-9\n"
-        return [(self.nodesets(static), True, ""), (larger_gmin + self.nodesets(static), False, larger_gmin),
+        return [(POWER_UP, False, ""), (self.nodesets(static), True, ""),
+                (larger_gmin + self.nodesets(static), False, larger_gmin),
                 (shunt, False, shunt), (shunt_gmin, False, shunt_gmin), ("", False, ""),
                 (".option noopiter\n", False, ".option noopiter\n")]
 
@@ -185,9 +189,13 @@ class Bench:
         tries = []
         if not self.plain_failed:
             tries.append(("plain", lambda: self.plain_start(name, static)))
-        if first is not None:
+        if first is not None and not (first == "" and tries):
             tries.append(("given", lambda: first))
         for k, (start, nodeset, keep) in enumerate(self.op_tries(static)):
+            if start is POWER_UP:
+                tries.append((f"try {k + 1}", lambda k=k: self.op_nodesets(
+                    f"{name}_op{k}", self.power_up(f"{name}_up{k}", static) + static, False)))
+                continue
             tries.append((f"try {k + 1}", lambda start=start, nodeset=nodeset, keep=keep, k=k:
                           keep + self.op_nodesets(f"{name}_op{k}", start + static, nodeset)))
         last = None
@@ -200,6 +208,22 @@ class Bench:
                 self.plain_failed |= label == "plain"
                 print(f"# {name}: start {label} failed")
         raise last
+
+    def power_up(self, name, static):
+        """.nodeset lines from a power-up: ngspice's transient operating point (optran) alone, 2 us
+        in 10 ns steps from every node at zero, long enough for the bias to start and settle,
+        with steps too long for the rings to keep oscillating; accepted only with the bias within
+        50 mV of the bias cell's own solution. At fast the whole top failed every other start."""
+        paths = self.bias_paths(static)
+        if not paths:
+            sys.exit(f"{self.name}: {name} has no bias cell to check the power-up by")
+        text = self.run(name, static + "\n.control\noptran 0 0 0 10n 2u 0\nop\nprint all\n.endc\n",
+                        "operating point by power-up", nodeset=False)
+        err, node = bias_state_error(text, paths, self.bias_nodesets())
+        if err > 0.05:
+            sys.exit(f"{self.name}: the power-up left the bias {err:.3g} V off at {node}")
+        found = re.findall(r"(?m)^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", text)
+        return "\n".join(f".nodeset v({n})={v}" for n, v in found) + "\n"
 
     def op_nodesets(self, name, body, nodeset=True):
         """.nodeset lines from the deck's operating point: a transient started from it converges

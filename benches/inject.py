@@ -72,7 +72,7 @@ def calibrate(b):
     dmap = maps.BandMap(b)
     xlo, xhi = dmap.span()
     xs = list(np.linspace(xlo, xhi, 4))
-    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "law", tstop="8n", settle=4e-9, tmax=TMAX)
+    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "law", tmax=TMAX)
     band, word = dmap.code_for("m", maps.split_for(xs, f_m, F0))
 
     # The reference is held low: each of its edges moves the ring's phase by up to about 0.6 ps,

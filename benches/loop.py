@@ -51,7 +51,7 @@ def preset_codes(b):
     dmap = maps.BandMap(b)
     xlo, xhi = dmap.span()
     xs = list(np.linspace(xlo, xhi, 4))
-    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "cal_rings", tstop="8n", settle=4e-9, tmax=TMAX)
+    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "cal_rings", tmax=TMAX)
     target = F0 * (1 + PRESET_ALPHA)
     xm = maps.split_for(xs, f_m, target)
     band, wm = dmap.code_for("m", xm)

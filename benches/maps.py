@@ -29,8 +29,7 @@ LINES = [f"b{j}" for j in range(4)] + [f"{r}{j}" for r in "mr" for j in range(9)
     [f"{r}t{k}" for r in "mr" for k in range(1, 8)]
 BITS = ("b0 b1 b2 b3", " ".join([f"m{j}" for j in range(9)] + [f"mt{k}" for k in range(1, 8)]),
         " ".join([f"r{j}" for j in range(9)] + [f"rt{k}" for k in range(1, 8)]))
-TSTOP, T_SETTLE, T_SETTLE_S = "11n", "5n", 5e-9   # each point: 5 ns to settle, 6 ns measured
-# (the ring is within 0.3% of its final frequency 3 ns after it starts, within 0.01% after 12 ns)
+TSTOP, T_SETTLE, T_SETTLE_S = "8n", "4n", 4e-9     # each point: 4 ns to settle, 4 ns measured
 TMAX = "6p"   # 50 steps a cycle at 3.2 GHz (tool notes: frequency)
 
 

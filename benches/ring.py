@@ -27,7 +27,7 @@ NPOINTS = 9
 SAMPLE_POINTS = 7              # a mismatch sample gives the DAC's steps, for which seven splits serve
 DRIFT_STEP = 25.0              # C, towards the inside of -40 to 125 C
 PUSH_STEP = 0.05               # V at the package pin
-FIX_STOP, FIX_FROM = "18n", 12e-9   # the ring's frequency is within 0.01 % of its final value from 12 ns
+FIX_STOP, FIX_FROM = "14n", 8e-9    # differences of runs started alike: settled enough from 8 ns
 
 
 def main():

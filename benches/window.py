@@ -22,10 +22,10 @@ import stress  # noqa: E402
 N = 32
 TMAX = "12.5p"
 T1 = 1e-9
-WIN8, SETTLE, TRACK_AT, PW = 1, 4, 10, 0
+WIN8, SETTLE, TRACK_AT, PW = 1, 4, 9, 0
 REPLICA_COUNTS = -1.5           # the replica's preset, in counts of the window
-NEDGES = 34                     # to five edges after the step's load strobe
-BEFORE = range(6, 11)           # locked, before the track-now strobe
+NEDGES = 33                     # to five edges after the step's load strobe
+BEFORE = range(5, 10)           # locked, before the track-now strobe
 # chetrack_ctrl synthesises to about 2,300 generic cells with about 400 flip-flops: at 100 MHz
 # and 1.2 V, 1.5 fF a cell at activity 0.5 gives 0.25 mW and 2 fF of clock pin a flip-flop 0.11 mW
 LOGIC_MW = 0.36
@@ -37,7 +37,7 @@ def codes_for(b):
     dmap = maps.BandMap(b)
     xlo, xhi = dmap.span()
     xs = list(np.linspace(xlo, xhi, 4))
-    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "law", tstop="8n", settle=4e-9, tmax=TMAX)
+    f_m, _, _ = maps.ring_freqs(b, dmap, xs, "law", tmax=TMAX)
     lnf = maps.pchip(xs, np.log(f_m), dmap.x["m"])              # ln f at every band and word
     slow = math.log(1 + REPLICA_COUNTS * 16 / (N * 8 * WIN8))
     best = None

@@ -28,7 +28,7 @@
   `define SETTLE 4
 `endif
 `ifndef TRACK_AT
-  `define TRACK_AT 10
+  `define TRACK_AT 9
 `endif
 `ifndef PW
   `define PW 2
@@ -40,7 +40,7 @@ module window_ctrl (
   output logic [35:0] dout_code     // {band[3:0], dac_m[15:0], dac_r[15:0]}
 );
 
-  localparam int LIVE_AT = 10;
+  localparam int LIVE_AT = 9;
   localparam logic [3:0] A_CTRL = 4'd0, A_MANUAL = 4'd1, A_OFFSET = 4'd2, A_POWER = 4'd3, A_TEST = 4'd4;
   localparam logic [31:0] W_CTRL   = {23'd0, 1'b1, 2'd0, 6'(`N)};
   localparam logic [31:0] W_MANUAL = {12'(`PRESET_FINE_R), 12'(`PRESET_FINE_M), 4'(`PRESET_BAND), 3'd0, 1'b1};

@@ -22,10 +22,14 @@ actrl [div_d ref_d]
 
 * the logic's output drivers: inverters from the chip's rails, fed inverted; ld stays open, since
 * the DAC takes no strobe. The bridges' levels are carried onto the chip's vss, since the chip
-* rides on its package: referred to node 0, their first step threw vss 0.69 V down.
+* rides on its package: referred to node 0, their first step threw vss 0.69 V down. A bridge
+* steps in zero time, so each driver's input comes through a logic cell's output and wire.
 .subckt drv a y vddl vss
-XMp y a vddl vddl sg13_lv_pmos w=2u l=0.13u
-XMn y a vss vss sg13_lv_nmos w=1u l=0.13u
+Rs a g 1k                                          ; logic cell's output resistance
+Cw g vss 20f                                       ; its wire (estimate)
+XMp y g vddl vddl sg13_lv_pmos w=2u l=0.13u
+XMn y g vss vss sg13_lv_nmos w=1u l=0.13u
+Cy y vss 20f                                       ; the line's wire (estimate)
 .ends drv
 adrv [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d mt7_d mt6_d mt5_d mt4_d mt3_d mt2_d mt1_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d rt7_d rt6_d rt5_d rt4_d rt3_d rt2_d rt1_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d]
 + [en_bias_a en_main_a en_rep_a en_mux_a sel_a en_pre_a en_out_a inj_en_a pw1_a pw0_a win_a mt7_a mt6_a mt5_a mt4_a mt3_a mt2_a mt1_a m8_a m7_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a rt7_a rt6_a rt5_a rt4_a rt3_a rt2_a rt1_a r8_a r7_a r6_a r5_a r4_a r3_a r2_a r1_a r0_a] dac_out

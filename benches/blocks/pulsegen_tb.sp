@@ -9,15 +9,22 @@ Vvcc  vcc_pad  0 {vdd}
 Vvddl vddl_pad 0 {vddl}
 Xsup  vcc_pad vddl_pad vcc vddl vss vccr vssr supply
 
-* reference through 50 ohm and refbuf, one width code a period, then en low
-Vrs  rs   vss pulse(0 {vddl} 1n 200p 200p 4.8n 10n)
+* reference through 50 ohm with the lock deck's 100 ps edges, one width code a period, then en low
+Vrs  rs   vss pulse(0 {vddl} 1n 100p 100p 4.9n 10n)
 Rrs  rs   refin 50
-Xref vddl vss vddl refin ref refbuf
+Vmr  vddl vddl_ref 0
+Xref vddl_ref vss vddl_ref refin ref refbuf
 Cwref ref vss 20f ; wire estimate as in the top
-Ven  en   vss pwl(0 {vddl} 37n {vddl} 37.02n 0)
-Vp0  pw0  vss pwl(0 0 7n 0 7.02n {vddl} 17n {vddl} 17.02n 0 27n 0 27.02n {vddl})
-Vp1  pw1  vss pwl(0 0 17n 0 17.02n {vddl})
-XPG  vddl vss ref en pw0 pw1 inj pulsegen
+
+* controls as logic outputs through 1 k
+Ven  ens  vss pwl(0 {vddl} 37n {vddl} 37.02n 0)
+Rden ens  en 1k
+Vp0  pw0s vss pwl(0 0 7n 0 7.02n {vddl} 17n {vddl} 17.02n 0 27n 0 27.02n {vddl})
+Rdp0 pw0s pw0 1k
+Vp1  pw1s vss pwl(0 0 17n 0 17.02n {vddl})
+Rdp1 pw1s pw1 1k
+Vmp  vddl vddl_pg 0
+XPG  vddl_pg vss ref en pw0 pw1 inj pulsegen
 Cwinj inj vss 3f ; wire estimate as in the top
 
 * load: the main ring near 3.2 GHz
@@ -37,34 +44,51 @@ Cb2 obn vss 26f
 set num_threads=1
 tran 1p 60n 0 2p
 let vi = v(inj) - v(vss)
+let vr = v(ref) - v(vss)
+let vin = v(refin) - v(vss)
 let h = 0.5*(v(vddl)[0] - v(vss)[0])
 let lo = 0.4*h
 let hi = 1.6*h
-meas tran w0 trig vi val=$&h td=0n rise=1 targ vi val=$&h td=0n fall=1
-meas tran tr0 trig vi val=$&lo td=0n rise=1 targ vi val=$&hi td=0n rise=1
-meas tran tf0 trig vi val=$&hi td=0n fall=1 targ vi val=$&lo td=0n fall=1
-meas tran w1 trig vi val=$&h td=10n rise=1 targ vi val=$&h td=10n fall=1
-meas tran tr1 trig vi val=$&lo td=10n rise=1 targ vi val=$&hi td=10n rise=1
-meas tran tf1 trig vi val=$&hi td=10n fall=1 targ vi val=$&lo td=10n fall=1
-meas tran w2 trig vi val=$&h td=20n rise=1 targ vi val=$&h td=20n fall=1
-meas tran tr2 trig vi val=$&lo td=20n rise=1 targ vi val=$&hi td=20n rise=1
-meas tran tf2 trig vi val=$&hi td=20n fall=1 targ vi val=$&lo td=20n fall=1
-meas tran w3 trig vi val=$&h td=30n rise=1 targ vi val=$&h td=30n fall=1
-meas tran tr3 trig vi val=$&lo td=30n rise=1 targ vi val=$&hi td=30n rise=1
-meas tran tf3 trig vi val=$&hi td=30n fall=1 targ vi val=$&lo td=30n fall=1
-meas tran peak max vi from=1n to=2n
+
+* width, edges and delays, one code a period
+let k = 0
+while k < 4
+  let td = k*10n
+  meas tran w trig vi val=$&h td=$&td rise=1 targ vi val=$&h td=$&td fall=1
+  meas tran tr trig vi val=$&lo td=$&td rise=1 targ vi val=$&hi td=$&td rise=1
+  meas tran tf trig vi val=$&hi td=$&td fall=1 targ vi val=$&lo td=$&td fall=1
+  meas tran dr trig vr val=$&h td=$&td rise=1 targ vi val=$&h td=$&td rise=1
+  meas tran di trig vin val=$&h td=$&td rise=1 targ vi val=$&h td=$&td rise=1
+  let pw_ps = w*1e12
+  let rise_ps = tr*1e12
+  let fall_ps = tf*1e12
+  let ref_inj_ps = dr*1e12
+  let refin_inj_ps = di*1e12
+  echo "pw$&k: width_ps = $&pw_ps rise_ps = $&rise_ps fall_ps = $&fall_ps ref_to_inj_ps = $&ref_inj_ps refin_to_inj_ps = $&refin_inj_ps"
+  let k = k + 1
+end
+
+* power of each block over the first three periods
+meas tran iref avg i(Vmr) from=1n to=31n
+meas tran ipg avg i(Vmp) from=1n to=31n
+let refbuf_mw = iref*v(vddl)[0]*1e3
+let pulsegen_mw = ipg*v(vddl)[0]*1e3
+echo "refbuf_mw = $&refbuf_mw"
+echo "pulsegen_mw = $&pulsegen_mw"
+
+* every lv node against vss while en is high
+* The limits are vddl - 1.32 V and vss + 1.32 V, because every lv device has a terminal on a rail.
+foreach node refin xref.x1 xref.s1 xref.x2 xref.x3 ref xpg.rn xpg.x1 xpg.a xpg.m xpg.b0 xpg.b1 xpg.db xpg.pn xpg.x2 inj xmain.injb
+  let vn = v($node) - v(vss)
+  meas tran top max vn from=0.5n to=37n
+  meas tran bottom min vn from=0.5n to=37n
+  echo "node $node max_v = $&top min_v = $&bottom"
+end
+meas tran rail_top max v(vddl)-v(vss) from=0.5n to=37n
+meas tran rail_bottom min v(vddl)-v(vss) from=0.5n to=37n
+echo "vddl max_v = $&rail_top min_v = $&rail_bottom"
+
 meas tran voff max vi from=37.5n to=60n
-let pw0_ps = w0*1e12
-let pw1_ps = w1*1e12
-let pw2_ps = w2*1e12
-let pw3_ps = w3*1e12
-let edge_ps = max(max(max(tr0,tf0),max(tr1,tf1)),max(max(tr2,tf2),max(tr3,tf3)))*1e12
-echo "pw0_ps = $&pw0_ps"
-echo "pw1_ps = $&pw1_ps"
-echo "pw2_ps = $&pw2_ps"
-echo "pw3_ps = $&pw3_ps"
-echo "edge_ps = $&edge_ps"
-echo "peak_v = $&peak"
 echo "inj_off_max_v = $&voff"
 .endc
 

@@ -331,3 +331,23 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   1 nS on every node (.option rshunt=1e9) and that with a gmin of 1 nS, and the window bench's
   calibration with the replica at the main's word, with which the first converged where the
   replica's own word did not. The cause of the NaN is not found.
+- **Nodesets on every named node made the whole top's operating point dear.** The lock deck at tt
+  took 1174 Newton iterations and 55 s from the calibration's nodesets (945 nodes, about 45 ms an
+  iteration), and 546 iterations and 3 s from ngspice's own start, to the same solution within
+  0.1 uV at the bias (a hand run of the lock deck cut to its operating point). Fix: every
+  transistor deck first tries ngspice's own start, accepted where every bias node lies within
+  50 mV of the bias cell's own solution (common.bias_state_error, with its tests); a bench whose
+  own start failed once goes straight to the others.
+- **Referred to the chip's vss, refin stopped every start at fast.** With the reference source's
+  return moved from node 0 to vss (2 mV apart at DC) the lock bench's calibration deck found no
+  operating point from any of its seven starts (trouble at the bias's Q1), and with the bias's
+  nodes held by .ic it failed too. ngspice's pseudo-transient operating point (optran, 2 us in
+  10 ns steps from every node at zero) powers the top up: the bias starts and settles, the rings
+  stop oscillating in the long steps, and Newton from that state converged in 646 iterations with
+  the bias within 2.1 mV of its own solution. Fix: the power-up is the first start after
+  ngspice's own (common.Bench.power_up), checked against the bias as above.
+- **The window bench's logic lines went 0.6 V past the rails** (stress_window 60 / 48 / 81 / 47).
+  The logic's dac_bridge steps in zero time whatever its t_rise (seen in a hand run: 1.2 V to 0
+  between two time points 0.01 ps apart), and each bench driver's output kicked through its
+  gate-drain capacitance. Fix: each driver's input comes through 1 k and 20 fF, a logic cell's
+  output and its wire; the loop deck's drivers already had 50 ps edges and read 49 mV past vss.
