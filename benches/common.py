@@ -115,8 +115,10 @@ class Bench:
         ns = self.bias_nodesets()
         return "\n".join(f".nodeset v({p}.{n})={v:.9g}" for p in paths for n, v in ns.items()) + "\n"
 
-    def run(self, name, body, title=None, timeout=3600, nodeset=True, netlist=None):
-        """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error."""
+    def run(self, name, body, title=None, timeout=3600, nodeset=True, netlist=None, power_up=False):
+        """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error, and
+        on an operating point that ngspice's own fallback took from a pseudo-transient (optran)
+        unless the deck asks for one: that state need not be a DC solution."""
         if nodeset:
             body = self.nodesets(body) + body
         path = self.deck(name, body, title, netlist)
@@ -138,6 +140,8 @@ class Bench:
         self.time_reversals = len(re.findall(r"Error: time reversal .* in Icarus Shim VPI", text))
         text_checked = re.sub(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!", "", text)
         bad = [line for line in text_checked.split("\n") if ERRORS.search(line)]
+        if not power_up:
+            bad += [line for line in text_checked.split("\n") if "Transient op finished" in line]
         if done.returncode or bad:
             sys.exit(f"{self.name}: ngspice failed on {name} (exit {done.returncode}): "
                      + "; ".join(bad[:3]) + f"; see {log}")
@@ -218,7 +222,7 @@ class Bench:
         if not paths:
             sys.exit(f"{self.name}: {name} has no bias cell to check the power-up by")
         text = self.run(name, static + "\n.control\noptran 0 0 0 10n 2u 0\nop\nprint all\n.endc\n",
-                        "operating point by power-up", nodeset=False)
+                        "operating point by power-up", nodeset=False, power_up=True)
         err, node = bias_state_error(text, paths, self.bias_nodesets())
         if err > 0.05:
             sys.exit(f"{self.name}: the power-up left the bias {err:.3g} V off at {node}")

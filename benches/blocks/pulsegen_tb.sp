@@ -84,8 +84,9 @@ foreach node refin xref.x1 xref.s1 xref.x2 xref.x3 ref xpg.rn xpg.x1 xpg.a xpg.m
   meas tran bottom min vn from=0.5n to=37n
   echo "node $node max_v = $&top min_v = $&bottom"
 end
-meas tran rail_top max v(vddl)-v(vss) from=0.5n to=37n
-meas tran rail_bottom min v(vddl)-v(vss) from=0.5n to=37n
+let rail = v(vddl) - v(vss)
+meas tran rail_top max rail from=0.5n to=37n
+meas tran rail_bottom min rail from=0.5n to=37n
 echo "vddl max_v = $&rail_top min_v = $&rail_bottom"
 
 meas tran voff max vi from=37.5n to=60n
