@@ -37,7 +37,7 @@
 module window_ctrl (
   input  logic [1:0]  din,          // {div_clk, ref_clk}
   output logic [11:0] dout_ctrl,    // {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw[1:0], win, ld}
-  output logic [35:0] dout_code     // {band[3:0], dac_m[15:0], dac_r[15:0]}
+  output logic [31:0] dout_code     // {dac_m[15:0], dac_r[15:0]}; the band is the bench's
 );
 
   localparam int LIVE_AT = 9;
@@ -102,7 +102,7 @@ module window_ctrl (
   dac_split u_pm (.word(12'(`PRESET_FINE_M)), .lines(preset_m));
   dac_split u_pr (.word(12'(`PRESET_FINE_R)), .lines(preset_r));
 
-  assign dout_code = live ? {band, dac_m, dac_r} : {4'(`PRESET_BAND), preset_m, preset_r};
+  assign dout_code = live ? {dac_m, dac_r} : {preset_m, preset_r};
 
   // the logic's count, into the ngspice log
   logic [15:0] cnt_q = 16'd0;
@@ -124,6 +124,6 @@ module window_ctrl (
   end
 
   logic unused;
-  assign unused = ^rdata;
+  assign unused = ^rdata ^ ^band;
 
 endmodule

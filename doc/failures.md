@@ -351,3 +351,16 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   between two time points 0.01 ps apart), and each bench driver's output kicked through its
   gate-drain capacitance. Fix: each driver's input comes through 1 k and 20 fF, a logic cell's
   output and its wire; the loop deck's drivers already had 50 ps edges and read 49 mV past vss.
+- **The powered-down replica's steering tails floated to 1.34 V** (stress_window at tt: xrep.xma0
+  and xmb0, source to bulk, at the power-up). With its tail off the node it0 sat at 1.12 V at tt,
+  held only by leakage, and the power-up's first edges lifted it 0.22 V further. Fix: a weak hv
+  pull-down on each tail node, gated by the ring's own enable complement: it0 sits at 0.71 to 0.75 V
+  while off (tt, fast, slow, hand runs of the ring alone), for 14 to 24 uA more from vcc; the
+  running ring is unchanged.
+- **The window run's main ran one unary unit off its preset** (the cause of its missed lock at slow,
+  lock spread 224 ps, and of the static phase at the other corners). ngspice's Verilator shim
+  (vlnggen, d_cosim) passed the logic's 36-bit code vector with its top five bits wrong: the band
+  bits and mt7, which read 1 for every preset word tried (3071 and 3583, in a probe deck of the
+  logic alone, against the same module under Icarus). At slow the main ran 0.40 % below its
+  calibration. Fix: the code vector carries the two fine words alone (32 bits, read right in the
+  same probe); the band comes from the bench's ties, as the logic holds it long before a window.
