@@ -163,7 +163,6 @@ XRc0  sc0 vss  vss rppd w=1u l=4u m=3
 XMit0 it0 gi   st0 vss sg13_hv_nmos w=10u l=0.5u m=3      ; steered half, equal to it
 XRt0  st0 vss  vss rppd w=1u l=4u m=3
 XMa0  ea0 inj  it0 vss sg13_lv_nmos w=4u l=0.13u          ; steering pair at vddl levels
-XMz0  it0 enb  vss vss sg13_hv_nmos w=0.45u l=8u          ; holds it0 low when off
 XMb0  eb0 injb it0 vss sg13_lv_nmos w=4u l=0.13u
 XQa0  o0p vb   ea0 vss npn13G2 Nx=1                       ; cascodes keep vcc off the lv drains
 XQb0  o0n vb   eb0 vss npn13G2 Nx=1
@@ -178,7 +177,6 @@ XRc1  sc1 vss  vss rppd w=1u l=4u m=3
 XMit1 it1 gi   st1 vss sg13_hv_nmos w=10u l=0.5u m=3      ; steered half, equal to it
 XRt1  st1 vss  vss rppd w=1u l=4u m=3
 XMa1  ea1 inj  it1 vss sg13_lv_nmos w=4u l=0.13u          ; steering pair at vddl levels
-XMz1  it1 enb  vss vss sg13_hv_nmos w=0.45u l=8u          ; holds it1 low when off
 XMb1  eb1 injb it1 vss sg13_lv_nmos w=4u l=0.13u
 XQa1  o1p vb   ea1 vss npn13G2 Nx=1                       ; cascodes keep vcc off the lv drains
 XQb1  o1n vb   eb1 vss npn13G2 Nx=1

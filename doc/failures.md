@@ -351,12 +351,15 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   between two time points 0.01 ps apart), and each bench driver's output kicked through its
   gate-drain capacitance. Fix: each driver's input comes through 1 k and 20 fF, a logic cell's
   output and its wire; the loop deck's drivers already had 50 ps edges and read 49 mV past vss.
-- **The powered-down replica's steering tails floated to 1.34 V** (stress_window at tt: xrep.xma0
-  and xmb0, source to bulk, at the power-up). With its tail off the node it0 sat at 1.12 V at tt,
-  held only by leakage, and the power-up's first edges lifted it 0.22 V further. Fix: a weak hv
-  pull-down on each tail node, gated by the ring's own enable complement: it0 sits at 0.71 to 0.75 V
-  while off (tt, fast, slow, hand runs of the ring alone), for 14 to 24 uA more from vcc; the
-  running ring is unchanged.
+- **The powered-down replica's steering tails float to 1.34 V** (stress_window at tt: xrep.xma0
+  and xmb0, source to bulk, at the power-up). With its tail off the node it0 sits at 1.12 V at tt,
+  held only by leakage, and the power-up's first edges lift it 0.22 V further. Tried: a weak hv
+  pull-down on each tail node, gated by the ring's own enable complement, which held it0 at 0.71 to
+  0.75 V while off (hand runs of the ring alone at tt, fast and slow) and cut stress_window at tt
+  to the reference buffer's two devices; but with it the whole top's operating point at fast failed
+  from every start in the CI run of commit 1a9a617 (Newton from the power-up's state stopped on a
+  singular matrix at an off device's internal node), and without it the same start converged in
+  6 s. Reverted; the tails stay listed (stress_window).
 - **The window run's main ran one unary unit off its preset** (the cause of its missed lock at slow,
   lock spread 224 ps, and of the static phase at the other corners). ngspice's Verilator shim
   (vlnggen, d_cosim) passed the logic's 36-bit code vector with its top five bits wrong: the band
