@@ -26,33 +26,33 @@ bias stop in the model's temperature limiting function at some codes and corners
 
 ## Loop figures
 
-From the CI run of commit 11ad4e5, the sign-off benches at each corner (schematic).
+From the CI run of commit 2acba76, the sign-off benches at each corner (schematic).
 
 | row | limit | tt / slow / fast / cold |
 |---|---|---|
 | range_low: lowest frequency (GHz) | <= 2.0 | 1.724 / 1.574 / 1.903 / 1.622 |
-| range_high: highest frequency (GHz) | >= 3.2 | 4.377 / 3.873 / 4.845 / 3.937 |
+| range_high: highest frequency (GHz) | >= 3.2 | 4.377 / 3.872 / 4.845 / 3.937 |
 | band_overlap (%) | >= 0.5 | 10.91 / 10.53 / 11.1 / 10.49 |
-| fine_lsb (%) | <= 0.02 | 0.00724 / 0.007702 / 0.007911 / 0.007406 |
-| drift at a fixed code (ppm/C) | <= 150 | 115.4 / 393.5 / 40.73 / 132.3 |
-| pushing at a fixed code (ppm/mV) | <= 10 | 1.083 / 1.231 / 5.045 / 2.897 |
+| fine_lsb (%) | <= 0.02 | 0.00724 / 0.007703 / 0.007911 / 0.007406 |
+| drift at a fixed code (ppm/C) | <= 150 | 115.6 / 393.4 / 40.85 / 132.5 |
+| pushing at a fixed code (ppm/mV) | <= 10 | 1.047 / 1.241 / 5.052 / 2.861 |
 | lock_range at N = 32 (%) | >= 0.6 | 0.8 / 0 / 0.8 / 0.8 |
-| spur at +-0.06 % (dBc) | <= -32 | -33.79 / -34.69 / -29.68 / -33.42 |
-| zero-offset feedthrough (dBc) | budget -45 | -48.93 / -48.59 / -46.89 / -43.8 |
-| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -38.85 / -39.53 / -37.93 / -37.09 |
-| replica_pull, odd part at +-0.03 and +-0.1 % (ppm) | <= 50 | 66.8 / 7.573 / 33.83 / 9.227 |
-| preset offset of the lock run (%) | 0.15 | 0.148 / 0.1505 / 0.1517 / 0.1495 |
+| spur at +-0.06 % (dBc) | <= -32 | -32.84 / -34.69 / -30.31 / -33.44 |
+| zero-offset feedthrough (dBc) | budget -45 | -51.12 / -48.52 / -52.73 / -43.85 |
+| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -39.31 / -39.54 / -38.98 / -37.12 |
+| replica_pull, odd part at +-0.03 and +-0.1 % (ppm) | <= 50 | 45.86 / 8.671 / 35.73 / 4.44 |
+| preset offset of the lock run (%) | 0.15 | 0.16 / 0.1544 / 0.1473 / 0.1494 |
 | lock: settle_cycles after the quarter-period step | <= 15 | 2 / 4 / 2 / 2 |
 | lock_hold (cycles) | >= 20 | 33 / 31 / 33 / 33 |
-| out_swing into 100 fF (mV) | >= 300 | 485.4 / 447.4 / 450.1 / 426.3 |
-| stress, lock run (devices) | 0 | 0 / 0 / 27 / 0 |
-| window_disturb (ps) | <= 2 | 11.93 / 816.6 / 15.99 / 183.4 |
+| out_swing into 100 fF (mV) | >= 300 | 420.4 / 421.3 / 425.6 / 378.8 |
+| stress, lock run (devices) | 0 | 0 / 0 / 12 / 0 |
+| window_disturb (ps) | <= 2 | 8.717 / 4.872 / 14.65 / 10.74 |
 | fll_count, 8-cycle TEST window (counts) | 0 | 0 / 0 / 0 / 0 |
 | fll_sign | 1 | 1 / 1 / 1 / 1 |
-| stress_window (devices) | 0 | 60 / 48 / 81 / 47 |
-| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 31.98 / 30.87 / 33.93 / 23.6 |
-| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.008902, 0.01076, 0.00917, 0.01226, 0.008883 |
-| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.000751, 0.002067, 0.001649, 0.002536, 0.001328 |
+| stress_window (devices) | 0 | 6 / 0 / 16 / 0 |
+| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 31.97 / 30.87 / 33.91 / 23.6 |
+| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.008901, 0.01076, 0.00917, 0.01226, 0.008884 |
+| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.000751, 0.002067, 0.001649, 0.002536, 0.001329 |
 
 ## Registers
 

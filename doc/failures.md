@@ -332,9 +332,10 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   calibration with the replica at the main's word, with which the first converged where the
   replica's own word did not. The cause of the NaN is not found.
 - **Nodesets on every named node made the whole top's operating point dear.** The lock deck at tt
-  took 1174 Newton iterations and 55 s from the calibration's nodesets (945 nodes, about 45 ms an
-  iteration), and 546 iterations and 3 s from ngspice's own start, to the same solution within
-  0.1 uV at the bias (a hand run of the lock deck cut to its operating point). Fix: every
+  took 1174 Newton iterations and 55 s from its calibration's start (nodesets on 945 nodes and a
+  gmin of 1e-10, about 45 ms an iteration), and 546 iterations and 3 s from ngspice's own start, to
+  the same solution within 0.1 uV at the bias (a hand run of the lock deck cut to its operating
+  point). Fix: every
   transistor deck first tries ngspice's own start, accepted where every bias node lies within
   50 mV of the bias cell's own solution (common.bias_state_error, with its tests); a bench whose
   own start failed once goes straight to the others.
