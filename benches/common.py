@@ -16,7 +16,6 @@ import time
 from measure import MeasureError, measures  # noqa: F401
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-POWER_UP = object()             # the start of op_tries solved by Bench.power_up
 TOP = os.path.join(ROOT, "top", "chetrack_analog.sp")
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open|no such vector|is not a valid|Undefined parameter|too few parameters",
@@ -157,49 +156,52 @@ class Bench:
         point, after ngspice's own (plain_start). The whole top's operating point follows a chaotic
         path through ngspice's fallbacks: a start that fails from the bias's own solution may
         converge with a larger gmin or from ngspice's own start, and a start that needed options
-        keeps them in the transient. The power-up comes first: at fast it converged where every
-        other start failed."""
+        keeps them in the transient."""
         larger_gmin = ".option gmin=1e-10 itl1=500\n"
         # At fast the whole top with the sink DAC went to NaN from every other start: 1 nS on every
         # node (about 0.5 nA at a fine bit's tail, 0.2 LSB of bit 0, none of a code step's span),
         # and for some decks a gmin of 1 nS as well, kept in the transient.
         shunt = ".option rshunt=1e9\n"
         shunt_gmin = ".option rshunt=1e9 gmin=1e-9\n"
-        return [(POWER_UP, False, ""), (self.nodesets(static), True, ""),
+        return [(self.nodesets(static), True, ""),
                 (larger_gmin + self.nodesets(static), False, larger_gmin),
                 (shunt, False, shunt), (shunt_gmin, False, shunt_gmin), ("", False, ""),
                 (".option noopiter\n", False, ".option noopiter\n")]
 
     def plain_start(self, name, static):
-        """ngspice's own operating point with no nodesets and no options, the cheapest start:
-        accepted only where every bias node lies within 50 mV of the bias cell's own solution.
+        """ngspice's own operating point with no nodesets and no options, the cheapest start.
         Nodesets on the whole top's 945 named nodes made each Newton iteration of the operating
         point about ten times dearer (55 s against 3 s for the lock deck at tt, one solution)."""
-        paths = self.bias_paths(static)
+        self.checked_op(f"{name}_plain", static + "\n.control\nop\nprint all\n.endc\n",
+                        "operating point from ngspice's own start")
+        return ""
+
+    def checked_op(self, name, deck, title, power_up=False):
+        """The log of an operating-point deck, accepted only where every bias node lies within
+        50 mV of the bias cell's own solution."""
+        paths = self.bias_paths(deck)
         if not paths:
-            sys.exit(f"{self.name}: {name} has no bias cell to check ngspice's own operating point by")
-        text = self.run(f"{name}_plain", static + "\n.control\nop\nprint all\n.endc\n",
-                        "operating point from ngspice's own start", nodeset=False)
+            sys.exit(f"{self.name}: {name} has no bias cell to check its operating point by")
+        text = self.run(name, deck, title, nodeset=False, power_up=power_up)
         err, node = bias_state_error(text, paths, self.bias_nodesets())
         if err > 0.05:
-            sys.exit(f"{self.name}: ngspice's own operating point left the bias {err:.3g} V off at {node or 'no node'}")
-        return ""
+            sys.exit(f"{self.name}: {name} left the bias {err:.3g} V off at {node or 'no node'}")
+        return text
 
     def run_from_op(self, name, body, title=None, timeout=3600, first=None):
         """(log, start): a transient deck run from a solved operating point: ngspice's own start
-        (plain_start) unless it failed before in this bench, the given start, then each start of
-        op_tries; a start whose transient fails at its own operating point gives way to the next."""
+        (plain_start) unless it failed before in this bench, the given start, the power-up, then
+        each start of op_tries; a start whose transient fails at its own operating point gives way to the next."""
         static = self.static(body)
         tries = []
         if not self.plain_failed:
             tries.append(("plain", lambda: self.plain_start(name, static)))
         if first is not None and not (first == "" and tries):
             tries.append(("given", lambda: first))
+        # at fast the power-up converged where every other start failed
+        tries.append(("power-up", lambda: self.op_nodesets(f"{name}_op", self.power_up(f"{name}_up", static) + static,
+                                                          False)))
         for k, (start, nodeset, keep) in enumerate(self.op_tries(static)):
-            if start is POWER_UP:
-                tries.append((f"try {k + 1}", lambda k=k: self.op_nodesets(
-                    f"{name}_op{k}", self.power_up(f"{name}_up{k}", static) + static, False)))
-                continue
             tries.append((f"try {k + 1}", lambda start=start, nodeset=nodeset, keep=keep, k=k:
                           keep + self.op_nodesets(f"{name}_op{k}", start + static, nodeset)))
         last = None
@@ -216,28 +218,17 @@ class Bench:
     def power_up(self, name, static):
         """.nodeset lines from a power-up: ngspice's transient operating point (optran) alone, 2 us
         in 10 ns steps from every node at zero, long enough for the bias to start and settle,
-        with steps too long for the rings to keep oscillating; accepted only with the bias within
-        50 mV of the bias cell's own solution. At fast the whole top failed every other start."""
-        paths = self.bias_paths(static)
-        if not paths:
-            sys.exit(f"{self.name}: {name} has no bias cell to check the power-up by")
-        text = self.run(name, static + "\n.control\noptran 0 0 0 10n 2u 0\nop\nprint all\n.endc\n",
-                        "operating point by power-up", nodeset=False, power_up=True)
-        err, node = bias_state_error(text, paths, self.bias_nodesets())
-        if err > 0.05:
-            sys.exit(f"{self.name}: the power-up left the bias {err:.3g} V off at {node}")
-        found = re.findall(r"(?m)^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", text)
-        return "\n".join(f".nodeset v({n})={v}" for n, v in found) + "\n"
+        with steps too long for the rings to keep oscillating."""
+        text = self.checked_op(name, static + "\n.control\noptran 0 0 0 10n 2u 0\nop\nprint all\n.endc\n",
+                               "operating point by power-up", power_up=True)
+        return nodeset_lines(text, f"{self.name}: {name}")
 
     def op_nodesets(self, name, body, nodeset=True):
         """.nodeset lines from the deck's operating point: a transient started from it converges
         where ngspice's own start of the transient failed."""
         text = self.run(name, body + "\n.control\nop\nprint all\n.endc\n", "operating point",
                         nodeset=nodeset)
-        found = re.findall(r"(?m)^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", text)
-        if len(found) < 20:
-            sys.exit(f"{self.name}: the operating point gave {len(found)} nodes; see {name}.log")
-        return "\n".join(f".nodeset v({n})={v}" for n, v in found) + "\n"
+        return nodeset_lines(text, f"{self.name}: {name}")
 
     def path(self, name):
         return os.path.join(self.dir, name)
@@ -249,6 +240,14 @@ class Bench:
 
     def done(self):
         self.figure("cpu_s", self.cpu, "{:.1f}")
+
+
+def nodeset_lines(text, what):
+    """.nodeset lines for every node of a printed operating point (lines `node = value`)."""
+    found = re.findall(r"(?m)^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", text)
+    if len(found) < 20:
+        sys.exit(f"{what}: the operating point gave {len(found)} nodes")
+    return "\n".join(f".nodeset v({n})={v}" for n, v in found) + "\n"
 
 
 def bias_state_error(text, paths, reference):
