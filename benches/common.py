@@ -115,11 +115,15 @@ class Bench:
         return "\n".join(f".nodeset v({p}.{n})={v:.9g}" for p in paths for n, v in ns.items()) + "\n"
 
     def run(self, name, body, title=None, timeout=3600, nodeset=True, netlist=None, power_up=False):
-        """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error, and
-        on an operating point that ngspice's own fallback took from a pseudo-transient (optran)
-        unless the deck asks for one: that state need not be a DC solution."""
+        """Run one deck with ngspice on one thread; return its log. Fails on any ngspice error.
+        Unless the deck is a power-up, ngspice's pseudo-transient fallback (optran) is switched
+        off, so an operating point that Newton, gmin and source stepping cannot find fails at
+        once instead of after the whole transient: a state that the fallback reaches need not be
+        a DC solution."""
         if nodeset:
             body = self.nodesets(body) + body
+        if not power_up:
+            body = no_fallback(body)
         path = self.deck(name, body, title, netlist)
         log = os.path.join(self.dir, f"{name}.log")
         err = os.path.join(self.dir, f"{name}.err")
@@ -240,6 +244,17 @@ class Bench:
 
     def done(self):
         self.figure("cpu_s", self.cpu, "{:.1f}")
+
+
+def no_fallback(body):
+    """A deck with ngspice's pseudo-transient operating point switched off: an optran line of
+    step 0 as the first command of its .control block, which keeps Newton (unless the deck sets
+    noopiter), gmin stepping and source stepping, each bounded by its own iteration count."""
+    iterate = 0 if re.search(r"(?im)^\.options?\b[^\n]*\bnoopiter\b", body) else 1
+    body, hits = re.subn(r"(?im)^\.control[ \t]*$", f".control\noptran {iterate} 1 1 0 10u 0", body, count=1)
+    if hits != 1:
+        raise MeasureError("no_fallback: the deck has no .control block")
+    return body
 
 
 def nodeset_lines(text, what):

@@ -138,3 +138,36 @@ def settling(phases, band=LOCK_BAND, tail=LOCK_WINDOW):
     """(final phase, settle, hold) of lock_settling, with tail as its window."""
     result = lock_settling(phases, band, tail)
     return result.final, result.settle, result.hold
+
+
+class Swing(NamedTuple):
+    single: float
+    differential: float
+    cycles: int
+
+
+def output_swing(t, vp, vn, vss, start, stop):
+    """Smallest swing of a differential output over the whole cycles from start to stop, each
+    cycle bounded by rising crossings of vp - vn: the single-ended figure is the smaller of vp's
+    and vn's peak-to-peak against the chip's vss, the differential figure that of vp - vn."""
+    t = np.asarray(t, float)
+    vp, vn, vss = (np.asarray(a, float) for a in (vp, vn, vss))
+    finite("output_swing", t, vp, vn, vss)
+    if not (t.shape == vp.shape == vn.shape == vss.shape) or t.ndim != 1:
+        raise MeasureError("output_swing: time and signals differ in shape")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("output_swing: time is not strictly increasing")
+    p, n = vp - vss, vn - vss
+    bounds = clean_rising(t, p - n)
+    bounds = bounds[(bounds >= start) & (bounds <= stop)]
+    if len(bounds) < 3:
+        raise MeasureError(f"output_swing: {max(len(bounds) - 1, 0)} whole cycles from {start:.6e} to "
+                           f"{stop:.6e} s, at least 2 needed")
+    single, diff = [], []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        s = (t >= a) & (t <= b)
+        if np.count_nonzero(s) < 4:
+            raise MeasureError(f"output_swing: {np.count_nonzero(s)} time points in the cycle at {a:.6e} s")
+        single.append(min(np.ptp(p[s]), np.ptp(n[s])))
+        diff.append(np.ptp((p - n)[s]))
+    return Swing(float(min(single)), float(min(diff)), len(single))

@@ -22,18 +22,18 @@ T0 = 1 / F0
 TMAX = "12.5p"                 # 25 steps a cycle at 3.2 GHz; the calibration runs use the same step
 PRESET_ALPHA = 0.0015
 PW = 0                          # pulse width code 00: about one and a half to two stage delays at 3.2 GHz
-T1 = 14e-9                     # first reference edge; the main runs free before it
-FREE_FROM = 8e-9               # free-running frequency measured from here to T1
-KSTEP = 4                      # acquisition injections before the quarter-period step
-AFTER_STEP = 35                # 15 to settle and 20 to hold
+FREE_FROM = 8e-9               # the main's start-up is over
+FREE_TO = 13e-9                # end of the free run that places the first reference edge
+FIRST_BY = 12e-9               # the first reference edge follows the main's last edge before this
+AFTER_START = 35               # 15 to settle and 20 to hold
 AFTER_CODE = 6
-NCYC = KSTEP + AFTER_STEP + AFTER_CODE
+NCYC = AFTER_START + AFTER_CODE
 DCODE = -32                    # the main's fine-code step: about 0.14 % down, 16 ps of static phase
 
 
 def deck(b, codes, **extra):
     values = dict(band=codes["band"], fine_m=codes["m"], fine_m2=codes["m"] + DCODE, fine_r=codes["r"], pw=PW,
-                  t1=f"{T1:.4g}", kstep=KSTEP, ncyc=NCYC, tmax=TMAX)
+                  ncyc=NCYC, tmax=TMAX)
     values.update(extra)
     return plain_deck("loop_lock", **values)
 
@@ -58,7 +58,7 @@ def preset_codes(b):
     codes = {"band": band, "m": wm, "r": wm}
     # the whole top, injection off, the same deck and step as the lock run
     tstop = 18e-9
-    cal = deck(b, codes, inj=0, kstep=1, ncyc=2, t1="30n", tstop=f"{tstop:.4g}")
+    cal = deck(b, codes, inj=0, ncyc=1, t1="30n", tstop=f"{tstop:.4g}")
     _, start = b.run_from_op("cal", cal, "preset codes in the whole top, injection off")
     w = edges.read_wrdata(b.path("loop.dat"))
     f_now = free_frequency(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"], FREE_FROM, tstop)
@@ -69,49 +69,74 @@ def preset_codes(b):
     return codes, start
 
 
+def free_run(b, codes, start):
+    """The lock deck at the preset codes with its reference held back: the same run as the lock
+    run's up to its first reference edge. Returns (first edge time t1, free offset, the main's
+    phase at t1), with t1 a quarter period after the main's last output edge before FIRST_BY."""
+    free = deck(b, codes, t1="100n", ncyc=1, tstop=f"{FREE_TO:.4g}")
+    _, start = b.run_from_op("free", free, "the lock deck up to its first reference edge", first=start)
+    w = edges.read_wrdata(b.path("loop.dat"))
+    offset = free_frequency(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"], FREE_FROM, FREE_TO) / F0 - 1
+    rise = edges.clean_rising(w["time"], w["v(outp)"] - w["v(outn)"])
+    before = rise[(rise >= FREE_FROM) & (rise < FIRST_BY)]
+    if not len(before):
+        sys.exit("loop: the main gave no output edge before the first reference edge")
+    t1 = float(before[-1] + T0 / 4)
+    after = rise[rise >= t1]
+    if not len(after):
+        sys.exit("loop: the free run ends before the main's first edge after t1")
+    return t1, offset, float(after[0] - t1), start
+
+
 def main():
     b = Bench("loop")
-    # the lock run starts from the calibration's operating point: solved afresh with its
+    # the lock run starts from the free run's operating point: solved afresh with its
     # injection enabled, the whole top's operating point failed at tt
     codes, start = preset_codes(b)
-    body = deck(b, codes)
+    t1, offset, free_phase, start = free_run(b, codes, start)
+    body = deck(b, codes, t1=f"{t1:.6g}")
     with open(b.netlist) as handle, open(os.path.join(ROOT, "top", "chetrack_analog.sp")) as top:
         body, table, ndevs = stress.instrument(body, handle.read(), top.read())
-    text, _ = b.run_from_op("lock", body, "the whole loop: lock, a quarter-period step, a code step", first=start)
-    report(b, codes, text, table, ndevs)
+    text, _ = b.run_from_op("lock", body, "the whole loop: lock from a quarter-period error, a code step", first=start)
+    report(b, codes, text, table, ndevs, t1, offset, free_phase)
     b.done()
 
 
-def report(b, codes, text, table, ndevs):
+def report(b, codes, text, table, ndevs, t1, offset, free_phase):
     w = edges.read_wrdata(b.path("loop.dat"))
     t = w["time"]
     b.figure("sim_ns", float(t[-1] * 1e9))
     b.figure("preset_band", codes["band"])
     b.figure("preset_fine_m", codes["m"])
-    f_free = free_frequency(t, w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"], FREE_FROM, T1)
-    b.figure("preset_offset_pct", (f_free / F0 - 1) * 100)
+    b.figure("preset_offset_pct", offset * 100)
+    b.figure("first_edge_ns", t1 * 1e9)
 
-    out = w["v(outp)"] - w["v(outn)"]
-    rise = edges.clean_rising(t, out)
-    ref_edges = np.array([T1 + k / FREF + (T0 / 4 if k >= KSTEP else 0.0) for k in range(NCYC)])
+    rise = edges.clean_rising(t, w["v(outp)"] - w["v(outn)"])
+    ref_edges = t1 + np.arange(NCYC) / FREF
     phases = edges.edge_phases(ref_edges, rise, T0)
     if len(phases) < NCYC:
         sys.exit(f"loop: {len(phases)} edge phases of {NCYC}: the output stopped")
     for k, p in enumerate(phases):
         print(f"# edge {k} phase {p * 1e12:.2f} ps")
-    kcode = KSTEP + AFTER_STEP
-    lock = edges.lock_settling(phases[KSTEP:kcode])
+    kcode = AFTER_START
+    lock = edges.lock_settling(phases[:kcode])
     final = lock.final
-    b.figure("acq_err_ps", float((phases[KSTEP - 1] - final) * 1e12))
-    b.figure("step_err_ps", float((phases[KSTEP] - final) * 1e12))
+    # the free-running main's phase at the first reference edge, from the free run, against the
+    # phase it locks to
+    start_err = free_phase - final
+    start_err -= T0 * round(start_err / T0)
+    b.figure("start_err_ps", start_err * 1e12)
+    b.figure("start_err_period", start_err / T0)
     b.figure("settle_cycles", lock.settle)
     b.figure("hold_cycles", lock.hold)
     b.figure("hold_trend_ps", lock.trend_ps)
     b.figure("code_step_ps", float((np.mean(phases[-3:]) - final) * 1e12))
-    np.savez(b.path("loop_phases.npz"), phases=phases, ref_edges=ref_edges, kstep=KSTEP, kcode=kcode)
+    np.savez(b.path("loop_phases.npz"), phases=phases, ref_edges=ref_edges, kcode=kcode, start_err=start_err)
 
-    sel = (t >= ref_edges[kcode - 10]) & (t <= ref_edges[kcode])
-    b.figure("out_swing_mv", float(min(np.ptp(w["v(outp)"][sel]), np.ptp(w["v(outn)"][sel])) * 1e3))
+    swing = edges.output_swing(t, w["v(outp)"], w["v(outn)"], w["v(vss)"], ref_edges[kcode - 10], ref_edges[kcode])
+    print(f"# output swing over {swing.cycles} cycles into 100 fF a side, against the chip's vss")
+    b.figure("out_swing_mv", swing.single * 1e3)
+    b.figure("out_swing_diff_mv", swing.differential * 1e3)
     over, worst = stress.judge(measures(text), table)
     print(f"# stress: {ndevs} devices checked; the closest to its limit: {worst[1]}")
     b.figure("stress_violations", over)

@@ -1,8 +1,8 @@
-* chetrack loop: lock from preset codes, a quarter-period phase step, then a fine-code step
+* chetrack loop: lock from preset codes and a quarter-period phase error, then a fine-code step
 
 .param fref=100e6 nn=32 t0={1/(nn*fref)}
 .param band=8 fine_m=2048 fine_m2=2048 fine_r=2048 pw=2 inj=1
-.param t1=2n kstep=4 ncyc=50 dstep={t0/4} tcode={t1+(kstep+35.5)/fref} tmax=10p tstop={t1+(ncyc-0.5)/fref}
+.param t1=12n ncyc=41 tcode={t1+35.5/fref} tmax=10p tstop={t1+(ncyc-0.5)/fref}
 
 * code bits
 .param b0={floor(band/1) - 2*floor(band/2)}
@@ -48,10 +48,9 @@ Vvcc vcc_pad 0 {vdd}
 Vvddl vddl_pad 0 {vddl}
 Xsup vcc_pad vddl_pad vcc vddl vss vccr vssr supply
 
-* reference through 50 ohm, referred to the chip's vss, late by dstep from edge kstep on
-Vra ra vss PULSE(0 {vddl} {t1-50p} 100p 100p {0.5/fref-100p} {1/fref} {kstep})
-Vrb rb ra PULSE(0 {vddl} {t1-50p+kstep/fref+dstep} 100p 100p {0.5/fref-100p} {1/fref} {ncyc-kstep})
-Rref rb refin 50
+* reference through 50 ohm, referred to the chip's vss, first edge at t1
+Vra ra vss PULSE(0 {vddl} {t1-50p} 100p 100p {0.5/fref-100p} {1/fref} {ncyc})
+Rref ra refin 50
 
 * static controls: logic outputs as 1 k ties to the chip's rails
 .subckt tie n vddl vss params: v=0
@@ -130,13 +129,15 @@ Xd_mt7 dmt7 mt7 vddl vss drv
 Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
 + b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 rt1 rt2 rt3 rt4 rt5 rt6 rt7 chetrack_analog
+Clp outp vss 100f
+Cln outn vss 100f
 
 .option method=trap klu
-.save v(outp) v(outn) v(ref) v(xtop.oap_m) v(xtop.oan_m) i(vvcc) i(vvddl)
+.save v(outp) v(outn) v(vss) v(ref) v(xtop.oap_m) v(xtop.oan_m) i(vvcc) i(vvddl)
 .tran {tmax} {tstop} 0 {tmax}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(outp) v(outn) v(ref) v(xtop.oap_m) v(xtop.oan_m)
+wrdata loop.dat v(outp) v(outn) v(vss) v(ref) v(xtop.oap_m) v(xtop.oan_m)
 .endc

@@ -222,3 +222,21 @@ def free_offset(rising, start, stop, f0, least=8):
                            f"(a period of {periods.max():.4e} s against {np.median(periods):.4e} s)")
     period = np.polyfit(np.arange(len(inside)), inside, 1)[0]
     return float(1 / (period * f0) - 1)
+
+
+def time_mean(t, v, start, stop):
+    """Mean of v over time from start to stop, by the trapezoid rule on the simulator's own time
+    points: ngspice crowds its points round every edge, so a mean over points weighs the edges."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    finite("time_mean", t, v, [start, stop])
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError(f"time_mean: time and signal differ in shape ({t.shape}, {v.shape})")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time_mean: time is not strictly increasing")
+    if not (stop > start and start >= t[0] and stop <= t[-1]):
+        raise MeasureError(f"time_mean: window {start:.6e} to {stop:.6e} s is not inside the run "
+                           f"({t[0]:.6e} to {t[-1]:.6e} s)")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate([[start], t[inside], [stop]])
+    vv = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2 / (stop - start))

@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import ROOT, Bench, measures, plain_deck  # noqa: E402
+from measure import time_mean  # noqa: E402
 import edges  # noqa: E402
 import maps  # noqa: E402
 import stress  # noqa: E402
@@ -157,8 +158,8 @@ def report(b, text, fref, table, ndevs):
     b.figure("stress_margin_v", -worst[0])
 
     def power(t_a, t_b):
-        s = (t >= t_a) & (t <= t_b)
-        return b.vdd * abs(np.mean(w["i(vvcc)"][s])) + b.vddl * abs(np.mean(w["i(vvddl)"][s]))
+        return (b.vdd * abs(time_mean(t, w["i(vvcc)"], t_a, t_b))
+                + b.vddl * abs(time_mean(t, w["i(vvddl)"], t_a, t_b)))
     p_off = power(ref_edges[BEFORE[0]], ref_edges[BEFORE[-1]])
     p_on = power(ta, tb)
     b.figure("power_off_mw", p_off * 1e3)

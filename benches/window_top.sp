@@ -133,6 +133,8 @@ Xd_r0 r0_i r0 vddl vss drv
 Xtop vcc vddl vss vccr vssr refin outp outn div ref en_bias en_main en_rep en_mux sel en_pre en_out inj_en pw0 pw1
 + b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 rt1 rt2 rt3 rt4 rt5 rt6 rt7 chetrack_analog
+Clp outp vss 100f
+Cln outn vss 100f
 
 .option method=trap klu
 .save v(outp) v(outn) v(ref) v(div) v(win) i(vvcc) i(vvddl)

@@ -58,3 +58,22 @@ def test_no_bias_instance_raises():
 def test_bias_paths():
     body = "Xtop a b c\n+ d chetrack_analog\nXbias vcc vddl vss en i1 bias\nXdac a b dac\n"
     assert Bench.bias_paths(body) == ["xtop.xbias", "xbias"]
+
+
+def test_fallback_switched_off_first_in_control():
+    from common import no_fallback
+    deck = "R1 a 0 1k\n.tran 1p 1n\n.control\nrun\n.endc\n"
+    out = no_fallback(deck)
+    assert ".control\noptran 1 1 1 0 10u 0\nrun" in out
+
+
+def test_fallback_off_keeps_noopiter():
+    from common import no_fallback
+    deck = ".option noopiter\nR1 a 0 1k\n.control\nop\n.endc\n"
+    assert "optran 0 1 1 0 10u 0" in no_fallback(deck)
+
+
+def test_fallback_off_needs_a_control_block():
+    from common import no_fallback
+    with pytest.raises(MeasureError, match="no .control"):
+        no_fallback("R1 a 0 1k\n.op\n")
