@@ -61,7 +61,7 @@ def codes_for(b):
     # both words equal and not with the replica's own
     tstop = 18e-9
     cal = plain_deck("loop_lock", band=band, fine_m=word_m, fine_m2=word_m, fine_r=word_m, pw=PW, inj=0,
-                     kstep=1, ncyc=2, t1="30n", tmax=TMAX, tstop=f"{tstop:.4g}")
+                     ncyc=1, t1="30n", tmax=TMAX, tstop=f"{tstop:.4g}")
     _, start = b.run_from_op("cal", cal, "the main's frequency at its preset code, injection off")
     w = edges.read_wrdata(b.path("loop.dat"))
     rise = edges.clean_rising(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"])
