@@ -369,7 +369,7 @@ def main():
     try:
         figures = estimate(ROOT, args.liberty or default_liberty(), args.folder, args.f_clk, args.vdd, args.activity)
     except MeasureError as error:
-        sys.exit(f"logic_power: {error}")
+        sys.exit(str(error))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
