@@ -230,7 +230,7 @@ def clock_energy(pin, name):
 
 def synthesise(root, liberty, folder):
     """Yosys on rtl/*.sv to the liberty's cells; the netlist's JSON path in folder."""
-    sources = sorted(glob.glob(os.path.join(root, "rtl", "*.sv")))
+    sources = sorted(glob.glob(os.path.join(os.path.abspath(root), "rtl", "*.sv")))
     if not sources:
         raise MeasureError(f"logic_power: no rtl/*.sv under {root}")
     if not os.path.isfile(liberty):

@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import ROOT, Bench, measures, plain_deck  # noqa: E402
 from measure import time_mean  # noqa: E402
 import edges  # noqa: E402
+import logic_power  # noqa: E402
 import maps  # noqa: E402
 import stress  # noqa: E402
 
@@ -27,9 +28,6 @@ WIN8, SETTLE, TRACK_AT, PW = 1, 4, 9, 0
 REPLICA_COUNTS = -1.5           # the replica's preset, in counts of the window
 NEDGES = 33                     # to five edges after the step's load strobe
 BEFORE = range(5, 10)           # locked, before the track-now strobe
-# chetrack_ctrl synthesises to about 2,300 generic cells with about 400 flip-flops: at 100 MHz
-# and 1.2 V, 1.5 fF a cell at activity 0.5 gives 0.25 mW and 2 fF of clock pin a flip-flop 0.11 mW
-LOGIC_MW = 0.36
 
 
 def codes_for(b):
@@ -164,8 +162,14 @@ def report(b, text, fref, table, ndevs):
     p_on = power(ta, tb)
     b.figure("power_off_mw", p_off * 1e3)
     b.figure("power_on_mw", p_on * 1e3)
-    b.figure("power_logic_est_mw", LOGIC_MW)
-    b.figure("power_mw", (0.102 * p_on + 0.898 * p_off) * 1e3 + LOGIC_MW)
+    # the logic's share: an estimate from its netlist synthesised to the kit's typical cells, the
+    # flip-flops' internal clock energy included
+    logic = logic_power.estimate(ROOT, logic_power.default_liberty(), b.dir, f_clk=fref, vdd=b.vddl)
+    logic_mw = logic["estimate_mw"] + logic["clock_internal_mw"]
+    b.figure("logic_cells", logic["cells"])
+    b.figure("logic_flip_flops", logic["flip_flops"])
+    b.figure("power_logic_est_mw", logic_mw)
+    b.figure("power_mw", (0.102 * p_on + 0.898 * p_off) * 1e3 + logic_mw)
 
 
 if __name__ == "__main__":
