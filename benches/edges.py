@@ -171,3 +171,18 @@ def output_swing(t, vp, vn, vss, start, stop):
         single.append(min(np.ptp(p[s]), np.ptp(n[s])))
         diff.append(np.ptp((p - n)[s]))
     return Swing(float(min(single)), float(min(diff)), len(single))
+
+
+def geometric_final(phases, most=0.9):
+    """The value a converging sequence of edge phases (s) tends to: the last phase plus the rest of
+    a geometric series of its last two moves where they shrink in one direction by a ratio under
+    most, and the last phase itself otherwise."""
+    phases = np.asarray(phases, float)
+    if phases.ndim != 1 or len(phases) < 3:
+        raise MeasureError(f"geometric_final: {phases.size} edge phases, at least 3 needed")
+    finite("geometric_final", phases)
+    before, last = np.diff(phases)[-2:]
+    if before == 0 or not 0 < last / before < most:
+        return float(phases[-1])
+    ratio = last / before
+    return float(phases[-1] + last * ratio / (1 - ratio))

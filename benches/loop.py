@@ -23,8 +23,8 @@ TMAX = "12.5p"                 # 25 steps a cycle at 3.2 GHz; the calibration ru
 PRESET_ALPHA = 0.0015
 PW = 0                          # pulse width code 00: about one and a half to two stage delays at 3.2 GHz
 FREE_FROM = 8e-9               # the main's start-up is over
-FREE_TO = 13e-9                # end of the free run that places the first reference edge
-FIRST_BY = 12e-9               # the first reference edge follows the main's last edge before this
+PROBE_AT = 12.5e-9             # first of the free run's probe injections
+PROBES = 3                     # injections that find the phase the main locks to
 AFTER_START = 35               # 15 to settle and 20 to hold
 AFTER_CODE = 6
 NCYC = AFTER_START + AFTER_CODE
@@ -70,22 +70,32 @@ def preset_codes(b):
 
 
 def free_run(b, codes, start):
-    """The lock deck at the preset codes with its reference held back: the same run as the lock
-    run's up to its first reference edge. Returns (first edge time t1, free offset, the main's
-    phase at t1), with t1 a quarter period after the main's last output edge before FIRST_BY."""
-    free = deck(b, codes, t1="100n", ncyc=1, tstop=f"{FREE_TO:.4g}")
-    _, start = b.run_from_op("free", free, "the lock deck up to its first reference edge", first=start)
+    """The lock deck at the preset codes, free until PROBE_AT and then injected PROBES times: the
+    same run as the lock run's up to the lock run's first reference edge t1. The probes give the
+    phase the main locks to, and t1 is placed so that the free-running main's edge phase there
+    lies a quarter period below it. Returns (t1, free offset, the main's free phase at t1,
+    the probes' phases, the operating-point start)."""
+    tstop = PROBE_AT + (PROBES - 1) / FREF + 2 * T0
+    free = deck(b, codes, t1=f"{PROBE_AT:.6g}", ncyc=PROBES, tstop=f"{tstop:.6g}")
+    _, start = b.run_from_op("free", free, "the lock deck free, then a few probe injections", first=start)
     w = edges.read_wrdata(b.path("loop.dat"))
-    offset = free_frequency(w["time"], w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"], FREE_FROM, FREE_TO) / F0 - 1
-    rise = edges.clean_rising(w["time"], w["v(outp)"] - w["v(outn)"])
-    before = rise[(rise >= FREE_FROM) & (rise < FIRST_BY)]
-    if not len(before):
-        sys.exit("loop: the main gave no output edge before the first reference edge")
-    t1 = float(before[-1] + T0 / 4)
-    after = rise[rise >= t1]
-    if not len(after):
-        sys.exit("loop: the free run ends before the main's first edge after t1")
-    return t1, offset, float(after[0] - t1), start
+    t = w["time"]
+    offset = free_frequency(t, w["v(xtop.oap_m)"] - w["v(xtop.oan_m)"], FREE_FROM, PROBE_AT) / F0 - 1
+    rise = edges.clean_rising(t, w["v(outp)"] - w["v(outn)"])
+    probes = edges.edge_phases(PROBE_AT + np.arange(PROBES) / FREF, rise, T0)
+    if len(probes) < PROBES:
+        sys.exit(f"loop: {len(probes)} probe phases of {PROBES}: the output stopped")
+    locked = edges.geometric_final(probes)
+
+    # the last free edge that puts t1 before the probes, with the lock run's first phase a
+    # quarter period below the locked one
+    wanted = (locked - T0 / 4) % T0
+    free_edges = rise[(rise >= FREE_FROM) & (rise < PROBE_AT)]
+    fits = free_edges[(free_edges - wanted >= FREE_FROM) & (free_edges - wanted <= PROBE_AT - 0.1e-9)]
+    if not len(fits):
+        sys.exit("loop: no free-running edge places the first reference edge before the probes")
+    t1 = float(fits[-1] - wanted)
+    return t1, offset, wanted, probes, start
 
 
 def main():
@@ -93,7 +103,9 @@ def main():
     # the lock run starts from the free run's operating point: solved afresh with its
     # injection enabled, the whole top's operating point failed at tt
     codes, start = preset_codes(b)
-    t1, offset, free_phase, start = free_run(b, codes, start)
+    t1, offset, free_phase, probes, start = free_run(b, codes, start)
+    for k, p in enumerate(probes):
+        print(f"# probe {k} phase {p * 1e12:.2f} ps")
     body = deck(b, codes, t1=f"{t1:.6g}")
     with open(b.netlist) as handle, open(os.path.join(ROOT, "top", "chetrack_analog.sp")) as top:
         body, table, ndevs = stress.instrument(body, handle.read(), top.read())
@@ -121,8 +133,7 @@ def report(b, codes, text, table, ndevs, t1, offset, free_phase):
     kcode = AFTER_START
     lock = edges.lock_settling(phases[:kcode])
     final = lock.final
-    # the free-running main's phase at the first reference edge, from the free run, against the
-    # phase it locks to
+    # the free-running main's phase at the first reference edge against the phase it locks to
     start_err = free_phase - final
     start_err -= T0 * round(start_err / T0)
     b.figure("start_err_ps", start_err * 1e12)

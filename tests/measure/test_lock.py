@@ -94,3 +94,32 @@ def test_window_plus_one_is_enough():
 def test_transient_inside_the_window_is_no_lock():
     result = lock_settling(exponential(0.3, 21))
     assert (result.settle, result.hold, result.steady) == (21, 0, False)
+
+
+def test_geometric_final_known_limit():
+    from edges import geometric_final
+    # 100 ps from 40 ps, each move 0.5 of the one before
+    seq = [40e-12, 70e-12, 85e-12]
+    assert geometric_final(seq) == pytest.approx(100e-12, abs=1e-15)
+    down = [160e-12, 130e-12, 115e-12]
+    assert geometric_final(down) == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_geometric_final_slow_ratio():
+    from edges import geometric_final
+    seq = [0.0, 10e-12, 16.6e-12]        # ratio 0.66
+    assert geometric_final(seq) == pytest.approx(16.6e-12 + 6.6e-12 * 0.66 / 0.34, rel=1e-9)
+
+
+def test_geometric_final_no_convergence_keeps_last():
+    from edges import geometric_final
+    assert geometric_final([0.0, 10e-12, 5e-12]) == pytest.approx(5e-12)
+    assert geometric_final([0.0, 10e-12, 19.5e-12]) == pytest.approx(19.5e-12)
+
+
+def test_geometric_final_garbled():
+    from edges import geometric_final
+    with pytest.raises(MeasureError):
+        geometric_final([1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        geometric_final([1e-12, float("nan"), 2e-12])
