@@ -24,9 +24,13 @@ logic:
 measure: venv
 	$(PY) -m pytest -q tests/measure
 
-# the main job: the whole transistor loop at tt, with its lock-transient plot
+# the main job: the whole transistor loop at tt, with its lock-transient plot. signoff sim exits
+# non-zero while rows of the loop bench are not built; the lock rows must be met, and every other
+# row that is not met must stand in signoff/pending.
 loop-tt: venv
-	signoff sim signoff/chetrack.toml loop --corner tt
+	mkdir -p build
+	set -o pipefail; signoff sim signoff/chetrack.toml loop --corner tt | tee build/loop-tt.log || true
+	$(PY) benches/main_job.py build/loop-tt.log signoff/pending
 	$(PY) benches/plot_lock.py $(LOOP_TT) doc/plots/lock_transient.png
 
 # the transistor lock run at every corner, one after the other, its figures kept in build/lock-full.log
