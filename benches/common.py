@@ -194,20 +194,24 @@ class Bench:
 
     def run_from_op(self, name, body, title=None, timeout=3600, first=None):
         """(log, start): a transient deck run from a solved operating point: ngspice's own start
-        (plain_start) unless it failed before in this bench, the given start, the power-up, then
-        each start of op_tries; a start whose transient fails at its own operating point gives way to the next."""
+        (plain_start) unless it failed before in this bench, the given start, the bias cell's
+        state, the power-up, then the other starts of op_tries; a start whose transient fails at
+        its own operating point gives way to the next."""
         static = self.static(body)
         tries = []
         if not self.plain_failed:
             tries.append(("plain", lambda: self.plain_start(name, static)))
         if first is not None and not (first == "" and tries):
             tries.append(("given", lambda: first))
-        # at fast the power-up converged where every other start failed
+        starts = [(f"try {k + 1}", lambda start=start, nodeset=nodeset, keep=keep, k=k:
+                   keep + self.op_nodesets(f"{name}_op{k}", start + static, nodeset))
+                  for k, (start, nodeset, keep) in enumerate(self.op_tries(static))]
+        # the bias cell's own state first, as it converged at tt where ngspice's own start failed;
+        # then the power-up, which converged at fast where the plain starts failed
+        tries.append(starts[0])
         tries.append(("power-up", lambda: self.op_nodesets(f"{name}_op", self.power_up(f"{name}_up", static) + static,
                                                           False)))
-        for k, (start, nodeset, keep) in enumerate(self.op_tries(static)):
-            tries.append((f"try {k + 1}", lambda start=start, nodeset=nodeset, keep=keep, k=k:
-                          keep + self.op_nodesets(f"{name}_op{k}", start + static, nodeset)))
+        tries += starts[1:]
         last = None
         for label, make in tries:
             try:
