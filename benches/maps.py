@@ -4,13 +4,13 @@ Shared by the ring, inject and loop benches (each runs them afresh: benches shar
 
 dac_map: DC operating points of bias and DAC give each ring's input currents isig and ilat over
   all 4096 fine codes (band 8) and over the 16 bands (fine 0), and the bias currents of the rings'
-  isolation buffers. The DAC's outputs go into sources at 1.0 V, mid the rings' port range (0.86
-  to 1.23 V), not into the rings: a ring at DC is a chain of latches, and with the rings in the
-  deck ngspice lost the operating point at random codes at slow; the DAC's output cascodes hold
-  its currents against the port voltage (its own deck, benches/blocks/dac_tb.sp). A code's split
-  x = ilat / (isig + ilat) is the band's plus the fine word's excursion: the band and fine
-  sub-DACs are separate current sources (the ring bench checks this at the range ends, figure
-  super_err_lsb).
+  isolation buffers. The DAC's outputs go into sources at 1.0 V above the chip's vss, mid the rings'
+  port range (0.86 to 1.23 V), not into the rings: a ring at DC is a chain of latches, and with the
+  rings in the deck ngspice lost the operating point at random codes at slow; the DAC's output
+  cascodes hold its currents against the port voltage (its own deck, benches/blocks/dac_tb.sp). A
+  code's split x = ilat / (isig + ilat) is the band's plus the fine word's excursion: the band and
+  fine sub-DACs are separate current sources. The ring bench checks the map against rings fed by
+  the real DAC at the range's ends and at a code near 3.2 GHz (figure super_err_lsb).
 ring_freqs: transients of the two rings on ideal inputs equal to the DAC's currents, loaded as in
   the top (the mux behind both oa buffers, wire estimates, 26 fF on ob), give f at given splits.
 """
@@ -23,7 +23,7 @@ import numpy as np
 
 from common import measures, supplies
 import edges
-from measure import dac_currents, pchip, split_for  # noqa: F401
+from measure import MeasureError, dac_currents, pchip, split_for  # noqa: F401
 
 LINES = [f"b{j}" for j in range(4)] + [f"{r}{j}" for r in "mr" for j in range(9)] + \
     [f"{r}t{k}" for r in "mr" for k in range(1, 8)]
@@ -44,12 +44,13 @@ def line_levels(band, word):
 
 
 def bit_sources(ops):
-    """Bench B-sources: every DAC input line as a table of the swept code index v(kidx): at index k
-    the band and both fine words hold ops[k] = (band, word)."""
+    """Bench lines: every DAC input line driven as a table of the swept code index v(kidx), at
+    index k the band and both fine words of ops[k] = (band, word). Each line is the chip's vddl or
+    vss through 1 k, as a logic output tied to the rails."""
     lines = []
     for name, value in [(n, lambda o, n=n: line_levels(*o)[n]) for n in LINES]:
         pts = ",".join(f"{k - 0.4:g},{value(o)},{k + 0.4:g},{value(o)}" for k, o in enumerate(ops))
-        lines.append(f"B{name} {name} 0 V = {{vddl}}*pwl(v(kidx),{pts})")
+        lines.append(f"B{name} {name}_drive vss V = v(vddl,vss)*pwl(v(kidx),{pts})\nR{name} {name}_drive {name} 1k")
     return "\n".join(lines)
 
 
@@ -61,7 +62,7 @@ CHECKS = (4095, 2047, 1234, 3333)
 
 def dac_ops():
     ops = [(8, 0)] + [(8, 1 << j) for j in range(BINARY)] + [(8, 512 * k) for k in range(1, UNARY + 1)]
-    ops += [(band, 0) for band in range(16)] + [(8, w) for w in CHECKS] + [(0, 4095), (15, 0)]
+    ops += [(band, 0) for band in range(16)] + [(8, w) for w in CHECKS] + [(0, 4095), (15, 4095)]
     return ops
 
 
@@ -71,22 +72,22 @@ def dac_deck(b):
                          for k in range(len(ops)))
     return f"""
 {supplies(b.vdd, b.vddl)}
-Ven vddl_on 0 {{vddl}}
+Rten en_bias vddl 1k
 Vkidx kidx 0 0
 {bit_sources(ops)}
-Xbias vcc vddl vss vddl_on iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
+Xbias vcc vddl vss en_bias iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
 Xdac vcc vddl vss iref {BITS[0]} {BITS[1]} {BITS[2]} isig_m ilat_m isig_r ilat_r dac
 * the rings' input ports held at 1.0 V, the buffers' bias ports at 0.97 V; the sources measure
-Vsm isig_m 0 1.0
-Vlm ilat_m 0 1.0
-Vsr isig_r 0 1.0
-Vlr ilat_r 0 1.0
-Vbm ib_rm 0 0.97
-Vbr ib_rr 0 0.97
+Vsm isig_m vss 1.0
+Vlm ilat_m vss 1.0
+Vsr isig_r vss 1.0
+Vlr ilat_r vss 1.0
+Vbm ib_rm vss 0.97
+Vbr ib_rr vss 0.97
 * the other consumers' inputs, at a typical port voltage
-Vbx ib_mux 0 0.9
-Vbp ib_pre 0 0.9
-Vbo ib_buf 0 0.9
+Vbx ib_mux vss 0.9
+Vbp ib_pre vss 0.9
+Vbo ib_buf vss 0.9
 * an LSB is 3e-5 of a ring's current: tight tolerances for these operating points
 .option reltol=1e-7 abstol=1e-15
 .control
@@ -99,6 +100,31 @@ print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)
 """
 
 
+BIAS_CURRENTS = ("vbm", "vbr", "vbx", "vbp", "vbo")
+
+
+def bias_currents(text):
+    """{source: amperes} of the isolation buffers' and other consumers' bias currents, from the
+    first operating point printed in a DAC map's log."""
+    got = {}
+    for name in BIAS_CURRENTS:
+        found = re.search(rf"(?m)^\s*i\({name}\)\s*=\s*(\S*)\s*$", text)
+        if found is None:
+            raise MeasureError(f"bias_currents: the bias current i({name}) was not printed")
+        if not re.fullmatch(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", found.group(1)):
+            raise MeasureError(f"bias_currents: i({name}) = {found.group(1)!r} is no number")
+        got[name] = abs(float(found.group(1)))
+    return got
+
+
+def split_of(sig, lat):
+    """x = ilat / (isig + ilat), checked: both currents positive."""
+    sig, lat = np.asarray(sig, float), np.asarray(lat, float)
+    if np.any(sig <= 0) or np.any(lat <= 0):
+        raise MeasureError("split_of: a ring's input current is not positive")
+    return lat / (lat + sig)
+
+
 class DacMap:
     """x = ilat / (isig + ilat) of each ring at every band and fine code: x[ring][band, word].
 
@@ -106,21 +132,23 @@ class DacMap:
     source's current does not hang on where the others go: a code's current is the base's plus
     its bits' and unary levels' own (superposition, as benches/blocks/dac_tb.sp does), and the
     band's part adds to the fine word's. Direct operating points at six more codes check it
-    (super_err_lsb)."""
+    (dc_err_lsb, the largest over both rings)."""
 
     def __init__(self, b):
-        text = b.run("dac_map", dac_deck(b), "DAC currents by superposition over all codes")
-        got = {}
-        for name in ("vbm", "vbr", "vbx", "vbp", "vbo"):
-            found = re.findall(rf"i\({name}\)\s*=\s*([-+0-9.eE]+)", text)
-            if not found:
-                sys.exit(f"{b.name}: the bias current i({name}) was not printed")
-            got[name] = abs(float(found[0]))
-        self.ib = got
+        self.read(b.run("dac_map", dac_deck(b), "DAC currents by superposition over all codes"))
+
+    @classmethod
+    def from_log(cls, text):
+        dmap = cls.__new__(cls)
+        dmap.read(text)
+        return dmap
+
+    def read(self, text):
+        self.ib = bias_currents(text)
         ops = dac_ops()
         cur = dict(zip(ops, dac_currents(text, len(ops))))
         words = np.arange(4096)
-        self.x, self.total = {}, []
+        self.x, self.total, errs = {}, [], []
         for r, (si, li) in (("m", (0, 1)), ("r", (2, 3))):
             base = cur[(8, 0)]
             lat = np.full(4096, base[li])
@@ -137,15 +165,17 @@ class DacMap:
             band_sig = np.array([cur[(bd, 0)][si] for bd in range(16)]) - base[si]
             lat2 = lat[None, :] + band_lat[:, None]
             sig2 = sig[None, :] + band_sig[:, None]
-            self.x[r] = lat2 / (lat2 + sig2)
+            self.x[r] = split_of(sig2, lat2)
             self.total.append((lat2 + sig2).ravel())
+            lsb = abs(self.x[r][8, -1] - self.x[r][8, 0]) / 4095
+            if lsb == 0:
+                raise MeasureError(f"DacMap: ring {r}'s fine word does not move its split")
             if r == "m":
-                self.lsb = abs(self.x["m"][8, -1] - self.x["m"][8, 0]) / 4095
-                errs = []
-                for bd, w in [(8, c) for c in CHECKS] + [(0, 4095), (15, 0)]:
-                    d = cur[(bd, w)]
-                    errs.append(abs(d[li] / (d[li] + d[si]) - self.x["m"][bd, w]) / self.lsb)
-                self.super_err_lsb = max(errs)
+                self.lsb = lsb
+            for bd, w in [(8, c) for c in CHECKS] + [(0, 4095), (15, 4095)]:
+                d = cur[(bd, w)]
+                errs.append(abs(split_of(d[si], d[li]) - self.x[r][bd, w]) / lsb)
+        self.dc_err_lsb = float(max(errs))
         self.total = np.concatenate(self.total)
         self.itot = float(np.mean(self.total))
 
@@ -164,7 +194,7 @@ class DacMap:
                 if best is None or score < best[0]:
                     best = (score, band, word)
         if best is None:
-            sys.exit(f"no code gives the split {x:.5f}")
+            raise MeasureError(f"code_for: no code gives the split {x:.5f}")
         return best[1], best[2]
 
 
@@ -177,22 +207,30 @@ class BandMap:
     OPS = [(0, 0), (15, 0), (8, 0), (8, 4095)]
 
     def __init__(self, b):
+        self.read(b.run("band_map", self.deck(b), "DAC currents at four codes"))
+
+    @classmethod
+    def deck(cls, b):
         per_code = "\n".join(f"alter Vkidx dc = {k}\nop\necho kidx {k}\nprint i(vsm) i(vlm) i(vsr) i(vlr)"
-                             for k in range(len(self.OPS)))
+                             for k in range(len(cls.OPS)))
         deck = dac_deck(b)
-        body = deck[:deck.index(".control")].replace(bit_sources(dac_ops()), bit_sources(self.OPS))
-        body += ".control\nset numdgt=12\nop\nprint i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)\n" + per_code + "\n.endc\n"
-        text = b.run("band_map", body, "DAC currents at four codes")
-        self.ib = {}
-        for name in ("vbm", "vbr", "vbx", "vbp", "vbo"):
-            found = re.findall(rf"i\({name}\)\s*=\s*([-+0-9.eE]+)", text)
-            if not found:
-                sys.exit(f"{b.name}: the bias current i({name}) was not printed")
-            self.ib[name] = abs(float(found[0]))
+        body = deck[:deck.index(".control")].replace(bit_sources(dac_ops()), bit_sources(cls.OPS))
+        return body + ".control\nset numdgt=12\nop\nprint i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)\n" + per_code + "\n.endc\n"
+
+    @classmethod
+    def from_log(cls, text):
+        bmap = cls.__new__(cls)
+        bmap.read(text)
+        return bmap
+
+    def read(self, text):
+        self.ib = bias_currents(text)
         cur = dac_currents(text, len(self.OPS))
-        split = [lat / (lat + sig) for sig, lat, _, _ in cur]
+        split = [split_of(sig, lat) for sig, lat, _, _ in cur]
         per_band = (split[1] - split[0]) / 15
         per_word = (split[3] - split[2]) / 4095
+        if per_word == 0:
+            raise MeasureError("BandMap: the fine word does not move the split")
         bands, words = np.arange(16)[:, None], np.arange(4096)[None, :]
         self.x = {"m": split[0] + per_band * bands + per_word * words}
         self.lsb = abs(per_word)
@@ -202,6 +240,19 @@ class BandMap:
         return float(self.x["m"].min()), float(self.x["m"].max())
 
     code_for = DacMap.code_for
+
+
+def tie(line, level):
+    """Bench lines: a control line as a logic output tied to the chip's vddl or vss through 1 k,
+    its other side open (1 T); set_tie switches it between runs."""
+    return (f"Rh_{line} {line} vddl {'1k' if level else '1T'}\n"
+            f"Rl_{line} {line} vss {'1T' if level else '1k'}")
+
+
+def set_tie(line, level):
+    """Control lines: the tie of a line (tie) switched to vddl (level 1) or vss (0)."""
+    return (f"alter rh_{line} = {'1e3' if level else '1e12'}\n"
+            f"alter rl_{line} = {'1e12' if level else '1e3'}\n")
 
 
 def tran_runs(points, tstop=TSTOP, extra="", replica=True, name="ring_f", tmax=TMAX):
@@ -236,7 +287,6 @@ def rings_deck(b, dmap, control, replica=True):
     mismatch_option = ".option noopiter" if b.seed else ""
     return f"""
 {supplies(b.vdd, b.vddl)}
-Ven vddl_on 0 {{vddl}}
 Ism vcc sm 100u
 Ilm vcc lm 100u
 Isr vcc sr 100u
@@ -245,13 +295,13 @@ Ibm vcc bm {ib['vbm']:.6e}
 Ibr vcc br {ib['vbr']:.6e}
 Ibx vcc bx {ib['vbx']:.6e}
 * the rings start by themselves from their balanced operating point (within 0.5 ns)
-Vkick kick 0 0
-Vmen men 0 0
-Vsel sel 0 0
+Rkick kick vss 1k
+{tie("men", 0)}
+{tie("sel", 0)}
+{tie("men_main", 1)}
+{tie("men_rep", int(replica))}
 Xmain vcc vddl vss sm lm bm men_main kick oap_m oan_m obp_m obn_m ring
 Xrep vcc vddl vss sr lr br men_rep kick oap_r oan_r obp_r obn_r ring
-Vmain men_main 0 {{vddl}}
-Vrep men_rep 0 {'{vddl}' if replica else 0}
 Xmux vcc vddl vss bx men sel oap_m oan_m oap_r oan_r mp mn mux
 Cmp mp vss 20f ; the prescaler's input and the wire to it (estimate)
 Cmn mn vss 20f

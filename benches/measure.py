@@ -222,3 +222,92 @@ def free_offset(rising, start, stop, f0, least=8):
                            f"(a period of {periods.max():.4e} s against {np.median(periods):.4e} s)")
     period = np.polyfit(np.arange(len(inside)), inside, 1)[0]
     return float(1 / (period * f0) - 1)
+
+
+def worse_ends(low, high):
+    """(fmin, fmax) of the tuning range over several rings: low holds each ring's frequency at the
+    lowest code and high at the highest, and the range is the higher low and the lower high."""
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    finite("worse_ends", low, high)
+    if low.ndim != 1 or low.shape != high.shape:
+        raise MeasureError(f"worse_ends: need one low and one high a ring ({low.shape}, {high.shape})")
+    if np.any(low <= 0) or np.any(high <= 0):
+        raise MeasureError("worse_ends: frequencies must be positive")
+    fmin, fmax = float(low.max()), float(high.min())
+    if not fmax > fmin:
+        raise MeasureError(f"worse_ends: the highest code runs at {fmax:.6g}, not above the lowest's {fmin:.6g}")
+    return fmin, fmax
+
+
+def _code_table(name, f):
+    """f[band, word] as a float array, checked: two or more bands and words, finite, positive,
+    each band's fine word raising the frequency and the highest band above the lowest."""
+    f = np.asarray(f, float)
+    finite(name, f)
+    if f.ndim != 2 or f.shape[0] < 2 or f.shape[1] < 2:
+        raise MeasureError(f"{name}: need a table f[band, word] of two or more each ({f.shape})")
+    if np.any(f <= 0):
+        raise MeasureError(f"{name}: frequencies must be positive")
+    if not np.all(f[:, -1] > f[:, 0]):
+        band = int(np.flatnonzero(f[:, -1] <= f[:, 0])[0])
+        raise MeasureError(f"{name}: band {band}'s highest word does not run above its lowest")
+    if not f[-1, 0] > f[0, 0]:
+        raise MeasureError(f"{name}: the highest band does not run above the lowest")
+    return f
+
+
+def band_overlap(f):
+    """Smallest overlap of adjacent bands' fine ranges, relative to the upper band's lowest
+    frequency: the least of (f[b, last] - f[b + 1, 0]) / f[b + 1, 0]; negative is a gap."""
+    f = _code_table("band_overlap", f)
+    return float(((f[:-1, -1] - f[1:, 0]) / f[1:, 0]).min())
+
+
+def fine_steps(*tables):
+    """(largest |step|, smallest step, smallest fine range) of one-word frequency steps over the
+    tables f[band, word] of every ring, each relative to the lower word's frequency; a negative
+    smallest step means the word is not monotonic."""
+    if not tables:
+        raise MeasureError("fine_steps: no table")
+    steps, ranges = [], []
+    for f in tables:
+        f = _code_table("fine_steps", f)
+        steps.append((np.diff(f, axis=1) / f[:, :-1]).ravel())
+        ranges.append(f[:, -1] / f[:, 0] - 1)
+    steps = np.concatenate(steps)
+    return float(np.abs(steps).max()), float(steps.min()), float(np.concatenate(ranges).min())
+
+
+def drift_pushing(f_nominal, f_up, f_down, f_other, temp, temp_other, supply_step):
+    """(drift in ppm/C, pushing in ppm/mV), signed, of a ring at one code: f_nominal at the
+    corner, f_up and f_down with the supply supply_step volts above and below, f_other at
+    temp_other instead of temp."""
+    values = np.array([f_nominal, f_up, f_down, f_other, temp, temp_other, supply_step], float)
+    finite("drift_pushing", values)
+    if min(f_nominal, f_up, f_down, f_other) <= 0:
+        raise MeasureError("drift_pushing: frequencies must be positive")
+    if temp_other == temp:
+        raise MeasureError(f"drift_pushing: both runs at {temp} C")
+    if not supply_step > 0:
+        raise MeasureError(f"drift_pushing: supply step {supply_step} V is not positive")
+    drift = (f_other - f_nominal) / f_nominal / (temp_other - temp) * 1e6
+    pushing = (f_up - f_down) / f_nominal / (2 * supply_step * 1e3) * 1e6
+    return float(drift), float(pushing)
+
+
+def map_error_lsb(f_run, row, word):
+    """The signed error of a map against a run at one code, in the band's mean fine step: row is
+    the map's frequency over the band's words, word the run's word; positive where the run is
+    faster than the map."""
+    row = np.asarray(row, float)
+    finite("map_error_lsb", row, [f_run])
+    if row.ndim != 1 or len(row) < 2:
+        raise MeasureError(f"map_error_lsb: need the band's frequencies over two or more words ({row.shape})")
+    if np.any(row <= 0) or f_run <= 0:
+        raise MeasureError("map_error_lsb: frequencies must be positive")
+    if not (isinstance(word, (int, np.integer)) and 0 <= word < len(row)):
+        raise MeasureError(f"map_error_lsb: word {word!r} is not one of the band's {len(row)}")
+    step = math.log(row[-1] / row[0]) / (len(row) - 1)
+    if step == 0:
+        raise MeasureError("map_error_lsb: the band's fine word does not move the frequency")
+    return float(math.log(f_run / row[word]) / abs(step))

@@ -1,16 +1,10 @@
-"""Ring bench: ring, DAC and bias on transistors, injection off; the mux as the rings' load.
+"""Ring bench: both rings with the DAC and the bias, the mux behind them, injection off.
 
-Figures (design review R1, R4, R11):
-  fmin_ghz, fmax_ghz     range ends: band 0 fine 0 and band 15 fine 4095, worse of main and replica
-  overlap_min_pct        smallest overlap of adjacent bands' fine ranges, % of frequency
-  fine_lsb_pct           largest one-LSB frequency step, any band, either ring
-  fine_step_min_pct      smallest one-LSB step (negative: the fine word is not monotonic)
-  fine_range_min_pct     smallest fine range of a band, % of frequency
-  split_ratio, split_monotonic, x<k>, f_x<k>_ghz   the f-against-split sweep (R1)
-  r4_fdelta_ppm          the main's free-running frequency with the mux off, on main, on replica
-Method (R11): the DAC's DC currents over all codes (maps.DacMap) and the rings' f at nine splits
-across the whole range, seven in a mismatch sample (maps.ring_freqs); a monotone interpolation of
-ln f in x maps every code.
+The range's ends are read on the rings fed by the real DAC at the lowest and the highest code.
+The fine steps, the bands' overlap and the monotonicity need every code, too many for a transient
+each: they come from a map, the DAC's DC currents at every code (maps.DacMap) and the rings'
+frequency at a few splits on ideal inputs (maps.ring_freqs). The runs with the real DAC read the
+map's own window as well, and the map's error at their codes is printed (super_err_lsb).
 """
 
 import os
@@ -22,12 +16,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import Bench, plain_deck  # noqa: E402
 import edges  # noqa: E402
 import maps  # noqa: E402
+from measure import band_overlap, drift_pushing, fine_steps, map_error_lsb, worse_ends  # noqa: E402
 
 NPOINTS = 9
 SAMPLE_POINTS = 7              # a mismatch sample gives the DAC's steps, for which seven splits serve
 DRIFT_STEP = 25.0              # C, towards the inside of -40 to 125 C
 PUSH_STEP = 0.05               # V at the package pin
 FIX_STOP, FIX_FROM = "14n", 8e-9    # differences of runs started alike: settled enough from 8 ns
+RANGE_STOP, RANGE_FROM = "12n", 8e-9
+# the map's points are read from 4 to 8 ns of a run started from its operating point: the runs
+# with the real DAC are read over the same window where they are held against the map
+MAP_FROM, MAP_TO = maps.T_SETTLE_S, 8e-9
+ENDS = (("low", 0, 0), ("high", 15, 4095))
 
 
 def main():
@@ -35,16 +35,16 @@ def main():
     dmap = maps.DacMap(b)
     b.figure("itot_ua", dmap.itot * 1e6)
     b.figure("itot_spread_pct", float(np.ptp(dmap.total) / dmap.itot) * 100)
-    b.figure("super_err_lsb", dmap.super_err_lsb)
+    b.figure("dac_dc_err_lsb", dmap.dc_err_lsb)
     xlo, xhi = dmap.span()
     npoints = SAMPLE_POINTS if b.seed else NPOINTS
     xs = np.linspace(xlo, xhi, npoints)
-    mid = "alter Vmen dc=0\nalter Vsel dc=0\n"
+    mid = maps.set_tie("men", 0) + maps.set_tie("sel", 0)
     extra = [mid] * npoints
     xall = list(xs)
     if not b.seed:
-        # the mux off, on the main and on the replica (R4)
-        extra += [mid, f"alter Vmen dc={b.vddl}\nalter Vsel dc=0\n", f"alter Vmen dc={b.vddl}\nalter Vsel dc={b.vddl}\n"]
+        # the mux off, on the main and on the replica
+        extra += [mid, maps.set_tie("men", 1) + maps.set_tie("sel", 0), maps.set_tie("men", 1) + maps.set_tie("sel", 1)]
         xall += [xs[npoints // 2]] * 3
     f_m, f_r, got = maps.ring_freqs(b, dmap, xall, "ring_split", extra)
     f_mux = f_m[npoints:]
@@ -60,15 +60,15 @@ def main():
     def freq(f_pts, xq):
         return np.exp(maps.pchip(xs, np.log(f_pts), xq))
     fbm, fbr = freq(f_m, dmap.x["m"]), freq(f_r, dmap.x["r"])
-    b.figure("fmin_ghz", max(fbm[0, 0], fbr[0, 0]) / 1e9)
-    b.figure("fmax_ghz", min(fbm[15, -1], fbr[15, -1]) / 1e9)
-    overlap = min(((f[bb, -1] - f[bb + 1, 0]) / f[bb + 1, 0]).min() for f in (fbm, fbr) for bb in range(15))
-    b.figure("overlap_min_pct", overlap * 100)
-    steps = np.concatenate([(np.diff(f, axis=1) / f[:, :-1]).ravel() for f in (fbm, fbr)])
-    b.figure("fine_lsb_pct", float(np.abs(steps).max()) * 100)
-    b.figure("fine_step_min_pct", float(steps.min()) * 100)
-    b.figure("fine_range_min_pct", float(min((f[:, -1] / f[:, 0]).min() - 1 for f in (fbm, fbr))) * 100)
-    # fine gain near 3.2 GHz, for the second review's case 1 (gain change over temperature)
+    fmin_map, fmax_map = worse_ends([fbm[0, 0], fbr[0, 0]], [fbm[15, -1], fbr[15, -1]])
+    b.figure("fmin_map_ghz", fmin_map / 1e9)
+    b.figure("fmax_map_ghz", fmax_map / 1e9)
+    b.figure("overlap_min_pct", min(band_overlap(fbm), band_overlap(fbr)) * 100)
+    lsb, step_min, range_min = fine_steps(fbm, fbr)
+    b.figure("fine_lsb_pct", lsb * 100)
+    b.figure("fine_step_min_pct", step_min * 100)
+    b.figure("fine_range_min_pct", range_min * 100)
+    # fine gain near 3.2 GHz, for the fine gain's change over temperature
     x32 = maps.split_for(xs, f_m, 3.2e9)
     slope = np.gradient(np.log(f_m), xs)[np.argmin(np.abs(xs - x32))]
     b.figure("fine_gain_ppm_lsb", float(abs(slope) * dmap.lsb * 1e6))
@@ -76,13 +76,49 @@ def main():
         b.figure("r4_fdelta_ppm", float((f_mux.max() - f_mux.min()) / f_mux.mean() * 1e6))
     np.savez(b.path("ring_map.npz"), xs=xs, f_m=f_m, f_r=f_r, fbm=fbm, fbr=fbr)
     if not b.seed:
-        drift_and_pushing(b, dmap, maps.split_for(xs, f_m, 3.2e9))
+        errors = range_ends(b, {"m": fbm, "r": fbr})
+        errors += drift_and_pushing(b, dmap, x32, fbm)
+        b.figure("super_err_lsb", max(abs(e) for e in errors))
     b.done()
 
 
-def drift_and_pushing(b, dmap, x32):
+def window_frequency(w, ring, start, stop=None):
+    """A ring's frequency over start to stop (the run's end if None) of a wrdata table."""
+    t, v = w["time"], w[f"v(oap_{ring})"] - w[f"v(oan_{ring})"]
+    if stop is not None:
+        t, v = t[t <= stop], v[t <= stop]
+    return maps.frequency(t, v, start)
+
+
+def range_ends(b, fmap):
+    """The range's ends on both rings fed by the real DAC and bias, at the lowest band's lowest
+    word and the highest band's highest word; the map's signed error at each in LSB."""
+    ends, errors = {}, []
+    for end, band, word in ENDS:
+        control = ["set wr_singlescale", "set wr_vecnames", f"tran {maps.TMAX} {RANGE_STOP} 0 {maps.TMAX}",
+                   f"wrdata range_{end}.dat v(oap_m) v(oan_m) v(oap_r) v(oan_r)"]
+        body = plain_deck("ring_fixed", band=band, fine=word, rep=1) + ".control\n" + "\n".join(control) + "\n.endc\n"
+        b.run_from_op(f"range_{end}", body, f"both rings at the {end}est code")
+        w = edges.read_wrdata(b.path(f"range_{end}.dat"))
+        for ring in "mr":
+            f_end = window_frequency(w, ring, RANGE_FROM)
+            f_window = window_frequency(w, ring, MAP_FROM, MAP_TO)
+            if not np.isfinite(f_end) or not np.isfinite(f_window):
+                sys.exit(f"ring: ring {ring} did not run at the {end}est code; see {b.path(f'range_{end}.log')}")
+            ends[end, ring] = f_end
+            b.figure(f"f_{end}_{ring}_ghz", f_end / 1e9, "{:.7g}")
+            errors.append(map_error_lsb(f_window, fmap[ring][band], word))
+            b.figure(f"map_err_{end}_{ring}_lsb", errors[-1])
+    fmin, fmax = worse_ends([ends["low", "m"], ends["low", "r"]], [ends["high", "m"], ends["high", "r"]])
+    b.figure("fmin_ghz", fmin / 1e9)
+    b.figure("fmax_ghz", fmax / 1e9)
+    return errors
+
+
+def drift_and_pushing(b, dmap, x32, fbm):
     """The main at a fixed code near 3.2 GHz with bias and DAC: f at the corner, 25 C further
-    inside the temperature range, and 50 mV either side of vdd at the package pin."""
+    inside the temperature range, and 50 mV either side of vdd at the package pin. Returns the
+    map's signed error at that code in LSB, from the run at the corner."""
     band, word = dmap.code_for("m", x32)
     t_other = b.temp + DRIFT_STEP if b.temp + DRIFT_STEP <= 125 else b.temp - DRIFT_STEP
     runs = [("nominal", ""), ("vcc_up", f"alter vvcc dc={b.vdd + PUSH_STEP}"),
@@ -96,18 +132,21 @@ def drift_and_pushing(b, dmap, x32):
     freqs = []
     for k, (name, _) in enumerate(runs):
         w = edges.read_wrdata(b.path(f"fixed{k}.dat"))
-        freqs.append(maps.frequency(w["time"], w["v(oap_m)"] - w["v(oan_m)"], FIX_FROM))
+        freqs.append(window_frequency(w, "m", FIX_FROM))
         b.figure(f"f_{name}_ghz", freqs[-1] / 1e9, "{:.7g}")
-    if not np.all(np.isfinite(freqs)):
+    f_window = window_frequency(edges.read_wrdata(b.path("fixed0.dat")), "m", MAP_FROM, MAP_TO)
+    if not np.all(np.isfinite(freqs + [f_window])):
         sys.exit("ring: the main did not run at its fixed code")
     b.figure("fixed_band", band)
     b.figure("fixed_fine", word)
-    drift = (freqs[3] - freqs[0]) / freqs[0] / (t_other - b.temp) * 1e6
-    push = (freqs[1] - freqs[2]) / freqs[0] / (2 * PUSH_STEP * 1e3) * 1e6
+    drift, push = drift_pushing(freqs[0], freqs[1], freqs[2], freqs[3], b.temp, t_other, PUSH_STEP)
     b.figure("drift_signed_ppm_c", drift)
     b.figure("drift_ppm_c", abs(drift))
     b.figure("pushing_signed_ppm_mv", push)
     b.figure("pushing_ppm_mv", abs(push))
+    error = map_error_lsb(f_window, fbm[band], word)
+    b.figure("map_err_fixed_m_lsb", error)
+    return [error]
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
-* chetrack main ring at a fixed code: bias, DAC and both rings, the mux as their load
+* chetrack rings at a fixed code: bias, DAC and both rings (the replica on with rep=1), the mux as their load
 
-.param band=8 fine=2048 tmax=6p tstop=18n
+.param band=8 fine=2048 rep=0 tmax=6p tstop=18n
 
 .param b0={floor(band/1) - 2*floor(band/2)}
 .param b1={floor(band/2) - 2*floor(band/4)}
@@ -35,7 +35,7 @@ Rl n vss {v > 0.5 ? 1T : 1k}
 .ends tie
 Xt_en_bias en_bias vddl vss tie v=1
 Xt_en_m en_m vddl vss tie v=1
-Xt_en_r en_r vddl vss tie v=0
+Xt_en_r en_r vddl vss tie v={rep}
 Xt_en_mux en_mux vddl vss tie v=0
 Xt_sel sel vddl vss tie v=0
 Xt_b0 b0 vddl vss tie v={b0}
@@ -79,22 +79,23 @@ Xbias vcc vddl vss en_bias iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
 Xdac vcc vddl vss iref b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 rt1 rt2 rt3 rt4 rt5 rt6 rt7 isig_m ilat_m isig_r ilat_r dac
 Xmain vcc vddl vss isig_m ilat_m ib_rm en_m vss oap_m oan_m obp_m obn_m ring
-Xrep vcc vddl vss isig_r ilat_r ib_rr en_r vss oap_r oan_r obp_r obn_r ring
-Xmux vcc vddl vss ib_mux en_mux sel oap_m oan_m oap_r oan_r mp mn mux
+* the replica and the mux on their own supply branch, as in the top
+Xrep vccr vddl vssr isig_r ilat_r ib_rr en_r vssr oap_r oan_r obp_r obn_r ring
+Xmux vccr vddl vssr ib_mux en_mux sel oap_m oan_m oap_r oan_r mp mn mux
 * loads and wires as in the top
-Cmp mp vss 20f
-Cmn mn vss 20f
+Cmp mp vssr 20f
+Cmn mn vssr 20f
 Cwam1 oap_m vss 8f
 Cwam2 oan_m vss 8f
-Cwar1 oap_r vss 8f
-Cwar2 oan_r vss 8f
+Cwar1 oap_r vssr 8f
+Cwar2 oan_r vssr 8f
 Cwbm1 obp_m vss 26f
 Cwbm2 obn_m vss 26f
-Cwbr1 obp_r vss 26f
-Cwbr2 obn_r vss 26f
+Cwbr1 obp_r vssr 26f
+Cwbr2 obn_r vssr 26f
 * the prescaler's and the output buffer's bias inputs
 XMlp ib_pre ib_pre vss vss sg13_hv_nmos w=4u l=1u
 XMlb ib_buf ib_buf vss vss sg13_hv_nmos w=4u l=1u
 
 .option method=trap klu
-.save v(oap_m) v(oan_m) i(vvcc)
+.save v(oap_m) v(oan_m) v(oap_r) v(oan_r) i(vvcc)

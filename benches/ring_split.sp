@@ -1,8 +1,8 @@
 * ring_split: free-running frequency of the ring against the latch fraction x = ilat / (isig + ilat)
 *
 * What it shows: the tuning law of R1. isig + ilat is held at 200 uA and x steps from 0.29 to 0.62
-* (the DAC's range) in 12 points. Injection is off (inj at vss), ib = 25 uA, en high, 15 fF on
-* each oa output (the mux input and its wire) and 20 fF on each ob output (outbuf's input).
+* (the DAC's range) in 12 points. Injection is off (inj tied to vss), ib = 25 uA, en tied high,
+* 15 fF on each oa output (the mux input and its wire) and 20 fF on each ob output (outbuf's input).
 * At each point the ring starts from its own operating point (it swings fully within 1 ns), runs
 * 4.5 ns, and then 8 periods of v(oap) - v(oan) are timed. The period is still settling then
 * (about 0.2 % long over 4.5..7 ns, tt: see the ring cell's note on its latch tails), so f reads
@@ -26,8 +26,9 @@ Vbs  vbs  0 {vdd}
 Iis vbs isig {itot*(1-x)}
 Iil vbs ilat {itot*x}
 Iib vbs ib   25u
-Ven en  0 {vddl}
-Vin inj 0 0
+* en and inj as logic outputs tied to the rails through 1 k
+Ren en  vddl 1k
+Rin inj 0    1k
 
 XR vcc vddl 0 isig ilat ib en inj oap oan obp obn ring
 Cla oap 0 15f
