@@ -4,13 +4,12 @@ Shared by the ring, inject and loop benches (each runs them afresh: benches shar
 
 dac_map: DC operating points of bias and DAC give each ring's input currents isig and ilat over
   all 4096 fine codes (band 8) and over the 16 bands (fine 0), and the bias currents of the rings'
-  isolation buffers. The DAC's outputs go into sources at 1.0 V above the chip's vss, mid the rings'
-  port range (0.86 to 1.23 V), not into the rings: a ring at DC is a chain of latches, and with the
-  rings in the deck ngspice lost the operating point at random codes at slow; the DAC's output
-  cascodes hold its currents against the port voltage (its own deck, benches/blocks/dac_tb.sp). A
-  code's split x = ilat / (isig + ilat) is the band's plus the fine word's excursion: the band and
-  fine sub-DACs are separate current sources. The ring bench checks the map against rings fed by
-  the real DAC at the range's ends and at a code near 3.2 GHz (figure super_err_lsb).
+  isolation buffers. The DAC's outputs go into copies of the rings' input diodes, not into the
+  rings: a ring at DC is a chain of latches, and with the rings in the deck ngspice lost the
+  operating point at random codes at slow. A code's split x = ilat / (isig + ilat) is the band's
+  plus the fine word's excursion: the band and fine sub-DACs are separate current sources. The
+  ring bench checks the map against rings fed by the real DAC at the range's ends and at a code
+  near 3.2 GHz (figure super_err_lsb).
 ring_freqs: transients of the two rings on ideal inputs equal to the DAC's currents, loaded as in
   the top (the mux behind both oa buffers, wire estimates, 26 fF on ob), give f at given splits.
 """
@@ -55,15 +54,26 @@ def bit_sources(ops):
 
 
 # the codes of the superposition: the base, each binary fine bit alone, each unary level, each
-# band, and direct checks
+# band at both ends of the word, and direct checks
 BINARY, UNARY = 9, 7
-CHECKS = (4095, 2047, 1234, 3333)
+CHECKS = ((8, 2047), (8, 1234), (8, 3333), (0, 2047), (15, 2047), (3, 1234), (12, 3333))
 
 
 def dac_ops():
     ops = [(8, 0)] + [(8, 1 << j) for j in range(BINARY)] + [(8, 512 * k) for k in range(1, UNARY + 1)]
-    ops += [(band, 0) for band in range(16)] + [(8, w) for w in CHECKS] + [(0, 4095), (15, 4095)]
+    ops += [(band, 0) for band in range(16)] + [(band, 4095) for band in range(16)] + list(CHECKS)
     return ops
+
+
+def port_loads():
+    """Bench lines: each ring input port of the DAC into a copy of the ring's input diode,
+    through a 0 V source that measures its current (vsm, vlm, vsr, vlr)."""
+    lines = []
+    for source, port in (("Vsm", "isig_m"), ("Vlm", "ilat_m"), ("Vsr", "isig_r"), ("Vlr", "ilat_r")):
+        lines += [f"{source} {port} {port}_in 0",
+                  f"XM{port} {port}_in {port}_in {port}_deg vss sg13_hv_nmos w=10u l=0.5u",
+                  f"XR{port} {port}_deg vss vss rppd w=1u l=3.6u"]
+    return "\n".join(lines)
 
 
 def dac_deck(b):
@@ -77,11 +87,12 @@ Vkidx kidx 0 0
 {bit_sources(ops)}
 Xbias vcc vddl vss en_bias iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
 Xdac vcc vddl vss iref {BITS[0]} {BITS[1]} {BITS[2]} isig_m ilat_m isig_r ilat_r dac
-* the rings' input ports held at 1.0 V, the buffers' bias ports at 0.97 V; the sources measure
-Vsm isig_m vss 1.0
-Vlm ilat_m vss 1.0
-Vsr isig_r vss 1.0
-Vlr ilat_r vss 1.0
+* The rings' input ports are loaded by copies of the ring's input diodes (XMsi and XRsi in
+* cells/ring.sp), so that each sits where the ring puts it, 0.92 to 1.15 V over the codes: with
+* the ports held at 1.0 V the DAC's output conductance put the map about 11 LSB off the rings
+* fed by the real DAC at the range's ends. The 0 V sources measure.
+{port_loads()}
+* the buffers' bias ports at 0.97 V; the sources measure
 Vbm ib_rm vss 0.97
 Vbr ib_rr vss 0.97
 * the other consumers' inputs, at a typical port voltage
@@ -130,9 +141,9 @@ class DacMap:
 
     The DAC's sources are long-L pMOS steered into summing nodes held by output cascodes, so a
     source's current does not hang on where the others go: a code's current is the base's plus
-    its bits' and unary levels' own (superposition, as benches/blocks/dac_tb.sp does), and the
-    band's part adds to the fine word's. Direct operating points at six more codes check it
-    (dc_err_lsb, the largest over both rings)."""
+    its bits' and unary levels' own (superposition, as benches/blocks/dac_tb.sp does), the word's
+    excursion scaled in each band to that band's full-scale word. Direct operating points at seven
+    more codes check it (dc_err_lsb, the largest over both rings)."""
 
     def __init__(self, b):
         self.read(b.run("dac_map", dac_deck(b), "DAC currents by superposition over all codes"))
@@ -161,10 +172,17 @@ class DacMap:
             for k in range(1, UNARY + 1):
                 lat += (level >= k) * (cur[(8, 512 * k)][li] - cur[(8, 512 * (k - 1))][li])
                 sig += (level >= k) * (cur[(8, 512 * k)][si] - cur[(8, 512 * (k - 1))][si])
-            band_lat = np.array([cur[(bd, 0)][li] for bd in range(16)]) - base[li]
-            band_sig = np.array([cur[(bd, 0)][si] for bd in range(16)]) - base[si]
-            lat2 = lat[None, :] + band_lat[:, None]
-            sig2 = sig[None, :] + band_sig[:, None]
+            # The band moves the ports' voltage and with it every fine source's current (the
+            # DAC's output conductance): the word's excursion is scaled band by band to the
+            # band's own full-scale operating point.
+            lat2, sig2 = np.empty((16, 4096)), np.empty((16, 4096))
+            for bd in range(16):
+                for out, summed, col in ((lat2, lat, li), (sig2, sig, si)):
+                    span = summed[-1] - summed[0]
+                    if span == 0:
+                        raise MeasureError(f"DacMap: ring {r}'s fine word does not move its current")
+                    gain = (cur[(bd, 4095)][col] - cur[(bd, 0)][col]) / span
+                    out[bd] = cur[(bd, 0)][col] + gain * (summed - summed[0])
             self.x[r] = split_of(sig2, lat2)
             self.total.append((lat2 + sig2).ravel())
             lsb = abs(self.x[r][8, -1] - self.x[r][8, 0]) / 4095
@@ -172,7 +190,7 @@ class DacMap:
                 raise MeasureError(f"DacMap: ring {r}'s fine word does not move its split")
             if r == "m":
                 self.lsb = lsb
-            for bd, w in [(8, c) for c in CHECKS] + [(0, 4095), (15, 4095)]:
+            for bd, w in CHECKS:
                 d = cur[(bd, w)]
                 errs.append(abs(split_of(d[si], d[li]) - self.x[r][bd, w]) / lsb)
         self.dc_err_lsb = float(max(errs))
@@ -202,7 +220,7 @@ class BandMap:
     """The main's split x = ilat / (isig + ilat) at each band and fine word, from four operating
     points of the DAC (bands 0 and 15 at word 0, band 8 at words 0 and 4095), band and word taken
     as linear. The bench needs only a code near 3.2 GHz, whose frequency the calibration run then
-    reads, so the 45 operating points of DacMap are not spent here (inject, loop and window)."""
+    reads, so the 56 operating points of DacMap are not spent here (inject, loop and window)."""
 
     OPS = [(0, 0), (15, 0), (8, 0), (8, 4095)]
 

@@ -17,12 +17,12 @@ def split(ring, band, word):
 
 def log(ops, shift=None, ib=IB):
     """A DAC map's log: the bias currents, then one block a code of ops with each ring's isig
-    and ilat at TOTAL, ilat moved by shift[(op, ring)] amperes from the linear law."""
+    and ilat at TOTAL, shift(op, ring) amperes moved from isig to ilat off the linear law."""
     lines = ["No. of Data Rows : 1"] + [f"i({name}) = {-value:.12e}" for name, value in ib.items()]
     for k, op in enumerate(ops):
         lines.append(f"kidx {k}")
         for ring in "mr":
-            lat = TOTAL * split(ring, *op) + (shift or {}).get((op, ring), 0.0)
+            lat = TOTAL * split(ring, *op) + (shift(op, ring) if shift else 0.0)
             lines += [f"i(vs{ring}) = {-(TOTAL - lat):.12e}", f"i(vl{ring}) = {-lat:.12e}"]
     return "\n".join(lines) + "\n"
 
@@ -39,29 +39,43 @@ def test_dac_map_known_answer():
     assert dmap.span() == pytest.approx((split("r", 15, 4095), split("m", 0, 0)), abs=1e-12)
 
 
-@pytest.mark.parametrize("op, ring", [((8, 4095), "m"), ((0, 4095), "r"), ((15, 4095), "m")])
+@pytest.mark.parametrize("op, ring", [((8, 2047), "m"), ((0, 2047), "r"), ((12, 3333), "m")])
 def test_dac_map_direct_check_in_lsb(op, ring):
     # a code whose own operating point sits two of its ring's LSB off the superposition
     _, _, word_step = RINGS[ring]
-    dmap = maps.DacMap.from_log(log(maps.dac_ops(), {(op, ring): 2 * word_step * TOTAL}))
+    dmap = maps.DacMap.from_log(log(maps.dac_ops(), lambda o, r: 2 * word_step * TOTAL * (o == op and r == ring)))
     assert dmap.dc_err_lsb == pytest.approx(2.0, rel=1e-6)
 
 
 def test_dac_map_uses_each_bit_and_level_once():
-    # bit 3 of the main's word steers 1 LSB more than the law: every word with bit 3 set moves
-    ops = maps.dac_ops()
-    dmap = maps.DacMap.from_log(log(ops, {((8, 8), "m"): -TOTAL * RINGS["m"][2]}))
-    x = dmap.x["m"][8]
-    assert x[8] - split("m", 8, 8) == pytest.approx(-RINGS["m"][2], rel=1e-6)
-    assert x[4095] - split("m", 8, 4095) == pytest.approx(-RINGS["m"][2], rel=1e-6)
-    assert x[7] == pytest.approx(split("m", 8, 7), abs=1e-12)
-    assert dmap.x["r"][8] == pytest.approx(split("r", 8, np.arange(4096)), abs=1e-12)
+    # bit 3 of the main's word steers 1 LSB less to ilat than the law, at every code that sets it
+    step = TOTAL * RINGS["m"][2]
+    dmap = maps.DacMap.from_log(log(maps.dac_ops(), lambda o, r: step * (r == "m" and o[1] >> 3 & 1)))
+    x, law = dmap.x["m"], split("m", np.arange(16)[:, None], np.arange(4096)[None, :])
+    bit3 = np.arange(4096) >> 3 & 1
+    assert x - law == pytest.approx(np.broadcast_to(RINGS["m"][2] * bit3, x.shape), abs=1e-12)
+    assert dmap.dc_err_lsb == pytest.approx(0.0, abs=1e-6)
+    assert dmap.x["r"] == pytest.approx(split("r", np.arange(16)[:, None], np.arange(4096)[None, :]), abs=1e-12)
+
+
+def test_dac_map_scales_the_word_band_by_band():
+    # the word's current excursion 1% larger a band above 8 and smaller below
+    def shift(op, ring):
+        _, _, word_step = RINGS[ring]
+        return -0.01 * (op[0] - 8) * word_step * op[1] * TOTAL
+    dmap = maps.DacMap.from_log(log(maps.dac_ops(), shift))
+    bands, words = np.arange(16)[:, None], np.arange(4096)[None, :]
+    for ring in "mr":
+        _, _, word_step = RINGS[ring]
+        expected = split(ring, bands, words) - 0.01 * (bands - 8) * word_step * words
+        assert dmap.x[ring] == pytest.approx(expected, abs=1e-12)
+    assert dmap.dc_err_lsb == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("garble, message", [
     (lambda t: t.replace("i(vbx) = ", "i(vbq) = "), "i\\(vbx\\) was not printed"),
     (lambda t: t.replace("i(vbp) = -4.0", "i(vbp) = -4.0.0"), "i\\(vbp\\) = '-4.0.0"),
-    (lambda t: t[:t.index("kidx 30")], "30 of 39 operating points"),
+    (lambda t: t[:t.index("kidx 30")], "30 of 56 operating points"),
     (lambda t: t.replace("kidx 12\ni(vsm)", "kidx 12\ni(vxm)"), "code index 12 has no i\\(vsm\\)"),
 ])
 def test_dac_map_garbled(garble, message):
@@ -72,7 +86,7 @@ def test_dac_map_garbled(garble, message):
 def test_dac_map_dead_word_fails():
     ops = maps.dac_ops()
     text = log([(8, 0) if op[0] == 8 else op for op in ops])
-    with pytest.raises(MeasureError, match="does not move its split"):
+    with pytest.raises(MeasureError, match="fine word does not move"):
         maps.DacMap.from_log(text)
 
 
