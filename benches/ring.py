@@ -76,8 +76,8 @@ def main():
         b.figure("r4_fdelta_ppm", float((f_mux.max() - f_mux.min()) / f_mux.mean() * 1e6))
     np.savez(b.path("ring_map.npz"), xs=xs, f_m=f_m, f_r=f_r, fbm=fbm, fbr=fbr)
     if not b.seed:
-        errors = range_ends(b, {"m": fbm, "r": fbr})
-        errors += drift_and_pushing(b, dmap, x32, fbm)
+        fixed_errors, seed = drift_and_pushing(b, dmap, x32, fbm)
+        errors = range_ends(b, {"m": fbm, "r": fbr}, seed) + fixed_errors
         b.figure("super_err_lsb", max(abs(e) for e in errors))
     b.done()
 
@@ -90,15 +90,17 @@ def window_frequency(w, ring, start, stop=None):
     return maps.frequency(t, v, start)
 
 
-def range_ends(b, fmap):
+def range_ends(b, fmap, seed):
     """The range's ends on both rings fed by the real DAC and bias, at the lowest band's lowest
-    word and the highest band's highest word; the map's signed error at each in LSB."""
+    word and the highest band's highest word; the map's signed error at each in LSB. seed is the
+    fixed-code run's operating point as nodesets: at slow the lowest code found none from any
+    other start, and from this one it converged."""
     ends, errors = {}, []
     for end, band, word in ENDS:
         control = ["set wr_singlescale", "set wr_vecnames", f"tran {maps.TMAX} {RANGE_STOP} 0 {maps.TMAX}",
                    f"wrdata range_{end}.dat v(oap_m) v(oan_m) v(oap_r) v(oan_r)"]
         body = plain_deck("ring_fixed", band=band, fine=word, rep=1) + ".control\n" + "\n".join(control) + "\n.endc\n"
-        b.run_from_op(f"range_{end}", body, f"both rings at the {end}est code")
+        b.run_from_op(f"range_{end}", body, f"both rings at the {end}est code", first=seed)
         w = edges.read_wrdata(b.path(f"range_{end}.dat"))
         for ring in "mr":
             f_end = window_frequency(w, ring, RANGE_FROM)
@@ -118,7 +120,8 @@ def range_ends(b, fmap):
 def drift_and_pushing(b, dmap, x32, fbm):
     """The main at a fixed code near 3.2 GHz with bias and DAC: f at the corner, 25 C further
     inside the temperature range, and 50 mV either side of vdd at the package pin. Returns the
-    map's signed error at that code in LSB, from the run at the corner."""
+    map's signed error at that code in LSB, from the run at the corner, and the run's operating
+    point as nodesets."""
     band, word = dmap.code_for("m", x32)
     t_other = b.temp + DRIFT_STEP if b.temp + DRIFT_STEP <= 125 else b.temp - DRIFT_STEP
     runs = [("nominal", ""), ("vcc_up", f"alter vvcc dc={b.vdd + PUSH_STEP}"),
@@ -128,7 +131,8 @@ def drift_and_pushing(b, dmap, x32, fbm):
     for k, (_, change) in enumerate(runs):
         control += [change, f"tran {maps.TMAX} {FIX_STOP} 0 {maps.TMAX}", f"wrdata fixed{k}.dat v(oap_m) v(oan_m)"]
     body = plain_deck("ring_fixed", band=band, fine=word) + ".control\n" + "\n".join(c for c in control if c) + "\n.endc\n"
-    b.run_from_op("fixed", body, "the main at a fixed code: drift and pushing")
+    _, start = b.run_from_op("fixed", body, "the main at a fixed code: drift and pushing")
+    seed = b.op_nodesets("fixed_seed", start + b.static(body), nodeset=False)
     freqs = []
     for k, (name, _) in enumerate(runs):
         w = edges.read_wrdata(b.path(f"fixed{k}.dat"))
@@ -146,7 +150,7 @@ def drift_and_pushing(b, dmap, x32, fbm):
     b.figure("pushing_ppm_mv", abs(push))
     error = map_error_lsb(f_window, fbm[band], word)
     b.figure("map_err_fixed_m_lsb", error)
-    return [error]
+    return [error], seed
 
 
 if __name__ == "__main__":
