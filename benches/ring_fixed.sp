@@ -79,20 +79,19 @@ Xbias vcc vddl vss en_bias iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias
 Xdac vcc vddl vss iref b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 mt1 mt2 mt3 mt4 mt5 mt6 mt7
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 rt1 rt2 rt3 rt4 rt5 rt6 rt7 isig_m ilat_m isig_r ilat_r dac
 Xmain vcc vddl vss isig_m ilat_m ib_rm en_m vss oap_m oan_m obp_m obn_m ring
-* the replica and the mux on their own supply branch, as in the top
-Xrep vccr vddl vssr isig_r ilat_r ib_rr en_r vssr oap_r oan_r obp_r obn_r ring
-Xmux vccr vddl vssr ib_mux en_mux sel oap_m oan_m oap_r oan_r mp mn mux
+Xrep vcc vddl vss isig_r ilat_r ib_rr en_r vss oap_r oan_r obp_r obn_r ring
+Xmux vcc vddl vss ib_mux en_mux sel oap_m oan_m oap_r oan_r mp mn mux
 * loads and wires as in the top
-Cmp mp vssr 20f
-Cmn mn vssr 20f
+Cmp mp vss 20f
+Cmn mn vss 20f
 Cwam1 oap_m vss 8f
 Cwam2 oan_m vss 8f
-Cwar1 oap_r vssr 8f
-Cwar2 oan_r vssr 8f
+Cwar1 oap_r vss 8f
+Cwar2 oan_r vss 8f
 Cwbm1 obp_m vss 26f
 Cwbm2 obn_m vss 26f
-Cwbr1 obp_r vssr 26f
-Cwbr2 obn_r vssr 26f
+Cwbr1 obp_r vss 26f
+Cwbr2 obn_r vss 26f
 * the prescaler's and the output buffer's bias inputs
 XMlp ib_pre ib_pre vss vss sg13_hv_nmos w=4u l=1u
 XMlb ib_buf ib_buf vss vss sg13_hv_nmos w=4u l=1u
