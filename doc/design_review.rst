@@ -180,7 +180,7 @@ RUNS
      - medium
      - the real DAC and bias feed the rings in every bench, the spur and lock ladder on a main-ring deck with its own DAC and bias; clocks through 50 ohm; logic outputs through lv inverters on the chip's rails
      - read in the decks benches/*.sp
-     - built; the ring bench's split sweep still feeds the rings from ideal currents equal to the DAC's DC currents (the method of R11), and the block decks in benches/blocks are not sign-off benches
+     - built; the ring bench reads the range's ends on both rings fed by the real DAC and bias; its split sweep for the fine steps, overlap and monotonicity still feeds the rings from ideal currents equal to the DAC's DC currents (the method of R11), and that map's error against the real DAC's runs is bounded by the project's row superposition (pending); the block decks in benches/blocks are not sign-off benches
    * - L12
      - the logic cannot flag a failure
      - medium

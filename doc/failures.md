@@ -215,6 +215,18 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **A DC sweep over all 4096 codes of the whole bias, DAC and rings took 8 minutes** for one ring.
   Fix: superposition from 39 operating points (the DAC's sources are long-L and cascoded), in one
   warm-started DC sweep over a code index: 40 s, checked against six direct codes.
+- **The DAC map held the rings' ports at 1.0 V.** Against the rings fed by the real DAC and bias
+  it read 10.3 LSB slow at the range's lowest code and 11.6 LSB fast at its highest (signoff sim at
+  tt of commit a7cd3da, schematic), because the ports sit at 0.92 to 1.15 V over the codes and the
+  DAC's output conductance moves its currents with them. Fix: the ports into copies of the ring's
+  input diodes, and the word's excursion scaled band by band to each band's full-scale operating
+  point (its direct checks within 0.03 LSB at tt, 0.08 at slow). The map then reads the real DAC's
+  rings 1.49 and 1.68 LSB slow at the lowest code (main, replica) and 2.17 and 2.05 LSB fast at the
+  highest at tt, and 2.86, 2.81, 3.05 and 3.04 LSB at slow (signoff sim of commit 3e177a9,
+  schematic), against one LSB: pending (superposition). With the replica and mux on their own
+  supply branch as in the top, tt read 1.28, 1.43, 1.05 and 0.97 LSB (commit cde88a5), and with the
+  replica off as well the main read 0.85 LSB at the lowest code (that deck by hand): the rest is the
+  two rings running together on one supply and the real DAC's feed.
 - **The ring's free-running frequency drifted 0.45% over 12 ns after a start-up kick on inj.** Cause:
   the kick pulls the ring's reference lines, which recover in 2 to 3 ns (the same effect that
   every injection has: see the ring's injection entry). Fix in the benches: no kick (the rings start
