@@ -1,6 +1,6 @@
-* chetrack main ring at a fixed code: bias, DAC and both rings, the mux as their load
+* chetrack rings at a fixed code: bias, DAC and both rings (the replica on with rep=1), the mux as their load
 
-.param band=8 fine=2048 tmax=6p tstop=18n
+.param band=8 fine=2048 rep=0 tmax=6p tstop=18n
 
 .param b0={floor(band/1) - 2*floor(band/2)}
 .param b1={floor(band/2) - 2*floor(band/4)}
@@ -35,7 +35,7 @@ Rl n vss {v > 0.5 ? 1T : 1k}
 .ends tie
 Xt_en_bias en_bias vddl vss tie v=1
 Xt_en_m en_m vddl vss tie v=1
-Xt_en_r en_r vddl vss tie v=0
+Xt_en_r en_r vddl vss tie v={rep}
 Xt_en_mux en_mux vddl vss tie v=0
 Xt_sel sel vddl vss tie v=0
 Xt_b0 b0 vddl vss tie v={b0}
@@ -97,4 +97,4 @@ XMlp ib_pre ib_pre vss vss sg13_hv_nmos w=4u l=1u
 XMlb ib_buf ib_buf vss vss sg13_hv_nmos w=4u l=1u
 
 .option method=trap klu
-.save v(oap_m) v(oan_m) i(vvcc)
+.save v(oap_m) v(oan_m) v(oap_r) v(oan_r) i(vvcc)
