@@ -35,9 +35,12 @@ loop-tt: venv
 
 # the transistor lock run at every corner, one after the other, its figures kept in build/lock-full.log
 lock-full: venv
-	set -o pipefail; for corner in tt slow fast cold; do \
-	  signoff sim signoff/chetrack.toml loop --corner $$corner || exit 1; \
-	done | tee build/lock-full.log
+	mkdir -p build; : > build/lock-full.log
+	for corner in tt slow fast cold; do \
+	  signoff sim signoff/chetrack.toml loop --corner $$corner > build/lock-$$corner.log; \
+	  cat build/lock-$$corner.log >> build/lock-full.log; \
+	  $(PY) benches/main_job.py build/lock-$$corner.log signoff/pending $$corner || exit 1; \
+	done
 
 ring-tt: venv
 	signoff sim signoff/chetrack.toml ring --corner tt

@@ -1,6 +1,6 @@
-"""The main job's verdict on one `signoff sim` of the loop bench at tt, from the lines it printed.
+"""The verdict on one `signoff sim` of the loop bench at one corner, from the lines it printed.
 
-    build/venv/bin/python benches/main_job.py SIM_OUTPUT signoff/pending
+    build/venv/bin/python benches/main_job.py SIM_OUTPUT signoff/pending [CORNER]
 
 Every row line of the run is read as signoff printed it. The lock rows must be met; any other row
 that is not met must stand in the pending list, and is printed as pending.
@@ -10,6 +10,7 @@ import re
 import sys
 
 LOCK_ROWS = ("lock", "lock_tt", "lock_hold")
+TT_ONLY = ("lock_tt",)
 
 
 def pending_rows(text):
@@ -23,8 +24,9 @@ def pending_rows(text):
     return rows
 
 
-def verdict(sim_text, pending_text):
-    """(ok, lines): ok when every lock row is met and every other row is met or pending."""
+def verdict(sim_text, pending_text, corner="tt"):
+    """(ok, lines): ok when every lock row of the corner is met and every other row is met or
+    pending."""
     rows = {}
     for match in re.finditer(r"(?m)^row (\w+), (.*)$", sim_text):
         rows[match.group(1)] = match.group(2)
@@ -32,7 +34,8 @@ def verdict(sim_text, pending_text):
         return False, ["the run printed no row: the loop bench did not run"]
     pending = pending_rows(pending_text)
     ok, lines = True, []
-    for name in LOCK_ROWS:
+    wanted = [name for name in LOCK_ROWS if corner == "tt" or name not in TT_ONLY]
+    for name in wanted:
         if name not in rows:
             ok = False
             lines.append(f"{name}: not printed by the run")
@@ -51,13 +54,14 @@ def verdict(sim_text, pending_text):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: main_job.py SIM_OUTPUT PENDING")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: main_job.py SIM_OUTPUT PENDING [CORNER]")
+    corner = sys.argv[3] if len(sys.argv) == 4 else "tt"
     with open(sys.argv[1]) as sim, open(sys.argv[2]) as pending:
-        ok, lines = verdict(sim.read(), pending.read())
+        ok, lines = verdict(sim.read(), pending.read(), corner)
     for line in lines:
         print(line)
-    print("lock at tt: " + ("met" if ok else "FAILED"))
+    print(f"lock at {corner}: " + ("met" if ok else "FAILED"))
     sys.exit(0 if ok else 1)
 
 

@@ -41,3 +41,11 @@ def test_missing_lock_row_or_empty_run_fails():
     assert not ok
     ok, lines = verdict("", PENDING)
     assert not ok and "no row" in lines[0]
+
+
+def test_other_corner_needs_no_lock_tt():
+    slow = MET.replace("at tt", "at slow").replace("row lock_tt, met on the schematic: 2 cycles (at most 15) at slow\n", "")
+    ok, _ = verdict(slow, PENDING, "slow")
+    assert ok
+    ok, lines = verdict(slow, PENDING, "tt")
+    assert not ok and lines[0].startswith("lock_tt")
