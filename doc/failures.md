@@ -212,6 +212,24 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   tt, an estimate; slow is 0.13 ps, still open.
 
 ## Benches (benches/)
+- **The window run at fast came within reach of its 70-minute time-out** (3,824 CPU s in the CI run
+  of commit 5d03257). Its first start, from the calibration deck's nodes, failed Newton, gmin and
+  source stepping, and ngspice then took the operating point from its pseudo-transient fallback
+  and ran the whole 330 ns transient before the bench read the fallback's note in the log and
+  rejected the run. Fix: every deck but the power-up switches the fallback off (an optran line of
+  step 0 first in its .control block), so a start that fails costs its operating point alone, each
+  bounded by its iteration counts; the bias cell's own state is tried before the power-up. The
+  window bench at fast then took 1016 CPU s with its calibration's start (signoff sim of commit
+  f56f484 at fast, schematic).
+- **The lock run applied its quarter-period error after four acquisition injections.** The
+  reference started at 14 ns, four injections pulled the main in, and only then did the reference
+  step by a quarter period; the lead-in and the acquisition measured nothing the rows use. Fix: a
+  free run of the same deck, injected three times from 12.5 ns, finds the phase the main locks to
+  (the geometric limit of its probes' edge phases); the lock run's first reference edge is placed
+  before the probes, on the free run's identical trajectory, where the main's edge phase lies a
+  quarter period below that phase. At tt the first injection then meets an error of -0.251 of the
+  output period, and the run settles in 2 injections and holds 33 (signoff sim of commit 37caafe at
+  tt, schematic).
 - **A DC sweep over all 4096 codes of the whole bias, DAC and rings took 8 minutes** for one ring.
   Fix: superposition from 39 operating points (the DAC's sources are long-L and cascoded), in one
   warm-started DC sweep over a code index: 40 s, checked against six direct codes.
