@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from measure import MeasureError, finite
+from measure import MeasureError, finite, free_offset
 
 LOCK_BAND = 2e-12
 LOCK_WINDOW = 20
@@ -52,19 +52,51 @@ def diagnose(path, columns):
     raise MeasureError(f"{path}: unreadable")
 
 
-def crossings(t, v, level=0.0, rising=True):
-    """Times at which v crosses level (rising or falling), by linear interpolation between samples."""
+def crossings(t, v, level=0.0, rising=True, order=1):
+    """Times at which v crosses level (rising or falling), by linear interpolation between samples,
+    or (order 3) on the cubic through the two samples either side of each crossing."""
     a, b = v[:-1] - level, v[1:] - level
     hits = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
-    return t[hits] + (t[hits + 1] - t[hits]) * (-a[hits]) / (b[hits] - a[hits])
+    times = t[hits] + (t[hits + 1] - t[hits]) * (-a[hits]) / (b[hits] - a[hits])
+    if order == 1:
+        return times
+    if order != 3:
+        raise MeasureError(f"crossings: order {order}, not 1 or 3")
+    inner = (hits >= 1) & (hits + 2 < len(t))
+    k = hits[inner]
+    if len(k):
+        times[inner] = cubic_roots(t, v - level, k)
+    return times
 
 
-def clean_rising(t, v, frac=0.3):
+def cubic_roots(t, y, k):
+    """The zero of the cubic through samples k - 1 to k + 2 that lies between samples k and k + 1,
+    where y changes sign, by bisection (the cubic passes through both ends of that interval)."""
+    x = [t[k + j] - t[k] for j in (-1, 0, 1, 2)]
+    f = [y[k + j] for j in (-1, 0, 1, 2)]
+    d1 = [(f[j + 1] - f[j]) / (x[j + 1] - x[j]) for j in range(3)]
+    d2 = [(d1[j + 1] - d1[j]) / (x[j + 2] - x[j]) for j in range(2)]
+    d3 = (d2[1] - d2[0]) / (x[3] - x[0])
+
+    def cubic(s):
+        return f[0] + (s - x[0]) * (d1[0] + (s - x[1]) * (d2[0] + (s - x[2]) * d3))
+
+    low, high = np.zeros(len(k)), x[2].copy()
+    rising = f[2] > f[1]
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        above = (cubic(middle) >= 0) == rising
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return t[k] + 0.5 * (low + high)
+
+
+def clean_rising(t, v, frac=0.3, order=1):
     """Rising zero crossings of a clock v that count as edges: v must have been below -h since the
     last edge and reach +h after it (h = frac x its amplitude), so that a glitch near zero (the
-    injection's notch on the output) is no edge."""
+    injection's notch on the output) is no edge. order as in crossings."""
     h = frac * 0.5 * (np.percentile(v, 99) - np.percentile(v, 1))
-    zeros = crossings(t, v, 0.0)
+    zeros = crossings(t, v, 0.0, order=order)
     ups, downs = crossings(t, v, h), crossings(t, v, -h, rising=False)
     found = []
     marks = np.concatenate([ups, downs])
@@ -138,3 +170,35 @@ def settling(phases, band=LOCK_BAND, tail=LOCK_WINDOW):
     """(final phase, settle, hold) of lock_settling, with tail as its window."""
     result = lock_settling(phases, band, tail)
     return result.final, result.settle, result.hold
+
+
+def clock_resolution(t, v, windows, frequency, order=3, seed=11):
+    """Largest error (relative) of free_offset on a synthetic clock of known frequency read over
+    windows at the time points t of a run, with order as in crossings. The clock has v's amplitude
+    and its slope at the crossings (a tanh of a sine, sharpened to match), so that the
+    interpolation between t's points errs as it does on v. Four starting phases of a fixed seed."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    finite("clock_resolution", t, v, [frequency])
+    amplitude = 0.5 * (np.percentile(v, 99) - np.percentile(v, 1))
+    zeros = crossings(t, v, 0.0)
+    if not amplitude > 0 or len(zeros) < 8:
+        raise MeasureError("clock_resolution: no clock to match")
+    k = np.searchsorted(t, zeros)
+    slope = float(np.median((v[k] - v[k - 1]) / (t[k] - t[k - 1])))
+    omega = 2 * np.pi * frequency
+    # a tanh(s sin)/tanh(s) has slope amplitude omega s / tanh(s) at its zero crossings
+    target, low, high = slope / (amplitude * omega), 1e-6, 50.0
+    if target <= 1:
+        sharpness = 1e-6
+    else:
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if middle / np.tanh(middle) < target else (low, middle)
+        sharpness = 0.5 * (low + high)
+    worst = 0.0
+    for phase in np.random.default_rng(seed).uniform(0, 2 * np.pi, 4):
+        clock = amplitude * np.tanh(sharpness * np.sin(omega * t + phase)) / np.tanh(sharpness)
+        rising = clean_rising(t, clock, order=order)
+        for start, stop in windows:
+            worst = max(worst, abs(free_offset(rising, start, stop, frequency)))
+    return worst

@@ -2,8 +2,8 @@
 
 The ring's code stays fixed in each run and the reference's period sets the offset: a step of the
 fine word kicks the ring through the DAC for several nanoseconds, which a chain of short segments
-cannot wait out. Every offset is taken against the free frequency read in the same run, with the
-pulse generator disabled.
+cannot wait out. Every offset is taken against the ring's own periods between pulses in the same
+run.
 """
 
 import os
@@ -16,7 +16,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import Bench, plain_deck  # noqa: E402
 import edges  # noqa: E402
 import maps  # noqa: E402
-from measure import MeasureError, free_offset, spectrum_spur  # noqa: E402
+from measure import (MeasureError, decay_lock, drift_levels, free_offset, lock_ladder, odd_part,  # noqa: E402
+                     sawtooth_scaled, spectrum_spur, stretch_period)
 
 N, FREF = 32, 100e6
 F0 = N * FREF
@@ -27,22 +28,31 @@ T1 = 10e-9                      # first reference edge; the rings start from the
 EDGE = 100e-12                  # the reference's rise and fall
 WAKE = 2e-9                     # the ring's recovery after a pulse, left out of the free reading
 WINDOW_DELAY = 1e-9             # a spur window starts and ends this long after a pulse
-LOCK_REST = 10e-12              # a rung locks when its edge phase converges with no more than this to go
+LOCK_REST = 10e-12              # a rung locks when its edge phase decays geometrically with no more than this to go
 
 # (tag, offset, pulses): the spur is read over the period that ends with a segment's last pulse, a
-# lock rung is judged on its last four edge phases. A segment's pulses let the edge phase settle
-# from the segment before, to about 0.2 ps at tt (each pulse closes about 0.8 of the error), the
-# first from the ring's free start. After the chain the pulses and the reference stop, and the free
-# frequency against which every offset is taken is read over 10 ns, as in the calibration run.
-CHAIN = [("zero", 0.0, 5), ("goal_p", 0.0003, 3), ("spur_p", 0.0006, 4), ("lock_p6", 0.006, 5),
-         ("lock_p8", 0.008, 4), ("goal_m", -0.0003, 5), ("spur_m", -0.0006, 4), ("lock_m6", -0.006, 5),
-         ("lock_m8", -0.008, 4)]
-RUNGS = (0.6, 0.8)
+# lock rung is judged on all its edge phases. A segment's pulses let the edge phase settle from the
+# segment before, to about 0.2 ps at tt (each pulse closes about 0.8 of the error), the first from
+# the ring's free start. A rung of nine pulses shows the moves growing again where the range falls
+# 0.01 % short of it (eight pulses, 0.015 %), and sits 0.005 % above its nominal offset, which the
+# offset read in the run may miss by a few ppm. Offsets are taken against the ring's own periods
+# between pulses over the whole chain, reference running. A free reading after the pulses stop
+# ran 100 ppm fast while the ring recovered from the pulse generator's disable; each segment's
+# own periods between pulses (printed as local) carry the reference edges' kick at that segment's
+# lock phase, up to about 60 ppm.
+CHAIN = [("zero", 0.0, 5), ("goal_p", 0.0003, 3), ("spur_p", 0.0006, 4), ("lock_p6", 0.00605, 9),
+         ("lock_p8", 0.00805, 8), ("goal_m", -0.0003, 5), ("spur_m", -0.0006, 4), ("lock_m6", -0.00605, 9),
+         ("lock_m8", -0.00805, 8)]
+RUNGS = ((0.6, "lock_p6", "lock_m6"), (0.8, "lock_p8", "lock_m8"))
+SPURS = (("spur", 0.0006, "spur_p", "spur_m"), ("spur_goal", 0.0003, "goal_p", "goal_m"))
+EDGE_ORDER = 3                  # cubic crossings: the ring's differential output is near a sine
 
-# the replica's offset from the locked main, set by the reference, one reference period each; the
-# first is read again at the end, so that the replica's drift can be taken out as a line
-PULL = [0.001, 0.0003, -0.0003, -0.001, 0.001]
+# the replica's offset from the locked main, set by the reference, one reference period each, in an
+# order whose mirror image swaps each sign, so that a drift linear in time falls out of every odd
+# part and the fit of levels and drift has three readings to spare for the readings' spread
+PULL = [0.001, 0.0003, -0.0003, -0.001, -0.001, -0.0003, 0.0003, 0.001]
 PULL_LEAD = 20e-9               # from the rings' start to the first reading, two reference periods
+PULL_RESOLUTION = 10e-6         # the readings' resolution the odd part needs against its 50 ppm
 
 
 def reference(b, periods, inj_off=None, tstop=None, first=T1):
@@ -92,20 +102,27 @@ def calibrate(b):
     return band, word, f_cal
 
 
-def settling_rest(phases):
-    """How far the edge phase has still to go after the last pulse (s), from its last three moves
-    taken as geometric; infinite unless each of them is at most 0.8 of the one before, as it is
-    while the phase converges. Moves under 0.2 ps count as settled whatever their ratio."""
-    moves = np.abs(np.diff(np.asarray(phases, float)))
-    if len(moves) < 3 or not np.all(np.isfinite(moves)):
-        raise MeasureError(f"settling_rest: {len(phases)} edge phases, at least 4 needed")
-    if np.all(moves[-3:] < 0.2e-12):
-        return float(moves[-1])
-    ratios = moves[-2:] / np.maximum(moves[-3:-1], 1e-18)
-    if np.any(ratios > 0.8):
-        return float("inf")
-    ratio = ratios[-1]
-    return float(moves[-1] * ratio / (1 - ratio))
+def rung_ladder(phases, offsets, period=T0):
+    """(lock range in %, {tag: (locks, worst ratio, rest)}) of the lock rungs, from each rung's edge
+    phases (s) and offset as read in the run, through decay_lock and lock_ladder."""
+    verdicts = {tag: decay_lock(phases[tag], period, rest_max=LOCK_REST)
+                for _, plus, minus in RUNGS for tag in (plus, minus)}
+    ladder = [(nominal, [(offsets[tag], verdicts[tag][0]) for tag in (plus, minus)])
+              for nominal, plus, minus in RUNGS]
+    return lock_ladder(ladder) * 100, verdicts
+
+
+def spur_figures(raw, offsets):
+    """{name: dBc}: each spur segment's spur moved from the offset read in the run to its row's
+    target by the sawtooth law (sawtooth_scaled, as TAG), and each row's worse sign of them (as
+    its name), with the worse sign of the raw spurs beside it (as name_raw)."""
+    found = {}
+    for name, target, plus, minus in SPURS:
+        for tag, sign in ((plus, 1), (minus, -1)):
+            found[tag] = sawtooth_scaled(raw[tag], offsets[tag], sign * target)
+        found[name] = max(found[plus], found[minus])
+        found[f"{name}_raw"] = max(raw[plus], raw[minus])
+    return found
 
 
 def chain(b, band, word, f_cal):
@@ -114,9 +131,8 @@ def chain(b, band, word, f_cal):
         segments.append((tag, alpha, len(periods), pulses))
         periods += [N * (1 + alpha) / f_cal] * pulses
     last_pulse = T1 + sum(periods[:-1])
-    free = (last_pulse + periods[-1] / 2 + WAKE, last_pulse + periods[-1] / 2 + WAKE + 10e-9)
-    tstop = free[1] + 0.3e-9
-    ref_edges = reference(b, periods, inj_off=last_pulse + 0.6 * periods[-1], tstop=tstop)
+    tstop = last_pulse + 2e-9
+    ref_edges = reference(b, periods, inj_off=last_pulse + 0.6e-9, tstop=tstop)
     values = dict(band=band, fine=word, pw=PW, tmax=TMAX, tstop=f"{tstop:.7g}")
     b.run_from_op("chain", plain_deck("inject_ring", **values), "the main through a chain of reference periods")
 
@@ -124,41 +140,51 @@ def chain(b, band, word, f_cal):
     t = w["time"]
     ring_out = w["v(obp_m)"] - w["v(obn_m)"]
     chip_out = w["v(outp)"] - w["v(outn)"]
-    rise = edges.clean_rising(t, ring_out)
-    f_free = F0 * (1 + free_offset(rise, *free, F0))
-    b.figure("free_offset_pct", (f_free / F0 - 1) * 100)
+    rise = edges.clean_rising(t, ring_out, order=EDGE_ORDER)
+    between = [(ref_edges[k] + WAKE, ref_edges[k + 1] - 0.1e-9) for k in range(len(periods) - 1)]
+    free_period = stretch_period(rise, between)
+    b.figure("free_offset_pct", (1 / (free_period * F0) - 1) * 100)
+    b.figure("free_from_cal_ppm", (1 / (free_period * f_cal) - 1) * 1e6)
 
-    found = {}
+    raw, offsets, rung_phases = {}, {}, {}
     for tag, alpha, first, pulses in segments:
         period = periods[first]
-        offset = f_free * period / N - 1
+        offset = period / (N * free_period) - 1
+        local = period / (N * stretch_period(rise, between[first:first + pulses - 1])) - 1
         mine = ref_edges[first:first + pulses]
         phases = edges.edge_phases(mine, rise, T0)
         if len(phases) != pulses:
             sys.exit(f"inject: segment {tag} has {len(phases)} edge phases for {pulses} pulses")
+        offsets[tag] = offset
         b.figure(f"{tag}_offset_pct", offset * 100)
+        b.figure(f"{tag}_local_offset_pct", local * 100)
         b.figure(f"{tag}_move_ps", abs(phases[-1] - phases[-2]) * 1e12)
-        print(f"# segment {tag}: offset meant {alpha * 100:+.3f} %, edge phases "
-              + " ".join(f"{p * 1e12:.1f}" for p in phases) + " ps")
+        print(f"# segment {tag}: offset meant {alpha * 100:+.4f} %, read {offset * 100:+.4f} %, edge phases "
+              + " ".join(f"{p * 1e12:.2f}" for p in phases) + " ps")
         if tag.startswith("lock"):
-            rest = settling_rest(phases)
-            b.figure(f"{tag}_rest_ps", rest * 1e12)
-            found[tag] = rest < LOCK_REST
+            rung_phases[tag] = phases
         else:
             # one reference period ending just after the last pulse, so that the window's two ends
             # differ by the last pulse's move alone
             start, end = mine[-2] + WINDOW_DELAY, mine[-1] + WINDOW_DELAY
-            found[tag] = spectrum_spur(t, chip_out, start, end, 1 / period * N, 1 / period)
-            b.figure(f"{tag}_dbc", found[tag])
+            raw[tag] = spectrum_spur(t, chip_out, start, end, 1 / period * N, 1 / period)
+            b.figure(f"{tag}_raw_dbc", raw[tag])
             b.figure(f"{tag}_ring_dbc", spectrum_spur(t, ring_out, start, end, 1 / period * N, 1 / period))
-    b.figure("spur_zero_dbc", found["zero"])
-    b.figure("spur_dbc", max(found["spur_p"], found["spur_m"]))
-    b.figure("spur_goal_dbc", max(found["goal_p"], found["goal_m"]))
-    reached = 0.0
-    for rung in RUNGS:
-        if not (found[f"lock_p{rung * 10:.0f}"] and found[f"lock_m{rung * 10:.0f}"]):
-            break
-        reached = rung
+    b.figure("spur_zero_dbc", raw["zero"])
+    for name, value in spur_figures(raw, offsets).items():
+        b.figure(f"{name}_dbc", value)
+    reached, verdicts = rung_ladder(rung_phases, offsets)
+    for tag, (locks, worst, rest) in verdicts.items():
+        b.figure(f"{tag}_locks", int(locks))
+        if np.isfinite(rest):
+            b.figure(f"{tag}_worst_ratio", worst)
+            b.figure(f"{tag}_rest_ps", rest * 1e12)
+        else:
+            print(f"# segment {tag}: its moves do not decay (worst ratio {worst:.3g})")
+    print("# ladder: " + "; ".join(
+        f"{nominal} %: {offsets[plus] * 100:+.4f} % {'locks' if verdicts[plus][0] else 'fails'}, "
+        f"{offsets[minus] * 100:+.4f} % {'locks' if verdicts[minus][0] else 'fails'}"
+        for nominal, plus, minus in RUNGS))
     b.figure("lock_range_pct", reached)
 
 
@@ -168,21 +194,50 @@ def pull(b, band, word, f_cal):
     part of the replica's frequency that changes sign with d is the pull."""
     periods = [N * (1 + d) / f_cal for d in PULL[:1] * 2 + PULL]
     ref_edges = reference(b, periods, first=PULL_LEAD - sum(periods[:2]) + 2e-9)
-    tstop = ref_edges[-1]
+    tstop = ref_edges[-1] + 0.5e-9
     values = dict(band=band, fine_m=word, fine_r=word, pw=PW, tmax=TMAX, tstop=f"{tstop:.7g}")
     b.run_from_op("pull", plain_deck("inject_top", **values), "the replica beside the locked main")
 
     w = edges.read_wrdata(b.path("inject_top.dat"))
-    rise = edges.clean_rising(w["time"], w["v(xtop.oap_r)"] - w["v(xtop.oan_r)"])
-    reads = [1 + free_offset(rise, ref_edges[2 + j], ref_edges[3 + j], F0) for j in range(len(PULL))]
-    drift = (reads[-1] - reads[0]) / (len(PULL) - 1)
-    level = [r - drift * j for j, r in enumerate(reads)]
+    t = w["time"]
+    replica = w["v(xtop.oap_r)"] - w["v(xtop.oan_r)"]
+    rise = edges.clean_rising(t, replica, order=EDGE_ORDER)
+    main_rise = edges.clean_rising(t, w["v(xtop.obp_m)"] - w["v(xtop.obn_m)"], order=EDGE_ORDER)
+    windows = [(ref_edges[2 + j], ref_edges[3 + j]) for j in range(len(PULL))]
+    reads = [1 + free_offset(rise, *window, F0) for window in windows]
+    # the locked main's mean frequency over a reference period, from its edge phase at both ends
+    # and the N cycles between them (a line through its edges would lean on the pulse's step)
+    mains = []
+    for start, stop in windows:
+        phases = edges.edge_phases([start, stop], main_rise, T0)
+        if len(phases) != 2:
+            raise MeasureError(f"inject: the main has no edge after {stop:.6e} s")
+        mains.append(N / (stop - start + phases[1] - phases[0]) / F0)
+    labels = [f"{d * 1e4:+.0f}" for d in PULL]
+    for (start, stop), d, read, main in zip(windows, PULL, reads, mains):
+        print(f"# pull reading at {start * 1e9:.2f} ns: d meant {d * 100:+.2f} %, replica {(read - 1) * 1e6:+.1f} ppm, "
+              f"main {(main - 1) * 1e6:+.1f} ppm, replica over main {(read / main - 1) * 100:+.4f} %")
+    levels, drift, spread = drift_levels(reads, labels)
     b.figure("pull_drift_ppm", drift * 1e6)
+    b.figure("pull_repeat_ppm", spread * 1e6)
+    resolution = edges.clock_resolution(t, replica, windows, F0 * float(np.mean(reads)), order=EDGE_ORDER)
+    b.figure("pull_resolution_ppm", resolution * 1e6)
+    for d in (0.001, 0.0003):
+        for sign, name in ((1, "p"), (-1, "m")):
+            main = np.mean([m for m, dd in zip(mains, PULL) if dd == sign * d])
+            b.figure(f"pull_offset_{name}{d * 1e4:.0f}_pct", (levels[f"{sign * d * 1e4:+.0f}"] / main - 1) * 100)
     odd = []
     for d in (0.0003, 0.001):
-        part = (level[PULL.index(d)] - level[PULL.index(-d)]) / (level[PULL.index(d)] + level[PULL.index(-d)]) * 1e6
+        part = odd_part(levels[f"{d * 1e4:+.0f}"], levels[f"{-d * 1e4:+.0f}"]) * 1e6
         b.figure(f"pull_odd_{d * 1e4:.0f}_ppm", part)
         odd.append(abs(part))
+    worst = max(resolution, spread)
+    if worst >= PULL_RESOLUTION:
+        # a figure read below its resolution is no figure: the row fails as one that can't run
+        print(f"# replica_pull not given: the readings resolve {worst * 1e6:.3g} ppm, "
+              f"{PULL_RESOLUTION * 1e6:.0f} ppm needed (synthetic clock at the run's points "
+              f"{resolution * 1e6:.3g} ppm, spread of the readings about their fit {spread * 1e6:.3g} ppm)")
+        return
     b.figure("replica_pull_ppm", max(odd))
 
 

@@ -222,3 +222,117 @@ def free_offset(rising, start, stop, f0, least=8):
                            f"(a period of {periods.max():.4e} s against {np.median(periods):.4e} s)")
     period = np.polyfit(np.arange(len(inside)), inside, 1)[0]
     return float(1 / (period * f0) - 1)
+
+
+def decay_lock(phases, period, ratio_max=0.9, settled=0.2e-12, rest_max=10e-12):
+    """(locks, worst ratio, rest in s) of the edge phases (s) of one lock rung, one a pulse.
+
+    A rung locks when its edge phase converges as a geometric decay: each move at most ratio_max
+    of the move before, over every pulse of the rung, and the distance left after the last pulse
+    at the last moves' worst ratio under rest_max. Through the edge of the locking range the moves
+    first shrink and then grow again (the phase lingers where the correction nearly cancels the
+    offset, then slips), so the rung must be long enough for the ratio to pass ratio_max there.
+    A move under settled is the readout's own scatter and counts as settled; a move above it after
+    a settled one is judged against settled. A move of half a period or more is a slip."""
+    phases = np.asarray(phases, float)
+    finite("decay_lock", phases, [period])
+    if phases.ndim != 1 or len(phases) < 5:
+        raise MeasureError(f"decay_lock: {phases.size} edge phases, at least 5 needed")
+    if not period > 0:
+        raise MeasureError(f"decay_lock: period {period!r} is not positive")
+    moves = np.abs(np.diff(phases))
+    if np.any(moves >= period / 2):
+        return False, float("inf"), float("inf")
+    ratios = np.where(moves[1:] < settled, 0.0, moves[1:] / np.maximum(moves[:-1], settled))
+    worst = float(ratios.max())
+    if moves[-1] < settled:
+        rest = float(moves[-1])
+    else:
+        tail = float(ratios[-3:].max())
+        rest = float(moves[-1] * tail / (1 - tail)) if tail < 1 else float("inf")
+    return bool(worst <= ratio_max and rest < rest_max), worst, rest
+
+
+def lock_ladder(rungs):
+    """Lock range (the same unit as the offsets) reached by a ladder of rungs.
+
+    rungs holds (nominal, [(offset, locks), ...]) with one pair a side, each offset as measured in
+    the rung's own run. The ladder climbs while every side of a rung locks, and the range is the
+    smallest measured offset magnitude of the last rung reached; 0 if the first rung fails."""
+    reached = 0.0
+    if not len(rungs):
+        raise MeasureError("lock_ladder: no rungs")
+    for nominal, sides in sorted(rungs, key=lambda rung: rung[0]):
+        if len(sides) < 2:
+            raise MeasureError(f"lock_ladder: rung {nominal} has {len(sides)} sides, two needed")
+        offsets = [offset for offset, _ in sides]
+        finite("lock_ladder", offsets)
+        if min(offsets) > 0 or max(offsets) < 0:
+            raise MeasureError(f"lock_ladder: rung {nominal} lies on one side only ({offsets})")
+        if not all(locks for _, locks in sides):
+            break
+        reached = min(abs(offset) for offset in offsets)
+    return reached
+
+
+def sawtooth_scaled(spur_dbc, offset, target):
+    """The spur (dBc) moved from the offset at which it was measured to the target offset by the
+    sawtooth law: a residual offset alpha ramps the phase by 2 pi N alpha each reference period,
+    so the sideband grows as alpha (20 log10 of their ratio). Only for a small correction: the
+    offset must lie within 25 % of the target, on its side."""
+    finite("sawtooth_scaled", [spur_dbc, offset, target])
+    if target == 0 or not 0.75 <= offset / target <= 1.25:
+        raise MeasureError(f"sawtooth_scaled: offset {offset:.4g} is not within 25 % of the target {target:.4g}")
+    return float(spur_dbc + 20 * math.log10(target / offset))
+
+
+def stretch_period(rising, stretches):
+    """Mean period (s) of a clock over stretches [(start, stop), ...] of free running: each
+    stretch's first to last edge inside it, summed over the stretches and divided by the cycles
+    they hold, so that a kick inside a stretch counts as it moves the phase."""
+    rising = np.asarray(rising, float)
+    finite("stretch_period", rising)
+    if not len(stretches):
+        raise MeasureError("stretch_period: no stretches")
+    span, cycles = 0.0, 0
+    for start, stop in stretches:
+        inside = rising[(rising >= start) & (rising <= stop)]
+        if len(inside) < 4:
+            raise MeasureError(f"stretch_period: {len(inside)} edges from {start:.6e} to {stop:.6e} s, at least 4 needed")
+        periods = np.diff(inside)
+        if periods.min() <= 0 or periods.max() > 1.5 * np.median(periods) or periods.min() < 0.5 * np.median(periods):
+            raise MeasureError(f"stretch_period: an edge is missing or extra between {start:.6e} and {stop:.6e} s")
+        span += inside[-1] - inside[0]
+        cycles += len(inside) - 1
+    return float(span / cycles)
+
+
+def drift_levels(values, labels):
+    """({label: level}, drift a reading, residual spread) of readings taken in turn, each the level
+    of its label plus a drift linear in the reading's index. The spread is the residuals' standard
+    deviation with the fit's degrees of freedom taken out; at least one reading more than the fit
+    has unknowns is needed."""
+    values = np.asarray(values, float)
+    finite("drift_levels", values)
+    names = sorted(set(labels), key=list(labels).index)
+    if values.ndim != 1 or len(values) != len(labels):
+        raise MeasureError(f"drift_levels: {values.size} readings for {len(labels)} labels")
+    if len(values) <= len(names) + 1:
+        raise MeasureError(f"drift_levels: {len(values)} readings cannot fit {len(names)} levels and a drift with a spread left")
+    index = np.arange(len(values)) - (len(values) - 1) / 2
+    design = np.column_stack([[1.0 if label == name else 0.0 for label in labels] for name in names] + [index])
+    solution, _, rank, _ = np.linalg.lstsq(design, values, rcond=None)
+    if rank < design.shape[1]:
+        raise MeasureError("drift_levels: the order of the readings does not separate the levels from the drift")
+    residual = values - design @ solution
+    spread = float(np.sqrt(np.sum(residual ** 2) / (len(values) - design.shape[1])))
+    return {name: float(level) for name, level in zip(names, solution[:-1])}, float(solution[-1]), spread
+
+
+def odd_part(plus, minus):
+    """The part of a frequency (as a ratio to a fixed one) that changes sign with the offset:
+    half the difference of the readings at +d and -d, relative to their mean."""
+    finite("odd_part", [plus, minus])
+    if not (plus > 0 and minus > 0):
+        raise MeasureError(f"odd_part: frequency ratios {plus!r} and {minus!r} must be positive")
+    return float((plus - minus) / (plus + minus))

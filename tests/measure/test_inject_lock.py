@@ -1,46 +1,120 @@
+import math
+
 import numpy as np
 import pytest
 
-from inject import settling_rest
-from measure import MeasureError
+from inject import CHAIN, N, RUNGS, T0, rung_ladder
+from measure import MeasureError, decay_lock, lock_ladder
 
 
-def geometric(start, ratio, count):
-    # an edge phase that closes 1 - ratio of its error to 200 ps at each pulse
-    return 200e-12 + start * ratio ** np.arange(count)
+def sine_chain(range_pct, start=90e-12):
+    """Edge phases (s) of each segment of the bench's chain for a ring whose phase transfer is a
+    sine with the given lock range: the pulse moves the edge by -A sin(2 pi phase / T), the
+    offset alpha by -N alpha T a reference period."""
+    amplitude = N * range_pct / 100 * T0
+    phase, found, offsets = start, {}, {}
+    for tag, alpha, pulses in CHAIN:
+        found[tag], offsets[tag] = [], alpha
+        for _ in range(pulses):
+            found[tag].append(phase)
+            phase = phase - amplitude * math.sin(2 * math.pi * phase / T0) + N * alpha * T0
+    return {tag: np.array(p) for tag, p in found.items()}, offsets
 
 
-def test_a_converging_phase_has_its_geometric_rest():
-    phases = geometric(65e-12, 0.3, 5)
-    last_move = 65e-12 * 0.3 ** 3 * 0.7
-    assert settling_rest(phases) == pytest.approx(last_move * 0.3 / 0.7, rel=1e-9)
+@pytest.mark.parametrize("range_pct", [0.59, 0.595])
+def test_a_range_just_short_of_the_rung_fails_it(range_pct):
+    # a phase that lingers near the edge of the range looks converging over four or five pulses
+    # and slips a cycle some twenty pulses later
+    phases, offsets = sine_chain(range_pct)
+    reached, verdicts = rung_ladder(phases, offsets)
+    assert not verdicts["lock_p6"][0] and not verdicts["lock_m6"][0]
+    assert verdicts["lock_p6"][1] > 0.9
+    assert reached == 0
 
 
-def test_a_slower_convergence_has_more_to_go():
-    assert settling_rest(geometric(65e-12, 0.6, 5)) > 4 * settling_rest(geometric(65e-12, 0.3, 5))
+@pytest.mark.parametrize("range_pct, expected", [(0.65, 0.605), (0.79, 0.605), (0.9, 0.805)])
+def test_the_ladder_climbs_to_the_last_rung_that_locks(range_pct, expected):
+    phases, offsets = sine_chain(range_pct)
+    reached, verdicts = rung_ladder(phases, offsets)
+    assert reached == pytest.approx(expected)
+    assert verdicts["lock_p6"][0] and verdicts["lock_m6"][0]
 
 
-def test_the_sign_of_the_approach_does_not_matter():
-    assert settling_rest(geometric(-65e-12, 0.3, 5)) == pytest.approx(settling_rest(geometric(65e-12, 0.3, 5)))
+def test_a_slow_but_converging_rung_locks():
+    # 0.66 of the move left at each pulse, 6.5 ps still to go after the fifth
+    last = 6.5e-12 * (1 - 0.66) / 0.66
+    moves = last * 0.66 ** (np.arange(8) - 3)
+    phases = 150e-12 + np.concatenate([[0], np.cumsum(moves)])
+    locks, worst, rest = decay_lock(phases, T0)
+    assert locks
+    assert worst == pytest.approx(0.66, rel=1e-6)
+    assert rest == pytest.approx(moves[-1] * 0.66 / 0.34, rel=1e-6)
+    # with the readout's scatter on every phase
+    noisy = phases + np.random.default_rng(3).uniform(-0.05e-12, 0.05e-12, len(phases))
+    assert decay_lock(noisy, T0)[0]
 
 
-def test_an_overshooting_phase_converges_too():
-    assert settling_rest(geometric(65e-12, -0.3, 5)) == pytest.approx(settling_rest(geometric(65e-12, 0.3, 5)))
+def test_an_overshooting_convergence_locks():
+    moves = 20e-12 * (-0.5) ** np.arange(8)
+    assert decay_lock(150e-12 + np.concatenate([[0], np.cumsum(moves)]), T0)[0]
 
 
-def test_a_slip_never_settles():
-    # out of lock the edge phase walks on by about the same step each pulse, or faster
-    assert settling_rest(200e-12 + 30e-12 * np.arange(5)) == float("inf")
-    assert settling_rest(200e-12 + np.array([0, 25.7e-12, 64.5e-12, 90e-12, 130e-12])) == float("inf")
-    # a walk that shrinks and then grows again, as through the edge of the locking range
-    assert settling_rest(200e-12 + np.array([0, 20e-12, 30e-12, 35e-12, 45e-12])) == float("inf")
+def test_a_slip_fails():
+    assert not decay_lock(150e-12 + 30e-12 * np.arange(9), T0)[0]
+    # moves that shrink and then grow again
+    assert not decay_lock(150e-12 + np.cumsum([0, 20, 8, 4, 3, 3.5, 5, 9, 20]) * 1e-12, T0)[0]
+    # a move of half a period is a cycle slip, whatever follows
+    assert decay_lock(150e-12 + np.array([0, 160, 160.1, 160.1, 160.1, 160.1]) * 1e-12, T0) == (False, math.inf, math.inf)
 
 
-def test_a_settled_phase_rests():
-    assert settling_rest(200e-12 + np.array([0, 0.05e-12, 0.02e-12, 0.07e-12, 0.06e-12])) < 0.2e-12
+def test_a_settled_phase_locks_and_a_late_move_fails_it():
+    settled = 150e-12 + np.array([0, 0.05, 0.02, 0.07, 0.06, 0.1, 0.04]) * 1e-12
+    assert decay_lock(settled, T0)[0]
+    assert not decay_lock(np.append(settled, settled[-1] + 0.5e-12), T0)[0]
 
 
-@pytest.mark.parametrize("phases", [[200e-12, 201e-12, 201.5e-12], [200e-12, float("nan"), 201e-12, 201e-12], []])
-def test_short_or_garbled_input_raises(phases):
+def test_a_slow_decay_with_much_left_fails():
+    # ratio 0.85 sustained but 17 ps still to go after the last pulse
+    moves = 12e-12 * 0.85 ** np.arange(8)
+    locks, worst, rest = decay_lock(150e-12 + np.concatenate([[0], np.cumsum(moves)]), T0)
+    assert worst == pytest.approx(0.85) and rest > 10e-12 and not locks
+
+
+@pytest.mark.parametrize("phases", [[150e-12, 151e-12, 151.5e-12, 151.6e-12],
+                                    [150e-12, math.nan, 151e-12, 151e-12, 151e-12, 151e-12], []])
+def test_short_or_garbled_phases_raise(phases):
     with pytest.raises(MeasureError):
-        settling_rest(phases)
+        decay_lock(phases, T0)
+
+
+def test_a_period_that_is_no_period_raises():
+    with pytest.raises(MeasureError, match="period"):
+        decay_lock(150e-12 + np.zeros(6), 0.0)
+
+
+@pytest.mark.parametrize("plus, minus", [(True, False), (False, True)])
+def test_the_ladder_needs_both_sides(plus, minus):
+    rungs = [(0.006, [(0.00605, True), (-0.00605, True)]), (0.008, [(0.00805, plus), (-0.00805, minus)])]
+    assert lock_ladder(rungs) == pytest.approx(0.00605)
+    assert lock_ladder(rungs[::-1]) == pytest.approx(0.00605)
+
+
+@pytest.mark.parametrize("plus, minus", [(0.00604, -0.00598), (0.00598, -0.00604)])
+def test_the_ladder_reads_the_smaller_measured_offset(plus, minus):
+    assert lock_ladder([(0.006, [(plus, True), (minus, True)])]) == pytest.approx(0.00598)
+
+
+def test_a_failed_first_rung_reaches_nothing():
+    assert lock_ladder([(0.006, [(0.006, False), (-0.006, True)]), (0.008, [(0.008, True), (-0.008, True)])]) == 0
+
+
+@pytest.mark.parametrize("rungs", [[], [(0.006, [(0.006, True)])], [(0.006, [(0.006, True), (0.0061, True)])],
+                                   [(0.006, [(math.nan, True), (-0.006, True)])]])
+def test_a_garbled_ladder_raises(rungs):
+    with pytest.raises(MeasureError):
+        lock_ladder(rungs)
+
+
+def test_the_rungs_are_the_chains():
+    tags = {tag for tag, _, _ in CHAIN}
+    assert all(plus in tags and minus in tags for _, plus, minus in RUNGS)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import MeasureError, spectrum_spur
+from measure import MeasureError, sawtooth_scaled, spectrum_spur
 
 F0, FREF, N = 3.2e9, 100e6, 32
 START, END = 10e-9, 30e-9
@@ -85,3 +85,43 @@ def test_phase_sawtooth_over_one_reference_period(alpha, expected):
 def test_pure_tone_has_no_spur():
     v = np.sin(2 * np.pi * F0 * TIME + 0.7)
     assert spectrum_spur(TIME, v, 13e-9, 23e-9, F0, FREF) < -100
+
+
+def sawtooth_spur(alpha, start=10e-9):
+    ramp = 2 * np.pi * N * alpha * (np.mod(TIME, 1 / FREF) * FREF - 0.5)
+    return spectrum_spur(TIME, np.sin(2 * np.pi * F0 * TIME + ramp), start, start + 1 / FREF, F0, FREF)
+
+
+@pytest.mark.parametrize("measured", [5e-4, 7e-4])
+def test_a_spur_scaled_by_the_sawtooth_law_reads_as_at_its_target(measured):
+    # a spur read at 0.05 or 0.07 % and moved to 0.06 % matches the spur read at 0.06 %; left
+    # unscaled it is about 1.3 to 1.6 dB off
+    scaled = sawtooth_scaled(sawtooth_spur(measured), measured, 6e-4)
+    assert scaled == pytest.approx(sawtooth_spur(6e-4), abs=0.05)
+    assert abs(sawtooth_spur(measured) - sawtooth_spur(6e-4)) > 1.2
+
+
+def test_the_sawtooth_law_moves_the_right_way():
+    assert sawtooth_scaled(-34.0, 5e-4, 6e-4) == pytest.approx(-34.0 + 20 * math.log10(1.2))
+    assert sawtooth_scaled(-34.0, -7e-4, -6e-4) == pytest.approx(-34.0 - 20 * math.log10(7 / 6))
+
+
+@pytest.mark.parametrize("offset, target", [(6e-4, -6e-4), (3e-4, 6e-4 * 1.01), (0.0, 6e-4), (6e-4, 0.0), (math.nan, 6e-4)])
+def test_a_scaling_far_from_the_target_raises(offset, target):
+    with pytest.raises(MeasureError):
+        sawtooth_scaled(-34.0, offset, target)
+
+
+def test_spur_figures_take_the_worse_scaled_sign():
+    from inject import spur_figures
+    offsets = {"spur_p": 5.5e-4, "spur_m": -6.6e-4, "goal_p": 3e-4, "goal_m": -3e-4}
+    raw = {"spur_p": -34.0, "spur_m": -33.5, "goal_p": -40.0, "goal_m": -39.0}
+    found = spur_figures(raw, offsets)
+    assert found["spur_p"] == pytest.approx(-34.0 + 20 * math.log10(6 / 5.5))
+    assert found["spur_m"] == pytest.approx(-33.5 - 20 * math.log10(6.6 / 6))
+    assert found["spur"] == pytest.approx(found["spur_p"])
+    assert found["spur_raw"] == -33.5
+    assert found["spur_goal"] == -39.0
+    swapped = spur_figures({"spur_p": -33.5, "spur_m": -34.0, "goal_p": -39.0, "goal_m": -40.0},
+                           {"spur_p": -offsets["spur_m"], "spur_m": -offsets["spur_p"], "goal_p": 3e-4, "goal_m": -3e-4})
+    assert swapped["spur"] == pytest.approx(found["spur"])
