@@ -53,6 +53,7 @@ EDGE_ORDER = 3                  # cubic crossings: the ring's differential outpu
 PULL = [0.001, 0.0003, -0.0003, -0.001, -0.001, -0.0003, 0.0003, 0.001]
 PULL_LEAD = 20e-9               # from the rings' start to the first reading, two reference periods
 PULL_RESOLUTION = 10e-6         # the readings' resolution the odd part needs against its 50 ppm
+PULL_OFFSET_TOLERANCE = 0.25    # of d, the replica's offset from the locked main at each d
 
 
 def reference(b, periods, inj_off=None, tstop=None, first=T1):
@@ -190,8 +191,9 @@ def chain(b, band, word, f_cal):
 
 def pull(b, band, word, f_cal):
     """The main locked at N times the reference, the replica free at the same code with the mux
-    and prescaler on it, and the reference set so that the replica sits d above the main. The
-    part of the replica's frequency that changes sign with d is the pull."""
+    and prescaler on it, and the reference set d below the main's calibrated frequency, so that
+    the replica sits about d above the main; its offset from the locked main is printed at each d.
+    The part of the replica's frequency that changes sign with d is the pull."""
     periods = [N * (1 + d) / f_cal for d in PULL[:1] * 2 + PULL]
     ref_edges = reference(b, periods, first=PULL_LEAD - sum(periods[:2]) + 2e-9)
     tstop = ref_edges[-1] + 0.5e-9
@@ -205,38 +207,46 @@ def pull(b, band, word, f_cal):
     main_rise = edges.clean_rising(t, w["v(xtop.obp_m)"] - w["v(xtop.obn_m)"], order=EDGE_ORDER)
     windows = [(ref_edges[2 + j], ref_edges[3 + j]) for j in range(len(PULL))]
     reads = [1 + free_offset(rise, *window, F0) for window in windows]
-    # the locked main's mean frequency over a reference period, from its edge phase at both ends
-    # and the N cycles between them (a line through its edges would lean on the pulse's step)
-    mains = []
-    for start, stop in windows:
+    # the main locked at N times the reference, and its own mean frequency over each period, from
+    # its edge phase at both ends and the N cycles between them: the two differ by the main's phase
+    # move toward the new offset's lock point
+    locked = [N / (stop - start) / F0 for start, stop in windows]
+    labels = [f"{d * 1e4:+.0f}" for d in PULL]
+    for (start, stop), d, read, main in zip(windows, PULL, reads, locked):
         phases = edges.edge_phases([start, stop], main_rise, T0)
         if len(phases) != 2:
             raise MeasureError(f"inject: the main has no edge after {stop:.6e} s")
-        mains.append(N / (stop - start + phases[1] - phases[0]) / F0)
-    labels = [f"{d * 1e4:+.0f}" for d in PULL]
-    for (start, stop), d, read, main in zip(windows, PULL, reads, mains):
+        moved = N / (stop - start + phases[1] - phases[0]) / F0 / main - 1
         print(f"# pull reading at {start * 1e9:.2f} ns: d meant {d * 100:+.2f} %, replica {(read - 1) * 1e6:+.1f} ppm, "
-              f"main {(main - 1) * 1e6:+.1f} ppm, replica over main {(read / main - 1) * 100:+.4f} %")
+              f"replica over the locked main {(read / main - 1) * 100:+.4f} %, the main's own mean {moved * 1e6:+.1f} ppm off it")
     levels, drift, spread = drift_levels(reads, labels)
     b.figure("pull_drift_ppm", drift * 1e6)
     b.figure("pull_repeat_ppm", spread * 1e6)
     resolution = edges.clock_resolution(t, replica, windows, F0 * float(np.mean(reads)), order=EDGE_ORDER)
     b.figure("pull_resolution_ppm", resolution * 1e6)
+    missed = []
     for d in (0.001, 0.0003):
         for sign, name in ((1, "p"), (-1, "m")):
-            main = np.mean([m for m, dd in zip(mains, PULL) if dd == sign * d])
-            b.figure(f"pull_offset_{name}{d * 1e4:.0f}_pct", (levels[f"{sign * d * 1e4:+.0f}"] / main - 1) * 100)
+            offset = levels[f"{sign * d * 1e4:+.0f}"] / locked[PULL.index(sign * d)] - 1
+            b.figure(f"pull_offset_{name}{d * 1e4:.0f}_pct", offset * 100)
+            if abs(offset - sign * d) > PULL_OFFSET_TOLERANCE * d:
+                missed.append(f"{offset * 100:+.4f} % for {sign * d * 100:+.2f} %")
     odd = []
     for d in (0.0003, 0.001):
         part = odd_part(levels[f"{d * 1e4:+.0f}"], levels[f"{-d * 1e4:+.0f}"]) * 1e6
         b.figure(f"pull_odd_{d * 1e4:.0f}_ppm", part)
         odd.append(abs(part))
     worst = max(resolution, spread)
+    # a figure read below its resolution, or at offsets other than the row's, is no figure: the
+    # row then fails as one that can't run
     if worst >= PULL_RESOLUTION:
-        # a figure read below its resolution is no figure: the row fails as one that can't run
         print(f"# replica_pull not given: the readings resolve {worst * 1e6:.3g} ppm, "
               f"{PULL_RESOLUTION * 1e6:.0f} ppm needed (synthetic clock at the run's points "
               f"{resolution * 1e6:.3g} ppm, spread of the readings about their fit {spread * 1e6:.3g} ppm)")
+    if missed:
+        print(f"# replica_pull not given: the replica sits {', '.join(missed)} from the locked main, "
+              f"more than {PULL_OFFSET_TOLERANCE * 100:.0f} % of d off")
+    if worst >= PULL_RESOLUTION or missed:
         return
     b.figure("replica_pull_ppm", max(odd))
 
