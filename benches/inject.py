@@ -26,20 +26,17 @@ PW = 0                          # pulse width code 00: about one and a half to t
 TMAX = "12.5p"                  # every run of this bench
 T1 = 10e-9                      # first reference edge; the rings start from their operating point at 0
 EDGE = 100e-12                  # the reference's rise and fall
-WAKE = 2e-9                     # the ring's recovery after a pulse, left out of the free reading
+WAKE = 2e-9                     # the ring's recovery after a pulse, left out of the free periods
 WINDOW_DELAY = 1e-9             # a spur window starts and ends this long after a pulse
 LOCK_REST = 10e-12              # a rung locks when its edge phase decays geometrically with no more than this to go
 
 # (tag, offset, pulses): the spur is read over the period that ends with a segment's last pulse, a
 # lock rung is judged on all its edge phases. A segment's pulses let the edge phase settle from the
-# segment before, to about 0.2 ps at tt (each pulse closes about 0.8 of the error), the first from
-# the ring's free start. A rung of nine pulses shows the moves growing again where the range falls
-# 0.01 % short of it (eight pulses, 0.015 %), and sits 0.005 % above its nominal offset, which the
-# offset read in the run may miss by a few ppm. Offsets are taken against the ring's own periods
-# between pulses over the whole chain, reference running. A free reading after the pulses stop
-# ran 100 ppm fast while the ring recovered from the pulse generator's disable; each segment's
-# own periods between pulses (printed as local) carry the reference edges' kick at that segment's
-# lock phase, up to about 60 ppm.
+# segment before, the first from the ring's free start. A rung of nine pulses shows its moves
+# growing again where the range falls 0.01 % short of it (eight pulses, 0.015 %), and sits 0.005 %
+# above its nominal offset so that it stays above it as read in the run. Offsets are taken against
+# the ring's own periods between pulses over the whole chain: a free reading after the pulses stop
+# ran 100 ppm fast while the ring recovered from the pulse generator's disable.
 CHAIN = [("zero", 0.0, 5), ("goal_p", 0.0003, 3), ("spur_p", 0.0006, 4), ("lock_p6", 0.00605, 9),
          ("lock_p8", 0.00805, 8), ("goal_m", -0.0003, 5), ("spur_m", -0.0006, 4), ("lock_m6", -0.00605, 9),
          ("lock_m8", -0.00805, 8)]
