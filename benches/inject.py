@@ -33,13 +33,14 @@ LOCK_REST = 10e-12              # a rung locks when its edge phase decays geomet
 # (tag, offset, pulses): the spur is read over the period that ends with a segment's last pulse, a
 # lock rung is judged on all its edge phases. A segment's pulses let the edge phase settle from the
 # segment before, the first from the ring's free start. A rung of nine pulses shows its moves
-# growing again where the range falls 0.01 % short of it (eight pulses, 0.015 %), and sits 0.005 %
-# above its nominal offset so that it stays above it as read in the run. Offsets are taken against
-# the ring's own periods between pulses over the whole chain: a free reading after the pulses stop
-# ran 100 ppm fast while the ring recovered from the pulse generator's disable.
-CHAIN = [("zero", 0.0, 5), ("goal_p", 0.0003, 3), ("spur_p", 0.0006, 4), ("lock_p6", 0.00605, 9),
-         ("lock_p8", 0.00805, 8), ("goal_m", -0.0003, 5), ("spur_m", -0.0006, 4), ("lock_m6", -0.00605, 9),
-         ("lock_m8", -0.00805, 8)]
+# growing again where the range falls 0.01 % short of it (eight pulses, 0.015 %), and sits 0.02 %
+# above its nominal offset so that it stays above it as read in the run (at fast the ring ran
+# 136 ppm slower between pulses than in the calibration). Offsets are taken against the ring's own
+# periods between pulses over the whole chain: a free reading after the pulses stop ran 100 ppm
+# fast while the ring recovered from the pulse generator's disable.
+CHAIN = [("zero", 0.0, 5), ("goal_p", 0.0003, 3), ("spur_p", 0.0006, 4), ("lock_p6", 0.0062, 9),
+         ("lock_p8", 0.0082, 8), ("goal_m", -0.0003, 5), ("spur_m", -0.0006, 4), ("lock_m6", -0.0062, 9),
+         ("lock_m8", -0.0082, 8)]
 RUNGS = ((0.6, "lock_p6", "lock_m6"), (0.8, "lock_p8", "lock_m8"))
 SPURS = (("spur", 0.0006, "spur_p", "spur_m"), ("spur_goal", 0.0003, "goal_p", "goal_m"))
 EDGE_ORDER = 3                  # cubic crossings: the ring's differential output is near a sine
@@ -113,12 +114,20 @@ def rung_ladder(phases, offsets, period=T0):
 def spur_figures(raw, offsets):
     """{name: dBc}: each spur segment's spur moved from the offset read in the run to its row's
     target by the sawtooth law (sawtooth_scaled, as TAG), and each row's worse sign of them (as
-    its name), with the worse sign of the raw spurs beside it (as name_raw)."""
+    its name), with the worse sign of the raw spurs beside it (as name_raw). A segment too far from
+    its target for the law gives None, and so does its row, with the reason under name_missed."""
     found = {}
     for name, target, plus, minus in SPURS:
+        missed = []
         for tag, sign in ((plus, 1), (minus, -1)):
-            found[tag] = sawtooth_scaled(raw[tag], offsets[tag], sign * target)
-        found[name] = max(found[plus], found[minus])
+            try:
+                found[tag] = sawtooth_scaled(raw[tag], offsets[tag], sign * target)
+            except MeasureError as far:
+                found[tag] = None
+                missed.append(f"{tag}: {far}")
+        found[name] = None if missed else max(found[plus], found[minus])
+        if missed:
+            found[f"{name}_missed"] = "; ".join(missed)
         found[f"{name}_raw"] = max(raw[plus], raw[minus])
     return found
 
@@ -170,7 +179,10 @@ def chain(b, band, word, f_cal):
             b.figure(f"{tag}_ring_dbc", spectrum_spur(t, ring_out, start, end, 1 / period * N, 1 / period))
     b.figure("spur_zero_dbc", raw["zero"])
     for name, value in spur_figures(raw, offsets).items():
-        b.figure(f"{name}_dbc", value)
+        if name.endswith("_missed"):
+            print(f"# {name[:-7]}_dbc not given: {value}")
+        elif value is not None:
+            b.figure(f"{name}_dbc", value)
     reached, verdicts = rung_ladder(rung_phases, offsets)
     for tag, (locks, worst, rest) in verdicts.items():
         b.figure(f"{tag}_locks", int(locks))

@@ -21,10 +21,10 @@ def sine_chain(range_pct, start=90e-12):
     return {tag: np.array(p) for tag, p in found.items()}, offsets
 
 
-@pytest.mark.parametrize("range_pct", [0.59, 0.595])
+@pytest.mark.parametrize("range_pct", [0.59, 0.61])
 def test_a_range_just_short_of_the_rung_fails_it(range_pct):
     # a phase that lingers near the edge of the range looks converging over four or five pulses
-    # and slips a cycle some twenty pulses later
+    # and slips a cycle some twenty pulses later; the 0.6 % rung sits at 0.62 %
     phases, offsets = sine_chain(range_pct)
     reached, verdicts = rung_ladder(phases, offsets)
     assert not verdicts["lock_p6"][0] and not verdicts["lock_m6"][0]
@@ -32,7 +32,7 @@ def test_a_range_just_short_of_the_rung_fails_it(range_pct):
     assert reached == 0
 
 
-@pytest.mark.parametrize("range_pct, expected", [(0.65, 0.605), (0.79, 0.605), (0.9, 0.805)])
+@pytest.mark.parametrize("range_pct, expected", [(0.65, 0.62), (0.80, 0.62), (0.9, 0.82)])
 def test_the_ladder_climbs_to_the_last_rung_that_locks(range_pct, expected):
     phases, offsets = sine_chain(range_pct)
     reached, verdicts = rung_ladder(phases, offsets)

@@ -125,3 +125,14 @@ def test_spur_figures_take_the_worse_scaled_sign():
     swapped = spur_figures({"spur_p": -33.5, "spur_m": -34.0, "goal_p": -39.0, "goal_m": -40.0},
                            {"spur_p": -offsets["spur_m"], "spur_m": -offsets["spur_p"], "goal_p": 3e-4, "goal_m": -3e-4})
     assert swapped["spur"] == pytest.approx(found["spur"])
+
+
+def test_a_spur_too_far_from_its_target_gives_no_row():
+    from inject import spur_figures
+    offsets = {"spur_p": 4.6e-4, "spur_m": -7.4e-4, "goal_p": 1.6e-4, "goal_m": -4.4e-4}
+    raw = {"spur_p": -34.4, "spur_m": -30.3, "goal_p": -43.8, "goal_m": -38.9}
+    found = spur_figures(raw, offsets)
+    assert found["spur"] == pytest.approx(max(-34.4 + 20 * math.log10(6 / 4.6), -30.3 - 20 * math.log10(7.4 / 6)))
+    assert found["spur_goal"] is None and found["goal_p"] is None and found["goal_m"] is None
+    assert "goal_p" in found["spur_goal_missed"] and "goal_m" in found["spur_goal_missed"]
+    assert found["spur_goal_raw"] == -38.9
