@@ -368,3 +368,18 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   logic alone, against the same module under Icarus). At slow the main ran 0.40 % below its
   calibration. Fix: the code vector carries the two fine words alone (32 bits, read right in the
   same probe); the band comes from the bench's ties, as the logic holds it long before a window.
+- **The inject bench's offsets, lock rungs and pull were read below their resolution** (signoff sim
+  of commit 2893717 at tt and fast, schematic). The offsets were taken against a free reading after
+  the pulses stopped, which ran about 100 ppm fast at tt while the ring recovered from the pulse
+  generator's disable; a rung passed on the distance left after four or five pulses, which a sine
+  phase transfer with a range 0.01 % short of the rung also shows; the pull's one-period readings
+  scatter 100 ppm (tt) and 46 ppm (fast) about a fit of levels and a drift, since the replica's
+  period over one reference period moves with its phase at the reference's edges. Fix: offsets from
+  the ring's own periods between pulses, each spur moved to its row's offset by the sawtooth law
+  (both figures printed), rungs of nine and eight pulses judged by a sustained geometric decay and
+  ladder at their measured offsets, the pull's readings in a mirrored order with their spread, and
+  replica_pull given only where the readings resolve 10 ppm. Found with it: at fast the main runs
+  128 ppm slower between pulses, reference running, than in its calibration with the reference held
+  low (10 ppm at tt), so each segment sat 0.013 % below its target; the spur at fast reads
+  -31.98 dBc at 0.06 % (-30.30 dBc raw at -0.073 %), still past the -32 dBc limit. Listed: spur,
+  replica_pull.
