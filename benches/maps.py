@@ -136,7 +136,17 @@ def split_of(sig, lat):
     return lat / (lat + sig)
 
 
-class DacMap:
+class FromLog:
+    """A map built from a DC run's log alone, as the tests build it."""
+
+    @classmethod
+    def from_log(cls, text):
+        built = cls.__new__(cls)
+        built.read(text)
+        return built
+
+
+class DacMap(FromLog):
     """x = ilat / (isig + ilat) of each ring at every band and fine code: x[ring][band, word].
 
     The DAC's sources are long-L pMOS steered into summing nodes held by output cascodes, so a
@@ -147,12 +157,6 @@ class DacMap:
 
     def __init__(self, b):
         self.read(b.run("dac_map", dac_deck(b), "DAC currents by superposition over all codes"))
-
-    @classmethod
-    def from_log(cls, text):
-        dmap = cls.__new__(cls)
-        dmap.read(text)
-        return dmap
 
     def read(self, text):
         self.ib = bias_currents(text)
@@ -216,7 +220,7 @@ class DacMap:
         return best[1], best[2]
 
 
-class BandMap:
+class BandMap(FromLog):
     """The main's split x = ilat / (isig + ilat) at each band and fine word, from four operating
     points of the DAC (bands 0 and 15 at word 0, band 8 at words 0 and 4095), band and word taken
     as linear. The bench needs only a code near 3.2 GHz, whose frequency the calibration run then
@@ -234,12 +238,6 @@ class BandMap:
         deck = dac_deck(b)
         body = deck[:deck.index(".control")].replace(bit_sources(dac_ops()), bit_sources(cls.OPS))
         return body + ".control\nset numdgt=12\nop\nprint i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)\n" + per_code + "\n.endc\n"
-
-    @classmethod
-    def from_log(cls, text):
-        bmap = cls.__new__(cls)
-        bmap.read(text)
-        return bmap
 
     def read(self, text):
         self.ib = bias_currents(text)

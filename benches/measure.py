@@ -21,20 +21,27 @@ def finite(name, *arrays):
             raise MeasureError(f"{name}: non-finite input at sample {first}")
 
 
+def windowed(name, t, v, start, end):
+    """(t, v) as float arrays, checked: finite, one shape, time strictly increasing, and the
+    window from start to end inside the run."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    finite(name, t, v, [start, end])
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError(f"{name}: time and signal differ in shape ({t.shape}, {v.shape})")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{name}: time is not strictly increasing")
+    if not (end > start and start >= t[0] and end <= t[-1]):
+        raise MeasureError(f"{name}: window {start:.6e} to {end:.6e} s is not inside the run "
+                           f"({t[0]:.6e} to {t[-1]:.6e} s)")
+    return t, v
+
+
 def spectrum_spur(t, v, start, end, f0, fref, npts=16384):
     """Larger reference sideband of v against its carrier f0 (dBc), over [start, end].
 
     The window must hold a whole number of reference periods, so that the carrier and both
     sidebands fall on FFT bins and no window function is needed."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    finite("spectrum_spur", t, v)
-    if t.shape != v.shape or t.ndim != 1:
-        raise MeasureError(f"spectrum_spur: time and signal differ in shape ({t.shape}, {v.shape})")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("spectrum_spur: time is not strictly increasing")
-    if not (end > start and start >= t[0] and end <= t[-1]):
-        raise MeasureError(f"spectrum_spur: window {start:.6e} to {end:.6e} s is not inside the run "
-                           f"({t[0]:.6e} to {t[-1]:.6e} s)")
+    t, v = windowed("spectrum_spur", t, v, start, end)
     ratio = f0 / fref
     if not (ratio >= 1 and abs(ratio - round(ratio)) < 1e-6):
         raise MeasureError(f"spectrum_spur: f0 is {ratio:.6g} times fref, not a whole multiple")
@@ -227,15 +234,7 @@ def free_offset(rising, start, stop, f0, least=8):
 def time_mean(t, v, start, stop):
     """Mean of v over time from start to stop, by the trapezoid rule on the simulator's own time
     points: ngspice crowds its points round every edge, so a mean over points weighs the edges."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    finite("time_mean", t, v, [start, stop])
-    if t.shape != v.shape or t.ndim != 1:
-        raise MeasureError(f"time_mean: time and signal differ in shape ({t.shape}, {v.shape})")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time_mean: time is not strictly increasing")
-    if not (stop > start and start >= t[0] and stop <= t[-1]):
-        raise MeasureError(f"time_mean: window {start:.6e} to {stop:.6e} s is not inside the run "
-                           f"({t[0]:.6e} to {t[-1]:.6e} s)")
+    t, v = windowed("time_mean", t, v, start, stop)
     inside = (t > start) & (t < stop)
     tt = np.concatenate([[start], t[inside], [stop]])
     vv = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
