@@ -86,9 +86,12 @@ On a fresh machine, from a clone of this repository:
     make          # the main job: the whole transistor loop at tt from preset codes, and its lock-transient plot
     make test     # build everything from source, run the logic and measurement tests and `signoff run` whole
 
-`make test` prints the CPU time of every bench at every corner, signoff/pending and its wall time,
-and fails on SIGNOFF FAIL or ERROR. `.ci/run` installs what these use (Python's venv and pip, make,
-patch, g++, Verilator) and calls `make test`.
+`make` runs `signoff sim` on the loop bench at tt and reads the rows it prints: the lock rows must
+be met, and every other row that is not met must stand in signoff/pending (the model's comparison
+rows are not built yet), so it fails only when the lock run fails or misses. `make test` prints the
+CPU time of every bench at every corner, signoff/pending and its wall time, and fails on SIGNOFF
+FAIL or ERROR. `.ci/run` installs what these use (Python's venv and pip, make, patch, g++,
+Verilator), runs `make` beside `make test`, and fails if either fails.
 
 Tools the project needs (installed on the machine, not in this repository):
 - `signoff`, the project's sign-off command. Its last line is the verdict: only SIGNOFF PASS is
@@ -98,7 +101,7 @@ Tools the project needs (installed on the machine, not in this repository):
   Python 3 with venv (build/venv gets numpy, matplotlib and pytest from requirements.txt).
 
 Other targets: `make ring-tt`, `make inject-tt` (one bench at tt), `make lock-full` (the loop bench
-at every corner in turn), `make logic` (the logic's Icarus tests), `make measure` (the measurement
+at every corner in turn, each judged as `make` judges tt), `make logic` (the logic's Icarus tests), `make measure` (the measurement
 code's tests), `make cpu` (CPU time of the last whole run), `make behav` (the behavioural loop deck).
 
 ## Where things are
