@@ -330,7 +330,7 @@ def map_error_lsb(f_run, row, word):
     return float(math.log(f_run / row[word]) / abs(step))
 
 
-def decay_lock(phases, period, ratio_max=0.9, settled=0.2e-12, rest_max=10e-12):
+def decay_lock(phases, period, ratio_max=0.9, settled=0.5e-12, rest_max=10e-12):
     """(locks, worst ratio, rest in s) of the edge phases (s) of one lock rung, one a pulse.
 
     A rung locks when its edge phase converges as a geometric decay: each move at most ratio_max
@@ -339,7 +339,8 @@ def decay_lock(phases, period, ratio_max=0.9, settled=0.2e-12, rest_max=10e-12):
     first shrink and then grow again (the phase lingers where the correction nearly cancels the
     offset, then slips), so the rung must be long enough for the ratio to pass ratio_max there.
     A move under settled is the readout's own scatter and counts as settled; a move above it after
-    a settled one is judged against settled. A move of half a period or more is a slip."""
+    a settled one is judged against settled. A move of half a period or more is a slip. The
+    scatter reached 0.37 ps in a converged rung at slow at the benches' 12.5 ps step."""
     phases = np.asarray(phases, float)
     finite("decay_lock", phases, [period])
     if phases.ndim != 1 or len(phases) < 5:

@@ -70,7 +70,7 @@ def test_a_slip_fails():
 def test_a_settled_phase_locks_and_a_late_move_fails_it():
     settled = 150e-12 + np.array([0, 0.05, 0.02, 0.07, 0.06, 0.1, 0.04]) * 1e-12
     assert decay_lock(settled, T0)[0]
-    assert not decay_lock(np.append(settled, settled[-1] + 0.5e-12), T0)[0]
+    assert not decay_lock(np.append(settled, settled[-1] + 1.0e-12), T0)[0]
 
 
 def test_a_slow_decay_with_much_left_fails():
@@ -118,3 +118,13 @@ def test_a_garbled_ladder_raises(rungs):
 def test_the_rungs_are_the_chains():
     tags = {tag for tag, _, _ in CHAIN}
     assert all(plus in tags and minus in tags for _, plus, minus in RUNGS)
+
+
+def test_a_converged_rung_with_the_readouts_scatter_locks():
+    # the +0.6 % rung at slow, edge phases as the inject bench printed them (ps)
+    slow_p6 = np.array([12.17, -45.37, -63.37, -71.26, -74.00, -74.96, -75.21, -75.58, -75.67]) * 1e-12
+    locks, worst, rest = decay_lock(slow_p6, T0)
+    assert locks and worst < 0.5 and rest < 0.5e-12
+    # the -0.6 % rung of the same run slips
+    slow_m6 = np.array([26.34, 82.57, 99.44, 109.39, 117.67, 126.52, 138.50, 161.02, 271.63]) * 1e-12
+    assert not decay_lock(slow_m6, T0)[0]
