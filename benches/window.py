@@ -27,7 +27,8 @@ T1 = 1e-9
 WIN8, SETTLE, TRACK_AT, PW = 1, 4, 9, 0
 REPLICA_COUNTS = -1.5           # the replica's preset, in counts of the window
 NEDGES = 33                     # to five edges after the step's load strobe
-BEFORE = range(5, 10)           # locked, before the track-now strobe
+BEFORE = range(7, 10)           # locked, before the track-now strobe
+OFF = range(5, 10)              # window-off power
 
 
 def codes_for(b):
@@ -158,7 +159,7 @@ def report(b, text, fref, table, ndevs):
     def power(t_a, t_b):
         return (b.vdd * abs(time_mean(t, w["i(vvcc)"], t_a, t_b))
                 + b.vddl * abs(time_mean(t, w["i(vvddl)"], t_a, t_b)))
-    p_off = power(ref_edges[BEFORE[0]], ref_edges[BEFORE[-1]])
+    p_off = power(ref_edges[OFF[0]], ref_edges[OFF[-1]])
     p_on = power(ta, tb)
     b.figure("power_off_mw", p_off * 1e3)
     b.figure("power_on_mw", p_on * 1e3)
