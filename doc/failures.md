@@ -221,6 +221,12 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   bounded by its iteration counts; the bias cell's own state is tried before the power-up. The
   window bench at fast then took 1016 CPU s with its calibration's start (signoff sim of commit
   f56f484 at fast, schematic).
+- **The window run's locked reference had not settled at slow** (the CI run of commit e690a0b,
+  schematic): the main, started with the reference at 1 ns, settled to within 2 ps only by the
+  seventh edge there, so the mean of edges 5 to 9 that window_disturb is taken against spread
+  26.5 ps and read 9.60 ps of disturbance where the edges after the window moved about 4 ps from
+  the settled phase. Fix: the reference is the mean of the three edges before the track-now strobe
+  (edges 7 to 9); the window-off power keeps edges 5 to 9.
 - **The lock run applied its quarter-period error after four acquisition injections.** The
   reference started at 14 ns, four injections pulled the main in, and only then did the reference
   step by a quarter period; the lead-in and the acquisition measured nothing the rows use. Fix: a
