@@ -2,18 +2,18 @@ Design review
 =============
 
 This table holds every finding of the plan's review (R1 to R15), of the first closed loop's review
-(L1 to L13), of the revised plan's review (P1 to P5) and the second review's cases 1 to 3. Each row
-gives the failing case, its severity, the fix or the reason for none, the test or run that covers
-it, its figure and its status. Figures name their run and say whether they come from the schematic,
-the model or an extracted layout; RUNS below names the runs. Severity: high (a specification row
-fails or the loop does not work), medium (a budget or a plan figure misses, or a row is measured
-wrongly), low (documentation or procedure).
+(L1 to L13), of the revised plan's reviews (P1 to P14), the second review's cases 1 to 3 and the
+repaired loop's review (S1 to S24). Each row gives the failing case, its severity, the fix or the
+reason for none, the test or run that covers it, its figure and its status. Figures name their run
+and say whether they come from the schematic, the model or an extracted layout; RUNS below names
+the runs. Severity: high (a specification row fails or the loop does not work), medium (a budget or
+a plan figure misses, or a row is measured wrongly), low (documentation or procedure).
 
 RUNS
-  ``ci``: the CI run of commit 2acba76, ``.ci/run`` on a clean clone of that commit (wall time 3759 s, SIGNOFF FAIL, exit 2: replica_pull was met at every corner while its pending row stood; the row is removed in the next commit), which ran
-  ``signoff run signoff/chetrack.toml`` whole; schematic; each bench's figures at a corner are in
-  build/signoff/chetrack/spec/BENCH/CORNER/command.log of that run. Four figures are
-  tt / slow / fast / cold.
+  ``ci``: the CI run of commit 091b102, ``.ci/run`` on a clean clone of that commit (SIGNOFF OPEN, exit 0, wall time 2592 s),
+  which ran ``signoff run signoff/chetrack.toml`` whole with ``make`` beside it; schematic; each
+  bench's figures at a corner are in build/signoff/chetrack/spec/BENCH/CORNER/command.log of that
+  run. Four figures are tt / slow / fast / cold.
 
 .. list-table::
    :header-rows: 1
@@ -30,25 +30,25 @@ RUNS
      - high
      - each stage a signal pair and a latch pair on one rppd load; the DAC's complementary outputs split a constant total
      - ring bench: f against the split; range rows at every corner
-     - split ratio 2.539 / 2.46 / 2.545 / 2.428, fmin 1.724 / 1.574 / 1.903 / 1.622 GHz, fmax 4.377 / 3.872 / 4.845 / 3.937 GHz, overlap 10.91 / 10.53 / 11.1 / 10.49 % (ci); met
+     - split ratio 2.537 / 2.455 / 2.544 / 2.426; on the rings fed by the real DAC fmin 1.725 / 1.577 / 1.904 / 1.622 GHz, fmax 4.375 / 3.869 / 4.844 / 3.936 GHz; overlap 10.9 / 10.52 / 11.1 / 10.49 % (ci); met
    * - R2
      - the injection device cannot be driven by a VDDL pulse near 2.35 V
      - high
      - a ground-referenced current pulse: lv nMOS gated by the pulse under npn13G2 cascodes
      - inject bench lock_range; loop bench stress
-     - lock_range 0.8 / 0 / 0.8 / 0.8 % (ci); pending where a rung does not settle (lock_range); stress in the lock run 0 / 0 / 12 / 0 devices
+     - lock_range 0.8182 / 0 / 0.6084 / 0.8192 % (ci), pending at slow (lock_range); stress in the lock run 0 / 0 / 9 / 0 devices, pending at fast (stress)
    * - R3
      - injection strength needs a window: beta 0.8 to 1.6, zero-offset feedthrough under -45 dBc
      - high
      - pulse width from the band; differential injection (L6)
      - inject bench: spur at 0 and +-0.06 %; loop bench settle at every corner
-     - zero-offset feedthrough -51.12 / -48.52 / -52.73 / -43.85 dBc against a -45 dBc budget, spur -32.84 / -34.69 / -30.31 / -33.44 dBc, lock range 0.8 / 0 / 0.8 / 0.8 % (ci); pending where they miss
+     - zero-offset feedthrough -52.68 / -49.81 / -49.74 / -43.79 dBc against a -45 dBc budget (over it at cold), spur -33.01 / -34.47 / -32.28 / -33.32 dBc, lock range 0.8182 / 0 / 0.6084 / 0.8192 % (ci); spur met, lock_range pending at slow
    * - R4
      - the mux and the tracking window load and kick the locked main
      - high
      - two always-on isolation buffers a ring, equal dummy loads; the DAC runs while a ring is off and the ring's own shunts take its current
      - window bench window_disturb; ring bench r4_fdelta_ppm
-     - main's f over the mux states 23.3 / 30.29 / 32.23 / 24.54 ppm; window_disturb 8.717 / 4.872 / 14.65 / 10.74 ps (ci); unmet, pending (window_disturb)
+     - main's f over the mux states 19.67 / 26.32 / 9.964 / 11.19 ppm; window_disturb 8.031 / 3.651 / 14.37 / 9.926 ps (ci); unmet, pending (window_disturb)
    * - R5
      - the trim turns a count difference into codes with an assumed LSB
      - high
@@ -60,7 +60,7 @@ RUNS
      - high
      - 12-bit segmented fine words, range >= 14 % a band; bias drift compensation (L9)
      - ring bench fine_range_min_pct and drift; model ramp
-     - least fine range a band 14.89 / 14.36 / 15.15 / 14.29 % (ci); the ramp is not built
+     - least fine range a band 14.88 / 14.35 / 15.15 / 14.28 % (ci); the ramp is not built
    * - R7
      - the residual budget did not close
      - high
@@ -78,19 +78,19 @@ RUNS
      - high
      - buffered mux inputs, the replica path on a supply branch of its own
      - inject bench replica_pull (odd part of +-d readings through the mux)
-     - odd part at 0.1 % 45.86 / -8.671 / -35.73 / -2.142 ppm, at 0.03 % -29.78 / -3.414 / 33.1 / -4.44 ppm (ci); met in this run, with the 12.5 ps step scattering each reading by about 100 ppm
+     - replica_pull not given at any corner: the readings scatter 42 / 10 / 94 / 51 ppm about their fit (ci), over the 10 ppm the odd part needs; pending (replica_pull), see S8
    * - R10
      - the loop bench could not print the count, sign or power rows
      - medium
      - TEST register window from 8 cycles and a track-now strobe; ngspice counts div edges itself; power from the window's on and off parts
      - window bench fll_count, fll_sign, power
-     - count error 0 / 0 / 0 / 0, sign 1 / 1 / 1 / 1, replica counts off -1 / -1 / -1 / -2; power at tt 31.97 mW (on 50.45, off 29.46) (ci)
+     - count error 0 / 0 / 0 / 0, sign 1 / 1 / 1 / 1, replica counts off -1 / -2 / -1 / -2; power at tt 33.28 mW (on 50.46, off 29.48, logic estimate 1.659) (ci)
    * - R11
      - sign-off would outrun CI
      - medium
      - lean block runs, one window-free lock run, a short window run, CPU time printed by bench and corner
      - every bench's cpu_s; CI wall time
-     - cpu_s ring 326.4 / 550.6 / 383.7 / 370.8, inject 757.8 / 753.2 / 1081 / 895, loop 1337 / 1056 / 1357 / 1218, window 994.3 / 1044 / 2346 / 1058 (ci); see P1
+     - cpu_s ring 468 / 580 / 567 / 540, inject 989 / 1001 / 1268 / 1029, loop 892 / 865 / 1093 / 965, window 702 / 661 / 1053 / 848 (ci); see P1
    * - R12
      - no corner checks CML headroom
      - medium
@@ -120,55 +120,55 @@ RUNS
      - high
      - the lock on its own window-free run (benches/loop_lock.sp); the window in its own bench
      - loop bench lock, lock_tt, lock_hold at every corner
-     - settle 2 / 4 / 2 / 2 cycles, hold 33 / 31 / 33 / 33, trend over the hold window 0.007541 / 0.0185 / 0.005952 / 0.01766 ps, preset offset 0.16 / 0.1544 / 0.1473 / 0.1494 % (ci); met
+     - settle 2 / 4 / 2 / 2 cycles, hold 33 / 31 / 33 / 33, trend over the hold window 0.009039 / 0.02623 / 0.01001 / 0.02071 ps, preset offset 0.163 / 0.1546 / 0.1553 / 0.1491 % (ci); met
    * - L2
      - the lock criterion passed garbage, and no measurement had a test
      - high
      - final value over a 20-injection hold window with a trend bound, non-finite and short input rejected; known-answer tests of every measurement
      - tests/measure (pytest, in make test)
-     - 136 tests pass in make test (tests/measure); built
+     - 302 tests pass in make test (tests/measure); built
    * - L3
      - the tracking step's fine-word update kicks the locked main (20 to 73 ps)
      - high
      - a sink DAC whose lines the logic retimes on one reference edge (rtl/dac_code.sv), its nMOS switches on vddl levels working as cascodes at one current density, so that a unit's drain never moves and the switches' charge at a carry nearly cancels; 209 devices against 357
      - window bench window_disturb with a unary carry of the main's word
-     - window_disturb 8.717 / 4.872 / 14.65 / 10.74 ps (ci) against 308.9 / 110.7 / 49.02 / 316.9 with the first DAC; the earlier release's 816.6 ps at slow and 183.4 ps at cold were the bench's (the logic's 36-bit code vector read wrong through ngspice's Verilator shim, doc/failures.md); unmet, pending (window_disturb)
+     - window_disturb 8.031 / 3.651 / 14.37 / 9.926 ps (ci) against 308.9 / 110.7 / 49.02 / 316.9 with the first DAC; the cause is S1; unmet, pending (window_disturb)
    * - L4
      - the rings follow VCC at about -50 ppm/mV
      - high
      - latch tails cascoded from vcb, vcb from an hv nMOS shunt fed by a copy of ib, the delay capacitors' channels on a line that follows vcc, the injection fed from a copy of ib; the replica path on a supply branch of its own
      - ring bench pushing; inject bench replica_pull; window bench window_disturb
-     - pushing 1.047 / 1.241 / 5.052 / 2.861 ppm/mV (ci); met
+     - pushing 1.075 / 1.206 / 5.05 / 2.862 ppm/mV (ci); met
    * - L5
      - the spur was measured at the wrong offset
      - high
      - one code a run with each offset set by the reference's period, read against the free frequency of the same run over 10 ns with the reference stopped, at one 12.5 ps step for the calibration and the run
      - inject bench spur, spur_stretch_goal
-     - spur -32.84 / -34.69 / -30.31 / -33.44 dBc at offsets read in the spur's own run (ci); pending where it misses (spur)
+     - spur -33.01 / -34.47 / -32.28 / -33.32 dBc moved to 0.06 % by the sawtooth law, -32.75 / -34.54 / -30.81 / -33.44 dBc as read at the run's own offsets (ci); met, see S9
    * - L6
      - the injection is single-ended and stronger than the stage
      - high
      - a differential pulse steered between o0p and o0n by an npn pair into stages 0 and 1, each stage's total current and common mode fixed; pulse width from rppd into MIM
      - inject bench lock_range, spur, spur_zero_dbc
-     - zero-offset feedthrough -51.12 / -48.52 / -52.73 / -43.85 dBc against a -45 dBc budget, spur -32.84 / -34.69 / -30.31 / -33.44 dBc, lock range 0.8 / 0 / 0.8 / 0.8 % (ci); pending where they miss
+     - zero-offset feedthrough -52.68 / -49.81 / -49.74 / -43.79 dBc against a -45 dBc budget, spur -33.01 / -34.47 / -32.28 / -33.32 dBc, lock range 0.8182 / 0 / 0.6084 / 0.8192 % (ci); lock_range pending at slow, see S3
    * - L7
      - the stress violations were the benches' own
      - medium
      - controls from ties and inverters on the chip's own vddl and vss, the logic's bridges carried onto the chip's vss and each logic line through a cell's output resistance and wire, refin through 50 ohm referred to vss in every deck, vddl damped, the hv limit stated (3.0 V on every pair, from the kit's card)
      - loop bench stress; window bench stress_window
-     - stress in the lock run 0 / 0 / 12 / 0 devices, in the window run 6 / 0 / 16 / 0 (ci); the bench's own stress is gone (refin and the logic's lines referred to and shaped as on chip); what remains at fast is the reference buffer's and pulse generator's edge overshoot and the ring's injb, and at tt the powered-down replica's steering tails; pending (stress, stress_window)
+     - stress in the lock run 0 / 0 / 9 / 0 devices, in the window run 6 / 0 / 16 / 0 (ci); the bench's own stress is gone (refin and the logic's lines referred to and shaped as on chip); what remains is S5's; pending (stress, stress_window)
    * - L8
      - mismatch samples 1 and 2 failed on self-heating
      - medium
      - every deck that failed so starts from an operating point solved without self-heating
      - ring bench fine_lsb_mismatch, fine_monotonic, samples 1 to 5
-     - fine_lsb samples 1 to 5 at tt: 0.008901, 0.01076, 0.00917, 0.01226, 0.008884 %; smallest step 0.000751, 0.002067, 0.001649, 0.002536, 0.001329 % (ci); met
+     - fine_lsb samples 1 to 5 at tt: 0.008878, 0.01071, 0.009144, 0.01221, 0.008859 %; smallest step 0.0009001, 0.002109, 0.001676, 0.002617, 0.001467 % (ci); met
    * - L9
      - at a fixed code the ring drifts faster than tracking can follow
      - high
      - iref a PTAT share (1.39 times the core's dVbe/R1) less 10 uA of Vbg/R; the other outputs stay Vbg/R
      - ring bench drift at every corner
-     - drift 115.6 / 393.4 / 40.85 / 132.5 ppm/C (ci); missed at slow, pending (drift); a bias with a hot-side term meets it at every corner in the ring bench (doc/failures.md) and is not yet adopted
+     - drift 115.7 / 393.5 / 41.06 / 132.5 ppm/C (ci); missed at slow, pending (drift); the cause is S2
    * - L10
      - CI cannot land on a smaller machine
      - medium
@@ -198,13 +198,13 @@ RUNS
      - medium
      - the sum by job in doc/cpu_budget.md; ngspice's own operating point first (3 s against 55 s from nodesets on every node) and a power-up start at fast; a four-point DAC map where only a code near 3.2 GHz is needed; ring splits and fixed-code runs read from 4 and 8 ns; the window run one cycle shorter; a sink DAC of 209 devices; the spur chain on a main-ring deck
      - doc/cpu_budget.md; cpu_s by bench and corner
-     - whole run 16307 CPU s (272 core-minutes, ci) against 12,000; unmet, pending (cpu-budget)
+     - whole run 14435 CPU s (240.6 core-minutes, ci) against 12,000; unmet, pending (cpu-budget)
    * - P2
      - a substituted corner lost four rows
      - medium
      - substitute only where a corner's transistor run would take over 30 minutes; a short transistor run in lock keeps the rows
      - loop bench
-     - no corner substituted: the transistor lock run at every corner, cpu_s 1337 / 1056 / 1357 / 1218 (ci)
+     - no corner substituted: the transistor lock run at every corner, cpu_s 892 / 865 / 1093 / 965 (ci)
    * - P3
      - calibration took about 695 us
      - medium
@@ -240,4 +240,202 @@ RUNS
      - medium
      - the pull run has the mux and prescaler on the replica; the row takes the odd part of the +-d readings
      - inject bench replica_pull
-     - odd part at 0.1 % -66.8 / -7.573 / -29.96 / -1.308 ppm, at 0.03 % -28.62 / 4.169 / 33.83 / -9.227 ppm (ci), one code with five one-period readings and the drift taken out; pending where it misses (replica_pull)
+     - replica_pull not given at any corner (ci): see S8; pending (replica_pull)
+   * - S1
+     - the DAC's switch charge lands on its output mirrors' gates (a unary carry moves the locked main's edge)
+     - high
+     - cross-coupled dummy switches of about 0.43 of each switch's width on the opposite output, driven by the other phase; not built yet
+     - window bench window_disturb; a block deck of the code step's charge
+     - window_disturb 8.031 / 3.651 / 14.37 / 9.926 ps (ci); not mended, pending (window_disturb, dac-dummies)
+   * - S2
+     - drift is cancelled through the tail current, a lever about 450 times weaker than the split
+     - high
+     - iref back to Vbg/R and a PTAT-minus-constant share steered from ilat to isig with a hot-side term; not built yet
+     - ring bench drift at every corner
+     - drift 115.7 / 393.5 / 41.06 / 132.5 ppm/C (ci); not mended, pending (drift, drift-share)
+   * - S3
+     - injection strength follows ib and the pulse width lv delay, not the tail and a fixed time
+     - high
+     - the injection a copy of the ring's own tail; the width from an rppd-MIM delay with a sharp threshold, trimmed by pw; not built yet
+     - inject bench lock_range, spur and the transfer slope at every corner
+     - lock_range 0.8182 / 0 / 0.6084 / 0.8192 %, spur -33.01 / -34.47 / -32.28 / -33.32 dBc (ci); not mended, pending (lock_range, spur, injection-tail-copy)
+   * - S4
+     - the range will not survive extraction (range_high at slow 1.21 x 3.2 GHz with 6 to 10 fF wire estimates)
+     - high
+     - a 2 x 2 floorplan, 20 to 30 fF wire estimates on every ring output, the delay capacitors sized for 25 % over 3.2 GHz at slow, a band bit of delay capacitance where the split falls short; not built yet
+     - ring bench range_high and range_low with the new estimates; the extracted ring
+     - range_high 4.375 / 3.869 / 4.844 / 3.936 GHz with the present 6 to 10 fF estimates (ci); not mended, pending (range-for-layout)
+   * - S5
+     - lv nodes overshoot 1.32 V at fast through Cgd, and the powered-down replica's tails float
+     - high
+     - a gentler reference-buffer taper and smaller pulse-generator last stages or 10 to 20 fF of cap_cmim on the kicked nodes; the ring's cascode bias gated by enb; not built yet
+     - loop bench stress, window bench stress_window
+     - stress 0 / 0 / 9 / 0, stress_window 6 / 0 / 16 / 0 devices (ci); not mended, pending (stress, stress_window, stress-edges)
+   * - S6
+     - the DAC's fine gate line takes about 120 us to settle at power-up
+     - medium
+     - a start-up boost on vfn or shorter sinks, the sequencer's wait from the measured figure; not built yet
+     - a block deck of the DAC's power-up at every corner; the model's cal_time
+     - not mended, pending (dac-power-up, cal_time)
+   * - S7
+     - lock_range judged the distance left after four or five pulses, not lock
+     - medium
+     - each rung judged by decay_lock: every move at most 0.9 of the one before over nine pulses (0.6 %) or eight (0.8 %), no move of half a period, under 10 ps left, moves under 0.5 ps counted as the readout's scatter; the ladder climbs while both sides hold and gives the smaller measured offset of the last rung held
+     - inject bench lock_range at every corner; tests/measure/test_inject_lock.py (a sine transfer 0.01 % short of the rung fails it, a decay of 0.66 a pulse with 6.5 ps left passes, the slow corner's converged and slipping rungs)
+     - lock_range 0.8182 / 0 / 0.6084 / 0.8192 % (ci); met at tt, fast and cold, pending at slow (lock_range), where the -0.62 % rung slips
+   * - S8
+     - replica_pull was read below its own resolution (one 10 ns period at a 12.5 ps step)
+     - medium
+     - eight one-period readings in a mirrored order with cubic crossings, fitted as levels and a drift; the resolution printed (a synthetic clock at the run's own time points) and the readings' spread about the fit; the replica's offset from the main printed at each d; the row given only where both resolve 10 ppm
+     - inject bench replica_pull at every corner; tests/measure/test_pull.py (a factor of 2 in the odd part fails; a clean clock reads within 10 ppm a 10 ns window)
+     - not given at any corner: the readings scatter 42 / 10 / 94 / 51 ppm about their fit while the reading itself resolves 0.222 / 0.123 / 0.326 / 0.225 ppm (ci); pending (replica_pull)
+   * - S9
+     - the spur's and the rungs' measured offsets were printed but not used
+     - medium
+     - each segment's offset taken from the ring's own periods between pulses in the same run; the spur moved from that offset to the row's by the sawtooth law (within 25 % of it, else no figure), both figures printed; the rungs judged at their measured offsets
+     - spur, spur_stretch_goal and lock_range at every corner; tests/measure/test_spur.py (a spur read at 0.05 or 0.07 % and moved matches the 0.06 % figure within 0.05 dB)
+     - spur -33.01 / -34.47 / -32.28 / -33.32 dBc, as read -32.75 / -34.54 / -30.81 / -33.44 dBc (ci); met; spur_stretch_goal not given at fast, where its segments sat past 25 % of 0.03 %
+   * - S10
+     - out_swing was measured with no 100 fF load, over ten cycles against node 0
+     - medium
+     - 100 fF on each output to the chip's vss in the loop and window decks; the swing read cycle by cycle (edges.output_swing), single-ended and differential, against the chip's vss, over the ten reference periods before the code step
+     - loop bench out_swing at every corner; tests/measure/test_swing.py
+     - out_swing 403.5 / 391.1 / 414.4 / 373.6 mV single-ended, 804.7 / 781 / 827.9 / 745.8 mV differential (ci); met
+   * - S11
+     - power was a mean over time points, and the logic's share a fixed 0.36 mW
+     - medium
+     - supply currents averaged by a time integral (measure.time_mean); the logic's share estimated from its netlist synthesised to the kit's typical cells (benches/logic_power.py: pin and wire capacitance at a stated activity, the flip-flops' internal clock energy and leakage), named as an estimate
+     - window bench power at tt; tests/measure/test_swing.py (uneven steps) and test_logic_power.py
+     - power at tt 33.28 mW with the logic's estimate 1.659 mW from 2233 cells and 449 flip-flops (ci); met
+   * - S12
+     - the range rows came from rings fed by ideal currents through an unchecked superposition
+     - medium
+     - range_low and range_high read on both rings fed by the real DAC and bias at the extreme codes; the map's error against those runs printed (super_err_lsb) and bounded by the project's row superposition (1 LSB); the ring decks' controls through 1 k ties to the chip's rails
+     - ring bench at every corner; tests/measure/test_tuning.py and test_maps.py
+     - range_low 1.725 / 1.577 / 1.904 / 1.622 GHz, range_high 4.375 / 3.869 / 4.844 / 3.936 GHz on the real DAC; super_err_lsb 2.168 / 3.045 / 2.272 / 3.501 LSB (ci); range met, superposition pending
+   * - S13
+     - a dead prescaler walks both words to their end with no FAULT
+     - high
+     - FAULT on a count of zero or full scale in the window service; not built yet
+     - logic bench: dead prescaler
+     - not built (pending sequencer, logic_failures)
+   * - S14
+     - a word at its end is silent, and the main's word is clipped
+     - high
+     - end flags on the stepped word and on the main's word before clipping, into the lock detector and FAULT; not built yet
+     - logic bench: word at its end
+     - not built (pending sequencer, logic_failures)
+   * - S15
+     - a new N or a disable restarts nothing
+     - high
+     - the reset and power sequencer restarts from any phase; not built yet
+     - logic bench: a new N and a disable in each phase
+     - not built (pending sequencer, logic_failures)
+   * - S16
+     - the window's length and its target are latched at different times
+     - medium
+     - one request register latching ring, injection, length and target together; not built yet
+     - logic bench: a request changed while pending
+     - not built (pending sequencer, logic_failures)
+   * - S17
+     - a request in the cycle the idle state takes the last one is lost
+     - medium
+     - a request and acknowledge handshake, the set winning over the clear; not built yet
+     - logic bench: back-to-back requests
+     - not built (pending sequencer, logic_failures)
+   * - S18
+     - the tracking window is not a multiple of 32 cycles
+     - medium
+     - a tracking window of 9,984 cycles; not built yet
+     - logic bench: tracking at N = 21 and 31 moves nothing
+     - not built (pending sequencer, logic_failures)
+   * - S19
+     - ld rises with the DAC lines, band one edge earlier, and the lines reset to word 0
+     - medium
+     - band retimed with the lines, ld one cycle after them or removed, lines reset to the reset code's split, the monitor on the lines; not built yet
+     - logic tests
+     - not built (pending sequencer)
+   * - S20
+     - every deck runs npn13G2 with self-heating off, and its rise is not estimated
+     - medium
+     - each ring device's rise (rth times its power) in the datasheet; one ring run with self-heating on from the operating point without it; the model's temperature the junction's; not built yet
+     - ring bench at tt; datasheet
+     - not built (pending self-heating)
+   * - S21
+     - the lock row's quarter-period error was applied after four acquisition injections, not at the first
+     - medium
+     - a free run of the lock deck finds the locked phase from three probe injections; the lock run's first reference edge lies on that run's identical trajectory where the main's edge phase is a quarter period below it; settle counted from the first injection (start_err printed)
+     - loop bench lock, lock_tt, lock_hold at every corner; tests/measure/test_lock.py (geometric_final)
+     - phase error at the first injection -0.245 / -0.250 / -0.250 / -0.250 of an output period, settle 2 / 4 / 2 / 2, hold 33 / 31 / 33 / 33 (ci); met
+   * - S22
+     - make, the main job, failed on a fresh clone because the model rows are not measured yet
+     - low
+     - the main job reads signoff's row lines (benches/main_job.py): the lock rows must be met, every other row met or pending; make lock-full the same at each corner
+     - make in a fresh clone, in CI beside the sign-off run; tests/measure/test_main_job.py
+     - make in the CI run's clean clone beside the sign-off run: lock at tt met, the model's two comparison rows printed as pending (ci); met
+   * - S23
+     - the window bench at fast ran close to its time-out (a start rejected only after its whole transient)
+     - high
+     - ngspice's pseudo-transient fallback switched off in every deck but the power-up (common.no_fallback), so a failed operating point ends before its transient, each start bounded by its iteration counts; the bias cell's own state tried before the power-up; the working start kept for the deck's later runs
+     - CPU time by bench and corner in make test; window at fast; tests/measure/test_opstart.py
+     - window cpu_s 702 / 661 / 1053 / 848 against 1800 (ci); met
+   * - S24
+     - the reference current spreads up to +47 % over the mismatch samples
+     - medium
+     - no current copied through a small npn's Vbe; iref from Vbg/R through large MOS mirrors; the ring bench prints the total's spread; not built yet
+     - ring bench, samples 1 to 5 at tt
+     - not mended, pending (reference-spread)
+   * - P6
+     - the fine search's windows sum to about 2.5 times the last (100 to 116 us, not 80)
+     - medium
+     - calibration time restated in the plan (547 to 563 us)
+     - model cal_time
+     - not built (pending cal_time)
+   * - P7
+     - the replica's first trim window of 256 cycles is too short for its 1 % step
+     - medium
+     - 320 cycles
+     - logic bench; model residual
+     - not built (pending sequencer)
+   * - P8
+     - the counter counts both edges, so a locked main reads N x W / 16
+     - medium
+     - the lock detector's target N x W / 16
+     - logic bench: odd N lock detection
+     - not built (pending sequencer)
+   * - P9
+     - about 19 model jobs of six ramps each would add 42 to 66 core-minutes
+     - medium
+     - the model skips quiet cycles, shown exact against a run without skipping; the ring fitted from a few points
+     - model bench CPU
+     - not built (pending model)
+   * - P10
+     - the drift share adds a main-to-replica offset that moves with temperature
+     - medium
+     - copies matched to 0.06 % or the share inside the ring cell; a 40 ppm budget line
+     - model residual with both rings' DAC currents at three temperatures
+     - not built (pending drift-share, model)
+   * - P11
+     - the lock detector cannot see fewer than 16 slips a window
+     - medium
+     - a 640-cycle window; the slip rate detected in the datasheet
+     - logic bench
+     - not built (pending sequencer)
+   * - P12
+     - the trim's budget left out the replica's correction and a rounding
+     - medium
+     - D from the two final counts with one gain, fractional, rounded once; the budget restated
+     - model residual
+     - not built (pending sequencer, residual)
+   * - P13
+     - nothing checks skew between the DAC's lines once the strobe is dropped
+     - medium
+     - the lines within 20 ps of each other from one flip-flop bank, the spread from the flow carried by the window bench's bridges, or a strobe that retimes them
+     - window bench; flow
+     - not built (pending dac-dummies)
+   * - P14
+     - 25 % at slow's top needs more tuning than the split gives
+     - medium
+     - the margin budget in the tuning budget; a band bit that switches delay capacitance
+     - ring bench range at every corner
+     - not built (pending range-for-layout)

@@ -26,33 +26,41 @@ bias stop in the model's temperature limiting function at some codes and corners
 
 ## Loop figures
 
-From the CI run of commit 2acba76, the sign-off benches at each corner (schematic).
+From the CI run of commit 091b102, the sign-off benches at each corner (schematic). The lock run starts from preset
+codes 0.15 % off with the first reference edge a quarter of an output period below the phase the
+main locks to, found by three probe injections in a free run of the same deck. Power is the time
+integral of the supply currents over the window's on and off parts, weighted 0.102 and 0.898, with
+the logic's share an estimate from its netlist synthesised to the kit's typical cells (pin and wire
+capacitance at an activity of 0.02, the flip-flops' internal clock energy and leakage).
 
 | row | limit | tt / slow / fast / cold |
 |---|---|---|
-| range_low: lowest frequency (GHz) | <= 2.0 | 1.724 / 1.574 / 1.903 / 1.622 |
-| range_high: highest frequency (GHz) | >= 3.2 | 4.377 / 3.872 / 4.845 / 3.937 |
-| band_overlap (%) | >= 0.5 | 10.91 / 10.53 / 11.1 / 10.49 |
-| fine_lsb (%) | <= 0.02 | 0.00724 / 0.007703 / 0.007911 / 0.007406 |
-| drift at a fixed code (ppm/C) | <= 150 | 115.6 / 393.4 / 40.85 / 132.5 |
-| pushing at a fixed code (ppm/mV) | <= 10 | 1.047 / 1.241 / 5.052 / 2.861 |
-| lock_range at N = 32 (%) | >= 0.6 | 0.8 / 0 / 0.8 / 0.8 |
-| spur at +-0.06 % (dBc) | <= -32 | -32.84 / -34.69 / -30.31 / -33.44 |
-| zero-offset feedthrough (dBc) | budget -45 | -51.12 / -48.52 / -52.73 / -43.85 |
-| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -39.31 / -39.54 / -38.98 / -37.12 |
-| replica_pull, odd part at +-0.03 and +-0.1 % (ppm) | <= 50 | 45.86 / 8.671 / 35.73 / 4.44 |
-| preset offset of the lock run (%) | 0.15 | 0.16 / 0.1544 / 0.1473 / 0.1494 |
-| lock: settle_cycles after the quarter-period step | <= 15 | 2 / 4 / 2 / 2 |
+| range_low: lowest frequency, real DAC (GHz) | <= 2.0 | 1.725 / 1.577 / 1.904 / 1.622 |
+| range_high: highest frequency, real DAC (GHz) | >= 3.2 | 4.375 / 3.869 / 4.844 / 3.936 |
+| band_overlap (%) | >= 0.5 | 10.9 / 10.52 / 11.1 / 10.49 |
+| fine_lsb (%) | <= 0.02 | 0.007228 / 0.00768 / 0.007905 / 0.007398 |
+| superposition: the map against the real DAC (LSB, own bound) | <= 1 | 2.168 / 3.045 / 2.272 / 3.501 |
+| drift at a fixed code (ppm/C) | <= 150 | 115.7 / 393.5 / 41.06 / 132.5 |
+| pushing at a fixed code (ppm/mV) | <= 10 | 1.075 / 1.206 / 5.05 / 2.862 |
+| lock_range at N = 32, smaller measured offset of the last rung held (%) | >= 0.6 | 0.8182 / 0 / 0.6084 / 0.8192 |
+| spur at +-0.06 %, moved to that offset by the sawtooth law (dBc) | <= -32 | -33.01 / -34.47 / -32.28 / -33.32 |
+| spur as read, at the run's own offsets (dBc) | | -32.75 / -34.54 / -30.81 / -33.44 |
+| zero-offset feedthrough (dBc) | budget -45 | -52.68 / -49.81 / -49.74 / -43.79 |
+| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -39.72 / -40.75 / not given / -37.63 |
+| replica_pull (ppm) | <= 50 | not given: readings scatter 42 / 10 / 94 / 51 ppm |
+| preset offset of the lock run (%) | 0.15 | 0.163 / 0.1546 / 0.1553 / 0.1491 |
+| phase error at the first injection (output periods) | -0.25 | -0.245 / -0.250 / -0.250 / -0.250 |
+| lock: settle_cycles from the first injection | <= 15 | 2 / 4 / 2 / 2 |
 | lock_hold (cycles) | >= 20 | 33 / 31 / 33 / 33 |
-| out_swing into 100 fF (mV) | >= 300 | 420.4 / 421.3 / 425.6 / 378.8 |
-| stress, lock run (devices) | 0 | 0 / 0 / 12 / 0 |
-| window_disturb (ps) | <= 2 | 8.717 / 4.872 / 14.65 / 10.74 |
+| out_swing into 100 fF, single-ended, smallest cycle (mV) | >= 300 | 403.5 / 391.1 / 414.4 / 373.6 |
+| stress, lock run (devices) | 0 | 0 / 0 / 9 / 0 |
+| window_disturb (ps) | <= 2 | 8.031 / 3.651 / 14.37 / 9.926 |
 | fll_count, 8-cycle TEST window (counts) | 0 | 0 / 0 / 0 / 0 |
 | fll_sign | 1 | 1 / 1 / 1 / 1 |
 | stress_window (devices) | 0 | 6 / 0 / 16 / 0 |
-| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 31.97 / 30.87 / 33.91 / 23.6 |
-| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.008901, 0.01076, 0.00917, 0.01226, 0.008884 |
-| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.000751, 0.002067, 0.001649, 0.002536, 0.001329 |
+| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 33.28 / 32.14 / 35.23 / 24.88 |
+| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.008878, 0.01071, 0.009144, 0.01221, 0.008859 |
+| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.0009001, 0.002109, 0.001676, 0.002617, 0.001467 |
 
 ## Registers
 
