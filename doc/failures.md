@@ -106,9 +106,9 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   - the hot-side term at 0.54 vbg through 11 k, mirrored twice: 72.4 / 98.0 / 24.5 / 70.2 (ring bench).
   - the same mirrored three times: 67.1 / 54.0 / 24.5 / 70.2 (ring bench): met at every corner.
   The last lowers iref to 18 uA at 27 C tt and the rings' swing to 130 mV at cold and 142 mV at
-  fast, and puts range_low at fast at 1.98 GHz. It is kept on the branch drift and not adopted in
-  this release, because its effect on the lock, injection and window benches has not been run.
-  Listed: drift.
+  fast, and puts range_low at fast at 1.98 GHz. It was not adopted, because its effect on the
+  lock, injection and window benches had not been run, and the branch that held it is not in this
+  repository. Listed: drift.
 - **The PTAT share magnifies the core's offset.** With mismatch iref spreads -20 % to +12 % against
   -4 % to +2 % for vbg. Not fixed: a larger amplifier pair or a common-centroid Q1 and Q5.
 
