@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from measure import MeasureError, finite, free_offset
+from measure import MeasureError, finite, free_offset, windowed
 
 LOCK_BAND = 2e-12
 LOCK_WINDOW = 20
@@ -182,13 +182,8 @@ def output_swing(t, vp, vn, vss, start, stop):
     """Smallest swing of a differential output over the whole cycles from start to stop, each
     cycle bounded by rising crossings of vp - vn: the single-ended figure is the smaller of vp's
     and vn's peak-to-peak against the chip's vss, the differential figure that of vp - vn."""
-    t = np.asarray(t, float)
-    vp, vn, vss = (np.asarray(a, float) for a in (vp, vn, vss))
-    finite("output_swing", t, vp, vn, vss)
-    if not (t.shape == vp.shape == vn.shape == vss.shape) or t.ndim != 1:
-        raise MeasureError("output_swing: time and signals differ in shape")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("output_swing: time is not strictly increasing")
+    t, vp = windowed("output_swing", t, vp, start, stop)
+    vn, vss = (windowed("output_swing", t, v, start, stop)[1] for v in (vn, vss))
     p, n = vp - vss, vn - vss
     bounds = clean_rising(t, p - n)
     bounds = bounds[(bounds >= start) & (bounds <= stop)]
