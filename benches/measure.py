@@ -295,6 +295,41 @@ def fine_steps(*tables):
     return float(np.abs(steps).max()), float(steps.min()), float(np.concatenate(ranges).min())
 
 
+def word_for(row, target):
+    """The fractional word at which a band's frequencies row (rising with the word) reach target,
+    by linear interpolation between words; None where the band does not span it."""
+    row = np.asarray(row, float)
+    if not row[0] <= target <= row[-1]:
+        return None
+    k = int(np.searchsorted(row, target))
+    if k == 0:
+        return 0.0
+    return float(k - 1 + (target - row[k - 1]) / (row[k] - row[k - 1]))
+
+
+def stored_offset(f_main, f_replica, target):
+    """(band, D): the stored offset D = fine_m - fine_r in words that puts both rings at target,
+    in the band whose main word lies nearest the middle of the word, from the tables f[band, word]
+    of each ring."""
+    f_main = _code_table("stored_offset", f_main)
+    f_replica = _code_table("stored_offset", f_replica)
+    if f_main.shape != f_replica.shape:
+        raise MeasureError(f"stored_offset: the rings' tables differ in shape ({f_main.shape}, {f_replica.shape})")
+    if not target > 0:
+        raise MeasureError(f"stored_offset: target {target} is not a positive frequency")
+    middle = (f_main.shape[1] - 1) / 2
+    best = None
+    for band in range(f_main.shape[0]):
+        word_m, word_r = word_for(f_main[band], target), word_for(f_replica[band], target)
+        if word_m is None or word_r is None:
+            continue
+        if best is None or abs(word_m - middle) < abs(best[1] - middle):
+            best = (band, word_m, word_r)
+    if best is None:
+        raise MeasureError(f"stored_offset: no band holds {target:.6g} Hz in both rings")
+    return best[0], best[1] - best[2]
+
+
 def drift_pushing(f_nominal, f_up, f_down, f_other, temp, temp_other, supply_step):
     """(drift in ppm/C, pushing in ppm/mV), signed, of a ring at one code: f_nominal at the
     corner, f_up and f_down with the supply supply_step volts above and below, f_other at

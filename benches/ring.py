@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import Bench, plain_deck  # noqa: E402
 import edges  # noqa: E402
 import maps  # noqa: E402
-from measure import band_overlap, drift_pushing, fine_steps, map_error_lsb, worse_ends  # noqa: E402
+from measure import band_overlap, drift_pushing, fine_steps, map_error_lsb, stored_offset, worse_ends  # noqa: E402
 
 NPOINTS = 9
 SAMPLE_POINTS = 7              # a mismatch sample gives the DAC's steps, for which seven splits serve
@@ -72,6 +72,11 @@ def main():
     x32 = maps.split_for(xs, f_m, 3.2e9)
     slope = np.gradient(np.log(f_m), xs)[np.argmin(np.abs(xs - x32))]
     b.figure("fine_gain_ppm_lsb", float(abs(slope) * dmap.lsb * 1e6))
+    if b.seed:
+        # the main/replica offset that the trim stores, in words at 3.2 GHz
+        band, offset = stored_offset(fbm, fbr, 3.2e9)
+        b.figure("d_band", band)
+        b.figure("d_lsb", offset)
     if not b.seed:
         b.figure("r4_fdelta_ppm", float((f_mux.max() - f_mux.min()) / f_mux.mean() * 1e6))
     np.savez(b.path("ring_map.npz"), xs=xs, f_m=f_m, f_r=f_r, fbm=fbm, fbr=fbr)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import MeasureError, band_overlap, drift_pushing, fine_steps, map_error_lsb, worse_ends
+from measure import MeasureError, band_overlap, drift_pushing, fine_steps, map_error_lsb, stored_offset, worse_ends
 
 WORDS = 64
 
@@ -146,3 +146,36 @@ def test_map_error_is_in_steps_of_a_falling_band_too():
 def test_map_error_garbled(f_run, row, word, message):
     with pytest.raises(MeasureError, match=message):
         map_error_lsb(f_run, row, word)
+
+
+def test_stored_offset_known_answer():
+    f_main = table()
+    f_replica = f_main * math.exp(0.06 * 10 / (WORDS - 1))     # the replica ten words faster
+    target = float(f_main[8, 30])
+    band, offset = stored_offset(f_main, f_replica, target)
+    assert band == 8
+    assert offset == pytest.approx(10.0, abs=0.05)
+
+
+@pytest.mark.parametrize("words", [10, -10])
+def test_stored_offset_sign_follows_the_faster_ring(words):
+    f_main = table()
+    f_replica = f_main * math.exp(0.06 * words / (WORDS - 1))
+    _, offset = stored_offset(f_main, f_replica, float(f_main[8, 30]))
+    assert offset == pytest.approx(words, abs=0.05)
+    _, swapped = stored_offset(f_replica, f_main, float(f_main[8, 30]))
+    assert swapped == pytest.approx(-words, abs=0.05)
+
+
+def test_stored_offset_out_of_range():
+    with pytest.raises(MeasureError, match="no band holds"):
+        stored_offset(table(), table(), 1e9)
+
+
+def test_stored_offset_garbled():
+    with pytest.raises(MeasureError, match="differ in shape"):
+        stored_offset(table(), table(bands=8), 2.5e9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        bad = table()
+        bad[3, 3] = np.nan
+        stored_offset(bad, table(), 2.5e9)
