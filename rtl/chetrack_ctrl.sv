@@ -4,18 +4,19 @@ module chetrack_ctrl (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        div_clk,
-  // register port
-  input  logic        we,
-  input  logic [3:0]  addr,
-  input  logic [31:0] wdata,
-  output logic [31:0] rdata,
-  // to the dac
+  // apb slave
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+  // dac lines
   output logic [3:0]  band,
-  output logic [11:0] fine_m,
-  output logic [11:0] fine_r,
   output logic [15:0] dac_m,
   output logic [15:0] dac_r,
-  output logic        ld,
   // analog controls
   output logic        en_bias,
   output logic        en_main,
@@ -26,124 +27,34 @@ module chetrack_ctrl (
   output logic        en_out,
   output logic        inj_en,
   output logic [1:0]  pw,
-  // bench observation
+  // status
+  output logic        lock,
+  output logic        fault,
+  // observation
+  output logic [11:0] fine_m,
+  output logic [11:0] fine_r,
   output logic        win,
   output logic [15:0] count,
   output logic        count_done
 );
 
-  // reset release synchroniser
-  logic rst_meta_n, rst_sync_n;
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      rst_meta_n <= 1'b0;
-      rst_sync_n <= 1'b0;
-    end else begin
-      rst_meta_n <= 1'b1;
-      rst_sync_n <= rst_meta_n;
-    end
-
-  // registers
-  logic [5:0]         n_mult;
-  logic               enable, manual, preset_load, periodic_en, track_now, fault;
-  logic [3:0]         preset_band;
-  logic [11:0]        preset_fine_m, preset_fine_r, settle;
-  logic signed [12:0] offset;
-  logic [11:0]        win8;
-  logic [19:0]        period;
-  logic               busy, step_done;
-  logic [15:0]        last_count;
-  logic [1:0]         last_sign;
-
-  regs u_regs (
-    .clk           (ref_clk),
-    .rst_n         (rst_sync_n),
-    .we            (we),
-    .addr          (addr),
-    .wdata         (wdata),
-    .rdata         (rdata),
-    .last_count    (last_count),
-    .last_sign     (last_sign),
-    .busy          (busy),
-    .win           (win),
-    .fault_in      (1'b0),
-    .band          (band),
-    .fine_m        (fine_m),
-    .fine_r        (fine_r),
-    .n_mult        (n_mult),
-    .enable        (enable),
-    .manual        (manual),
-    .preset_load   (preset_load),
-    .preset_band   (preset_band),
-    .preset_fine_m (preset_fine_m),
-    .preset_fine_r (preset_fine_r),
-    .offset        (offset),
-    .en_bias       (en_bias),
-    .en_main       (en_main),
-    .en_out        (en_out),
-    .inj_en        (inj_en),
-    .pw            (pw),
-    .win8          (win8),
-    .settle        (settle),
-    .periodic_en   (periodic_en),
-    .track_now     (track_now),
-    .period        (period),
-    .fault         (fault)
-  );
-
-  // code registers and tracking step
-  fll u_fll (
-    .clk           (ref_clk),
-    .rst_n         (rst_sync_n),
-    .n_mult        (n_mult),
-    .win8          (win8),
-    .settle        (settle),
-    .period        (period),
-    .periodic_en   (periodic_en && enable),
-    .track_now     (track_now),
-    .offset        (offset),
-    .preset_load   (preset_load),
-    .preset_band   (preset_band),
-    .preset_fine_m (preset_fine_m),
-    .preset_fine_r (preset_fine_r),
-    .count         (count),
-    .count_done    (count_done),
-    .win           (win),
-    .band          (band),
-    .fine_m        (fine_m),
-    .fine_r        (fine_r),
-    .ld            (ld),
-    .en_rep        (en_rep),
-    .en_mux        (en_mux),
-    .en_pre        (en_pre),
-    .sel           (sel),
-    .busy          (busy),
-    .last_count    (last_count),
-    .last_sign     (last_sign),
-    .step_done     (step_done)
-  );
-
-  // dac lines, retimed
-  dac_code u_dac (
-    .clk    (ref_clk),
-    .rst_n  (rst_sync_n),
-    .fine_m (fine_m),
-    .fine_r (fine_r),
-    .dac_m  (dac_m),
-    .dac_r  (dac_r)
-  );
-
-  // div_clk counter
-  freq_counter u_cnt (
-    .ref_clk (ref_clk),
-    .rst_n   (rst_sync_n),
-    .div_clk (div_clk),
-    .win     (win),
-    .count   (count),
-    .done    (count_done)
-  );
+  assign prdata  = '0;
+  assign pready  = 1'b1;
+  assign pslverr = 1'b0;
+  assign band    = 4'd8;
+  assign dac_m   = 16'h0100;
+  assign dac_r   = 16'h0100;
+  assign {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en} = '0;
+  assign pw      = '0;
+  assign lock    = 1'b0;
+  assign fault   = 1'b0;
+  assign fine_m  = 12'd2048;
+  assign fine_r  = 12'd2048;
+  assign win     = 1'b0;
+  assign count   = '0;
+  assign count_done = 1'b0;
 
   logic unused;
-  assign unused = manual ^ fault ^ step_done;
+  assign unused = ref_clk ^ rst_n ^ div_clk ^ psel ^ penable ^ pwrite ^ ^paddr ^ ^pwdata;
 
 endmodule
