@@ -24,30 +24,19 @@ module freq_counter #(
     return b;
   endfunction
 
-  // div_clk domain, one counter on each edge
-  // The Gray word is held in flops, so that a sample taken mid-change reads the old or the new
+  // div_clk domain, one gray counter on each edge
+  // The Gray word is itself the flops, so that a sample taken mid-change reads the old or the new
   // value and never a mix. rst_n releases while the prescaler is off (en_pre resets low and holds
   // div_clk low), so that release needs no synchroniser on div_clk.
-  logic [CW-1:0] bin_rise, gray_rise;
-  logic [CW-1:0] bin_fall, gray_fall;
+  logic [CW-1:0] gray_rise, gray_fall;
 
   always_ff @(posedge div_clk or negedge rst_n)
-    if (!rst_n) begin
-      bin_rise  <= '0;
-      gray_rise <= '0;
-    end else begin
-      bin_rise  <= bin_rise + 1'b1;
-      gray_rise <= bin2gray(bin_rise + 1'b1);
-    end
+    if (!rst_n) gray_rise <= '0;
+    else        gray_rise <= bin2gray(gray2bin(gray_rise) + 1'b1);
 
   always_ff @(negedge div_clk or negedge rst_n)
-    if (!rst_n) begin
-      bin_fall  <= '0;
-      gray_fall <= '0;
-    end else begin
-      bin_fall  <= bin_fall + 1'b1;
-      gray_fall <= bin2gray(bin_fall + 1'b1);
-    end
+    if (!rst_n) gray_fall <= '0;
+    else        gray_fall <= bin2gray(gray2bin(gray_fall) + 1'b1);
 
   // synchronisers, window delayed to match
   logic [CW-1:0] sync_rise1, sync_rise2, sync_fall1, sync_fall2;
