@@ -262,7 +262,6 @@ module chetrack_ctrl (
     .settle         (t_settle),
     .done           (done),
     .slow           (slow),
-    .fast           (fast),
     .zero           (zero),
     .full           (full),
     .count          (count),

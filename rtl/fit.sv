@@ -143,7 +143,8 @@ module fit (
       // a slope that is not positive, or under 1/2048 lsb a count, is no fit
       ok   <= (num > 0) && ({1'b0, den} < den_limit);
       ginv <= '0;
-      op   <= (num > 0 && {1'b0, den} < den_limit) ? DIVIDE : IDLE;
+      if (num > 0 && {1'b0, den} < den_limit) op <= DIVIDE;
+      else                                    op <= IDLE;
     end else if (op == DIVIDE) begin
       den       <= (fits ? den - divisor : den) << 1;
       ginv      <= {ginv[21:0], fits};

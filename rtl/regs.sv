@@ -48,6 +48,8 @@ module regs (
   localparam logic [5:0] N_MIN = 6'd20, N_MAX = 6'd32;
   localparam int C_RANGE = 0;
 
+  logic [3:0]  manual_band;
+  logic [11:0] manual_fine_m, manual_fine_r;
   logic       write;
   logic [5:0] word;
   logic       n_ok, lol;
@@ -63,7 +65,11 @@ module regs (
   // a new N, a disable or a re-enable restarts the sequence; so does a new preset while enabled
   assign restart = write && ((word == A_CTRL && n_ok && pwdata[8] && (!enable || pwdata[5:0] != n)) ||
                              (word == A_MANUAL && enable));
-  assign preset_load = write && word == A_MANUAL && pwdata[0];
+  // the preset goes to the code register with the write itself
+  assign preset_load   = write && word == A_MANUAL && pwdata[0];
+  assign preset_band   = pwdata[7:4];
+  assign preset_fine_m = pwdata[19:8];
+  assign preset_fine_r = pwdata[31:20];
   assign offset_we   = write && word == A_OFFSET && manual;
   assign offset_wd   = pwdata[16:0];
   assign track_now   = write && word == A_TEST && pwdata[31];
@@ -75,9 +81,9 @@ module regs (
       enable         <= 1'b0;
       pw             <= 2'd0;
       manual         <= 1'b0;
-      preset_band    <= 4'd8;
-      preset_fine_m  <= 12'd2048;
-      preset_fine_r  <= 12'd2048;
+      manual_band    <= 4'd8;
+      manual_fine_m  <= 12'd2048;
+      manual_fine_r  <= 12'd2048;
       win8           <= 12'd1248;
       settle         <= 12'd200;
       entry          <= 1'b0;
@@ -105,9 +111,9 @@ module regs (
           end
           A_MANUAL: begin
             manual        <= pwdata[0];
-            preset_band   <= pwdata[7:4];
-            preset_fine_m <= pwdata[19:8];
-            preset_fine_r <= pwdata[31:20];
+            manual_band   <= pwdata[7:4];
+            manual_fine_m <= pwdata[19:8];
+            manual_fine_r <= pwdata[31:20];
           end
           A_TEST: begin
             win8           <= pwdata[11:0];
@@ -135,7 +141,7 @@ module regs (
       A_FINE_M: prdata = {20'd0, fine_m};
       A_FINE_R: prdata = {20'd0, fine_r};
       A_OFFSET: prdata = 32'(offset);
-      A_MANUAL: prdata = {preset_fine_r, preset_fine_m, preset_band, 3'd0, manual};
+      A_MANUAL: prdata = {manual_fine_r, manual_fine_m, manual_band, 3'd0, manual};
       A_TEST:   prdata = {5'd0, lock_count_off, periodic_off, entry, settle, win8};
       A_TIMING: prdata = {period, bias_settle};
       default:  prdata = 32'd0;

@@ -78,13 +78,12 @@ module search (
   assign kept_d     = fast ? kept : trial;
   assign next_trial = kept_d | (4'd1 << (band_bit - 2'd1));
 
-  // fine decision
+  // fine decision: a count on target steps down too, so the words spread about it for the fit
   logic [12:0] up, down;
   logic [11:0] stepped;
   assign up      = {1'b0, word} + 13'(fine_step(k));
   assign down    = {1'b0, word} - 13'(fine_step(k));
-  assign stepped = slow ? (up[12] ? 12'd4095 : up[11:0]) :
-                   fast ? (down[12] ? 12'd0 : down[11:0]) : word;
+  assign stepped = slow ? (up[12] ? 12'd4095 : up[11:0]) : (down[12] ? 12'd0 : down[11:0]);
 
   // finished and fail do not look at go or abort: the sequencer's next phase depends on them
   logic bad;

@@ -70,7 +70,9 @@ module seq (
   logic search_path;
   assign search_path = (phase_d == P_SETTLE && !manual) || phase_d == P_SEARCH || phase_d == P_TRIM;
 
-  assign abort      = (phase_d != phase) || restart;
+  // only a disable, a restart, a preset entry or a halt aborts; a block that finishes hands over
+  // in the same cycle, its last outputs kept
+  assign abort      = !enable || restart || !enable_q || straight || (phase_d == P_HALT);
   assign search_go  = (phase_d == P_SEARCH) && (phase != P_SEARCH);
   assign trim_go    = (phase_d == P_TRIM) && (phase != P_TRIM);
   assign lock_entry = (phase_d == P_TRACK) && (phase != P_TRACK);

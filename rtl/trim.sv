@@ -15,7 +15,6 @@ module trim (
   output logic [11:0]        settle,
   input  logic               done,
   input  logic               slow,
-  input  logic               fast,
   input  logic               zero,
   input  logic               full,
   input  logic [15:0]        count,
@@ -90,13 +89,12 @@ module trim (
   logic [15:0] target;
   assign target = {n, 10'd0};
 
-  // replica decision
+  // replica decision, every step moving
   logic [12:0] up, down;
   logic [11:0] stepped;
   assign up      = {1'b0, word_r} + 13'(replica_step(k));
   assign down    = {1'b0, word_r} - 13'(replica_step(k));
-  assign stepped = slow ? (up[12] ? 12'd4095 : up[11:0]) :
-                   fast ? (down[12] ? 12'd0 : down[11:0]) : word_r;
+  assign stepped = slow ? (up[12] ? 12'd4095 : up[11:0]) : (down[12] ? 12'd0 : down[11:0]);
 
   // words from the fit
   logic signed [17:0] main_corrected, replica_word;
@@ -108,6 +106,8 @@ module trim (
   assign main_follow    = $signed({6'd0, clip(replica_word)}) + 18'((offset16 + 23'sd8) >>> 4);
 
   // finished and fail do not look at go or abort: the sequencer's next phase depends on them
+  assign offset = (offset16 > 23'sd65535) ? 17'sd65535 : (offset16 < -23'sd65536) ? -17'sd65536 : offset16[16:0];
+
   logic bad;
   assign bad        = done && (zero || full);
   assign off_target = fit_ready && ((state == MAIN_SOLVE && solved && !fit_ok) ||
@@ -190,7 +190,6 @@ module trim (
       word_r    <= '0;
       k         <= '0;
       replica16 <= '0;
-      offset    <= '0;
     end else if (go) begin
       state  <= MAIN_COUNT;
       solved <= 1'b0;
@@ -230,8 +229,7 @@ module trim (
           end
         OFFSET_CONVERT:
           if (fit_ready) begin
-            offset <= (offset16 > 23'sd65535) ? 17'sd65535 : (offset16 < -23'sd65536) ? -17'sd65536 : offset16[16:0];
-            state  <= IDLE;
+            state <= IDLE;
           end
         default: state <= IDLE;
       endcase

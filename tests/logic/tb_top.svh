@@ -1,58 +1,83 @@
 localparam real TREF = 10.0;                  // ns
-localparam logic [3:0] A_CTRL = 4'd0, A_MANUAL = 4'd1, A_OFFSET = 4'd2, A_POWER = 4'd3,
-                       A_TEST = 4'd4, A_PERIOD = 4'd5, A_STATUS = 4'd6, A_CODES = 4'd7;
+localparam logic [7:0] A_CTRL = 8'h00, A_STATUS = 8'h04, A_BAND = 8'h08, A_FINE_M = 8'h0C, A_FINE_R = 8'h10,
+                       A_OFFSET = 8'h14, A_MANUAL = 8'h18, A_TEST = 8'h1C, A_TIMING = 8'h20;
+localparam int PHASE_TRACK = 8, PHASE_HALT = 9;
 
 logic        ref_clk = 1'b0;
 logic        rst_n   = 1'b0;
 logic        div_clk;
-logic        we      = 1'b0;
-logic [3:0]  addr    = 4'd0;
-logic [31:0] wdata   = 32'd0;
-logic [31:0] rdata;
+logic        psel    = 1'b0;
+logic        penable = 1'b0;
+logic        pwrite  = 1'b0;
+logic [7:0]  paddr   = 8'd0;
+logic [31:0] pwdata  = 32'd0;
+logic [31:0] prdata;
+logic        pready, pslverr;
 logic [3:0]  band;
-logic [11:0] fine_m, fine_r;
-logic        ld;
+logic [15:0] dac_m, dac_r;
 logic        en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en;
 logic [1:0]  pw;
-logic [15:0] dac_m, dac_r;
+logic        lock, fault;
+logic [11:0] fine_m, fine_r;
 logic        win;
 logic [15:0] count;
 logic        count_done;
 
 always #(TREF / 2) ref_clk = ~ref_clk;
 
-div_model u_div (.en(en_pre), .div_clk(div_clk));
+ring_model u_ring (.band(band), .dac_m(dac_m), .dac_r(dac_r), .en_main(en_main), .en_rep(en_rep),
+                   .en_mux(en_mux), .en_pre(en_pre), .sel(sel), .inj_en(inj_en), .div_clk(div_clk));
 
 chetrack_ctrl dut (.*);
 
-task automatic wr(input logic [3:0] a, input logic [31:0] d);
+// apb: a setup cycle, then the access
+task automatic wr(input logic [7:0] a, input logic [31:0] d);
   @(posedge ref_clk);
-  we    <= 1'b1;
-  addr  <= a;
-  wdata <= d;
+  psel    <= 1'b1;
+  penable <= 1'b0;
+  pwrite  <= 1'b1;
+  paddr   <= a;
+  pwdata  <= d;
   @(posedge ref_clk);
-  we    <= 1'b0;
-  addr  <= 4'd0;
-  wdata <= 32'd0;
+  penable <= 1'b1;
+  @(posedge ref_clk);
+  psel    <= 1'b0;
+  penable <= 1'b0;
+  pwrite  <= 1'b0;
 endtask
 
-task automatic rd(input logic [3:0] a, output logic [31:0] d);
+task automatic rd(input logic [7:0] a, output logic [31:0] d);
   @(posedge ref_clk);
-  addr <= a;
+  psel    <= 1'b1;
+  penable <= 1'b0;
+  pwrite  <= 1'b0;
+  paddr   <= a;
+  @(posedge ref_clk);
+  penable <= 1'b1;
   @(negedge ref_clk);
-  d = rdata;
+  d = prdata;
   @(posedge ref_clk);
-  addr <= 4'd0;
+  psel    <= 1'b0;
+  penable <= 1'b0;
 endtask
+
+function automatic logic [31:0] ctrl_word(input int n_v, input bit en, input int pw_v = 0);
+  return {18'd0, 2'(pw_v), 3'd0, en, 2'd0, 6'(n_v)};
+endfunction
 
 function automatic logic [31:0] manual_word(input int band_v, input int fm, input int fr,
                                             input bit override = 1);
   return {12'(fr), 12'(fm), 4'(band_v), 3'd0, override};
 endfunction
 
-function automatic logic [31:0] test_word(input int w8, input int settle_v,
-                                          input bit periodic, input bit now);
-  return {now, 2'd0, periodic, 4'd0, 12'(settle_v), 12'(w8)};
+function automatic logic [31:0] test_word(input int w8, input int settle_v, input bit entry_v = 0,
+                                          input bit periodic_off_v = 0, input bit lock_off = 0,
+                                          input bit now = 0);
+  return {now, 4'd0, lock_off, periodic_off_v, entry_v, 12'(settle_v), 12'(w8)};
+endfunction
+
+function automatic int phase_of(input logic [31:0] status);
+  return status[7:4];
 endfunction
 
 task automatic do_reset();
@@ -62,64 +87,10 @@ task automatic do_reset();
   repeat (3) @(posedge ref_clk);
 endtask
 
-// dac load strobe monitor
-// Sampled just after every reference edge: ld must rise exactly one cycle after each code
-// change and only then (or once after a reset release, before any code change), last one
-// cycle, and no code may change on an edge where ld rises, is high or falls.
-logic [27:0] codes_now;
-assign codes_now = {band, fine_m, fine_r};
-
-logic [27:0] mon_codes_prev;
-bit          mon_ld_prev = 0, mon_change_prev = 0, mon_reset_due = 1;
-real         mon_edge_ns = 0.0;
-int          mon_changes = 0, mon_pulses = 0, mon_reset_pulses = 0;
-int          mon_change_under_ld = 0, mon_ld_missing = 0, mon_ld_spurious = 0;
-int          mon_ld_long = 0, mon_change_before_reset_ld = 0, mon_off_edge = 0;
-
-always @(posedge ref_clk) mon_edge_ns = $realtime;
-
-always @(ld or codes_now)
-  if (rst_n === 1'b1 && $realtime != mon_edge_ns) mon_off_edge++;
-
-always @(posedge ref_clk) begin
-  bit ch, l;
-  #0.5;
-  if (rst_n !== 1'b1) begin
-    mon_reset_due   = 1;
-    mon_codes_prev  = codes_now;
-    mon_ld_prev     = 0;
-    mon_change_prev = 0;
-  end else begin
-    ch = (codes_now !== mon_codes_prev);
-    l  = (ld === 1'b1);
-    if (ch) mon_changes++;
-    if (l && !mon_ld_prev) mon_pulses++;
-    if (ch && (l || mon_ld_prev)) mon_change_under_ld++;
-    if (ch && mon_reset_due) mon_change_before_reset_ld++;
-    if (mon_change_prev && !l) mon_ld_missing++;
-    if (l && mon_ld_prev) mon_ld_long++;
-    if (l && !mon_change_prev) begin
-      if (mon_reset_due) mon_reset_pulses++;
-      else mon_ld_spurious++;
-    end
-    if (l) mon_reset_due = 0;
-    if (ld !== 1'b0 && ld !== 1'b1) mon_ld_spurious++;
-    mon_codes_prev  = codes_now;
-    mon_ld_prev     = l;
-    mon_change_prev = ch;
-  end
-end
-
-function automatic int mon_violations();
-  return mon_change_under_ld + mon_ld_missing + mon_ld_spurious + mon_ld_long +
-         mon_change_before_reset_ld + mon_off_edge;
+// the ring model's frequencies as words: the main's word that puts it at n fref
+function automatic real ideal_word(input int band_v, input real n_v, input bit replica);
+  real x;
+  x = $ln(n_v * u_ring.fref_hz / (u_ring.f0_hz * (replica ? 1.0 + u_ring.replica_off : 1.0)))
+      - u_ring.band_step * band_v;
+  return x / u_ring.fine_range * 4096.0;
 endfunction
-
-task automatic check_ld_monitor(input string bench);
-  check(mon_violations() == 0 && mon_changes > 0 && mon_pulses == mon_changes + mon_reset_pulses,
-        {bench, " ld follows every code change"},
-        $sformatf("(%0d code changes, %0d ld pulses of which %0d after reset; change under ld %0d, missing %0d, spurious %0d, long %0d, change before the reset strobe %0d, off an edge %0d)",
-                  mon_changes, mon_pulses, mon_reset_pulses, mon_change_under_ld,
-                  mon_ld_missing, mon_ld_spurious, mon_ld_long, mon_change_before_reset_ld,
-                  mon_off_edge));
-endtask
