@@ -1,6 +1,6 @@
 // bench-side wrapper of chetrack_ctrl for the window bench, run in ngspice through d_cosim
 // (Verilator: cat benches/window_ctrl.sv rtl/*.sv > window_ctrl.v; ngspice vlnggen -- -DN=32 ...
-// window_ctrl.v). It plays the SoC: reset, the register writes, and one track-now strobe.
+// window_ctrl.v). It plays the SoC: reset, the register writes over APB, and one track-now strobe.
 // Until the logic is programmed the outputs show the programmed values themselves, so the main
 // runs and locks from the first reference edge instead of ten cycles later.
 
@@ -36,67 +36,73 @@
 
 module window_ctrl (
   input  logic [1:0]  din,          // {div_clk, ref_clk}
-  output logic [11:0] dout_ctrl,    // {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw[1:0], win, ld}
+  output logic [10:0] dout_ctrl,    // {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw[1:0], win}
   output logic [31:0] dout_code     // {dac_m[15:0], dac_r[15:0]}; the band is the bench's
 );
 
-  localparam int LIVE_AT = 9;
-  localparam logic [3:0] A_CTRL = 4'd0, A_MANUAL = 4'd1, A_OFFSET = 4'd2, A_POWER = 4'd3, A_TEST = 4'd4;
-  localparam logic [31:0] W_CTRL   = {23'd0, 1'b1, 2'd0, 6'(`N)};
+  // the strobe's write enters tracking, whose power shows two edges later
+  localparam int LIVE_AT = `TRACK_AT + 2;
+  localparam logic [7:0] A_OFFSET = 8'h14, A_MANUAL = 8'h18, A_TEST = 8'h1C, A_CTRL = 8'h00;
   localparam logic [31:0] W_MANUAL = {12'(`PRESET_FINE_R), 12'(`PRESET_FINE_M), 4'(`PRESET_BAND), 3'd0, 1'b1};
-  localparam logic [31:0] W_OFFSET = 32'(`OFFSET);
-  localparam logic [31:0] W_POWER  = {26'd0, 2'(`PW), 1'b1, 1'b1, 1'b1, 1'b1};
-  localparam logic [31:0] W_TEST   = {3'd0, 1'b0, 4'd0, 12'(`SETTLE), 12'(`WIN8)};
+  localparam logic [31:0] W_OFFSET = 32'((`OFFSET) * 16);
+  localparam logic [31:0] W_CTRL   = {18'd0, 2'(`PW), 3'd0, 1'b1, 2'd0, 6'(`N)};
+  // track-now, the lock detector's count off, periodic steps off, entry from the preset codes
+  localparam logic [31:0] W_TEST   = {1'b1, 4'd0, 1'b1, 1'b1, 1'b1, 12'(`SETTLE), 12'(`WIN8)};
 
   logic ref_clk, div_clk;
   assign ref_clk = din[0];
   assign div_clk = din[1];
 
-  // soc side
+  // soc side: reset, then one APB write every two cycles (setup, access), the last the strobe
   logic [31:0] cyc = 32'd0;
   always_ff @(posedge ref_clk) if (cyc != 32'hFFFF_FFFF) cyc <= cyc + 1;
 
-  logic        rst_n, we, live;
-  logic [3:0]  addr;
-  logic [31:0] wdata, rdata;
-  assign rst_n = (cyc >= 2);
+  logic        rst_n, live, psel, penable, pwrite, pready, pslverr;
+  logic [7:0]  paddr;
+  logic [31:0] pwdata, prdata;
+  assign rst_n = (cyc >= 1);
   assign live  = (cyc >= LIVE_AT);
 
   always_comb begin
-    we    = 1'b1;
-    addr  = 4'd0;
-    wdata = 32'd0;
-    case (cyc)
-      32'd4:   begin addr = A_MANUAL; wdata = W_MANUAL; end
-      32'd5:   begin addr = A_POWER;  wdata = W_POWER;  end
-      32'd6:   begin addr = A_OFFSET; wdata = W_OFFSET; end
-      32'd7:   begin addr = A_CTRL;   wdata = W_CTRL;   end
-      32'd8:   begin addr = A_TEST;   wdata = W_TEST;   end
-      32'(`TRACK_AT): begin addr = A_TEST; wdata = W_TEST | 32'h8000_0000; end
-      default: we = 1'b0;
-    endcase
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b1;
+    paddr   = 8'd0;
+    pwdata  = 32'd0;
+    for (int k = 0; k < 4; k++)
+      if (cyc == 32'(`TRACK_AT - 7 + 2 * k) || cyc == 32'(`TRACK_AT - 6 + 2 * k)) begin
+        psel    = 1'b1;
+        penable = (cyc == 32'(`TRACK_AT - 6 + 2 * k));
+        case (k)
+          0: begin paddr = A_MANUAL; pwdata = W_MANUAL; end
+          1: begin paddr = A_OFFSET; pwdata = W_OFFSET; end
+          2: begin paddr = A_CTRL;   pwdata = W_CTRL;   end
+          default: begin paddr = A_TEST; pwdata = W_TEST; end
+        endcase
+      end
   end
 
   // the logic
   logic [3:0]  band;
   logic [11:0] fine_m, fine_r;
   logic [15:0] dac_m, dac_r;
-  logic        ld, en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, win, count_done;
+  logic        en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, lock, fault, win, count_done;
   logic [1:0]  pw;
   logic [15:0] count;
 
   chetrack_ctrl u_ctrl (
     .ref_clk (ref_clk), .rst_n (rst_n), .div_clk (div_clk),
-    .we (we), .addr (addr), .wdata (wdata), .rdata (rdata),
-    .band (band), .fine_m (fine_m), .fine_r (fine_r), .dac_m (dac_m), .dac_r (dac_r), .ld (ld),
+    .psel (psel), .penable (penable), .pwrite (pwrite), .paddr (paddr), .pwdata (pwdata),
+    .prdata (prdata), .pready (pready), .pslverr (pslverr),
+    .band (band), .dac_m (dac_m), .dac_r (dac_r),
     .en_bias (en_bias), .en_main (en_main), .en_rep (en_rep), .en_mux (en_mux), .sel (sel),
-    .en_pre (en_pre), .en_out (en_out), .inj_en (inj_en), .pw (pw),
-    .win (win), .count (count), .count_done (count_done)
+    .en_pre (en_pre), .en_out (en_out), .inj_en (inj_en), .pw (pw), .lock (lock), .fault (fault),
+    .fine_m (fine_m), .fine_r (fine_r), .win (win), .count (count), .count_done (count_done)
   );
 
   // programmed values until the logic holds them
-  assign dout_ctrl = live ? {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win, ld}
-                          : {1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 2'(`PW), 1'b0, 1'b1};
+  assign dout_ctrl = live ? {en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win}
+                          : {1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 2'(`PW), 1'b0};
   // the preset words as the dac lines carry them
   logic [15:0] preset_m, preset_r;
   dac_split u_pm (.word(12'(`PRESET_FINE_M)), .lines(preset_m));
@@ -124,6 +130,6 @@ module window_ctrl (
   end
 
   logic unused;
-  assign unused = ^rdata ^ ^band;
+  assign unused = ^prdata ^ ^band ^ pready ^ pslverr ^ lock ^ fault;
 
 endmodule

@@ -16,14 +16,14 @@ Rref ra refin 50
 aadc [div ref] [div_d ref_d] adc_in
 .model adc_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
 actrl [div_d ref_d]
-+ [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d ld_d]
++ [en_bias_d en_main_d en_rep_d en_mux_d sel_d en_pre_d en_out_d inj_en_d pw1_d pw0_d win_d]
 + [mt7_d mt6_d mt5_d mt4_d mt3_d mt2_d mt1_d m8_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d rt7_d rt6_d rt5_d rt4_d rt3_d rt2_d rt1_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] ctrl
 .model ctrl d_cosim(simulation="./window_ctrl.so" delay=1p)
 
-* the logic's output drivers: inverters from the chip's rails, fed inverted; ld stays open, since
-* the DAC takes no strobe. The bridges' levels are carried onto the chip's vss, since the chip
-* rides on its package: referred to node 0, their first step threw vss 0.69 V down. A bridge
-* steps in zero time, so each driver's input comes through a logic cell's output and wire.
+* the logic's output drivers: inverters from the chip's rails, fed inverted. The bridges' levels
+* are carried onto the chip's vss, since the chip rides on its package: referred to node 0, their
+* first step threw vss 0.69 V down. A bridge steps in zero time, so each driver's input comes
+* through a logic cell's output and wire.
 .subckt drv a y vddl vss
 Rs a g 1k                                          ; logic cell's output resistance
 Cw g vss 20f                                       ; its wire (estimate)

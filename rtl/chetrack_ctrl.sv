@@ -110,7 +110,7 @@ module chetrack_ctrl (
 
   // sequencer
   logic [2:0]         phase;
-  logic               abort, lock_entry, seq_inj;
+  logic               abort, lock_entry, tracking_next, seq_inj;
   logic               search_go, search_done, search_fail;
   logic               trim_go, trim_done, trim_fail;
   logic signed [16:0] trim_offset;
@@ -138,6 +138,7 @@ module chetrack_ctrl (
     .phase        (phase),
     .abort        (abort),
     .lock_entry   (lock_entry),
+    .tracking_next (tracking_next),
     .offset       (offset),
     .en_bias      (en_bias),
     .en_main      (en_main),
@@ -290,6 +291,7 @@ module chetrack_ctrl (
     .clk            (ref_clk),
     .rst_n          (rst_sync_n),
     .active         (phase == P_TRACK),
+    .active_next    (tracking_next),
     .abort          (abort),
     .entry          (lock_entry),
     .period         (period),

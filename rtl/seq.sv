@@ -26,6 +26,7 @@ module seq (
   output logic [2:0]         phase,
   output logic               abort,
   output logic               lock_entry,
+  output logic               tracking_next,
   output logic signed [16:0] offset,
   // power and injection
   output logic               en_bias,
@@ -75,7 +76,8 @@ module seq (
   assign abort      = !enable || restart || !enable_q || straight || (phase_d == P_HALT);
   assign search_go  = (phase_d == P_SEARCH) && (phase != P_SEARCH);
   assign trim_go    = (phase_d == P_TRIM) && (phase != P_TRIM);
-  assign lock_entry = (phase_d == P_TRACK) && (phase != P_TRACK);
+  assign lock_entry    = (phase_d == P_TRACK) && (phase != P_TRACK);
+  assign tracking_next = (phase_d == P_TRACK);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -4,6 +4,7 @@ module track (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               active,
+  input  logic               active_next,
   input  logic               abort,
   input  logic               entry,
   // registers
@@ -137,11 +138,12 @@ module track (
     end else begin
       state <= state_d;
 
-      // a new request wins over the clear of the last one
+      // a new request wins over the clear of the last one; a request made on the way into
+      // tracking is kept
       if (track_now || tick) begin
         pending <= 1'b1;
         test    <= track_now;
-      end else if (start || abort || !active)
+      end else if (start || !active_next)
         pending <= 1'b0;
 
       if (entry) begin
