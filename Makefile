@@ -6,7 +6,7 @@ PYTHON3 := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/chetrack.sim.loop/spec/loop/tt
 
-.PHONY: all venv logic measure loop-tt lock-full ring-tt inject-tt behav cpu test clean
+.PHONY: all venv logic regs measure loop-tt lock-full ring-tt inject-tt behav cpu test clean
 
 all: loop-tt
 
@@ -16,9 +16,14 @@ $(PY): requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the logic's own tests (Icarus), and the co-simulation build they share with the loop bench
+# the logic's own tests (Icarus), and the register header against the datasheet's register map
 logic:
 	bash tests/logic/run.sh
+	$(PYTHON3) sw/gen_regs.py --check
+
+# the C register header from the datasheet's register map
+regs:
+	$(PYTHON3) sw/gen_regs.py
 
 # the measurement code's own tests (known answers, both orders, garbled input)
 measure: venv

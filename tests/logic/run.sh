@@ -12,14 +12,14 @@ for a in "$@"; do
   esac
 done
 
-benches="tb_freq_counter tb_fll tb_regs tb_ld tb_reset"
+benches="tb_freq_counter tb_codes tb_window tb_regs tb_track tb_cal tb_reset"
 failures=0
 unknown_bits=-1
 
 for tb in $benches; do
   log="$work/$tb.log"
-  if ! iverilog -g2012 -Wall -I "$root/tests/logic" -o "$work/$tb.vvp" \
-       "$root/tests/logic/$tb.sv" "$root/tests/logic/div_model.sv" "$root"/rtl/*.sv \
+  if ! iverilog -g2012 -Wall -I "$root/tests/logic" -s "$tb" -o "$work/$tb.vvp" \
+       "$root/tests/logic/$tb.sv" "$root/tests/logic/div_model.sv" "$root/tests/logic/ring_model.sv" "$root"/rtl/*.sv \
        > "$work/$tb.build.log" 2>&1; then
     cat "$work/$tb.build.log"
     echo "FAIL $tb does not compile"

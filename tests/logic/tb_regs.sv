@@ -13,85 +13,89 @@ module tb_regs;
     do_reset();
 
     // reset values
-    rd(A_CTRL, d);    check(d == 32'd32, "reset CTRL", $sformatf("(%h: N = 32, enable 0)", d));
-    rd(A_TEST, d);
-    check(d == 32'h000C_84E2, "reset TEST",
-          $sformatf("(win8 %0d settle %0d periodic %0d)", d[11:0], d[23:12], d[28]));
-    rd(A_PERIOD, d);  check(d == 32'd100000, "reset PERIOD", $sformatf("(%0d)", d));
-    rd(A_POWER, d);   check(d == 32'd1, "reset POWER", $sformatf("(%h: en_bias only)", d));
-    rd(A_OFFSET, d);  check(d == 32'd0, "reset OFFSET", $sformatf("(%h)", d));
+    rd(A_CTRL, d);    check(d == 32'd32, "reset CTRL", $sformatf("(%h: N = 32, enable 0, pw 0)", d));
     rd(A_STATUS, d);  check(d == 32'd0, "reset STATUS", $sformatf("(%h)", d));
-    check({en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win, ld} ==
-          12'b1000_0000_0000, "reset outputs: bias on, the rest off", "");
+    rd(A_BAND, d);    check(d == 32'd8, "reset BAND", $sformatf("(%h)", d));
+    rd(A_FINE_M, d);  check(d == 32'd2048, "reset FINE_M", $sformatf("(%h)", d));
+    rd(A_FINE_R, d);  check(d == 32'd2048, "reset FINE_R", $sformatf("(%h)", d));
+    rd(A_OFFSET, d);  check(d == 32'd0, "reset OFFSET", $sformatf("(%h)", d));
+    rd(A_MANUAL, d);  check(d == manual_word(8, 2048, 2048, 0), "reset MANUAL", $sformatf("(%h)", d));
+    rd(A_TEST, d);    check(d == test_word(1248, 200), "reset TEST", $sformatf("(%h)", d));
+    rd(A_TIMING, d);  check(d == {18'd100000, 14'd2000}, "reset TIMING", $sformatf("(%h)", d));
+    rd(8'h24, d);     check(d == 32'd0, "unmapped address reads 0", $sformatf("(%h)", d));
+    check(pready === 1'b1 && pslverr === 1'b0, "pready high, pslverr low", "");
+    check({en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win, lock, fault} == 13'd0,
+          "reset outputs: everything off", "");
 
-    // N out of range refused, fault sticky
-    wr(A_CTRL, 32'd25 | 32'h100);
-    rd(A_CTRL, d);    check(d == (32'd25 | 32'h100), "N=25 taken", $sformatf("(%h)", d));
+    // N out of range refused whole, fault sticky, write 1 to clear
+    wr(A_CTRL, ctrl_word(25, 0, 2));
+    rd(A_CTRL, d);    check(d == ctrl_word(25, 0, 2), "N=25 taken with pw", $sformatf("(%h)", d));
     foreach (bad[i]) begin
-      wr(A_CTRL, 32'(bad[i]));                  // enable cleared too, refused whole
+      wr(A_CTRL, ctrl_word(bad[i], 1, 1));
       rd(A_CTRL, d);
-      check(d == (32'd25 | 32'h100), $sformatf("N=%0d refused", bad[i]), $sformatf("(CTRL %h)", d));
+      check(d == ctrl_word(25, 0, 2), $sformatf("N=%0d refused whole", bad[i]), $sformatf("(CTRL %h)", d));
       rd(A_STATUS, d);
-      check(d[24] == 1'b1, $sformatf("N=%0d fault", bad[i]), $sformatf("(STATUS %h)", d));
-      wr(A_CTRL, 32'd24);                       // a valid N later leaves the fault set
+      check(d[1] && d[8] && fault, $sformatf("N=%0d FAULT, cause range", bad[i]), $sformatf("(STATUS %h)", d));
+      wr(A_CTRL, ctrl_word(24, 0));
       rd(A_STATUS, d);
-      check(d[24] == 1'b1, $sformatf("N=%0d fault sticky", bad[i]), "");
-      wr(A_STATUS, 32'h0100_0000);              // write 1 to clear
+      check(d[1] && d[8], $sformatf("N=%0d fault sticky", bad[i]), "");
+      wr(A_STATUS, 32'h0000_0100);
       rd(A_STATUS, d);
-      check(d[24] == 1'b0, $sformatf("N=%0d fault cleared", bad[i]), "");
-      wr(A_CTRL, 32'd25 | 32'h100);
+      check(!d[1] && !d[8] && !fault, $sformatf("N=%0d fault cleared by its cause bit", bad[i]), "");
+      wr(A_CTRL, ctrl_word(25, 0, 2));
     end
     ok = 1;
-    for (int n = 20; n <= 32; n++) begin
-      wr(A_CTRL, 32'(n));
+    for (int n_v = 20; n_v <= 32; n_v++) begin
+      wr(A_CTRL, ctrl_word(n_v, 0));
       rd(A_CTRL, d);
-      if (d != 32'(n)) ok = 0;
+      if (d != ctrl_word(n_v, 0)) ok = 0;
     end
     rd(A_STATUS, d);
-    check(ok && d[24] == 1'b0, "N=20..32 taken", "");
+    check(ok && !d[1], "N=20..32 taken", "");
+    wr(A_CTRL, ctrl_word(19, 0));
+    wr(A_STATUS, 32'h2);
+    rd(A_STATUS, d);
+    check(!d[1], "writing 1 to fault clears every cause", $sformatf("(%h)", d));
 
-    // round trips
-    wr(A_OFFSET, 32'h1000);                     // -4096
-    rd(A_OFFSET, d);  check(d == 32'hFFFF_F000, "OFFSET -4096", $sformatf("(%h)", d));
-    wr(A_OFFSET, 32'd4095);
-    rd(A_OFFSET, d);  check(d == 32'd4095, "OFFSET +4095", $sformatf("(%h)", d));
+    // round trips; OFFSET written only in the manual mode
+    wr(A_OFFSET, 32'h0000_0123);
+    rd(A_OFFSET, d);  check(d == 32'd0, "OFFSET ignored outside the manual mode", $sformatf("(%h)", d));
     wr(A_MANUAL, manual_word(11, 3333, 1234));
     rd(A_MANUAL, d);  check(d == manual_word(11, 3333, 1234), "MANUAL", $sformatf("(%h)", d));
     @(posedge ref_clk);
-    check(band == 4'd11 && fine_m == 12'd3333 && fine_r == 12'd1234, "MANUAL loads codes",
+    check(band == 4'd11 && fine_m == 12'd3333 && fine_r == 12'd1234, "MANUAL loads the codes",
           $sformatf("(band %0d fine_m %0d fine_r %0d)", band, fine_m, fine_r));
-    rd(A_CODES, d);   check(d == {12'd1234, 12'd3333, 4'd11, 4'd0}, "CODES", $sformatf("(%h)", d));
-    wr(A_MANUAL, manual_word(3, 2, 1, 0));    // stored, codes untouched
+    rd(A_BAND, d);    check(d == 32'd11, "BAND reads the code", $sformatf("(%h)", d));
+    rd(A_FINE_M, d);  check(d == 32'd3333, "FINE_M reads the code", $sformatf("(%h)", d));
+    rd(A_FINE_R, d);  check(d == 32'd1234, "FINE_R reads the code", $sformatf("(%h)", d));
+    wr(A_OFFSET, 32'h0001_0000);               // -65536 sixteenths
+    rd(A_OFFSET, d);  check(d == 32'hFFFF_0000, "OFFSET -4096 lsb", $sformatf("(%h)", d));
+    wr(A_OFFSET, 32'h0000_FFFF);
+    rd(A_OFFSET, d);  check(d == 32'h0000_FFFF, "OFFSET +4095 15/16 lsb", $sformatf("(%h)", d));
+    wr(A_TEST, test_word(4095, 4095, 1, 1, 1, 1));
+    rd(A_TEST, d);    check(d == test_word(4095, 4095, 1, 1, 1, 0), "TEST, track-now reads 0", $sformatf("(%h)", d));
+    wr(A_TIMING, 32'hFFFF_FFFF);
+    rd(A_TIMING, d);  check(d == 32'hFFFF_FFFF, "TIMING", $sformatf("(%h)", d));
+    wr(A_TIMING, {18'd100000, 14'd2000});
+    wr(A_TEST, test_word(1248, 200));
+
+    // the low address bits are not decoded; a read is no write
+    wr(8'h1B, manual_word(3, 100, 200, 0));
+    rd(8'h19, d);     check(d == manual_word(3, 100, 200, 0), "byte address bits 1:0 ignored", $sformatf("(%h)", d));
+    psel <= 1'b1; penable <= 1'b1; pwrite <= 1'b0; paddr <= A_CTRL; pwdata <= ctrl_word(20, 1);
     @(posedge ref_clk);
-    check(band == 4'd11 && fine_m == 12'd3333 && fine_r == 12'd1234, "MANUAL without override", "");
-    wr(A_POWER, 32'h3F);
-    rd(A_POWER, d);
-    check(d == 32'h3F && en_bias && en_main && en_out && inj_en && pw == 2'b11, "POWER on", "");
-    wr(A_POWER, 32'h25);
-    @(negedge ref_clk);
-    check(en_bias && !en_main && en_out && !inj_en && pw == 2'b10, "POWER fields", "");
-    wr(A_TEST, test_word(0, 0, 0, 0));
-    rd(A_TEST, d);    check(d == 32'd1, "win8=0 stored as 1", $sformatf("(%h)", d));
-    wr(A_TEST, test_word(4095, 4095, 1, 0));
-    rd(A_TEST, d);
-    check(d == 32'h10FF_FFFF, "TEST all fields", $sformatf("(%h)", d));
-    wr(A_TEST, 32'h6F00_0000);
-    rd(A_TEST, d);
-    check(d == 32'd1, "TEST unused bits", $sformatf("(%h)", d));
-    wr(A_TEST, test_word(2, 20, 0, 1));
-    rd(A_TEST, d);    check(d[31] == 1'b0, "track-now self-clearing", $sformatf("(%h)", d));
-    wr(A_PERIOD, 32'hFFFFF);
-    rd(A_PERIOD, d);  check(d == 32'hFFFFF, "PERIOD", $sformatf("(%h)", d));
-    rd(4'd9, d);      check(d == 32'd0, "unused address reads 0", "");
+    psel <= 1'b0; penable <= 1'b0;
+    rd(A_CTRL, d);    check(d == ctrl_word(32, 0), "a read writes nothing", $sformatf("(%h)", d));
 
-    check_ld_monitor("tb_regs");
+    // loss of lock sticky bit: set by the tracking, write 1 to clear
+    force dut.lol_set = 1'b1;
+    @(posedge ref_clk);
+    release dut.lol_set;
+    @(posedge ref_clk);
+    rd(A_STATUS, d);  check(d[2], "loss of lock sticky", $sformatf("(%h)", d));
+    wr(A_STATUS, 32'h4);
+    rd(A_STATUS, d);  check(!d[2], "loss of lock cleared", $sformatf("(%h)", d));
 
-    summary("tb_regs");
-  end
-
-  initial begin
-    #1ms;
-    check(0, "timeout");
     summary("tb_regs");
   end
 endmodule

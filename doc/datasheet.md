@@ -62,34 +62,67 @@ capacitance at an activity of 0.02, the flip-flops' internal clock energy and le
 | fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.008878, 0.01071, 0.009144, 0.01221, 0.008859 |
 | fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.0009001, 0.002109, 0.001676, 0.002617, 0.001467 |
 
-## Registers
+## Register map
 
-The logic's register port is a plain synchronous port (a write takes effect on the rising
-reference edge with we = 1; rdata is combinational). Addresses are word addresses; addresses 8 to
-15 and bits not listed read 0 and ignore writes.
+The logic's registers sit behind an APB slave clocked by ref_clk. Every transfer completes in its
+access phase, so pready is always high and pslverr always low. Addresses are byte addresses of
+32-bit words, and address bits 1:0 are not decoded. Addresses and bits not listed read 0 and
+ignore writes. Access r is read only, rw read and write, w1c read and write 1 to clear, and w
+write only (reads 0).
 
-| addr | register | field | reset | function |
-|---|---|---|---|---|
-| 0 | CTRL | [5:0] N | 32 | a write with N outside 20..32 is refused whole and sets STATUS.fault |
-| | | [8] enable | 0 | enables periodic tracking |
-| 1 | MANUAL | [0] override | 0 | writing 1 loads band, fine_m and fine_r into the code registers |
-| | | [7:4] band, [19:8] fine_m, [31:20] fine_r | 8, 2048, 2048 | |
-| 2 | OFFSET | [12:0] fine_m - fine_r, signed | 0 | reads sign-extended |
-| 3 | POWER | [0] en_bias, [1] en_main, [2] en_out, [3] inj_en, [5:4] pw | 1, 0, 0, 0, 0 | |
-| 4 | TEST | [11:0] win8 | 1250 | tracking window W = 8 win8 reference cycles; 0 is stored as 1 |
-| | | [23:12] settle | 200 | reference cycles from power-up to the window; 0 acts as 1 |
-| | | [28] periodic | 0 | periodic tracking |
-| | | [31] track-now | 0 | write 1 for one tracking step; reads 0 |
-| 5 | PERIOD | [19:0] cycles between periodic steps | 100,000 | 0 acts as 1 |
-| 6 | STATUS | [15:0] last count (saturating), [17:16] last sign (01 up, 11 down, 00 hold), [20] busy, [21] window open, [24] fault (sticky, write 1 to clear) | 0 | read only, but fault |
-| 7 | CODES | [7:4] band, [19:8] fine_m, [31:20] fine_r | | read only |
+| offset | register | bits | field | access | reset | function |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | 5:0 | N | rw | 32 | output frequency N x fref, N from 20 to 32 |
+| 0x00 | CTRL | 8 | ENABLE | rw | 0 | runs the sequence |
+| 0x00 | CTRL | 13:12 | PW | rw | 0 | injection pulse width trim (pw lines) |
+| 0x04 | STATUS | 0 | LOCK | r | 0 | main locked (lock line) |
+| 0x04 | STATUS | 1 | FAULT | w1c | 0 | any cause below (fault line); writing 1 clears every cause |
+| 0x04 | STATUS | 2 | LOL | w1c | 0 | loss of lock seen since the last clear |
+| 0x04 | STATUS | 7:4 | PHASE | r | 0 | sequencer phase, as in the table of phases |
+| 0x04 | STATUS | 8 | RANGE | w1c | 0 | a CTRL write with N outside 20 to 32 |
+| 0x04 | STATUS | 9 | TARGET | w1c | 0 | a search ended off target by more than twice its last step, or the fit found no slope |
+| 0x04 | STATUS | 10 | ZERO | w1c | 0 | a count of zero |
+| 0x04 | STATUS | 11 | FULL | w1c | 0 | a count at full scale (65,535) |
+| 0x04 | STATUS | 12 | END | w1c | 0 | a fine word reached its end a second time in the same direction |
+| 0x04 | STATUS | 16 | BUSY | r | 0 | calibrating, or a tracking step under way |
+| 0x08 | BAND | 3:0 | BAND | r | 8 | band on the DAC's lines |
+| 0x0C | FINE_M | 11:0 | FINE_M | r | 2048 | main's fine word on the DAC's lines |
+| 0x10 | FINE_R | 11:0 | FINE_R | r | 2048 | replica's fine word on the DAC's lines |
+| 0x14 | OFFSET | 16:0 | OFFSET | rw | 0 | D = fine_m - fine_r in sixteenths of an LSB, signed, read sign-extended; writes are taken only while OVERRIDE is set |
+| 0x18 | MANUAL | 0 | OVERRIDE | rw | 0 | preset codes: the sequence skips the search and the trim |
+| 0x18 | MANUAL | 7:4 | BAND | rw | 8 | preset band |
+| 0x18 | MANUAL | 19:8 | FINE_M | rw | 2048 | preset main word |
+| 0x18 | MANUAL | 31:20 | FINE_R | rw | 2048 | preset replica word |
+| 0x1C | TEST | 11:0 | WIN8 | rw | 1248 | replica window of a TRACK_NOW step in units of 8 cycles (0 acts as 1) |
+| 0x1C | TEST | 23:12 | SETTLE | rw | 200 | cycles from the replica's power-up to its window, in tracking and trim (0 acts as 1) |
+| 0x1C | TEST | 24 | ENTRY | rw | 0 | with OVERRIDE, straight into tracking from any phase |
+| 0x1C | TEST | 25 | PERIODIC_OFF | rw | 0 | no periodic tracking steps |
+| 0x1C | TEST | 26 | LOCK_COUNT_OFF | rw | 0 | tracking steps skip the lock detector's count |
+| 0x1C | TEST | 31 | TRACK_NOW | w | 0 | requests one tracking step |
+| 0x20 | TIMING | 13:0 | BIAS_SETTLE | rw | 2000 | cycles for the bias, DAC and rings to settle after the enable |
+| 0x20 | TIMING | 31:14 | PERIOD | rw | 100000 | cycles between tracking steps (0 acts as 1) |
 
-A tracking step powers up the replica, mux and prescaler, waits settle cycles, counts both edges
-of div_clk over the window, compares twice the count with N win8 (below: the replica's fine word
-goes up one LSB, above: down, equal: holds), sets the main's word to the replica's plus OFFSET and
-powers the path down. Both fine words change on the power-down edge, and the DAC's lines follow
-on the next reference edge, all from one register (dac_m, dac_r). The logic's output ld is high
-for exactly the cycle after any code change; the DAC of this release does not use it.
+An accepted CTRL write that sets ENABLE restarts the sequence when ENABLE was clear or N
+changes, and clearing ENABLE stops it and powers every block down. A MANUAL write while ENABLE is
+set restarts it as well, and a MANUAL write with OVERRIDE set loads its band and words into the
+code register at once. A write with N outside 20 to 32 is refused whole. A TRACK_NOW request is
+kept only in tracking or on the way into it, and a request made while a step runs is served after
+it. The sequence halts in phase 9 on a ZERO or FULL count or a TARGET cause during calibration.
+In tracking a ZERO or FULL count leaves both words unchanged, and a word at its end (the main's
+checked before clipping) is a loss of lock.
+
+| phase | name | step |
+|---|---|---|
+| 0 | OFF | off |
+| 1 | SETTLE | bias, DAC and rings settle |
+| 2 | BAND | band search |
+| 3 | FINE | fine search |
+| 4 | MAIN_FINAL | main's final count |
+| 5 | REPLICA | replica search |
+| 6 | REPLICA_FINAL | replica's final count |
+| 7 | LOCK | lock, injection on |
+| 8 | TRACK | tracking |
+| 9 | HALT | halted on a fault |
 
 ## Blocks
 
