@@ -38,7 +38,7 @@ module tb_cal;
 
   initial begin
     logic [31:0] st, d;
-    real         t_us, em, er, eoff, tol_m, tol_d;
+    real         t_us, em, er, eoff, tol_m, tol_d, slope;
     int          ph;
 
     do_reset();
@@ -55,6 +55,10 @@ module tb_cal;
       check(em > -tol_m && em < tol_m && er > -tol_m && er < tol_m && eoff > -tol_d && eoff < tol_d,
             $sformatf("N=%0d words within a count and a half lsb of the ring's, offset within two counts", n_list[i]),
             {words_text(), $sformatf(" (limits %.2f, %.2f lsb)", tol_m, tol_d)});
+      // counts per lsb over 32 cycles: 2 N d ln f / d word
+      slope = real'(dut.u_fit.ginv) / 4096.0 * (2.0 * n_list[i] * u_ring.fine_range / 4096.0);
+      check(slope > 0.95 && slope < 1.05, $sformatf("N=%0d counts per lsb fitted within 5 %%", n_list[i]),
+            $sformatf("(fitted over true %.4f)", 1.0 / slope));
       if (n_list[i] == 20)
         check(t_us > 556.0 && t_us < 572.0, "N=20 reset to lock 556 to 572 us",
               $sformatf("(%.1f us)", t_us));
