@@ -110,7 +110,7 @@ module window_ctrl (
 
   assign dout_code = live ? {dac_m, dac_r} : {preset_m, preset_r};
 
-  // the logic's count, into the ngspice log
+  // the logic's count, into the ngspice log; the words step on the edge after the count
   logic [15:0] cnt_q = 16'd0;
   logic [11:0] fr_before = 12'd0, fm_before = 12'd0;
   logic [3:0]  print_in = 4'd0;
@@ -120,7 +120,7 @@ module window_ctrl (
       cnt_q     <= count;
       fr_before <= fine_r;
       fm_before <= fine_m;
-      print_in  <= 4'd6;
+      print_in  <= 4'd3;
     end else if (print_in != 4'd0) begin
       print_in <= print_in - 4'd1;
       if (print_in == 4'd1)
