@@ -107,8 +107,8 @@ RUNS
      - lock detection at odd N
      - medium
      - windows that are multiples of 32 cycles give exact counts; TEST windows from 8 cycles compare twice the count
-     - tests/logic/tb_freq_counter.sv, tb_fll.sv
-     - counter built and tested at N = 20, 21, 31, 32; the lock detector is pending (sequencer)
+     - tests/logic/tb_freq_counter.sv, tb_track.sv
+     - built (rtl/lock_det.sv, 640-cycle count); in make logic (Icarus, behavioural ring) N = 21 and 31 stay locked over five tracking steps and N = 19 and 33 are refused; the logic bench around the model is not built (pending logic_failures)
    * - R15
      - the replica runs cooler than the main
      - medium
@@ -186,7 +186,7 @@ RUNS
      - medium
      - fault on a zero or full count and on an end reached twice; the count window as one service
      - logic bench cases
-     - not built (pending sequencer)
+     - built (rtl/window.sv, rtl/track.sv); Icarus cases in make logic pass; the logic bench is not built (pending logic_failures)
    * - L13
      - files named their work items and people, and figures hid their source
      - low
@@ -222,7 +222,7 @@ RUNS
      - medium
      - counts per LSB fitted over all the search's counts; a 40 ppm budget line
      - logic bench at N = 20
-     - not built (pending sequencer)
+     - built (rtl/fit.sv, weighted least squares over the eight search counts); in make logic the fitted counts per LSB lie 5.3, 1.9, 5.9 and 0.5 % from the behavioural ring's at N = 20, 21, 31 and 32, so the 5 % check misses at N = 20 and 31 (listed misses in make logic); the worst pattern in the logic bench is not run (pending logic_cal_fail)
    * - case 1
      - a stored main/replica offset drifts with the fine gain
      - medium
@@ -316,45 +316,45 @@ RUNS
    * - S13
      - a dead prescaler walks both words to their end with no FAULT
      - high
-     - FAULT on a count of zero or full scale in the window service; not built yet
+     - FAULT on a count of zero or full scale in the window service (rtl/window.sv)
      - logic bench: dead prescaler
-     - not built (pending sequencer, logic_failures)
+     - built; Icarus cases in make logic (calibration halts, tracking holds both words) pass; logic bench not built (pending logic_failures)
    * - S14
      - a word at its end is silent, and the main's word is clipped
      - high
-     - end flags on the stepped word and on the main's word before clipping, into the lock detector and FAULT; not built yet
+     - end flags on the stepped word and on the main's word before clipping, into the lock detector and FAULT (rtl/track.sv)
      - logic bench: word at its end
-     - not built (pending sequencer, logic_failures)
+     - built; Icarus cases for both words at both ends pass (OFFSET 300, fine_r 3900: fine_r 3901, the main 4201 before clipping, loss of lock; FAULT the second time); logic bench not built (pending logic_failures)
    * - S15
      - a new N or a disable restarts nothing
      - high
-     - the reset and power sequencer restarts from any phase; not built yet
+     - the reset and power sequencer restarts from any phase (rtl/seq.sv)
      - logic bench: a new N and a disable in each phase
-     - not built (pending sequencer, logic_failures)
+     - built; Icarus cases (a new N in each of phases 1 to 8 relocks, a disable powers down) pass; logic bench not built (pending logic_failures)
    * - S16
      - the window's length and its target are latched at different times
      - medium
-     - one request register latching ring, injection, length and target together; not built yet
+     - one request register latching ring, injection, settle, length and target together (rtl/window.sv)
      - logic bench: a request changed while pending
-     - not built (pending sequencer, logic_failures)
+     - built; Icarus cases on the window and on the whole logic (TEST rewritten in the settle, count 128, no move) pass; logic bench not built (pending logic_failures)
    * - S17
      - a request in the cycle the idle state takes the last one is lost
      - medium
-     - a request and acknowledge handshake, the set winning over the clear; not built yet
+     - a request and acknowledge handshake, the set winning over the clear (rtl/window.sv, rtl/track.sv)
      - logic bench: back-to-back requests
-     - not built (pending sequencer, logic_failures)
+     - built; Icarus cases (requests on consecutive edges give two windows, two track-now writes give two steps) pass; logic bench not built (pending logic_failures)
    * - S18
      - the tracking window is not a multiple of 32 cycles
      - medium
-     - a tracking window of 9,984 cycles; not built yet
+     - a tracking window of 9,984 cycles (rtl/track.sv)
      - logic bench: tracking at N = 21 and 31 moves nothing
-     - not built (pending sequencer, logic_failures)
+     - built; Icarus cases at N = 21 and 31 with a locked replica move nothing over five steps; logic bench not built (pending logic_failures)
    * - S19
      - ld rises with the DAC lines, band one edge earlier, and the lines reset to word 0
      - medium
-     - band retimed with the lines, ld one cycle after them or removed, lines reset to the reset code's split, the monitor on the lines; not built yet
+     - band and the lines from one bank of flip-flops on one edge (rtl/codes.sv), ld removed, the lines reset to the split of word 2048, the words read back from the lines
      - logic tests
-     - not built (pending sequencer)
+     - built; tests/logic/tb_codes.sv passes in make logic
    * - S20
      - every deck runs npn13G2 with self-heating off, and its rise is not estimated
      - medium

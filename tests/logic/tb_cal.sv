@@ -56,9 +56,9 @@ module tb_cal;
             $sformatf("N=%0d words within a count and a half lsb of the ring's, offset within two counts", n_list[i]),
             {words_text(), $sformatf(" (limits %.2f, %.2f lsb)", tol_m, tol_d)});
       // counts per lsb over 32 cycles: 2 N d ln f / d word
-      slope = real'(dut.u_fit.ginv) / 4096.0 * (2.0 * n_list[i] * u_ring.fine_range / 4096.0);
+      slope = 4096.0 / real'(dut.u_fit.ginv) / (2.0 * n_list[i] * u_ring.fine_range / 4096.0);
       check(slope > 0.95 && slope < 1.05, $sformatf("N=%0d counts per lsb fitted within 5 %%", n_list[i]),
-            $sformatf("(fitted over true %.4f)", 1.0 / slope));
+            $sformatf("(fitted over true %.4f)", slope));
       if (n_list[i] == 20)
         check(t_us > 556.0 && t_us < 572.0, "N=20 reset to lock 556 to 572 us",
               $sformatf("(%.1f us)", t_us));
