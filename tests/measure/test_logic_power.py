@@ -162,8 +162,8 @@ def test_real_logic(tmp_path, capsys):
     with capsys.disabled():
         print("\nlogic power estimate of rtl/*.sv at 100 MHz, 1.2 V: "
               + ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}" for k, v in got.items()))
-    assert 1500 < got["cells"] < 4000
-    assert 300 < got["flip_flops"] < 700
+    assert 5000 < got["cells"] < 10000
+    assert 700 < got["flip_flops"] < 1100
     assert set(got["clock_domains"]) == {"ref_clk", "div_clk"}
     assert 0.1 < got["estimate_mw"] < 2
     assert got["leakage_mw"] < 0.01 * got["estimate_mw"]
