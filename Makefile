@@ -6,7 +6,7 @@ PYTHON3 := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/chetrack.sim.loop/spec/loop/tt
 
-.PHONY: all venv logic measure loop-tt lock-full ring-tt inject-tt behav cpu test clean
+.PHONY: all venv logic measure model model-test loop-tt lock-full ring-tt inject-tt behav cpu test clean
 
 all: loop-tt
 
@@ -23,6 +23,13 @@ logic:
 # the measurement code's own tests (known answers, both orders, garbled input)
 measure: venv
 	$(PY) -m pytest -q tests/measure
+
+# the C++ loop model around the Verilated logic (build/model/chetrack_model), and its own tests
+model:
+	$(MAKE) --no-print-directory -f model/Makefile model
+
+model-test:
+	$(MAKE) --no-print-directory -f model/Makefile model-test
 
 # the main job: the whole transistor loop at tt, with its lock-transient plot. signoff sim exits
 # non-zero while rows of the loop bench are not built; the lock rows must be met, and every other
@@ -52,7 +59,7 @@ inject-tt: venv
 behav: venv
 	mkdir -p build/behav && cd build/behav && ../venv/bin/python ../../benches/loop_behav.py
 
-test: venv logic measure
+test: venv logic measure model model-test
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \

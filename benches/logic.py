@@ -1,0 +1,221 @@
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "build", "model", "chetrack_model")
+SYNTHETIC = os.path.join(ROOT, "model", "synthetic_fit.py")
+
+# the residual budget's rows that a trim at one temperature leaves: two final counts, the replica's
+# correction and D's rounding (192 ppm), and the main's proportional correction (40 ppm)
+TRIM_BUDGET_PCT = 0.0232
+CAL_LIMIT_US = 600
+
+# fine search windows and the band search's (architecture, calibration)
+BAND_WINDOWS = [256] * 4
+FINE_WINDOWS = [128, 192, 320, 544, 896, 1472, 2464, 4000]
+
+
+class BenchError(Exception):
+    pass
+
+
+class Logic:
+    def __init__(self, work):
+        self.work = work
+        self.results = []
+        self.cal_fail_flagged = 0
+
+    def model(self, fit, *args):
+        command = [MODEL, "--fit", fit, *map(str, args)]
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise BenchError(f"{' '.join(command[1:])}: exit {done.returncode}: {done.stderr.strip()}")
+        figures, windows = {}, []
+        for line in done.stdout.splitlines():
+            match = re.match(r"^(\w+) = (\S+)$", line)
+            if match:
+                value = match.group(2)
+                figures[match.group(1)] = value if match.group(1) in ("trace_digest", "phases_seen") else float(value)
+            window = re.match(r"^# window cycle (\d+) ring (\w) count (\d+) band (\d+) fine_m (\d+) fine_r (\d+)", line)
+            if window:
+                windows.append((window.group(2), int(window.group(3)), int(window.group(4)), int(window.group(5)),
+                                int(window.group(6))))
+        return figures, windows
+
+    def case(self, name, ok, detail):
+        self.results.append((name, ok))
+        print(f"# case {name}: {'PASS' if ok else 'FAIL'} ({detail})")
+
+    def locks(self, name, fit, n, *args):
+        figures, _ = self.model(fit, "cal", n, *args)
+        ok = (figures.get("locked") == 1 and figures.get("cal_time_us", 1e9) <= CAL_LIMIT_US
+              and abs(figures.get("residual_trim_pct", 1)) <= TRIM_BUDGET_PCT)
+        self.case(name, ok, f"locked {figures.get('locked'):g}, fault {figures.get('fault'):g}, "
+                            f"{figures.get('cal_time_us', float('nan')):.1f} us, residual "
+                            f"{figures.get('residual_trim_pct', float('nan')):.4f} %")
+        return figures
+
+
+def reset_test(work):
+    tb = os.path.join(ROOT, "tests", "logic", "tb_reset.sv")
+    sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl")) if name.endswith(".sv"))
+    extra = [os.path.join(ROOT, "tests", "logic", "div_model.sv")]
+    extra = [path for path in extra if os.path.exists(path)]
+    image = os.path.join(work, "tb_reset.vvp")
+    build = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tests", "logic"), "-o", image, tb, *extra,
+                            *sources], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"the reset test does not compile: {build.stdout}{build.stderr}")
+    run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
+    match = re.search(r"^reset_unknown_bits = (\d+)$", run.stdout, re.M)
+    if run.returncode != 0 or not match:
+        raise BenchError(f"the reset test ended without its figure (exit {run.returncode}): {run.stdout[-2000:]}")
+    return int(match.group(1))
+
+
+def cases(bench, fit, low_fit):
+    # every multiple locks
+    for n in range(20, 33):
+        bench.locks(f"lock N = {n}", fit, n)
+
+    # multiples the register refuses
+    for k in (19, 33):
+        figures, _ = bench.model(fit, "cal", 20, "--write-n", k)
+        bench.case(f"N = {k} refused", figures["fault"] == 1 and figures["en_main"] == 0 and figures["lock"] == 0,
+                   f"fault {figures['fault']:g}, en_main {figures['en_main']:g}")
+
+    # a multiple the ring cannot reach
+    figures, _ = bench.model(low_fit, "cal", 32)
+    flagged = figures["fault"] == 1 and figures["locked"] == 0
+    bench.cal_fail_flagged = int(flagged)
+    bench.case("unreachable N = 32", flagged, f"locked {figures['locked']:g}, fault {figures['fault']:g}")
+
+    # a dead prescaler
+    figures, _ = bench.model(fit, "cal", 20, "--dead-prescaler")
+    ends = [figures["fine_m"] in (0, 4095), figures["fine_r"] in (0, 4095), figures["band"] in (0, 15)]
+    bench.case("dead prescaler", figures["fault"] == 1 and figures["locked"] == 0 and not any(ends),
+               f"fault {figures['fault']:g}, band {figures['band']:g}, fine_m {figures['fine_m']:g}, "
+               f"fine_r {figures['fine_r']:g}")
+
+    # a new N and a disable in each phase of the sequence
+    figures, _ = bench.model(fit, "cal", 20, "--phases", "--track-ms", 1.2)
+    phases = [int(p) for p in str(figures.get("phases_seen", "")).split(",") if p]
+    if len(phases) < 3:
+        bench.case("phases of the sequence", False, f"phases seen: {phases}")
+    for phase in phases:
+        for then, n in (("new:27", 27), ("disable", 20), ("reenable", 20)):
+            figures, _ = bench.model(fit, "cal", 20, "--at-phase", phase, "--then", then)
+            ok = (figures.get("locked") == 1 and figures.get("cal_time_us", 1e9) <= CAL_LIMIT_US
+                  and abs(figures.get("residual_trim_pct", 1)) <= TRIM_BUDGET_PCT)
+            if then == "disable":
+                ok = ok and figures.get("disabled_en_main") == 0 and figures.get("disabled_lock") == 0
+            bench.case(f"{then} in phase {phase}", ok,
+                       f"locked {figures.get('locked'):g} at N = {n}, {figures.get('cal_time_us', float('nan')):.1f} us, "
+                       f"residual {figures.get('residual_trim_pct', float('nan')):.4f} %")
+
+    # odd multiples stay locked through tracking
+    for n in (21, 31):
+        figures, _ = bench.model(fit, "cal", n, "--track-ms", 6)
+        ok = (figures["locked"] == 1 and figures["lock_after_tracking"] == 1 and figures["lock_losses"] == 0
+              and figures["fault_after_tracking"] == 0)
+        bench.case(f"N = {n} locked through tracking", ok,
+                   f"lock {figures['lock_after_tracking']:g}, losses {figures['lock_losses']:g}, "
+                   f"residual {figures['residual_pct']:.4f} %")
+
+    decisions(bench, fit)
+    gain_patterns(bench, fit)
+    word_ends(bench, fit)
+
+
+def decisions(bench, fit):
+    """Each search decision of the main at N = 20 and 32 made with its count one above and one below
+    its target: the law is moved until that window reads target +-1, then calibration must still lock."""
+    windows = BAND_WINDOWS + FINE_WINDOWS
+    for n in (20, 32):
+        for index, length in enumerate(windows):
+            target = n * length // 16
+            for side in (1, -1):
+                shift, placed = 0.0, None
+                for _ in range(4):
+                    _, seen = bench.model(fit, "cal", n, "--trace", "--law-ppm", f"{shift:.3f}")
+                    if len(seen) <= index:
+                        break
+                    count = seen[index][1]
+                    if count - target == side:
+                        placed = count
+                        break
+                    shift = (1e6 + shift) * (target + side) / count - 1e6
+                name = f"N = {n} decision {index + 1} at target {side:+d}"
+                if placed is None:
+                    bench.case(name, False, "the window's count could not be placed within one of its target")
+                    continue
+                bench.locks(name, fit, n, "--law-ppm", f"{shift:.3f}")
+
+
+def gain_patterns(bench, fit):
+    """The proportional correction's counts per LSB at N = 20 with each search count one off, in the
+    patterns that tilt a least-squares slope most, both ways."""
+    _, seen = bench.model(fit, "cal", 20, "--trace")
+    search = seen[len(BAND_WINDOWS):len(BAND_WINDOWS) + len(FINE_WINDOWS)]
+    words = [window[3] for window in search]
+    mean = sum(words) / len(words)
+    tilt = "".join("+" if word > mean else "-" for word in words)
+    untilt = tilt.translate(str.maketrans("+-", "-+"))
+    for name, pattern in (("tilt up", tilt), ("tilt down", untilt), ("all up", "+" * 8), ("all down", "-" * 8)):
+        figures, _ = bench.model(fit, "cal", 20, "--count-pattern", "0" * len(BAND_WINDOWS) + pattern)
+        fitted, true = figures.get("counts_per_lsb"), figures.get("counts_per_lsb_law")
+        if fitted is None or true is None:
+            bench.case(f"counts per LSB, {name}", False, "the model printed no counts per LSB")
+            continue
+        error = fitted / true - 1
+        bench.case(f"counts per LSB, {name}", abs(error) <= 0.05, f"{fitted:.4f} against the law's {true:.4f}, "
+                                                                  f"{error * 100:+.2f} %")
+
+
+def word_ends(bench, fit):
+    # the replica's word at its end, stepping up (the rings run slow): FAULT on its second time
+    figures, _ = bench.model(fit, "cal", 20, "--manual", "8,3995,4095,-100", "--law-ppm", -20000, "--track-ms", 4)
+    bench.case("replica's word at its end", figures["fault"] == 1,
+               f"fault {figures['fault']:g}, fine_r {figures['fine_r']:g}, cause {figures['status_cause']:g}")
+    # the main's word beyond its end before clipping: loss of lock
+    figures, _ = bench.model(fit, "cal", 20, "--manual", "8,4095,3900,300", "--law-ppm", -20000, "--track-ms", 2)
+    bench.case("main's word at its end", figures["status_lol"] == 1 and figures["lock_after_tracking"] == 0,
+               f"lol {figures['status_lol']:g}, lock {figures['lock_after_tracking']:g}, fault {figures['fault']:g}")
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic-")
+    os.makedirs(work, exist_ok=True)
+    bench = Logic(work)
+    try:
+        if not os.path.exists(MODEL):
+            raise BenchError(f"{MODEL} is missing: run `make model`")
+        if not shutil.which("iverilog"):
+            raise BenchError("iverilog is not on the path: the reset test cannot run")
+        fit, low_fit = os.path.join(work, "synthetic.fit"), os.path.join(work, "synthetic_low.fit")
+        for path, scale in ((fit, 1.0), (low_fit, 0.6)):
+            subprocess.run([sys.executable, SYNTHETIC, path, "--scale", str(scale)], check=True)
+        unknown = reset_test(work)
+        cases(bench, fit, low_fit)
+    except (BenchError, subprocess.CalledProcessError) as error:
+        sys.exit(f"logic: {error}")
+
+    failed = [name for name, ok in bench.results if not ok]
+    for name in failed:
+        print(f"# miss: {name}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    cpu = sum(u.ru_utime + u.ru_stime for u in usage)
+    print(f"cases = {len(bench.results)}")
+    print(f"failures = {len(failed)}")
+    print(f"cal_fail_flagged = {bench.cal_fail_flagged}")
+    print(f"reset_unknown_bits = {unknown}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

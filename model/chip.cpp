@@ -1,0 +1,194 @@
+#include "chip.h"
+
+#include <cstdio>
+#include <stdexcept>
+
+Chip::Chip(const Fit &fit, const Options &options)
+    : thermal(fit), supply(fit.vdd), fit_(fit), options_(options), law_(fit.temps), dac_(fit),
+      main_(fit, dac_, law_, MAIN), replica_(fit, dac_, law_, REPLICA), injection_(fit), prescaler_(fit.prescaler_delay),
+      pull_(fit.pull_ppm), period_(1.0 / fit.fref) {
+  prescaler_.set_dead(options.dead_prescaler);
+  main_.shift_law(options.law_ppm);
+  replica_.shift_law(options.law_ppm);
+}
+
+// async reset acts in Verilator only on a clock edge, so the clock runs while rst_n is low
+void Chip::power_on_reset() {
+  logic.reset(true);
+  for (int i = 0; i < 4; i++) edge(true);
+  logic.reset(false);
+  edge(true);
+}
+
+bool Chip::run(long cycles, bool stop_at_lock_or_fault) {
+  long end = cycle_ + cycles;
+  while (cycle_ < end) {
+    if (stop_at_lock_or_fault && (logic.lock() || logic.fault())) return true;
+    if (options_.skip && !prescaler_.on() && prescaler_.idle()) {
+      long quiet = std::min(logic.quiet_cycles(), end - cycle_);
+      if (quiet > 0) {
+        for (long i = 0; i < quiet; i++) edge(false);
+        logic.skip(quiet);
+        skipped_ += quiet;
+        continue;
+      }
+    }
+    edge(true);
+  }
+  return false;
+}
+
+void Chip::write(uint8_t address, uint32_t data) {
+  logic.bus(true, false, true, address, data);
+  edge(true);
+  logic.bus(true, true, true, address, data);
+  edge(true);
+  logic.bus(false, false, false, 0, 0);
+}
+
+uint32_t Chip::read(uint8_t address) {
+  logic.bus(true, false, false, address, 0);
+  edge(true);
+  logic.bus(true, true, false, address, 0);
+  uint32_t data = logic.bus_read();
+  edge(true);
+  logic.bus(false, false, false, 0, 0);
+  return data;
+}
+
+double Chip::main_offset() {
+  double f = main_.frequency(logic.band(), Dac::word(logic.dac_m()), thermal.main());
+  return f / (n_ * fit_.fref) - 1.0;
+}
+
+double Chip::gain_ppm_per_lsb(double temp) {
+  int band = logic.band(), word = Dac::word(logic.dac_m());
+  int low = std::max(0, word - 8), high = std::min(WORDS - 1, word + 8);
+  Ring probe(fit_, dac_, law_, MAIN);
+  double f_low = probe.frequency(band, low, temp), f_high = probe.frequency(band, high, temp);
+  return std::log(f_high / f_low) / (high - low) * 1e6;
+}
+
+void Chip::mix(uint64_t value) {
+  watch.digest ^= value;
+  watch.digest *= 1099511628211ull;
+}
+
+void Chip::edge(bool with_logic) {
+  double t = time();
+  thermal.at(cycle_);
+
+  // the pulse at this reference edge, with the controls that stood before it
+  if (main_on_ && logic.inj_en()) {
+    double phase = main_.edge_phase();
+    main_.advance(injection_.correction(phase));
+    if (watch.edge_phases) {
+      watch.phase_low = std::min(watch.phase_low, phase);
+      watch.phase_high = std::max(watch.phase_high, phase);
+    }
+  }
+
+  if (with_logic) {
+    logic.clock(true);
+    observe();
+  }
+
+  // power
+  if (logic.en_main() != main_on_) {
+    main_on_ = logic.en_main();
+    main_.start();
+  }
+  if (logic.en_rep() != replica_on_) {
+    replica_on_ = logic.en_rep();
+    replica_.start();
+  }
+
+  // both rings over one reference period
+  double excess = supply.excess(t, t + period_);
+  double main_cycles = 0, replica_cycles = 0, f_main = 0;
+  if (main_on_) {
+    f_main = main_.frequency(logic.band(), Dac::word(logic.dac_m()), thermal.main());
+    main_cycles = main_.cycles(f_main, period_, excess);
+    if (n_ && watch.locked_once) {
+      double offset = std::fabs(f_main / (n_ * fit_.fref) - 1.0);
+      if (offset > watch.residual) watch.residual = offset;
+    }
+  }
+  if (replica_on_) {
+    double f = replica_.frequency(logic.band(), Dac::word(logic.dac_r()), thermal.replica());
+    if (main_on_) f = pull_.replica(f, logic.inj_en() ? n_ * fit_.fref : f_main);
+    replica_cycles = replica_.cycles(f, period_, excess);
+  }
+
+  // prescaler behind the mux
+  bool selected_on = logic.sel() ? replica_on_ : main_on_;
+  prescaler_.power(logic.en_pre() && logic.en_mux() && selected_on, t);
+  prescaler_.advance(logic.sel() ? replica_cycles : main_cycles, t, period_);
+  if (with_logic) window_patterns();
+  main_.advance(main_cycles);
+  replica_.advance(replica_cycles);
+
+  // div_clk's toggles in time order around the falling reference edge
+  if (with_logic) {
+    deliver(t + 0.5 * period_);
+    logic.clock(false);
+    deliver(t + period_);
+  } else if (prescaler_.due(t + period_)) {
+    throw std::logic_error("div_clk moved in a skipped cycle");
+  }
+
+  if (main_on_ && logic.inj_en() && locked_) {
+    double after = main_.edge_phase();
+    if (std::fabs(after) > 0.45) watch.slips++;
+  }
+  cycle_++;
+}
+
+void Chip::deliver(double before) {
+  while (prescaler_.due(before)) {
+    prescaler_.deliver();
+    logic.div_clk(prescaler_.level());
+  }
+}
+
+// one count more or less in a window, as the pattern asks, for the logic bench
+void Chip::window_patterns() {
+  bool open = logic.win();
+  if (open && !window_) {
+    if (window_index_ < options_.count_pattern.size()) {
+      char step = options_.count_pattern[window_index_];
+      if (step == '+') prescaler_.extra(time() + 0.25 * period_);
+      if (step == '-') prescaler_.drop();
+    }
+    window_index_++;
+  }
+  window_ = open;
+}
+
+void Chip::observe() {
+  bool lock = logic.lock();
+  if (lock && !watch.locked_once) {
+    watch.locked_once = true;
+    watch.first_lock = cycle_;
+  }
+  if (locked_ && !lock) watch.lock_losses++;
+  locked_ = lock;
+  if (watch.locked_once) {
+    for (int word : {logic.fine_m(), logic.fine_r()}) watch.headroom = std::min({watch.headroom, word, WORDS - 1 - word});
+  }
+  uint64_t state = (static_cast<uint64_t>(logic.band()) << 56) | (static_cast<uint64_t>(logic.dac_m()) << 40) |
+                   (static_cast<uint64_t>(logic.dac_r()) << 24) | (static_cast<uint64_t>(logic.count()) << 8) |
+                   (logic.en_main() << 0) | (logic.en_rep() << 1) | (logic.en_mux() << 2) | (logic.sel() << 3) |
+                   (logic.en_pre() << 4) | (logic.inj_en() << 5) | (lock << 6) | (logic.fault() << 7);
+  state ^= static_cast<uint64_t>(logic.win()) << 23 ^ static_cast<uint64_t>(logic.count_done()) << 22;
+  if (state != last_state_) {
+    mix(static_cast<uint64_t>(cycle_));
+    mix(state);
+    last_state_ = state;
+  }
+  bool done = logic.count_done();
+  if (options_.trace && done && !done_)
+    std::printf("# window cycle %ld ring %s count %u band %d fine_m %d fine_r %d\n", cycle_, logic.sel() ? "r" : "m",
+                logic.count(), logic.band(), logic.fine_m(), logic.fine_r());
+  done_ = done;
+}

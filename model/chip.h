@@ -1,0 +1,88 @@
+#pragma once
+
+#include <cstdint>
+#include <string>
+
+#include "dac.h"
+#include "fit.h"
+#include "injection.h"
+#include "logic.h"
+#include "prescaler.h"
+#include "pull.h"
+#include "ring.h"
+#include "supply.h"
+#include "thermal.h"
+
+struct Options {
+  bool skip = true;
+  bool dead_prescaler = false;
+  double law_ppm = 0;
+  std::string count_pattern;
+  bool trace = false;
+  bool phases = false;
+};
+
+// what is watched at every reference edge, skipped or not
+struct Watch {
+  bool locked_once = false;
+  long first_lock = -1;
+  double residual = 0;
+  int headroom = 4096;
+  int lock_losses = 0;
+  int slips = 0;
+  bool edge_phases = false;
+  double phase_low = 1, phase_high = -1;
+  uint64_t digest = 1469598103934665603ull;
+};
+
+// the analog blocks around the Verilated logic, one event a reference edge
+class Chip {
+ public:
+  Chip(const Fit &fit, const Options &options);
+
+  void power_on_reset();
+  // runs the cycles, or stops early at lock or fault when asked; true when stopped early
+  bool run(long cycles, bool stop_at_lock_or_fault = false);
+  void write(uint8_t address, uint32_t data);
+  uint32_t read(uint8_t address);
+
+  // the frequency multiple the logic was given, for the watch's offsets
+  void expect(int n) { n_ = n; }
+
+  // the main's free-running offset from N fref at its present code, die and supply
+  double main_offset();
+  double gain_ppm_per_lsb(double temp);
+
+  long cycle() const { return cycle_; }
+  double time() const { return static_cast<double>(cycle_) * period_; }
+  double period() const { return period_; }
+  long skipped() const { return skipped_; }
+
+  Logic logic;
+  Thermal thermal;
+  Supply supply;
+  Watch watch;
+
+ private:
+  void edge(bool with_logic);
+  void deliver(double before);
+  void observe();
+  void window_patterns();
+  void mix(uint64_t value);
+
+  const Fit &fit_;
+  Options options_;
+  TemperatureLaw law_;
+  Dac dac_;
+  Ring main_, replica_;
+  Injection injection_;
+  Prescaler prescaler_;
+  Pull pull_;
+  double period_;
+  long cycle_ = 0, skipped_ = 0;
+  int n_ = 0;
+  bool main_on_ = false, replica_on_ = false, locked_ = false, window_ = false;
+  bool done_ = false;
+  size_t window_index_ = 0;
+  uint64_t last_state_ = 0;
+};

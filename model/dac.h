@@ -1,0 +1,21 @@
+#pragma once
+
+#include "fit.h"
+#include "thermal.h"
+
+class Dac {
+ public:
+  explicit Dac(const Fit &fit) : fit_(fit) {}
+
+  // nine binary lines, then seven thermometer lines of 512 each
+  static int word(unsigned lines) { return static_cast<int>((lines & 0x1ffu) + 512u * __builtin_popcount((lines >> 9) & 0x7fu)); }
+
+  double split(int ring, int band, int word, const double *weights) const {
+    double x = 0;
+    for (size_t ti = 0; ti < fit_.temps.size(); ti++) x += weights[ti] * fit_.split(ring, static_cast<int>(ti), band, word);
+    return x;
+  }
+
+ private:
+  const Fit &fit_;
+};

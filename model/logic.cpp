@@ -1,0 +1,66 @@
+#include "logic.h"
+
+#include "Vchetrack_ctrl.h"
+#include "Vchetrack_ctrl___024root.h"
+#include "verilated.h"
+
+Logic::Logic() : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vchetrack_ctrl>(context_.get())) {
+  top_->ref_clk = 0;
+  top_->rst_n = 1;
+  top_->div_clk = 0;
+  top_->psel = top_->penable = top_->pwrite = 0;
+  top_->paddr = 0;
+  top_->pwdata = 0;
+  top_->eval();
+}
+
+Logic::~Logic() { top_->final(); }
+
+void Logic::clock(bool level) {
+  top_->ref_clk = level;
+  top_->eval();
+  evaluations_++;
+}
+
+void Logic::div_clk(bool level) {
+  top_->div_clk = level;
+  top_->eval();
+  evaluations_++;
+}
+
+void Logic::reset(bool active) {
+  top_->rst_n = !active;
+  top_->eval();
+}
+
+void Logic::bus(bool select, bool enable, bool write, uint8_t address, uint32_t data) {
+  top_->psel = select;
+  top_->penable = enable;
+  top_->pwrite = write;
+  top_->paddr = address;
+  top_->pwdata = data;
+  top_->eval();
+}
+
+uint32_t Logic::bus_read() { return top_->prdata; }
+
+int Logic::band() const { return top_->band; }
+unsigned Logic::dac_m() const { return top_->dac_m; }
+unsigned Logic::dac_r() const { return top_->dac_r; }
+int Logic::fine_m() const { return top_->fine_m; }
+int Logic::fine_r() const { return top_->fine_r; }
+bool Logic::en_bias() const { return top_->en_bias; }
+bool Logic::en_main() const { return top_->en_main; }
+bool Logic::en_rep() const { return top_->en_rep; }
+bool Logic::en_mux() const { return top_->en_mux; }
+bool Logic::sel() const { return top_->sel; }
+bool Logic::en_pre() const { return top_->en_pre; }
+bool Logic::inj_en() const { return top_->inj_en; }
+bool Logic::lock() const { return top_->lock; }
+bool Logic::fault() const { return top_->fault; }
+bool Logic::win() const { return top_->win; }
+unsigned Logic::count() const { return top_->count; }
+bool Logic::count_done() const { return top_->count_done; }
+
+long Logic::quiet_cycles() const { return 0; }
+void Logic::skip(long) {}
