@@ -1,3 +1,5 @@
+import collections
+import math
 import os
 import re
 import resource
@@ -18,6 +20,9 @@ CAL_LIMIT_US = 600
 # fine search windows and the band search's (architecture, calibration)
 BAND_WINDOWS = [256] * 4
 FINE_WINDOWS = [128, 192, 320, 544, 896, 1472, 2464, 4000]
+
+
+Window = collections.namedtuple("Window", "ring count band fine_m fine_r true")
 
 
 class BenchError(Exception):
@@ -41,10 +46,11 @@ class Logic:
             if match:
                 value = match.group(2)
                 figures[match.group(1)] = value if match.group(1) in ("trace_digest", "phases_seen") else float(value)
-            window = re.match(r"^# window cycle (\d+) ring (\w) count (\d+) band (\d+) fine_m (\d+) fine_r (\d+)", line)
+            window = re.match(r"^# window cycle \d+ ring (\w) count (\d+) band (\d+) fine_m (\d+) fine_r (\d+) "
+                              r"true (\S+)$", line)
             if window:
-                windows.append((window.group(2), int(window.group(3)), int(window.group(4)), int(window.group(5)),
-                                int(window.group(6))))
+                windows.append(Window(window.group(1), int(window.group(2)), int(window.group(3)),
+                                      int(window.group(4)), int(window.group(5)), float(window.group(6))))
         return figures, windows
 
     def case(self, name, ok, detail):
@@ -112,6 +118,7 @@ def cases(bench, fit, low_fit):
             figures, _ = bench.model(fit, "cal", 20, "--at-phase", phase, "--then", then)
             ok = (figures.get("locked") == 1 and figures.get("cal_time_us", 1e9) <= CAL_LIMIT_US
                   and abs(figures.get("residual_trim_pct", 1)) <= TRIM_BUDGET_PCT)
+            ok = ok and figures.get("lock_after_event") == 0
             if then == "disable":
                 ok = ok and figures.get("disabled_en_main") == 0 and figures.get("disabled_lock") == 0
             bench.case(f"{then} in phase {phase}", ok,
@@ -132,59 +139,133 @@ def cases(bench, fit, low_fit):
     word_ends(bench, fit)
 
 
+# Each search decision of the main at N = 20 and 32, made with its count one above and one below its
+# target: the law is moved until that window reads so (a proportional step, then halving the
+# interval), and calibration must still lock.
 def decisions(bench, fit):
-    """Each search decision of the main at N = 20 and 32 made with its count one above and one below
-    its target: the law is moved until that window reads target +-1, then calibration must still lock."""
     windows = BAND_WINDOWS + FINE_WINDOWS
     for n in (20, 32):
         for index, length in enumerate(windows):
             target = n * length // 16
             for side in (1, -1):
-                shift, placed = 0.0, None
-                for _ in range(4):
-                    _, seen = bench.model(fit, "cal", n, "--trace", "--law-ppm", f"{shift:.3f}")
-                    if len(seen) <= index:
-                        break
-                    count = seen[index][1]
-                    if count - target == side:
-                        placed = count
-                        break
-                    shift = (1e6 + shift) * (target + side) / count - 1e6
                 name = f"N = {n} decision {index + 1} at target {side:+d}"
-                if placed is None:
-                    bench.case(name, False, "the window's count could not be placed within one of its target")
-                    continue
-                bench.locks(name, fit, n, "--law-ppm", f"{shift:.3f}")
+                shift = place(bench, fit, n, index, target + side)
+                if shift is None:
+                    bench.case(name, False, "the window's count could not be placed one from its target")
+                else:
+                    bench.locks(name, fit, n, "--law-ppm", f"{shift:.4f}")
 
 
+def place(bench, fit, n, index, want):
+    def count(shift):
+        _, seen = bench.model(fit, "cal", n, "--trace", "--law-ppm", f"{shift:.4f}")
+        return seen[index].count if len(seen) > index else None
+
+    shift, low, high = 0.0, None, None
+    for _ in range(16):
+        got = count(shift)
+        if got is None:
+            return None
+        if got == want:
+            return shift
+        if got < want:
+            low = shift
+        else:
+            high = shift
+        if low is not None and high is not None:
+            if high - low < 1e-3:
+                return None
+            shift = 0.5 * (low + high)
+        else:
+            shift = (1e6 + shift) * want / got - 1e6
+    return None
+
+
+# Least squares of counts c = w (a + g d) over the search's windows (w in 32 cycles, d the word from
+# the centre, each count weighted alike): the slope in counts per LSB over 16,384 cycles, and each
+# count's influence on it.
+def least_squares(windows):
+    lengths = [length / 32 for length in FINE_WINDOWS]
+    words = [window.fine_m - 2048 for window in windows]
+    u = [w * d for w, d in zip(lengths, words)]
+    s0 = sum(w * w for w in lengths)
+    sx = sum(w * x for w, x in zip(lengths, u))
+    sxx = sum(x * x for x in u)
+    sc = sum(w * window.count for w, window in zip(lengths, windows))
+    sxc = sum(x * window.count for x, window in zip(u, windows))
+    den = s0 * sxx - sx * sx
+    if den <= 0:
+        raise BenchError("the search's words do not fix a slope")
+    influence = [(s0 * x - sx * w) / den for w, x in zip(lengths, u)]
+    return 512 * (s0 * sxc - sx * sc) / den, influence
+
+
+# The proportional correction's counts per LSB at N = 20 with every search count at the end of its
+# one-count quantisation (floor or ceiling of the ring's true count), in the pattern that tilts the
+# slope most, both ways, and with all counts high and all low. Each count is moved by the model's
+# count pattern, redone until the words it meets are those it was made for.
 def gain_patterns(bench, fit):
-    """The proportional correction's counts per LSB at N = 20 with each search count one off, in the
-    patterns that tilt a least-squares slope most, both ways."""
+    first = len(BAND_WINDOWS)
     _, seen = bench.model(fit, "cal", 20, "--trace")
-    search = seen[len(BAND_WINDOWS):len(BAND_WINDOWS) + len(FINE_WINDOWS)]
-    words = [window[3] for window in search]
-    mean = sum(words) / len(words)
-    tilt = "".join("+" if word > mean else "-" for word in words)
-    untilt = tilt.translate(str.maketrans("+-", "-+"))
-    for name, pattern in (("tilt up", tilt), ("tilt down", untilt), ("all up", "+" * 8), ("all down", "-" * 8)):
-        figures, _ = bench.model(fit, "cal", 20, "--count-pattern", "0" * len(BAND_WINDOWS) + pattern)
+    _, influence = least_squares(seen[first:first + len(FINE_WINDOWS)])
+    tilt = [x > 0 for x in influence]
+    for name, ups in (("tilt up", tilt), ("tilt down", [not t for t in tilt]),
+                      ("all up", [True] * len(tilt)), ("all down", [False] * len(tilt))):
+        pattern, figures, settled, search = "0" * len(FINE_WINDOWS), {}, False, []
+        for _ in range(6):
+            figures, seen = bench.model(fit, "cal", 20, "--trace", "--count-pattern", "0" * first + pattern)
+            search = seen[first:first + len(FINE_WINDOWS)]
+            steps = []
+            for window, step, up in zip(search, pattern, ups):
+                unmoved = window.count - {"+": 1, "-": -1, "0": 0}[step]
+                end = math.ceil(window.true) if up else math.floor(window.true)
+                steps.append({1: "+", -1: "-", 0: "0"}.get(end - unmoved, "x"))
+            if "x" in steps:
+                break
+            if "".join(steps) == pattern:
+                settled = True
+                break
+            pattern = "".join(steps)
         fitted, true = figures.get("counts_per_lsb"), figures.get("counts_per_lsb_law")
-        if fitted is None or true is None:
-            bench.case(f"counts per LSB, {name}", False, "the model printed no counts per LSB")
+        if not settled or fitted is None or true is None or len(search) < len(FINE_WINDOWS):
+            bench.case(f"counts per LSB, {name}", False, f"no settled pattern or no counts per LSB (pattern {pattern})")
             continue
+        exact, _ = least_squares(search)
         error = fitted / true - 1
-        bench.case(f"counts per LSB, {name}", abs(error) <= 0.05, f"{fitted:.4f} against the law's {true:.4f}, "
-                                                                  f"{error * 100:+.2f} %")
+        bench.case(f"counts per LSB, {name}", abs(error) <= 0.05,
+                   f"pattern {pattern}: {fitted:.4f} against the law's {true:.4f}, {error * 100:+.2f} %; "
+                   f"the same counts in floating point give {exact:.4f}")
 
 
+# Both words at their ends in tracking, from preset codes in the band a normal calibration at N = 32
+# chose: the replica's word at 4095 with the law moved so that it reads slow there (FAULT on its
+# second time), and the main's word past 4095 before clipping (loss of lock).
 def word_ends(bench, fit):
-    # the replica's word at its end, stepping up (the rings run slow): FAULT on its second time
-    figures, _ = bench.model(fit, "cal", 20, "--manual", "8,3995,4095,-100", "--law-ppm", -20000, "--track-ms", 4)
-    bench.case("replica's word at its end", figures["fault"] == 1,
-               f"fault {figures['fault']:g}, fine_r {figures['fine_r']:g}, cause {figures['status_cause']:g}")
-    # the main's word beyond its end before clipping: loss of lock
-    figures, _ = bench.model(fit, "cal", 20, "--manual", "8,4095,3900,300", "--law-ppm", -20000, "--track-ms", 2)
-    bench.case("main's word at its end", figures["status_lol"] == 1 and figures["lock_after_tracking"] == 0,
+    figures, _ = bench.model(fit, "cal", 32)
+    if figures.get("locked") != 1 or "counts_per_lsb_law" not in figures:
+        bench.case("words at their ends", False, "no calibration at N = 32 to start from")
+        return
+    band, word = int(figures["band"]), int(figures["fine_m"])
+    lsb_ppm = figures["counts_per_lsb_law"] / (32 * 16384 / 16) * 1e6
+
+    def preset_ok(figures, fine_m, fine_r):
+        return (figures["preset_band_seen"], figures["preset_fine_m_seen"], figures["preset_fine_r_seen"]) == \
+            (band, fine_m, fine_r)
+
+    slow = -((4095 - word) * lsb_ppm + 2000)
+    figures, _ = bench.model(fit, "cal", 32, "--manual", f"{band},3995,4095,-100", "--law-ppm", f"{slow:.1f}",
+                             "--track-ms", 4)
+    bench.case("manual preset loads its codes", preset_ok(figures, 3995, 4095),
+               f"band {figures['preset_band_seen']:g}, fine_m {figures['preset_fine_m_seen']:g}, "
+               f"fine_r {figures['preset_fine_r_seen']:g} after the preset")
+    bench.case("replica's word at its end", preset_ok(figures, 3995, 4095) and figures["fault_after_tracking"] == 1,
+               f"fault {figures['fault_after_tracking']:g}, fine_r {figures['fine_r']:g}, cause {figures['status_cause']:g}")
+
+    near = -(3900 - word) * lsb_ppm
+    figures, _ = bench.model(fit, "cal", 32, "--manual", f"{band},4095,3900,300", "--law-ppm", f"{near:.1f}",
+                             "--track-ms", 2)
+    bench.case("main's word at its end", preset_ok(figures, 4095, 3900) and figures["status_lol"] == 1
+               and figures["lock_after_tracking"] == 0,
                f"lol {figures['status_lol']:g}, lock {figures['lock_after_tracking']:g}, fault {figures['fault']:g}")
 
 
@@ -198,7 +279,7 @@ def main():
         if not shutil.which("iverilog"):
             raise BenchError("iverilog is not on the path: the reset test cannot run")
         fit, low_fit = os.path.join(work, "synthetic.fit"), os.path.join(work, "synthetic_low.fit")
-        for path, scale in ((fit, 1.0), (low_fit, 0.6)):
+        for path, scale in ((fit, 1.0), (low_fit, 0.5)):
             subprocess.run([sys.executable, SYNTHETIC, path, "--scale", str(scale)], check=True)
         unknown = reset_test(work)
         cases(bench, fit, low_fit)

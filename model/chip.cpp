@@ -24,7 +24,7 @@ bool Chip::run(long cycles, bool stop_at_lock_or_fault) {
   long end = cycle_ + cycles;
   while (cycle_ < end) {
     if (stop_at_lock_or_fault && (logic.lock() || logic.fault())) return true;
-    if (options_.skip && !prescaler_.on() && prescaler_.idle()) {
+    if (options_.skip && !prescaler_.on() && prescaler_.idle() && cycle_ - last_toggle_ > 8 && cycle_ - last_bus_ > 8) {
       long quiet = std::min(logic.quiet_cycles(), end - cycle_);
       if (quiet > 0) {
         for (long i = 0; i < quiet; i++) edge(false);
@@ -38,7 +38,9 @@ bool Chip::run(long cycles, bool stop_at_lock_or_fault) {
   return false;
 }
 
+// a register write takes effect over the next few edges, so no cycle after it is skipped at once
 void Chip::write(uint8_t address, uint32_t data) {
+  last_bus_ = cycle_ + 2;
   logic.bus(true, false, true, address, data);
   edge(true);
   logic.bus(true, true, true, address, data);
@@ -74,12 +76,23 @@ void Chip::mix(uint64_t value) {
   watch.digest *= 1099511628211ull;
 }
 
+void Chip::sample() {
+  controls_.band = logic.band();
+  controls_.word_m = Dac::word(logic.dac_m());
+  controls_.word_r = Dac::word(logic.dac_r());
+  controls_.main = logic.en_main();
+  controls_.replica = logic.en_rep();
+  controls_.injection = logic.inj_en();
+  controls_.replica_selected = logic.sel();
+  controls_.prescaler = logic.en_pre() && logic.en_mux();
+}
+
 void Chip::edge(bool with_logic) {
   double t = time();
   thermal.at(cycle_);
 
   // the pulse at this reference edge, with the controls that stood before it
-  if (main_on_ && logic.inj_en()) {
+  if (main_on_ && controls_.injection) {
     double phase = main_.edge_phase();
     main_.advance(injection_.correction(phase));
     if (watch.edge_phases) {
@@ -90,16 +103,17 @@ void Chip::edge(bool with_logic) {
 
   if (with_logic) {
     logic.clock(true);
+    sample();
     observe();
   }
 
   // power
-  if (logic.en_main() != main_on_) {
-    main_on_ = logic.en_main();
+  if (controls_.main != main_on_) {
+    main_on_ = controls_.main;
     main_.start();
   }
-  if (logic.en_rep() != replica_on_) {
-    replica_on_ = logic.en_rep();
+  if (controls_.replica != replica_on_) {
+    replica_on_ = controls_.replica;
     replica_.start();
   }
 
@@ -107,24 +121,25 @@ void Chip::edge(bool with_logic) {
   double excess = supply.excess(t, t + period_);
   double main_cycles = 0, replica_cycles = 0, f_main = 0;
   if (main_on_) {
-    f_main = main_.frequency(logic.band(), Dac::word(logic.dac_m()), thermal.main());
+    f_main = main_.frequency(controls_.band, controls_.word_m, thermal.main());
     main_cycles = main_.cycles(f_main, period_, excess);
-    if (n_ && watch.locked_once) {
-      double offset = std::fabs(f_main / (n_ * fit_.fref) - 1.0);
-      if (offset > watch.residual) watch.residual = offset;
+    if (f_main != watched_ && n_ && watch.locked_once) {
+      watched_ = f_main;
+      watch.residual = std::max(watch.residual, std::fabs(f_main / (n_ * fit_.fref) - 1.0));
     }
   }
   if (replica_on_) {
-    double f = replica_.frequency(logic.band(), Dac::word(logic.dac_r()), thermal.replica());
-    if (main_on_) f = pull_.replica(f, logic.inj_en() ? n_ * fit_.fref : f_main);
+    double f = replica_.frequency(controls_.band, controls_.word_r, thermal.replica());
+    if (main_on_) f = pull_.replica(f, controls_.injection ? n_ * fit_.fref : f_main);
     replica_cycles = replica_.cycles(f, period_, excess);
   }
 
   // prescaler behind the mux
-  bool selected_on = logic.sel() ? replica_on_ : main_on_;
-  prescaler_.power(logic.en_pre() && logic.en_mux() && selected_on, t);
-  prescaler_.advance(logic.sel() ? replica_cycles : main_cycles, t, period_);
+  bool selected_on = controls_.replica_selected ? replica_on_ : main_on_;
+  prescaler_.power(controls_.prescaler && selected_on, t);
+  prescaler_.advance(controls_.replica_selected ? replica_cycles : main_cycles, t, period_);
   if (with_logic) window_patterns();
+  if (window_) window_cycles_ += controls_.replica_selected ? replica_cycles : main_cycles;
   main_.advance(main_cycles);
   replica_.advance(replica_cycles);
 
@@ -137,16 +152,14 @@ void Chip::edge(bool with_logic) {
     throw std::logic_error("div_clk moved in a skipped cycle");
   }
 
-  if (main_on_ && logic.inj_en() && locked_) {
-    double after = main_.edge_phase();
-    if (std::fabs(after) > 0.45) watch.slips++;
-  }
+  if (main_on_ && controls_.injection && locked_ && std::fabs(main_.edge_phase()) > 0.45) watch.slips++;
   cycle_++;
 }
 
 void Chip::deliver(double before) {
   while (prescaler_.due(before)) {
     prescaler_.deliver();
+    last_toggle_ = cycle_;
     logic.div_clk(prescaler_.level());
   }
 }
@@ -155,6 +168,7 @@ void Chip::deliver(double before) {
 void Chip::window_patterns() {
   bool open = logic.win();
   if (open && !window_) {
+    window_cycles_ = 0;
     if (window_index_ < options_.count_pattern.size()) {
       char step = options_.count_pattern[window_index_];
       if (step == '+') prescaler_.extra(time() + 0.25 * period_);
@@ -172,6 +186,11 @@ void Chip::observe() {
     watch.first_lock = cycle_;
   }
   if (locked_ && !lock) watch.lock_losses++;
+  if (logic.fit_ok() && !fitted_) {
+    fit_band_ = logic.band();
+    fit_word_ = logic.fine_m();
+  }
+  fitted_ = logic.fit_ok();
   locked_ = lock;
   if (watch.locked_once) {
     for (int word : {logic.fine_m(), logic.fine_r()}) watch.headroom = std::min({watch.headroom, word, WORDS - 1 - word});
@@ -188,7 +207,16 @@ void Chip::observe() {
   }
   bool done = logic.count_done();
   if (options_.trace && done && !done_)
-    std::printf("# window cycle %ld ring %s count %u band %d fine_m %d fine_r %d\n", cycle_, logic.sel() ? "r" : "m",
-                logic.count(), logic.band(), logic.fine_m(), logic.fine_r());
+    std::printf("# window cycle %ld ring %s count %u band %d fine_m %d fine_r %d true %.4f\n", cycle_,
+                logic.sel() ? "r" : "m", logic.count(), logic.band(), logic.fine_m(), logic.fine_r(), window_cycles_ / 16.0);
   done_ = done;
+}
+
+// the law's counts per LSB over 16,384 cycles at the band and word where the search's fit was made
+double Chip::counts_per_lsb_law() {
+  Ring probe(fit_, dac_, law_, MAIN);
+  probe.shift_law(options_.law_ppm);
+  int low = std::max(0, fit_word_ - 8), high = std::min(WORDS - 1, fit_word_ + 8);
+  double slope = (probe.frequency(fit_band_, high, thermal.main()) - probe.frequency(fit_band_, low, thermal.main())) / (high - low);
+  return slope * 16384.0 / (16.0 * fit_.fref);
 }

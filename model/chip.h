@@ -52,6 +52,7 @@ class Chip {
   // the main's free-running offset from N fref at its present code, die and supply
   double main_offset();
   double gain_ppm_per_lsb(double temp);
+  double counts_per_lsb_law();
 
   long cycle() const { return cycle_; }
   double time() const { return static_cast<double>(cycle_) * period_; }
@@ -64,11 +65,18 @@ class Chip {
   Watch watch;
 
  private:
+  void sample();
   void edge(bool with_logic);
   void deliver(double before);
   void observe();
   void window_patterns();
   void mix(uint64_t value);
+
+  // the logic's outputs as the blocks take them, read once an evaluated edge
+  struct Controls {
+    int band = 8, word_m = 2048, word_r = 2048;
+    bool main = false, replica = false, injection = false, replica_selected = false, prescaler = false;
+  } controls_;
 
   const Fit &fit_;
   Options options_;
@@ -78,11 +86,12 @@ class Chip {
   Injection injection_;
   Prescaler prescaler_;
   Pull pull_;
-  double period_;
-  long cycle_ = 0, skipped_ = 0;
+  double period_, watched_ = 0, window_cycles_ = 0;
+  long cycle_ = 0, skipped_ = 0, last_toggle_ = -100, last_bus_ = -100;
   int n_ = 0;
   bool main_on_ = false, replica_on_ = false, locked_ = false, window_ = false;
-  bool done_ = false;
+  bool done_ = false, fitted_ = false;
+  int fit_band_ = 0, fit_word_ = 0;
   size_t window_index_ = 0;
   uint64_t last_state_ = 0;
 };

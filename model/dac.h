@@ -8,7 +8,7 @@ class Dac {
   explicit Dac(const Fit &fit) : fit_(fit) {}
 
   // nine binary lines, then seven thermometer lines of 512 each
-  static int word(unsigned lines) { return static_cast<int>((lines & 0x1ffu) + 512u * __builtin_popcount((lines >> 9) & 0x7fu)); }
+  static int word(unsigned lines) { return static_cast<int>((lines & 0x1ffu) + 512u * ones((lines >> 9) & 0x7fu)); }
 
   double split(int ring, int band, int word, const double *weights) const {
     double x = 0;
@@ -17,5 +17,11 @@ class Dac {
   }
 
  private:
+  static unsigned ones(unsigned bits) {
+    unsigned count = 0;
+    for (; bits; bits &= bits - 1) count++;
+    return count;
+  }
+
   const Fit &fit_;
 };

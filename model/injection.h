@@ -1,5 +1,6 @@
 #pragma once
 
+#include <algorithm>
 #include <cmath>
 #include <utility>
 #include <vector>
@@ -10,7 +11,15 @@
 // against the phase the pulse gives back (positive = earlier), periodic over one output period
 class Injection {
  public:
-  Injection(std::vector<double> phi, std::vector<double> corr) : phi_(std::move(phi)), corr_(std::move(corr)) {}
+  Injection(std::vector<double> phi, std::vector<double> corr) : phi_(std::move(phi)), corr_(std::move(corr)) {
+    // first segment of each of 1024 bins over -0.5..0.5, so that a segment is found in a step or two
+    size_t segment = 0;
+    for (int bin = 0; bin < BINS; bin++) {
+      double low = -0.5 + static_cast<double>(bin) / BINS;
+      while (segment + 2 < phi_.size() && phi_[segment + 1] <= low) segment++;
+      first_.push_back(segment);
+    }
+  }
   explicit Injection(const Fit &fit) : Injection(fit.ptf_phi, fit.ptf_corr) {}
 
   double correction(double phase) const {
@@ -21,16 +30,11 @@ class Injection {
       double p = phase < phi_[0] ? phase : phase - 1.0;
       return corr_[n - 1] + (corr_[0] - corr_[n - 1]) * (p - left) / span;
     }
-    if (phase < phi_[cursor_] || phase >= phi_[cursor_ + 1]) {
-      size_t low = 0, high = n - 1;
-      while (high - low > 1) {
-        size_t mid = (low + high) / 2;
-        (phase < phi_[mid] ? high : low) = mid;
-      }
-      cursor_ = low;
-    }
-    double t = (phase - phi_[cursor_]) / (phi_[cursor_ + 1] - phi_[cursor_]);
-    return corr_[cursor_] + t * (corr_[cursor_ + 1] - corr_[cursor_]);
+    int bin = std::min(BINS - 1, static_cast<int>((phase + 0.5) * BINS));
+    size_t segment = first_[bin];
+    while (phase >= phi_[segment + 1]) segment++;
+    double t = (phase - phi_[segment]) / (phi_[segment + 1] - phi_[segment]);
+    return corr_[segment] + t * (corr_[segment + 1] - corr_[segment]);
   }
 
   // the main's phase after a pulse: at or beyond half a period the edge is the neighbour's
@@ -58,6 +62,7 @@ class Injection {
   }
 
  private:
+  static constexpr int BINS = 1024;
   std::vector<double> phi_, corr_;
-  mutable size_t cursor_ = 0;
+  std::vector<size_t> first_;
 };

@@ -1,5 +1,7 @@
 #include "logic.h"
 
+#include <algorithm>
+
 #include "Vchetrack_ctrl.h"
 #include "Vchetrack_ctrl___024root.h"
 #include "verilated.h"
@@ -62,5 +64,26 @@ bool Logic::win() const { return top_->win; }
 unsigned Logic::count() const { return top_->count; }
 bool Logic::count_done() const { return top_->count_done; }
 
-long Logic::quiet_cycles() const { return 0; }
-void Logic::skip(long) {}
+// Quiet: tracking, no window pending or running, the sequencer's timer spent. Two cycles are kept
+// before the period timer's tick so that the tick itself is evaluated.
+long Logic::quiet_cycles() const {
+  auto *root = top_->rootp;
+  constexpr int TRACKING = 5;
+  if (root->chetrack_ctrl__DOT__u_seq__DOT__phase != TRACKING || root->chetrack_ctrl__DOT__u_seq__DOT__timer != 0)
+    return 0;
+  if (!root->chetrack_ctrl__DOT__u_track__DOT__active || root->chetrack_ctrl__DOT__u_track__DOT__periodic_off ||
+      root->chetrack_ctrl__DOT__u_track__DOT__state != 0 || root->chetrack_ctrl__DOT__u_track__DOT__pending ||
+      root->chetrack_ctrl__DOT__u_window__DOT__state != 0)
+    return 0;
+  long left = static_cast<long>(root->chetrack_ctrl__DOT__u_track__DOT__period) - 1 -
+              static_cast<long>(root->chetrack_ctrl__DOT__u_track__DOT__timer) - 2;
+  return std::max(0L, left);
+}
+
+void Logic::skip(long cycles) {
+  top_->rootp->chetrack_ctrl__DOT__u_track__DOT__timer += static_cast<uint32_t>(cycles);
+  top_->eval();
+}
+
+bool Logic::fit_ok() const { return top_->rootp->chetrack_ctrl__DOT__u_fit__DOT__ok; }
+uint32_t Logic::fit_inverse_gain() const { return top_->rootp->chetrack_ctrl__DOT__u_fit__DOT__ginv; }

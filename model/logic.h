@@ -41,6 +41,10 @@ class Logic {
   long quiet_cycles() const;
   void skip(long cycles);
 
+  // the counts-per-LSB fit of the search: 2^12 / g, g in counts per LSB per 32 cycles of window
+  bool fit_ok() const;
+  uint32_t fit_inverse_gain() const;
+
   uint64_t evaluations() const { return evaluations_; }
 
  private:

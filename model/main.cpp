@@ -307,6 +307,10 @@ int run_cal(const Fit &fit, const Arguments &a) {
     double d;
     if (std::sscanf(a.values.at("manual").c_str(), "%d,%d,%d,%lf", &band, &fm, &fr, &d) != 4) fail("--manual B,FM,FR,D");
     preset(chip, n, band, fm, fr, d);
+    chip.run(4);
+    figure("preset_band_seen", chip.logic.band());
+    figure("preset_fine_m_seen", chip.logic.fine_m());
+    figure("preset_fine_r_seen", chip.logic.fine_r());
   } else {
     start(chip, n);
   }
@@ -343,7 +347,7 @@ int run_cal(const Fit &fit, const Arguments &a) {
       chip.expect(n);
       start(chip, n);
     } else if (then == "disable" || then == "reenable") {
-      stop(chip);
+      stop(chip, n);
       if (then == "disable") {
         chip.run(static_cast<long>(10e-6 * fit.fref));
         figure("disabled_en_main", chip.logic.en_main());
@@ -354,6 +358,8 @@ int run_cal(const Fit &fit, const Arguments &a) {
       fail("--then new:M, disable or reenable");
     }
     begin = chip.cycle();
+    chip.run(16);
+    figure("lock_after_event", chip.logic.lock());
   }
 
   chip.run(static_cast<long>(1000e-6 * fit.fref), true);
@@ -363,6 +369,10 @@ int run_cal(const Fit &fit, const Arguments &a) {
   if (locked) {
     figure("cal_time_us", (chip.cycle() - begin) * chip.period() * 1e6);
     figure("residual_trim_pct", chip.main_offset() * 100);
+  }
+  if (chip.logic.fit_ok() && chip.logic.fit_inverse_gain()) {
+    figure("counts_per_lsb", 2097152.0 / chip.logic.fit_inverse_gain());
+    figure("counts_per_lsb_law", chip.counts_per_lsb_law());
   }
   if (a.values.count("track-ms")) {
     chip.run(static_cast<long>(number(a, "track-ms", 0) * 1e-3 * fit.fref));

@@ -13,7 +13,8 @@ inline void start(Chip &chip, int n) {
   chip.write(CHETRACK_CTRL, (static_cast<uint32_t>(n) << CHETRACK_CTRL_N_SHIFT) | CHETRACK_CTRL_ENABLE);
 }
 
-inline void stop(Chip &chip) { chip.write(CHETRACK_CTRL, 0); }
+// a disable keeps a legal N, since the register refuses any other value
+inline void stop(Chip &chip, int n) { chip.write(CHETRACK_CTRL, static_cast<uint32_t>(n) << CHETRACK_CTRL_N_SHIFT); }
 
 inline Status status(Chip &chip) {
   uint32_t word = chip.read(CHETRACK_STATUS);
@@ -36,14 +37,15 @@ inline double stored_offset(Chip &chip) {
   return raw / 16.0;
 }
 
-// preset codes and offset, then straight into tracking
+// preset codes and offset, then straight into tracking (the TEST word keeps its reset window and settle)
 inline void preset(Chip &chip, int n, int band, int fine_m, int fine_r, double offset) {
-  int bits = __builtin_popcount(CHETRACK_OFFSET_D_MASK);
-  uint32_t d = static_cast<uint32_t>(static_cast<int32_t>(std::lround(offset * 16))) & ((1u << bits) - 1);
-  chip.write(CHETRACK_OFFSET, d << CHETRACK_OFFSET_D_SHIFT);
   chip.write(CHETRACK_MANUAL, CHETRACK_MANUAL_OVERRIDE | (static_cast<uint32_t>(band) << CHETRACK_MANUAL_BAND_SHIFT) |
                                    (static_cast<uint32_t>(fine_m) << CHETRACK_MANUAL_FINE_M_SHIFT) |
                                    (static_cast<uint32_t>(fine_r) << CHETRACK_MANUAL_FINE_R_SHIFT));
-  chip.write(CHETRACK_TEST, CHETRACK_TEST_TRACK_ENTRY);
+  int bits = __builtin_popcount(CHETRACK_OFFSET_D_MASK);
+  uint32_t d = static_cast<uint32_t>(static_cast<int32_t>(std::lround(offset * 16))) & ((1u << bits) - 1);
+  chip.write(CHETRACK_OFFSET, d << CHETRACK_OFFSET_D_SHIFT);
+  chip.write(CHETRACK_TEST, (1248u << CHETRACK_TEST_WIN8_SHIFT) | (200u << CHETRACK_TEST_SETTLE_SHIFT) |
+                                CHETRACK_TEST_TRACK_ENTRY);
   start(chip, n);
 }

@@ -53,6 +53,10 @@ class Ring {
   // f = exp(lnf(x, T)) at the nominal supply, kept until band, word or temperature moves
   double frequency(int band, int word, double temp) {
     if (band == band_ && word == word_ && temp == temp_) return frequency_;
+    return work_out(band, word, temp);
+  }
+
+  double work_out(int band, int word, double temp) {
     double weights[16];
     law_.weights(temp, weights);
     double x = dac_.split(index_, band, word, weights);
@@ -83,9 +87,10 @@ class Ring {
   }
   void advance(double delta) {
     fraction_ += delta;
-    double step = std::floor(fraction_);
-    whole_ += static_cast<int64_t>(step);
-    fraction_ -= step;
+    int64_t step = static_cast<int64_t>(fraction_);
+    if (fraction_ < static_cast<double>(step)) step--;
+    whole_ += step;
+    fraction_ -= static_cast<double>(step);
   }
   double fraction() const { return fraction_; }
   int64_t whole() const { return whole_; }

@@ -77,12 +77,13 @@ class Thermal {
     start_ = die_ = from;
     end_ = to;
     rate_ = kelvin_per_cycle;
-    origin_ = cycle;
+    origin_ = next_ = cycle;
   }
 
   void at(long cycle) {
-    if (rate_ == 0) return;
+    if (rate_ == 0 || cycle < next_) return;
     long steps = (cycle - origin_) / STEP_CYCLES;
+    next_ = origin_ + (steps + 1) * STEP_CYCLES;
     double temp = start_ + rate_ * static_cast<double>(steps * STEP_CYCLES);
     die_ = rate_ > 0 ? std::min(temp, end_) : std::max(temp, end_);
   }
@@ -97,5 +98,5 @@ class Thermal {
  private:
   double selfheat_, difference_;
   double die_, start_, end_ = 0, rate_ = 0;
-  long origin_ = 0;
+  long origin_ = 0, next_ = 0;
 };

@@ -8,7 +8,8 @@ trap 'rm -rf "$work"' EXIT
 python3 model/synthetic_fit.py "$work/synthetic.fit" || exit 1
 
 status=0
-for run in "ramp 20 up --ramp-ms 4" "ramp 31 down --ramp-ms 4"; do
+for run in "ramp 20 up --ramp-ms 4" "ramp 31 down --ramp-ms 4" "cal 20 --at-phase 8 --then disable --track-ms 3" \
+           "cal 21 --at-phase 8 --then new:30 --track-ms 3"; do
   "$model" --fit "$work/synthetic.fit" $run > "$work/skip.log" || { echo "FAIL $run: the model stopped"; exit 1; }
   "$model" --fit "$work/synthetic.fit" --noskip $run > "$work/noskip.log" || { echo "FAIL $run --noskip: the model stopped"; exit 1; }
   skipped=$(sed -n 's/^skipped_pct = //p' "$work/skip.log")
