@@ -174,30 +174,17 @@ def place(bench, fit, n, index, want):
             high = shift
         if low is not None and high is not None:
             if high - low < 1e-3:
-                return None
+                break
             shift = 0.5 * (low + high)
         else:
             shift = (1e6 + shift) * want / got - 1e6
+
+    # an earlier decision flips where the count would pass its target: walk either side of it
+    for step in (10.0, -10.0):
+        for k in range(1, 41):
+            if count(shift + k * step) == want:
+                return shift + k * step
     return None
-
-
-# Least squares of counts c = w (a + g d) over the search's windows (w in 32 cycles, d the word from
-# the centre, each count weighted alike): the slope in counts per LSB over 16,384 cycles, and each
-# count's influence on it.
-def least_squares(windows):
-    lengths = [length / 32 for length in FINE_WINDOWS]
-    words = [window.fine_m - 2048 for window in windows]
-    u = [w * d for w, d in zip(lengths, words)]
-    s0 = sum(w * w for w in lengths)
-    sx = sum(w * x for w, x in zip(lengths, u))
-    sxx = sum(x * x for x in u)
-    sc = sum(w * window.count for w, window in zip(lengths, windows))
-    sxc = sum(x * window.count for x, window in zip(u, windows))
-    den = s0 * sxx - sx * sx
-    if den <= 0:
-        raise BenchError("the search's words do not fix a slope")
-    influence = [(s0 * x - sx * w) / den for w, x in zip(lengths, u)]
-    return 512 * (s0 * sxc - sx * sc) / den, influence
 
 
 # The proportional correction's counts per LSB at N = 20 with every search count at the end of its

@@ -27,7 +27,7 @@ bool Chip::run(long cycles, bool stop_at_lock_or_fault) {
     if (options_.skip && !prescaler_.on() && prescaler_.idle() && cycle_ - last_toggle_ > 8 && cycle_ - last_bus_ > 8) {
       long quiet = std::min(logic.quiet_cycles(), end - cycle_);
       if (quiet > 0) {
-        for (long i = 0; i < quiet; i++) edge(false);
+        quiet_edges(quiet);
         logic.skip(quiet);
         skipped_ += quiet;
         continue;
@@ -146,14 +146,50 @@ void Chip::edge(bool with_logic) {
   // div_clk's toggles in time order around the falling reference edge
   if (with_logic) {
     deliver(t + 0.5 * period_);
-    logic.clock(false);
+    logic.fall();
     deliver(t + period_);
+    logic.settle_fall();
   } else if (prescaler_.due(t + period_)) {
     throw std::logic_error("div_clk moved in a skipped cycle");
   }
 
   if (main_on_ && controls_.injection && locked_ && std::fabs(main_.edge_phase()) > 0.45) watch.slips++;
   cycle_++;
+}
+
+// Quiet edges carry the blocks alone. Where the main's phase comes back to the same double after one
+// or two edges with every input unchanged, the edges up to the die's next step repeat it exactly, so
+// they are counted rather than worked out.
+void Chip::quiet_edges(long count) {
+  long end = cycle_ + count;
+  bool steady = !replica_on_ && !prescaler_.on() && !supply.rippled();
+  double history[3] = {-1, -1, -1};
+  int64_t wholes[3] = {0, 0, 0};
+  int slips[3] = {0, 0, 0};
+  int seen = 0;
+  long block_end = -1;
+  while (cycle_ < end) {
+    if (cycle_ >= block_end) {
+      thermal.at(cycle_);
+      block_end = std::min(end, thermal.steady_until());
+      seen = 0;
+    }
+    edge(false);
+    if (!steady) continue;
+
+    history[2] = history[1], history[1] = history[0], history[0] = main_.fraction();
+    wholes[2] = wholes[1], wholes[1] = wholes[0], wholes[0] = main_.whole();
+    slips[2] = slips[1], slips[1] = slips[0], slips[0] = watch.slips;
+    if (++seen < 3) continue;
+    int period = history[0] == history[1] ? 1 : history[0] == history[2] ? 2 : 0;
+    if (!period) continue;
+    long repeats = (block_end - cycle_) / period;
+    if (repeats <= 0) continue;
+    main_.jump((wholes[0] - wholes[period]) * repeats);
+    watch.slips += (slips[0] - slips[period]) * static_cast<int>(repeats);
+    cycle_ += repeats * period;
+    seen = 0;
+  }
 }
 
 void Chip::deliver(double before) {

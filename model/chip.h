@@ -67,6 +67,7 @@ class Chip {
  private:
   void sample();
   void edge(bool with_logic);
+  void quiet_edges(long count);
   void deliver(double before);
   void observe();
   void window_patterns();

@@ -22,12 +22,28 @@ void Logic::clock(bool level) {
   top_->ref_clk = level;
   top_->eval();
   evaluations_++;
+  falling_ = false;
+}
+
+// No flop of chetrack_ctrl takes the falling reference edge, so the fall is evaluated together with
+// the first div_clk edge after it, or alone if there is none before the next rising edge.
+void Logic::fall() {
+  top_->ref_clk = 0;
+  falling_ = true;
+}
+
+void Logic::settle_fall() {
+  if (!falling_) return;
+  top_->eval();
+  evaluations_++;
+  falling_ = false;
 }
 
 void Logic::div_clk(bool level) {
   top_->div_clk = level;
   top_->eval();
   evaluations_++;
+  falling_ = false;
 }
 
 void Logic::reset(bool active) {

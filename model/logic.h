@@ -13,6 +13,8 @@ class Logic {
   ~Logic();
 
   void clock(bool level);
+  void fall();
+  void settle_fall();
   void div_clk(bool level);
   void reset(bool active);
   void bus(bool select, bool enable, bool write, uint8_t address, uint32_t data);
@@ -51,4 +53,5 @@ class Logic {
   std::unique_ptr<VerilatedContext> context_;
   std::unique_ptr<Vchetrack_ctrl> top_;
   uint64_t evaluations_ = 0;
+  bool falling_ = false;
 };

@@ -92,6 +92,7 @@ class Ring {
     whole_ += step;
     fraction_ -= static_cast<double>(step);
   }
+  void jump(int64_t cycles) { whole_ += cycles; }
   double fraction() const { return fraction_; }
   int64_t whole() const { return whole_; }
 

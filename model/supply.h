@@ -12,6 +12,7 @@ class Supply {
     omega_ = 2 * M_PI * frequency;
   }
 
+  bool rippled() const { return amplitude_ != 0; }
   double at(double t) const { return nominal_ + amplitude_ * std::sin(omega_ * t); }
 
   // integral of vcc above nominal over t0..t1 (V s)

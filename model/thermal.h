@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <vector>
 
 #include "fit.h"
@@ -60,11 +61,11 @@ class TemperatureLaw {
   std::vector<double> projection_;
 };
 
-// The die moves in steps of 100 reference cycles (1 us, 1e-4 K at 0.1 C/ms): a ring's frequency is
-// then worked out once a step rather than at every edge, and the staircase costs under 0.02 ppm.
+// The die moves in steps of 1,000 reference cycles (10 us, 1e-3 K at 0.1 C/ms): a ring's frequency
+// is then worked out once a step rather than at every edge, and the staircase costs under 0.2 ppm.
 class Thermal {
  public:
-  static constexpr long STEP_CYCLES = 100;
+  static constexpr long STEP_CYCLES = 1000;
 
   Thermal(const Fit &fit) : selfheat_(fit.selfheat_k), difference_(fit.thermal_k), die_(fit.temp), start_(fit.temp) {}
 
@@ -87,6 +88,9 @@ class Thermal {
     double temp = start_ + rate_ * static_cast<double>(steps * STEP_CYCLES);
     die_ = rate_ > 0 ? std::min(temp, end_) : std::max(temp, end_);
   }
+
+  // the first cycle at which the die may move again
+  long steady_until() const { return rate_ == 0 ? std::numeric_limits<long>::max() : next_; }
 
   bool ramp_done() const { return rate_ == 0 || die_ == end_; }
   double die() const { return die_; }
