@@ -70,11 +70,11 @@ class Logic:
 def reset_test(work):
     tb = os.path.join(ROOT, "tests", "logic", "tb_reset.sv")
     sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl")) if name.endswith(".sv"))
-    extra = [os.path.join(ROOT, "tests", "logic", "div_model.sv")]
-    extra = [path for path in extra if os.path.exists(path)]
+    folder = os.path.join(ROOT, "tests", "logic")
+    helpers = sorted(os.path.join(folder, name) for name in os.listdir(folder) if name.endswith("_model.sv"))
     image = os.path.join(work, "tb_reset.vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tests", "logic"), "-o", image, tb, *extra,
-                            *sources], capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-I", folder, "-s", "tb_reset", "-o", image, tb, *helpers, *sources],
+                           capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"the reset test does not compile: {build.stdout}{build.stderr}")
     run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
@@ -185,6 +185,25 @@ def place(bench, fit, n, index, want):
             if count(shift + k * step) == want:
                 return shift + k * step
     return None
+
+
+# Least squares of counts c = w (a + g d) over the search's windows (w in 32 cycles, d the word from
+# the centre, each count weighted alike): the slope in counts per LSB over 16,384 cycles, and each
+# count's influence on it.
+def least_squares(windows):
+    lengths = [length / 32 for length in FINE_WINDOWS]
+    words = [window.fine_m - 2048 for window in windows]
+    u = [w * d for w, d in zip(lengths, words)]
+    s0 = sum(w * w for w in lengths)
+    sx = sum(w * x for w, x in zip(lengths, u))
+    sxx = sum(x * x for x in u)
+    sc = sum(w * window.count for w, window in zip(lengths, windows))
+    sxc = sum(x * window.count for x, window in zip(u, windows))
+    den = s0 * sxx - sx * sx
+    if den <= 0:
+        raise BenchError("the search's words do not fix a slope")
+    influence = [(s0 * x - sx * w) / den for w, x in zip(lengths, u)]
+    return 512 * (s0 * sxc - sx * sc) / den, influence
 
 
 # The proportional correction's counts per LSB at N = 20 with every search count at the end of its

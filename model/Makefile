@@ -7,7 +7,7 @@ HEADERS := $(wildcard model/*.h) $(wildcard sw/chetrack_regs.h)
 VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
 CXX := g++
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
-INCLUDES := -I$(OBJ) -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd -Isw -Imodel
+INCLUDES := -I$(OBJ) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd -Isw -Imodel
 
 .PHONY: model model-test
 model: $(BUILD)/chetrack_model
