@@ -178,10 +178,12 @@ def place(bench, fit, n, index, want):
             shift = 0.5 * (low + high)
         else:
             shift = (1e6 + shift) * want / got - 1e6
+    else:
+        return None
 
     # an earlier decision flips where the count would pass its target: walk either side of it
     for step in (10.0, -10.0):
-        for k in range(1, 41):
+        for k in range(1, 21):
             if count(shift + k * step) == want:
                 return shift + k * step
     return None

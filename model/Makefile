@@ -15,6 +15,7 @@ model: $(BUILD)/chetrack_model
 # no timing, no trace, no -march=native (gcc 12 miscompiles with it)
 $(OBJ)/libVchetrack_ctrl.a: $(RTL) model/chetrack_ctrl.vlt model/Makefile
 	rm -rf $(OBJ)
+	mkdir -p $(OBJ)
 	verilator --cc -O3 --no-timing -Wno-fatal --top-module chetrack_ctrl --Mdir $(OBJ) \
 	  model/chetrack_ctrl.vlt $(RTL)
 	$(MAKE) -C $(OBJ) -f Vchetrack_ctrl.mk OPT_FAST=-O2 OPT_SLOW=-O1 CXX=$(CXX) libVchetrack_ctrl.a libverilated.a
