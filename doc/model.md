@@ -1,0 +1,113 @@
+# Loop model
+
+The loop model (build/model/chetrack_model, built by `make model` from model/ and rtl/) runs the
+Verilated chetrack_ctrl with the analog blocks around it. It is event driven: one event is one
+reference edge, at which the injection acts, the logic is clocked, and both rings and the prescaler
+are carried over the following reference period. The div_clk edges that fall in that period are
+handed to the logic in time order, each as its own evaluation. The logic is programmed only through
+its APB port with the register names of sw/chetrack_regs.h. The blocks take their parameters from a
+fit file that the model bench writes from block runs at its corner.
+
+## Blocks
+
+| class (file) | law |
+|---|---|
+| Dac (model/dac.h) | split x of each ring from its band and fine word, interpolated in temperature from the fit's tables |
+| Ring (model/ring.h) | f = exp(lnf(x, T)), lnf monotone cubic in x at each of the fit's temperatures and quadratic in T between them, times 1 + p (vcc - vdd); a phase accumulator in cycles |
+| Injection (model/injection.h) | at each reference edge with inj_en high, the main's edge phase (output periods, positive late) is corrected by the fit's phase transfer function, taken as periodic over one output period |
+| Prescaler (model/prescaler.h) | a toggle every 16 cycles of the ring behind the mux, each late by prescaler_delay_s; held low while en_pre or en_mux is low or the selected ring is off |
+| Thermal (model/thermal.h) | the die held or ramped in steps of 1,000 reference cycles; the rings' junctions at the die plus selfheat_k, the replica a further thermal_k below the main |
+| Pull (model/pull.h) | while both rings run, the replica drawn toward the main (N fref when it is injected) by at most pull_ppm |
+| Supply (model/supply.h) | vcc at the pin, with an optional sine of ripple integrated over each period |
+| Logic (model/logic.cpp) | chetrack_ctrl Verilated with --cc, -O3, no timing and no trace |
+
+The quadratic in temperature is a least-squares fit through the fit's temperatures, which is the
+interpolating quadratic when there are three. The die's steps of 10 us move it by 1e-3 K at
+0.1 C/ms, which is under 0.2 ppm of frequency at the drift limit.
+
+Between tracking windows only the period timer of the logic moves. The model then leaves the logic
+unclocked and advances that timer directly (a public signal of the Verilated model) up to two cycles
+before it fires, which skips about 89% of the reference cycles of a ramp. No cycle is skipped while
+the prescaler is on, within 8 cycles of a div_clk edge, or within 8 cycles of a register access. The
+blocks still move at every skipped edge. Where the main's phase returns to the same double after one
+or two edges with all inputs unchanged, the remaining edges of that die step repeat it exactly and
+are counted rather than worked out. The option --noskip clocks the logic at every edge, and
+tests/model/skip_exact.sh shows the figures and a digest of every change of the logic's outputs
+identical with and without the skip.
+
+## Fit file
+
+One item a line, `#` starts a comment, an unknown key or a missing table is an error.
+
+| key | values |
+|---|---|
+| corner, process, vdd, vddl, temp, seed, fref_hz | the corner of the block runs |
+| temps | three or more ascending temperatures (C) of the tables |
+| xtable RING TI BAND | split x = ilat/(isig + ilat) of ring m or r at temperature index TI and band 0..15, for every fine word 0..4095 |
+| ring RING TI | pairs of split and ln f (f in Hz), splits ascending, three or more |
+| pushing_ppm_mv | d f / f per mV of vcc at the pin |
+| ptf | one point a line: the main's edge phase before a pulse (output periods, ascending over -0.5..0.5) and the phase it gains (positive earlier) |
+| pull_ppm, thermal_k, selfheat_k | the stated pull, main minus replica temperature in tracking, and the rings' junction rise |
+| prescaler_delay_s | the prescaler's delay |
+
+## Runs
+
+`chetrack_model --fit FILE [options] RUN` prints `name = value` lines and exits non-zero on any
+error. `--help` lists every option.
+
+| run | what it does | figures |
+|---|---|---|
+| calall | cold start and calibration for each N from 20 to 32 at the fit's temperature | cal_time_us (worst), residual_trim_pct (largest free-running offset of the main at lock), band_edge_n and band_edge_lsb (the N whose main word lies nearest a word end), cal_failures |
+| ramp N up, ramp N down | calibrated at -40 C then ramped to 125 C at 0.1 C/ms, or from 125 C down, with 2 ms after the ramp | residual_pct (largest free-running offset of the main after first lock), lock_losses, slips, headroom_lsb (least distance of either fine word from its ends after first lock), stored_offset_lsb, case1_ppm (D times the change of the fine gain from -40 to 125 C) |
+| ripple N | calibrated with 20 mV of 1 MHz ripple on vcc, then 20 us, then 20 us watched | ripple_pp_ps (peak-to-peak edge phase at the reference edges) |
+| step N | the main alone from a free-running offset and an edge phase, injections, a fine-code step, more injections | edge_phase_K after K injections (output periods), period_ps |
+| cal N | one cold start with the logic bench's events (a refused N, a new N or a disable in a given sequencer phase, preset codes, count patterns, a dead prescaler) | locked, fault, cal_time_us, residual_trim_pct, counts_per_lsb against counts_per_lsb_law, the words, STATUS fields |
+
+Every run prints cycles_per_cpu_s.
+
+## Logic bench
+
+benches/logic.py closes the logic's loops around the model with a stated synthetic ring and DAC,
+written at run time by model/synthetic_fit.py: 16 bands 6.6% apart, a fine range of about 28% a band,
+an LSB of 0.0073 to 0.0079%, and ring and DAC drifts that leave -103 to -15 ppm/K at a fixed code.
+A second file with the whole law at half its frequency cannot reach 3.2 GHz. Each case prints its
+name with PASS or FAIL, and the bench prints failures, cal_fail_flagged, reset_unknown_bits (from
+tests/logic/tb_reset.sv in Icarus) and cpu_s. It exits non-zero when the model or the reset test
+cannot run.
+
+| cases | pass when |
+|---|---|
+| lock at each N from 20 to 32 | locked within 600 us, free-running offset at lock within 0.0232% (the residual budget's trim rows) |
+| N = 19 and 33 written | FAULT, the main not powered, no lock |
+| N = 32 on the low law | no lock and FAULT (cal_fail_flagged) |
+| dead prescaler | FAULT, no lock, neither fine word nor the band at an end |
+| new N, disable, disable and enable again, in each sequencer phase STATUS shows | lock falls at once, then lock at the N in force within the limits above |
+| N = 21 and 31 through 6 ms of tracking | still locked, no loss of lock, no FAULT |
+| each of the 12 search decisions at N = 20 and 32 with its count one above and one below its target (the law moved to place it) | lock within the limits above |
+| counts per LSB at N = 20 with the search counts at the floor or ceiling of their true value in four patterns | within 5% of the law's |
+| manual preset, the replica's word at 4095 reading slow, the main's word past 4095 before clipping | codes loaded, FAULT, loss of lock |
+
+## Results
+
+All figures below are model figures on the synthetic fit (model/synthetic_fit.py, no block run
+behind it), from the commands named. They check the model and the logic, not the circuits.
+
+| run | figures |
+|---|---|
+| calall | cal_time_us 560.96 at every N, residual_trim_pct 0.0064, band_edge_n 30 (1023 LSB from an end) |
+| ramp 20, 30 and 32, up and down | residual_pct 0.0089 to 0.0152, lock_losses 0, slips 0, headroom_lsb 928 to 1769, stored offset 11.9 to 13.4 LSB, case1_ppm 24.6 to 27.6 |
+| ripple 32 | ripple_pp_ps 0.29 (pushing -1 ppm/mV) |
+| ramp 20 up, whole | 1.66e8 reference cycles in 15.4 CPU s (1.08e7 cycles a CPU second, 89.1% skipped); 1.2e7 to 1.6e7 for the other ramps |
+| the same ramp with --noskip | 2.3e6 cycles a CPU second |
+
+At the transistor loop's 3.3 to 3.9 CPU s a simulated ns, a reference cycle costs about 36 CPU s, so
+the model runs a ramp about 4e8 times faster than the transistors would, and 1.6e7 times faster with
+every edge evaluated.
+
+`signoff sim` of the logic bench at tt gives 98 cases with 2 misses, cal_fail_flagged 1,
+reset_unknown_bits 0 and 52 CPU s. The two misses are the counts per LSB under the patterns that tilt
+the fit most: +5.5% and -14.7% against the law at N = 20. The fit in the logic gives the same slope
+as a floating-point least squares of the same counts, so the miss is the fit's own sensitivity to
+one-count errors with these windows and words (about 20% at worst by the same least squares), not
+its arithmetic. With the planted logic fault (tests/faults/logic_search_step.patch) the bench fails
+81 of 87 cases.
