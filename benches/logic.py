@@ -12,12 +12,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "chetrack_model")
 SYNTHETIC = os.path.join(ROOT, "model", "synthetic_fit.py")
 
-# the residual budget's rows that a trim at one temperature leaves: two final counts, the replica's
-# correction and D's rounding (192 ppm), and the main's proportional correction (40 ppm)
+# residual budget rows of a trim at one temperature: trim (192 ppm) and the main's correction (40 ppm)
 TRIM_BUDGET_PCT = 0.0232
 CAL_LIMIT_US = 600
 
-# fine search windows and the band search's (architecture, calibration)
 BAND_WINDOWS = [256] * 4
 FINE_WINDOWS = [128, 192, 320, 544, 896, 1472, 2464, 4000]
 
@@ -139,9 +137,7 @@ def cases(bench, fit, low_fit):
     word_ends(bench, fit)
 
 
-# Each search decision of the main at N = 20 and 32, made with its count one above and one below its
-# target: the law is moved until that window reads so (a proportional step, then halving the
-# interval), and calibration must still lock.
+# each search decision with its count one off its target, placed by moving the law
 def decisions(bench, fit):
     windows = BAND_WINDOWS + FINE_WINDOWS
     for n in (20, 32):
@@ -181,7 +177,7 @@ def place(bench, fit, n, index, want):
     else:
         return None
 
-    # an earlier decision flips where the count would pass its target: walk either side of it
+    # an earlier decision flips at the target: walk past it
     for step in (10.0, -10.0):
         for k in range(1, 21):
             if count(shift + k * step) == want:
@@ -189,9 +185,7 @@ def place(bench, fit, n, index, want):
     return None
 
 
-# Least squares of counts c = w (a + g d) over the search's windows (w in 32 cycles, d the word from
-# the centre, each count weighted alike): the slope in counts per LSB over 16,384 cycles, and each
-# count's influence on it.
+# c = w (a + g d), w in 32 cycles, d from the centre
 def least_squares(windows):
     lengths = [length / 32 for length in FINE_WINDOWS]
     words = [window.fine_m - 2048 for window in windows]
@@ -208,10 +202,8 @@ def least_squares(windows):
     return 512 * (s0 * sxc - sx * sc) / den, influence
 
 
-# The proportional correction's counts per LSB at N = 20 with every search count at the end of its
-# one-count quantisation (floor or ceiling of the ring's true count), in the pattern that tilts the
-# slope most, both ways, and with all counts high and all low. Each count is moved by the model's
-# count pattern, redone until the words it meets are those it was made for.
+# Each search count is put at the floor or ceiling of the ring's true count, in the patterns that
+# tilt the slope most; the pattern is redone until the words it meets are those it was made for.
 def gain_patterns(bench, fit):
     first = len(BAND_WINDOWS)
     _, seen = bench.model(fit, "cal", 20, "--trace")
@@ -245,9 +237,7 @@ def gain_patterns(bench, fit):
                    f"the same counts in floating point give {exact:.4f}")
 
 
-# Both words at their ends in tracking, from preset codes in the band a normal calibration at N = 32
-# chose: the replica's word at 4095 with the law moved so that it reads slow there (FAULT on its
-# second time), and the main's word past 4095 before clipping (loss of lock).
+# words at their ends, preset in the band of a calibration at N = 32
 def word_ends(bench, fit):
     figures, _ = bench.model(fit, "cal", 32)
     if figures.get("locked") != 1 or "counts_per_lsb_law" not in figures:

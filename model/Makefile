@@ -26,7 +26,7 @@ $(BUILD)/%.o: model/%.cpp $(HEADERS) $(OBJ)/libVchetrack_ctrl.a
 $(BUILD)/chetrack_model: $(patsubst model/%.cpp,$(BUILD)/%.o,$(SOURCES)) $(OBJ)/libVchetrack_ctrl.a
 	$(CXX) $(CXXFLAGS) -o $@ $(filter %.o,$^) $(OBJ)/libVchetrack_ctrl.a $(OBJ)/libverilated.a -pthread -latomic
 
-# the model's arithmetic, then the skip against a run without it
+# model tests
 $(BUILD)/test_model: tests/model/test_model.cpp model/fit.cpp $(HEADERS)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/model/test_model.cpp model/fit.cpp
 

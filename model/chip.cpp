@@ -38,7 +38,7 @@ bool Chip::run(long cycles, bool stop_at_lock_or_fault) {
   return false;
 }
 
-// a register write takes effect over the next few edges, so no cycle after it is skipped at once
+// a write takes effect over the next edges, so none of them is skipped
 void Chip::write(uint8_t address, uint32_t data) {
   last_bus_ = cycle_ + 2;
   logic.bus(true, false, true, address, data);
@@ -91,7 +91,7 @@ void Chip::edge(bool with_logic) {
   double t = time();
   thermal.at(cycle_);
 
-  // the pulse at this reference edge, with the controls that stood before it
+  // injection
   if (main_on_ && controls_.injection) {
     double phase = main_.edge_phase();
     main_.advance(injection_.correction(phase));
@@ -117,7 +117,7 @@ void Chip::edge(bool with_logic) {
     replica_.start();
   }
 
-  // both rings over one reference period
+  // rings
   double excess = supply.excess(t, t + period_);
   double main_cycles = 0, replica_cycles = 0, f_main = 0;
   if (main_on_) {
@@ -143,7 +143,7 @@ void Chip::edge(bool with_logic) {
   main_.advance(main_cycles);
   replica_.advance(replica_cycles);
 
-  // div_clk's toggles in time order around the falling reference edge
+  // div_clk edges in time order
   if (with_logic) {
     deliver(t + 0.5 * period_);
     logic.fall();
@@ -157,9 +157,8 @@ void Chip::edge(bool with_logic) {
   cycle_++;
 }
 
-// Quiet edges carry the blocks alone. Where the main's phase comes back to the same double after one
-// or two edges with every input unchanged, the edges up to the die's next step repeat it exactly, so
-// they are counted rather than worked out.
+// where the main's phase repeats bit for bit after one or two edges with every input unchanged, the
+// edges up to the die's next step repeat it exactly, so they are counted rather than worked out
 void Chip::quiet_edges(long count) {
   long end = cycle_ + count;
   bool steady = !replica_on_ && !prescaler_.on() && !supply.rippled();
@@ -200,7 +199,6 @@ void Chip::deliver(double before) {
   }
 }
 
-// one count more or less in a window, as the pattern asks, for the logic bench
 void Chip::window_patterns() {
   bool open = logic.win();
   if (open && !window_) {
@@ -248,7 +246,7 @@ void Chip::observe() {
   done_ = done;
 }
 
-// the law's counts per LSB over 16,384 cycles at the band and word where the search's fit was made
+// counts per LSB over 16,384 cycles where the search's fit was made
 double Chip::counts_per_lsb_law() {
   Ring probe(fit_, dac_, law_, MAIN);
   probe.shift_law(options_.law_ppm);

@@ -22,7 +22,7 @@ struct Options {
   bool phases = false;
 };
 
-// what is watched at every reference edge, skipped or not
+// watched at every edge, skipped or not
 struct Watch {
   bool locked_once = false;
   long first_lock = -1;
@@ -35,21 +35,17 @@ struct Watch {
   uint64_t digest = 1469598103934665603ull;
 };
 
-// the analog blocks around the Verilated logic, one event a reference edge
 class Chip {
  public:
   Chip(const Fit &fit, const Options &options);
 
   void power_on_reset();
-  // runs the cycles, or stops early at lock or fault when asked; true when stopped early
   bool run(long cycles, bool stop_at_lock_or_fault = false);
   void write(uint8_t address, uint32_t data);
   uint32_t read(uint8_t address);
 
-  // the frequency multiple the logic was given, for the watch's offsets
   void expect(int n) { n_ = n; }
 
-  // the main's free-running offset from N fref at its present code, die and supply
   double main_offset();
   double gain_ppm_per_lsb(double temp);
   double counts_per_lsb_law();
@@ -73,7 +69,7 @@ class Chip {
   void window_patterns();
   void mix(uint64_t value);
 
-  // the logic's outputs as the blocks take them, read once an evaluated edge
+  // outputs as the blocks take them
   struct Controls {
     int band = 8, word_m = 2048, word_r = 2048;
     bool main = false, replica = false, injection = false, replica_selected = false, prescaler = false;

@@ -7,7 +7,7 @@ class Dac {
  public:
   explicit Dac(const Fit &fit) : fit_(fit) {}
 
-  // nine binary lines, then seven thermometer lines of 512 each
+  // nine binary lines, seven thermometer lines
   static int word(unsigned lines) { return static_cast<int>((lines & 0x1ffu) + 512u * ones((lines >> 9) & 0x7fu)); }
 
   double split(int ring, int band, int word, const double *weights) const {

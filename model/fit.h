@@ -24,7 +24,6 @@ struct Fit {
   long seed = 0;
   std::vector<double> temps;
 
-  // split x by ring, temperature index, band and word
   std::array<std::vector<std::vector<float>>, 2> xtable;
   std::array<std::vector<RingTable>, 2> ring;
 

@@ -7,12 +7,11 @@
 
 #include "fit.h"
 
-// phase transfer function: the main's edge phase before a pulse (output periods, positive = late)
-// against the phase the pulse gives back (positive = earlier), periodic over one output period
+// phase in output periods, positive late; correction positive earlier
 class Injection {
  public:
   Injection(std::vector<double> phi, std::vector<double> corr) : phi_(std::move(phi)), corr_(std::move(corr)) {
-    // first segment of each of 1024 bins over -0.5..0.5, so that a segment is found in a step or two
+    // first segment of each bin
     size_t segment = 0;
     for (int bin = 0; bin < BINS; bin++) {
       double low = -0.5 + static_cast<double>(bin) / BINS;
@@ -37,17 +36,16 @@ class Injection {
     return corr_[segment] + t * (corr_[segment + 1] - corr_[segment]);
   }
 
-  // the main's phase after a pulse: at or beyond half a period the edge is the neighbour's
   static double wrap(double phase) { return phase - std::floor(phase + 0.5); }
 
-  // lock range in free-running offset (fraction of N fref): corr = -N alpha must be reachable
+  // lock range as free-running offset
   std::pair<double, double> lock_range(int n) const {
     double low = corr_[0], high = corr_[0];
     for (double c : corr_) low = std::min(low, c), high = std::max(high, c);
     return {-high / n, -low / n};
   }
 
-  // the locked point: where the correction meets -N alpha on a rising part of the curve
+  // locked point on a rising part
   bool locked_point(double alpha, int n, double &phase) const {
     double want = -n * alpha;
     size_t count = phi_.size();

@@ -25,8 +25,8 @@ void Logic::clock(bool level) {
   falling_ = false;
 }
 
-// No flop of chetrack_ctrl takes the falling reference edge, so the fall is evaluated together with
-// the first div_clk edge after it, or alone if there is none before the next rising edge.
+// no flop takes the falling reference edge, so the fall is evaluated with the next div_clk edge, or
+// alone if none comes before the rising edge
 void Logic::fall() {
   top_->ref_clk = 0;
   falling_ = true;
@@ -80,8 +80,8 @@ bool Logic::win() const { return top_->win; }
 unsigned Logic::count() const { return top_->count; }
 bool Logic::count_done() const { return top_->count_done; }
 
-// Quiet: tracking, no window pending or running, the sequencer's timer spent. Two cycles are kept
-// before the period timer's tick so that the tick itself is evaluated.
+// quiet: tracking, no window pending or running, the sequencer's timer spent; the tick itself and
+// the cycle before it are evaluated
 long Logic::quiet_cycles() const {
   auto *root = top_->rootp;
   constexpr int TRACKING = 5;

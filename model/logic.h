@@ -6,7 +6,6 @@
 class VerilatedContext;
 class Vchetrack_ctrl;
 
-// the Verilated chetrack_ctrl: clock edges, div_clk toggles, the APB port and its outputs
 class Logic {
  public:
   Logic();
@@ -39,11 +38,11 @@ class Logic {
   unsigned count() const;
   bool count_done() const;
 
-  // between windows only the period timer moves: cycles that may be skipped, and the skip itself
+  // quiet cycles and their skip
   long quiet_cycles() const;
   void skip(long cycles);
 
-  // the counts-per-LSB fit of the search: 2^12 / g, g in counts per LSB per 32 cycles of window
+  // search fit, 2^12 / g with g in counts per LSB per 32 cycles
   bool fit_ok() const;
   uint32_t fit_inverse_gain() const;
 

@@ -118,7 +118,7 @@ Arguments parse(int argc, char **argv) {
 
 void figure(const char *name, double value) { std::printf("%s = %.6g\n", name, value); }
 
-// cold start to lock; the time from the CTRL write to lock, or -1
+// cold start to lock, -1 if none
 double calibrate(Chip &chip, int n, double limit_us) {
   chip.expect(n);
   chip.power_on_reset();
@@ -198,7 +198,7 @@ int run_ramp(const Fit &fit, const Arguments &a) {
   double case1 = std::fabs(stored) *
                  std::fabs(chip.gain_ppm_per_lsb(125 + fit.selfheat_k) - chip.gain_ppm_per_lsb(-40 + fit.selfheat_k));
 
-  // 0.1 C/ms is 1e-6 K a reference cycle at 100 MHz
+  // 0.1 C/ms
   double rate = (up ? 1.0 : -1.0) * 0.1e3 / fit.fref;
   chip.thermal.ramp(from, to, rate, chip.cycle());
   while (!chip.thermal.ramp_done()) chip.run(1000000);
@@ -245,7 +245,7 @@ int run_step(const Fit &fit, const Arguments &a) {
   Injection injection(fit);
   double temp = fit.temp + fit.selfheat_k, target = n * fit.fref;
 
-  // the code: given, or the nearest to N fref in the band that centres the word
+  // code nearest N fref
   int band = static_cast<int>(number(a, "band", -1)), word = static_cast<int>(number(a, "word", -1));
   if ((band < 0) != (word < 0)) fail("--band and --word go together");
   if (band < 0) {
@@ -288,7 +288,7 @@ int run_cal(const Fit &fit, const Arguments &a) {
   chip.expect(n);
   chip.power_on_reset();
 
-  // a multiple the register must refuse
+  // refused multiple
   if (a.values.count("write-n")) {
     int k = static_cast<int>(number(a, "write-n", 0));
     start(chip, k);
@@ -316,7 +316,7 @@ int run_cal(const Fit &fit, const Arguments &a) {
   }
   long begin = chip.cycle();
 
-  // the sequencer's phases in the order STATUS shows them
+  // sequencer phases
   if (a.options.phases) {
     std::string seen;
     int last = -1;
@@ -330,7 +330,7 @@ int run_cal(const Fit &fit, const Arguments &a) {
     return 0;
   }
 
-  // an event at the first cycle STATUS shows the phase asked for
+  // event in a phase
   if (a.values.count("at-phase")) {
     int phase = static_cast<int>(number(a, "at-phase", 0));
     std::string then = a.values.count("then") ? a.values.at("then") : "";

@@ -4,8 +4,6 @@
 #include <cmath>
 #include <deque>
 
-// divide by 32 with both output edges used: a toggle every 16 cycles of the selected ring, each
-// edge late by the stated delay, the output held low while off
 class Prescaler {
  public:
   explicit Prescaler(double delay) : delay_(delay) {}
@@ -23,7 +21,7 @@ class Prescaler {
     state_high_ = false;
   }
 
-  // delta input cycles spread evenly over t0..t0 + span
+  // toggle every 16 input cycles
   void advance(double delta, double t0, double span) {
     if (!on_ || delta <= 0) return;
     double next = 16.0 * (std::floor(count_ / 16.0) + 1.0);
@@ -35,11 +33,11 @@ class Prescaler {
     count_ = std::fmod(count_ + delta, 32.0);
   }
 
-  // one count more or less in a window, for the logic bench's count patterns
+  // count patterns
   void extra(double t) { toggle(t); }
   void drop() { drop_++; }
 
-  // toggles due before t, delivered in time order
+  // pending toggles
   bool due(double t) const { return !pending_.empty() && pending_.front() < t; }
   void deliver() {
     pending_.pop_front();

@@ -2,7 +2,6 @@
 
 #include <algorithm>
 
-// the replica drawn toward the main's frequency while both run, by at most the stated pull
 class Pull {
  public:
   explicit Pull(double ppm) : limit_(ppm * 1e-6) {}

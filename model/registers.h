@@ -32,7 +32,7 @@ inline Status status(Chip &chip) {
   return s;
 }
 
-// D in LSB: signed, four fraction bits
+// D in LSB
 inline double stored_offset(Chip &chip) {
   uint32_t word = chip.read(CHETRACK_OFFSET);
   int bits = __builtin_popcount(CHETRACK_OFFSET_OFFSET_MASK);
@@ -41,7 +41,7 @@ inline double stored_offset(Chip &chip) {
   return raw / 16.0;
 }
 
-// preset codes and offset, then straight into tracking (TEST keeps its reset window and settle)
+// preset codes straight into tracking
 inline void preset(Chip &chip, int n, int band, int fine_m, int fine_r, double offset) {
   chip.write(CHETRACK_MANUAL, CHETRACK_MANUAL_OVERRIDE_MASK | (static_cast<uint32_t>(band) << CHETRACK_MANUAL_BAND_SHIFT) |
                                    (static_cast<uint32_t>(fine_m) << CHETRACK_MANUAL_FINE_M_SHIFT) |

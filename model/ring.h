@@ -8,7 +8,7 @@
 #include "fit.h"
 #include "thermal.h"
 
-// monotone cubic (Fritsch and Carlson), straight beyond the ends
+// monotone cubic, straight beyond the ends
 class MonotoneCurve {
  public:
   MonotoneCurve(const std::vector<double> &x, const std::vector<double> &y) : x_(x), y_(y), slope_(x.size()) {
@@ -50,7 +50,7 @@ class Ring {
     for (auto &table : fit.ring[index]) lnf_.emplace_back(table.x, table.lnf);
   }
 
-  // f = exp(lnf(x, T)) at the nominal supply, kept until band, word or temperature moves
+  // f = exp(lnf(x, T)), kept until its inputs move
   double frequency(int band, int word, double temp) {
     if (band == band_ && word == word_ && temp == temp_) return frequency_;
     return work_out(band, word, temp);
@@ -69,12 +69,12 @@ class Ring {
     return frequency_;
   }
 
-  // pushing: cycles over an interval of length span whose supply integral above nominal is excess (V s)
+  // pushing
   double cycles(double f, double span, double excess) const { return f * (span + pushing_ * excess); }
   double pushing_per_volt() const { return pushing_; }
   double nominal_vcc() const { return vnominal_; }
 
-  // a stated shift of the whole law (test hook of the logic bench)
+  // law moved for the logic bench
   void shift_law(double ppm) {
     shift_ = std::log1p(ppm * 1e-6);
     band_ = -1;
@@ -96,7 +96,7 @@ class Ring {
   double fraction() const { return fraction_; }
   int64_t whole() const { return whole_; }
 
-  // edge phase at a reference edge in output periods, positive = late
+  // edge phase, positive late
   double edge_phase() const { return fraction_ >= 0.5 ? 1.0 - fraction_ : -fraction_; }
 
  private:

@@ -2,7 +2,6 @@
 
 #include <cmath>
 
-// vcc at the pin: nominal plus a sine of ripple
 class Supply {
  public:
   explicit Supply(double nominal) : nominal_(nominal) {}
@@ -15,7 +14,7 @@ class Supply {
   bool rippled() const { return amplitude_ != 0; }
   double at(double t) const { return nominal_ + amplitude_ * std::sin(omega_ * t); }
 
-  // integral of vcc above nominal over t0..t1 (V s)
+  // integral above nominal (V s)
   double excess(double t0, double t1) const {
     if (amplitude_ == 0) return 0;
     return amplitude_ * (std::cos(omega_ * t0) - std::cos(omega_ * t1)) / omega_;

@@ -2,8 +2,7 @@ import argparse
 import math
 import sys
 
-# a stated law near the transistor figures, not a fit of any run: bands about 6% apart, LSB about
-# 0.007%, d ln f / dx about -4.5
+# a stated law near the transistor figures, not a fit of any run
 TEMPS = (-40.0, 42.5, 125.0)
 X_HIGH = 0.40
 BAND_STEP = 0.0129
@@ -18,7 +17,7 @@ def ring_lnf(x, temp, skew):
 
 
 def split(band, word, temp):
-    # the split's own drift cancels about two thirds of the ring's; the fine step grows 1.2%/100 K
+    # the split's drift cancels most of the ring's
     shift = -45e-6 * (temp - 27.0)
     step = FINE_STEP * (1.0 + 1.2e-4 * (temp - 27.0))
     return X_HIGH + shift - band * BAND_STEP - word * step
@@ -52,7 +51,7 @@ def main():
             pairs = " ".join(f"{x:.4f} {ring_lnf(x, temp, skew) + math.log(args.scale):.9f}" for x in points)
             lines.append(f"ring {ring} {index} {pairs}")
 
-    # injection: a sine of 0.22 output periods, slope 1.38 at the locked point
+    # injection
     lines.append("pushing_ppm_mv -1.0")
     for k in range(33):
         phi = -0.5 + k / 32.0

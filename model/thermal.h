@@ -7,7 +7,7 @@
 
 #include "fit.h"
 
-// quadratic through the fit's temperatures (least squares where there are more than three)
+// least-squares quadratic in temperature
 class TemperatureLaw {
  public:
   explicit TemperatureLaw(const std::vector<double> &temps) : count_(temps.size()) {
@@ -61,8 +61,8 @@ class TemperatureLaw {
   std::vector<double> projection_;
 };
 
-// The die moves in steps of 1,000 reference cycles (10 us, 1e-3 K at 0.1 C/ms): a ring's frequency
-// is then worked out once a step rather than at every edge, and the staircase costs under 0.2 ppm.
+// the die moves in steps of 1,000 cycles, so that a ring's frequency is worked out once a step; at
+// 0.1 C/ms a step is 1e-3 K, under 0.2 ppm
 class Thermal {
  public:
   static constexpr long STEP_CYCLES = 1000;
@@ -89,7 +89,6 @@ class Thermal {
     die_ = rate_ > 0 ? std::min(temp, end_) : std::max(temp, end_);
   }
 
-  // the first cycle at which the die may move again
   long steady_until() const { return rate_ == 0 ? std::numeric_limits<long>::max() : next_; }
 
   bool ramp_done() const { return rate_ == 0 || die_ == end_; }

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# the skip of quiet cycles against a run that evaluates the logic at every edge: every figure and
-# the digest of the logic's outputs must agree
 set -u
 model=${1:?usage: skip_exact.sh MODEL}
 work=$(mktemp -d)
