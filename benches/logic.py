@@ -89,7 +89,7 @@ def cases(bench, fit, low_fit):
 
     # multiples the register refuses
     for k in (19, 33):
-        figures, _ = bench.model(fit, "cal", 20, "--write-n", k)
+        figures, _ = bench.model(fit, "cal", 20, "--n-write", k)
         bench.case(f"N = {k} refused", figures["fault"] == 1 and figures["en_main"] == 0 and figures["lock"] == 0,
                    f"fault {figures['fault']:g}, en_main {figures['en_main']:g}")
 

@@ -37,7 +37,7 @@ options of cal
   --at-phase P --then new:M|disable|reenable
                          when STATUS first shows sequencer phase P: write N = M, disable, or disable
                          and enable again; the run then goes on to lock
-  --write-n K            write N = K first (a value outside 20..32 is refused) and run 100 us
+  --n-write K            write N = K first (a value outside 20..32 is refused) and run 100 us
   --manual B,FM,FR,D     preset band, both fine words and the offset D (LSB), straight into tracking
   --phases               print the sequencer's phases in the order STATUS shows them (phases_seen)
 
@@ -85,7 +85,7 @@ int multiple(const Arguments &a, size_t index) {
 Arguments parse(int argc, char **argv) {
   Arguments a;
   const std::vector<std::string> with_value = {"fit", "law-ppm", "count-pattern", "track-ms", "at-phase", "then",
-                                               "write-n", "manual", "phase", "offset-pct", "band", "word",
+                                               "n-write", "manual", "phase", "offset-pct", "band", "word",
                                                "before", "code-step", "after", "ramp-ms"};
   for (int i = 1; i < argc; i++) {
     std::string word = argv[i];
@@ -118,15 +118,14 @@ Arguments parse(int argc, char **argv) {
 
 void figure(const char *name, double value) { std::printf("%s = %.6g\n", name, value); }
 
-// cold start to lock, -1 if none
+// from the first edge of reset to lock, -1 if none
 double calibrate(Chip &chip, int n, double limit_us) {
   chip.expect(n);
   chip.power_on_reset();
   start(chip, n);
-  long begin = chip.cycle();
   chip.run(static_cast<long>(limit_us * 1e-6 / chip.period()), true);
   if (!chip.logic.lock() || chip.logic.fault()) return -1;
-  return (chip.cycle() - begin) * chip.period() * 1e6;
+  return chip.time() * 1e6;
 }
 
 struct Clock {
@@ -289,8 +288,8 @@ int run_cal(const Fit &fit, const Arguments &a) {
   chip.power_on_reset();
 
   // refused multiple
-  if (a.values.count("write-n")) {
-    int k = static_cast<int>(number(a, "write-n", 0));
+  if (a.values.count("n-write")) {
+    int k = static_cast<int>(number(a, "n-write", 0));
     start(chip, k);
     chip.run(static_cast<long>(100e-6 * fit.fref));
     Status s = status(chip);
@@ -314,7 +313,7 @@ int run_cal(const Fit &fit, const Arguments &a) {
   } else {
     start(chip, n);
   }
-  long begin = chip.cycle();
+  long begin = 0;
 
   // sequencer phases
   if (a.options.phases) {
@@ -335,7 +334,7 @@ int run_cal(const Fit &fit, const Arguments &a) {
     int phase = static_cast<int>(number(a, "at-phase", 0));
     std::string then = a.values.count("then") ? a.values.at("then") : "";
     bool met = false;
-    while (chip.cycle() - begin < static_cast<long>(1e-3 * fit.fref)) {
+    while (chip.cycle() < static_cast<long>(1e-3 * fit.fref)) {
       if (status(chip).phase == phase) {
         met = true;
         break;
