@@ -123,6 +123,13 @@ def cases(bench, fit, low_fit):
                        f"locked {figures.get('locked'):g} at N = {n}, {figures.get('cal_time_us', float('nan')):.1f} us, "
                        f"residual {figures.get('residual_trim_pct', float('nan')):.4f} %")
 
+    # a new N after a calibration that failed, FAULT cleared
+    figures, _ = bench.model(low_fit, "cal", 32, "--at-phase", 9, "--then", "clear-new:20")
+    ok = (figures.get("locked") == 1 and figures.get("cal_time_us", 1e9) <= CAL_LIMIT_US
+          and abs(figures.get("residual_trim_pct", 1)) <= TRIM_BUDGET_PCT)
+    bench.case("new N after a failed calibration", ok,
+               f"locked {figures.get('locked'):g} at N = 20, fault {figures.get('fault'):g}")
+
     # odd multiples stay locked through tracking
     for n in (21, 31):
         figures, _ = bench.model(fit, "cal", n, "--track-ms", 6)

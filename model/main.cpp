@@ -34,9 +34,10 @@ options of ramp
 
 options of cal
   --track-ms T           run T ms more after lock (tracking)
-  --at-phase P --then new:M|disable|reenable
-                         when STATUS first shows sequencer phase P: write N = M, disable, or disable
-                         and enable again; the run then goes on to lock
+  --at-phase P --then new:M|clear-new:M|disable|reenable
+                         when STATUS first shows sequencer phase P: write N = M (after clearing
+                         STATUS's sticky bits with clear-new), disable, or disable and enable again;
+                         the run then goes on to lock
   --n-write K            write N = K first (a value outside 20..32 is refused) and run 100 us
   --manual B,FM,FR,D     preset band, both fine words and the offset D (LSB), straight into tracking
   --phases               print the sequencer's phases in the order STATUS shows them (phases_seen)
@@ -244,18 +245,21 @@ int run_step(const Fit &fit, const Arguments &a) {
   Injection injection(fit);
   double temp = fit.temp + fit.selfheat_k, target = n * fit.fref;
 
-  // code nearest N fref
+  // code nearest N fref, in the band that puts the word nearest the centre
   int band = static_cast<int>(number(a, "band", -1)), word = static_cast<int>(number(a, "word", -1));
   if ((band < 0) != (word < 0)) fail("--band and --word go together");
   if (band < 0) {
     double best = 1e9;
-    for (int b = 0; b < BANDS; b++)
-      for (int w = 0; w < WORDS; w += 1) {
-        double error = std::fabs(std::log(main.frequency(b, w, temp) / target));
-        double score = error + 1e-9 * std::abs(w - WORDS / 2);
-        if (error < 2e-4 && std::abs(w - WORDS / 2) < std::abs(word - WORDS / 2)) best = score, band = b, word = w;
-        else if (band < 0 && score < best) best = score, band = b, word = w;
+    for (int b = 0; b < BANDS; b++) {
+      int nearest = 0;
+      double error = 1e9;
+      for (int w = 0; w < WORDS; w++) {
+        double e = std::fabs(std::log(main.frequency(b, w, temp) / target));
+        if (e < error) error = e, nearest = w;
       }
+      double score = (error > 1e-4 ? error : 0) + 1e-9 * std::abs(nearest - WORDS / 2);
+      if (score < best) best = score, band = b, word = nearest;
+    }
   }
   if (band >= BANDS || word >= WORDS || word + code_step < 0 || word + code_step >= WORDS) fail("code out of range");
   double step_ratio = main.frequency(band, word + code_step, temp) / main.frequency(band, word, temp);
@@ -341,8 +345,9 @@ int run_cal(const Fit &fit, const Arguments &a) {
       }
     }
     if (!met) fail("phase " + std::to_string(phase) + " not met within 1 ms");
-    if (then.rfind("new:", 0) == 0) {
-      n = std::atoi(then.c_str() + 4);
+    if (then.rfind("new:", 0) == 0 || then.rfind("clear-new:", 0) == 0) {
+      if (then[0] == 'c') clear(chip);
+      n = std::atoi(then.c_str() + then.find(':') + 1);
       chip.expect(n);
       start(chip, n);
     } else if (then == "disable" || then == "reenable") {
@@ -354,7 +359,7 @@ int run_cal(const Fit &fit, const Arguments &a) {
       }
       start(chip, n);
     } else {
-      fail("--then new:M, disable or reenable");
+      fail("--then new:M, clear-new:M, disable or reenable");
     }
     begin = chip.cycle();
     chip.run(16);

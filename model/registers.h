@@ -18,6 +18,9 @@ inline void start(Chip &chip, int n) {
 // a disable keeps a legal N, since the register refuses any other value
 inline void stop(Chip &chip, int n) { chip.write(CHETRACK_CTRL, static_cast<uint32_t>(n) << CHETRACK_CTRL_N_SHIFT); }
 
+// write one to clear the sticky bits
+inline void clear(Chip &chip) { chip.write(CHETRACK_STATUS, CHETRACK_STATUS_FAULT_MASK | CHETRACK_STATUS_LOL_MASK); }
+
 inline Status status(Chip &chip) {
   constexpr uint32_t causes = CHETRACK_STATUS_RANGE_MASK | CHETRACK_STATUS_TARGET_MASK | CHETRACK_STATUS_ZERO_MASK |
                               CHETRACK_STATUS_FULL_MASK | CHETRACK_STATUS_END_MASK;
