@@ -181,7 +181,7 @@ def place(bench, fit, n, index, want):
             shift = 0.5 * (low + high)
         else:
             shift = (1e6 + shift) * want / got - 1e6
-    else:
+    if low is None or high is None:
         return None
 
     # an earlier decision flips at the target: walk past it
