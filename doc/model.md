@@ -82,6 +82,7 @@ cannot run.
 | N = 32 on the low law | no lock and FAULT (cal_fail_flagged) |
 | dead prescaler | FAULT, no lock, neither fine word nor the band at an end |
 | new N, disable, disable and enable again, in each sequencer phase STATUS shows | lock falls at once, then lock at the N in force within the limits above |
+| new N after a failed calibration, STATUS cleared | lock within the limits above |
 | N = 21 and 31 through 6 ms of tracking | still locked, no loss of lock, no FAULT |
 | each of the 12 search decisions at N = 20 and 32 with its count one above and one below its target (the law moved to place it) | lock within the limits above |
 | counts per LSB at N = 20 with the search counts at the floor or ceiling of their true value in four patterns | within 5% of the law's |
@@ -104,10 +105,10 @@ At the transistor loop's 3.3 to 3.9 CPU s a simulated ns, a reference cycle cost
 the model runs a ramp about 4e8 times faster than the transistors would, and 1.6e7 times faster with
 every edge evaluated.
 
-`signoff sim` of the logic bench at tt gives 98 cases with 2 misses, cal_fail_flagged 1,
-reset_unknown_bits 0 and 52 CPU s. The two misses are the counts per LSB under the patterns that tilt
+`signoff sim` of the logic bench at tt gives 99 cases with 2 misses, cal_fail_flagged 1,
+reset_unknown_bits 0 and 26 CPU s. The two misses are the counts per LSB under the patterns that tilt
 the fit most: +5.5% and -14.7% against the law at N = 20. The fit in the logic gives the same slope
 as a floating-point least squares of the same counts, so the miss is the fit's own sensitivity to
 one-count errors with these windows and words (about 20% at worst by the same least squares), not
 its arithmetic. With the planted logic fault (tests/faults/logic_search_step.patch) the bench fails
-81 of 87 cases.
+82 of 88 cases (127 CPU s).
