@@ -125,7 +125,7 @@ void Chip::edge(bool with_logic) {
     main_cycles = main_.cycles(f_main, period_, excess);
     if (f_main != watched_ && n_ && watch.locked_once) {
       watched_ = f_main;
-      watch.residual = std::max(watch.residual, std::fabs(f_main / (n_ * fit_.fref) - 1.0));
+      watch.residual.take(f_main / (n_ * fit_.fref) - 1.0);
     }
   }
   if (replica_on_) {
@@ -227,7 +227,7 @@ void Chip::observe() {
   fitted_ = logic.fit_ok();
   locked_ = lock;
   if (watch.locked_once) {
-    for (int word : {logic.fine_m(), logic.fine_r()}) watch.headroom = std::min({watch.headroom, word, WORDS - 1 - word});
+    for (int word : {logic.fine_m(), logic.fine_r()}) watch.headroom.take(std::min(word, WORDS - 1 - word));
   }
   uint64_t state = (static_cast<uint64_t>(logic.band()) << 56) | (static_cast<uint64_t>(logic.dac_m()) << 40) |
                    (static_cast<uint64_t>(logic.dac_r()) << 24) | (static_cast<uint64_t>(logic.count()) << 8) |

@@ -12,6 +12,7 @@
 #include "ring.h"
 #include "supply.h"
 #include "thermal.h"
+#include "worst.h"
 
 struct Options {
   bool skip = true;
@@ -26,8 +27,8 @@ struct Options {
 struct Watch {
   bool locked_once = false;
   long first_lock = -1;
-  double residual = 0;
-  int headroom = 4096;
+  Largest residual;
+  Least headroom;
   int lock_losses = 0;
   int slips = 0;
   bool edge_phases = false;

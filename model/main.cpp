@@ -147,8 +147,9 @@ void digest(const Chip &chip) { std::printf("trace_digest = %016llx\n", static_c
 int run_calall(const Fit &fit, const Arguments &a) {
   Clock clock;
   long cycles = 0;
-  double worst_time = 0, worst_residual = 0;
-  int failures = 0, edge_n = 0, edge_lsb = WORDS;
+  Largest worst_time, worst_residual;
+  Least edge;
+  int failures = 0;
   for (int n = 20; n <= 32; n++) {
     Chip chip(fit, a.options);
     double time = calibrate(chip, n, 1000);
@@ -159,22 +160,24 @@ int run_calall(const Fit &fit, const Arguments &a) {
       continue;
     }
     double residual = chip.main_offset();
-    int word = chip.logic.fine_m(), room = std::min(word, WORDS - 1 - word);
+    int word = chip.logic.fine_m();
     std::printf("# N = %d: lock at %.2f us, residual %.5f %%, band %d, fine_m %d, fine_r %d\n", n, time, residual * 100,
                 chip.logic.band(), word, chip.logic.fine_r());
-    worst_time = std::max(worst_time, time);
-    worst_residual = std::max(worst_residual, std::fabs(residual));
-    if (room < edge_lsb) edge_lsb = room, edge_n = n;
+    worst_time.take(time, n);
+    worst_residual.take(residual, n);
+    edge.take(std::min(word, WORDS - 1 - word), n);
   }
   figure("cal_failures", failures);
   if (failures) {
     std::fprintf(stderr, "chetrack_model: %d of 13 multiples did not lock\n", failures);
     return 1;
   }
-  figure("cal_time_us", worst_time);
-  figure("residual_trim_pct", worst_residual * 100);
-  figure("band_edge_n", edge_n);
-  figure("band_edge_lsb", edge_lsb);
+  figure("cal_time_us", worst_time.value());
+  figure("cal_time_n", worst_time.tag());
+  figure("residual_trim_pct", worst_residual.magnitude() * 100);
+  figure("residual_trim_n", worst_residual.tag());
+  figure("band_edge_n", edge.tag());
+  figure("band_edge_lsb", edge.value());
   std::printf("cycles_total = %ld\n", cycles);
   double cpu = std::max(clock.seconds(), 1e-6);
   figure("cpu_s", cpu);
@@ -204,10 +207,11 @@ int run_ramp(const Fit &fit, const Arguments &a) {
   while (!chip.thermal.ramp_done()) chip.run(1000000);
   chip.run(static_cast<long>(2e-3 * fit.fref));
 
-  figure("residual_pct", chip.watch.residual * 100);
+  if (!chip.watch.residual.seen() || !chip.watch.headroom.seen()) fail("nothing watched after the first lock");
+  figure("residual_pct", chip.watch.residual.magnitude() * 100);
   figure("lock_losses", chip.watch.lock_losses);
   figure("slips", chip.watch.slips);
-  figure("headroom_lsb", chip.watch.headroom);
+  figure("headroom_lsb", chip.watch.headroom.value());
   figure("stored_offset_lsb", stored);
   figure("case1_ppm", case1);
   figure("fault", chip.logic.fault());
@@ -383,7 +387,7 @@ int run_cal(const Fit &fit, const Arguments &a) {
     figure("lock_after_tracking", chip.logic.lock());
     figure("fault_after_tracking", chip.logic.fault());
     figure("lock_losses", chip.watch.lock_losses);
-    figure("residual_pct", chip.watch.residual * 100);
+    figure("residual_pct", chip.watch.residual.magnitude() * 100);
   }
   Status s = status(chip);
   figure("band", chip.logic.band());

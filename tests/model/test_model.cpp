@@ -8,6 +8,7 @@
 #include "prescaler.h"
 #include "ring.h"
 #include "thermal.h"
+#include "worst.h"
 
 namespace {
 
@@ -146,6 +147,27 @@ void prescaler() {
   check("prescaler: no edge while off", off.idle(), off.idle(), 1);
 }
 
+// the worst of unequal values, taken in both orders
+void worst() {
+  for (bool reversed : {false, true}) {
+    double values[] = {0.01, -0.03, 0.02};
+    int tags[] = {20, 21, 22};
+    Largest largest;
+    Least least;
+    for (int i = 0; i < 3; i++) {
+      int k = reversed ? 2 - i : i;
+      largest.take(values[k], tags[k]);
+      least.take(values[k], tags[k]);
+    }
+    std::string order = reversed ? " (reversed)" : "";
+    near("worst: largest magnitude" + order, largest.magnitude(), 0.03, 0);
+    check("worst: largest's tag" + order, largest.tag() == 21, largest.tag(), 21);
+    near("worst: least" + order, least.value(), -0.03, 0);
+  }
+  Least none;
+  check("worst: nothing taken is not a value", !none.seen(), none.seen(), 0);
+}
+
 void fit_errors(const std::string &cases) {
   struct Case {
     const char *file, *message;
@@ -181,6 +203,7 @@ int main(int argc, char **argv) {
   accumulator();
   transfer();
   prescaler();
+  worst();
   fit_errors(argv[1]);
   std::printf("failures = %d\n", failures);
   return failures ? 1 : 0;
