@@ -1,7 +1,27 @@
 #pragma once
 
+#include <cmath>
+
 #include "fit.h"
 #include "thermal.h"
+
+// a code step's split settling exponentially: the frequency still to go, as a share of the new one
+class Settling {
+ public:
+  Settling(double tau, double period) : decay_(tau > 0 ? std::exp(-period / tau) : 0), tau_(tau) {}
+
+  void step(double share) { left_ = tau_ > 0 ? share : 0; }
+
+  // extra time at the new frequency that the next period holds
+  double extra() {
+    double time = left_ * tau_ * (1.0 - decay_);
+    left_ *= decay_;
+    return time;
+  }
+
+ private:
+  double decay_, tau_, left_ = 0;
+};
 
 class Dac {
  public:

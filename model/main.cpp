@@ -49,6 +49,8 @@ options of step (phases in output periods, positive = late)
   --before K             injections before the code step (default 15)
   --code-step L          fine-code step in LSB (default -32)
   --after M              injections after it (default 10)
+  --dac-tau-s T          the split settles to the stepped code with time constant T from the
+                         reference edge of the step (default 0, at once)
   step prints edge_phase_K (K = 0 the first edge; K = k after k injections), the main's edge phase at
   each reference edge before its pulse, and period_ps.
 
@@ -87,7 +89,7 @@ Arguments parse(int argc, char **argv) {
   Arguments a;
   const std::vector<std::string> with_value = {"fit", "law-ppm", "count-pattern", "track-ms", "at-phase", "then",
                                                "n-write", "manual", "phase", "offset-pct", "band", "word",
-                                               "before", "code-step", "after", "ramp-ms"};
+                                               "before", "code-step", "after", "ramp-ms", "dac-tau-s"};
   for (int i = 1; i < argc; i++) {
     std::string word = argv[i];
     if (word == "--help" || word == "-h") {
@@ -277,10 +279,16 @@ int run_step(const Fit &fit, const Arguments &a) {
   figure("free_offset_pct", offset * 100);
   figure("step_offset_pct", ((1 + offset) * step_ratio - 1) * 100);
   figure("edge_phase_0", main.edge_phase());
+  double tau = number(a, "dac-tau-s", 0);
+  if (tau < 0) fail("--dac-tau-s must not be negative");
+  Settling settling(tau, period);
   for (int k = 0; k < before + after; k++) {
-    if (k == before) free_f *= step_ratio;
+    if (k == before) {
+      free_f *= step_ratio;
+      settling.step(1.0 / step_ratio - 1.0);
+    }
     main.advance(injection.correction(main.edge_phase()));
-    main.advance(free_f * period);
+    main.advance(free_f * (period + settling.extra()));
     std::printf("edge_phase_%d = %.6g\n", k + 1, main.edge_phase());
   }
   double cpu = std::max(clock.seconds(), 1e-9);

@@ -147,6 +147,21 @@ void prescaler() {
   check("prescaler: no edge while off", off.idle(), off.idle(), 1);
 }
 
+// a code step settling with tau = T / ln 2 halves what is left each period
+void settling() {
+  double period = 1e-8, tau = period / std::log(2.0);
+  Settling split(tau, period);
+  split.step(0.002);
+  near("settling: first period's extra time (s)", split.extra(), 0.002 * tau * 0.5, 1e-22);
+  near("settling: second period's (s)", split.extra(), 0.002 * tau * 0.25, 1e-22);
+  double total = 0.002 * tau * 0.75;
+  for (int k = 0; k < 60; k++) total += split.extra();
+  near("settling: all periods hold share times tau (s)", total, 0.002 * tau, 1e-20);
+  Settling at_once(0, period);
+  at_once.step(0.002);
+  near("settling: none without a time constant (s)", at_once.extra(), 0, 0);
+}
+
 // the worst of unequal values, taken in both orders
 void worst() {
   for (bool reversed : {false, true}) {
@@ -204,6 +219,7 @@ int main(int argc, char **argv) {
   transfer();
   prescaler();
   worst();
+  settling();
   fit_errors(argv[1]);
   std::printf("failures = %d\n", failures);
   return failures ? 1 : 0;

@@ -60,7 +60,7 @@ error. `--help` lists every option.
 | calall | cold start and calibration for each N from 20 to 32 at the fit's temperature | cal_time_us (worst, from the first edge of reset to lock) and cal_time_n, residual_trim_pct (largest free-running offset of the main at lock) and residual_trim_n, band_edge_n and band_edge_lsb (the N whose main word lies nearest a word end), cal_failures |
 | ramp N up, ramp N down | calibrated at -40 C then ramped to 125 C at 0.1 C/ms, or from 125 C down, with 2 ms after the ramp | residual_pct (largest free-running offset of the main after first lock), lock_losses, slips, headroom_lsb (least distance of either fine word from its ends after first lock), stored_offset_lsb, case1_ppm (D times the change of the fine gain from -40 to 125 C) |
 | ripple N | calibrated with 20 mV of 1 MHz ripple on vcc, then 20 us, then 20 us watched | ripple_pp_ps (peak-to-peak edge phase at the reference edges) |
-| step N | the main alone from a free-running offset and an edge phase, injections, a fine-code step, more injections | edge_phase_K after K injections (output periods), period_ps |
+| step N | the main alone from a free-running offset and an edge phase, injections, a fine-code step, more injections; with --dac-tau-s the split settles to the new code exponentially from the step's reference edge | edge_phase_K after K injections (output periods), period_ps |
 | cal N | one cold start with the logic bench's events (a refused N, a new N or a disable in a given sequencer phase, preset codes, count patterns, a dead prescaler) | locked, fault, cal_time_us, residual_trim_pct, counts_per_lsb against counts_per_lsb_law, the words, STATUS fields |
 
 Every run prints cycles_per_cpu_s.
