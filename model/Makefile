@@ -20,14 +20,17 @@ $(OBJ)/libVchetrack_ctrl.a: $(RTL) model/chetrack_ctrl.vlt model/Makefile
 	  model/chetrack_ctrl.vlt $(RTL)
 	$(MAKE) -C $(OBJ) -f Vchetrack_ctrl.mk OPT_FAST=-O2 OPT_SLOW=-O1 CXX=$(CXX) libVchetrack_ctrl.a libverilated.a
 
-$(BUILD)/%.o: model/%.cpp $(HEADERS) $(OBJ)/libVchetrack_ctrl.a
+$(BUILD):
+	mkdir -p $@
+
+$(BUILD)/%.o: model/%.cpp $(HEADERS) $(OBJ)/libVchetrack_ctrl.a | $(BUILD)
 	$(CXX) $(CXXFLAGS) $(INCLUDES) -c $< -o $@
 
 $(BUILD)/chetrack_model: $(patsubst model/%.cpp,$(BUILD)/%.o,$(SOURCES)) $(OBJ)/libVchetrack_ctrl.a
 	$(CXX) $(CXXFLAGS) -o $@ $(filter %.o,$^) $(OBJ)/libVchetrack_ctrl.a $(OBJ)/libverilated.a -pthread -latomic
 
 # model tests
-$(BUILD)/test_model: tests/model/test_model.cpp model/fit.cpp $(HEADERS)
+$(BUILD)/test_model: tests/model/test_model.cpp model/fit.cpp $(HEADERS) | $(BUILD)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/model/test_model.cpp model/fit.cpp
 
 model-test: $(BUILD)/test_model $(BUILD)/chetrack_model
