@@ -98,15 +98,15 @@ behind it), from the commands named. They check the model and the logic, not the
 | calall | cal_time_us 561.03 at every N, residual_trim_pct 0.0064, band_edge_n 30 (1023 LSB from an end) |
 | ramp 20, 30 and 32, up and down | residual_pct 0.0089 to 0.0152, lock_losses 0, slips 0, headroom_lsb 928 to 1769, stored offset 11.9 to 13.4 LSB, case1_ppm 24.6 to 27.6 |
 | ripple 32 | ripple_pp_ps 0.29 (pushing -1 ppm/mV) |
-| ramp 20 up, whole | 1.66e8 reference cycles in 15.4 CPU s (1.08e7 cycles a CPU second, 89.1% skipped); 1.2e7 to 1.6e7 for the other ramps |
+| ramp 20 up, whole | 1.66e8 reference cycles in 8.7 CPU s (1.9e7 cycles a CPU second, 89.1% skipped) on an idle machine; 10 to 13 CPU s for the other ramps with two runs side by side |
 | the same ramp with --noskip | 2.3e6 cycles a CPU second |
 
 At the transistor loop's 3.3 to 3.9 CPU s a simulated ns, a reference cycle costs about 36 CPU s, so
-the model runs a ramp about 4e8 times faster than the transistors would, and 1.6e7 times faster with
+the model runs a ramp about 7e8 times faster than the transistors would, and 8e7 times faster with
 every edge evaluated.
 
 `signoff sim` of the logic bench at tt gives 99 cases with 2 misses, cal_fail_flagged 1,
-reset_unknown_bits 0 and 26 CPU s. The two misses are the counts per LSB under the patterns that tilt
+reset_unknown_bits 0 and 28 CPU s. The two misses are the counts per LSB under the patterns that tilt
 the fit most: +5.5% and -14.7% against the law at N = 20. The fit in the logic gives the same slope
 as a floating-point least squares of the same counts, so the miss is the fit's own sensitivity to
 one-count errors with these windows and words (about 20% at worst by the same least squares), not
