@@ -6,7 +6,7 @@ PYTHON3 := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/chetrack.sim.loop/spec/loop/tt
 
-.PHONY: all venv logic measure loop-tt lock-full ring-tt inject-tt behav cpu test clean
+.PHONY: all venv logic measure loop-tt lock-full ring-tt inject-tt behav phase-noise cpu test clean
 
 all: loop-tt
 
@@ -47,6 +47,12 @@ ring-tt: venv
 
 inject-tt: venv
 	signoff sim signoff/chetrack.toml inject --corner tt
+
+# the jitter estimate's phase noise by source, from the model bench's run at tt (signoff sim
+# signoff/chetrack.toml model --corner tt); JITTER_RUN names another run folder
+JITTER_RUN ?= build/signoff/chetrack.sim.model/spec/model/tt
+phase-noise: venv
+	$(PY) benches/plot_phase_noise.py $(JITTER_RUN) doc/plots/phase_noise.png
 
 # the behavioural loop that fixed the bench's timing, measures and lock criterion
 behav: venv
