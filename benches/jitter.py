@@ -14,7 +14,7 @@ N, FREF = 32, 100e6
 F0 = N * FREF
 BAND = (10e3, 50e6)
 OFFSETS = np.logspace(4, math.log10(BAND[1]), 38)
-TMAX = "1.5p"                   # 208 steps a cycle at 3.2 GHz (tool notes: 200 for jitter)
+TMAX = "1.5p"                   # 208 steps a cycle at 3.2 GHz, over the 200 that jitter needs
 START = 3e-9                    # the rings start from their balanced point and settle by then
 KICKS = 32                      # one a 32nd of the cycle
 SPACING = 3                     # cycles from one kick to the next
@@ -399,8 +399,8 @@ set wr_vecnames
 
 
 def flicker_at(spectra, white, frequency, offsets):
-    """Flicker density (A^2/Hz) at offsets: the whole density less the white level, log-log
-    interpolated, never negative."""
+    """Low-frequency density (A^2/Hz) at offsets, the devices' flicker noise and the bias lines'
+    filtered noise: the whole density less the white level, log-log interpolated, never negative."""
     out = np.empty(white.shape + (len(offsets),))
     logf = np.log(frequency)
     for i in range(white.shape[0]):
