@@ -84,13 +84,14 @@ def power_law(f, values, x):
 
 
 def kick_shifts(kicked, free, kicks, period, read_from=READ_FROM, before=3):
-    """Delay (s, positive = later) that each kick adds to a clock's edges, from the rising edges of
-    the kicked run and of the kick-free run and the kick times (ascending). Each kicked edge is
-    read against the nearest free edge. The two runs need not start in step (a ring starts from its
-    balanced point by numerical noise, which differs between the copies), so the delay is taken
-    relative to its mean over the last `before` periods before the first kick. The delay is
-    averaged over the edges from read_from periods after a kick to the next kick (to the end after
-    the last), and a kick's shift is that mean less the one before it."""
+    """(shifts, drift): the delay (s, positive = later) that each kick adds to a clock's edges, and
+    the kicked run's delay gained a second against the free run, from the rising edges of both runs
+    and the kick times (ascending). Each kicked edge is read against the nearest free edge. The two
+    runs need not start in step (a ring starts from its balanced point by numerical noise, which
+    differs between the copies), nor run at one frequency (a mismatch sample gives each copy its
+    own devices), so the delay is fitted as a constant, a drift in time and a step at each kick, by
+    least squares over the edges of the last `before` periods before the first kick and those from
+    read_from periods after each kick to the next (to the end after the last)."""
     kicked, free, kicks = (np.asarray(a, float) for a in (kicked, free, kicks))
     finite("kick_shifts", kicked, free, kicks, [period])
     if not period > 0:
@@ -111,14 +112,17 @@ def kick_shifts(kicked, free, kicks, period, read_from=READ_FROM, before=3):
                            "quarter period: an edge is missing or extra")
     starts = np.concatenate([[kicks[0] - before * period], kicks + read_from * period])
     stops = np.concatenate([kicks, [np.inf]])
-    means = []
+    used = np.zeros(len(kicked), bool)
     for j, (start, stop) in enumerate(zip(starts, stops)):
         chosen = (kicked > start) & (kicked < stop - 0.1 * period)
         if not np.any(chosen):
             what = "before the first kick" if j == 0 else f"after kick {j - 1}"
             raise MeasureError(f"kick_shifts: no edge to read {what} ({start:.6e} to {stop:.6e} s)")
-        means.append(float(np.mean(delay[chosen])))
-    return np.diff(means)
+        used |= chosen
+    t = kicked[used]
+    columns = [np.ones_like(t), (t - kicks[0]) / period] + [(t > kick).astype(float) for kick in kicks]
+    solution = np.linalg.lstsq(np.column_stack(columns), delay[used], rcond=None)[0]
+    return solution[2:], float(solution[1] / period)
 
 
 def kick_phases(rising, kicks):
@@ -280,7 +284,7 @@ def differential_rising(w, tag, stage=0):
 def kick_run(b, currents):
     """(ISF of stage 0's p output as Fourier coefficients in s/C, the free copy's waveform, its
     period, the double kick's shift over twice the single one's, the fit's rms residual over the
-    ISF's rms): a short free run finds the period and the phase of stage 0, then one transient
+    ISF's rms, the kicked copy's drift against the free one in s/s): a short free run finds the period and the phase of stage 0, then one transient
     holds a kicked copy and a kick-free copy of the ring."""
     saved = " ".join(f"v(xr_f.{node})" for node in NODES)
     pre_stop = START + 2e-9
@@ -318,7 +322,7 @@ wrdata jitter_kicks.dat {saved} {saved_k} v(oap_f) v(oan_f) v(oap_k) v(oan_k)
     t = w["time"]
     out_free = edges.crossings(t, w["v(oap_f)"] - w["v(oan_f)"], 0.0, order=3)
     out_kicked = edges.crossings(t, w["v(oap_k)"] - w["v(oan_k)"], 0.0, order=3)
-    shifts = kick_shifts(out_kicked, out_free, times, period)
+    shifts, drift = kick_shifts(out_kicked, out_free, times, period)
     phases = kick_phases(differential_rising(w, "k"), times)
     isf = shifts / np.array(charge)
     coefficients = fourier_fit(phases[:KICKS], isf[:KICKS])
@@ -329,7 +333,7 @@ wrdata jitter_kicks.dat {saved} {saved_k} v(oap_f) v(oan_f) v(oap_k) v(oan_k)
         raise MeasureError(f"jitter: a kick of {2 * CHARGE:.3g} C shifted the edges {linear:.3f} times twice "
                            f"the shift of {CHARGE:.3g} C at the same phase: the kicks are not small enough to be linear")
     residual = isf[:KICKS] - fourier_eval(coefficients, phases[:KICKS])
-    return coefficients, w, period, linear, float(np.sqrt(np.mean(residual ** 2)) / np.sqrt(np.mean(isf ** 2)))
+    return coefficients, w, period, linear, float(np.sqrt(np.mean(residual ** 2)) / np.sqrt(np.mean(isf ** 2))), drift
 
 
 def bias_states(w, period):
@@ -449,7 +453,7 @@ def jitter_figures(b, dmap, split, ptf=None, offsets=OFFSETS):
     itot = dmap.itot
     currents = (itot * (1 - split), itot * split, dmap.ib["vbm"], dmap.ib["vbx"])
     cpu_before = b.cpu
-    coefficients, w, period, linear, residual = kick_run(b, currents)
+    coefficients, w, period, linear, residual, drift = kick_run(b, currents)
     states, delays = bias_states(w, period)
     white, spectra, frequency = noise_run(b, currents, states)
     f0 = 1 / period
@@ -482,6 +486,7 @@ def jitter_figures(b, dmap, split, ptf=None, offsets=OFFSETS):
     figures["jitter_isf_rms_ps_fc"] = float(np.sqrt(np.mean(fourier_eval(coefficients, phases) ** 2))) * 1e-3
     figures["jitter_isf_fit_residual"] = residual
     figures["jitter_isf_linearity"] = linear
+    figures["jitter_copy_drift_ppm"] = drift * 1e6
     figures["jitter_cpu_s"] = b.cpu - cpu_before
     print("# jitter_ps is an estimate: Hajimiri's model on the kicked ring's ISF and .noise at 16 bias states, "
           "high-passed at the injection's corner; the stage delays (cycles) "

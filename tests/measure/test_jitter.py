@@ -102,7 +102,7 @@ def test_isf_from_synthetic_kicks():
     def isf(p):
         return 1e3 * (0.2 + np.sin(2 * np.pi * p) + 0.3 * np.cos(4 * np.pi * p))
     kicked, free, times, phases = synthetic_kicks(isf)
-    shifts = jitter.kick_shifts(kicked, free, times, 1 / F0)
+    shifts = jitter.kick_shifts(kicked, free, times, 1 / F0)[0]
     assert np.allclose(shifts / 0.25e-15, isf(phases), rtol=1e-6)
     apart = jitter.kick_phases(free, times) - phases
     assert np.allclose(apart - np.round(apart), 0, atol=1e-9)
@@ -117,7 +117,7 @@ def test_kick_sign_is_kept():
     def isf(p):
         return -1e3 if p < 0.5 else 2e3
     kicked, free, times, phases = synthetic_kicks(isf)
-    shifts = jitter.kick_shifts(kicked, free, times, 1 / F0)
+    shifts = jitter.kick_shifts(kicked, free, times, 1 / F0)[0]
     assert np.all(shifts[phases < 0.5] < 0) and np.all(shifts[phases >= 0.5] > 0)
     assert shifts[phases >= 0.5][0] / shifts[phases < 0.5][0] == pytest.approx(-2)
 
@@ -129,8 +129,21 @@ def test_runs_out_of_step_read_the_same():
         return 1e3 * np.cos(2 * np.pi * p)
     kicked, free, times, phases = synthetic_kicks(isf)
     for offset in (86e-12, -0.45 / F0):
-        shifts = jitter.kick_shifts(kicked, free + offset, times, 1 / F0)
+        shifts = jitter.kick_shifts(kicked, free + offset, times, 1 / F0)[0]
         assert np.allclose(shifts / 0.25e-15, isf(phases), rtol=1e-6, atol=1e-6)
+
+
+def test_copies_at_two_frequencies_read_the_same():
+    # the kicked copy 500 ppm slow of the free one: its edges drift 0.156 ps a cycle, which the fit
+    # takes out and returns
+    def isf(p):
+        return 1e3 * np.sin(2 * np.pi * p)
+    kicked, free, times, phases = synthetic_kicks(isf)
+    slow = kicked + 500e-6 * (kicked - kicked[0])
+    shifts, drift = jitter.kick_shifts(slow, free, times, 1 / F0)
+    assert drift == pytest.approx(500e-6, rel=1e-3)
+    assert np.allclose(shifts / 0.25e-15, isf(phases), rtol=0, atol=1.0)
+    assert jitter.kick_shifts(kicked, free, times, 1 / F0)[1] == pytest.approx(0, abs=1e-12)
 
 
 def test_extra_edge_fails():
@@ -143,7 +156,7 @@ def test_extra_edge_fails():
 def test_kicks_too_close_to_read_fail():
     kicked, free, times, _ = synthetic_kicks(lambda p: 1e3, spacing=2)
     with pytest.raises(MeasureError, match="no edge to read"):
-        jitter.kick_shifts(kicked, free, times, 1 / F0)
+        jitter.kick_shifts(kicked, free, times, 1 / F0)[0]
 
 
 def test_fit_refuses_a_gap():
