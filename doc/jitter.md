@@ -21,8 +21,11 @@ gets 32 kicks of 0.25 fC (a 10 ps current pulse) into stage 0's p output, three 
 a 32nd of a cycle later in phase than the one before, and a 33rd kick of twice the charge at the
 first kick's phase. The other copy runs free at the same time steps. A short run of the free ring
 before it gives the period and the phase of stage 0, so that the kicks fall where they are meant
-to. Each kick's shift is the change of the delay between the copies' output edges, read from 1.5
-cycles after it, and the ISF in seconds of edge delay per coulomb is shift over charge. The double
+to. The delay between the copies' output edges is fitted by least squares as a constant, a
+drift in time and a step at each kick, over the edges from 1.5 cycles after each kick to the next,
+and the ISF in seconds of edge delay per coulomb is a kick's step over its charge. The constant
+takes the copies' different starts (each starts from its balanced point by numerical noise), and
+the drift takes a difference of frequency, which a mismatch sample gives the copies. The double
 kick must shift the edges twice as far within 10 %, or the bench stops. The ISF is fitted with a
 Fourier series of eight harmonics.
 
@@ -91,29 +94,33 @@ run ends the bench.
 | jitter_ring_f0_ghz | the free ring's frequency in the kick run |
 | jitter_ring_pn_1mhz_dbc | the free ring's phase noise at 1 MHz |
 | jitter_isf_rms_ps_fc, jitter_isf_fit_residual, jitter_isf_linearity | the ISF's rms, its fit's relative residual, the double kick's ratio |
+| jitter_copy_drift_ppm | the kicked copy's drift against the free one |
 | jitter_cpu_s | CPU seconds of its three ngspice runs |
 
 ## Results
 
-From `signoff sim` at tt of commit 5a99cf2, through a test configuration that runs the four-code
-DAC map, the ring's frequency at four splits and `jitter_figures` with the stated beta
-(schematic). The main ran at 3.2035 GHz at the split 0.4278.
+From `signoff sim` at tt of commit 5fdb419 and at fast of commit 5bac9dd (the same decks and
+arithmetic but for the drift term, which reads the tt run alike), through a test configuration
+that runs the four-code DAC map, the ring's frequency at four splits and `jitter_figures` with the
+stated beta (schematic).
 
-| figure | tt |
-|---|---|
-| jitter_ps (estimate) | 1.708 ps |
-| ring thermal | 1.678 ps |
-| ring flicker | 0.310 ps |
-| reference path | 0.077 ps |
-| at beta 0.64 / 0.77 | 1.799 / 1.615 ps |
-| injection corner | 11.14 MHz |
-| free ring at 1 MHz | -83.0 dBc/Hz |
-| ISF rms | 0.855 ps/fC |
-| ISF fit residual | 3.6 % |
-| double kick over twice the single | 0.986 |
-| CPU | 162 s (201 s in an earlier run of the same decks on a busier machine) |
+| figure | tt | fast |
+|---|---|---|
+| jitter_ps (estimate) | 1.708 ps | 2.159 ps |
+| ring thermal | 1.678 ps | 2.089 ps |
+| ring flicker | 0.310 ps | 0.541 ps |
+| reference path (stated) | 0.077 ps | 0.077 ps |
+| at beta 0.64 / 0.77 | 1.799 / 1.615 ps | 2.275 / 2.040 ps |
+| injection corner | 11.14 MHz | 11.14 MHz |
+| split, free ring's frequency | 0.4278, 3.2035 GHz | 0.4660, 3.1998 GHz |
+| free ring at 1 MHz | -83.0 dBc/Hz | -80.9 dBc/Hz |
+| ISF rms | 0.855 ps/fC | 1.177 ps/fC |
+| ISF fit residual | 3.6 % | 3.6 % |
+| double kick over twice the single | 0.986 | 1.021 |
+| CPU of jitter_figures | 139 s | 165 s |
 
+CPU moves with the machine's load: the same decks at tt took 162 s and 201 s in two earlier runs.
 The kicks' spacing was checked once at tt: five cycles between kicks, read from 2.5 cycles after
-each, gave 1.3794 ps against 1.3795 ps with three cycles, both at beta 1.0. The ring's thermal noise
-sets the estimate. `make phase-noise` plots the parts from the model bench's run at tt
-(doc/plots/phase_noise.png, made from the run above).
+each, gave 1.3794 ps against 1.3795 ps with three cycles, both at beta 1.0. The ring's thermal
+noise sets the estimate. `make phase-noise` plots the parts from the model bench's run at tt;
+doc/plots/phase_noise.png was made from the tt run above.
