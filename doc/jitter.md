@@ -100,7 +100,7 @@ run ends the bench.
 ## Results
 
 From `signoff sim` at tt of commit 5fdb419 and at fast of commit 5bac9dd (the same decks and
-arithmetic but for the drift term, which reads the tt run alike), through a test configuration
+arithmetic without the drift term, which moves no tt figure past its fourth digit), through a test configuration
 that runs the four-code DAC map, the ring's frequency at four splits and `jitter_figures` with the
 stated beta (schematic).
 
