@@ -287,18 +287,21 @@ def kick_run(b, currents):
     ISF's rms, the kicked copy's drift against the free one in s/s): a short free run finds the period and the phase of stage 0, then one transient
     holds a kicked copy and a kick-free copy of the ring."""
     saved = " ".join(f"v(xr_f.{node})" for node in NODES)
+    saved_k = " ".join(f"v(xr_k.{node})" for node in ("o0p", "o0n"))
+    copies = ring_copy(b, "f", *currents) + ring_copy(b, "k", *currents)
     pre_stop = START + 2e-9
-    b.run("jitter_start", ring_copy(b, "f", *currents) + f"""
+    # both copies, in the kick run's order, so that a mismatch sample draws the same devices
+    b.run("jitter_start", copies + f"""
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
 tran {TMAX} {pre_stop:.4g} 0 {TMAX}
-wrdata jitter_start.dat {saved}
+wrdata jitter_start.dat {saved_k}
 .endc
-""", "the free ring's period and phase before the kicks")
+""", "the kicked copy's period and phase before the kicks")
     w = edges.read_wrdata(b.path("jitter_start.dat"))
-    rising = differential_rising(w, "f")
+    rising = differential_rising(w, "k")
     rising = rising[rising > START - 1.5e-9]
     if len(rising) < 4:
         raise MeasureError(f"jitter: the ring gave {len(rising)} edges before {pre_stop:.3g} s")
@@ -308,8 +311,7 @@ wrdata jitter_start.dat {saved}
     charge = [CHARGE] * KICKS + [2 * CHARGE]
     tstop = times[-1] + (SPACING + 0.5) * period
 
-    saved_k = " ".join(f"v(xr_k.{node})" for node in ("o0p", "o0n"))
-    b.run("jitter_kicks", ring_copy(b, "f", *currents) + ring_copy(b, "k", *currents) + kick_source(times, charge) + f"""
+    b.run("jitter_kicks", copies + kick_source(times, charge) + f"""
 .option method=trap
 .control
 set wr_singlescale
@@ -326,12 +328,15 @@ wrdata jitter_kicks.dat {saved} {saved_k} v(oap_f) v(oan_f) v(oap_k) v(oan_k)
     phases = kick_phases(differential_rising(w, "k"), times)
     isf = shifts / np.array(charge)
     coefficients = fourier_fit(phases[:KICKS], isf[:KICKS])
-    linear = shifts[KICKS] / (2 * shifts[0])
     print("# kicks: phase (cycles) and shift (ps): " + ", ".join(
         f"{p:.3f} {s * 1e12:+.4f}" for p, s in zip(phases, shifts)))
+
+    # The double kick is read against the fit at its own phase: the copies' start from numerical
+    # noise differs between the runs, so it lands up to a few hundredths of a cycle off the first.
+    linear = isf[KICKS] / float(fourier_eval(coefficients, phases[KICKS]))
     if not abs(linear - 1) <= LINEAR_TOLERANCE:
         raise MeasureError(f"jitter: a kick of {2 * CHARGE:.3g} C shifted the edges {linear:.3f} times twice "
-                           f"the shift of {CHARGE:.3g} C at the same phase: the kicks are not small enough to be linear")
+                           f"as far as one of {CHARGE:.3g} C at its phase: the kicks are not small enough to be linear")
     residual = isf[:KICKS] - fourier_eval(coefficients, phases[:KICKS])
     return coefficients, w, period, linear, float(np.sqrt(np.mean(residual ** 2)) / np.sqrt(np.mean(isf ** 2))), drift
 
@@ -442,7 +447,8 @@ def jitter_figures(b, dmap, split, ptf=None, offsets=OFFSETS):
     DAC's and the bias's own noise is not in the estimate. Its impulse sensitivity function (ISF)
     comes from 32 kicks of 0.25 fC into stage 0's p output, one a 32nd of the cycle apart in phase,
     three cycles apart, in one transient beside a kick-free copy at the same time step; one kick of
-    twice the charge at the first kick's phase must shift the edges twice as far within 10 %.
+    twice the charge near the first kick's phase must shift the edges twice as far as the ISF's fit
+    gives there, within 10 %.
     The noise sources are the whole ring's devices at 16 bias states over one cycle: the ring's
     eight outputs held at their voltages at each state, .noise gives each stage's differential and
     common short-circuit noise current. Stages 1 to 3 take stage 0's ISF delayed by their own
