@@ -85,11 +85,12 @@ def power_law(f, values, x):
 
 def kick_shifts(kicked, free, kicks, period, read_from=READ_FROM, before=3):
     """(shifts, drift): the delay (s, positive = later) that each kick adds to a clock's edges, and
-    the kicked run's delay gained a second against the free run, from the rising edges of both runs
-    and the kick times (ascending). Each kicked edge is read against the nearest free edge. The two
+    the delay the kicked run gains a cycle against the free run over period, from the rising edges of both runs
+    and the kick times (ascending). The edges are paired by count from the free edge nearest the
+    first kicked edge read, so that a delay growing past half a period stays whole. The two
     runs need not start in step (a ring starts from its balanced point by numerical noise, which
     differs between the copies), nor run at one frequency (a mismatch sample gives each copy its
-    own devices), so the delay is fitted as a constant, a drift in time and a step at each kick, by
+    own devices), so the delay is fitted as a constant, a drift a cycle and a step at each kick, by
     least squares over the edges of the last `before` periods before the first kick and those from
     read_from periods after each kick to the next (to the end after the last)."""
     kicked, free, kicks = (np.asarray(a, float) for a in (kicked, free, kicks))
@@ -101,13 +102,19 @@ def kick_shifts(kicked, free, kicks, period, read_from=READ_FROM, before=3):
     for name, rising in (("kicked", kicked), ("free", free)):
         if rising.ndim != 1 or len(rising) < 4 or np.any(np.diff(rising) <= 0):
             raise MeasureError(f"kick_shifts: the {name} run's edges are not four or more ascending times")
-    k = np.clip(np.searchsorted(free, kicked), 1, len(free) - 1)
-    nearest = np.where(np.abs(kicked - free[k - 1]) < np.abs(kicked - free[k]), free[k - 1], free[k])
-    delay = period * np.unwrap(2 * np.pi * (kicked - nearest) / period) / (2 * np.pi)
-    settled = kicked > kicks[0] - before * period
-    jumps = np.abs(np.diff(delay[settled]))
+    settled = np.flatnonzero(kicked > kicks[0] - before * period)
+    if not len(settled):
+        raise MeasureError("kick_shifts: the kicked run has no edge after the first kick")
+    first = settled[0]
+    offset = int(np.argmin(np.abs(free - kicked[first]))) - first
+    count = min(len(kicked), len(free) - offset)
+    if count - first < 4:
+        raise MeasureError("kick_shifts: the free run's edges end before the kicked run's")
+    kicked = kicked[first:count]
+    delay = kicked - free[first + offset:count + offset]
+    jumps = np.abs(np.diff(delay))
     if np.any(jumps > period / 4):
-        at = kicked[settled][int(np.argmax(jumps)) + 1]
+        at = kicked[int(np.argmax(jumps)) + 1]
         raise MeasureError(f"kick_shifts: the delay jumps {jumps.max():.3e} s at {at:.6e} s, more than a "
                            "quarter period: an edge is missing or extra")
     starts = np.concatenate([[kicks[0] - before * period], kicks + read_from * period])
@@ -119,8 +126,9 @@ def kick_shifts(kicked, free, kicks, period, read_from=READ_FROM, before=3):
             what = "before the first kick" if j == 0 else f"after kick {j - 1}"
             raise MeasureError(f"kick_shifts: no edge to read {what} ({start:.6e} to {stop:.6e} s)")
         used |= chosen
+    # the drift counted in edges, not in time: the kicked edges' times carry the shifts themselves
     t = kicked[used]
-    columns = [np.ones_like(t), (t - kicks[0]) / period] + [(t > kick).astype(float) for kick in kicks]
+    columns = [np.ones_like(t), np.flatnonzero(used).astype(float)] + [(t > kick).astype(float) for kick in kicks]
     solution = np.linalg.lstsq(np.column_stack(columns), delay[used], rcond=None)[0]
     return solution[2:], float(solution[1] / period)
 
@@ -282,10 +290,11 @@ def differential_rising(w, tag, stage=0):
 
 
 def kick_run(b, currents):
-    """(ISF of stage 0's p output as Fourier coefficients in s/C, the free copy's waveform, its
-    period, the double kick's shift over twice the single one's, the fit's rms residual over the
-    ISF's rms, the kicked copy's drift against the free one in s/s): a short free run finds the period and the phase of stage 0, then one transient
-    holds a kicked copy and a kick-free copy of the ring."""
+    """(ISF of stage 0's p output as Fourier coefficients in s/C, the free copy's waveform, the
+    kicked copy's period, the double kick's shift over the fit's at its phase, the fit's rms
+    residual over the ISF's rms, the kicked copy's drift against the free one a cycle over the
+    period): a short run of both copies finds the kicked copy's period and the phase of its stage
+    0, then one transient holds a kicked copy and a kick-free copy of the ring."""
     saved = " ".join(f"v(xr_f.{node})" for node in NODES)
     saved_k = " ".join(f"v(xr_k.{node})" for node in ("o0p", "o0n"))
     copies = ring_copy(b, "f", *currents) + ring_copy(b, "k", *currents)
@@ -309,7 +318,7 @@ wrdata jitter_start.dat {saved_k}
     first = rising[-1] + period * math.ceil((START + period - rising[-1]) / period)
     times = first + np.arange(KICKS + 1) * SPACING * period + np.arange(KICKS + 1) * period / KICKS
     charge = [CHARGE] * KICKS + [2 * CHARGE]
-    tstop = times[-1] + (SPACING + 0.5) * period
+    tstop = times[-1] + (SPACING + 2.5) * period
 
     b.run("jitter_kicks", copies + kick_source(times, charge) + f"""
 .option method=trap

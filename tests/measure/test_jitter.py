@@ -86,15 +86,16 @@ def test_reference_path_times_n():
     assert ssb[0] / own == pytest.approx(32 ** 2)
 
 
-def synthetic_kicks(isf, q=0.25e-15, period=1 / F0, kicks=32, spacing=5):
-    """Edge times of a free clock and of the same clock kicked at phases j/kicks, every kick moving
-    every later edge by isf(phase) q (delay positive)."""
-    edges_free = 1e-9 + np.arange(kicks * spacing + 3 * spacing + kicks // 2) * period
+def synthetic_kicks(isf, q=0.25e-15, period=1 / F0, kicks=32, spacing=5, speed=1.0):
+    """Edge times of a free clock and of a clock speed times as fast kicked at phases j/kicks of
+    the free clock's cycle, every kick moving every later edge by isf(phase) q (delay positive),
+    the phase read on the kicked clock; and the kick times and phases."""
+    edges_free = 1e-9 + np.arange(kicks * spacing + 4 * spacing + kicks // 2) * period
     times = edges_free[0] + (spacing * np.arange(kicks) + 1 + np.arange(kicks) / kicks) * period
-    phases = np.mod(times - edges_free[0], period) / period
-    kicked = edges_free.copy()
+    kicked = edges_free[0] + (edges_free - edges_free[0]) / speed
+    phases = jitter.kick_phases(kicked, times)
     for t, p in zip(times, phases):
-        kicked[edges_free > t + 0.2 * period] += isf(p) * q
+        kicked[kicked > t + 0.2 * period / speed] += isf(p) * q
     return kicked, edges_free, times, phases
 
 
@@ -134,16 +135,27 @@ def test_runs_out_of_step_read_the_same():
 
 
 def test_copies_at_two_frequencies_read_the_same():
-    # the kicked copy 500 ppm slow of the free one: its edges drift 0.156 ps a cycle, which the fit
-    # takes out and returns
+    # the kicked copy's period 500 ppm longer than the free one's: its edges drift 0.156 ps a
+    # cycle, which the fit takes out and returns
     def isf(p):
         return 1e3 * np.sin(2 * np.pi * p)
-    kicked, free, times, phases = synthetic_kicks(isf)
-    slow = kicked + 500e-6 * (kicked - kicked[0])
-    shifts, drift = jitter.kick_shifts(slow, free, times, 1 / F0)
-    assert drift == pytest.approx(500e-6, rel=1e-3)
-    assert np.allclose(shifts / 0.25e-15, isf(phases), rtol=0, atol=1.0)
+    kicked, free, times, phases = synthetic_kicks(isf, speed=1 / 1.0005)
+    shifts, drift = jitter.kick_shifts(kicked, free, times, 1 / F0)
+    assert drift == pytest.approx(500e-6, rel=1e-6)
+    assert np.allclose(shifts / 0.25e-15, isf(phases), rtol=1e-6)
+    kicked, free, times, _ = synthetic_kicks(isf)
     assert jitter.kick_shifts(kicked, free, times, 1 / F0)[1] == pytest.approx(0, abs=1e-12)
+
+
+def test_copies_a_percent_apart_read_the_same():
+    # sample 2 at tt put the copies 1.2 % apart, 3.7 ps a cycle: the delay passes half a period
+    # within 40 cycles and must not wrap
+    def isf(p):
+        return 1e3 * np.sin(2 * np.pi * p)
+    kicked, free, times, phases = synthetic_kicks(isf, speed=1.012)
+    shifts, drift = jitter.kick_shifts(kicked, free, times, 1 / F0)
+    assert drift == pytest.approx(1 / 1.012 - 1, rel=1e-6)
+    assert np.allclose(shifts / 0.25e-15, isf(phases), rtol=1e-6)
 
 
 def test_extra_edge_fails():

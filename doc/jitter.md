@@ -19,14 +19,17 @@ time step is 1.5 ps, 208 steps a cycle, with trapezoidal integration.
 One transient holds two copies of the ring, each on its own supplies and package. One copy
 gets 32 kicks of 0.25 fC (a 10 ps current pulse) into stage 0's p output, three cycles apart, each
 a 32nd of a cycle later in phase than the one before, and a 33rd kick of twice the charge at the
-first kick's phase. The other copy runs free at the same time steps. A short run of the free ring
-before it gives the period and the phase of stage 0, so that the kicks fall where they are meant
-to. The delay between the copies' output edges is fitted by least squares as a constant, a
+first kick's phase. The other copy runs free at the same time steps. A short run of both copies
+before it gives the kicked copy's period and the phase of its stage 0, so that the kicks fall near
+their phases. Each copy starts from its balanced point by numerical noise, which differs between
+runs by a few hundredths of a cycle, so every kick's phase is read from the kicked copy's own
+edges in the kick run. The delay between the copies' output edges is fitted by least squares as a constant, a
 drift in time and a step at each kick, over the edges from 1.5 cycles after each kick to the next,
 and the ISF in seconds of edge delay per coulomb is a kick's step over its charge. The constant
 takes the copies' different starts (each starts from its balanced point by numerical noise), and
 the drift takes a difference of frequency, which a mismatch sample gives the copies. The double
-kick must shift the edges twice as far within 10 %, or the bench stops. The ISF is fitted with a
+kick must shift the edges twice as far as the ISF's fit gives at its phase, within 10 %, or the
+bench stops. The ISF is fitted with a
 Fourier series of eight harmonics.
 
 ### Noise sources
