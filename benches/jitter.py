@@ -85,14 +85,15 @@ def power_law(f, values, x):
 
 def kick_shifts(kicked, free, kicks, period, read_from=READ_FROM, before=3):
     """(shifts, drift): the delay (s, positive = later) that each kick adds to a clock's edges, and
-    the delay the kicked run gains a cycle against the free run over period, from the rising edges of both runs
-    and the kick times (ascending). The edges are paired by count from the free edge nearest the
-    first kicked edge read, so that a delay growing past half a period stays whole. The two
-    runs need not start in step (a ring starts from its balanced point by numerical noise, which
-    differs between the copies), nor run at one frequency (a mismatch sample gives each copy its
-    own devices), so the delay is fitted as a constant, a drift a cycle and a step at each kick, by
-    least squares over the edges of the last `before` periods before the first kick and those from
-    read_from periods after each kick to the next (to the end after the last)."""
+    the delay the kicked run gains a cycle against the free run, over period, from the rising
+    edges of both runs and the kick times (ascending). The edges are paired by count from the free
+    edge nearest the first kicked edge read, so that a delay growing past half a period stays
+    whole. The two runs need not start in step (a ring starts from its balanced point by numerical
+    noise, which differs between the copies), nor run at one frequency (a mismatch sample gives
+    each copy its own devices), so the delay is fitted as a constant, a drift a cycle and a step
+    at each kick, by least squares over the edges of the last `before` periods before the first
+    kick and those from read_from periods after each kick to the next (to the end after the
+    last)."""
     kicked, free, kicks = (np.asarray(a, float) for a in (kicked, free, kicks))
     finite("kick_shifts", kicked, free, kicks, [period])
     if not period > 0:
