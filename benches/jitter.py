@@ -458,12 +458,11 @@ def jitter_figures(b, dmap, split, ptf=None, offsets=OFFSETS):
     comes from 32 kicks of 0.25 fC into stage 0's p output, one a 32nd of the cycle apart in phase,
     three cycles apart, in one transient beside a kick-free copy at the same time step; one kick of
     twice the charge near the first kick's phase must shift the edges twice as far as the ISF's fit
-    gives there, within 10 %.
-    The noise sources are the whole ring's devices at 16 bias states over one cycle: the ring's
+    gives there, within 10 %. The noise sources are the whole ring's devices at 16 bias states over one cycle: the ring's
     eight outputs held at their voltages at each state, .noise gives each stage's differential and
     common short-circuit noise current. Stages 1 to 3 take stage 0's ISF delayed by their own
     measured delays, and each n output the p output's half a cycle later. The sources are combined
-    by Hajimiri's model (measure: hajimiri), the ring's phase noise high-passed at the injection's
+    by Hajimiri's model (hajimiri), the ring's phase noise high-passed at the injection's
     corner beta fref / (2 pi), the reference path's noise (a stated 0.1 ps rms each for refbuf and
     pulsegen, white up to fref/2) low-passed at the same corner, and each part integrated."""
     itot = dmap.itot
