@@ -150,9 +150,10 @@ module chetrack_ctrl (
   );
 
   // count service
-  logic        req, req_ring, req_inj;
+  logic        req, req_ring, req_inj, req_split;
   logic [11:0] req_settle, req_len8;
-  logic        win_ring, win_inj, win_active;
+  logic        win_ring, win_inj, win_active, mark, middle;
+  logic [15:0] mark_count;
   logic        done, slow, fast, zero, full;
 
   window u_window (
@@ -162,12 +163,15 @@ module chetrack_ctrl (
     .set        (req),
     .set_ring   (req_ring),
     .set_inj    (req_inj),
+    .set_split  (req_split),
     .set_settle (req_settle),
     .set_len8   (req_len8),
     .n          (n),
     .count      (count),
     .count_done (count_done),
     .win        (win),
+    .mark       (mark),
+    .middle     (middle),
     .ring       (win_ring),
     .inj        (win_inj),
     .active     (win_active),
@@ -182,19 +186,21 @@ module chetrack_ctrl (
   assign inj_en = win_active ? win_inj : seq_inj;
 
   freq_counter u_counter (
-    .ref_clk (ref_clk),
-    .rst_n   (rst_sync_n),
-    .div_clk (div_clk),
-    .win     (win),
-    .count   (count),
-    .done    (count_done)
+    .ref_clk    (ref_clk),
+    .rst_n      (rst_sync_n),
+    .div_clk    (div_clk),
+    .win        (win),
+    .mark       (mark),
+    .count      (count),
+    .mark_count (mark_count),
+    .done       (count_done)
   );
 
   // band and fine search on the main
   logic               s_req, s_set_band, s_set_word, s_point, s_fine;
   logic [11:0]        s_len8, s_settle, s_word_d, s_word;
   logic [3:0]         s_band_d;
-  logic [2:0]         s_step;
+  logic [8:0]         s_weight;
   logic signed [11:0] s_offcentre;
 
   search u_search (
@@ -215,7 +221,7 @@ module chetrack_ctrl (
     .band_d    (s_band_d),
     .word_d    (s_word_d),
     .point     (s_point),
-    .step      (s_step),
+    .weight    (s_weight),
     .offcentre (s_offcentre),
     .finished  (search_done),
     .fail      (search_fail),
@@ -223,8 +229,11 @@ module chetrack_ctrl (
     .word      (s_word)
   );
 
-  // counts per lsb
-  logic               f_solve, f_convert, f_ready, f_ok;
+  // counts per lsb over the search's points and the final count's halves
+  logic               t_point, f_compute, f_convert, f_ready, f_ok;
+  logic [8:0]         t_weight;
+  logic signed [11:0] t_point_word;
+  logic [15:0]        t_point_count;
   logic signed [16:0] f_counts;
   logic signed [22:0] f_lsb16;
 
@@ -232,11 +241,11 @@ module chetrack_ctrl (
     .clk     (ref_clk),
     .rst_n   (rst_sync_n),
     .clear   (search_go),
-    .point   (s_point),
-    .step    (s_step),
-    .word    (s_offcentre),
-    .count   (count),
-    .compute   (f_solve),
+    .point   (s_point || t_point),
+    .weight  (t_point ? t_weight : s_weight),
+    .word    (t_point ? t_point_word : s_offcentre),
+    .count   (t_point ? t_point_count : count),
+    .compute (f_compute),
     .convert (f_convert),
     .counts  (f_counts),
     .ready   (f_ready),
@@ -245,7 +254,7 @@ module chetrack_ctrl (
   );
 
   // trim: the main's final count, the replica's search and final count, the offset
-  logic        t_req, t_ring, t_set_m, t_set_r, t_off_target;
+  logic        t_req, t_ring, t_split, t_set_m, t_set_r, t_off_target;
   logic [11:0] t_len8, t_settle, t_fine_m_d, t_fine_r_d;
   logic [1:0]  t_stage;
 
@@ -259,14 +268,21 @@ module chetrack_ctrl (
     .main_word      (s_word),
     .request        (t_req),
     .ring           (t_ring),
+    .split          (t_split),
     .len8           (t_len8),
     .settle         (t_settle),
+    .middle         (middle),
     .done           (done),
     .slow           (slow),
     .zero           (zero),
     .full           (full),
     .count          (count),
-    .compute          (f_solve),
+    .mark_count     (mark_count),
+    .point          (t_point),
+    .weight         (t_weight),
+    .point_word     (t_point_word),
+    .point_count    (t_point_count),
+    .compute        (f_compute),
     .convert        (f_convert),
     .counts         (f_counts),
     .fit_ready      (f_ready),
@@ -340,10 +356,12 @@ module chetrack_ctrl (
     req        = s_req || t_req || k_req;
     req_ring   = 1'b0;
     req_inj    = 1'b0;
+    req_split  = 1'b0;
     req_len8   = s_len8;
     req_settle = s_settle;
     if (t_req) begin
       req_ring   = t_ring;
+      req_split  = t_split;
       req_len8   = t_len8;
       req_settle = t_settle;
     end else if (k_req) begin

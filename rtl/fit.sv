@@ -4,9 +4,9 @@ module fit (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               clear,
-  // one point of the fine search: its step, word from the centre, count
+  // one point: its window in units of 32 cycles, word from the centre, count
   input  logic               point,
-  input  logic [2:0]         step,
+  input  logic [8:0]         weight,
   input  logic signed [11:0] word,
   input  logic [15:0]        count,
   // counts per lsb from the points, then a count difference in lsb
@@ -18,47 +18,35 @@ module fit (
   output logic signed [22:0] lsb16
 );
 
-  // The search's counts c_k over windows of 32 w_k cycles at words d_k are fitted as
+  // The counts c_k over windows of 32 w_k cycles at words d_k are fitted as
   // c_k = w_k (a + g d_k) by least squares, each count's error weighted alike:
-  // g = (S0 Sxc - Sx Sc) / (S0 Sxx - Sx^2), with u = w d, Sx = sum w u, Sxx = sum u^2,
-  // Sc = sum w c, Sxc = sum u c and S0 = sum w^2 a constant. Every product is made one bit a
-  // cycle on one adder, since the fit runs once a calibration.
-  localparam logic [15:0] S0 = 16'd24895;
-
-  function automatic logic [7:0] weight(input logic [2:0] k);
-    case (k)
-      3'd0: return 8'd4;
-      3'd1: return 8'd6;
-      3'd2: return 8'd10;
-      3'd3: return 8'd17;
-      3'd4: return 8'd28;
-      3'd5: return 8'd46;
-      3'd6: return 8'd77;
-      default: return 8'd125;
-    endcase
-  endfunction
+  // g = (S0 Sxc - Sx Sc) / (S0 Sxx - Sx^2), with u = w d, S0 = sum w^2, Sx = sum w u,
+  // Sxx = sum u^2, Sc = sum w c and Sxc = sum u c. Every product is made one bit a cycle on one
+  // adder, since the fit runs once a calibration. The widths hold ten points of weight up to 256.
 
   typedef enum logic [3:0] {
-    IDLE, U, SX, SXX, SC, SXC, DEN_A, DEN_B, NUM_A, NUM_B, CHECK, DIVIDE, PRODUCT
+    IDLE, U, SQ, SX, SXX, SC, SXC, DEN_A, DEN_B, NUM_A, NUM_B, CHECK, DIVIDE, PRODUCT
   } op_t;
 
   op_t                op;
   logic [4:0]         bit_index;
-  logic [2:0]         step_q;
+  logic [8:0]         weight_q;
   logic signed [11:0] word_q;
+  logic [15:0]        count_q;
   logic signed [16:0] counts_q;
-  logic signed [18:0] u;
-  logic signed [26:0] sx;
-  logic [36:0]        sxx;
-  logic [24:0]        sc;
-  logic signed [36:0] sxc;
-  logic [63:0]        den;
-  logic signed [53:0] num;
+  logic signed [19:0] u;
+  logic [19:0]        s0;
+  logic signed [31:0] sx;
+  logic [41:0]        sxx;
+  logic [27:0]        sc;
+  logic signed [39:0] sxc;
+  logic [69:0]        den;
+  logic signed [59:0] num;
   logic [22:0]        ginv;
 
   // multiplicand, multiplier and target of the product under way
   logic signed [63:0] a, t, sum;
-  logic [26:0]        b;
+  logic [31:0]        b;
   logic [4:0]         last;
   logic               negate;
 
@@ -69,16 +57,17 @@ module fit (
     last   = '0;
     negate = 1'b0;
     case (op)
-      U:       begin a = 64'(word_q);           b = 27'(weight(step_q)); last = 5'd7;  t = 64'(u);   end
-      SX:      begin a = 64'(u);                b = 27'(weight(step_q)); last = 5'd7;  t = 64'(sx);  end
-      SXX:     begin a = 64'(u);                b = 27'(u);              last = 5'd18; t = {27'd0, sxx}; end
-      SC:      begin a = {48'd0, count};        b = 27'(weight(step_q)); last = 5'd7;  t = {39'd0, sc}; end
-      SXC:     begin a = 64'(u);                b = {11'd0, count};      last = 5'd16; t = 64'(sxc); end
-      DEN_A:   begin a = {27'd0, sxx};          b = {11'd0, S0};         last = 5'd15; t = den;      end
-      DEN_B:   begin a = 64'(sx);               b = sx;                  last = 5'd26; t = den; negate = 1'b1; end
-      NUM_A:   begin a = 64'(sxc);              b = {11'd0, S0};         last = 5'd15; t = 64'(num); end
-      NUM_B:   begin a = 64'(sx);               b = {2'd0, sc};          last = 5'd25; t = 64'(num); negate = 1'b1; end
-      PRODUCT: begin a = {41'd0, ginv};         b = 27'(counts_q);       last = 5'd16; t = 64'(num); end
+      U:       begin a = 64'(word_q);           b = 32'(weight_q);    last = 5'd9;  t = 64'(u);   end
+      SQ:      begin a = {55'd0, weight_q};     b = 32'(weight_q);    last = 5'd9;  t = {44'd0, s0}; end
+      SX:      begin a = 64'(u);                b = 32'(weight_q);    last = 5'd9;  t = 64'(sx);  end
+      SXX:     begin a = 64'(u);                b = 32'(u);           last = 5'd19; t = {22'd0, sxx}; end
+      SC:      begin a = {48'd0, count_q};      b = 32'(weight_q);    last = 5'd9;  t = {36'd0, sc}; end
+      SXC:     begin a = 64'(u);                b = 32'(count_q);     last = 5'd16; t = 64'(sxc); end
+      DEN_A:   begin a = {22'd0, sxx};          b = 32'(s0);          last = 5'd20; t = 64'(den); end
+      DEN_B:   begin a = 64'(sx);               b = sx;               last = 5'd31; t = 64'(den); negate = 1'b1; end
+      NUM_A:   begin a = 64'(sxc);              b = 32'(s0);          last = 5'd20; t = 64'(num); end
+      NUM_B:   begin a = 64'(sx);               b = 32'(sc);          last = 5'd28; t = 64'(num); negate = 1'b1; end
+      PRODUCT: begin a = {41'd0, ginv};         b = 32'(counts_q);    last = 5'd16; t = 64'(num); end
       default: ;
     endcase
   end
@@ -92,22 +81,24 @@ module fit (
   assign sum     = !take ? t : minus ? t - shifted : t + shifted;
 
   // restoring division, one quotient bit a cycle
-  logic [63:0] divisor;
+  logic [69:0] divisor;
   logic        fits;
-  assign divisor = 64'(num) << 10;
+  assign divisor = 70'(num) << 10;
   assign fits    = den >= divisor;
 
-  logic [64:0] den_limit;
-  assign den_limit = 65'(num) << 11;
+  logic [70:0] den_limit;
+  assign den_limit = 71'(num) << 11;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       op        <= IDLE;
       bit_index <= '0;
-      step_q    <= '0;
+      weight_q  <= '0;
       word_q    <= '0;
+      count_q   <= '0;
       counts_q  <= '0;
       u         <= '0;
+      s0        <= '0;
       sx        <= '0;
       sxx       <= '0;
       sc        <= '0;
@@ -119,6 +110,7 @@ module fit (
     end else if (clear) begin
       op        <= IDLE;
       bit_index <= '0;
+      s0        <= '0;
       sx        <= '0;
       sxx       <= '0;
       sc        <= '0;
@@ -127,10 +119,11 @@ module fit (
     end else if (op == IDLE) begin
       bit_index <= '0;
       if (point) begin
-        step_q <= step;
-        word_q <= word;
-        u      <= '0;
-        op     <= U;
+        weight_q <= weight;
+        word_q   <= word;
+        count_q  <= count;
+        u        <= '0;
+        op       <= U;
       end else if (compute) begin
         den <= '0;
         op  <= DEN_A;
@@ -152,18 +145,20 @@ module fit (
       if (bit_index == 5'd22) op <= IDLE;
     end else begin
       case (op)
-        U:       u   <= sum[18:0];
-        SX:      sx  <= sum[26:0];
-        SXX:     sxx <= sum[36:0];
-        SC:      sc  <= sum[24:0];
-        SXC:     sxc <= sum[36:0];
-        DEN_A, DEN_B: den <= sum;
-        default: num <= sum[53:0];
+        U:       u   <= sum[19:0];
+        SQ:      s0  <= sum[19:0];
+        SX:      sx  <= sum[31:0];
+        SXX:     sxx <= sum[41:0];
+        SC:      sc  <= sum[27:0];
+        SXC:     sxc <= sum[39:0];
+        DEN_A, DEN_B: den <= {6'd0, sum};
+        default: num <= sum[59:0];
       endcase
       if (bit_index == last) begin
         bit_index <= '0;
         case (op)
-          U:       op <= SX;
+          U:       op <= SQ;
+          SQ:      op <= SX;
           SX:      op <= SXX;
           SXX:     op <= SC;
           SC:      op <= SXC;

@@ -9,7 +9,9 @@ module freq_counter #(
   input  logic        rst_n,
   input  logic        div_clk,
   input  logic        win,
+  input  logic        mark,
   output logic [15:0] count,
+  output logic [15:0] mark_count,
   output logic        done
 );
 
@@ -40,7 +42,7 @@ module freq_counter #(
 
   // synchronisers, window delayed to match
   logic [CW-1:0] sync_rise1, sync_rise2, sync_fall1, sync_fall2;
-  logic          win_d1, win_d2;
+  logic          win_d1, win_d2, mark_d1;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -50,6 +52,7 @@ module freq_counter #(
       sync_fall2 <= '0;
       win_d1     <= 1'b0;
       win_d2     <= 1'b0;
+      mark_d1    <= 1'b0;
     end else begin
       sync_rise1 <= gray_rise;
       sync_rise2 <= sync_rise1;
@@ -57,39 +60,47 @@ module freq_counter #(
       sync_fall2 <= sync_fall1;
       win_d1     <= win;
       win_d2     <= win_d1;
+      mark_d1    <= mark;
     end
 
   logic [CW-1:0] now_rise, now_fall;
   assign now_rise = gray2bin(sync_rise2);
   assign now_fall = gray2bin(sync_fall2);
 
-  // window ends, both counters summed
+  // window ends and its mark, both counters summed
   // The samples at the window's first and last reference edges are compared, so an edge on the
   // first is counted and one on the last is not. A locked ring reads exactly N x W / 16 when that
   // is an integer. When N x W / 32 is not an integer as well (W = 16 at odd N), the exact count
   // also needs the prescaler's 50% duty. A half-integer N x W / 16 reads either neighbour.
+  // A mark inside the window is sampled through the same delay, so the count up to it and the
+  // count after it add up to the window's count.
   logic [CW-1:0] base_rise, base_fall;
   logic [CW-1:0] diff_rise, diff_fall;
   logic [CW:0]   total;
+  logic [15:0]   total_sat;
 
   assign diff_rise = now_rise - base_rise;
   assign diff_fall = now_fall - base_fall;
   assign total     = {1'b0, diff_rise} + {1'b0, diff_fall};
+  assign total_sat = (total > (CW+1)'(16'hFFFF)) ? 16'hFFFF : total[15:0];
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       base_rise <= '0;
-      base_fall <= '0;
-      count     <= '0;
-      done      <= 1'b0;
+      base_fall  <= '0;
+      count      <= '0;
+      mark_count <= '0;
+      done       <= 1'b0;
     end else begin
       done <= 1'b0;
       if (win_d1 && !win_d2) begin
         base_rise <= now_rise;
         base_fall <= now_fall;
       end
+      if (win_d1 && win_d2 && mark_d1)
+        mark_count <= total_sat;
       if (!win_d1 && win_d2) begin
-        count <= (total > (CW+1)'(16'hFFFF)) ? 16'hFFFF : total[15:0];   // saturating
+        count <= total_sat;
         done  <= 1'b1;
       end
     end

@@ -21,7 +21,7 @@ module search (
   output logic [11:0]        word_d,
   // points for the fit
   output logic               point,
-  output logic [2:0]         step,
+  output logic [8:0]         weight,
   output logic signed [11:0] offcentre,
   // result
   output logic               finished,
@@ -156,7 +156,7 @@ module search (
     end
 
   assign fine      = (state == FINE);
-  assign step      = k;
+  assign weight    = 9'(fine_len8(k) >> 2);
   assign offcentre = $signed(word - CENTRE);
 
 endmodule

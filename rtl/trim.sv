@@ -11,14 +11,21 @@ module trim (
   // window, injection off
   output logic               request,
   output logic               ring,
+  output logic               split,
   output logic [11:0]        len8,
   output logic [11:0]        settle,
+  input  logic               middle,
   input  logic               done,
   input  logic               slow,
   input  logic               zero,
   input  logic               full,
   input  logic [15:0]        count,
-  // counts per lsb
+  input  logic [15:0]        mark_count,
+  // the final count's halves for the fit, counts per lsb
+  output logic               point,
+  output logic [8:0]         weight,
+  output logic signed [11:0] point_word,
+  output logic [15:0]        point_count,
   output logic               compute,
   output logic               convert,
   output logic signed [16:0] counts,
@@ -39,7 +46,14 @@ module trim (
 );
 
   localparam logic [11:0] FINAL_LEN8  = 12'd2048;
+  localparam logic [8:0]  HALF_WEIGHT = 9'(FINAL_LEN8 >> 3);
   localparam logic [11:0] STEP_SETTLE = 12'd32;
+  localparam logic [11:0] CENTRE      = 12'd2048;
+  // The main's final count runs 128 lsb below the search's word for its first half and 128 above
+  // for its second. The halves' difference gives the slope, and their sum the count at the word
+  // itself as long as the frequency is linear in the word over 256 lsb. The search ends between
+  // words 791 and 3305, so both stay in range.
+  localparam logic [11:0] SPAN        = 12'd128;
   // the search's resolution: twice its last step, in sixteenths of an lsb
   localparam logic signed [22:0] MAIN_LIMIT16    = 23'sd448;
   localparam logic signed [22:0] REPLICA_LIMIT16 = 23'sd512;
@@ -76,18 +90,22 @@ module trim (
   endfunction
 
   typedef enum logic [3:0] {
-    IDLE, MAIN_COUNT, MAIN_SOLVE, MAIN_CONVERT, REPLICA, REPLICA_COUNT, REPLICA_CONVERT, OFFSET_CONVERT
+    IDLE, MAIN_START, MAIN_COUNT, MAIN_FIRST, MAIN_SECOND, MAIN_FIT, MAIN_SOLVE, MAIN_CONVERT,
+    REPLICA, REPLICA_COUNT, REPLICA_CONVERT, OFFSET_CONVERT
   } state_t;
 
   state_t             state;
-  logic               solved;
-  logic [15:0]        count_m, count_r;
+  logic [15:0]        count_m, count_first, count_r;
   logic [11:0]        word_r;
   logic [2:0]         k;
   logic signed [21:0] replica16;
 
   logic [15:0] target;
   assign target = {n, 10'd0};
+
+  logic [11:0] low_word, high_word;
+  assign low_word  = main_word - SPAN;
+  assign high_word = main_word + SPAN;
 
   // replica decision, every step moving
   logic [12:0] up, down;
@@ -110,7 +128,7 @@ module trim (
 
   logic bad;
   assign bad        = done && (zero || full);
-  assign off_target = fit_ready && ((state == MAIN_SOLVE && solved && !fit_ok) ||
+  assign off_target = fit_ready && ((state == MAIN_SOLVE && !fit_ok) ||
                                     (state == MAIN_CONVERT && magnitude(lsb16) > MAIN_LIMIT16) ||
                                     (state == REPLICA_CONVERT && magnitude(lsb16) > REPLICA_LIMIT16));
   assign fail       = off_target || (bad && (state == MAIN_COUNT || state == REPLICA || state == REPLICA_COUNT));
@@ -119,9 +137,11 @@ module trim (
   always_comb begin
     request    = 1'b0;
     ring       = 1'b0;
+    split      = 1'b0;
     len8       = FINAL_LEN8;
     settle     = replica_settle;
-    compute      = 1'b0;
+    point      = 1'b0;
+    compute    = 1'b0;
     convert    = 1'b0;
     counts     = '0;
     set_m      = 1'b0;
@@ -131,13 +151,26 @@ module trim (
     if (go) begin
       // the main's final count with the replica powered, as in tracking
       request = 1'b1;
-      set_r   = 1'b1;
+      split   = 1'b1;
     end else if (!abort)
       case (state)
+        // the search's last word lands on the go edge, so the words follow a cycle later, in the settle
+        MAIN_START: begin
+          set_m    = 1'b1;
+          fine_m_d = low_word;
+          set_r    = 1'b1;
+        end
         MAIN_COUNT:
-          compute = fit_ready && !solved;
+          if (middle) begin
+            set_m    = 1'b1;
+            fine_m_d = high_word;
+          end
+        MAIN_FIRST, MAIN_SECOND:
+          point = fit_ready;
+        MAIN_FIT:
+          compute = fit_ready;
         MAIN_SOLVE:
-          if (fit_ready && solved && fit_ok) begin
+          if (fit_ready && fit_ok) begin
             convert = 1'b1;
             counts  = $signed({1'b0, target}) - $signed({1'b0, count_m});
           end
@@ -183,29 +216,36 @@ module trim (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state     <= IDLE;
-      solved    <= 1'b0;
-      count_m   <= '0;
-      count_r   <= '0;
-      word_r    <= '0;
-      k         <= '0;
-      replica16 <= '0;
+      state       <= IDLE;
+      count_m     <= '0;
+      count_first <= '0;
+      count_r     <= '0;
+      word_r      <= '0;
+      k           <= '0;
+      replica16   <= '0;
     end else if (go) begin
-      state  <= MAIN_COUNT;
-      solved <= 1'b0;
-      k      <= '0;
+      state <= MAIN_START;
+      k     <= '0;
     end else if (abort || fail)
       state <= IDLE;
-    else begin
-      if (compute) solved <= 1'b1;
+    else
       case (state)
+        MAIN_START:
+          state <= MAIN_COUNT;
         MAIN_COUNT:
           if (done) begin
-            count_m <= count;
-            state   <= MAIN_SOLVE;
+            count_m     <= count;
+            count_first <= mark_count;
+            state       <= MAIN_FIRST;
           end
+        MAIN_FIRST:
+          if (fit_ready) state <= MAIN_SECOND;
+        MAIN_SECOND:
+          if (fit_ready) state <= MAIN_FIT;
+        MAIN_FIT:
+          if (fit_ready) state <= MAIN_SOLVE;
         MAIN_SOLVE:
-          if (fit_ready && solved) state <= MAIN_CONVERT;
+          if (fit_ready) state <= MAIN_CONVERT;
         MAIN_CONVERT:
           if (fit_ready) begin
             word_r <= clip(main_corrected);
@@ -233,7 +273,11 @@ module trim (
           end
         default: state <= IDLE;
       endcase
-    end
+
+  // the halves as points
+  assign weight      = HALF_WEIGHT;
+  assign point_word  = $signed((state == MAIN_FIRST ? low_word : high_word) - CENTRE);
+  assign point_count = (state == MAIN_FIRST) ? count_first : count_m - count_first;
 
   always_comb
     case (state)

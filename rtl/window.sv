@@ -8,6 +8,7 @@ module window (
   input  logic        set,
   input  logic        set_ring,
   input  logic        set_inj,
+  input  logic        set_split,
   input  logic [11:0] set_settle,
   input  logic [11:0] set_len8,
   input  logic [5:0]  n,
@@ -15,6 +16,9 @@ module window (
   input  logic [15:0] count,
   input  logic        count_done,
   output logic        win,
+  output logic        mark,
+  // a split window's middle edge is next: the requester's code change goes on that edge
+  output logic        middle,
   // the ring counted and its injection while a window runs
   output logic        ring,
   output logic        inj,
@@ -30,7 +34,7 @@ module window (
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT, WAIT} state_t;
 
   // request register
-  logic        req_valid, req_ring, req_inj;
+  logic        req_valid, req_ring, req_inj, req_split;
   logic [11:0] req_settle, req_len8;
   logic [5:0]  req_n;
 
@@ -38,6 +42,7 @@ module window (
   logic [14:0] timer;
   logic [11:0] len8;
   logic [16:0] target2;
+  logic        split;
   logic        accept;
 
   assign accept = (state == IDLE) && req_valid && !abort;
@@ -48,6 +53,7 @@ module window (
       req_valid  <= 1'b0;
       req_ring   <= 1'b0;
       req_inj    <= 1'b0;
+      req_split  <= 1'b0;
       req_settle <= '0;
       req_len8   <= '0;
       req_n      <= '0;
@@ -55,6 +61,7 @@ module window (
       req_valid  <= 1'b1;
       req_ring   <= set_ring;
       req_inj    <= set_inj;
+      req_split  <= set_split;
       req_settle <= set_settle;
       req_len8   <= (set_len8 == '0) ? 12'd1 : set_len8;
       req_n      <= n;
@@ -67,19 +74,24 @@ module window (
       state   <= IDLE;
       timer   <= '0;
       win     <= 1'b0;
+      mark    <= 1'b0;
       ring    <= 1'b0;
       inj     <= 1'b0;
+      split   <= 1'b0;
       len8    <= '0;
       target2 <= '0;
     end else if (abort) begin
       state <= IDLE;
       win   <= 1'b0;
-    end else
+      mark  <= 1'b0;
+    end else begin
+      mark <= middle;
       case (state)
         IDLE:
           if (accept) begin
             ring    <= req_ring;
             inj     <= req_inj;
+            split   <= req_split;
             len8    <= req_len8;
             target2 <= 17'(req_n) * 17'(req_len8);
             timer   <= (req_settle == '0) ? '0 : 15'(req_settle - 12'd1);
@@ -101,6 +113,10 @@ module window (
         WAIT:
           if (count_done) state <= IDLE;
       endcase
+    end
+
+  // the timer reads 4 len8 in the cycle before the window's middle edge
+  assign middle = (state == COUNT) && split && (timer == {1'b0, len8, 2'd0});
 
   assign active = (state != IDLE);
 

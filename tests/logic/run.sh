@@ -51,7 +51,13 @@ if [ $do_synth -eq 1 ]; then
   if (cd "$root" && yosys -p "read_slang rtl/*.sv; synth -top chetrack_ctrl; stat" \
         > "$work/synth.log" 2>&1); then
     cells=$(grep -E '^ +[0-9]+ +cells$' "$work/synth.log" | tail -1 | awk '{print $1}')
+    flip_flops=$(awk '/Printing statistics/ { n = 0 } $2 ~ /^\$_(S|AL)?DFF/ { n += $1 } END { print n + 0 }' "$work/synth.log")
     echo "cells = $cells"
+    echo "flip_flops = $flip_flops"
+    if [ -z "$cells" ] || [ "$flip_flops" -eq 0 ]; then
+      echo "FAIL no cell or flip-flop count in the synthesis statistics"
+      status=1
+    fi
   else
     tail -20 "$work/synth.log"
     echo "FAIL synthesis"

@@ -31,6 +31,103 @@ module tb_cal;
 
   int n_list[4] = '{20, 21, 31, 32};
 
+  // the points the calibration's fit takes
+  int point_weight[$], point_word[$], point_count[$];
+  always @(posedge ref_clk)
+    if (dut.search_go) begin
+      point_weight.delete();
+      point_word.delete();
+      point_count.delete();
+    end else if (dut.u_fit.ready && dut.u_fit.point) begin
+      point_weight.push_back(dut.u_fit.weight);
+      point_word.push_back(dut.u_fit.word);
+      point_count.push_back(dut.u_fit.count);
+    end
+
+  // the main's lines in the final count: one change, on the edge the count is marked
+  int          line_changes = 0, change_edge = -1, mark_edge = -1, edge_index = 0, word_from = -1, word_to = -1;
+  logic [15:0] dac_m_before = '0;
+  always @(posedge ref_clk) begin
+    edge_index++;
+    if (dut.search_go) line_changes = 0;
+    if (dut.u_window.split && win) begin
+      if (dac_m !== dac_m_before) begin
+        line_changes++;
+        change_edge = edge_index;
+        word_from   = u_ring.word_of(dac_m_before);
+        word_to     = u_ring.word_of(dac_m);
+      end
+      if (dut.u_window.mark) mark_edge = edge_index;
+    end
+    dac_m_before = dac_m;
+  end
+
+  // a second fit, clocked by the case itself, for every sign pattern of those points' counts
+  logic               probe_clk = 1'b0, probe_clear = 1'b0, probe_point = 1'b0, probe_compute = 1'b0;
+  logic [8:0]         probe_weight = '0;
+  logic signed [11:0] probe_word = '0;
+  logic [15:0]        probe_count = '0;
+  logic               probe_ready, probe_ok;
+  logic signed [22:0] probe_lsb16;
+
+  fit u_probe (.clk(probe_clk), .rst_n(rst_n), .clear(probe_clear), .point(probe_point), .weight(probe_weight),
+               .word(probe_word), .count(probe_count), .compute(probe_compute), .convert(1'b0),
+               .counts(17'sd0), .ready(probe_ready), .ok(probe_ok), .lsb16(probe_lsb16));
+
+  task automatic tick();
+    #0.5 probe_clk = 1'b1;
+    #0.5 probe_clk = 1'b0;
+  endtask
+
+  // counts per lsb over 32 cycles from the first points, each count moved by one toward its
+  // pattern bit (1 up, 0 down) or left as read
+  task automatic probe_fit(input int points, input int pattern, input bit moved, output real g, output bit ok);
+    probe_clear = 1'b1;
+    tick();
+    probe_clear = 1'b0;
+    for (int i = 0; i < points; i++) begin
+      probe_weight = 9'(point_weight[i]);
+      probe_word   = 12'(point_word[i]);
+      probe_count  = 16'(point_count[i] + (!moved ? 0 : pattern[i] ? 1 : -1));
+      probe_point  = 1'b1;
+      tick();
+      probe_point  = 1'b0;
+      while (!probe_ready) tick();
+    end
+    probe_compute = 1'b1;
+    tick();
+    probe_compute = 1'b0;
+    while (!probe_ready) tick();
+    ok = probe_ok && u_probe.ginv != 0;
+    g  = ok ? 4096.0 / real'(u_probe.ginv) : 0.0;
+  endtask
+
+  // the worst of every +-1 pattern against the counts as read, over the ring's true slope
+  task automatic worst_pattern(input int points, input real g_true, output real worst, output int worst_pattern_bits,
+                               output real worst_total, output bit ok);
+    real g0, g;
+    bit  fitted;
+    probe_fit(points, 0, 0, g0, ok);
+    worst = 0.0;
+    worst_total = 0.0;
+    worst_pattern_bits = 0;
+    for (int pattern = 0; pattern < (1 << points); pattern++) begin
+      probe_fit(points, pattern, 1, g, fitted);
+      ok = ok && fitted;
+      if ($abs(g - g0) / g_true > $abs(worst)) begin
+        worst = (g - g0) / g_true;
+        worst_pattern_bits = pattern;
+      end
+      if ($abs(g / g_true - 1.0) > $abs(worst_total)) worst_total = g / g_true - 1.0;
+    end
+  endtask
+
+  function automatic string pattern_text(input int points, input int pattern);
+    string t = "";
+    for (int i = 0; i < points; i++) t = {t, pattern[i] ? "+" : "-"};
+    return t;
+  endfunction
+
   // one count of the final window in lsb, the search's rounding, and 5 % of a correction
   function automatic real count_lsb(input int n_v);
     return 16.0 / (n_v * 16384.0) / (u_ring.fine_range / 4096.0);
@@ -38,8 +135,9 @@ module tb_cal;
 
   initial begin
     logic [31:0] st, d;
-    real         t_us, em, er, eoff, tol_m, tol_d, slope;
-    int          ph;
+    real         t_us, em, er, eoff, tol_m, tol_d, slope, g_true, worst, worst_total, worst_search, total_search;
+    int          ph, bits, bits_search;
+    bit          ok, ok_search;
 
     do_reset();
 
@@ -55,10 +153,30 @@ module tb_cal;
       check(em > -tol_m && em < tol_m && er > -tol_m && er < tol_m && eoff > -tol_d && eoff < tol_d,
             $sformatf("N=%0d words within a count and a half lsb of the ring's, offset within two counts", n_list[i]),
             {words_text(), $sformatf(" (limits %.2f, %.2f lsb)", tol_m, tol_d)});
+      check(line_changes == 1 && change_edge == mark_edge && word_to - word_from == 256,
+            $sformatf("N=%0d the main's word steps 256 lsb in its final count, on the marked edge", n_list[i]),
+            $sformatf("(%0d changes, %0d to %0d, %0d edges from the mark)", line_changes, word_from, word_to,
+                      change_edge - mark_edge));
       // counts per lsb over 32 cycles: 2 N d ln f / d word
       slope = 4096.0 / real'(dut.u_fit.ginv) / (2.0 * n_list[i] * u_ring.fine_range / 4096.0);
       check(slope > 0.95 && slope < 1.05, $sformatf("N=%0d counts per lsb fitted within 5 %%", n_list[i]),
             $sformatf("(fitted over true %.4f)", slope));
+
+      // every +-1 pattern of the fit's counts, and of the search's eight alone for comparison
+      if (n_list[i] == 20 || n_list[i] == 31) begin
+        wr(A_CTRL, ctrl_word(n_list[i], 0));
+        g_true = 2.0 * n_list[i] * u_ring.fine_range / 4096.0;
+        if (point_count.size() == 10) begin
+          worst_pattern(10, g_true, worst, bits, worst_total, ok);
+          worst_pattern(8, g_true, worst_search, bits_search, total_search, ok_search);
+        end else
+          ok = 0;
+        check(ok && worst > -0.05 && worst < 0.05,
+              $sformatf("N=%0d counts per lsb within 5 %% under every +-1 pattern of the fit's counts", n_list[i]),
+              $sformatf("(%0d counts, worst %+.2f %% at %s, with the counts' own errors %+.2f %%; the search's eight alone %+.2f %% at %s; %.1f ppm a word)",
+                        point_count.size(), 100.0 * worst, pattern_text(10, bits), 100.0 * worst_total,
+                        100.0 * worst_search, pattern_text(8, bits_search), 1e6 * u_ring.fine_range / 4096.0));
+      end
       if (n_list[i] == 20)
         check(t_us > 556.0 && t_us < 572.0, "N=20 reset to lock 556 to 572 us",
               $sformatf("(%.1f us)", t_us));

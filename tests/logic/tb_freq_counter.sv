@@ -8,9 +8,10 @@ module tb_freq_counter;
   logic        ref_clk = 1'b0;
   logic        rst_n   = 1'b0;
   logic        win     = 1'b0;
+  logic        mark    = 1'b0;
   logic        div_en  = 1'b1;
   logic        div_clk;
-  logic [15:0] count;
+  logic [15:0] count, mark_count;
   logic        done;
 
   always #(TREF / 2) ref_clk = ~ref_clk;
@@ -21,9 +22,11 @@ module tb_freq_counter;
     .ref_clk (ref_clk),
     .rst_n   (rst_n),
     .div_clk (div_clk),
-    .win     (win),
-    .count   (count),
-    .done    (done)
+    .win        (win),
+    .mark       (mark),
+    .count      (count),
+    .mark_count (mark_count),
+    .done       (done)
   );
 
   // div_clk edges as simulated
@@ -54,6 +57,25 @@ module tb_freq_counter;
     win <= 1'b0;
     @(posedge done);
     cnt = count;
+  endtask
+
+  // one window of w cycles marked on its edge m, as the window service marks it
+  task automatic marked_window(input int w, input int m, output int cnt, output int first,
+                               output real t_a, output real t_m, output real t_b);
+    @(posedge ref_clk);
+    t_a = $realtime;
+    win <= 1'b1;
+    repeat (m) @(posedge ref_clk);
+    t_m = $realtime;
+    mark <= 1'b1;
+    @(posedge ref_clk);
+    mark <= 1'b0;
+    repeat (w - m - 1) @(posedge ref_clk);
+    t_b = $realtime;
+    win <= 1'b0;
+    @(posedge done);
+    cnt   = count;
+    first = mark_count;
   endtask
 
   // windows against the edge model and the ideal count
@@ -150,6 +172,35 @@ module tb_freq_counter;
 
     // windows one reference cycle apart
     run_case("locked N=21 W=32 gap=1", 21 * 1.0e8 / 32.0, 4.1, 32, 4, 1, 1);
+
+    // a mark splits the window: the count up to it and the rest, each against the edge model
+    begin
+      int  cnt, first, bad, cases;
+      real t_a, t_m, t_b;
+      bad   = 0;
+      cases = 0;
+      foreach (eps_list[j]) foreach (ph_list[k]) begin
+        f    = 20 * 1.0e8 / 32.0 * (1.0 + eps_list[j]);
+        half = 0.5e9 / f;
+        set_div(f, TREF + ph_list[k] * half);
+        marked_window(256, 128, cnt, first, t_a, t_m, t_b);
+        cases++;
+        if (first != model_count(t_a, t_m) || cnt - first != model_count(t_m, t_b)) begin
+          bad++;
+          $display("  marked window: first %0d model %0d, rest %0d model %0d", first, model_count(t_a, t_m),
+                   cnt - first, model_count(t_m, t_b));
+        end
+        edge_t.delete();
+      end
+      set_div(3.1e9 / 32.0, 2.9);
+      marked_window(96, 17, cnt, first, t_a, t_m, t_b);
+      cases++;
+      if (first != model_count(t_a, t_m) || cnt != model_count(t_a, t_b)) bad++;
+      edge_t.delete();
+      check(bad == 0, "a mark splits the window at its edge",
+            $sformatf("(%0d of %0d windows off the edge model; last %0d then %0d of %0d)", bad, cases,
+                      first, cnt - first, cnt));
+    end
 
     // the tracking window (win8 = 1250) and the longest (win8 = 4095, count 65,520)
     run_case("locked N=32 W=10000", 3.2e9 / 32.0, 2.2, 10000, 2, 1);

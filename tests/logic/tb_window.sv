@@ -9,24 +9,30 @@ module tb_window;
   logic        rst_n   = 1'b0;
   logic        div_en  = 1'b1;
   logic        div_clk;
-  logic        abort = 1'b0, set = 1'b0, set_ring = 1'b0, set_inj = 1'b0;
+  logic        abort = 1'b0, set = 1'b0, set_ring = 1'b0, set_inj = 1'b0, set_split = 1'b0;
   logic [11:0] set_settle = 12'd4, set_len8 = 12'd8;
   logic [5:0]  n = 6'd32;
-  logic [15:0] count;
-  logic        count_done, win, ring, inj, active, done, slow, fast, zero, full;
+  logic [15:0] count, mark_count;
+  logic        count_done, win, mark, middle, ring, inj, active, done, slow, fast, zero, full;
 
   always #(TREF / 2) ref_clk = ~ref_clk;
 
   div_model u_div (.en(div_en), .div_clk(div_clk));
-  freq_counter u_counter (.ref_clk(ref_clk), .rst_n(rst_n), .div_clk(div_clk), .win(win), .count(count),
-                          .done(count_done));
+  freq_counter u_counter (.ref_clk(ref_clk), .rst_n(rst_n), .div_clk(div_clk), .win(win), .mark(mark),
+                          .count(count), .mark_count(mark_count), .done(count_done));
   window dut (.clk(ref_clk), .*);
 
   // windows, their lengths and results as they end
   int lengths[$], counts[$], rings[$];
-  int high = 0;
+  int high = 0, cycle = 0, win_rise = -1, middle_at = -1, middles = 0;
   bit slow_q[$], fast_q[$];
   always @(posedge ref_clk) begin
+    cycle++;
+    if (win && high == 0) win_rise = cycle;
+    if (middle) begin
+      middles++;
+      middle_at = cycle;
+    end
     if (win) high++;
     else if (high != 0) begin
       lengths.push_back(high);
@@ -48,14 +54,16 @@ module tb_window;
     return t;
   endfunction
 
-  task automatic request(input bit r, input int len8, input int settle_v, input int n_v);
+  task automatic request(input bit r, input int len8, input int settle_v, input int n_v, input bit s = 0);
     set        <= 1'b1;
     set_ring   <= r;
+    set_split  <= s;
     set_len8   <= 12'(len8);
     set_settle <= 12'(settle_v);
     n          <= 6'(n_v);
     @(posedge ref_clk);
     set        <= 1'b0;
+    set_split  <= 1'b0;
     set_len8   <= 12'd1;
     n          <= 6'd20;
   endtask
@@ -91,6 +99,26 @@ module tb_window;
     @(negedge ref_clk);
     check(count == 128 && !slow && !fast && !zero && !full && ring, "one window, N=32 locked, 64 cycles",
           $sformatf("(count %0d slow %0d fast %0d)", count, slow, fast));
+    drain();
+
+    // a split window: the middle strobe once, in the cycle before the middle edge, and the count
+    // up to that edge exactly half; an unsplit window has none
+    wait (!active && !dut.req_valid);
+    middles = 0;
+    request(1, 8, 4, 32, 1);
+    wait (done);
+    @(negedge ref_clk);
+    check(count == 128 && mark_count == 64 && middles == 1 && middle_at - win_rise == 31,
+          "a split window marks its middle edge, N=32 locked, 64 cycles",
+          $sformatf("(count %0d, first half %0d, %0d middle strobes, %0d cycles after the window's first edge)",
+                    count, mark_count, middles, middle_at - win_rise));
+    drain();
+    wait (!active && !dut.req_valid);
+    middles = 0;
+    request(1, 8, 4, 32);
+    wait (done);
+    @(negedge ref_clk);
+    check(middles == 0, "an unsplit window has no middle strobe", $sformatf("(%0d middle strobes)", middles));
     drain();
 
     // a request rewritten while pending: length and target are taken from the same write

@@ -22,6 +22,19 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **A 16-cycle window at odd N is exact only at 50 % duty.** At N = 21 and duty 0.47 it reads 20 to 22
   with phase, where W = 32 stays at 42. Kept: the TEST windows of 8 and 16 cycles are used at N = 32,
   where N W / 32 is whole.
+- **The search's counts fixed the counts per LSB only to about 36 %.** Cause: each fine-search window
+  holds about 3.6 counts of its own step, so one count more or less tilts the least-squares slope.
+  Over every +-1 pattern of the eight counts the fit moved by up to 36.0 % at N = 20 and 35.3 % at
+  N = 31 (tb_cal in make logic, behavioural ring at 39 ppm a word), against the 5 % budgeted for the
+  main's proportional correction. Fix: the main's final count of 16,384 cycles runs 128 LSB below the
+  search's word for its first half and 128 above for its second, the word stepping on the edge where
+  the count is read a second time. The halves' sum is the count at the search's word, wrong by one
+  count as before, and their difference (about 100 counts at N = 20) gives the slope. Both halves
+  enter the fit as points of weight 256, and every +-1 pattern of the ten counts moves the fit by at
+  most 2.25 % at N = 20 and 1.45 % at N = 31. The fit now waits for the final count, so calibration
+  takes 563.8 us at N = 20 instead of 561.0 us. The sum reads the word's own count only while the
+  frequency is linear in the word over 256 LSB, and the behavioural ring's exponential law puts it
+  12.5 ppm high (a quarter count at N = 20).
 
 ## Mux (cells/mux.sp)
 - **No tail headroom at cold.** Cause: a pair fed directly at vcc - Vbe has no room for its tail when
