@@ -50,9 +50,8 @@ module trim (
   localparam logic [11:0] STEP_SETTLE = 12'd32;
   localparam logic [11:0] CENTRE      = 12'd2048;
   // The main's final count runs 128 lsb below the search's word for its first half and 128 above
-  // for its second. The halves' difference gives the slope, and their sum the count at the word
-  // itself as long as the frequency is linear in the word over 256 lsb. The search ends between
-  // words 791 and 3305, so both stay in range.
+  // for its second. The halves' difference gives the slope and their sum the count at the word.
+  // The search ends between words 791 and 3305, so both stay in range.
   localparam logic [11:0] SPAN        = 12'd128;
   // the search's resolution: twice its last step, in sixteenths of an lsb
   localparam logic signed [22:0] MAIN_LIMIT16    = 23'sd448;
@@ -114,13 +113,33 @@ module trim (
   assign down    = {1'b0, word_r} - 13'(replica_step(k));
   assign stepped = slow ? (up[12] ? 12'd4095 : up[11:0]) : (down[12] ? 12'd0 : down[11:0]);
 
+  // The frequency is exponential in the word, so the halves' sum runs high by 128^2 lambda / 2 lsb,
+  // lambda being one lsb's relative step. Both uses of the main's count add it back as
+  // 1024 (high - low) / (high + low) sixteenths, taking the sum as 1024 n: (high - low) / n rounded,
+  // one quotient bit a cycle while the fit takes the halves. The difference saturates at 2047 counts.
+  logic signed [17:0] halves_difference;
+  logic [10:0]        difference_kept;
+  logic [12:0]        quotient;
+  logic [6:0]         remainder;
+  logic [7:0]         remainder_shifted;
+  logic [3:0]         quotient_bits;
+  logic               quotient_fits;
+  logic signed [22:0] curvature16;
+  assign halves_difference = $signed({2'b0, count}) - $signed({1'b0, mark_count, 1'b0});
+  assign difference_kept   = (halves_difference < 0) ? 11'd0 : (halves_difference > 18'sd2047) ? 11'd2047 :
+                             halves_difference[10:0];
+  assign remainder_shifted = {remainder, quotient[12]};
+  assign quotient_fits     = remainder_shifted >= {1'b0, n, 1'b0};
+  assign curvature16       = $signed({10'd0, quotient});
+
   // words from the fit
   logic signed [17:0] main_corrected, replica_word;
   logic signed [22:0] offset16;
   logic signed [17:0] main_follow;
-  assign main_corrected = $signed({6'd0, main_word}) + 18'(($signed(lsb16) + 23'sd8) >>> 4);
+  assign main_corrected = $signed({6'd0, main_word}) + 18'(($signed(lsb16) + curvature16 + 23'sd8) >>> 4);
   assign replica_word   = 18'((replica16 + 22'sd8) >>> 4);
-  assign offset16       = 23'($signed({1'b0, main_word, 4'd0})) - 23'($signed({1'b0, word_r, 4'd0})) + lsb16;
+  assign offset16       = 23'($signed({1'b0, main_word, 4'd0})) - 23'($signed({1'b0, word_r, 4'd0})) + lsb16
+                          + curvature16;
   assign main_follow    = $signed({6'd0, clip(replica_word)}) + 18'((offset16 + 23'sd8) >>> 4);
 
   // finished and fail do not look at go or abort: the sequencer's next phase depends on them
@@ -216,19 +235,32 @@ module trim (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state       <= IDLE;
-      count_m     <= '0;
-      count_first <= '0;
-      count_r     <= '0;
-      word_r      <= '0;
-      k           <= '0;
-      replica16   <= '0;
+      state         <= IDLE;
+      count_m       <= '0;
+      count_first   <= '0;
+      count_r       <= '0;
+      word_r        <= '0;
+      k             <= '0;
+      replica16     <= '0;
+      quotient      <= '0;
+      remainder     <= '0;
+      quotient_bits <= '0;
     end else if (go) begin
       state <= MAIN_START;
       k     <= '0;
     end else if (abort || fail)
       state <= IDLE;
-    else
+    else begin
+      if (state == MAIN_COUNT && done) begin
+        quotient      <= {1'b0, difference_kept, 1'b0} + 13'(n);
+        remainder     <= '0;
+        quotient_bits <= 4'd13;
+      end else if (quotient_bits != '0) begin
+        quotient      <= {quotient[11:0], quotient_fits};
+        remainder     <= quotient_fits ? 7'(remainder_shifted - {1'b0, n, 1'b0}) : remainder_shifted[6:0];
+        quotient_bits <= quotient_bits - 1'b1;
+      end
+
       case (state)
         MAIN_START:
           state <= MAIN_COUNT;
@@ -273,6 +305,7 @@ module trim (
           end
         default: state <= IDLE;
       endcase
+    end
 
   // the halves as points
   assign weight      = HALF_WEIGHT;

@@ -62,6 +62,14 @@ module tb_cal;
     dac_m_before = dac_m;
   end
 
+  // the main's word before rounding, in sixteenths, and the halves' curvature term in it
+  int unrounded16 = 0, curvature16 = 0;
+  always @(posedge ref_clk)
+    if (dut.u_trim.request && dut.u_trim.ring && dut.u_trim.set_m) begin
+      unrounded16 = 16 * int'(dut.u_trim.main_word) + int'(dut.u_trim.lsb16) + int'(dut.u_trim.curvature16);
+      curvature16 = int'(dut.u_trim.curvature16);
+    end
+
   // a second fit, clocked by the case itself, for every sign pattern of those points' counts
   logic               probe_clk = 1'b0, probe_clear = 1'b0, probe_point = 1'b0, probe_compute = 1'b0;
   logic [8:0]         probe_weight = '0;
@@ -189,6 +197,32 @@ module tb_cal;
     check(ph == PHASE_TRACK && lock && eoff > -2.0 * count_lsb(24) - 0.6 && eoff < 2.0 * count_lsb(24) + 0.6,
           "N=24 replica 1.5 % slow", words_text());
     wr(A_CTRL, ctrl_word(24, 0));
+
+    // rings of 90 ppm a word 0.1 % apart: the main's word before rounding against the ring's,
+    // with and without the halves' curvature term
+    begin
+      real f0_kept, range_kept, with_term, without_term;
+      bit  all_locked;
+      f0_kept      = u_ring.f0_hz;
+      range_kept   = u_ring.fine_range;
+      with_term    = 0.0;
+      without_term = 0.0;
+      all_locked   = 1;
+      u_ring.fine_range = 90e-6 * 4096.0;
+      for (int k = 0; k < 8; k++) begin
+        u_ring.f0_hz = f0_kept * (1.0 + 0.001 * k);
+        calibrate(20, 0.004, t_us, ph, st);
+        all_locked   = all_locked && ph == PHASE_TRACK && lock;
+        with_term    += (unrounded16 / 16.0 - ideal_word(band, 20, 0)) / 8.0;
+        without_term += ((unrounded16 - curvature16) / 16.0 - ideal_word(band, 20, 0)) / 8.0;
+        wr(A_CTRL, ctrl_word(20, 0));
+      end
+      u_ring.f0_hz      = f0_kept;
+      u_ring.fine_range = range_kept;
+      check(all_locked && with_term > -0.3 && with_term < 0.3,
+            "N=20 90 ppm a word: the main's unrounded word within 0.3 lsb of the ring's, mean of eight rings",
+            $sformatf("(mean %+.2f lsb, %+.2f without the halves' curvature term)", with_term, without_term));
+    end
 
     // a ring that cannot reach N fref: the search ends off target, FAULT, halted
     u_ring.f0_hz = 2.1e9;

@@ -32,9 +32,16 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   count as before, and their difference (about 100 counts at N = 20) gives the slope. Both halves
   enter the fit as points of weight 256, and every +-1 pattern of the ten counts moves the fit by at
   most 2.25 % at N = 20 and 1.45 % at N = 31. The fit now waits for the final count, so calibration
-  takes 563.8 us at N = 20 instead of 561.0 us. The sum reads the word's own count only while the
-  frequency is linear in the word over 256 LSB, and the behavioural ring's exponential law puts it
-  12.5 ppm high (a quarter count at N = 20).
+  takes 563.8 us at N = 20 instead of 561.0 us. The frequency is exponential in the word rather than
+  linear, so the halves' sum runs high by (128 x)^2 / 2 of frequency, x being one LSB's relative step
+  (12.5 ppm on the behavioural ring, about 50 ppm on the model's synthetic fit at about 75 ppm a
+  word). The trim adds back 1024 (high - low) / (high + low) sixteenths of an LSB wherever the main's
+  count is used. On eight behavioural rings of 90 ppm a word at N = 20 (tb_cal) the main's word
+  before rounding then lies +0.08 LSB from the ring's on average, against -0.67 LSB without the term.
+  Over 260 calibrations of the model (chetrack_model cal at N = 20 to 32 with 20 law shifts
+  between -300 and +300 ppm, synthetic fit) the main's free-running offset at lock averaged +7.8 ppm before the change,
+  -51.0 ppm with the plain sum and +0.2 ppm with the term added back, the largest being 93.3, 145.8
+  and 93.4 ppm.
 
 ## Mux (cells/mux.sp)
 - **No tail headroom at cold.** Cause: a pair fed directly at vcc - Vbe has no room for its tail when
