@@ -38,10 +38,10 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   word). The trim adds back 1024 (high - low) / (high + low) sixteenths of an LSB wherever the main's
   count is used. On eight behavioural rings of 90 ppm a word at N = 20 (tb_cal) the main's word
   before rounding then lies +0.08 LSB from the ring's on average, against -0.67 LSB without the term.
-  Over 260 calibrations of the model (chetrack_model cal at N = 20 to 32 with 20 law shifts
-  between -300 and +300 ppm, synthetic fit) the main's free-running offset at lock averaged +7.8 ppm before the change,
-  -51.0 ppm with the plain sum and +0.2 ppm with the term added back, the largest being 93.3, 145.8
-  and 93.4 ppm.
+  Over 260 calibrations of the model (chetrack_model cal at N = 20 to 32 with 20 law shifts between
+  -300 and +300 ppm, synthetic fit) the main's free-running offset at lock averaged +7.8 ppm before
+  the change, -51.0 ppm with the plain sum and +0.2 ppm with the term added back, the largest being
+  93.3, 145.8 and 93.4 ppm.
 
 ## Mux (cells/mux.sp)
 - **No tail headroom at cold.** Cause: a pair fed directly at vcc - Vbe has no room for its tail when
