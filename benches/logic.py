@@ -241,7 +241,7 @@ def gain_patterns(bench, fit):
         error = fitted / true - 1
         bench.case(f"counts per LSB, {name}", abs(error) <= 0.05,
                    f"pattern {pattern}: {fitted:.4f} against the law's {true:.4f}, {error * 100:+.2f} %; "
-                   f"the same counts in floating point give {exact:.4f}")
+                   f"the eight search counts alone in floating point give {exact:.4f}")
 
 
 # words at their ends, preset in the band of a calibration at N = 32

@@ -246,11 +246,12 @@ void Chip::observe() {
   done_ = done;
 }
 
-// counts per LSB over 16,384 cycles where the search's fit was made
+// counts per LSB over 16,384 cycles between the final count's two words, 256 LSB apart; the
+// fit is ready while the main's word is still the upper one
 double Chip::counts_per_lsb_law() {
   Ring probe(fit_, dac_, law_, MAIN);
   probe.shift_law(options_.law_ppm);
-  int low = std::max(0, fit_word_ - 8), high = std::min(WORDS - 1, fit_word_ + 8);
+  int low = std::max(0, fit_word_ - 256), high = fit_word_;
   double slope = (probe.frequency(fit_band_, high, thermal.main()) - probe.frequency(fit_band_, low, thermal.main())) / (high - low);
   return slope * 16384.0 / (16.0 * fit_.fref);
 }
