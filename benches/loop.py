@@ -1,7 +1,9 @@
-"""Loop bench: the whole analog top on transistors, locked at N = 32 from preset codes.
+"""Loop bench: the whole analog top on transistors, locked at N = 32 from preset codes, and the
+C++ model on the same phase step and fine-code step.
 
 The deck is benches/loop_lock.sp. This driver picks the preset codes from block runs, runs the
-deck and measures the edge phase at each injection.
+deck and measures the edge phase at each injection. The model's fit comes from this bench's own
+block runs at the corner's temperature and a phase transfer function measured here (ptf.py).
 """
 
 import math
@@ -13,7 +15,11 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import ROOT, Bench, measures, plain_deck  # noqa: E402
 import edges  # noqa: E402
+import fit  # noqa: E402
 import maps  # noqa: E402
+from measure import MeasureError, pulse_phases, response_error_pct  # noqa: E402
+from model import STATED  # noqa: E402
+import ptf  # noqa: E402
 import stress  # noqa: E402
 
 N, FREF = 32, 100e6
@@ -29,6 +35,8 @@ AFTER_START = 35               # 15 to settle and 20 to hold
 AFTER_CODE = 6
 NCYC = AFTER_START + AFTER_CODE
 DCODE = -32                    # the main's fine-code step: about 0.14 % down, 16 ps of static phase
+PTF_PULSES = 8                 # a run, two runs
+LOCKED = (15, AFTER_START)     # the injections whose mean is the locked phase before the code step
 
 
 def deck(b, codes, **extra):
@@ -66,7 +74,7 @@ def preset_codes(b):
     dx = math.log(target / f_now) / gain
     codes["m"] = int(np.clip(round(codes["m"] - dx / dmap.lsb), 0, 4095))
     codes["r"] = codes["m"]
-    return codes, start
+    return codes, start, (dmap, xs, f_m)
 
 
 def free_run(b, codes, start):
@@ -102,7 +110,7 @@ def main():
     b = Bench("loop")
     # the lock run starts from the free run's operating point: solved afresh with its
     # injection enabled, the whole top's operating point failed at tt
-    codes, start = preset_codes(b)
+    codes, start, law = preset_codes(b)
     t1, offset, free_phase, probes, start = free_run(b, codes, start)
     for k, p in enumerate(probes):
         print(f"# probe {k} phase {p * 1e12:.2f} ps")
@@ -111,6 +119,10 @@ def main():
         body, table, ndevs = stress.instrument(body, handle.read(), top.read())
     text, _ = b.run_from_op("lock", body, "the whole loop: lock from a quarter-period error, a code step", first=start)
     report(b, codes, text, table, ndevs, t1, offset, free_phase)
+    try:
+        compare(b, codes, law, t1, offset)
+    except MeasureError as failed:
+        sys.exit(f"loop: {failed}")
     b.done()
 
 
@@ -152,6 +164,60 @@ def report(b, codes, text, table, ndevs, t1, offset, free_phase):
     print(f"# stress: {ndevs} devices checked; the closest to its limit: {worst[1]}")
     b.figure("stress_violations", over)
     b.figure("stress_margin_v", -worst[0])
+
+
+def step_fit(b, codes, law, offset):
+    """The model's fit from this bench's runs: the band map and the main's law at the corner's
+    temperature, and a phase transfer function of single pulses at the preset code."""
+    dmap, xs, f_m = law
+    points = ptf.measure(b, codes["band"], codes["m"], T0 / (1 + offset), count=PTF_PULSES, tmax=TMAX)
+    b.figure("model_ptf_points", len(points))
+    order = np.argsort(xs)
+    head = {"corner": b.corner, "process": os.environ.get("SIGNOFF_PROCESS", b.corner), "vdd": f"{b.vdd:g}",
+            "vddl": f"{b.vddl:g}", "temp": f"{b.temp:g}", "seed": b.seed or "0", "fref_hz": f"{FREF:g}"}
+    # one temperature measured: the same tables stand 1 C either side, so that every weight of the
+    # model's temperature law falls on this corner's own
+    temps = [b.temp - 1, b.temp, b.temp + 1]
+    x = {ring: {ti: dmap.x["m"] for ti in range(3)} for ring in "mr"}
+    laws = {ring: {ti: (np.asarray(xs)[order], np.log(f_m)[order]) for ti in range(3)} for ring in "mr"}
+    scalars = dict({k: v for k, (v, _) in STATED.items()}, pushing_ppm_mv=0.0, prescaler_delay_s=0.0)
+    comments = {k: c for k, (_, c) in STATED.items()}
+    comments.update(top=f"loop bench at {b.corner}: the main's band map and law at {b.temp:g} C only, the "
+                        "replica's tables the main's (the step run holds no replica)",
+                    pushing_ppm_mv="not measured in this bench: the step run holds vcc",
+                    prescaler_delay_s="not measured in this bench: the step run counts nothing")
+    path = b.path("loop.fit")
+    fit.Fit(head, temps, x, laws, points, scalars, comments).write(path)
+    return path
+
+
+def compare(b, codes, law, t1, offset):
+    """The model's step run against the lock run's edge phases before each pulse."""
+    path = step_fit(b, codes, law, offset)
+    w = edges.read_wrdata(b.path("loop.dat"))
+    rise = edges.clean_rising(w["time"], w["v(outp)"] - w["v(outn)"], order=3)
+    ref_edges = t1 + np.arange(NCYC) / FREF
+    tran = np.unwrap(pulse_phases(rise, ref_edges, T0 / (1 + offset), FREE_FROM, ptf.WAKE) * 2 * np.pi) / (2 * np.pi)
+    got, cpu = fit.run_model(path, "step", N, "--phase", f"{tran[0]:.6f}", "--offset-pct", f"{offset * 100:.6f}",
+                             "--band", codes["band"], "--word", codes["m"], "--before", AFTER_START,
+                             "--code-step", DCODE, "--after", AFTER_CODE)
+    b.cpu += cpu
+    names = [f"edge_phase_{k}" for k in range(NCYC)]
+    missing = [n for n in names if n not in got]
+    if missing:
+        raise MeasureError(f"the model's step run printed no {missing[0]}")
+    model = np.unwrap(np.array([got[n] for n in names]) * 2 * np.pi) / (2 * np.pi)
+    for k, (p, q) in enumerate(zip(tran, model)):
+        print(f"# edge {k} before its pulse: transistors {p * T0 * 1e12:+.2f} ps, model {q * T0 * 1e12:+.2f} ps")
+    base_t, base_m = (float(np.mean(v[LOCKED[0]:LOCKED[1]])) for v in (tran, model))
+    kcode = AFTER_START
+    phase_step = tran[0] - base_t
+    code_step = float(np.mean(tran[-3:])) - base_t
+    b.figure("model_locked_ps", (base_m - base_t) * T0 * 1e12)
+    b.figure("model_code_step_ps", (float(np.mean(model[-3:])) - base_m) * T0 * 1e12)
+    b.figure("tran_code_step_ps", code_step * T0 * 1e12)
+    b.figure("model_phase_err_pct", response_error_pct(tran[:kcode], model[:kcode], base_t, base_m, phase_step))
+    b.figure("model_code_err_pct", response_error_pct(tran[kcode:], model[kcode:], base_t, base_m, code_step))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@
 
 .param fref=100e6 nn=32 t0={1/(nn*fref)}
 .param band=8 fine_m=2048 fine_m2=2048 fine_r=2048 pw=2 inj=1
-.param t1=12n ncyc=41 tcode={t1+35.5/fref} tmax=10p tstop={t1+(ncyc-0.5)/fref}
+* The fine word steps 0.5 ns after the 36th reference edge, once its pulse has passed: the model's
+* step run moves the word at an injection, and the two are compared edge for edge.
+.param t1=12n ncyc=41 tcode={t1+35/fref+0.5n} tmax=10p tstop={t1+(ncyc-0.5)/fref}
 
 * code bits
 .param b0={floor(band/1) - 2*floor(band/2)}

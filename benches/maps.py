@@ -159,9 +159,22 @@ class DacMap(FromLog):
         self.read(b.run("dac_map", dac_deck(b), "DAC currents by superposition over all codes"))
 
     def read(self, text):
-        self.ib = bias_currents(text)
+        self.build(bias_currents(text), dac_currents(text, len(dac_ops())))
+
+    @classmethod
+    def from_currents(cls, ib, rows):
+        """A map from the bias currents {source: A} and one (isig_m, ilat_m, isig_r, ilat_r) row
+        a code of dac_ops."""
+        built = cls.__new__(cls)
+        built.build(ib, rows)
+        return built
+
+    def build(self, ib, rows):
+        self.ib = ib
         ops = dac_ops()
-        cur = dict(zip(ops, dac_currents(text, len(ops))))
+        if len(rows) != len(ops):
+            raise MeasureError(f"DacMap: {len(rows)} rows of currents for {len(ops)} codes")
+        cur = dict(zip(ops, rows))
         words = np.arange(4096)
         self.x, self.total, errs = {}, [], []
         for r, (si, li) in (("m", (0, 1)), ("r", (2, 3))):
@@ -337,11 +350,13 @@ Cwbr2 obn_r vss 26f
 """
 
 
-def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP, settle=None, tmax=TMAX):
+def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP, settle=None, tmax=TMAX, currents=None):
     """f of the main and the replica at each split in xs: (f_m, f_r, measures). The replica runs
-    only in a mismatch sample; otherwise it is the main's circuit and f_r = f_m."""
+    only in a mismatch sample; otherwise it is the main's circuit and f_r = f_m. currents, where
+    given, holds each point's (isig_m, ilat_m, isig_r, ilat_r) in place of the splits at the
+    map's mean total."""
     it = dmap.itot
-    points = [(it * (1 - x), it * x, it * (1 - x), it * x) for x in xs]
+    points = currents or [(it * (1 - x), it * x, it * (1 - x), it * x) for x in xs]
     replica = bool(b.seed)
     if replica:
         # a deck a point, each started from its own operating point without self-heating
@@ -364,7 +379,7 @@ def ring_freqs(b, dmap, xs, name="ring_f", extra=None, tstop=TSTOP, settle=None,
                      "f against the split")
         got = measures(text)
     f_m, f_r = [], []
-    for k in range(len(xs)):
+    for k in range(len(points)):
         w = edges.read_wrdata(b.path(f"{name}{k}.dat"))
         f_m.append(frequency(w["time"], w["v(oap_m)"] - w["v(oan_m)"], settle))
         f_r.append(frequency(w["time"], w["v(oap_r)"] - w["v(oan_r)"], settle) if replica else f_m[-1])

@@ -443,3 +443,97 @@ def odd_part(plus, minus):
     if not (plus > 0 and minus > 0):
         raise MeasureError(f"odd_part: frequency ratios {plus!r} and {minus!r} must be positive")
     return float((plus - minus) / (plus + minus))
+
+
+def injection_phase(before, after, ref_edge, period, least=4):
+    """(phase, gain) of one injection at ref_edge (s), both in output periods, from a free-running
+    ring's rising edges before it and after it (the pulse's wake left out of both). A line of
+    common period and one intercept a side is fitted to the edge times against their count; the
+    phase is the earlier side's edge nearest the reference edge, positive when late, and the gain
+    is how much earlier the later side's edges come (its edge nearest that one), within half a
+    period. period is the ring's period as expected: every period read must lie within 5 % of it and
+    their fit within 2 %."""
+    before, after = np.asarray(before, float), np.asarray(after, float)
+    finite("injection_phase", before, after, [ref_edge, period])
+    if before.ndim != 1 or after.ndim != 1 or len(before) < least or len(after) < least:
+        raise MeasureError(f"injection_phase: {before.size} edges before and {after.size} after, "
+                           f"at least {least} each needed")
+    if not period > 0:
+        raise MeasureError(f"injection_phase: period {period!r} is not positive")
+    if before[-1] >= ref_edge or after[0] <= ref_edge:
+        raise MeasureError("injection_phase: the edges before and after do not lie on either side of the reference edge")
+    for side in (before, after):
+        steps = np.diff(side)
+        if np.any(steps <= 0) or np.any(np.abs(steps / period - 1) > 0.05):
+            raise MeasureError(f"injection_phase: an edge is missing, extra or out of order on one side, "
+                               f"or the period is not {period:.6g} s within 5 %")
+    counts = [np.arange(len(side)) for side in (before, after)]
+    design = np.zeros((len(before) + len(after), 3))
+    design[:, 0] = np.concatenate(counts)
+    design[:len(before), 1] = 1
+    design[len(before):, 2] = 1
+    solution = np.linalg.lstsq(design, np.concatenate([before, after]), rcond=None)[0]
+    fitted, start_b, start_a = (float(v) for v in solution)
+    if abs(fitted / period - 1) > 0.02:
+        raise MeasureError(f"injection_phase: the edges run at a period of {fitted:.6g} s, not {period:.6g} s")
+    nearest_b = start_b + fitted * round((ref_edge - start_b) / fitted)
+    nearest_a = start_a + fitted * round((nearest_b - start_a) / fitted)
+    return float((nearest_b - ref_edge) / fitted), float((nearest_b - nearest_a) / fitted)
+
+
+def response_error_pct(tran, model, tran_base, model_base, step):
+    """Largest difference of the model's edge-phase response from the transistor run's, in
+    percent of the step: each response is its edge phases (s, one an injection, the same
+    injections) less its own base phase, and step is the transistor run's (s)."""
+    tran, model = np.asarray(tran, float), np.asarray(model, float)
+    finite("response_error_pct", tran, model, [tran_base, model_base, step])
+    if tran.ndim != 1 or tran.shape != model.shape or len(tran) < 2:
+        raise MeasureError(f"response_error_pct: the runs give {tran.shape} and {model.shape} edge phases, "
+                           "two or more of each needed, one for one")
+    if step == 0:
+        raise MeasureError("response_error_pct: a step of zero normalises nothing")
+    return float(np.max(np.abs((model - model_base) - (tran - tran_base))) / abs(step) * 100)
+
+
+def chain_delay(stages, end):
+    """Delay (s) through a chain of stages to an output edge at end: stages holds each stage's
+    crossing times, input first, and the walk goes back from end to each earlier stage's last
+    crossing before the later one's, so that every stage's own delay must stay under its input's
+    half period."""
+    if len(stages) < 1:
+        raise MeasureError("chain_delay: no stage")
+    finite("chain_delay", [end])
+    t = end
+    for k, crossings in enumerate(reversed(stages)):
+        crossings = np.asarray(crossings, float)
+        if crossings.ndim != 1:
+            raise MeasureError(f"chain_delay: stage {len(stages) - k - 1}'s crossings are not one list")
+        finite("chain_delay", crossings)
+        earlier = crossings[crossings < t]
+        if not len(earlier):
+            raise MeasureError(f"chain_delay: stage {len(stages) - k - 1} has no crossing before {t:.6e} s")
+        t = float(earlier[-1])
+    return float(end - t)
+
+
+def pulse_phases(rising, pulses, period, start, wake, least=4):
+    """The edge phase (output periods, positive = late) of a clock before each pulse at the times
+    pulses: a line of the edges from start (the first) or the wake after the pulse before, up to
+    the pulse, and its edge nearest the pulse, as injection_phase reads it."""
+    rising, pulses = np.asarray(rising, float), np.asarray(pulses, float)
+    finite("pulse_phases", rising, pulses, [period, start, wake])
+    if np.any(np.diff(pulses) <= wake):
+        raise MeasureError("pulse_phases: the pulses do not ascend with a wake between them")
+    phases = []
+    for k, t in enumerate(pulses):
+        begin = start if k == 0 else pulses[k - 1] + wake
+        before = rising[(rising >= begin) & (rising < t)]
+        if len(before) < least:
+            raise MeasureError(f"pulse_phases: {len(before)} edges before the pulse at {t:.6e} s, at least {least} needed")
+        steps = np.diff(before)
+        if np.any(np.abs(steps / period - 1) > 0.05):
+            raise MeasureError(f"pulse_phases: an edge is missing or extra before the pulse at {t:.6e} s")
+        fitted, first = np.polyfit(np.arange(len(before)), before, 1)
+        nearest = first + fitted * round((t - first) / fitted)
+        phases.append((nearest - t) / fitted)
+    return np.array(phases)

@@ -1,0 +1,134 @@
+"""The injection's phase transfer function on transistors: benches/inject_ring.sp (the main ring
+with its pulse generator, reference buffer, DAC and bias), single pulses into the free-running
+ring through the chip's refin, each read from the ring's phase before and after it.
+
+The first run spaces its pulses by a fraction of a period that visits every phase if the pulses
+moved nothing. They do move the ring, so a second run, identical up to its first pulse, places
+each pulse from the first run's free phase and its measured gains into the widest gaps left.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from common import plain_deck
+import edges
+from measure import MeasureError, injection_phase
+
+START = 4e-9          # the ring runs free from its operating point by then
+FIRST = 7e-9          # first reference edge
+SPACING = 4e-9        # least time from one pulse to the next
+WAKE = 2e-9           # the ring's recovery after a pulse, left out of both readings
+FALL = 1e-9           # the reference falls inside the wake
+EDGE = 100e-12        # the reference's rise and fall
+EDGE_ORDER = 3
+
+
+def write_schedule(b, pulses, tstop):
+    """inject_schedule.sp: the reference rising at each pulse time and falling FALL later,
+    through the deck's 50 ohm, and the injection enabled throughout."""
+    vddl = b.vddl
+    points = ["0 0"]
+    for t in pulses:
+        points += [f"{t - EDGE / 2:.9g} 0", f"{t + EDGE / 2:.9g} {vddl:.4g}",
+                   f"{t + FALL - EDGE / 2:.9g} {vddl:.4g}", f"{t + FALL + EDGE / 2:.9g} 0"]
+    with open(b.path("inject_schedule.sp"), "w") as handle:
+        handle.write(f"Vra ra vss PWL({' '.join(points)})\nVd_inj dinj vss 0\n")
+    return tstop
+
+
+def readings(rise, pulses, tstop, period):
+    """[(phase, gain)] of each pulse, from the edges between the pulses' wakes."""
+    bounds = [START] + [t + WAKE for t in pulses]
+    ends = list(pulses) + [tstop]
+    got = []
+    for k, t in enumerate(pulses):
+        before = rise[(rise >= bounds[k]) & (rise < ends[k])]
+        after = rise[(rise >= bounds[k + 1]) & (rise < ends[k + 1])]
+        got.append(injection_phase(before, after, t, period))
+    return got
+
+
+def first_pulses(count, period):
+    """Pulse times a whole number of periods plus a fraction apart, the fraction k/count with
+    k near 0.4 count and prime to it, so that it lies outside any lock and visits every phase."""
+    steps = [k for k in range(1, count) if np.gcd(k, count) == 1]
+    step = min(steps, key=lambda k: abs(k / count - 0.4))
+    spacing = np.ceil(SPACING / period) * period + step / count * period
+    return FIRST + spacing * np.arange(count)
+
+
+def gap_targets(phases, count):
+    """count phases (output periods, -0.5..0.5), each the middle of the widest gap on the circle
+    left by the phases read and the targets chosen before it."""
+    taken = sorted(((p + 0.5) % 1.0) - 0.5 for p in phases)
+    if not taken:
+        raise MeasureError("gap_targets: no phase read")
+    targets = []
+    for _ in range(count):
+        ring = sorted(taken)
+        gaps = [((ring[(k + 1) % len(ring)] - ring[k]) % 1.0 or 1.0, ring[k]) for k in range(len(ring))]
+        width, start = max(gaps)
+        middle = ((start + width / 2 + 0.5) % 1.0) - 0.5
+        targets.append(middle)
+        taken.append(middle)
+    return targets
+
+
+def periodic_gain(points):
+    """The gain (output periods) at any phase, linear between the points read, periodic in 1."""
+    phi = np.array([p for p, _ in points])
+    gain = np.array([g for _, g in points])
+    order = np.argsort(phi)
+    phi, gain = phi[order], gain[order]
+    phi = np.concatenate([phi - 1, phi, phi + 1])
+    gain = np.concatenate([gain, gain, gain])
+    return lambda p: float(np.interp(((p + 0.5) % 1.0) - 0.5, phi, gain))
+
+
+def placed_pulses(free_start, period, targets, gain):
+    """Pulse times that put the ring's edge phase at each target, the ring's edges at free_start
+    plus whole periods before the first pulse and moved earlier by each pulse's expected gain."""
+    start, last, pulses = free_start, FIRST - SPACING, []
+    for target in targets:
+        n = np.ceil((last + SPACING + target * period - start) / period)
+        t = start + n * period - target * period
+        pulses.append(float(t))
+        start -= gain(target) * period
+        last = t
+    return np.array(pulses)
+
+
+def run(b, band, word, pulses, period, name, tmax):
+    tstop = pulses[-1] + WAKE + 2.2e-9
+    write_schedule(b, pulses, tstop)
+    values = dict(band=band, fine=word, pw=0, tmax=tmax, tstop=f"{tstop:.9g}")
+    b.run_from_op(name, plain_deck("inject_ring", **values), "single injections into the free-running main")
+    w = edges.read_wrdata(b.path("inject_ring.dat"))
+    os.replace(b.path("inject_ring.dat"), b.path(f"{name}.dat"))
+    rise = edges.clean_rising(w["time"], w["v(outp)"] - w["v(outn)"], order=EDGE_ORDER)
+    return rise, readings(rise, pulses, tstop, period)
+
+
+def measure(b, band, word, period, count=12, second=True, tmax="12.5p"):
+    """[(phase, gain)] sorted by phase, output periods: count pulses in a first run and, with
+    second, count more placed into its gaps."""
+    rise, points = run(b, band, word, first_pulses(count, period), period, "ptf1", tmax)
+    if second:
+        free = rise[(rise >= START) & (rise < FIRST)]
+        if len(free) < 4:
+            sys.exit(f"{b.name}: the main gave {len(free)} edges before the first pulse")
+        counts = np.round((free - free[0]) / period)
+        fitted, start = np.polyfit(counts, free, 1)
+        targets = gap_targets([p for p, _ in points], count)
+        pulses = placed_pulses(start, fitted, targets, periodic_gain(points))
+        _, more = run(b, band, word, pulses, fitted, "ptf2", tmax)
+        for target, (phase, _) in zip(targets, more):
+            print(f"# ptf placed pulse: phase aimed {target:+.4f}, read {phase:+.4f} periods")
+        points += more
+    points.sort()
+    for phase, gain in points:
+        print(f"# ptf point: phase {phase:+.4f} periods, gain {gain:+.4f} periods")
+    kept = [points[0]] + [p for q, p in zip(points, points[1:]) if p[0] - q[0] > 1e-6]
+    return kept
