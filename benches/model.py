@@ -30,6 +30,7 @@ F32 = 3.2e9
 RAMP_N = (20, 32)
 RIPPLE_N = 32
 DIVIDER_STOP, DIVIDER_FROM = "16n", 6e-9
+JITTER_GRID = 16                  # the transfer function's even grid for the jitter estimate
 
 # stated terms, from the residual budget's design values, not measured here
 STATED = {
@@ -43,10 +44,10 @@ STATED = {
 def dac_tables(b):
     """({ti: DacMap}, {tag: ((isig_m, ilat_m, isig_r, ilat_r), bias currents)}): the DAC map at
     each of TEMPS, and the currents at one code with vcc PUSH_STEP above and below, at the
-    corner's temperature. Each table's codes are one DC sweep of the code index, each point
-    started from the one before: separate operating points cost about ten times as much."""
-    deck = maps.dac_deck(b)
-    ops = maps.dac_ops()
+    corner's temperature. Each table is a lean map (maps.lean_ops), its codes one DC sweep of the
+    code index: each point costs about 90 Newton iterations whatever its start."""
+    deck = maps.dac_deck(b).replace(maps.bit_sources(maps.dac_ops()), maps.bit_sources(maps.lean_ops()))
+    ops = maps.lean_ops()
     control = ["set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
     for ti, temp in enumerate(TEMPS):
         control += [f"option temp={temp}", "alter Vkidx dc = 0", "op", f"echo table {ti}",
@@ -75,7 +76,7 @@ def read_tables(text, sweeps, nops):
         if index is None or len(index) != nops or np.any(np.abs(index - np.arange(nops)) > 1e-6):
             raise MeasureError(f"model: table {ti}'s sweep does not hold the {nops} code indices")
         rows = np.abs(np.column_stack([sweep[f"i({n})"] for n in ("vsm", "vlm", "vsr", "vlr")]))
-        tables[ti] = maps.DacMap.from_currents(maps.bias_currents(found[f"table {ti}"]), [tuple(r) for r in rows])
+        tables[ti] = maps.DacMap.from_currents(maps.bias_currents(found[f"table {ti}"]), maps.lean_rows(rows))
     push = {}
     for tag in ("up", "down"):
         if f"pushing {tag}" not in found:
@@ -151,6 +152,7 @@ Cdiv div vss 20f ; the counter's input and its wire (estimate)
 def measured_fit(b):
     """The fit of this corner and sample, written into the run folder; returns its path."""
     tables, push = dac_tables(b)
+    b.figure("dac_dc_err_lsb", max(tables[ti].dc_err_lsb for ti in tables))
     xs, laws, pushing = ring_laws(b, tables, push)
     for ti, temp in enumerate(TEMPS):
         for ring in "mr":
@@ -168,7 +170,7 @@ def measured_fit(b):
     word = int(round(word))
     b.figure("ptf_band", band)
     b.figure("ptf_word", word)
-    points = ptf.measure(b, band, word, 1 / F32, count=8 if b.seed else 12, second=not b.seed)
+    points = ptf.measure(b, band, word, 1 / F32, count=8, second=not b.seed)
     b.figure("ptf_points", len(points))
     delay = prescaler_delay(b, tables[len(TEMPS) // 2], float(np.mean(xs)))
     b.figure("prescaler_delay_ps", delay * 1e12)
@@ -181,13 +183,33 @@ def measured_fit(b):
     measured.write(path)
     b.figure("d_lsb", fit.offset_lsb(measured, b.temp, F32))
     b.figure("fine_gain_change_pct", fit.gain_change(measured, F32) * 100)
-    return path
+    return path, tables, (band, word), points
+
+
+def jitter_estimate(b, tables, code, points):
+    """The jitter estimate (jitter.py) of the main at 3.2 GHz: the DAC's currents and the code's
+    split at the corner's temperature, and the transfer function read here on an even grid."""
+    try:
+        import jitter
+    except ImportError as missing:
+        raise MeasureError(f"the jitter estimate is missing ({missing})") from None
+    order = range(len(TEMPS))
+    at = SimpleNamespace(itot=float(fit.at_temperature(TEMPS, [tables[ti].itot for ti in order], b.temp)),
+                         ib={k: float(fit.at_temperature(TEMPS, [tables[ti].ib[k] for ti in order], b.temp))
+                             for k in tables[0].ib})
+    split = float(fit.at_temperature(TEMPS, [tables[ti].x["m"][code] for ti in order], b.temp))
+    grid = np.arange(JITTER_GRID) / JITTER_GRID - 0.5
+    gain = ptf.periodic_gain(points)
+    jitter.jitter_figures(b, at, split, (grid, np.array([gain(p) for p in grid])))
 
 
 def main():
     b = Bench("model")
-    path = measured_fit(b)
+    path, tables, code, points = measured_fit(b)
     run_model(b, path)
+    # dear, and the jitter row has no samples
+    if not b.seed:
+        jitter_estimate(b, tables, code, points)
     b.done()
 
 

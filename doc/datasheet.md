@@ -131,6 +131,54 @@ frequencies with ideal input currents, the pushing with the DAC and bias at code
 The pulse generator's deck finds no operating point at slow. The refbuf's jitter is an estimate
 from charge kicks, not .noise.
 
+## Model
+
+The C++ model (build/model/chetrack_model) runs the Verilated logic against the rings, the DAC and
+the injection as measured at each corner and mismatch sample. The model bench (benches/model.py)
+measures them on transistors through the corner's header and netlist and writes them as the fit
+file model.fit in its run folder.
+
+| fit item | how it is measured |
+|---|---|
+| xtable | each ring's split at every band and fine word, from DC operating points of the bias and DAC at -40, 42.5 and 125 C with the sample's mismatch; the band bits and the fine word's bits and levels each from their own code, summed, and seven codes read directly as a check |
+| ring | ln f of both rings at four splits (three in a mismatch sample) at each of the three temperatures, 8 ns transients on the DAC's currents, loaded as in the top, 6 ps step |
+| pushing_ppm_mv | the main on the DAC's currents at one code with vcc 50 mV above and below nominal at the package pin, the DAC's currents taken at each supply |
+| ptf | single pulses into the free-running main through refin (benches/inject_ring.sp, 12.5 ps step), each read from the ring's edges before and after it, 2 ns after each pulse left out |
+| prescaler_delay_s | from an edge of the main's oa output through the mux to div's edge, stage by stage |
+| pull_ppm, thermal_k, selfheat_k | stated, not measured: 20 ppm (the residual budget's design value), 0.33 K (the budget's 50 ppm at 150 ppm/K) and 11 K (1 mW at the kit's 11.4 kK/W) |
+
+A pulse's phase is the edge of a line fitted to the output's rising edges before it that lies
+nearest the reference edge, in output periods and positive when late. Its gain is how far the
+line fitted after it (with the same period) runs ahead of that edge. The first run spaces eight
+pulses by a fraction of a period that would visit every phase. A second run, identical up to its
+first pulse, aims eight more pulses at the widest gaps left, from the first run's free phase and
+gains.
+
+The bench reads two figures from the fit itself, with the model's interpolation (ln f monotone
+cubic in the split, splits and ln f quadratic in temperature through the three tables). d_lsb is
+the stored offset D = fine_m - fine_r at 3.2 GHz at the corner's temperature, in the main's band.
+fine_gain_change_pct is the largest less the smallest fine gain (d ln f per LSB) over the three
+tables, over their mean, each at the word that runs at 3.2 GHz in the band chosen at 42.5 C.
+
+### Model against the transistor loop
+
+The loop bench runs the model's step run on its own lock run: the same code, free-running offset,
+edge phase at the first reference edge, 35 injections, the fine-code step of -32 LSB and six more
+injections. Its fit holds the bench's band map and the main's law at the corner's temperature and
+a transfer function of 16 pulses at the preset code. In the lock run the word steps 0.5 ns after
+the 36th reference edge, once its pulse has passed, as the model steps it at an injection.
+
+Both runs' edge phases are read as the model defines them: before each pulse, from the free-running
+edges between the pulse before and this one (transistors) or the phase accumulator (model). Each
+response is taken from its own locked phase, the mean of injections 15 to 34. model_phase_err_pct
+is the largest difference of the two responses over injections 0 to 34, in percent of the
+transistor run's step (its phase at injection 0 less its locked phase). model_code_err_pct is the
+same over injections 35 to 40, in percent of the transistor run's code step (the mean of its last
+three phases less its locked phase). For a lock that takes a fraction beta of its error at each
+pulse, halving or doubling the model's injection strength moves the first injection's response by
+at least a quarter of the step wherever beta lies in 0.5 to 1.3, and the code step's static phase
+by half: either fails the 20 % limit (a test in tests/measure holds both cases).
+
 ## Interfaces between blocks
 
 - Logic controls (en, sel, band and fine lines, pw) are VDDL CMOS. Each VCC-domain block shifts
