@@ -231,13 +231,13 @@ def gain_change(fit, target):
 def run_model(fit_path, *args):
     """({name: value}, CPU s) of one run of the model; a missing binary or a failed run is an error."""
     if not os.access(MODEL, os.X_OK):
-        raise MeasureError(f"model: {MODEL} is missing: build it with `make model`")
+        raise MeasureError(f"{MODEL} is missing: build it with `make model`")
     before = os.times()
     done = subprocess.run([MODEL, "--fit", fit_path] + [str(a) for a in args], capture_output=True, text=True)
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     if done.returncode:
-        raise MeasureError(f"model: {' '.join(map(str, args))} exited {done.returncode}: "
+        raise MeasureError(f"the model's run {' '.join(map(str, args))} exited {done.returncode}: "
                            + (done.stderr.strip() or done.stdout.strip())[-400:])
     return model_figures(done.stdout, " ".join(map(str, args))), cpu
 

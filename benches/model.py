@@ -205,11 +205,15 @@ def jitter_estimate(b, tables, code, points):
 
 def main():
     b = Bench("model")
-    path, tables, code, points = measured_fit(b)
-    run_model(b, path)
-    # dear, and the jitter row has no samples
-    if not b.seed:
-        jitter_estimate(b, tables, code, points)
+    try:
+        path, tables, code, points = measured_fit(b)
+        run_model(b, path)
+        # dear, and the jitter row has no samples
+        if not b.seed:
+            jitter_estimate(b, tables, code, points)
+    except MeasureError as failed:
+        b.done()
+        sys.exit(f"model: {failed}")
     b.done()
 
 
@@ -251,7 +255,4 @@ def run_model(b, path):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as failed:
-        sys.exit(f"model: {failed}")
+    main()

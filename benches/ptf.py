@@ -2,9 +2,9 @@
 with its pulse generator, reference buffer, DAC and bias), single pulses into the free-running
 ring through the chip's refin, each read from the ring's phase before and after it.
 
-The first run spaces its pulses by a fraction of a period that visits every phase if the pulses
-moved nothing. They do move the ring, so a second run, identical up to its first pulse, places
-each pulse from the first run's free phase and its measured gains into the widest gaps left.
+The first run spaces its pulses by random fractions of a period, so that their phases spread over
+the period. A second run, identical up to its first pulse, places each pulse from the first run's
+free phase and its measured gains into the widest gaps left.
 """
 
 import os
@@ -23,6 +23,8 @@ WAKE = 2e-9           # the ring's recovery after a pulse, left out of both read
 FALL = 1e-9           # the reference falls inside the wake
 EDGE = 100e-12        # the reference's rise and fall
 EDGE_ORDER = 3
+SEED = 1
+MERGE = 0.002         # output periods, 0.6 ps at 3.2 GHz
 
 
 def write_schedule(b, pulses, tstop):
@@ -50,13 +52,14 @@ def readings(rise, pulses, tstop, period):
     return got
 
 
-def first_pulses(count, period):
-    """Pulse times a whole number of periods plus a fraction apart, the fraction k/count with
-    k near 0.4 count and prime to it, so that it lies outside any lock and visits every phase."""
-    steps = [k for k in range(1, count) if np.gcd(k, count) == 1]
-    step = min(steps, key=lambda k: abs(k / count - 0.4))
-    spacing = np.ceil(SPACING / period) * period + step / count * period
-    return FIRST + spacing * np.arange(count)
+def first_pulses(count, period, seed=SEED):
+    """Pulse times a whole number of periods plus a random fraction apart (fixed seed). The ring's
+    phase at a pulse is its phase at the one before, less that pulse's gain, plus the fraction:
+    with each fraction drawn afresh the phases spread over the period whatever the gains, where a
+    fixed fraction let the pulses settle into a short cycle of a few phases."""
+    fractions = np.random.default_rng(seed).uniform(0, 1, count - 1)
+    spacing = np.ceil(SPACING / period) * period + fractions * period
+    return FIRST + np.concatenate([[0.0], np.cumsum(spacing)])
 
 
 def gap_targets(phases, count):
@@ -130,5 +133,17 @@ def measure(b, band, word, period, count=12, second=True, tmax="12.5p"):
     points.sort()
     for phase, gain in points:
         print(f"# ptf point: phase {phase:+.4f} periods, gain {gain:+.4f} periods")
-    kept = [points[0]] + [p for q, p in zip(points, points[1:]) if p[0] - q[0] > 1e-6]
-    return kept
+    return merged(points)
+
+
+def merged(points, within=MERGE):
+    """Sorted (phase, gain) points with each run of phases closer than within to the one before
+    replaced by their mean: a pulse sequence that settles into a cycle reads the same phases again,
+    and two readings a hair apart would give the model a slope of their scatter alone."""
+    groups = []
+    for point in sorted(points):
+        if groups and point[0] - groups[-1][-1][0] < within:
+            groups[-1].append(point)
+        else:
+            groups.append([point])
+    return [tuple(np.mean(group, axis=0)) for group in groups]

@@ -115,12 +115,14 @@ def test_placed_pulses_land_on_their_targets():
         start -= gain(target) * T
 
 
-def test_first_pulses_step_outside_a_lock():
-    pulses = ptf.first_pulses(12, T)
-    fraction = (np.diff(pulses) / T) % 1
-    assert fraction == pytest.approx(np.full(11, 5 / 12))
-    phases = np.sort(((pulses - pulses[0]) / T) % 1)
-    assert np.diff(phases) == pytest.approx(np.full(11, 1 / 12))
+def test_first_pulses_spread_over_the_period():
+    pulses = ptf.first_pulses(8, T)
+    assert pulses[0] == ptf.FIRST
+    assert np.all(np.diff(pulses) >= ptf.SPACING) and np.all(np.diff(pulses) < ptf.SPACING + 2 * T)
+    # a ring the pulses do not move: its phases fall in at least 6 of 8 equal parts of the period
+    phases = ((pulses[0] - pulses) / T) % 1
+    assert len(set(np.floor(phases * 8).astype(int))) >= 6
+    assert ptf.first_pulses(8, T) == pytest.approx(pulses, abs=0)
 
 
 def test_periodic_gain_wraps():
@@ -314,3 +316,9 @@ def test_pulse_phases_garbled():
         pulse_phases(rising, [12e-9, 12.5e-9 + 2e-9], T, 11.9e-9, 1.9e-9)
     with pytest.raises(MeasureError, match="missing"):
         pulse_phases(np.delete(rising, 30), [12e-9], T, 8e-9, 2e-9)
+
+
+def test_merged_points():
+    points = [(0.3, -0.2), (0.1, 0.3), (0.1005, 0.31), (-0.2, 0.0), (0.1012, 0.32)]
+    assert np.array(ptf.merged(points)) == pytest.approx(np.array([(-0.2, 0.0), (0.10057, 0.31), (0.3, -0.2)]), abs=1e-5)
+    assert np.array(ptf.merged(points[::-1])) == pytest.approx(np.array(ptf.merged(points)))
