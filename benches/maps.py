@@ -65,34 +65,6 @@ def dac_ops():
     return ops
 
 
-def lean_ops():
-    """The codes of a lean map: dac_ops less the bands that band bits make up. Each band's ends
-    come from the band bits alone at both ends of the word, by superposition as the fine word's
-    bits and levels; the direct checks at bands 0, 3, 12 and 15 test it."""
-    base = [(8, 0)] + [(8, 1 << j) for j in range(BINARY)] + [(8, 512 * k) for k in range(1, UNARY + 1)]
-    bands = [(band, word) for word in (0, 4095) for band in (0, 1, 2, 4, 8) if (band, word) != (8, 0)]
-    return base + bands + list(CHECKS)
-
-
-def lean_rows(rows):
-    """Rows of currents at every code of dac_ops from rows at the codes of lean_ops."""
-    ops = lean_ops()
-    if len(rows) != len(ops):
-        raise MeasureError(f"lean_rows: {len(rows)} rows of currents for {len(ops)} codes")
-    cur = {op: np.asarray(row, float) for op, row in zip(ops, rows)}
-    full = []
-    for band, word in dac_ops():
-        if (band, word) in cur:
-            full.append(tuple(cur[band, word]))
-            continue
-        total = cur[0, word].copy()
-        for j in range(4):
-            if band >> j & 1:
-                total += cur[1 << j, word] - cur[0, word]
-        full.append(tuple(total))
-    return full
-
-
 def port_loads():
     """Bench lines: each ring input port of the DAC into a copy of the ring's input diode,
     through a 0 V source that measures its current (vsm, vlm, vsr, vlr)."""

@@ -44,10 +44,12 @@ STATED = {
 def dac_tables(b):
     """({ti: DacMap}, {tag: ((isig_m, ilat_m, isig_r, ilat_r), bias currents)}): the DAC map at
     each of TEMPS, and the currents at one code with vcc PUSH_STEP above and below, at the
-    corner's temperature. Each table is a lean map (maps.lean_ops), its codes one DC sweep of the
-    code index: each point costs about 90 Newton iterations whatever its start."""
-    deck = maps.dac_deck(b).replace(maps.bit_sources(maps.dac_ops()), maps.bit_sources(maps.lean_ops()))
-    ops = maps.lean_ops()
+    corner's temperature. Each table's codes are one DC sweep of the code index. A sweep's point
+    costs as much as an operating point of its own (about 90 Newton iterations wherever it starts),
+    and the band bits summed as the fine word's bits are put a band's word tens of LSB off its own
+    operating point, so every band's ends are read."""
+    deck = maps.dac_deck(b)
+    ops = maps.dac_ops()
     control = ["set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
     for ti, temp in enumerate(TEMPS):
         control += [f"option temp={temp}", "alter Vkidx dc = 0", "op", f"echo table {ti}",
@@ -76,7 +78,7 @@ def read_tables(text, sweeps, nops):
         if index is None or len(index) != nops or np.any(np.abs(index - np.arange(nops)) > 1e-6):
             raise MeasureError(f"model: table {ti}'s sweep does not hold the {nops} code indices")
         rows = np.abs(np.column_stack([sweep[f"i({n})"] for n in ("vsm", "vlm", "vsr", "vlr")]))
-        tables[ti] = maps.DacMap.from_currents(maps.bias_currents(found[f"table {ti}"]), maps.lean_rows(rows))
+        tables[ti] = maps.DacMap.from_currents(maps.bias_currents(found[f"table {ti}"]), [tuple(r) for r in rows])
     push = {}
     for tag in ("up", "down"):
         if f"pushing {tag}" not in found:
@@ -237,18 +239,23 @@ def run_model(b, path):
 
     cal = model("calall")
     b.figure("cal_time_us", need(cal, "cal_time_us", "calall"))
+    b.figure("cal_failures", need(cal, "cal_failures", "calall"))
+    b.figure("residual_trim_pct", need(cal, "residual_trim_pct", "calall"))
     edge_n = int(need(cal, "band_edge_n", "calall"))
+    b.figure("band_edge_n", edge_n)
     ramps = []
     for n in dict.fromkeys(RAMP_N + (edge_n,)):
         for way in ("up", "down"):
             got = model("ramp", n, way)
-            ramps.append([need(got, k, f"ramp {n} {way}")
-                          for k in ("residual_pct", "lock_losses", "headroom_lsb", "case1_ppm")])
+            ramps.append([need(got, k, f"ramp {n} {way}") for k in
+                          ("residual_pct", "lock_losses", "headroom_lsb", "case1_ppm", "slips", "fault")])
     ramps = np.array(ramps)
     b.figure("residual_pct", float(np.abs(ramps[:, 0]).max()))
     b.figure("lock_losses", float(ramps[:, 1].sum()))
     b.figure("headroom_lsb", float(ramps[:, 2].min()))
     b.figure("case1_ppm", float(np.abs(ramps[:, 3]).max()))
+    b.figure("ramp_slips", float(ramps[:, 4].sum()))
+    b.figure("ramp_faults", float(ramps[:, 5].sum()))
     ripple = model("ripple", RIPPLE_N)
     b.figure("ripple_pp_ps", need(ripple, "ripple_pp_ps", "ripple"))
     b.figure("cycles_per_cpu_s", min(speeds))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import maps
-from measure import MeasureError, dac_currents
+from measure import MeasureError
 
 TOTAL = 200e-6
 # x = X0 - BAND_STEP band - WORD_STEP word: each ring's split falls with band and word
@@ -142,34 +142,3 @@ def test_bit_sources_refer_each_line_to_the_chip_rails():
     assert "Bb3 b3_drive vss V = v(vddl,vss)*pwl(v(kidx),-0.4,1,0.4,1,0.6,0,1.4,0)" in lines
     assert not [line for line in lines if " 0 V =" in line]
 
-
-def test_lean_map_known_answer():
-    # on a law linear in band and word the band bits make up every band exactly
-    ops = maps.lean_ops()
-    assert len(ops) == 33 and len(set(ops)) == 33
-    lean = log(ops)
-    rows = maps.lean_rows(dac_currents(lean, len(ops)))
-    dmap = maps.DacMap.from_currents(IB, rows)
-    bands, words = np.arange(16)[:, None], np.arange(4096)[None, :]
-    for ring in "mr":
-        assert dmap.x[ring] == pytest.approx(split(ring, bands, words), abs=1e-12)
-    assert dmap.dc_err_lsb == pytest.approx(0.0, abs=1e-6)
-
-
-def test_lean_map_band_bit_error_shows_in_checks():
-    # band 4's source alone gives one main LSB more to ilat than the law: every band made up with
-    # it carries the LSB, and the direct checks at bands 12 and 15 show it
-    step = TOTAL * RINGS["m"][2]
-    ops = maps.lean_ops()
-    rows = maps.lean_rows(dac_currents(log(ops, lambda o, r: step * (r == "m" and o[0] == 4)), len(ops)))
-    dmap = maps.DacMap.from_currents(IB, rows)
-    for band in (4, 12, 15):
-        assert dmap.x["m"][band, 0] - split("m", band, 0) == pytest.approx(RINGS["m"][2], rel=1e-6)
-    for band in (3, 8):
-        assert dmap.x["m"][band, 0] - split("m", band, 0) == pytest.approx(0.0, abs=1e-12)
-    assert dmap.dc_err_lsb == pytest.approx(1.0, rel=1e-4)
-
-
-def test_lean_rows_refuses_a_short_log():
-    with pytest.raises(MeasureError, match="33 codes"):
-        maps.lean_rows([(1.0, 1.0, 1.0, 1.0)] * 32)
