@@ -13,6 +13,8 @@ class Logic {
   ~Logic();
 
   void clock(bool level);
+  void fall();
+  void settle_fall();
   void div_clk(bool level);
   void reset(bool active);
   void bus(bool select, bool enable, bool write, uint8_t address, uint32_t data);
@@ -41,10 +43,15 @@ class Logic {
   long quiet_cycles() const;
   void skip(long cycles);
 
+  // the counts-per-LSB fit of the search: 2^12 / g, g in counts per LSB per 32 cycles of window
+  bool fit_ok() const;
+  uint32_t fit_inverse_gain() const;
+
   uint64_t evaluations() const { return evaluations_; }
 
  private:
   std::unique_ptr<VerilatedContext> context_;
   std::unique_ptr<Vchetrack_ctrl> top_;
   uint64_t evaluations_ = 0;
+  bool falling_ = false;
 };

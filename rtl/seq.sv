@@ -26,6 +26,7 @@ module seq (
   output logic [2:0]         phase,
   output logic               abort,
   output logic               lock_entry,
+  output logic               tracking_next,
   output logic signed [16:0] offset,
   // power and injection
   output logic               en_bias,
@@ -70,10 +71,13 @@ module seq (
   logic search_path;
   assign search_path = (phase_d == P_SETTLE && !manual) || phase_d == P_SEARCH || phase_d == P_TRIM;
 
-  assign abort      = (phase_d != phase) || restart;
+  // only a disable, a restart, a preset entry or a halt aborts; a block that finishes hands over
+  // in the same cycle, its last outputs kept
+  assign abort      = !enable || restart || !enable_q || straight || (phase_d == P_HALT);
   assign search_go  = (phase_d == P_SEARCH) && (phase != P_SEARCH);
   assign trim_go    = (phase_d == P_TRIM) && (phase != P_TRIM);
-  assign lock_entry = (phase_d == P_TRACK) && (phase != P_TRACK);
+  assign lock_entry    = (phase_d == P_TRACK) && (phase != P_TRACK);
+  assign tracking_next = (phase_d == P_TRACK);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
