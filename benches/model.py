@@ -72,17 +72,17 @@ def read_tables(text, sweeps, nops):
     tables = {}
     for ti in range(len(TEMPS)):
         if f"table {ti}" not in found or ti not in sweeps:
-            raise MeasureError(f"model: the DAC run holds no table {ti}")
+            raise MeasureError(f"the DAC run holds no table {ti}")
         sweep = sweeps[ti]
         index = sweep.get("v-sweep")
         if index is None or len(index) != nops or np.any(np.abs(index - np.arange(nops)) > 1e-6):
-            raise MeasureError(f"model: table {ti}'s sweep does not hold the {nops} code indices")
+            raise MeasureError(f"table {ti}'s sweep does not hold the {nops} code indices")
         rows = np.abs(np.column_stack([sweep[f"i({n})"] for n in ("vsm", "vlm", "vsr", "vlr")]))
         tables[ti] = maps.DacMap.from_currents(maps.bias_currents(found[f"table {ti}"]), [tuple(r) for r in rows])
     push = {}
     for tag in ("up", "down"):
         if f"pushing {tag}" not in found:
-            raise MeasureError(f"model: the DAC log holds no pushing {tag}")
+            raise MeasureError(f"the DAC log holds no pushing {tag}")
         block = found[f"pushing {tag}"]
         push[tag] = (maps.dac_currents("kidx 0\n" + block, 1)[0], maps.bias_currents(block))
     return tables, push
@@ -228,13 +228,13 @@ def run_model(b, path):
         print(f"# model {' '.join(map(str, args))}: " + ", ".join(f"{k} {v:g}" for k, v in got.items())
               + f"; {cpu:.1f} CPU s")
         if "cycles_per_cpu_s" not in got:
-            raise MeasureError(f"model: {' '.join(map(str, args))} printed no cycles_per_cpu_s")
+            raise MeasureError(f"the model's run {' '.join(map(str, args))} printed no cycles_per_cpu_s")
         speeds.append(got["cycles_per_cpu_s"])
         return got
 
     def need(got, name, what):
         if name not in got:
-            raise MeasureError(f"model: {what} printed no {name}")
+            raise MeasureError(f"the model's run {what} printed no {name}")
         return got[name]
 
     cal = model("calall")

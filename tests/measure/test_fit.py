@@ -322,3 +322,25 @@ def test_merged_points():
     points = [(0.3, -0.2), (0.1, 0.3), (0.1005, 0.31), (-0.2, 0.0), (0.1012, 0.32)]
     assert np.array(ptf.merged(points)) == pytest.approx(np.array([(-0.2, 0.0), (0.10057, 0.31), (0.3, -0.2)]), abs=1e-5)
     assert np.array(ptf.merged(points[::-1])) == pytest.approx(np.array(ptf.merged(points)))
+
+
+def test_read_tables_refuses_garbled_runs():
+    import model
+    ib = "".join(f"i({n}) = 2.5e-05\n" for n in ("vbm", "vbr", "vbx", "vbp", "vbo"))
+    cur = "i(vsm) = -1e-4\ni(vlm) = -1e-4\ni(vsr) = -1e-4\ni(vlr) = -1e-4\n"
+    text = "".join(f"table {ti}\n{ib}" for ti in range(3)) + f"pushing up\n{cur}{ib}pushing down\n{cur}{ib}"
+    ops = model.maps.dac_ops()
+    nops = len(ops)
+    lat = np.array([2e-4 * (0.62 - 0.02 * band - 7e-6 * word) for band, word in ops])
+    sweep = {"v-sweep": np.arange(nops, dtype=float), "i(vsm)": lat - 2e-4, "i(vlm)": -lat,
+             "i(vsr)": lat - 2e-4, "i(vlr)": -lat}
+    tables, push = model.read_tables(text, {0: sweep, 1: sweep, 2: sweep}, nops)
+    assert tables[2].x["m"][8, 0] == pytest.approx(0.62 - 0.16, rel=1e-9)
+    assert push["up"][0] == pytest.approx((1e-4,) * 4)
+    with pytest.raises(MeasureError, match="no table 1"):
+        model.read_tables(text.replace("table 1", "tabel 1"), {0: sweep, 1: sweep, 2: sweep}, nops)
+    short = {k: v[:-1] for k, v in sweep.items()}
+    with pytest.raises(MeasureError, match="code indices"):
+        model.read_tables(text, {0: sweep, 1: short, 2: sweep}, nops)
+    with pytest.raises(MeasureError, match="pushing down"):
+        model.read_tables(text[:text.index("pushing down")], {0: sweep, 1: sweep, 2: sweep}, nops)
