@@ -122,6 +122,7 @@ def main():
     try:
         compare(b, codes, law, t1, offset)
     except MeasureError as failed:
+        b.done()
         sys.exit(f"loop: {failed}")
     b.done()
 
