@@ -243,13 +243,23 @@ def run_model(fit_path, *args):
 
 
 def model_figures(text, what="model"):
-    """{name: value} of the model's `name = value` lines; a line that holds no number is an error."""
+    """{name: value} of the model's `name = value` lines: a number as a float, anything else (a
+    digest) as its text, which figure() refuses."""
     found = {}
     for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", text):
         try:
             found[name] = float(value)
         except ValueError:
-            raise MeasureError(f"{what}: {name} = {value!r} is no number") from None
+            found[name] = value
     if not found:
         raise MeasureError(f"{what}: the model printed no figure")
     return found
+
+
+def figure(found, name, what="model"):
+    """A number the model printed under name; a missing or textual one is an error."""
+    if name not in found:
+        raise MeasureError(f"the model's run {what} printed no {name}")
+    if not isinstance(found[name], float):
+        raise MeasureError(f"the model's run {what} printed {name} = {found[name]!r}, no number")
+    return found[name]

@@ -203,11 +203,8 @@ def compare(b, codes, law, t1, offset):
                              "--band", codes["band"], "--word", codes["m"], "--before", AFTER_START,
                              "--code-step", DCODE, "--after", AFTER_CODE)
     b.cpu += cpu
-    names = [f"edge_phase_{k}" for k in range(NCYC)]
-    missing = [n for n in names if n not in got]
-    if missing:
-        raise MeasureError(f"the model's step run printed no {missing[0]}")
-    model = np.unwrap(np.array([got[n] for n in names]) * 2 * np.pi) / (2 * np.pi)
+    model = np.array([fit.figure(got, f"edge_phase_{k}", "step") for k in range(NCYC)])
+    model = np.unwrap(model * 2 * np.pi) / (2 * np.pi)
     for k, (p, q) in enumerate(zip(tran, model)):
         print(f"# edge {k} before its pulse: transistors {p * T0 * 1e12:+.2f} ps, model {q * T0 * 1e12:+.2f} ps")
     base_t, base_m = (float(np.mean(v[LOCKED[0]:LOCKED[1]])) for v in (tran, model))

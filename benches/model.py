@@ -225,17 +225,13 @@ def run_model(b, path):
     def model(*args):
         got, cpu = fit.run_model(path, *args)
         b.cpu += cpu
-        print(f"# model {' '.join(map(str, args))}: " + ", ".join(f"{k} {v:g}" for k, v in got.items())
+        print(f"# model {' '.join(map(str, args))}: " + ", ".join(f"{k} {v}" for k, v in got.items())
               + f"; {cpu:.1f} CPU s")
-        if "cycles_per_cpu_s" not in got:
-            raise MeasureError(f"the model's run {' '.join(map(str, args))} printed no cycles_per_cpu_s")
-        speeds.append(got["cycles_per_cpu_s"])
+        speeds.append(fit.figure(got, "cycles_per_cpu_s", " ".join(map(str, args))))
         return got
 
     def need(got, name, what):
-        if name not in got:
-            raise MeasureError(f"the model's run {what} printed no {name}")
-        return got[name]
+        return fit.figure(got, name, what)
 
     cal = model("calall")
     b.figure("cal_time_us", need(cal, "cal_time_us", "calall"))

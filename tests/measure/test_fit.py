@@ -224,9 +224,13 @@ def test_offset_and_gain_known_answer():
 
 
 def test_model_figures():
-    assert fit.model_figures("# note\nresidual_pct = 0.031\nlock_losses = 0\n") == {"residual_pct": 0.031, "lock_losses": 0}
+    got = fit.model_figures("# note\nresidual_pct = 0.031\nlock_losses = 0\ntrace_digest = 9371bbc2\n")
+    assert got == {"residual_pct": 0.031, "lock_losses": 0, "trace_digest": "9371bbc2"}
+    assert fit.figure(got, "residual_pct") == 0.031
     with pytest.raises(MeasureError, match="no number"):
-        fit.model_figures("residual_pct = lots\n")
+        fit.figure(got, "trace_digest")
+    with pytest.raises(MeasureError, match="printed no headroom_lsb"):
+        fit.figure(got, "headroom_lsb")
     with pytest.raises(MeasureError, match="no figure"):
         fit.model_figures("calibrated\n")
 
