@@ -54,3 +54,18 @@ cut it further: the lock and window runs carry the whole top for 417 and 325 ns 
 take about half of it; their length is set by the lock rows (15 + 20 injections and the code step)
 and by the tracking step's sequence. Gentler reference-buffer and pulse-generator edges would let
 the step grow around each reference edge.
+
+## Model bench and the loop's comparison
+
+Measured with `signoff sim` at tt (model bench on commit e265ba2, loop bench on commit 16df19f),
+with other runs sharing the eight cores. These runs are not in the sum above.
+
+| job | runs | CPU s |
+|---|---|---|
+| model, tt nominal | DAC tables at three temperatures (168 points of DC sweeps) and two operating points at vcc +-50 mV; 14 ring transients of 8 ns (four splits at three temperatures, two for pushing); two transfer-function runs of the main-ring deck (about 43 ns each, eight pulses each); the prescaler behind the mux, 16 ns; the C++ model (calibration at every N, six ramps, ripple) 56 s; the jitter estimate 95 s | 515 |
+| loop, tt | the bench's runs as above, then two transfer-function runs of eight pulses and the model's step run | 744 |
+
+The DAC's DC points cost about 90 Newton iterations each whether they are solved as operating
+points of their own or as a DC sweep from the point before (a sweep of six codes took 527
+iterations), about 1.7 CPU s a point with the machine loaded. With a 1 nS shunt on every node a
+point took 22 iterations, but the shunt moved the port currents by 0.6 % and a code step by 16 %.

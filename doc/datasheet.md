@@ -193,6 +193,26 @@ the stored offset D = fine_m - fine_r at 3.2 GHz at the corner's temperature, in
 fine_gain_change_pct is the largest less the smallest fine gain (d ln f per LSB) over the three
 tables, over their mean, each at the word that runs at 3.2 GHz in the band chosen at 42.5 C.
 
+| figure | limit | tt |
+|---|---|---|
+| residual: the main's largest free-running offset through the ramps (%) | <= 0.06 | 0.0232 |
+| no_lock_loss: losses of lock through the ramps | 0 | 0 |
+| cal_time: reset to lock, worst N (us) | <= 600 | 560.96 |
+| jitter, 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.647 |
+| ripple_stretch, 20 mV at 1 MHz on vcc (ps pp, stretch) | <= 3 | 0.988 |
+| least fine-word headroom through the ramps (LSB) | | 735 |
+| D times the fine gain's change over the ramp, largest (ppm) | | 1.51 |
+| stored offset D near 3.2 GHz, from the fit (LSB) | design < 50 | 0.0 |
+| fine gain's change over -40 to 125 C near 3.2 GHz (%) | design 3, at most 5 | 0.18 |
+| pushing of the main with the DAC, near 3.2 GHz (ppm/mV) | <= 10 | -1.85 |
+| prescaler delay, main's oa to div (ps) | | 782 |
+| transfer function points, beta at the locked point (the jitter estimate's reading) | budget 0.8 to 1.5 | 16, 0.746 |
+| model bench CPU, of which the model 56 s and the jitter estimate 95 s (s) | | 515 |
+
+The figures are from `signoff sim` of the model bench at tt on commit e265ba2, nominal (schematic
+blocks, C++ model). The ramps run at N = 20, 32 and 21 (the N whose word lies nearest a band's
+end) in both directions. No mismatch sample and no other corner was run for this table.
+
 ### Model against the transistor loop
 
 The loop bench runs the model's step run on its own lock run: the same code, free-running offset,
@@ -211,6 +231,22 @@ three phases less its locked phase). For a lock that takes a fraction beta of it
 pulse, halving or doubling the model's injection strength moves the first injection's response by
 at least a quarter of the step wherever beta lies in 0.5 to 1.3, and the code step's static phase
 by half: either fails the 20 % limit (a test in tests/measure holds both cases).
+
+| figure | limit | tt |
+|---|---|---|
+| model_phase_step: the model against the lock run, phase step (%) | <= 20 | 0.75 |
+| model_code_step: the model against the lock run, fine-code step (%) | <= 20 | 63.7 (missed) |
+| the model's locked phase less the lock run's (ps) | | -0.58 |
+| static phase of the code step, lock run / model (ps) | | 15.48 / 16.32 |
+| transfer function points of the loop bench's fit | | 15 |
+| loop bench CPU, lock run, transfer function and model included (s) | | 744 |
+
+The figures are from `signoff sim` of the loop bench at tt on commit 16df19f (schematic blocks,
+C++ model). The phase step agrees. After the code step the lock run's first edge moves 3.0 ps
+where the model's moves 12.8 ps: the DAC's split settles over about 15 ns (two reference periods)
+after its lines switch, and the model moves the ring's frequency at once, so the fit would need the
+DAC's settling. From the fourth edge after the step on the two agree within 1 ps, and their
+static shifts differ by 0.8 ps.
 
 ## Interfaces between blocks
 
