@@ -35,7 +35,7 @@ AFTER_START = 35               # 15 to settle and 20 to hold
 AFTER_CODE = 6
 NCYC = AFTER_START + AFTER_CODE
 DCODE = -32                    # the main's fine-code step: about 0.14 % down, 16 ps of static phase
-PTF_PULSES = 8                 # a run, two runs
+PTF_PULSES = 8                 # pulses in each of two runs
 LOCKED = (15, AFTER_START)     # the injections whose mean is the locked phase before the code step
 
 
