@@ -44,41 +44,34 @@ STATED = {
 def dac_tables(b):
     """({ti: DacMap}, {tag: ((isig_m, ilat_m, isig_r, ilat_r), bias currents)}): the DAC map at
     each of TEMPS, and the currents at one code with vcc PUSH_STEP above and below, at the
-    corner's temperature. Each table's codes are one DC sweep of the code index. A sweep's point
-    costs as much as an operating point of its own (about 90 Newton iterations wherever it starts),
-    and the band bits summed as the fine word's bits are put a band's word tens of LSB off its own
-    operating point, so every band's ends are read."""
+    corner's temperature. Each code is an operating point from ngspice's own start, as DacMap's:
+    a DC sweep of the code index cost as much a point and stopped at 42.5 C in a mismatch sample,
+    where no point of it converged from the one before."""
     deck = maps.dac_deck(b)
     ops = maps.dac_ops()
-    control = ["set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
+    per_code = "\n".join(f"alter Vkidx dc = {k}\nop\necho kidx {k}\nprint i(vsm) i(vlm) i(vsr) i(vlr)"
+                         for k in range(len(ops)))
+    control = ["set numdgt=12"]
     for ti, temp in enumerate(TEMPS):
-        control += [f"option temp={temp}", "alter Vkidx dc = 0", "op", f"echo table {ti}",
-                    "print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)", f"dc Vkidx 0 {len(ops) - 1} 1",
-                    f"wrdata dac_table{ti}.dat i(vsm) i(vlm) i(vsr) i(vlr)"]
+        control += [f"echo table {ti}", f"option temp={temp}", "alter Vkidx dc = 0", "op",
+                    "print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)", per_code]
     control += [f"option temp={b.temp}", f"alter Vkidx dc = {ops.index(PUSH_CODE)}"]
     for tag, sign in (("up", 1), ("down", -1)):
-        control += [f"alter vvcc dc={b.vdd + sign * PUSH_STEP:.6g}", "op", f"echo pushing {tag}",
+        control += [f"echo pushing {tag}", f"alter vvcc dc={b.vdd + sign * PUSH_STEP:.6g}", "op",
                     "print i(vsm) i(vlm) i(vsr) i(vlr)", "print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)"]
     body = deck[:deck.index(".control")] + ".control\n" + "\n".join(control) + "\n.endc\n"
-    text = b.run("dac_tables", body, "DAC currents over the codes at three temperatures, and at vcc +-50 mV")
-    sweeps = {ti: edges.read_wrdata(b.path(f"dac_table{ti}.dat")) for ti in range(len(TEMPS))}
-    return read_tables(text, sweeps, len(ops))
+    return read_tables(b.run("dac_tables", body, "DAC currents over the codes at three temperatures, and at vcc +-50 mV"))
 
 
-def read_tables(text, sweeps, nops):
-    """The DAC maps and pushing currents of dac_tables from its log and its sweeps' columns."""
+def read_tables(text):
+    """The DAC maps and pushing currents of dac_tables from its log."""
     parts = re.split(r"(?m)^(table \d+|pushing (?:up|down))[ \t]*$", text)
     found = dict(zip(parts[1::2], parts[2::2]))
     tables = {}
     for ti in range(len(TEMPS)):
-        if f"table {ti}" not in found or ti not in sweeps:
+        if f"table {ti}" not in found:
             raise MeasureError(f"the DAC run holds no table {ti}")
-        sweep = sweeps[ti]
-        index = sweep.get("v-sweep")
-        if index is None or len(index) != nops or np.any(np.abs(index - np.arange(nops)) > 1e-6):
-            raise MeasureError(f"table {ti}'s sweep does not hold the {nops} code indices")
-        rows = np.abs(np.column_stack([sweep[f"i({n})"] for n in ("vsm", "vlm", "vsr", "vlr")]))
-        tables[ti] = maps.DacMap.from_currents(maps.bias_currents(found[f"table {ti}"]), [tuple(r) for r in rows])
+        tables[ti] = maps.DacMap.from_log(found[f"table {ti}"])
     push = {}
     for tag in ("up", "down"):
         if f"pushing {tag}" not in found:

@@ -328,23 +328,22 @@ def test_merged_points():
     assert np.array(ptf.merged(points[::-1])) == pytest.approx(np.array(ptf.merged(points)))
 
 
-def test_read_tables_refuses_garbled_runs():
+def test_read_tables_known_answer_and_garbled():
     import model
     ib = "".join(f"i({n}) = 2.5e-05\n" for n in ("vbm", "vbr", "vbx", "vbp", "vbo"))
     cur = "i(vsm) = -1e-4\ni(vlm) = -1e-4\ni(vsr) = -1e-4\ni(vlr) = -1e-4\n"
-    text = "".join(f"table {ti}\n{ib}" for ti in range(3)) + f"pushing up\n{cur}{ib}pushing down\n{cur}{ib}"
-    ops = model.maps.dac_ops()
-    nops = len(ops)
-    lat = np.array([2e-4 * (0.62 - 0.02 * band - 7e-6 * word) for band, word in ops])
-    sweep = {"v-sweep": np.arange(nops, dtype=float), "i(vsm)": lat - 2e-4, "i(vlm)": -lat,
-             "i(vsr)": lat - 2e-4, "i(vlr)": -lat}
-    tables, push = model.read_tables(text, {0: sweep, 1: sweep, 2: sweep}, nops)
+    codes = "".join(f"kidx {k}\n" + "".join(f"i({n}) = {-lat if n[1] == 'l' else lat - 2e-4:.12e}\n"
+                                           for n in ("vsm", "vlm", "vsr", "vlr"))
+                    for k, lat in enumerate(2e-4 * (0.62 - 0.02 * band - 7e-6 * word)
+                                            for band, word in model.maps.dac_ops()))
+    text = "".join(f"table {ti}\n{ib}{codes}" for ti in range(3)) + f"pushing up\n{cur}{ib}pushing down\n{cur}{ib}"
+    tables, push = model.read_tables(text)
     assert tables[2].x["m"][8, 0] == pytest.approx(0.62 - 0.16, rel=1e-9)
+    assert tables[1].x["r"][15, 4095] == pytest.approx(0.62 - 0.30 - 7e-6 * 4095, rel=1e-9)
     assert push["up"][0] == pytest.approx((1e-4,) * 4)
-    with pytest.raises(MeasureError, match="no table 1"):
-        model.read_tables(text.replace("table 1", "tabel 1"), {0: sweep, 1: sweep, 2: sweep}, nops)
-    short = {k: v[:-1] for k, v in sweep.items()}
-    with pytest.raises(MeasureError, match="code indices"):
-        model.read_tables(text, {0: sweep, 1: short, 2: sweep}, nops)
+    with pytest.raises(MeasureError, match="no table 0"):
+        model.read_tables(text.replace("table 0", "tabel 0"))
+    with pytest.raises(MeasureError, match="operating points"):
+        model.read_tables(text.replace("kidx 30\n", "", 1))
     with pytest.raises(MeasureError, match="pushing down"):
-        model.read_tables(text[:text.index("pushing down")], {0: sweep, 1: sweep, 2: sweep}, nops)
+        model.read_tables(text[:text.index("pushing down")])
