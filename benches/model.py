@@ -23,7 +23,7 @@ import edges  # noqa: E402
 from measure import MeasureError, chain_delay  # noqa: E402
 
 TEMPS = (-40.0, 42.5, 125.0)
-SPLITS, SAMPLE_SPLITS = 4, 3
+SPLITS = 4
 PUSH_STEP = 0.05                  # V at the package pin
 PUSH_CODE = (8, 2047)
 F32 = 3.2e9
@@ -89,7 +89,7 @@ def ring_lines(b, temp, ib):
 def ring_laws(b, tables, push):
     """(xs, {ring: [ln f at xs, one array a table]}, pushing in ppm/mV of each ring)."""
     spans = np.array([tables[ti].span() for ti in tables])
-    count = SAMPLE_SPLITS if b.seed else SPLITS
+    count = SPLITS
     xs = np.linspace(spans[:, 0].min(), spans[:, 1].max(), count)
     currents, extra = [], []
     for ti, temp in enumerate(TEMPS):

@@ -103,7 +103,8 @@ def placed_pulses(free_start, period, targets, gain):
     return np.array(pulses)
 
 
-def run(b, band, word, pulses, period, name, tmax):
+def run(b, band, word, pulses, name, tmax):
+    """(rising edges, the free line's period and first edge before the first pulse, readings)."""
     tstop = pulses[-1] + WAKE + 2.2e-9
     write_schedule(b, pulses, tstop)
     values = dict(band=band, fine=word, pw=0, tmax=tmax, tstop=f"{tstop:.9g}")
@@ -111,22 +112,23 @@ def run(b, band, word, pulses, period, name, tmax):
     w = edges.read_wrdata(b.path("inject_ring.dat"))
     os.replace(b.path("inject_ring.dat"), b.path(f"{name}.dat"))
     rise = edges.clean_rising(w["time"], w["v(outp)"] - w["v(outn)"], order=EDGE_ORDER)
-    return rise, readings(rise, pulses, tstop, period)
+    free = rise[(rise >= START) & (rise < pulses[0])]
+    if len(free) < 4:
+        sys.exit(f"{b.name}: the main gave {len(free)} edges before the first pulse; see {b.path(name + '.log')}")
+    period, start = np.polyfit(np.arange(len(free)), free, 1)
+    return period, start, readings(rise, pulses, tstop, period)
 
 
 def measure(b, band, word, period, count=12, second=True, tmax="12.5p"):
     """[(phase, gain)] sorted by phase, output periods: count pulses in a first run and, with
-    second, count more placed into its gaps."""
-    rise, points = run(b, band, word, first_pulses(count, period), period, "ptf1", tmax)
+    second, count more placed into its gaps. period is the ring's expected period, which spaces
+    the first run's pulses; every reading takes the period of the ring's own free run."""
+    fitted, start, points = run(b, band, word, first_pulses(count, period), "ptf1", tmax)
+    b.figure("ptf_free_offset_pct", (period / fitted - 1) * 100)
     if second:
-        free = rise[(rise >= START) & (rise < FIRST)]
-        if len(free) < 4:
-            sys.exit(f"{b.name}: the main gave {len(free)} edges before the first pulse")
-        counts = np.round((free - free[0]) / period)
-        fitted, start = np.polyfit(counts, free, 1)
         targets = gap_targets([p for p, _ in points], count)
         pulses = placed_pulses(start, fitted, targets, periodic_gain(points))
-        _, more = run(b, band, word, pulses, fitted, "ptf2", tmax)
+        _, _, more = run(b, band, word, pulses, "ptf2", tmax)
         for target, (phase, _) in zip(targets, more):
             print(f"# ptf placed pulse: phase aimed {target:+.4f}, read {phase:+.4f} periods")
         points += more

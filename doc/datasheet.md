@@ -174,7 +174,7 @@ file model.fit in its run folder.
 | fit item | how it is measured |
 |---|---|
 | xtable | each ring's split at every band and fine word, from DC operating points of the bias and DAC at -40, 42.5 and 125 C with the sample's mismatch: the fine word's bits and levels each from its own code and summed, scaled in each band to that band's ends, with seven more codes read directly as a check (maps.DacMap) |
-| ring | ln f of both rings at four splits (three in a mismatch sample) at each of the three temperatures, 8 ns transients on the DAC's currents, loaded as in the top, 6 ps step |
+| ring | ln f of both rings at four splits at each of the three temperatures, 8 ns transients on the DAC's currents, loaded as in the top, 6 ps step |
 | pushing_ppm_mv | the main on the DAC's currents at one code with vcc 50 mV above and below nominal at the package pin, the DAC's currents taken at each supply |
 | ptf | single pulses into the free-running main through refin (benches/inject_ring.sp, 12.5 ps step), each read from the ring's edges before and after it, 2 ns after each pulse left out |
 | prescaler_delay_s | from an edge of the main's oa output through the mux to div's edge, stage by stage |
