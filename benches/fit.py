@@ -21,6 +21,7 @@ STATED = ("pull_ppm", "thermal_k", "selfheat_k")
 SCALARS = ("pushing_ppm_mv",) + STATED + ("prescaler_delay_s",)
 WORDS, BANDS = 4096, 16
 BEYOND = 20.0
+GAIN_SPAN = 32
 RINGS = "mr"
 
 
@@ -207,9 +208,11 @@ def offset_lsb(fit, temp, target):
     return word_m - word_for(fit, "r", temp, band, target)
 
 
-def fine_gain(fit, ring, ti, band, word):
-    """|d ln f / d word| of a ring at one table, band and word (per LSB), by the central step."""
-    lo, hi = max(int(word) - 1, 0), min(int(word) + 1, WORDS - 1)
+def fine_gain(fit, ring, ti, band, word, span=GAIN_SPAN):
+    """|d ln f / d word| of a ring at one table, band and word (per LSB), over span words either
+    side: over one word either side the DAC's own step at that word (its bits' mismatch) set the
+    figure, 39 against 41 ppm/LSB at neighbouring words."""
+    lo, hi = max(int(word) - span, 0), min(int(word) + span, WORDS - 1)
     x = fit.x[ring][ti][band]
     lnf = pchip(*fit.law[ring][ti], np.array([x[lo], x[hi]]))
     return float(abs(lnf[1] - lnf[0]) / (hi - lo))

@@ -347,3 +347,15 @@ def test_read_tables_known_answer_and_garbled():
         model.read_tables(text.replace("kidx 30\n", "", 1))
     with pytest.raises(MeasureError, match="pushing down"):
         model.read_tables(text[:text.index("pushing down")])
+
+
+def test_fine_gain_is_not_one_word_step():
+    # bit 1 of the main's word carries 30 % more than its share: one word either side of 1817
+    # reads that bit's step, 32 words either side the mean slope
+    measured = example()
+    words = np.arange(4096)
+    for ti in range(3):
+        measured.x["m"][ti] = measured.x["m"][ti] - 0.6 * WORD_STEP * ((words >> 1) & 1)
+    slope = SLOPE[1] * WORD_STEP
+    assert fit.fine_gain(measured, "m", 1, 9, 1817) == pytest.approx(slope, rel=0.01)
+    assert fit.fine_gain(measured, "m", 1, 9, 1817, span=1) == pytest.approx(1.3 * slope, rel=0.01)
