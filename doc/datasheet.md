@@ -213,6 +213,28 @@ The figures are from `signoff sim` of the model bench at tt on commit e265ba2, n
 blocks, C++ model). The ramps run at N = 20, 32 and 21 (the N whose word lies nearest a band's
 end) in both directions. No mismatch sample and no other corner was run for this table.
 
+Mismatch samples 1 and 2 at tt, from `signoff sim` of the model bench with two samples on commit
+372298a (schematic blocks, C++ model; no jitter estimate, the jitter row has no samples):
+
+| figure | limit | sample 1 | sample 2 |
+|---|---|---|---|
+| residual (%) | <= 0.06 | 2.14 | 0.935 |
+| no_lock_loss: losses of lock through the six ramps | 0 | 8 | 15 |
+| cal_time (us) | <= 600 | 560.96 | 560.96 |
+| stored offset D near 3.2 GHz, from the fit (LSB) | design < 50 | -136 | -258 |
+| largest D times the fine gain's change (ppm) | | 2574 | 204 |
+| least fine-word headroom (LSB) | | 93 | 1016 |
+| replica over main at x = 0.62, -40 / 42.5 / 125 C | | 0.952 / 0.970 / 0.984 | 0.974 / 0.981 / 0.986 |
+| the main in the phase runs against the fit's law at the same code (%) | | -2.44 | +2.82 |
+| model bench CPU (s) | | 319 | 319 |
+
+Both samples miss the residual and no_lock_loss rows by far. In both the replica's law moves
+against the main's by 1 to 3 % over -40 to 125 C at the slow end of the splits (x = 0.62, 1.5 to
+1.7 GHz), which no stored offset holds, and D lies well above the 50 LSB that the residual budget
+needs. The points at that end are read over about six cycles after 4 ns of settling. In each sample
+the main ring of the phase runs (a deck of its own, with the bias, DAC and pulse generator) ran
+2.4 to 2.8 % off the law that the rings' deck gave at the same code, against 0.23 % at nominal.
+
 ### Model against the transistor loop
 
 The loop bench runs the model's step run on its own lock run: the same code, free-running offset,
