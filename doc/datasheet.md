@@ -191,7 +191,8 @@ The bench reads two figures from the fit itself, with the model's interpolation 
 cubic in the split, splits and ln f quadratic in temperature through the three tables). d_lsb is
 the stored offset D = fine_m - fine_r at 3.2 GHz at the corner's temperature, in the main's band.
 fine_gain_change_pct is the largest less the smallest fine gain (d ln f per LSB) over the three
-tables, over their mean, each at the word that runs at 3.2 GHz in the band chosen at 42.5 C.
+tables, over their mean, each at the word that runs at 3.2 GHz in the band chosen at 42.5 C and
+taken over 32 words either side of it (one word either side reads the DAC's own step there).
 
 | figure | limit | tt |
 |---|---|---|
@@ -203,13 +204,14 @@ tables, over their mean, each at the word that runs at 3.2 GHz in the band chose
 | least fine-word headroom through the ramps (LSB) | | 735 |
 | D times the fine gain's change over the ramp, largest (ppm) | | 1.51 |
 | stored offset D near 3.2 GHz, from the fit (LSB) | design < 50 | 0.0 |
-| fine gain's change over -40 to 125 C near 3.2 GHz (%) | design 3, at most 5 | 0.18 |
+| fine gain's change over -40 to 125 C near 3.2 GHz, 32 words either side (%) | design 3, at most 5 | 2.62 |
 | pushing of the main with the DAC, near 3.2 GHz (ppm/mV) | <= 10 | -1.85 |
 | prescaler delay, main's oa to div (ps) | | 782 |
 | transfer function points, beta at the locked point (the jitter estimate's reading) | budget 0.8 to 1.5 | 16, 0.746 |
-| model bench CPU, of which the model 56 s and the jitter estimate 95 s (s) | | 515 |
+| the main in the phase runs against the fit's law at the same code (%) | | -0.23 |
+| model bench CPU, of which the model 56 s and the jitter estimate 91 s (s) | | 405 |
 
-The figures are from `signoff sim` of the model bench at tt on commit e265ba2, nominal (schematic
+The figures are from `signoff sim` of the model bench at tt on commit ca99473, nominal (schematic
 blocks, C++ model). The ramps run at N = 20, 32 and 21 (the N whose word lies nearest a band's
 end) in both directions. No mismatch sample and no other corner was run for this table.
 
