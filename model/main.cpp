@@ -34,10 +34,11 @@ options of ramp
 
 options of cal
   --track-ms T           run T ms more after lock (tracking)
-  --at-phase P --then new:M|disable|reenable
-                         when STATUS first shows sequencer phase P: write N = M, disable, or disable
-                         and enable again; the run then goes on to lock
-  --write-n K            write N = K first (a value outside 20..32 is refused) and run 100 us
+  --at-phase P --then new:M|clear-new:M|disable|reenable
+                         when STATUS first shows sequencer phase P: write N = M (after clearing
+                         STATUS's sticky bits with clear-new), disable, or disable and enable again;
+                         the run then goes on to lock
+  --n-write K            write N = K first (a value outside 20..32 is refused) and run 100 us
   --manual B,FM,FR,D     preset band, both fine words and the offset D (LSB), straight into tracking
   --phases               print the sequencer's phases in the order STATUS shows them (phases_seen)
 
@@ -48,6 +49,8 @@ options of step (phases in output periods, positive = late)
   --before K             injections before the code step (default 15)
   --code-step L          fine-code step in LSB (default -32)
   --after M              injections after it (default 10)
+  --dac-tau-s T          the split settles to the stepped code with time constant T from the
+                         reference edge of the step (default 0, at once)
   step prints edge_phase_K (K = 0 the first edge; K = k after k injections), the main's edge phase at
   each reference edge before its pulse, and period_ps.
 
@@ -85,8 +88,8 @@ int multiple(const Arguments &a, size_t index) {
 Arguments parse(int argc, char **argv) {
   Arguments a;
   const std::vector<std::string> with_value = {"fit", "law-ppm", "count-pattern", "track-ms", "at-phase", "then",
-                                               "write-n", "manual", "phase", "offset-pct", "band", "word",
-                                               "before", "code-step", "after", "ramp-ms"};
+                                               "n-write", "manual", "phase", "offset-pct", "band", "word",
+                                               "before", "code-step", "after", "ramp-ms", "dac-tau-s"};
   for (int i = 1; i < argc; i++) {
     std::string word = argv[i];
     if (word == "--help" || word == "-h") {
@@ -118,15 +121,14 @@ Arguments parse(int argc, char **argv) {
 
 void figure(const char *name, double value) { std::printf("%s = %.6g\n", name, value); }
 
-// cold start to lock; the time from the CTRL write to lock, or -1
+// from the first edge of reset to lock, -1 if none
 double calibrate(Chip &chip, int n, double limit_us) {
   chip.expect(n);
   chip.power_on_reset();
   start(chip, n);
-  long begin = chip.cycle();
   chip.run(static_cast<long>(limit_us * 1e-6 / chip.period()), true);
   if (!chip.logic.lock() || chip.logic.fault()) return -1;
-  return (chip.cycle() - begin) * chip.period() * 1e6;
+  return chip.time() * 1e6;
 }
 
 struct Clock {
@@ -147,8 +149,9 @@ void digest(const Chip &chip) { std::printf("trace_digest = %016llx\n", static_c
 int run_calall(const Fit &fit, const Arguments &a) {
   Clock clock;
   long cycles = 0;
-  double worst_time = 0, worst_residual = 0;
-  int failures = 0, edge_n = 0, edge_lsb = WORDS;
+  Largest worst_time, worst_residual;
+  Least edge;
+  int failures = 0;
   for (int n = 20; n <= 32; n++) {
     Chip chip(fit, a.options);
     double time = calibrate(chip, n, 1000);
@@ -159,22 +162,24 @@ int run_calall(const Fit &fit, const Arguments &a) {
       continue;
     }
     double residual = chip.main_offset();
-    int word = chip.logic.fine_m(), room = std::min(word, WORDS - 1 - word);
+    int word = chip.logic.fine_m();
     std::printf("# N = %d: lock at %.2f us, residual %.5f %%, band %d, fine_m %d, fine_r %d\n", n, time, residual * 100,
                 chip.logic.band(), word, chip.logic.fine_r());
-    worst_time = std::max(worst_time, time);
-    worst_residual = std::max(worst_residual, std::fabs(residual));
-    if (room < edge_lsb) edge_lsb = room, edge_n = n;
+    worst_time.take(time, n);
+    worst_residual.take(residual, n);
+    edge.take(std::min(word, WORDS - 1 - word), n);
   }
   figure("cal_failures", failures);
   if (failures) {
     std::fprintf(stderr, "chetrack_model: %d of 13 multiples did not lock\n", failures);
     return 1;
   }
-  figure("cal_time_us", worst_time);
-  figure("residual_trim_pct", worst_residual * 100);
-  figure("band_edge_n", edge_n);
-  figure("band_edge_lsb", edge_lsb);
+  figure("cal_time_us", worst_time.value());
+  figure("cal_time_n", worst_time.tag());
+  figure("residual_trim_pct", worst_residual.magnitude() * 100);
+  figure("residual_trim_n", worst_residual.tag());
+  figure("band_edge_n", edge.tag());
+  figure("band_edge_lsb", edge.value());
   std::printf("cycles_total = %ld\n", cycles);
   double cpu = std::max(clock.seconds(), 1e-6);
   figure("cpu_s", cpu);
@@ -198,16 +203,17 @@ int run_ramp(const Fit &fit, const Arguments &a) {
   double case1 = std::fabs(stored) *
                  std::fabs(chip.gain_ppm_per_lsb(125 + fit.selfheat_k) - chip.gain_ppm_per_lsb(-40 + fit.selfheat_k));
 
-  // 0.1 C/ms is 1e-6 K a reference cycle at 100 MHz
+  // 0.1 C/ms
   double rate = (up ? 1.0 : -1.0) * 0.1e3 / fit.fref;
   chip.thermal.ramp(from, to, rate, chip.cycle());
   while (!chip.thermal.ramp_done()) chip.run(1000000);
   chip.run(static_cast<long>(2e-3 * fit.fref));
 
-  figure("residual_pct", chip.watch.residual * 100);
+  if (!chip.watch.residual.seen() || !chip.watch.headroom.seen()) fail("nothing watched after the first lock");
+  figure("residual_pct", chip.watch.residual.magnitude() * 100);
   figure("lock_losses", chip.watch.lock_losses);
   figure("slips", chip.watch.slips);
-  figure("headroom_lsb", chip.watch.headroom);
+  figure("headroom_lsb", chip.watch.headroom.value());
   figure("stored_offset_lsb", stored);
   figure("case1_ppm", case1);
   figure("fault", chip.logic.fault());
@@ -245,18 +251,21 @@ int run_step(const Fit &fit, const Arguments &a) {
   Injection injection(fit);
   double temp = fit.temp + fit.selfheat_k, target = n * fit.fref;
 
-  // the code: given, or the nearest to N fref in the band that centres the word
+  // code nearest N fref, in the band that puts the word nearest the centre
   int band = static_cast<int>(number(a, "band", -1)), word = static_cast<int>(number(a, "word", -1));
   if ((band < 0) != (word < 0)) fail("--band and --word go together");
   if (band < 0) {
     double best = 1e9;
-    for (int b = 0; b < BANDS; b++)
-      for (int w = 0; w < WORDS; w += 1) {
-        double error = std::fabs(std::log(main.frequency(b, w, temp) / target));
-        double score = error + 1e-9 * std::abs(w - WORDS / 2);
-        if (error < 2e-4 && std::abs(w - WORDS / 2) < std::abs(word - WORDS / 2)) best = score, band = b, word = w;
-        else if (band < 0 && score < best) best = score, band = b, word = w;
+    for (int b = 0; b < BANDS; b++) {
+      int nearest = 0;
+      double error = 1e9;
+      for (int w = 0; w < WORDS; w++) {
+        double e = std::fabs(std::log(main.frequency(b, w, temp) / target));
+        if (e < error) error = e, nearest = w;
       }
+      double score = (error > 1e-4 ? error : 0) + 1e-9 * std::abs(nearest - WORDS / 2);
+      if (score < best) best = score, band = b, word = nearest;
+    }
   }
   if (band >= BANDS || word >= WORDS || word + code_step < 0 || word + code_step >= WORDS) fail("code out of range");
   double step_ratio = main.frequency(band, word + code_step, temp) / main.frequency(band, word, temp);
@@ -270,10 +279,16 @@ int run_step(const Fit &fit, const Arguments &a) {
   figure("free_offset_pct", offset * 100);
   figure("step_offset_pct", ((1 + offset) * step_ratio - 1) * 100);
   figure("edge_phase_0", main.edge_phase());
+  double tau = number(a, "dac-tau-s", 0);
+  if (tau < 0) fail("--dac-tau-s must not be negative");
+  Settling settling(tau, period);
   for (int k = 0; k < before + after; k++) {
-    if (k == before) free_f *= step_ratio;
+    if (k == before) {
+      free_f *= step_ratio;
+      settling.step(1.0 / step_ratio - 1.0);
+    }
     main.advance(injection.correction(main.edge_phase()));
-    main.advance(free_f * period);
+    main.advance(free_f * (period + settling.extra()));
     std::printf("edge_phase_%d = %.6g\n", k + 1, main.edge_phase());
   }
   double cpu = std::max(clock.seconds(), 1e-9);
@@ -288,9 +303,9 @@ int run_cal(const Fit &fit, const Arguments &a) {
   chip.expect(n);
   chip.power_on_reset();
 
-  // a multiple the register must refuse
-  if (a.values.count("write-n")) {
-    int k = static_cast<int>(number(a, "write-n", 0));
+  // refused multiple
+  if (a.values.count("n-write")) {
+    int k = static_cast<int>(number(a, "n-write", 0));
     start(chip, k);
     chip.run(static_cast<long>(100e-6 * fit.fref));
     Status s = status(chip);
@@ -314,9 +329,9 @@ int run_cal(const Fit &fit, const Arguments &a) {
   } else {
     start(chip, n);
   }
-  long begin = chip.cycle();
+  long begin = 0;
 
-  // the sequencer's phases in the order STATUS shows them
+  // sequencer phases
   if (a.options.phases) {
     std::string seen;
     int last = -1;
@@ -330,20 +345,21 @@ int run_cal(const Fit &fit, const Arguments &a) {
     return 0;
   }
 
-  // an event at the first cycle STATUS shows the phase asked for
+  // event in a phase
   if (a.values.count("at-phase")) {
     int phase = static_cast<int>(number(a, "at-phase", 0));
     std::string then = a.values.count("then") ? a.values.at("then") : "";
     bool met = false;
-    while (chip.cycle() - begin < static_cast<long>(1e-3 * fit.fref)) {
+    while (chip.cycle() < static_cast<long>(1e-3 * fit.fref)) {
       if (status(chip).phase == phase) {
         met = true;
         break;
       }
     }
     if (!met) fail("phase " + std::to_string(phase) + " not met within 1 ms");
-    if (then.rfind("new:", 0) == 0) {
-      n = std::atoi(then.c_str() + 4);
+    if (then.rfind("new:", 0) == 0 || then.rfind("clear-new:", 0) == 0) {
+      if (then[0] == 'c') clear(chip);
+      n = std::atoi(then.c_str() + then.find(':') + 1);
       chip.expect(n);
       start(chip, n);
     } else if (then == "disable" || then == "reenable") {
@@ -355,7 +371,7 @@ int run_cal(const Fit &fit, const Arguments &a) {
       }
       start(chip, n);
     } else {
-      fail("--then new:M, disable or reenable");
+      fail("--then new:M, clear-new:M, disable or reenable");
     }
     begin = chip.cycle();
     chip.run(16);
@@ -379,7 +395,7 @@ int run_cal(const Fit &fit, const Arguments &a) {
     figure("lock_after_tracking", chip.logic.lock());
     figure("fault_after_tracking", chip.logic.fault());
     figure("lock_losses", chip.watch.lock_losses);
-    figure("residual_pct", chip.watch.residual * 100);
+    figure("residual_pct", chip.watch.residual.magnitude() * 100);
   }
   Status s = status(chip);
   figure("band", chip.logic.band());

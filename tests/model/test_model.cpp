@@ -8,6 +8,7 @@
 #include "prescaler.h"
 #include "ring.h"
 #include "thermal.h"
+#include "worst.h"
 
 namespace {
 
@@ -146,6 +147,42 @@ void prescaler() {
   check("prescaler: no edge while off", off.idle(), off.idle(), 1);
 }
 
+// a code step settling with tau = T / ln 2 halves what is left each period
+void settling() {
+  double period = 1e-8, tau = period / std::log(2.0);
+  Settling split(tau, period);
+  split.step(0.002);
+  near("settling: first period's extra time (s)", split.extra(), 0.002 * tau * 0.5, 1e-22);
+  near("settling: second period's (s)", split.extra(), 0.002 * tau * 0.25, 1e-22);
+  double total = 0.002 * tau * 0.75;
+  for (int k = 0; k < 60; k++) total += split.extra();
+  near("settling: all periods hold share times tau (s)", total, 0.002 * tau, 1e-20);
+  Settling at_once(0, period);
+  at_once.step(0.002);
+  near("settling: none without a time constant (s)", at_once.extra(), 0, 0);
+}
+
+// the worst of unequal values, taken in both orders
+void worst() {
+  for (bool reversed : {false, true}) {
+    double values[] = {0.01, -0.03, 0.02};
+    int tags[] = {20, 21, 22};
+    Largest largest;
+    Least least;
+    for (int i = 0; i < 3; i++) {
+      int k = reversed ? 2 - i : i;
+      largest.take(values[k], tags[k]);
+      least.take(values[k], tags[k]);
+    }
+    std::string order = reversed ? " (reversed)" : "";
+    near("worst: largest magnitude" + order, largest.magnitude(), 0.03, 0);
+    check("worst: largest's tag" + order, largest.tag() == 21, largest.tag(), 21);
+    near("worst: least" + order, least.value(), -0.03, 0);
+  }
+  Least none;
+  check("worst: nothing taken is not a value", !none.seen(), none.seen(), 0);
+}
+
 void fit_errors(const std::string &cases) {
   struct Case {
     const char *file, *message;
@@ -181,6 +218,8 @@ int main(int argc, char **argv) {
   accumulator();
   transfer();
   prescaler();
+  worst();
+  settling();
   fit_errors(argv[1]);
   std::printf("failures = %d\n", failures);
   return failures ? 1 : 0;
