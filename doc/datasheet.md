@@ -183,9 +183,10 @@ file model.fit in its run folder.
 A pulse's phase is the edge of a line fitted to the output's rising edges before it that lies
 nearest the reference edge, in output periods and positive when late. Its gain is how far the
 line fitted after it (with the same period) runs ahead of that edge. The first run spaces eight
-pulses by a fraction of a period that would visit every phase. A second run, identical up to its
-first pulse, aims eight more pulses at the widest gaps left, from the first run's free phase and
-gains.
+pulses by whole periods and a random fraction of one (a fixed seed), so that their phases spread
+over the period whatever the pulses do. A second run, identical up to its first pulse, aims eight
+more pulses at the widest gaps left, from the first run's free phase and gains. Readings closer
+than 0.002 periods are averaged. A mismatch sample runs the first run only.
 
 The bench reads two figures from the fit itself, with the model's interpolation (ln f monotone
 cubic in the split, splits and ln f quadratic in temperature through the three tables). d_lsb is
@@ -267,9 +268,9 @@ by half: either fails the 20 % limit (a test in tests/measure holds both cases).
 
 The figures are from `signoff sim` of the loop bench at tt on commit 16df19f (schematic blocks,
 C++ model). The phase step agrees. After the code step the lock run's first edge moves 3.0 ps
-where the model's moves 12.8 ps: the DAC's split settles over about 15 ns (two reference periods)
-after its lines switch, and the model moves the ring's frequency at once, so the fit would need the
-DAC's settling. From the fourth edge after the step on the two agree within 1 ps, and their
+where the model's moves 12.8 ps. The lock run's edges follow the DAC's split as it settles over the
+next two reference periods (a code step settles in about 20 ns in the DAC's own deck), and the model
+moves the ring's frequency at once: the fit and the model would need the DAC's settling. From the fourth edge after the step on the two agree within 1 ps, and their
 static shifts differ by 0.8 ps.
 
 ## Interfaces between blocks
