@@ -264,10 +264,10 @@ by half: either fails the 20 % limit (a test in tests/measure holds both cases).
 | the model's locked phase less the lock run's (ps) | | -0.58 |
 | static phase of the code step, lock run / model (ps) | | 15.48 / 16.32 |
 | transfer function points of the loop bench's fit | | 15 |
-| loop bench CPU, lock run, transfer function and model included (s) | | 744 |
+| loop bench CPU, lock run, transfer function and model included (s) | | 744, 764 |
 
-The figures are from `signoff sim` of the loop bench at tt on commit 16df19f (schematic blocks,
-C++ model). The phase step agrees. After the code step the lock run's first edge moves 3.0 ps
+The figures are from `signoff sim` of the loop bench at tt on commits 16df19f and 64786a8, which
+gave the same figures (schematic blocks, C++ model). The phase step agrees. After the code step the lock run's first edge moves 3.0 ps
 where the model's moves 12.8 ps. The lock run's edges follow the DAC's split as it settles over the
 next two reference periods (a code step settles in about 20 ns in the DAC's own deck), and the model
 moves the ring's frequency at once: the fit and the model would need the DAC's settling. From the fourth edge after the step on the two agree within 1 ps, and their
