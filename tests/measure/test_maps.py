@@ -141,3 +141,4 @@ def test_bit_sources_refer_each_line_to_the_chip_rails():
     assert "Rb0 b0_drive b0 1k" in lines
     assert "Bb3 b3_drive vss V = v(vddl,vss)*pwl(v(kidx),-0.4,1,0.4,1,0.6,0,1.4,0)" in lines
     assert not [line for line in lines if " 0 V =" in line]
+

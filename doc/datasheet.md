@@ -164,6 +164,115 @@ frequencies with ideal input currents, the pushing with the DAC and bias at code
 The pulse generator's deck finds no operating point at slow. The refbuf's jitter is an estimate
 from charge kicks, not .noise.
 
+## Model
+
+The C++ model (build/model/chetrack_model) runs the Verilated logic against the rings, the DAC and
+the injection as measured at each corner and mismatch sample. The model bench (benches/model.py)
+measures them on transistors through the corner's header and netlist and writes them as the fit
+file model.fit in its run folder.
+
+| fit item | how it is measured |
+|---|---|
+| xtable | each ring's split at every band and fine word, from DC operating points of the bias and DAC at -40, 42.5 and 125 C with the sample's mismatch: the fine word's bits and levels each from its own code and summed, scaled in each band to that band's ends, with seven more codes read directly as a check (maps.DacMap) |
+| ring | ln f of both rings at four splits at each of the three temperatures, 8 ns transients on the DAC's currents, loaded as in the top, 6 ps step |
+| pushing_ppm_mv | the main on the DAC's currents at one code with vcc 50 mV above and below nominal at the package pin, the DAC's currents taken at each supply |
+| ptf | single pulses into the free-running main through refin (benches/inject_ring.sp, 12.5 ps step), each read from the ring's edges before and after it, 2 ns after each pulse left out |
+| prescaler_delay_s | from an edge of the main's oa output through the mux to div's edge, stage by stage |
+| pull_ppm, thermal_k, selfheat_k | stated, not measured: 20 ppm (the residual budget's design value), 0.33 K (the budget's 50 ppm at 150 ppm/K) and 11 K (1 mW at the kit's 11.4 kK/W) |
+
+A pulse's phase is the edge of a line fitted to the output's rising edges before it that lies
+nearest the reference edge, in output periods and positive when late. Its gain is how far the
+line fitted after it (with the same period) runs ahead of that edge. The first run spaces eight
+pulses by whole periods and a random fraction of one (a fixed seed), so that their phases spread
+over the period whatever the pulses do. A second run, identical up to its first pulse, aims eight
+more pulses at the widest gaps left, from the first run's free phase and gains. Readings closer
+than 0.002 periods are averaged. A mismatch sample runs the first run only.
+
+The bench reads two figures from the fit itself, with the model's interpolation (ln f monotone
+cubic in the split, splits and ln f quadratic in temperature through the three tables). d_lsb is
+the stored offset D = fine_m - fine_r at 3.2 GHz at the corner's temperature, in the main's band.
+fine_gain_change_pct is the largest less the smallest fine gain (d ln f per LSB) over the three
+tables, over their mean, each at the word that runs at 3.2 GHz in the band chosen at 42.5 C and
+taken over 32 words either side of it (one word either side reads the DAC's own step there).
+
+| figure | limit | tt |
+|---|---|---|
+| residual: the main's largest free-running offset through the ramps (%) | <= 0.06 | 0.0232 |
+| no_lock_loss: losses of lock through the ramps | 0 | 0 |
+| cal_time: reset to lock, worst N (us) | <= 600 | 560.96 |
+| jitter, 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.647 |
+| ripple_stretch, 20 mV at 1 MHz on vcc (ps pp, stretch) | <= 3 | 0.988 |
+| least fine-word headroom through the ramps (LSB) | | 735 |
+| D times the fine gain's change over the ramp, largest (ppm) | | 1.51 |
+| stored offset D near 3.2 GHz, from the fit (LSB) | design < 50 | 0.0 |
+| fine gain's change over -40 to 125 C near 3.2 GHz, 32 words either side (%) | design 3, at most 5 | 2.62 |
+| pushing of the main with the DAC, near 3.2 GHz (ppm/mV) | <= 10 | -1.85 |
+| prescaler delay, main's oa to div (ps) | | 782 |
+| transfer function points, beta at the locked point (the jitter estimate's reading) | budget 0.8 to 1.5 | 16, 0.746 |
+| the main in the phase runs against the fit's law at the same code (%) | | -0.23 |
+| model bench CPU, of which the model 56 s and the jitter estimate 91 s (s) | | 405 |
+
+The figures are from `signoff sim` of the model bench at tt on commit ca99473, nominal (schematic
+blocks, C++ model). The ramps run at N = 20, 32 and 21 (the N whose word lies nearest a band's
+end) in both directions. No mismatch sample and no other corner was run for this table.
+
+Mismatch samples 1 and 2 at tt, from `signoff sim` of the model bench with two samples on commit
+372298a (schematic blocks, C++ model; no jitter estimate, the jitter row has no samples):
+
+| figure | limit | sample 1 | sample 2 |
+|---|---|---|---|
+| residual (%) | <= 0.06 | 2.14 | 0.935 |
+| no_lock_loss: losses of lock through the six ramps | 0 | 8 | 15 |
+| cal_time (us) | <= 600 | 560.96 | 560.96 |
+| stored offset D near 3.2 GHz, from the fit (LSB) | design < 50 | -136 | -258 |
+| largest D times the fine gain's change (ppm) | | 2574 | 204 |
+| least fine-word headroom (LSB) | | 93 | 1016 |
+| replica over main at x = 0.62, -40 / 42.5 / 125 C | | 0.952 / 0.970 / 0.984 | 0.974 / 0.981 / 0.986 |
+| the main in the phase runs against the fit's law at the same code (%) | | -2.44 | +2.82 |
+| model bench CPU (s) | | 319 | 319 |
+
+Both samples miss the residual and no_lock_loss rows by far. In both the replica's law moves
+against the main's by 1 to 3 % over -40 to 125 C at the slow end of the splits (x = 0.62, 1.5 to
+1.7 GHz), which no stored offset holds, and D lies well above the 50 LSB that the residual budget
+needs. The points at that end are read over about six cycles after 4 ns of settling. In each sample
+the main ring of the phase runs (a deck of its own, with the bias, DAC and pulse generator) ran
+2.4 to 2.8 % off the law that the rings' deck gave at the same code, against 0.23 % at nominal.
+
+### Model against the transistor loop
+
+The loop bench runs the model's step run on its own lock run: the same code, free-running offset,
+edge phase at the first reference edge, 35 injections, the fine-code step of -32 LSB and six more
+injections. Its fit holds the bench's band map and the main's law at the corner's temperature and
+a transfer function of 16 pulses at the preset code. In the lock run the word steps 0.5 ns after
+the 36th reference edge, once its pulse has passed, as the model steps it at an injection.
+
+Both runs' edge phases are read as the model defines them: before each pulse, from the free-running
+edges between the pulse before and this one (transistors) or the phase accumulator (model). Each
+response is taken from its own locked phase, the mean of injections 15 to 34. model_phase_err_pct
+is the largest difference of the two responses over injections 0 to 34, in percent of the
+transistor run's step (its phase at injection 0 less its locked phase). model_code_err_pct is the
+same over injections 35 to 40, in percent of the transistor run's code step (the mean of its last
+three phases less its locked phase). For a lock that takes a fraction beta of its error at each
+pulse, halving or doubling the model's injection strength moves the first injection's response by
+at least a quarter of the step wherever beta lies in 0.5 to 1.3, and the code step's static phase
+by half: either fails the 20 % limit (a test in tests/measure holds both cases).
+
+| figure | limit | tt |
+|---|---|---|
+| model_phase_step: the model against the lock run, phase step (%) | <= 20 | 0.75 |
+| model_code_step: the model against the lock run, fine-code step (%) | <= 20 | 63.7 (missed) |
+| the model's locked phase less the lock run's (ps) | | -0.58 |
+| static phase of the code step, lock run / model (ps) | | 15.48 / 16.32 |
+| transfer function points of the loop bench's fit | | 15 |
+| loop bench CPU, lock run, transfer function and model included (s) | | 744, 764 |
+
+The figures are from `signoff sim` of the loop bench at tt on commits 16df19f and 64786a8, which
+gave the same figures (schematic blocks, C++ model). The phase step agrees. After the code step the lock run's first edge moves 3.0 ps
+where the model's moves 12.8 ps. The lock run's edges follow the DAC's split as it settles over the
+next two reference periods (a code step settles in about 20 ns in the DAC's own deck), and the model
+moves the ring's frequency at once: the fit and the model would need the DAC's settling. From the fourth edge after the step on the two agree within 1 ps, and their
+static shifts differ by 0.8 ps.
+
 ## Interfaces between blocks
 
 - Logic controls (en, sel, band and fine lines, pw) are VDDL CMOS. Each VCC-domain block shifts
