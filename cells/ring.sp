@@ -3,12 +3,15 @@
 .subckt ring vcc vddl vss isig ilat ib en inj oap oan obp obn
 
 * reference inputs, mirrored x5 into every stage
-XMsi isig isig si  vss sg13_hv_nmos w=10u l=0.5u
-XRsi si   vss  vss rppd w=1u l=3.6u              ; about 1 k: degenerated for matching
-XMli ilat ilat li  vss sg13_hv_nmos w=10u l=0.5u
-XRli li   vss  vss rppd w=1u l=3.6u
-XCsi vss isig vss vss sg13_hv_nmos w=20u l=10u   ; about 0.9 pF: filters the dac's noise
-XCli vss ilat vss vss sg13_hv_nmos w=20u l=10u
+* Each diode sets the split of all four stages, so its error is not averaged as the tails' are:
+* it gets four times a tail unit's gate area. Its 2 um length makes it stronger than the 1 um
+* tails at one W/L, and 38 um puts each tail unit at 0.96 to 0.99 of the input over temperature.
+XMsi isig isig si  vss sg13_hv_nmos w=38u l=2u
+XRsi si   vss  vss rppd w=4u l=14.4u             ; about 1 k, wide: rppd's width error dominates
+XMli ilat ilat li  vss sg13_hv_nmos w=38u l=2u
+XRli li   vss  vss rppd w=4u l=14.4u
+XCsi vss isig vss vss sg13_hv_nmos w=10u l=5u    ; with the mirror gates about 2.4 pF: filters the dac's noise
+XCli vss ilat vss vss sg13_hv_nmos w=10u l=5u
 
 * enable, vddl to vcc
 XMep enb vss vcc vcc sg13_hv_pmos w=0.45u l=8u   ; weak pull-up: the nmos wins by 10x
@@ -49,8 +52,8 @@ XClo vcc vlo cap_cmim w=25u l=25u                ; about 0.94 pF: keeps vlo on v
 * current, and with it the frequency, follow vcc.
 
 * stage 0 (inputs crossed)
-XRLp0 vcc o0p vss rppd w=2u l=2.05u                       ; 300 ohm: 300 mV a side at 1 mA
-XRLn0 vcc o0n vss rppd w=2u l=2.05u
+XRLp0 vcc o0p vss rppd w=4u l=4.35u                       ; 300 ohm: 300 mV a side at 1 mA, 4u wide for matching
+XRLn0 vcc o0n vss rppd w=4u l=4.35u
 XQsp0 o0n o3n es0 vss npn13G2 Nx=1                        ; nx=1 below peak ft: least capacitance
 XQsn0 o0p o3p es0 vss npn13G2 Nx=1
 XQlp0 o0n o0p elp0 vss npn13G2 Nx=1
@@ -58,19 +61,19 @@ XQln0 o0p o0n eln0 vss npn13G2 Nx=1
 XRep0 elp0 el0 vss rppd w=3u l=0.5u                       ; 55 ohm: the latch gives way gradually
 XRen0 eln0 el0 vss rppd w=3u l=0.5u
 XQts0 es0 vcb ds0 vss npn13G2 Nx=1                        ; hides the mirror drain from the pair
-XMs0 ds0 isig ss0 vss sg13_hv_nmos w=10u l=0.5u m=5       ; x5 copies of isig
-XRs0 ss0 vss vss rppd w=1u l=3.6u m=5
+XMs0 ds0 isig ss0 vss sg13_hv_nmos w=20u l=1u m=5       ; x5 copies of isig, 20 um2 a unit for matching
+XRs0 ss0 vss vss rppd w=4u l=14.4u m=5
 XQtl0 el0 vcb dl0 vss npn13G2 Nx=1                        ; latch-tail cascode
-XMl0 dl0 ilat sl0 vss sg13_hv_nmos w=10u l=0.5u m=5
-XRl0 sl0 vss vss rppd w=1u l=3.6u m=5
-XCp0 vlo o0p vlo vss sg13_hv_nmos w=6.45u l=2u            ; hv gate capacitor, about 59 fF
-XCn0 vlo o0n vlo vss sg13_hv_nmos w=6.45u l=2u
+XMl0 dl0 ilat sl0 vss sg13_hv_nmos w=20u l=1u m=5
+XRl0 sl0 vss vss rppd w=4u l=14.4u m=5
+XCp0 vlo o0p vlo vss sg13_hv_nmos w=6.35u l=2u            ; hv gate capacitor, about 58 fF: the wider loads add 1 fF
+XCn0 vlo o0n vlo vss sg13_hv_nmos w=6.35u l=2u
 Cwp0 o0p vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 Cwn0 o0n vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 
 * stage 1
-XRLp1 vcc o1p vss rppd w=2u l=2.05u
-XRLn1 vcc o1n vss rppd w=2u l=2.05u
+XRLp1 vcc o1p vss rppd w=4u l=4.35u
+XRLn1 vcc o1n vss rppd w=4u l=4.35u
 XQsp1 o1n o0p es1 vss npn13G2 Nx=1
 XQsn1 o1p o0n es1 vss npn13G2 Nx=1
 XQlp1 o1n o1p elp1 vss npn13G2 Nx=1
@@ -78,19 +81,19 @@ XQln1 o1p o1n eln1 vss npn13G2 Nx=1
 XRep1 elp1 el1 vss rppd w=3u l=0.5u
 XRen1 eln1 el1 vss rppd w=3u l=0.5u
 XQts1 es1 vcb ds1 vss npn13G2 Nx=1
-XMs1 ds1 isig ss1 vss sg13_hv_nmos w=10u l=0.5u m=5
-XRs1 ss1 vss vss rppd w=1u l=3.6u m=5
+XMs1 ds1 isig ss1 vss sg13_hv_nmos w=20u l=1u m=5
+XRs1 ss1 vss vss rppd w=4u l=14.4u m=5
 XQtl1 el1 vcb dl1 vss npn13G2 Nx=1
-XMl1 dl1 ilat sl1 vss sg13_hv_nmos w=10u l=0.5u m=5
-XRl1 sl1 vss vss rppd w=1u l=3.6u m=5
-XCp1 vlo o1p vlo vss sg13_hv_nmos w=6.45u l=2u
-XCn1 vlo o1n vlo vss sg13_hv_nmos w=6.45u l=2u
+XMl1 dl1 ilat sl1 vss sg13_hv_nmos w=20u l=1u m=5
+XRl1 sl1 vss vss rppd w=4u l=14.4u m=5
+XCp1 vlo o1p vlo vss sg13_hv_nmos w=6.35u l=2u
+XCn1 vlo o1n vlo vss sg13_hv_nmos w=6.35u l=2u
 Cwp1 o1p vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 Cwn1 o1n vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 
 * stage 2
-XRLp2 vcc o2p vss rppd w=2u l=2.05u
-XRLn2 vcc o2n vss rppd w=2u l=2.05u
+XRLp2 vcc o2p vss rppd w=4u l=4.35u
+XRLn2 vcc o2n vss rppd w=4u l=4.35u
 XQsp2 o2n o1p es2 vss npn13G2 Nx=1
 XQsn2 o2p o1n es2 vss npn13G2 Nx=1
 XQlp2 o2n o2p elp2 vss npn13G2 Nx=1
@@ -98,19 +101,19 @@ XQln2 o2p o2n eln2 vss npn13G2 Nx=1
 XRep2 elp2 el2 vss rppd w=3u l=0.5u
 XRen2 eln2 el2 vss rppd w=3u l=0.5u
 XQts2 es2 vcb ds2 vss npn13G2 Nx=1
-XMs2 ds2 isig ss2 vss sg13_hv_nmos w=10u l=0.5u m=5
-XRs2 ss2 vss vss rppd w=1u l=3.6u m=5
+XMs2 ds2 isig ss2 vss sg13_hv_nmos w=20u l=1u m=5
+XRs2 ss2 vss vss rppd w=4u l=14.4u m=5
 XQtl2 el2 vcb dl2 vss npn13G2 Nx=1
-XMl2 dl2 ilat sl2 vss sg13_hv_nmos w=10u l=0.5u m=5
-XRl2 sl2 vss vss rppd w=1u l=3.6u m=5
-XCp2 vlo o2p vlo vss sg13_hv_nmos w=6.45u l=2u
-XCn2 vlo o2n vlo vss sg13_hv_nmos w=6.45u l=2u
+XMl2 dl2 ilat sl2 vss sg13_hv_nmos w=20u l=1u m=5
+XRl2 sl2 vss vss rppd w=4u l=14.4u m=5
+XCp2 vlo o2p vlo vss sg13_hv_nmos w=6.35u l=2u
+XCn2 vlo o2n vlo vss sg13_hv_nmos w=6.35u l=2u
 Cwp2 o2p vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 Cwn2 o2n vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 
 * stage 3
-XRLp3 vcc o3p vss rppd w=2u l=2.05u
-XRLn3 vcc o3n vss rppd w=2u l=2.05u
+XRLp3 vcc o3p vss rppd w=4u l=4.35u
+XRLn3 vcc o3n vss rppd w=4u l=4.35u
 XQsp3 o3n o2p es3 vss npn13G2 Nx=1
 XQsn3 o3p o2n es3 vss npn13G2 Nx=1
 XQlp3 o3n o3p elp3 vss npn13G2 Nx=1
@@ -118,13 +121,13 @@ XQln3 o3p o3n eln3 vss npn13G2 Nx=1
 XRep3 elp3 el3 vss rppd w=3u l=0.5u
 XRen3 eln3 el3 vss rppd w=3u l=0.5u
 XQts3 es3 vcb ds3 vss npn13G2 Nx=1
-XMs3 ds3 isig ss3 vss sg13_hv_nmos w=10u l=0.5u m=5
-XRs3 ss3 vss vss rppd w=1u l=3.6u m=5
+XMs3 ds3 isig ss3 vss sg13_hv_nmos w=20u l=1u m=5
+XRs3 ss3 vss vss rppd w=4u l=14.4u m=5
 XQtl3 el3 vcb dl3 vss npn13G2 Nx=1
-XMl3 dl3 ilat sl3 vss sg13_hv_nmos w=10u l=0.5u m=5
-XRl3 sl3 vss vss rppd w=1u l=3.6u m=5
-XCp3 vlo o3p vlo vss sg13_hv_nmos w=6.45u l=2u
-XCn3 vlo o3n vlo vss sg13_hv_nmos w=6.45u l=2u
+XMl3 dl3 ilat sl3 vss sg13_hv_nmos w=20u l=1u m=5
+XRl3 sl3 vss vss rppd w=4u l=14.4u m=5
+XCp3 vlo o3p vlo vss sg13_hv_nmos w=6.35u l=2u
+XCn3 vlo o3n vlo vss sg13_hv_nmos w=6.35u l=2u
 Cwp3 o3p vss 10f ; wire estimate: 50 um of Metal2 at 0.2 fF/um (next stage and both buffers)
 Cwn3 o3n vss 10f ; wire estimate: 50 um of Metal2 at 0.2 fF/um (next stage and both buffers)
 
