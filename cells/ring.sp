@@ -52,8 +52,17 @@ XClo vcc vlo cap_cmim w=25u l=25u                ; about 0.94 pF: keeps vlo on v
 * current, and with it the frequency, follow vcc.
 
 * stage 0 (inputs crossed)
-XRLp0 vcc o0p vss rppd w=4u l=4.35u                       ; 300 ohm: 300 mV a side at 1 mA, 4u wide for matching
-XRLn0 vcc o0n vss rppd w=4u l=4.35u
+* Each load is two chains of two 300 ohm units: four times the area for matching, and the
+* 2 um width keeps the contacts' share of its temperature coefficient. A single 4 um wide
+* load matched as well but moved the drift at tt from 116 to 182 ppm/C.
+XRLp0a vcc  pa0 vss rppd w=2u l=2.05u  ; 300 ohm a unit and a load: 300 mV a side at 1 mA
+XRLp0b pa0 o0p  vss rppd w=2u l=2.05u
+XRLp0c vcc  pc0 vss rppd w=2u l=2.05u
+XRLp0d pc0 o0p  vss rppd w=2u l=2.05u
+XRLn0a vcc  na0 vss rppd w=2u l=2.05u
+XRLn0b na0 o0n  vss rppd w=2u l=2.05u
+XRLn0c vcc  nc0 vss rppd w=2u l=2.05u
+XRLn0d nc0 o0n  vss rppd w=2u l=2.05u
 XQsp0 o0n o3n es0 vss npn13G2 Nx=1                        ; nx=1 below peak ft: least capacitance
 XQsn0 o0p o3p es0 vss npn13G2 Nx=1
 XQlp0 o0n o0p elp0 vss npn13G2 Nx=1
@@ -66,14 +75,20 @@ XRs0 ss0 vss vss rppd w=4u l=14.4u m=5
 XQtl0 el0 vcb dl0 vss npn13G2 Nx=1                        ; latch-tail cascode
 XMl0 dl0 ilat sl0 vss sg13_hv_nmos w=20u l=1u m=5
 XRl0 sl0 vss vss rppd w=4u l=14.4u m=5
-XCp0 vlo o0p vlo vss sg13_hv_nmos w=6.35u l=2u            ; hv gate capacitor, about 58 fF: the wider loads add 1 fF
+XCp0 vlo o0p vlo vss sg13_hv_nmos w=6.35u l=2u            ; hv gate capacitor, about 58 fF: the four-unit loads add 1 fF
 XCn0 vlo o0n vlo vss sg13_hv_nmos w=6.35u l=2u
 Cwp0 o0p vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 Cwn0 o0n vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 
 * stage 1
-XRLp1 vcc o1p vss rppd w=4u l=4.35u
-XRLn1 vcc o1n vss rppd w=4u l=4.35u
+XRLp1a vcc  pa1 vss rppd w=2u l=2.05u
+XRLp1b pa1 o1p  vss rppd w=2u l=2.05u
+XRLp1c vcc  pc1 vss rppd w=2u l=2.05u
+XRLp1d pc1 o1p  vss rppd w=2u l=2.05u
+XRLn1a vcc  na1 vss rppd w=2u l=2.05u
+XRLn1b na1 o1n  vss rppd w=2u l=2.05u
+XRLn1c vcc  nc1 vss rppd w=2u l=2.05u
+XRLn1d nc1 o1n  vss rppd w=2u l=2.05u
 XQsp1 o1n o0p es1 vss npn13G2 Nx=1
 XQsn1 o1p o0n es1 vss npn13G2 Nx=1
 XQlp1 o1n o1p elp1 vss npn13G2 Nx=1
@@ -92,8 +107,14 @@ Cwp1 o1p vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 Cwn1 o1n vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 
 * stage 2
-XRLp2 vcc o2p vss rppd w=4u l=4.35u
-XRLn2 vcc o2n vss rppd w=4u l=4.35u
+XRLp2a vcc  pa2 vss rppd w=2u l=2.05u
+XRLp2b pa2 o2p  vss rppd w=2u l=2.05u
+XRLp2c vcc  pc2 vss rppd w=2u l=2.05u
+XRLp2d pc2 o2p  vss rppd w=2u l=2.05u
+XRLn2a vcc  na2 vss rppd w=2u l=2.05u
+XRLn2b na2 o2n  vss rppd w=2u l=2.05u
+XRLn2c vcc  nc2 vss rppd w=2u l=2.05u
+XRLn2d nc2 o2n  vss rppd w=2u l=2.05u
 XQsp2 o2n o1p es2 vss npn13G2 Nx=1
 XQsn2 o2p o1n es2 vss npn13G2 Nx=1
 XQlp2 o2n o2p elp2 vss npn13G2 Nx=1
@@ -112,8 +133,14 @@ Cwp2 o2p vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 Cwn2 o2n vss 6f ; wire estimate: 30 um of Metal2 at 0.2 fF/um
 
 * stage 3
-XRLp3 vcc o3p vss rppd w=4u l=4.35u
-XRLn3 vcc o3n vss rppd w=4u l=4.35u
+XRLp3a vcc  pa3 vss rppd w=2u l=2.05u
+XRLp3b pa3 o3p  vss rppd w=2u l=2.05u
+XRLp3c vcc  pc3 vss rppd w=2u l=2.05u
+XRLp3d pc3 o3p  vss rppd w=2u l=2.05u
+XRLn3a vcc  na3 vss rppd w=2u l=2.05u
+XRLn3b na3 o3n  vss rppd w=2u l=2.05u
+XRLn3c vcc  nc3 vss rppd w=2u l=2.05u
+XRLn3d nc3 o3n  vss rppd w=2u l=2.05u
 XQsp3 o3n o2p es3 vss npn13G2 Nx=1
 XQsn3 o3p o2n es3 vss npn13G2 Nx=1
 XQlp3 o3n o3p elp3 vss npn13G2 Nx=1
