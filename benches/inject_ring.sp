@@ -113,9 +113,9 @@ Cln outn vss 100f
 
 * what the absent blocks leave: the replica's DAC outputs into its input diodes, and the bias
 * lines of the replica and the prescaler into one diode each
-XMrs isig_r isig_r rs vss sg13_hv_nmos w=38u l=2u
+XMrs isig_r isig_r rs vss sg13_hv_nmos w=72u l=4u
 XRrs rs vss vss rppd w=4u l=14.4u
-XMrl ilat_r ilat_r rl vss sg13_hv_nmos w=38u l=2u
+XMrl ilat_r ilat_r rl vss sg13_hv_nmos w=72u l=4u
 XRrl rl vss vss rppd w=4u l=14.4u
 XMrb ib_rr ib_rr vss vss sg13_hv_nmos w=4u l=1u
 XMpb ib_pre ib_pre vssr vssr sg13_hv_nmos w=4u l=1u

@@ -71,7 +71,7 @@ def port_loads():
     lines = []
     for source, port in (("Vsm", "isig_m"), ("Vlm", "ilat_m"), ("Vsr", "isig_r"), ("Vlr", "ilat_r")):
         lines += [f"{source} {port} {port}_in 0",
-                  f"XM{port} {port}_in {port}_in {port}_deg vss sg13_hv_nmos w=38u l=2u",
+                  f"XM{port} {port}_in {port}_in {port}_deg vss sg13_hv_nmos w=72u l=4u",
                   f"XR{port} {port}_deg vss vss rppd w=4u l=14.4u"]
     return "\n".join(lines)
 

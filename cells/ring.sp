@@ -4,13 +4,13 @@
 
 * reference inputs, mirrored x5 into every stage
 * Each diode sets the split of all four stages, so its error is not averaged as the tails' are:
-* it gets four times a tail unit's gate area. Its 2 um length makes it stronger than the 1 um
-* tails at one W/L, and 38 um puts each tail unit at 0.96 to 0.99 of the input over temperature.
-XMsi isig isig si  vss sg13_hv_nmos w=38u l=2u
+* it gets about fifteen times a tail unit's gate area. Its 4 um length makes it stronger than the
+* 1 um tails at one W/L, and 72 um puts each tail unit at 0.96 to 1.0 of the input over temperature.
+XMsi isig isig si  vss sg13_hv_nmos w=72u l=4u
 XRsi si   vss  vss rppd w=4u l=14.4u             ; about 1 k, wide: rppd's width error dominates
-XMli ilat ilat li  vss sg13_hv_nmos w=38u l=2u
+XMli ilat ilat li  vss sg13_hv_nmos w=72u l=4u
 XRli li   vss  vss rppd w=4u l=14.4u
-XCsi vss isig vss vss sg13_hv_nmos w=10u l=5u    ; with the mirror gates about 2.4 pF: filters the dac's noise
+XCsi vss isig vss vss sg13_hv_nmos w=10u l=5u    ; with the mirror gates about 3.3 pF: filters the dac's noise
 XCli vss ilat vss vss sg13_hv_nmos w=10u l=5u
 
 * enable, vddl to vcc
@@ -53,8 +53,8 @@ XClo vcc vlo cap_cmim w=25u l=25u                ; about 0.94 pF: keeps vlo on v
 
 * stage 0 (inputs crossed)
 * Each load is two chains of two 300 ohm units: four times the area for matching, and the
-* 2 um width keeps the contacts' share of its temperature coefficient. A single 4 um wide
-* load matched as well but moved the drift at tt from 116 to 182 ppm/C.
+* 2 um width keeps the contacts' share of its temperature coefficient. A single 4 um wide load
+* matched as well, but its smaller contact share raised the ring's drift.
 XRLp0a vcc  pa0 vss rppd w=2u l=2.05u  ; 300 ohm a unit and a load: 300 mV a side at 1 mA
 XRLp0b pa0 o0p  vss rppd w=2u l=2.05u
 XRLp0c vcc  pc0 vss rppd w=2u l=2.05u
