@@ -93,14 +93,15 @@ XU7 vddl vss t7 nu7 ss sl dac_sw
 
 * output mirrors, 1:1
 * These four set each ring's split, so their matching sets most of the main/replica offset that
-* the dac adds: 52u/4u runs at twice the overdrive of 80u/2u (Vsg 1.4 to 1.5 V at 130 uA) on a
-* longer L. Every switch stays saturated (0.4 V of drain at slow). A 160u/4u pair took 100 ns
-* to settle, longer than the window bench's lead-in. The ports differ from the diodes by about
-* the same in both mirrors, so the split x keeps it out.
-XPDS ss ss   vcc vcc sg13_hv_pmos w=52u l=4u ng=5
-XPOS isig ss vcc vcc sg13_hv_pmos w=52u l=4u ng=5
-XPDL sl sl   vcc vcc sg13_hv_pmos w=52u l=4u ng=5
-XPOL ilat sl vcc vcc sg13_hv_pmos w=52u l=4u ng=5
+* the dac adds: 64u/3u runs at 1.3 times the overdrive of 80u/2u (Vsg about 1.35 V at 130 uA)
+* on a longer L. 52u/4u matched better, but at slow it left the summing nodes so low that the
+* codes' currents no longer added. A 160u/4u pair took 100 ns to settle, longer than the window
+* bench's lead-in. The ports differ from the diodes by about the same in both mirrors, so the
+* split x keeps it out.
+XPDS ss ss   vcc vcc sg13_hv_pmos w=64u l=3u ng=6
+XPOS isig ss vcc vcc sg13_hv_pmos w=64u l=3u ng=6
+XPDL sl sl   vcc vcc sg13_hv_pmos w=64u l=3u ng=6
+XPOL ilat sl vcc vcc sg13_hv_pmos w=64u l=3u ng=6
 .ends dac_ring
 
 .subckt dac vcc vddl vss iref b0 b1 b2 b3
