@@ -143,6 +143,60 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   stages 3, 0 and 1). Fix: stages 0 and 1 only.
 - **The steering switch's gate charge lifted the cascode emitters** to 1.374 V on the lv pair at fast
   when injb rose. Fix: 20 fF on each emitter, a 60 uA keep-alive and vb 40 mV lower: 1.313 V.
+- **The main and replica rings differed by up to 6 % at equal inputs**, so the stored offset D
+  (fine_m - fine_r at 3.2 GHz) read -134, -255, -8, -335 and +1342 LSB in samples 1 to 5 (signoff
+  sim of the ring bench at tt with five samples, commit 2658c5b, schematic), against about 50 LSB
+  for every sample in the residual budget. Cause, found by runs: each sample's ring_split decks
+  rerun with the mismatch of one device group kept and every other ring device set to its nominal
+  value (ngspice alter of the kit's instance parameters, so that every draw stays the same). The
+  ring's two input diodes dominate, since each sets the split of all four stages and its error is
+  not averaged; the stage tails, the loads and the npn pairs follow. Replica over main at the
+  split nearest 3.2 GHz (x = 0.396, about 3.4 GHz), in ppm:
+
+  | mismatch kept | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
+  |---|---|---|---|---|---|
+  | every ring device | -5270 | -8556 | 2305 | -12308 | 59322 |
+  | input diodes XMsi, XMli | -8664 | -10015 | -5107 | -7869 | 34049 |
+  | stage tails XMs, XMl | -5882 | 2166 | 3467 | -5800 | 9454 |
+  | loads | 965 | -7822 | 5222 | 3569 | 1820 |
+  | signal pairs | 8969 | -1293 | -598 | -2653 | -2697 |
+  | latch pairs | -1929 | 2538 | -1533 | 9341 | 8566 |
+
+  At x = 0.62 the input diodes' degeneration gave -7772 to 14070 ppm, the tails' 26 to 3565, the
+  latch emitter resistors, the tail cascodes and the delay capacitors at most 2118, 1876 and 1444,
+  and the rings with no device mismatch -272 to 835. One LSB is about 44 ppm there. In sample 5
+  the replica's two input diodes differ by 11.2 mV in threshold, 2.5 sigma at 5 um2.
+- **npn13G2's mismatch does not shrink with its size.** The kit draws one area factor of sigma 10 %
+  for each instance at every Nx, and it scales the junction capacitances with the currents. The
+  main with all 16 signal and latch devices at +10 % ran 2.0 % slower than the replica, and with
+  one latch device at +10 % 0.17 % slower (sample 1's deck at x = 0.396, the rest nominal). Only
+  parallel instances average it, each adding its capacitance. The signal and latch pairs' parts in
+  the table below add to about 5200 ppm rms over the five samples, about 120 LSB, the largest part
+  of D left after the attempts below.
+- **Attempts at D under 50 LSB** (signoff sim of the ring bench at tt with five samples,
+  schematic; D in LSB for samples 1 to 5, split into the rings' part at equal inputs and the
+  DAC's part, the difference of the two rings' splits at one code):
+
+  | commit | change | D (LSB) | rings' part | DAC's part |
+  |---|---|---|---|---|
+  | 2658c5b | none | -134, -255, -8, -335, 1342 | -144, -230, 59, -278, 1454 | -7, 25, 67, 51, 166 |
+  | 74ef2c3 | tail unit 20u/1u, input diodes 38u/2u, degeneration 4u by 14.4u, loads 4u by 4.35u | 25, -3, -60, -50, 340 | 16, 21, 6, 2, 498 | as above |
+  | d570330 | loads as two chains of two 2u by 2.05u units | 7, 167, -230, -74, -91 | 0, 190, -160, -22, 75 | as above |
+  | 4f388be | input diodes 72u/4u, the DAC's output mirrors 52u/4u | 65, 176, -87, -59, 29 | 45, 181, -73, -23, 48 | -19, 7, 12, 36, 20 |
+
+  The first attempt raised the drift at tt from 115.7 to 182.3 ppm/C: a 4 um wide load has half
+  the contact share of a 2 um one, and so a larger temperature coefficient. The four 2 um units
+  of the second attempt put it back at 117.6 (127.3 after the third). The added load instances
+  moved every later device's draw, so from the second attempt on samples 1 to 5 are other draws
+  than before; the third keeps the second's. Its rings' part is led by the npn pairs (sample 2's
+  rings with only the signal and latch pairs' mismatch kept: 6421 ppm of 8191, at the second
+  attempt). The first attempt's bench still loaded the DAC map with copies of the old input diode.
+  D stays listed over 50 LSB in samples 1 to 4 of the third attempt.
+- **The larger mirror gates slow the DAC's code step into the ring.** The main's word stepped from
+  0 to 512 at band 8 (a hand deck of the DAC, one ring and ideal supplies at tt) moves a stage
+  tail's current to within 1 % of its end in 20.7 ns with the old cells, 25.5 ns with the second
+  attempt's ring and 39.1 ns with the third attempt's ring and DAC (to 0.2 %, one LSB of the step:
+  40.1 and 52.5 ns). The window and loop benches have not been run on these cells.
 
 ## DAC (cells/dac.sp)
 - **The DAC cost more than half of every whole-top nanosecond.** Its 357 hv MOS (level shifters,
@@ -180,6 +234,12 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **Operating points went to NaN in mismatch samples during code steps**: decoder stack nodes
   between two off devices have no DC path. Fix: `.option rshunt=1e12` (at most 2.5 pA a node),
   set for every run by signoff/chetrack.toml.
+- **The output mirrors set most of the main/replica offset that the DAC adds.** With 80u/2u the
+  two rings' splits at one code differed by -7, 25, 67, 52 and 166 LSB over samples 1 to 5 at tt,
+  and with only those four devices' mismatch kept by 33, 5, 110, 37 and 157 LSB (the DC operating
+  point of each sample's dac_map deck, band 8, word 0). Fix: 52u/4u, twice the overdrive on twice
+  the length: -19, 7, 12, 36 and 20 LSB (ring bench at tt, commit 4f388be, schematic). See the
+  Ring entries for its settling.
 
 ## Prescaler (cells/prescaler.sp)
 - **Duty 20%**: the output pMOS pair (4 um, 100 uA) only half-switched on a 300 mV input. Fix: a
