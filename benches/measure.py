@@ -166,6 +166,23 @@ def split_for(xs, f, target):
     return float(pchip(np.log(f), xs, math.log(target)))
 
 
+def fine_gain(xs, f, target, lsb):
+    """The fine gain in ppm per LSB at target: |d ln f / dx| at the split where f(x) reaches
+    target, read on the same interpolation of ln f as split_for, times the fine LSB in split."""
+    finite("fine_gain", [lsb])
+    if not lsb > 0:
+        raise MeasureError(f"fine_gain: the LSB {lsb} is not positive")
+    x = split_for(xs, f, target)
+    xs = np.asarray(xs, float)
+    order = np.argsort(xs)
+    xs, lnf = xs[order], np.log(np.asarray(f, float)[order])
+    # a central difference on the piecewise cubic, which is smooth in its slope at the knots
+    h = 1e-6 * (xs[-1] - xs[0])
+    lo, hi = max(x - h, xs[0]), min(x + h, xs[-1])
+    slope = (pchip(xs, lnf, hi) - pchip(xs, lnf, lo)) / (hi - lo)
+    return float(abs(slope) * lsb * 1e6)
+
+
 def measures(text):
     """{name: value} of the `name = value` lines that ngspice's meas and print wrote, less the
     measures that ngspice reports as failed (a failed meas keeps its old value)."""

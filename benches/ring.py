@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import Bench, plain_deck  # noqa: E402
 import edges  # noqa: E402
 import maps  # noqa: E402
-from measure import band_overlap, drift_pushing, fine_steps, map_error_lsb, stored_offset, worse_ends  # noqa: E402
+from measure import band_overlap, drift_pushing, fine_gain, fine_steps, map_error_lsb, stored_offset, worse_ends  # noqa: E402
 
 NPOINTS = 9
 SAMPLE_POINTS = 7              # a mismatch sample gives the DAC's steps, for which seven splits serve
@@ -68,10 +68,9 @@ def main():
     b.figure("fine_lsb_pct", lsb * 100)
     b.figure("fine_step_min_pct", step_min * 100)
     b.figure("fine_range_min_pct", range_min * 100)
-    # fine gain near 3.2 GHz, for the fine gain's change over temperature
+    # fine gain at 3.2 GHz, for the fine gain's change over temperature
     x32 = maps.split_for(xs, f_m, 3.2e9)
-    slope = np.gradient(np.log(f_m), xs)[np.argmin(np.abs(xs - x32))]
-    b.figure("fine_gain_ppm_lsb", float(abs(slope) * dmap.lsb * 1e6))
+    b.figure("fine_gain_ppm_lsb", fine_gain(xs, f_m, 3.2e9, dmap.lsb))
     if b.seed:
         # the main/replica offset that the trim stores, in words at 3.2 GHz
         band, offset = stored_offset(fbm, fbr, 3.2e9)
