@@ -183,20 +183,25 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   | 74ef2c3 | tail unit 20u/1u, input diodes 38u/2u, degeneration 4u by 14.4u, loads 4u by 4.35u | 25, -3, -60, -50, 340 | 16, 21, 6, 2, 498 | as above |
   | d570330 | loads as two chains of two 2u by 2.05u units | 7, 167, -230, -74, -91 | 0, 190, -160, -22, 75 | as above |
   | 4f388be | input diodes 72u/4u, the DAC's output mirrors 52u/4u | 65, 176, -87, -59, 29 | 45, 181, -73, -23, 48 | -19, 7, 12, 36, 20 |
+  | 7a24758 | the DAC's output mirrors 64u/3u | 59, 159, -105, -61, -75 | 44, 181, -73, -23, 48 | -14, 24, 30, 39, 123 |
 
   The first attempt raised the drift at tt from 115.7 to 182.3 ppm/C: a 4 um wide load has half
   the contact share of a 2 um one, and so a larger temperature coefficient. The four 2 um units
-  of the second attempt put it back at 117.6 (127.3 after the third). The added load instances
+  of the second attempt put it back at 117.6 (127.2 after the fourth). The added load instances
   moved every later device's draw, so from the second attempt on samples 1 to 5 are other draws
-  than before; the third keeps the second's. Its rings' part is led by the npn pairs (sample 2's
-  rings with only the signal and latch pairs' mismatch kept: 6421 ppm of 8191, at the second
-  attempt). The first attempt's bench still loaded the DAC map with copies of the old input diode.
-  D stays listed over 50 LSB in samples 1 to 4 of the third attempt.
+  than before; the third and fourth keep the second's. Their rings' part is led by the npn pairs
+  (sample 2's rings with only the signal and latch pairs' mismatch kept: 6421 ppm of 8191, at the
+  second attempt). The DAC's 52u/4u mirrors of the third attempt stopped the codes' currents
+  adding at slow (see DAC), so the fourth backs them off to 64u/3u and gives up part of their
+  matching. The first attempt's bench still loaded the DAC map with copies of the old input diode.
+  D stays over 50 LSB in every sample of the fourth attempt.
 - **The larger mirror gates slow the DAC's code step into the ring.** The main's word stepped from
-  0 to 512 at band 8 (a hand deck of the DAC, one ring and ideal supplies at tt) moves a stage
-  tail's current to within 1 % of its end in 20.7 ns with the old cells, 25.5 ns with the second
-  attempt's ring and 39.1 ns with the third attempt's ring and DAC (to 0.2 %, one LSB of the step:
-  40.1 and 52.5 ns). The window and loop benches have not been run on these cells.
+  0 to 512 at band 8 (a hand deck of the DAC, one ring and ideal supplies at tt, the tail's source
+  voltage averaged over 2 ns) brings a stage tail's current to within 1 % of its end in 20.7 ns
+  with the old cells, 25.5 ns with the second attempt's ring, 39.1 ns with the third attempt's
+  ring and DAC and 33.5 ns with the fourth's. 20 ns after the step 1.5 % of it is left with the
+  old cells and 10.9 % with the fourth attempt's. Below about 0.3 % the ring's ripple hides the
+  rest. The window and loop benches have not been run on these cells.
 
 ## DAC (cells/dac.sp)
 - **The DAC cost more than half of every whole-top nanosecond.** Its 357 hv MOS (level shifters,
@@ -237,9 +242,13 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **The output mirrors set most of the main/replica offset that the DAC adds.** With 80u/2u the
   two rings' splits at one code differed by -7, 25, 67, 52 and 166 LSB over samples 1 to 5 at tt,
   and with only those four devices' mismatch kept by 33, 5, 110, 37 and 157 LSB (the DC operating
-  point of each sample's dac_map deck, band 8, word 0). Fix: 52u/4u, twice the overdrive on twice
-  the length: -19, 7, 12, 36 and 20 LSB (ring bench at tt, commit 4f388be, schematic). See the
-  Ring entries for its settling.
+  point of each sample's dac_map deck, band 8, word 0). At 52u/4u, twice the overdrive on twice the
+  length, they read -19, 7, 12, 36 and 20 LSB (ring bench at tt, commit 4f388be, schematic), but
+  at slow the summing nodes came so low that the codes' currents stopped adding: dac_dc_err_lsb
+  1.53 and superposition 4.48 LSB at slow, against 0.095 LSB for the DAC map with 80u/2u from the
+  same deck. Fix: 64u/3u (0.285 LSB in that deck): -14, 24, 30, 39 and 123 LSB at tt (commit
+  7a24758). A larger area at this overdrive would match better and settle slower. See the Ring
+  entries for the settling.
 
 ## Prescaler (cells/prescaler.sp)
 - **Duty 20%**: the output pMOS pair (4 um, 100 uA) only half-switched on a 300 mV input. Fix: a
@@ -272,6 +281,14 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   tt, an estimate; slow is 0.13 ps, still open.
 
 ## Benches (benches/)
+- **The ring bench read the fine gain at the nearest of its splits, not at 3.2 GHz.** The slope of
+  ln f was taken at the grid point nearest the split of 3.2 GHz, which at slow and cold were
+  different points (x = 0.368 and 0.410, where the law's slope differs by 8 %): the gain read 37.52
+  and 40.89 ppm/LSB at slow and cold, cold over slow 1.090, where the same runs' law read at the
+  split itself gives 38.88 and 39.70 (ring bench at slow and cold, commit 4f388be, schematic).
+  Fix: the slope at the split of 3.2 GHz on the same interpolation as the split itself
+  (measure.fine_gain, with its tests). The bench then reads 38.93 and 39.70 ppm/LSB, cold over
+  slow 1.020 (commit 81c6d24, schematic).
 - **The window run at fast came within reach of its 70-minute time-out** (3,824 CPU s in the CI run
   of commit 5d03257). Its first start, from the calibration deck's nodes, failed Newton, gmin and
   source stepping, and ngspice then took the operating point from its pseudo-transient fallback
