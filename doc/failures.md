@@ -194,7 +194,19 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   second attempt). The DAC's 52u/4u mirrors of the third attempt stopped the codes' currents
   adding at slow (see DAC), so the fourth backs them off to 64u/3u and gives up part of their
   matching. The first attempt's bench still loaded the DAC map with copies of the old input diode.
-  D stays over 50 LSB in every sample of the fourth attempt.
+  D stays over 50 LSB in every sample of the fourth attempt. With its cells the ring bench reads
+  (signoff sim of the ring bench, commit 81c6d24, schematic):
+
+  | figure | tt | slow | cold | tt, commit 2658c5b |
+  |---|---|---|---|---|
+  | range_low, range_high (GHz) | 1.652, 4.523 | 1.512, 3.994 | 1.553, 4.076 | 1.725, 4.375 |
+  | split_ratio | 2.739 | 2.642 | 2.625 | 2.537 |
+  | band_overlap (%) | 11.50 | 11.08 | 11.11 | 10.90 |
+  | fine_lsb (%) | 0.00812 | 0.00861 | 0.00837 | 0.00723 |
+  | swing (mV) | 256.1 | 344.1 | 166.9 | 255.0 |
+  | drift (ppm/C) | 127.2 | 406.2 | 109.6 | 115.7 |
+  | superposition (LSB) | 1.66 | 3.12 | 3.33 | 2.17 |
+  | fine_gain_ppm_lsb | 44.36 | 38.93 | 39.70 | |
 - **The larger mirror gates slow the DAC's code step into the ring.** The main's word stepped from
   0 to 512 at band 8 (a hand deck of the DAC, one ring and ideal supplies at tt, the tail's source
   voltage averaged over 2 ns) brings a stage tail's current to within 1 % of its end in 20.7 ns
