@@ -163,6 +163,77 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   stages 3, 0 and 1). Fix: stages 0 and 1 only.
 - **The steering switch's gate charge lifted the cascode emitters** to 1.374 V on the lv pair at fast
   when injb rose. Fix: 20 fF on each emitter, a 60 uA keep-alive and vb 40 mV lower: 1.313 V.
+- **The main and replica rings differed by up to 6 % at equal inputs**, so the stored offset D
+  (fine_m - fine_r at 3.2 GHz) read -134, -255, -8, -335 and +1342 LSB in samples 1 to 5 (signoff
+  sim of the ring bench at tt with five samples, commit 2658c5b, schematic), against about 50 LSB
+  for every sample in the residual budget. Cause, found by runs: each sample's ring_split decks
+  rerun with the mismatch of one device group kept and every other ring device set to its nominal
+  value (ngspice alter of the kit's instance parameters, so that every draw stays the same). The
+  ring's two input diodes dominate, since each sets the split of all four stages and its error is
+  not averaged; the stage tails, the loads and the npn pairs follow. Replica over main at the
+  split nearest 3.2 GHz (x = 0.396, about 3.4 GHz), in ppm:
+
+  | mismatch kept | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
+  |---|---|---|---|---|---|
+  | every ring device | -5270 | -8556 | 2305 | -12308 | 59322 |
+  | input diodes XMsi, XMli | -8664 | -10015 | -5107 | -7869 | 34049 |
+  | stage tails XMs, XMl | -5882 | 2166 | 3467 | -5800 | 9454 |
+  | loads | 965 | -7822 | 5222 | 3569 | 1820 |
+  | signal pairs | 8969 | -1293 | -598 | -2653 | -2697 |
+  | latch pairs | -1929 | 2538 | -1533 | 9341 | 8566 |
+
+  At x = 0.62 the input diodes' degeneration gave -7772 to 14070 ppm, the tails' 26 to 3565, the
+  latch emitter resistors, the tail cascodes and the delay capacitors at most 2118, 1876 and 1444,
+  and the rings with no device mismatch -272 to 835. One LSB is about 44 ppm there. In sample 5
+  the replica's two input diodes differ by 11.2 mV in threshold, 2.5 sigma at 5 um2.
+- **npn13G2's mismatch does not shrink with its size.** The kit draws one area factor of sigma 10 %
+  for each instance at every Nx, and it scales the junction capacitances with the currents. The
+  main with all 16 signal and latch devices at +10 % ran 2.0 % slower than the replica, and with
+  one latch device at +10 % 0.17 % slower (sample 1's deck at x = 0.396, the rest nominal). Only
+  parallel instances average it, each adding its capacitance. The signal and latch pairs' parts in
+  the table below add to about 5200 ppm rms over the five samples, about 120 LSB, the largest part
+  of D left after the attempts below.
+- **Attempts at D under 50 LSB** (signoff sim of the ring bench at tt with five samples,
+  schematic; D in LSB for samples 1 to 5, split into the rings' part at equal inputs and the
+  DAC's part, the difference of the two rings' splits at one code):
+
+  | commit | change | D (LSB) | rings' part | DAC's part |
+  |---|---|---|---|---|
+  | 2658c5b | none | -134, -255, -8, -335, 1342 | -144, -230, 59, -278, 1454 | -7, 25, 67, 51, 166 |
+  | 74ef2c3 | tail unit 20u/1u, input diodes 38u/2u, degeneration 4u by 14.4u, loads 4u by 4.35u | 25, -3, -60, -50, 340 | 16, 21, 6, 2, 498 | as above |
+  | d570330 | loads as two chains of two 2u by 2.05u units | 7, 167, -230, -74, -91 | 0, 190, -160, -22, 75 | as above |
+  | 4f388be | input diodes 72u/4u, the DAC's output mirrors 52u/4u | 65, 176, -87, -59, 29 | 45, 181, -73, -23, 48 | -19, 7, 12, 36, 20 |
+  | 7a24758 | the DAC's output mirrors 64u/3u | 59, 159, -105, -61, -75 | 44, 181, -73, -23, 48 | -14, 24, 30, 39, 123 |
+
+  The first attempt raised the drift at tt from 115.7 to 182.3 ppm/C: a 4 um wide load has half
+  the contact share of a 2 um one, and so a larger temperature coefficient. The four 2 um units
+  of the second attempt put it back at 117.6 (127.2 after the fourth). The added load instances
+  moved every later device's draw, so from the second attempt on samples 1 to 5 are other draws
+  than before; the third and fourth keep the second's. Their rings' part is led by the npn pairs
+  (sample 2's rings with only the signal and latch pairs' mismatch kept: 6421 ppm of 8191, at the
+  second attempt). The DAC's 52u/4u mirrors of the third attempt stopped the codes' currents
+  adding at slow (see DAC), so the fourth backs them off to 64u/3u and gives up part of their
+  matching. The first attempt's bench still loaded the DAC map with copies of the old input diode.
+  D stays over 50 LSB in every sample of the fourth attempt. With its cells the ring bench reads
+  (signoff sim of the ring bench, commit 81c6d24, schematic):
+
+  | figure | tt | slow | cold | tt, commit 2658c5b |
+  |---|---|---|---|---|
+  | range_low, range_high (GHz) | 1.652, 4.523 | 1.512, 3.994 | 1.553, 4.076 | 1.725, 4.375 |
+  | split_ratio | 2.739 | 2.642 | 2.625 | 2.537 |
+  | band_overlap (%) | 11.50 | 11.08 | 11.11 | 10.90 |
+  | fine_lsb (%) | 0.00812 | 0.00861 | 0.00837 | 0.00723 |
+  | swing (mV) | 256.1 | 344.1 | 166.9 | 255.0 |
+  | drift (ppm/C) | 127.2 | 406.2 | 109.6 | 115.7 |
+  | superposition (LSB) | 1.66 | 3.12 | 3.33 | 2.17 |
+  | fine_gain_ppm_lsb | 44.36 | 38.93 | 39.70 | |
+- **The larger mirror gates slow the DAC's code step into the ring.** The main's word stepped from
+  0 to 512 at band 8 (a hand deck of the DAC, one ring and ideal supplies at tt, the tail's source
+  voltage averaged over 2 ns) brings a stage tail's current to within 1 % of its end in 20.7 ns
+  with the old cells, 25.5 ns with the second attempt's ring, 39.1 ns with the third attempt's
+  ring and DAC and 33.5 ns with the fourth's. 20 ns after the step 1.5 % of it is left with the
+  old cells and 10.9 % with the fourth attempt's. Below about 0.3 % the ring's ripple hides the
+  rest. The window and loop benches have not been run on these cells.
 
 ## DAC (cells/dac.sp)
 - **The DAC cost more than half of every whole-top nanosecond.** Its 357 hv MOS (level shifters,
@@ -200,6 +271,16 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **Operating points went to NaN in mismatch samples during code steps**: decoder stack nodes
   between two off devices have no DC path. Fix: `.option rshunt=1e12` (at most 2.5 pA a node),
   set for every run by signoff/chetrack.toml.
+- **The output mirrors set most of the main/replica offset that the DAC adds.** With 80u/2u the
+  two rings' splits at one code differed by -7, 25, 67, 52 and 166 LSB over samples 1 to 5 at tt,
+  and with only those four devices' mismatch kept by 33, 5, 110, 37 and 157 LSB (the DC operating
+  point of each sample's dac_map deck, band 8, word 0). At 52u/4u, twice the overdrive on twice the
+  length, they read -19, 7, 12, 36 and 20 LSB (ring bench at tt, commit 4f388be, schematic), but
+  at slow the summing nodes came so low that the codes' currents stopped adding: dac_dc_err_lsb
+  1.53 and superposition 4.48 LSB at slow, against 0.095 LSB for the DAC map with 80u/2u from the
+  same deck. Fix: 64u/3u (0.285 LSB in that deck): -14, 24, 30, 39 and 123 LSB at tt (commit
+  7a24758). A larger area at this overdrive would match better and settle slower. See the Ring
+  entries for the settling.
 
 ## Prescaler (cells/prescaler.sp)
 - **Duty 20%**: the output pMOS pair (4 um, 100 uA) only half-switched on a 300 mV input. Fix: a
@@ -232,6 +313,14 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   tt, an estimate; slow is 0.13 ps, still open.
 
 ## Benches (benches/)
+- **The ring bench read the fine gain at the nearest of its splits, not at 3.2 GHz.** The slope of
+  ln f was taken at the grid point nearest the split of 3.2 GHz, which at slow and cold were
+  different points (x = 0.368 and 0.410, where the law's slope differs by 8 %): the gain read 37.52
+  and 40.89 ppm/LSB at slow and cold, cold over slow 1.090, where the same runs' law read at the
+  split itself gives 38.88 and 39.70 (ring bench at slow and cold, commit 4f388be, schematic).
+  Fix: the slope at the split of 3.2 GHz on the same interpolation as the split itself
+  (measure.fine_gain, with its tests). The bench then reads 38.93 and 39.70 ppm/LSB, cold over
+  slow 1.020 (commit 81c6d24, schematic).
 - **The window run at fast came within reach of its 70-minute time-out** (3,824 CPU s in the CI run
   of commit 5d03257). Its first start, from the calibration deck's nodes, failed Newton, gmin and
   source stepping, and ngspice then took the operating point from its pseudo-transient fallback
