@@ -123,7 +123,7 @@ void Chip::edge(bool with_logic) {
   if (main_on_) {
     f_main = main_.frequency(controls_.band, controls_.word_m, thermal.main());
     main_cycles = main_.cycles(f_main, period_, excess);
-    if (f_main != watched_ && n_ && watch.locked_once) {
+    if (f_main != watched_ && n_ && (watch.locked_once || watch.always)) {
       watched_ = f_main;
       watch.residual.take(f_main / (n_ * fit_.fref) - 1.0);
     }
@@ -226,7 +226,7 @@ void Chip::observe() {
   }
   fitted_ = logic.fit_ok();
   locked_ = lock;
-  if (watch.locked_once) {
+  if (watch.locked_once || watch.always) {
     for (int word : {logic.fine_m(), logic.fine_r()}) watch.headroom.take(std::min(word, WORDS - 1 - word));
   }
   uint64_t state = (static_cast<uint64_t>(logic.band()) << 56) | (static_cast<uint64_t>(logic.dac_m()) << 40) |

@@ -26,6 +26,7 @@ struct Options {
 // watched at every edge, skipped or not
 struct Watch {
   bool locked_once = false;
+  bool always = false;
   long first_lock = -1;
   Largest residual;
   Least headroom;

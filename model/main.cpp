@@ -156,24 +156,23 @@ int run_calall(const Fit &fit, const Arguments &a) {
     Chip chip(fit, a.options);
     double time = calibrate(chip, n, 1000);
     cycles += chip.cycle();
-    if (time < 0) {
-      std::printf("# N = %d: no lock within 1000 us (fault %d)\n", n, chip.logic.fault());
-      failures++;
-      continue;
-    }
     double residual = chip.main_offset();
     int word = chip.logic.fine_m();
-    std::printf("# N = %d: lock at %.2f us, residual %.5f %%, band %d, fine_m %d, fine_r %d\n", n, time, residual * 100,
-                chip.logic.band(), word, chip.logic.fine_r());
+    // a multiple that does not lock reads the run's own length
+    if (time < 0) {
+      std::printf("# N = %d: no lock within 1000 us (fault %d), residual %.5f %%, band %d, fine_m %d\n", n,
+                  chip.logic.fault(), residual * 100, chip.logic.band(), word);
+      failures++;
+      time = 1000;
+    } else {
+      std::printf("# N = %d: lock at %.2f us, residual %.5f %%, band %d, fine_m %d, fine_r %d\n", n, time,
+                  residual * 100, chip.logic.band(), word, chip.logic.fine_r());
+    }
     worst_time.take(time, n);
     worst_residual.take(residual, n);
     edge.take(std::min(word, WORDS - 1 - word), n);
   }
   figure("cal_failures", failures);
-  if (failures) {
-    std::fprintf(stderr, "chetrack_model: %d of 13 multiples did not lock\n", failures);
-    return 1;
-  }
   figure("cal_time_us", worst_time.value());
   figure("cal_time_n", worst_time.tag());
   figure("residual_trim_pct", worst_residual.magnitude() * 100);
@@ -198,7 +197,13 @@ int run_ramp(const Fit &fit, const Arguments &a) {
   Clock clock;
   Chip chip(fit, a.options);
   chip.thermal.hold(from);
-  if (calibrate(chip, n, 1000) < 0) fail("no lock at " + std::to_string(from) + " C before the ramp");
+  // a calibration that does not lock counts as a loss, and the main's offset is watched from its end
+  bool locked = calibrate(chip, n, 1000) >= 0;
+  if (!locked) {
+    std::printf("# no lock at %g C before the ramp\n", from);
+    chip.watch.always = true;
+    chip.watch.lock_losses++;
+  }
   double stored = stored_offset(chip);
   double case1 = std::fabs(stored) *
                  std::fabs(chip.gain_ppm_per_lsb(125 + fit.selfheat_k) - chip.gain_ppm_per_lsb(-40 + fit.selfheat_k));
@@ -218,6 +223,7 @@ int run_ramp(const Fit &fit, const Arguments &a) {
   figure("case1_ppm", case1);
   figure("fault", chip.logic.fault());
   figure("lock", chip.logic.lock());
+  figure("cal_locked", locked);
   digest(chip);
   speed(chip, clock, chip.cycle());
   return 0;
