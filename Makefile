@@ -6,7 +6,7 @@ PYTHON3 := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/chetrack.sim.loop/spec/loop/tt
 
-.PHONY: all venv logic measure loop-tt lock-full ring-tt inject-tt behav cpu test clean
+.PHONY: all venv logic measure loop-tt lock-full ring-tt inject-tt crossings fault-ring-check behav cpu test clean
 
 all: loop-tt
 
@@ -47,6 +47,35 @@ ring-tt: venv
 
 inject-tt: venv
 	signoff sim signoff/chetrack.toml inject --corner tt
+
+# the shortest benches at the crossings of the specification's ranges, two runs at a time, outside
+# CI; each run's output in build/crossings/BENCH-CORNER.log, its decks under build/crossings/BENCH/
+CROSSINGS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
+crossings: venv
+	mkdir -p build/crossings
+	for bench in ring inject loop; do for corner in $(CROSSINGS); do echo "$$bench $$corner"; done; done | \
+	  xargs -P 2 -L 1 bash -c 'signoff sim signoff/crossings/chetrack_crossings.toml $$0 --corner $$1 \
+	    --samples 0 --out build/crossings/$$0/$$1 > build/crossings/$$0-$$1.log 2>&1; true'
+	@status=0; for bench in ring inject loop; do for corner in $(CROSSINGS); do \
+	  log=build/crossings/$$bench-$$corner.log; \
+	  cpu=$$(sed -n 's/^cpu_s = //p' build/crossings/$$bench/$$corner/spec/$$bench/$$corner/command.log 2>/dev/null | tail -n 1); \
+	  echo "---- $$bench at $$corner, cpu_s $${cpu:-not printed}"; \
+	  grep '^row ' $$log || { echo "no row printed: see $$log"; status=1; }; \
+	  if grep '^row ' $$log | grep -qv '^row [a-z_0-9]*, met'; then status=1; fi; \
+	done; done; exit $$status
+
+# the ring bench at tt alone, judged on range_high as signoff prints it: the cheap check of
+# tests/faults/circuit_ring.patch
+fault-ring-check: venv
+	mkdir -p build
+	signoff sim signoff/chetrack.toml ring --corner tt --samples 0 --out build/fault-ring-check \
+	  > build/fault-ring-check.log 2>&1 || true
+	@row=$$(sed -n 's/^row range_high, //p' build/fault-ring-check.log); \
+	case "$$row" in \
+	  met*) echo "range_high at tt: $$row" ;; \
+	  "") echo "range_high at tt not printed: the ring bench did not run (build/fault-ring-check.log)"; exit 1 ;; \
+	  *) echo "range_high at tt missed: $$row"; exit 1 ;; \
+	esac
 
 # the behavioural loop that fixed the bench's timing, measures and lock criterion
 behav: venv
