@@ -64,17 +64,17 @@ crossings: venv
 	  if grep '^row ' $$log | grep -qv '^row [a-z_0-9]*, met'; then status=1; fi; \
 	done; done; exit $$status
 
-# the ring bench at tt alone, judged on range_high as signoff prints it: the cheap check of
+# the ring bench at tt alone, judged on range_low as signoff prints it: the cheap check of
 # tests/faults/circuit_ring.patch
 fault-ring-check: venv
 	mkdir -p build
 	signoff sim signoff/chetrack.toml ring --corner tt --samples 0 --out build/fault-ring-check \
 	  > build/fault-ring-check.log 2>&1 || true
-	@row=$$(sed -n 's/^row range_high, //p' build/fault-ring-check.log); \
+	@row=$$(sed -n 's/^row range_low, //p' build/fault-ring-check.log); \
 	case "$$row" in \
-	  met*) echo "range_high at tt: $$row" ;; \
-	  "") echo "range_high at tt not printed: the ring bench did not run (build/fault-ring-check.log)"; exit 1 ;; \
-	  *) echo "range_high at tt missed: $$row"; exit 1 ;; \
+	  met*) echo "range_low at tt: $$row" ;; \
+	  "") echo "range_low at tt not printed: the ring bench did not run (build/fault-ring-check.log)"; exit 1 ;; \
+	  *) echo "range_low at tt missed: $$row"; exit 1 ;; \
 	esac
 
 # the behavioural loop that fixed the bench's timing, measures and lock criterion
