@@ -109,6 +109,10 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   fast, and puts range_low at fast at 1.98 GHz. It was not adopted, because its effect on the
   lock, injection and window benches had not been run, and the branch that held it is not in this
   repository. Listed: drift.
+- **The drift row misses at both hot crossings** (doc/crossings.md, schematic): -296 ppm/C at
+  fast_hot_low and -344 ppm/C at slow_fast_passives, met at both cold crossings. The ring slows above
+  100 C whatever its process and passives, and there iref is at its largest (38 and 40 uA), where
+  the PTAT share moves the frequency least. Not fixed. Listed: drift (drift-share).
 - **The PTAT share magnifies the core's offset.** With mismatch iref spreads -20 % to +12 % against
   -4 % to +2 % for vbg. Not fixed: a larger amplifier pair or a common-centroid Q1 and Q5.
 
@@ -210,6 +214,13 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   reference buffer's switching point. Fix: fingers or m= units of at most 5 um.
 - **Sine jitter of 0.27 ps rms** with an 8/16 um first stage. Fix: 64/112 um and 150 fF: 0.10 ps at
   tt, an estimate; slow is 0.13 ps, still open.
+- **lock_range reads 0 at slow_fast_passives** (doc/crossings.md, schematic), as at slow: the
+  -0.62 % rung slips a cycle and the +0.82 % rung's moves grow, while slow_cold_high locks every
+  rung. Not fixed. Listed: lock_range (injection-tail-copy).
+- **The inject chain found no transient at fast_hot_low** (ff, 2.375 V, 125 C, bcs; doc/crossings.md).
+  Every start of the chain deck failed; the last stopped on "Timestep too small" at 550.79 ns,
+  during the last pulse of the -0.82 % rung, with trouble at stage 0's signal-pair npn13G2. The
+  cause is not found.
 
 ## Benches (benches/)
 - **The window run at fast came within reach of its 70-minute time-out** (3,824 CPU s in the CI run
