@@ -109,7 +109,10 @@ Tools the project needs (installed on the machine, not in this repository):
 
 Other targets: `make ring-tt`, `make inject-tt` (one bench at tt), `make lock-full` (the loop bench
 at every corner in turn, each judged as `make` judges tt), `make logic` (the logic's Icarus tests), `make measure` (the measurement
-code's tests), `make cpu` (CPU time of the last whole run), `make behav` (the behavioural loop deck).
+code's tests), `make cpu` (CPU time of the last whole run), `make behav` (the behavioural loop deck),
+`make crossings` (the ring, inject and loop benches at the four crossings of the specification's
+ranges, outside CI; doc/crossings.md) and `make fault-ring-check` (the ring bench at tt judged on
+range_low, the check of the planted fault tests/faults/circuit_ring.patch).
 
 ## Where things are
 
@@ -119,6 +122,6 @@ code's tests), `make cpu` (CPU time of the last whole run), `make behav` (the be
 | top/chetrack_analog.sp | the blocks wired, the package and on-chip decoupling; included by the benches |
 | benches/ | the sign-off benches: plain decks (loop_lock.sp, window_top.sp, inject_top.sp, ring_fixed.sp) and the Python drivers that choose codes, run and measure; block decks in benches/blocks/ |
 | rtl/ | the logic (SystemVerilog): chetrack_ctrl, freq_counter, fll, regs |
-| tests/ | the logic's self-checking Icarus benches (logic/), the measurement code's tests (measure/) and their inputs (cases/) |
-| signoff/ | chetrack.toml (the configuration), the locked limits, pending |
-| doc/ | datasheet.md, design_review.rst (every review finding with its test and status), failures.md, cpu_budget.md, plots/ |
+| tests/ | the logic's self-checking Icarus benches (logic/), the measurement code's tests (measure/) and their inputs (cases/), planted faults (faults/) |
+| signoff/ | chetrack.toml (the configuration), the locked limits, pending; crossings/ holds the crossings' configuration, which CI does not run |
+| doc/ | datasheet.md, design_review.rst (every review finding with its test and status), failures.md, cpu_budget.md, crossings.md, plots/ |
