@@ -45,12 +45,13 @@ cores.
 | inject | slow_fast_passives | 625.8 | lock_range, replica_pull not given |
 | inject | fast_slow_passives | 645.0 | replica_pull not given |
 | loop | slow_cold_high | 679.1 | stress; model_phase_step and model_code_step not built |
-| loop | fast_hot_low | | |
+| loop | fast_hot_low | 647.3 | model_phase_step and model_code_step not built; lock tested from -0.166 of a period |
 | loop | slow_fast_passives | 545.6 | model_phase_step and model_code_step not built |
-| loop | fast_slow_passives | | |
+| loop | fast_slow_passives | 1029.0 | stress; model_phase_step and model_code_step not built |
 
 The stretch rows (spur_stretch, spur_stretch_goal) gate nothing and are left out of the last
-column.
+column. The eleven runs that printed cpu_s took 7,185 CPU s together; the inject run at
+fast_hot_low printed none.
 
 ## Ring bench
 
@@ -87,13 +88,13 @@ wcs passives to 323 uA hot with bcs passives, against 200 uA at tt, and the ring
 
 | row | limit | slow_cold_high / fast_hot_low / slow_fast_passives / fast_slow_passives |
 |---|---|---|
-| preset offset of the lock run (%) | 0.15 | 0.1504 / LOOPFHOT / 0.1405 / LOOPFSP |
-| phase error at the first injection (output periods) | -0.25 | -0.250 / LOOPFHOT / -0.252 / LOOPFSP |
-| lock: settle_cycles | <= 15 | 2 / LOOPFHOT / 4 / LOOPFSP |
-| lock_hold (cycles) | >= 20 | 33 / LOOPFHOT / 31 / LOOPFSP |
-| out_swing, smallest cycle (mV) | >= 300 | 395.2 / LOOPFHOT / 394.6 / LOOPFSP |
-| stress, lock run (devices) | 0 | 19 / LOOPFHOT / 0 / LOOPFSP |
-| closest device to its limit (V past it) | | +0.050 / LOOPFHOT / -0.083 / LOOPFSP |
+| preset offset of the lock run (%) | 0.15 | 0.1504 / 0.1314 / 0.1405 / 0.1455 |
+| phase error at the first injection (output periods) | -0.25 | -0.250 / -0.166 / -0.252 / -0.252 |
+| lock: settle_cycles | <= 15 | 2 / 5 / 4 / 2 |
+| lock_hold (cycles) | >= 20 | 33 / 30 / 31 / 33 |
+| out_swing, smallest cycle (mV) | >= 300 | 395.2 / 408.3 / 394.6 / 412.1 |
+| stress, lock run (devices) | 0 | 19 / 0 / 0 / 12 |
+| closest device to its limit (V past it) | | +0.050 / -0.112 / -0.083 / +0.040 |
 
 The rows lock and lock_tt read the same figure; the model rows (model_phase_step,
 model_code_step) wait for the model, as at every corner (signoff/pending).
@@ -131,15 +132,29 @@ power-up (no DC solution) and five more. The last stopped at 550.79 ns with "Tim
 trouble at xmain.xqsp0 (stage 0's signal-pair npn13G2, whose collector also takes the injection
 cascode's current), 0.41 ns after the reference's last rising edge, during the last pulse of the
 -0.82 % rung; the earlier starts' errors were overwritten by the later ones. No figure came out of
-the bench, and the cause is not found.
+the bench. A hand run of the same deck from the same start with gear integration in place of trap
+ran to its end (518.5 CPU s), with the main oscillating through the last pulse at its usual swing,
+so the stop is the trapezoidal integration's and not the circuit's. With trap and xmu = 0.49 the
+same deck stopped earlier, at 140.6 ns, on the bias's Q1. The bench took 41 minutes of
+wall time for its eight transients, against the 70 minutes it is given.
 
-**stress at slow_cold_high.** 19 lv devices pass 1.32 V in the lock run, by up to 0.050 V
-(xtop.xref.xn5 drain to source, 1.370 V): the reference buffer's xn3 to xn5 and xp3 to xp5, the
-pulse generator's xn1, xn3, xn7, xn9, xp1 to xp3 and xp9, the main ring's injb inverter (xni, xpi)
-and steering devices xmb0 and xmb1, and one of the bench's own drivers (xd_m5). The supply vddl is
-1.26 V there, as at the locked fast corner, which misses the row on the same cells (9 devices in
-the CI run of commit 091b102, signoff/pending). The list was read from the lock run's own
-measures, by device. The mend is the one listed as stress-edges, not built.
+**stress at the high logic supply.** The lock run puts lv devices past 1.32 V at both crossings
+with vddl at 1.26 V: 19 at slow_cold_high, by up to 0.050 V (xtop.xref.xn5 drain to source,
+1.370 V), and 12 at fast_slow_passives, by up to 0.040 V (xtop.xref.xn4, 1.360 V). They are the
+reference buffer's xn4, xn5, xp4 and xp5 (and xn3, xp3 at slow_cold_high), the pulse generator's xn1, xn3, xp1 to xp3 (and xn7,
+xn9 and xp9 at slow_cold_high), the main ring's injb inverter (xni, and xpi at slow_cold_high) and
+steering devices xmb0 and xmb1, and at slow_cold_high one of the bench's own drivers (xd_m5). The
+locked fast corner, also at 1.26 V, misses the row on the same cells (9 devices in the CI run of
+commit 091b102, signoff/pending), and the crossings at 1.14 V meet it. The lists were read from
+each lock run's own measures, by device. The mend is the one listed as stress-edges, not built.
+
+**The lock run's start at fast_hot_low.** The lock row asks for a quarter-period error at the
+first injection, and there the first injection met -0.166 of an output period (-52.0 ps), so the
+row was met from a smaller error than it names. The free run's three probe injections moved the
+main's edge phase from 96.8 to 140.7 and 166.2 ps, and their geometric limit placed the phase the
+main locks to at about 202 ps, where it locked at 175.6 ps: when hot the pull-in slows after its
+first pulses (moves of 37.4, 8.1, 2.6, 1.5 and 0.9 ps in the lock run) instead of shrinking by one
+ratio. The start comes from the bench, not a cell.
 
 **replica_pull.** Not given at slow_cold_high, slow_fast_passives and fast_slow_passives: the
 readings scatter 36.1, 88.1 and 22.4 ppm about their fit against the 10 ppm the row needs, as at the locked corners

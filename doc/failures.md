@@ -217,6 +217,14 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
 - **lock_range reads 0 at slow_fast_passives** (doc/crossings.md, schematic), as at slow: the
   -0.62 % rung slips a cycle and the +0.82 % rung's moves grow, while slow_cold_high locks every
   rung. Not fixed. Listed: lock_range (injection-tail-copy).
+- **stress misses at both crossings with vddl at 1.26 V** (doc/crossings.md, schematic): 19 lv
+  devices at slow_cold_high (xtop.xref.xn5 ds 1.370 V) and 12 at fast_slow_passives (1.360 V), in
+  the reference buffer, the pulse generator and the ring's injb inverter and steering pair, the
+  cells that miss at fast. Not fixed. Listed: stress (stress-edges).
+- **The lock run's start at fast_hot_low was -0.166 of a period, not a quarter** (doc/crossings.md).
+  The three probes' geometric limit put the locked phase at about 202 ps where the main locked at
+  175.6 ps, because the pull-in slows after its first pulses when hot. The row was met (5 cycles)
+  from the smaller error. Not fixed.
 - **The inject chain found no transient at fast_hot_low** (ff, 2.375 V, 125 C, bcs; doc/crossings.md).
   Every start of the chain deck failed; the last stopped on "Timestep too small" at 550.79 ns,
   during the last pulse of the -0.82 % rung, with trouble at stage 0's signal-pair npn13G2. The
