@@ -71,7 +71,8 @@ fast_hot_low printed none.
 
 The range, overlap and fine step hold at every crossing with the margins of the locked corners.
 The bias's reference moves most at the crossings: I_T, eight times iref, runs from 125 uA cold with
-wcs passives to 323 uA hot with bcs passives, against 200 uA at tt, and the rings' swing follows it.
+wcs passives to 323 uA hot with bcs passives, against 201 uA in the ring bench at tt (make fault-ring-check on commit cf4685a), and the rings'
+swing follows it.
 
 ## Inject bench
 
@@ -116,7 +117,9 @@ crossings. In the fixed-code deck's operating point at both hot crossings the ta
 line vcb (1.423 and 1.464 V) sits 0.13 and 0.16 V above the signal pairs' common emitter es1
 (1.296 and 1.299 V), so each signal-tail cascode's collector-base junction is forward biased; at
 the cold crossings it is within 0.09 V of zero. vcb is a shunt's Vgs plus a copy of ib across
-28 k, so it rises with iref, while es1 follows vcc. That the pushing comes from this is not shown.
+28 k, referred to vss, while es1 sits a load drop and a Vbe below vcc, so the two meet at the low
+supply, the more so with the large tail currents of these two crossings. That the pushing comes
+from this is not shown.
 
 **lock_range at slow_fast_passives.** The +0.62 % rung locks, but on the -0.62 % rung the main's
 edge phase walks from 8 to 389 ps over its nine pulses, more than one output period, and on the
@@ -138,15 +141,16 @@ so the stop is the trapezoidal integration's and not the circuit's. With trap an
 same deck stopped earlier, at 140.6 ns, on the bias's Q1. The bench took 41 minutes of
 wall time for its eight transients, against the 70 minutes it is given.
 
-**stress at the high logic supply.** The lock run puts lv devices past 1.32 V at both crossings
-with vddl at 1.26 V: 19 at slow_cold_high, by up to 0.050 V (xtop.xref.xn5 drain to source,
-1.370 V), and 12 at fast_slow_passives, by up to 0.040 V (xtop.xref.xn4, 1.360 V). They are the
-reference buffer's xn4, xn5, xp4 and xp5 (and xn3, xp3 at slow_cold_high), the pulse generator's xn1, xn3, xp1 to xp3 (and xn7,
-xn9 and xp9 at slow_cold_high), the main ring's injb inverter (xni, and xpi at slow_cold_high) and
-steering devices xmb0 and xmb1, and at slow_cold_high one of the bench's own drivers (xd_m5). The
-locked fast corner, also at 1.26 V, misses the row on the same cells (9 devices in the CI run of
-commit 091b102, signoff/pending), and the crossings at 1.14 V meet it. The lists were read from
-each lock run's own measures, by device. The mend is the one listed as stress-edges, not built.
+**stress at the high logic supply.** The lock run puts lv devices past 1.32 V at both crossings with
+vddl at 1.26 V: 19 at slow_cold_high, by up to 0.050 V (xtop.xref.xn5 drain to source, 1.370 V), and
+12 at fast_slow_passives, by up to 0.040 V (xtop.xref.xn4, 1.360 V). They are the reference buffer's
+xn4, xn5, xp4 and xp5 (and xn3, xp3 at slow_cold_high), the pulse generator's xn1, xn3, xp1 to xp3
+(and xn7, xn9 and xp9 at slow_cold_high), the main ring's injb inverter (xni, and xpi at
+slow_cold_high) and steering devices xmb0 and xmb1, and at slow_cold_high one of the bench's own
+drivers (xd_m5). The locked fast corner, also at 1.26 V, misses the row on the same cells (9 devices
+in the CI run of commit 091b102, signoff/pending), and the crossings at 1.14 V meet it. The lists
+were read from each lock run's own measures, by device. The mend is the one listed as stress-edges,
+not built.
 
 **The lock run's start at fast_hot_low.** The lock row asks for a quarter-period error at the
 first injection, and there the first injection met -0.166 of an output period (-52.0 ps), so the
@@ -157,8 +161,8 @@ first pulses (moves of 37.4, 8.1, 2.6, 1.5 and 0.9 ps in the lock run) instead o
 ratio. The start comes from the bench, not a cell.
 
 **replica_pull.** Not given at slow_cold_high, slow_fast_passives and fast_slow_passives: the
-readings scatter 36.1, 88.1 and 22.4 ppm about their fit against the 10 ppm the row needs, as at the locked corners
-(signoff/pending).
+readings scatter 36.1, 88.1 and 22.4 ppm about their fit against the 10 ppm the row needs, as at the
+locked corners (signoff/pending).
 
 **superposition.** Missed at every crossing by 2.2 to 5.5 LSB, as at the locked corners
 (signoff/pending).
