@@ -130,16 +130,17 @@ transistors. The mend is the injection copied from the ring's own tail (injectio
 built.
 
 **inject at fast_hot_low.** The chain transient (552 ns of the main with the reference and pulse
-generator) failed from every start the bench has: ngspice's own, the bias cell's state, the
-power-up (no DC solution) and five more. The last stopped at 550.79 ns with "Timestep too small",
-trouble at xmain.xqsp0 (stage 0's signal-pair npn13G2, whose collector also takes the injection
-cascode's current), 0.41 ns after the reference's last rising edge, during the last pulse of the
--0.82 % rung; the earlier starts' errors were overwritten by the later ones. No figure came out of
-the bench. A hand run of the same deck from the same start with gear integration in place of trap
-ran to its end (518.5 CPU s), with the main oscillating through the last pulse at its usual swing,
-so the stop is the trapezoidal integration's and not the circuit's. With trap and xmu = 0.49 the
-same deck stopped earlier, at 140.6 ns, on the bias's Q1. The bench took 41 minutes of
-wall time for its eight transients, against the 70 minutes it is given.
+generator) failed from every start the bench has: ngspice's own, the bias cell's state, the power-up
+(no DC solution) and five more. The last stopped at 550.79 ns with "Timestep too small", trouble at
+xmain.xqsp0 (stage 0's signal-pair npn13G2, whose collector also takes the injection cascode's
+current), 0.41 ns after the reference's last rising edge, during the last pulse of the -0.82 % rung;
+the earlier starts' errors were overwritten by the later ones. No figure came out of the bench. A
+hand run of the same deck from the same start with gear integration in place of trap ran to its end
+(518.5 CPU s), with the main oscillating through the last pulse at its usual swing, so the stop is
+the trapezoidal integration's and not the circuit's. With trap and xmu = 0.49 the same deck stopped
+earlier, at 140.6 ns, on the bias's Q1. With trap at half the maximum step (6.25 ps in place of 12.5
+ps) it ran to its end (909.8 CPU s). The bench took 41 minutes of wall time for its eight
+transients, against the 70 minutes it is given.
 
 **stress at the high logic supply.** The lock run puts lv devices past 1.32 V at both crossings with
 vddl at 1.26 V: 19 at slow_cold_high, by up to 0.050 V (xtop.xref.xn5 drain to source, 1.370 V), and
