@@ -227,8 +227,9 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   from the smaller error. Not fixed.
 - **The inject chain found no transient at fast_hot_low** (ff, 2.375 V, 125 C, bcs; doc/crossings.md).
   Every start of the chain deck failed; the last stopped on "Timestep too small" at 550.79 ns,
-  during the last pulse of the -0.82 % rung, with trouble at stage 0's signal-pair npn13G2. The
-  cause is not found.
+  during the last pulse of the -0.82 % rung, with trouble at stage 0's signal-pair npn13G2. Hand
+  runs of the same deck from the same start ran to the end with gear, and with trap at 6.25 ps, so
+  the stop is numerical. Not fixed: the bench retries other starts, not a smaller step.
 
 ## Benches (benches/)
 - **The window run at fast came within reach of its 70-minute time-out** (3,824 CPU s in the CI run
