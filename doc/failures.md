@@ -129,6 +129,10 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   fast, and puts range_low at fast at 1.98 GHz. It was not adopted, because its effect on the
   lock, injection and window benches had not been run, and the branch that held it is not in this
   repository. Listed: drift.
+- **The drift row misses at both hot crossings** (doc/crossings.md, schematic): -296 ppm/C at
+  fast_hot_low and -344 ppm/C at slow_fast_passives, met at both cold crossings. The ring slows above
+  100 C whatever its process and passives, and there iref is at its largest (38 and 40 uA), where
+  the PTAT share moves the frequency least. Not fixed. Listed: drift (drift-share).
 - **The PTAT share magnifies the core's offset.** With mismatch iref spreads -20 % to +12 % against
   -4 % to +2 % for vbg. Not fixed: a larger amplifier pair or a common-centroid Q1 and Q5.
 
@@ -311,6 +315,22 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   reference buffer's switching point. Fix: fingers or m= units of at most 5 um.
 - **Sine jitter of 0.27 ps rms** with an 8/16 um first stage. Fix: 64/112 um and 150 fF: 0.10 ps at
   tt, an estimate; slow is 0.13 ps, still open.
+- **lock_range reads 0 at slow_fast_passives** (doc/crossings.md, schematic), as at slow: the
+  -0.62 % rung slips a cycle and the +0.82 % rung's moves grow, while slow_cold_high locks every
+  rung. Not fixed. Listed: lock_range (injection-tail-copy).
+- **stress misses at both crossings with vddl at 1.26 V** (doc/crossings.md, schematic): 19 lv
+  devices at slow_cold_high (xtop.xref.xn5 ds 1.370 V) and 12 at fast_slow_passives (1.360 V), in
+  the reference buffer, the pulse generator and the ring's injb inverter and steering pair, the
+  cells that miss at fast. Not fixed. Listed: stress (stress-edges).
+- **The lock run's start at fast_hot_low was -0.166 of a period, not a quarter** (doc/crossings.md).
+  The three probes' geometric limit put the locked phase at about 202 ps where the main locked at
+  175.6 ps, because the pull-in slows after its first pulses when hot. The row was met (5 cycles)
+  from the smaller error. Not fixed.
+- **The inject chain found no transient at fast_hot_low** (ff, 2.375 V, 125 C, bcs; doc/crossings.md).
+  Every start of the chain deck failed; the last stopped on "Timestep too small" at 550.79 ns,
+  during the last pulse of the -0.82 % rung, with trouble at stage 0's signal-pair npn13G2. Hand
+  runs of the same deck from the same start ran to the end with gear, and with trap at 6.25 ps, so
+  the stop is numerical. Not fixed: the bench retries other starts, not a smaller step.
 
 ## Benches (benches/)
 - **The ring bench read the fine gain at the nearest of its splits, not at 3.2 GHz.** The slope of
