@@ -6,7 +6,7 @@ PYTHON3 := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/chetrack.sim.loop/spec/loop/tt
 
-.PHONY: all venv logic regs measure model model-test loop-tt lock-full ring-tt inject-tt crossings fault-ring-check behav phase-noise cpu test clean
+.PHONY: all venv logic regs measure model model-test loop-tt lock-full ring-tt inject-tt crossings fault-ring-check fault-model-check behav phase-noise cpu test clean
 
 all: loop-tt
 
@@ -93,6 +93,19 @@ fault-ring-check: venv
 	  met*) echo "range_low at tt: $$row" ;; \
 	  "") echo "range_low at tt not printed: the ring bench did not run (build/fault-ring-check.log)"; exit 1 ;; \
 	  *) echo "range_low at tt missed: $$row"; exit 1 ;; \
+	esac
+
+# the model bench at tt alone, judged on cal_time as signoff prints it: the cheap check of
+# tests/faults/circuit_model.patch
+fault-model-check: venv model
+	mkdir -p build
+	signoff sim signoff/chetrack.toml model --corner tt --samples 0 --out build/fault-model-check \
+	  > build/fault-model-check.log 2>&1 || true
+	@row=$$(sed -n 's/^row cal_time, //p' build/fault-model-check.log); \
+	case "$$row" in \
+	  met*) echo "cal_time at tt: $$row" ;; \
+	  "") echo "cal_time at tt not printed: the model bench did not run (build/fault-model-check.log)"; exit 1 ;; \
+	  *) echo "cal_time at tt missed: $$row"; exit 1 ;; \
 	esac
 
 # the behavioural loop that fixed the bench's timing, measures and lock criterion
