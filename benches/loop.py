@@ -17,7 +17,7 @@ from common import ROOT, Bench, measures, plain_deck  # noqa: E402
 import edges  # noqa: E402
 import fit  # noqa: E402
 import maps  # noqa: E402
-from measure import MeasureError, pulse_phases, response_error_pct  # noqa: E402
+from measure import MeasureError, pulse_phases, response_error_pct, settling_tau  # noqa: E402
 from model import STATED  # noqa: E402
 import ptf  # noqa: E402
 import stress  # noqa: E402
@@ -37,6 +37,8 @@ NCYC = AFTER_START + AFTER_CODE
 DCODE = -32                    # the main's fine-code step: about 0.14 % down, 16 ps of static phase
 PTF_PULSES = 8                 # pulses in each of two runs
 LOCKED = (15, AFTER_START)     # the injections whose mean is the locked phase before the code step
+SETTLE_AT = 14e-9              # the code step of the settling run, 6 ns of free edges after start-up
+SETTLE_STOP = 60e-9
 
 
 def deck(b, codes, **extra):
@@ -192,8 +194,25 @@ def step_fit(b, codes, law, offset):
     return path
 
 
+def dac_settling(b, codes):
+    """The time constant (s) with which the main's frequency follows the fine-code step: the main
+    on the bias and DAC alone at the lock run's code, its word stepped by DCODE through the
+    logic's drivers, read from the edges before and after the step."""
+    body = plain_deck("ring_step", band=codes["band"], fine=codes["m"], fine2=codes["m"] + DCODE,
+                      tcode=f"{SETTLE_AT:.6g}", tmax=TMAX, tstop=f"{SETTLE_STOP:.6g}")
+    b.run_from_op("settle", body, "the main on the bias and DAC through the fine-code step")
+    w = edges.read_wrdata(b.path("ring_step.dat"))
+    rise = edges.clean_rising(w["time"], w["v(oap_m)"] - w["v(oan_m)"], order=3)
+    tau, step, rms = settling_tau(rise, SETTLE_AT, FREE_FROM, SETTLE_STOP, T0)
+    b.figure("dac_tau_ns", tau * 1e9)
+    b.figure("dac_step_pct", step * 100)
+    b.figure("dac_settle_rms_ps", rms * 1e12)
+    return tau
+
+
 def compare(b, codes, law, t1, offset):
     """The model's step run against the lock run's edge phases before each pulse."""
+    tau = dac_settling(b, codes)
     path = step_fit(b, codes, law, offset)
     w = edges.read_wrdata(b.path("loop.dat"))
     rise = edges.clean_rising(w["time"], w["v(outp)"] - w["v(outn)"], order=3)
@@ -201,7 +220,8 @@ def compare(b, codes, law, t1, offset):
     tran = np.unwrap(pulse_phases(rise, ref_edges, T0 / (1 + offset), FREE_FROM, ptf.WAKE) * 2 * np.pi) / (2 * np.pi)
     got, cpu = fit.run_model(path, "step", N, "--phase", f"{tran[0]:.6f}", "--offset-pct", f"{offset * 100:.6f}",
                              "--band", codes["band"], "--word", codes["m"], "--before", AFTER_START,
-                             "--code-step", DCODE, "--after", AFTER_CODE)
+                             "--code-step", DCODE, "--after", AFTER_CODE,
+                             "--dac-tau-s", f"{tau:.6g}")
     b.cpu += cpu
     model = np.array([fit.figure(got, f"edge_phase_{k}", "step") for k in range(NCYC)])
     model = np.unwrap(model * 2 * np.pi) / (2 * np.pi)

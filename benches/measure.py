@@ -572,3 +572,69 @@ def pulse_phases(rising, pulses, period, start, wake, least=4):
         nearest = first + fitted * round((t - first) / fitted)
         phases.append((nearest - t) / fitted)
     return np.array(phases)
+
+
+def settling_tau(rising, step_time, start, stop, period, least=8):
+    """(tau in s, relative frequency step, rms residual in s) of a clock whose frequency settles
+    to a new value with one time constant after step_time. A line fitted to the rising edges from
+    start up to step_time gives the edges the old period would have placed; each later edge up to
+    stop lies d = -r (s - tau (1 - exp(-s / tau))) from its place, s the time since the step and r
+    the frequency's relative step. tau is fitted by least squares to d, with r at each tau the one
+    that gives the slope of d over the last quarter of the run after the step, so that the new
+    frequency is the one the clock settles to and not a free parameter that absorbs a delay or a
+    kick. period is the clock's period as expected: every period read must lie within 5 % of it.
+    A tau at either end of the search (a quarter period to the time after the step), one that
+    leaves more than a tenth of the step at the last quarter, or a step under ten times the fit's
+    residual is no reading."""
+    rising = np.asarray(rising, float)
+    finite("settling_tau", rising, [step_time, start, stop, period])
+    if rising.ndim != 1:
+        raise MeasureError("settling_tau: the edges are not one list")
+    if not (period > 0 and start < step_time < stop):
+        raise MeasureError(f"settling_tau: the window {start:.6e} to {stop:.6e} s does not hold the step at "
+                           f"{step_time:.6e} s, or the period {period!r} is not positive")
+    inside = rising[(rising >= start) & (rising <= stop)]
+    steps = np.diff(inside)
+    if np.any(steps <= 0) or np.any(np.abs(steps / period - 1) > 0.05):
+        raise MeasureError(f"settling_tau: an edge is missing, extra or out of order, or the period is not "
+                           f"{period:.6g} s within 5 %")
+    before, after = inside[inside < step_time], inside[inside >= step_time]
+    if len(before) < least or len(after) < 4 * least:
+        raise MeasureError(f"settling_tau: {len(before)} edges before the step and {len(after)} after, "
+                           f"at least {least} and {4 * least} needed")
+    old, first = np.polyfit(np.arange(len(before)), before, 1)
+    deviation = after - (first + old * np.arange(len(before), len(inside)))
+    since = after - step_time
+    tail = since >= 0.75 * (stop - step_time)
+    slope = np.polyfit(since[tail], deviation[tail], 1)[0]
+
+    def solve(tau):
+        shape = since - tau * (1 - np.exp(-since / tau))
+        r = -slope / np.polyfit(since[tail], shape[tail], 1)[0]
+        return float(np.sum((deviation + r * shape) ** 2)), float(r)
+
+    taus = np.geomspace(period / 4, stop - step_time, 1201)
+    costs = np.array([solve(tau)[0] for tau in taus])
+    best = int(np.argmin(costs))
+    if best in (0, len(taus) - 1):
+        raise MeasureError(f"settling_tau: the best time constant lies at the search's end ({taus[best]:.3e} s): "
+                           "the settling is not resolved between a quarter period and the run after the step")
+    # golden section between the grid's neighbours
+    low, high = np.log(taus[best - 1]), np.log(taus[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        a, b = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(math.exp(a))[0] < solve(math.exp(b))[0]:
+            high = b
+        else:
+            low = a
+    tau = math.exp(0.5 * (low + high))
+    cost, r = solve(tau)
+    rms = math.sqrt(cost / len(after))
+    if math.exp(-since[tail][0] / tau) > 0.1:
+        raise MeasureError(f"settling_tau: a time constant of {tau:.3e} s leaves more than a tenth of the step "
+                           "at the run's last quarter")
+    if abs(r) * since[-1] < 10 * rms:
+        raise MeasureError(f"settling_tau: the step moves the last edge {abs(r) * since[-1]:.3g} s, not ten times "
+                           f"the fit's residual {rms:.3g} s: no step to read")
+    return tau, r, rms
