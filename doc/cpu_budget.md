@@ -57,7 +57,7 @@ the step grow around each reference edge.
 
 ## Model bench and the loop's comparison
 
-Measured with `signoff sim` at tt (model bench on commits ca99473 and 372298a, loop bench on commits 16df19f and 64786a8),
+Measured with `signoff sim` at tt (model bench on commits ca99473 and 372298a, loop bench on commits 16df19f, 64786a8 and 64709fb),
 with other runs sharing the eight cores. These runs are not in the sum above.
 
 | job | runs | CPU s |
@@ -65,6 +65,7 @@ with other runs sharing the eight cores. These runs are not in the sum above.
 | model, tt nominal | DAC tables at three temperatures (168 operating points) and two operating points at vcc +-50 mV; 14 ring transients of 8 ns (four splits at three temperatures, two for pushing); two transfer-function runs of the main-ring deck (about 43 ns each, eight pulses each); the prescaler behind the mux, 16 ns; the C++ model (calibration at every N, six ramps, ripple) 56 s; the jitter estimate 91 s | 405 (515 in an earlier run on a busier machine) |
 | model, tt mismatch samples 1 and 2 | as nominal with each ring point a deck of its own after its operating point, one transfer-function run of eight pulses, no jitter estimate | 319, 319 |
 | loop, tt | the bench's runs as above, then two transfer-function runs of eight pulses and the model's step run | 744, 764 |
+| loop, tt, with the settling run | as above, and the main on the bias and DAC through the fine-code step, 60 ns (about 49 s of it) | 900 |
 
 The DAC's DC points cost about 90 Newton iterations each whether they are solved as operating
 points of their own or as a DC sweep from the point before (a sweep of six codes took 527

@@ -246,6 +246,17 @@ injections. Its fit holds the bench's band map and the main's law at the corner'
 a transfer function of 16 pulses at the preset code. In the lock run the word steps 0.5 ns after
 the 36th reference edge, once its pulse has passed, as the model steps it at an injection.
 
+The step run's split settles to the stepped code with the time constant dac_tau_ns, which the
+bench measures on transistors. Its settling run (benches/ring_step.sp) holds the main ring on the
+bias and the DAC alone, loaded as in the top, at the lock run's code and time step. The main's
+word steps by -32 LSB at 14 ns through lv inverters on the chip's rails, and the run ends at 60 ns.
+A line through the main's rising edges from 8 to 14 ns gives the edges at the old period. Each
+later edge's distance from that line is fitted by least squares to a frequency that settles to its
+new value with one time constant from the step. The new frequency is the one that the edges of
+the run's last quarter give, so that the fit cannot trade the frequency for the time constant.
+The model's settling starts at the reference edge of the step, 0.5 ns before the lock run's word
+moves.
+
 Both runs' edge phases are read as the model defines them: before each pulse, from the free-running
 edges between the pulse before and this one (transistors) or the phase accumulator (model). Each
 response is taken from its own locked phase, the mean of injections 15 to 34. model_phase_err_pct
@@ -260,18 +271,24 @@ by half: either fails the 20 % limit (a test in tests/measure holds both cases).
 | figure | limit | tt |
 |---|---|---|
 | model_phase_step: the model against the lock run, phase step (%) | <= 20 | 0.75 |
-| model_code_step: the model against the lock run, fine-code step (%) | <= 20 | 63.7 (missed) |
+| model_code_step: the model against the lock run, fine-code step (%) | <= 20 | 10.6 |
+| dac_tau_ns: the split's settling time constant after the code step (ns) | | 10.3 |
+| dac_step_pct: the main's frequency step in the settling run (%) | | -0.146 |
+| dac_settle_rms_ps: the settling fit's rms residual (ps) | | 0.41 |
 | the model's locked phase less the lock run's (ps) | | -0.58 |
-| static phase of the code step, lock run / model (ps) | | 15.48 / 16.32 |
+| static phase of the code step, lock run / model (ps) | | 15.48 / 15.13 |
 | transfer function points of the loop bench's fit | | 15 |
-| loop bench CPU, lock run, transfer function and model included (s) | | 744, 764 |
+| loop bench CPU, lock run, settling run, transfer function and model included (s) | | 900 |
 
-The figures are from `signoff sim` of the loop bench at tt on commits 16df19f and 64786a8, which
-gave the same figures (schematic blocks, C++ model). The phase step agrees. After the code step the lock run's first edge moves 3.0 ps
-where the model's moves 12.8 ps. The lock run's edges follow the DAC's split as it settles over the
-next two reference periods (a code step settles in about 20 ns in the DAC's own deck), and the model
-moves the ring's frequency at once: the fit and the model would need the DAC's settling. From the fourth edge after the step on the two agree within 1 ps, and their
-static shifts differ by 0.8 ps.
+The figures are from `signoff sim` of the loop bench at tt on commit 64709fb (schematic blocks,
+C++ model). After the code step the lock run's first edge moves 3.0 ps and the model's 4.6 ps, and
+the second 9.2 ps against 6.1 ps: the largest difference, 1.6 ps, is 10.6 % of the step. With the
+split stepped at once (commits 16df19f and 64786a8) the model's first edge moved 12.8 ps, 63.7 %.
+A single time constant fits the settling only roughly (0.41 ps rms). In the settling run the
+main's period first shortens for about 1 ns (the switches' kick), then covers half of its step in
+6 ns and 80 % in 12 ns, and the last fifth comes over another 20 ns. The fitted 10.3 ns spreads
+the early delay and the slow tail over the whole settling, so the model moves too early at the
+first edge and too late at the second.
 
 ## Interfaces between blocks
 
