@@ -82,31 +82,25 @@ crossings: venv
 	  if grep '^row ' $$log | grep -qv '^row [a-z_0-9]*, met'; then status=1; fi; \
 	done; done; exit $$status
 
-# the ring bench at tt alone, judged on range_low as signoff prints it: the cheap check of
-# tests/faults/circuit_ring.patch
-fault-ring-check: venv
+# the cheap checks of the circuit faults (tests/faults/circuit_*.patch): one bench at tt alone,
+# judged on one row as signoff prints it
+define row_check
 	mkdir -p build
-	signoff sim signoff/chetrack.toml ring --corner tt --samples 0 --out build/fault-ring-check \
-	  > build/fault-ring-check.log 2>&1 || true
-	@row=$$(sed -n 's/^row range_low, //p' build/fault-ring-check.log); \
+	signoff sim signoff/chetrack.toml $(1) --corner tt --samples 0 --out build/fault-$(1)-check \
+	  > build/fault-$(1)-check.log 2>&1 || true
+	@row=$$(sed -n 's/^row $(2), //p' build/fault-$(1)-check.log); \
 	case "$$row" in \
-	  met*) echo "range_low at tt: $$row" ;; \
-	  "") echo "range_low at tt not printed: the ring bench did not run (build/fault-ring-check.log)"; exit 1 ;; \
-	  *) echo "range_low at tt missed: $$row"; exit 1 ;; \
+	  met*) echo "$(2) at tt: $$row" ;; \
+	  "") echo "$(2) at tt not printed: the $(1) bench did not run (build/fault-$(1)-check.log)"; exit 1 ;; \
+	  *) echo "$(2) at tt missed: $$row"; exit 1 ;; \
 	esac
+endef
 
-# the model bench at tt alone, judged on cal_time as signoff prints it: the cheap check of
-# tests/faults/circuit_model.patch
+fault-ring-check: venv
+	$(call row_check,ring,range_low)
+
 fault-model-check: venv model
-	mkdir -p build
-	signoff sim signoff/chetrack.toml model --corner tt --samples 0 --out build/fault-model-check \
-	  > build/fault-model-check.log 2>&1 || true
-	@row=$$(sed -n 's/^row cal_time, //p' build/fault-model-check.log); \
-	case "$$row" in \
-	  met*) echo "cal_time at tt: $$row" ;; \
-	  "") echo "cal_time at tt not printed: the model bench did not run (build/fault-model-check.log)"; exit 1 ;; \
-	  *) echo "cal_time at tt missed: $$row"; exit 1 ;; \
-	esac
+	$(call row_check,model,cal_time)
 
 # the behavioural loop that fixed the bench's timing, measures and lock criterion
 behav: venv
