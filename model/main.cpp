@@ -234,12 +234,15 @@ int run_ripple(const Fit &fit, const Arguments &a) {
   Clock clock;
   Chip chip(fit, a.options);
   chip.supply.ripple(0.020, 1e6);
-  if (calibrate(chip, n, 1000) < 0) fail("no lock with ripple on vcc");
+  // unlocked, the edges wander over the whole period and read so
+  bool locked = calibrate(chip, n, 1000) >= 0;
+  if (!locked) std::printf("# no lock with ripple on vcc\n");
   chip.run(static_cast<long>(20e-6 * fit.fref));
   chip.watch.edge_phases = true;
   chip.run(static_cast<long>(20e-6 * fit.fref));
   double period = 1.0 / (n * fit.fref);
   figure("ripple_pp_ps", (chip.watch.phase_high - chip.watch.phase_low) * period * 1e12);
+  figure("ripple_locked", locked);
   figure("lock_losses", chip.watch.lock_losses);
   digest(chip);
   speed(chip, clock, chip.cycle());
