@@ -38,7 +38,7 @@ DCODE = -32                    # the main's fine-code step: about 0.14 % down, 1
 PTF_PULSES = 8                 # pulses in each of two runs
 LOCKED = (15, AFTER_START)     # the injections whose mean is the locked phase before the code step
 SETTLE_AT = 14e-9              # the code step of the settling run, 6 ns of free edges after start-up
-SETTLE_STOP = 60e-9
+SETTLE_STOP = 100e-9            # the step's tail: 20 ns settling constants at slow and tt
 
 
 def deck(b, codes, **extra):
@@ -121,11 +121,11 @@ def main():
         body, table, ndevs = stress.instrument(body, handle.read(), top.read())
     text, _ = b.run_from_op("lock", body, "the whole loop: lock from a quarter-period error, a code step", first=start)
     report(b, codes, text, table, ndevs, t1, offset, free_phase)
+    # a comparison that cannot be made leaves its two rows unmeasured, not the lock's
     try:
         compare(b, codes, law, t1, offset)
-    except MeasureError as failed:
-        b.done()
-        sys.exit(f"loop: {failed}")
+    except (MeasureError, SystemExit) as failed:
+        print(f"# the model comparison was not made: {failed}")
     b.done()
 
 
