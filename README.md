@@ -10,9 +10,11 @@ temperature, with the replica, mux and prescaler powered only during a short win
 millisecond.
 
 Every analog block is transistors on the kit, and the loop locks on transistors at every corner in
-simulation. The logic holds the frequency loop's tracking step, its count window and its registers.
-Calibration (search and trim), the C++ loop model, the layout and the bring-up code are not built
-yet; signoff/pending lists everything not yet built or not yet met.
+simulation. The logic calibrates the loop from reset: it searches the band and the main's fine word,
+trims the replica against the main, locks, and then tracks temperature with the replica alone. An
+event-driven C++ model runs that logic, Verilated, against the blocks as measured at each corner and
+mismatch sample, for the rows that need milliseconds. The layout, the logic's flow and the bring-up
+code are not built yet; signoff/pending lists everything not yet built or not yet met.
 
 ```
             VDDL domain (1.2 V)                        VCC domain (2.5 V)
@@ -23,7 +25,8 @@ yet; signoff/pending lists everything not yet built or not yet met.
                              |                       ring replica -ob-> dummy load (inj tied off)         |
                              v                                                                            v
                     ctrl (SystemVerilog, clk = ref_clk; div_clk only in the counter):
-                    registers, count window, tracking step, dac lines retimed on one edge
+                    sequencer, band and fine search, trim, tracking, lock detector, count window,
+                    APB registers, dac lines retimed on one edge
                     band b0..b3, fine m0..m8 mt1..mt7 / r0..r8 rt1..rt7, enables, sel, inj_en, pw0..pw1
 ```
 
@@ -94,25 +97,30 @@ On a fresh machine, from a clone of this repository:
     make test     # build everything from source, run the logic and measurement tests and `signoff run` whole
 
 `make` runs `signoff sim` on the loop bench at tt and reads the rows it prints: the lock rows must
-be met, and every other row that is not met must stand in signoff/pending (the model's comparison
-rows are not built yet), so it fails only when the lock run fails or misses. `make test` prints the
-CPU time of every bench at every corner, signoff/pending and its wall time, and fails on SIGNOFF
-FAIL or ERROR. `.ci/run` installs what these use (Python's venv and pip, make, patch, g++,
-Verilator), runs `make` beside `make test`, and fails if either fails.
+be met, and every other row that is not met must stand in signoff/pending, so it fails only when the
+lock run fails or misses. `make test` builds the model (Verilator and g++), runs the logic's, the
+model's and the measurement code's tests, then `signoff run` whole; it prints the CPU time of every
+bench at every corner, signoff/pending and its wall time, and fails on SIGNOFF FAIL or ERROR.
+`.ci/run` installs what these use (Python's venv and pip, make, patch, g++, Verilator), runs `make`
+beside `make test`, and fails if either fails.
 
 Tools the project needs (installed on the machine, not in this repository):
 - `signoff`, the project's sign-off command. Its last line is the verdict: only SIGNOFF PASS is
   signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (its OSDI models), Icarus Verilog 13 (the
-  logic's tests), Verilator 5 (the logic inside ngspice through d_cosim in the window bench), Yosys,
-  Python 3 with venv (build/venv gets numpy, matplotlib and pytest from requirements.txt).
+  logic's tests and reset test), Verilator 5 (the logic in the C++ model, and inside ngspice through
+  d_cosim in the window bench), g++ (C++17), Yosys, Python 3 with venv (build/venv gets numpy,
+  matplotlib and pytest from requirements.txt).
 
 Other targets: `make ring-tt`, `make inject-tt` (one bench at tt), `make lock-full` (the loop bench
-at every corner in turn, each judged as `make` judges tt), `make logic` (the logic's Icarus tests), `make measure` (the measurement
-code's tests), `make cpu` (CPU time of the last whole run), `make behav` (the behavioural loop deck),
-`make crossings` (the ring, inject and loop benches at the four crossings of the specification's
-ranges, outside CI; doc/crossings.md) and `make fault-ring-check` (the ring bench at tt judged on
-range_low, the check of the planted fault tests/faults/circuit_ring.patch).
+at every corner in turn, each judged as `make` judges tt), `make logic` (the logic's Icarus tests and
+the register header's check), `make model` and `make model-test` (the C++ model and its tests),
+`make regs` (the register header from the datasheet), `make measure` (the measurement code's tests),
+`make cpu` (CPU time of the last whole run), `make behav` (the behavioural loop deck), `make
+phase-noise` (the phase-noise plot from a model bench run at tt), `make crossings` (the ring, inject
+and loop benches at the four crossings of the specification's ranges, outside CI; doc/crossings.md),
+and `make fault-ring-check` and `make fault-model-check` (the ring bench at tt judged on range_low
+and the model bench at tt judged on cal_time, the checks of the planted circuit faults).
 
 ## Where things are
 
