@@ -548,3 +548,37 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   low (10 ppm at tt), so each segment sat 0.013 % below its target; the spur at fast reads
   -31.98 dBc at 0.06 % (-30.30 dBc raw at -0.073 %), still past the -32 dBc limit. Listed: spur,
   replica_pull.
+
+## Model (model/, benches/model.py, the loop bench's comparison)
+
+- **The model stepped the main's frequency at once on a fine-code step.** In the loop bench at tt
+  the transistor edge moved 3.0 ps at the first injection after the step where the model's moved
+  12.8 ps: model_code_err_pct 63.7 % against 20 (signoff sim of the loop bench at tt, commit
+  16df19f, schematic blocks and the C++ model). The DAC's outputs and the ring's input network
+  settle over some 20 ns. Fix, first attempt: a run of the main on the bias and DAC alone through the
+  same code step (benches/ring_step.sp, 60 ns), its edges fitted with one time constant
+  (measure.settling_tau), passed to the model's step run as --dac-tau-s: 10.3 ns, 10.6 % at tt.
+- **With the rings and DAC matched (larger mirrors, slower to settle) the 60 ns run could not
+  resolve the settling.** The fit found 18.7 to 21.6 ns and left more than a tenth of the step
+  at the run's last quarter, and the bench then stopped before its lock rows were printed (signoff
+  sim of the loop bench at tt, slow, fast and cold, commit be9590d). Fix: the settling run to
+  100 ns, and a comparison that cannot be made now leaves the lock rows standing. Second attempt's
+  figures: dac_tau_ns 15.06 / 13.64 / 13.02 / 14.41 and model_code_err_pct 20.03 / 18.43 / - /
+  24.11 % at tt / slow / fast / cold (commit aa4443f). The third attempt is the CI run named in
+  doc/design_review.rst. The transistors' step has a kick of about 1 ns, a fast half in some 6 ns
+  and a tail of some 20 ns, which one time constant cannot follow: the model's edge moves early at
+  the first injection and late at the second. What would close it: the DAC's step response as a
+  table (or two time constants) read from the same run, or a faster-settling DAC output.
+- **A mismatch sample's calibration is sound but its residual is not.** Over samples 1 to 5 at tt
+  the model locks every N within 563.87 us, but the main's offset through the ramps reaches 0.43 to
+  0.51 % and the lock detector flags 6 to 32 losses (signoff sim of the model bench at tt, commit
+  be9590d, schematic blocks). In sample 1 the stored offset D reads 66 LSB calibrated at -40 C and
+  102 at 125 C at N = 20, and the fine gain changes 7.9 % over -40 to 125 C against 2.6 % at
+  nominal: the rings' mismatch moves main against replica with temperature, which the stored
+  offset cannot follow. The four attempts at matching the rings and the DAC (Ring, DAC) brought D
+  from -134 to +1342 LSB down to -105 to +159 LSB at 3.2 GHz; residual and no_lock_loss stay pending.
+- **A calibration that did not lock ended the model's run.** With a planted DAC mismatch the
+  model exited on the first N that did not lock, so the bench printed no figure at all. Fix: an N
+  that does not lock reads the run's own 1,000 us as its calibration time, a ramp that starts
+  unlocked counts one loss and watches the main's offset from the calibration's end, and the
+  ripple run reads the wandering edges.
