@@ -111,6 +111,13 @@ it. The sequence halts in phase 9 on a ZERO or FULL count or a TARGET cause duri
 In tracking a ZERO or FULL count leaves both words unchanged, and a word at its end (the main's
 checked before clipping) is a loss of lock.
 
+After each replica count the lock detector counts the main through the mux for 640 reference
+cycles. A locked main reads exactly N x 640 / 16 (both edges of the divided clock are counted), and a
+count more than one off is a loss of lock. One count is 16 output cycles and the window is
+asynchronous to the ring, so a main that slips 48 or more output cycles in the 6.4 us window (7.5
+a microsecond) is always flagged, and one that slips 16 or fewer never is. At N = 20 two counts are
+0.25 % of frequency, under half the 0.6 % lock range.
+
 | phase | name | step |
 |---|---|---|
 | 0 | OFF | off |
