@@ -34,7 +34,7 @@ TMAX = "6p"   # 50 steps a cycle at 3.2 GHz (tool notes: frequency)
 
 def line_levels(band, word):
     """{line: 0 or 1} of the DAC's inputs for a band and a fine word (both rings): four band bits,
-    the word's nine binary bits and seven thermometer lines, as the logic's dac_code drives them."""
+    the word's nine binary bits and seven thermometer lines, as the logic's code register (rtl/codes.sv) drives them."""
     levels = {f"b{j}": band >> j & 1 for j in range(4)}
     for r in "mr":
         levels.update({f"{r}{j}": word >> j & 1 for j in range(9)})

@@ -130,7 +130,7 @@ RUNS
    * - L3
      - the tracking step's fine-word update kicks the locked main (20 to 73 ps)
      - high
-     - a sink DAC whose lines the logic retimes on one reference edge (rtl/dac_code.sv), its nMOS switches on vddl levels working as cascodes at one current density, so that a unit's drain never moves and the switches' charge at a carry nearly cancels; 209 devices against 357
+     - a sink DAC whose lines the logic retimes on one reference edge (then rtl/dac_code.sv, now rtl/codes.sv), its nMOS switches on vddl levels working as cascodes at one current density, so that a unit's drain never moves and the switches' charge at a carry nearly cancels; 209 devices against 357
      - window bench window_disturb with a unary carry of the main's word
      - window_disturb 8.031 / 3.651 / 14.37 / 9.926 ps (ci) against 308.9 / 110.7 / 49.02 / 316.9 with the first DAC; the cause is S1; unmet, pending (window_disturb)
    * - L4

@@ -310,7 +310,7 @@ first edge and too late at the second.
 - The DAC sources isig and ilat into each ring through 1:1 pMOS mirrors, I_T = 8 iref in total,
   constant over codes. Its lines are the band's four bits and, for each ring, nine binary bits
   and seven thermometer lines, which the logic decodes from the 12-bit word and retimes on one
-  reference edge (rtl/dac_code.sv). The switches are hv nMOS whose gates take the lines' vddl
+  reference edge (rtl/codes.sv). The switches are hv nMOS whose gates take the lines' vddl
   levels directly. The DAC has no enable; a ring that is off shunts its inputs to vss. Raising
   the band or the fine word moves current from ilat to isig and raises the frequency:
   ilat = I_T (x_hi - b dxb - w dxf) with x_hi = 0.62, dxb = 0.018 and dxf = 0.068/4096.
