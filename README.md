@@ -32,62 +32,77 @@ code are not built yet; signoff/pending lists everything not yet built or not ye
 
 ## Results
 
-All figures below come from one run, the CI run of commit 091b102: `.ci/run` on a clean clone of that commit, which ran
-`signoff run signoff/chetrack.toml` whole (SIGNOFF OPEN, exit 0, wall time 2592 s on 8 cores) with `make`
+All figures below come from one run, the CI run of commit 0ccfca9: `.ci/run` on a clean clone of that commit, which ran
+`signoff run signoff/chetrack.toml` whole (SIGNOFF OPEN, exit 0, wall time 3769 s on 8 cores) with `make`
 beside it. Every figure is schematic, with estimated wire capacitances; nothing is extracted yet.
 Each bench's figures at a corner are in build/signoff/chetrack/spec/BENCH/CORNER/command.log of
-that run. Unmet rows stand in signoff/pending with their reasons; the model, logic-bench, flow and
+that run. The model's rows come from the C++ model fitted from those blocks at each corner and
+mismatch sample. Unmet rows stand in signoff/pending with their reasons; the logic's flow and the
 bring-up rows are not built yet.
 
 | row | limit | tt / slow / fast / cold |
 |---|---|---|
-| range_low: lowest frequency, real DAC (GHz) | <= 2.0 | 1.725 / 1.577 / 1.904 / 1.622 |
-| range_high: highest frequency, real DAC (GHz) | >= 3.2 | 4.375 / 3.869 / 4.844 / 3.936 |
-| band_overlap (%) | >= 0.5 | 10.9 / 10.52 / 11.1 / 10.49 |
-| fine_lsb (%) | <= 0.02 | 0.007228 / 0.00768 / 0.007905 / 0.007398 |
-| superposition: the map against the real DAC (LSB, own bound) | <= 1 | 2.168 / 3.045 / 2.272 / 3.501 |
-| drift at a fixed code (ppm/C) | <= 150 | 115.7 / 393.5 / 41.06 / 132.5 |
-| pushing at a fixed code (ppm/mV) | <= 10 | 1.075 / 1.206 / 5.05 / 2.862 |
-| lock_range at N = 32, smaller measured offset of the last rung held (%) | >= 0.6 | 0.8182 / 0 / 0.6084 / 0.8192 |
-| spur at +-0.06 %, moved to that offset by the sawtooth law (dBc) | <= -32 | -33.01 / -34.47 / -32.28 / -33.32 |
-| spur as read, at the run's own offsets (dBc) | | -32.75 / -34.54 / -30.81 / -33.44 |
-| zero-offset feedthrough (dBc) | budget -45 | -52.68 / -49.81 / -49.74 / -43.79 |
-| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -39.72 / -40.75 / not given / -37.63 |
-| replica_pull (ppm) | <= 50 | not given: readings scatter 42 / 10 / 94 / 51 ppm |
-| preset offset of the lock run (%) | 0.15 | 0.163 / 0.1546 / 0.1553 / 0.1491 |
-| phase error at the first injection (output periods) | -0.25 | -0.245 / -0.250 / -0.250 / -0.250 |
+| range_low: lowest frequency, real DAC (GHz) | <= 2.0 | 1.652 / 1.512 / 1.822 / 1.552 |
+| range_high: highest frequency, real DAC (GHz) | >= 3.2 | 4.523 / 3.994 / 5.016 / 4.076 |
+| band_overlap (%) | >= 0.5 | 11.5 / 11.08 / 11.73 / 11.11 |
+| fine_lsb (%) | <= 0.02 | 0.008123 / 0.008614 / 0.008902 / 0.008369 |
+| superposition: the map against the real DAC (LSB, own bound) | <= 1 | 1.661 / 3.123 / 1.759 / 3.329 |
+| drift at a fixed code (ppm/C) | <= 150 | 127.2 / 406.2 / 52.95 / 109.6 |
+| pushing at a fixed code (ppm/mV) | <= 10 | 1.706 / 2.722 / 6.098 / 1.33 |
+| lock_range at N = 32, smaller measured offset of the last rung held (%) | >= 0.6 | 0.8175 / 0 / 0.8166 / 0.82 |
+| spur at +-0.06 %, moved to that offset by the sawtooth law (dBc) | <= -32 | -32.65 / -34.01 / -32.05 / -33.46 |
+| spur as read, at the run's own offsets (dBc) | | -32.31 / -34.03 / -31.57 / -33.45 |
+| zero-offset feedthrough (dBc) | budget -45 | -51.3 / -48.64 / -51.74 / -44.06 |
+| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -39.68 / -40.42 / -39.34 / -37.89 |
+| replica_pull (ppm) | <= 50 | not given: readings scatter 90 / 13 / 160 / 85 ppm |
+| preset offset of the lock run (%) | 0.15 | 0.1576 / 0.1558 / 0.1448 / 0.1521 |
+| phase error at the first injection (output periods) | -0.25 | -0.251 / -0.251 / -0.250 / -0.250 |
 | lock: settle_cycles from the first injection | <= 15 | 2 / 4 / 2 / 2 |
 | lock_hold (cycles) | >= 20 | 33 / 31 / 33 / 33 |
-| out_swing into 100 fF, single-ended, smallest cycle (mV) | >= 300 | 403.5 / 391.1 / 414.4 / 373.6 |
+| out_swing into 100 fF, single-ended, smallest cycle (mV) | >= 300 | 403.7 / 391.3 / 412.8 / 373.8 |
 | stress, lock run (devices) | 0 | 0 / 0 / 9 / 0 |
-| window_disturb (ps) | <= 2 | 8.031 / 3.651 / 14.37 / 9.926 |
+| window_disturb (ps) | <= 2 | 7.271 / 4.02 / 13.26 / 8.498 |
 | fll_count, 8-cycle TEST window (counts) | 0 | 0 / 0 / 0 / 0 |
 | fll_sign | 1 | 1 / 1 / 1 / 1 |
 | stress_window (devices) | 0 | 6 / 0 / 16 / 0 |
-| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 33.28 / 32.14 / 35.23 / 24.88 |
-| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.008878, 0.01071, 0.009144, 0.01221, 0.008859 |
-| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.0009001, 0.002109, 0.001676, 0.002617, 0.001467 |
+| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 35.54 / 34.41 / 37.58 / 26.96 |
+| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.01007, 0.0118, 0.01049, 0.01308, 0.01068 |
+| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.0008918, 0.002203, 0.001783, 0.002678, 0.001526 |
+| stored offset D at 3.2 GHz, samples 1 to 5 at tt (LSB) | design 50 | 59.12, 158.8, -105.4, -61.37, -74.72 |
+| model_phase_step: model against transistors (%) | <= 20 | 1.239 / 2.624 / 0.7843 / 1.045 |
+| model_code_step: model against transistors (%) | <= 20 | 20.03 / 18.43 / 26.79 / 24.11 |
+| residual at nominal, model (%) | <= 0.06 | 0.02193 / 0.07106 / 0.01673 (tt / slow / fast) |
+| residual over samples 1 to 5, model (%) | <= 0.06 | 0.429 to 0.505 / 0.305 to 0.36 / 0.209 to 0.693 (tt / slow / fast) |
+| no_lock_loss at nominal, model (events) | 0 | 0 / 0 / 0 (tt / slow / fast) |
+| no_lock_loss over samples 1 to 5, model (events) | 0 | 6 to 32 / 19 to 54 / 6 to 27 (tt / slow / fast) |
+| cal_time, worst N, model (us) | <= 600 | 563.9 / 563.9 / 563.9 / 563.9 |
+| jitter 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.6 / 1.311 / 2.265 / 1.88 |
+| ripple_stretch, 20 mV at 1 MHz (ps pp, stretch) | <= 3 | 1.336 / 3.432 / 2.174 / 0.9864 |
+| logic_failures, logic bench (cases) | 0 | 0 of 99 |
+| logic_cal_fail | 1 | 1 |
+| logic_reset (unknown bits) | 0 | 0 |
 
 The loop locks on transistors at every corner. From preset codes 0.15 % off, the first reference
 edge meets the free-running main a quarter of an output period below the phase it locks to, and the
 edge phase is within 2 ps of its final value 2 / 4 / 2 / 2 injections later, holding to the end
-of the run. Plots: doc/plots/lock_transient.png (edge phase per injection at tt) and
-doc/plots/tuning.png.
+of the run. Plots from the same run: doc/plots/lock_transient.png (edge phase per injection at tt),
+doc/plots/tuning.png (the ring bench's map at tt) and doc/plots/phase_noise.png (the jitter
+estimate's phase noise by source at tt).
 
-CPU seconds of each bench (cpu_s, the same run; total 14435 s = 240.6 core-minutes):
+CPU seconds of each bench (cpu_s, the same run; total 16568 s = 276.1 core-minutes):
 
 | bench | tt | slow | fast | cold |
 |---|---|---|---|---|
-| ring | 468.3 | 580.0 | 566.8 | 539.7 |
-| inject | 989.4 | 1001.4 | 1267.6 | 1029.4 |
-| loop | 891.6 | 865.3 | 1093.4 | 965.4 |
-| window | 702.5 | 661.3 | 1053.0 | 848.4 |
-| ring, mismatch samples 1 to 5 | 184.3, 177.8, 189.2, 182.1, 177.9 | | | |
+| ring | 221.9 | 335.4 | 266.1 | 250.0 |
+| inject | 563.1 | 554.1 | 710.1 | 635.0 |
+| loop | 727.8 | 790.2 | 1020.4 | 863.7 |
+| window | 534.7 | 536.6 | 817.3 | 652.8 |
+| ring, mismatch samples 1 to 5 | 93.4, 89.4, 93.3, 91.9, 91.4 | | | |
+| model | 445.5 | 476.9 | 511.4 | 462.4 |
+| model, mismatch samples 1 to 5 | 389, 378, 392, 397, 380 | 287, 376, 370, not printed, 330 | 355, 364, not printed, 340, 350 | |
+| logic | 26.8 | | | |
 
-The same benches read 12,410 CPU s (206.8 core-minutes) in the CI run of commit e690a0b, which
-differed from this one only in the window bench's reference edges: cpu_s moves with the machine's
-load. Either way the whole run is over the 200 core-minutes that a 2-core machine would need
-(doc/cpu_budget.md).
+The whole run is over the 200 core-minutes that a 2-core machine would need (doc/cpu_budget.md).
 
 ## Set-up
 

@@ -29,43 +29,41 @@ bias cell's state converged in 3 s (signoff sim of commit 37caafe, schematic).
 
 ## Sum
 
-| bench | runs a corner | simulated ns | measured CPU s, tt / slow / fast / cold |
-|---|---|---|---|
-| ring | DAC map (56 operating points), 12 split points of 8 ns on the rings alone, 4 fixed-code runs of 14 ns and 2 range runs of 12 ns with bias, DAC, rings and mux | 96 + 80 | 468 / 580 / 567 / 540 |
-| ring, mismatch samples 1 to 5 at tt | DAC map, 7 split points | 56 | 184, 178, 189, 182, 178 |
-| inject | 4-point DAC map, 4 split points of 8 ns, calibration 21 ns and chain 552 ns on the main-ring deck, pull on the whole top 102 ns | 32 + 675 | 989 / 1001 / 1268 / 1029 |
-| loop | 4-point DAC map, 4 split points of 8 ns, calibration 18 ns, free run with probes 33 ns, lock run 417 ns (whole top) | 32 + 468 | 892 / 865 / 1093 / 965 |
-| window | 4-point DAC map, 4 split points of 8 ns, calibration 18 ns, window run 325 ns (whole top, logic under Verilator) | 32 + 343 | 702 / 661 / 1053 / 848 |
-| total | 21 jobs | | 14435 s = 240.6 core-minutes |
+From the CI run of commit 0ccfca9 (`.ci/run` on a clean clone, SIGNOFF OPEN, wall time 3769 s on
+8 cores, of which 3543 s in `make test`).
 
-CI's main job (`make`, the loop bench at tt once more) runs beside the sign-off run and took 1084
-CPU s. The dearest bench at one corner was inject at fast, 1268 CPU s against 1800. On a 2-core
-machine the sign-off run and the main job would take about 129 minutes at this run's rates and
-about 110 at those of the CI run of commit e690a0b, against CI's 120: CI on a 2-core machine is at
-risk until the sum comes down.
+| bench | runs a corner | measured CPU s, tt / slow / fast / cold | bench total |
+|---|---|---|---|
+| ring | DAC map (56 operating points), 12 split points of 8 ns on the rings alone, 4 fixed-code runs of 14 ns and 2 range runs of 12 ns with bias, DAC, rings and mux | 222 / 335 / 266 / 250 | |
+| ring, mismatch samples 1 to 5 at tt | DAC map, 7 split points | 93, 89, 93, 92, 91 | 1533 |
+| inject | 4-point DAC map, 4 split points of 8 ns, calibration 21 ns and chain 552 ns on the main-ring deck, pull on the whole top 102 ns | 563 / 554 / 710 / 635 | 2462 |
+| loop | 4-point DAC map, 4 split points of 8 ns, calibration 18 ns, free run with probes 33 ns, lock run 417 ns (whole top), two transfer-function runs, the settling run of 100 ns, the model's step run | 728 / 790 / 1020 / 864 | 3402 |
+| window | 4-point DAC map, 4 split points of 8 ns, calibration 18 ns, window run 325 ns (whole top, logic under Verilator) | 535 / 537 / 817 / 653 | 2541 |
+| model | DAC tables at three temperatures (168 operating points), 14 ring transients of 8 ns, two transfer-function runs, the prescaler 16 ns, the C++ model (calibration at every N, six ramps, ripple, about 60 s), the jitter estimate (about 110 s) | 446 / 477 / 511 / 462 | |
+| model, mismatch samples 1 to 5 at tt / slow / fast | as nominal with each ring point a deck of its own, one transfer-function run, no jitter estimate | 389, 378, 392, 397, 380 / 287, 376, 370, not printed, 330 / 355, 364, not printed, 340, 350 | 6603 |
+| logic | the closed-loop cases around the model (99) and the Icarus reset test | 27 | 27 |
+| total | 41 jobs | | 16568 s = 276.1 core-minutes |
+
+Two sample jobs stopped at a failed operating point before printing their CPU, and the three
+planted faults took 1100 s of wall time more (the ring bench and the model bench at tt, each on a
+clean and on a planted copy, and the logic bench). CI's main job (`make`, the loop bench at tt once
+more) ran beside the sign-off run and took 718 CPU s. The dearest bench at one corner was the loop
+at fast, 1020 CPU s against 1800. On a 2-core machine the sign-off run, its
+faults and the main job would take about 153 minutes, over CI's 120:
+CI lands on 8 cores, and on a 2-core machine it would not.
 
 Attempts at the sum, each in a CI run: 21,712 CPU s (commit 29d647f); a sink DAC of 209 devices
 and leaner inject runs, 13,793 s (11ad4e5); 16,307 s (2acba76, with starts at fast that failed
 only after their whole transient); the fallback switched off, the acquisition injections and
 lead-in of the lock run replaced by a free run with three probes, and the inject bench's longer
 rungs and pull readings, 12,410 s (e690a0b); with the window bench's reference edges moved and
-every other bench the same, 14,435 s (091b102), the spread being the machine's load. What would
-cut it further: the lock and window runs carry the whole top for 417 and 325 ns at every corner and
-take about half of it; their length is set by the lock rows (15 + 20 injections and the code step)
-and by the tracking step's sequence. Gentler reference-buffer and pulse-generator edges would let
-the step grow around each reference edge.
-
-## Model bench and the loop's comparison
-
-Measured with `signoff sim` at tt (model bench on commits ca99473 and 372298a, loop bench on commits 16df19f, 64786a8 and 64709fb),
-with other runs sharing the eight cores. These runs are not in the sum above.
-
-| job | runs | CPU s |
-|---|---|---|
-| model, tt nominal | DAC tables at three temperatures (168 operating points) and two operating points at vcc +-50 mV; 14 ring transients of 8 ns (four splits at three temperatures, two for pushing); two transfer-function runs of the main-ring deck (about 43 ns each, eight pulses each); the prescaler behind the mux, 16 ns; the C++ model (calibration at every N, six ramps, ripple) 56 s; the jitter estimate 91 s | 405 (515 in an earlier run on a busier machine) |
-| model, tt mismatch samples 1 and 2 | as nominal with each ring point a deck of its own after its operating point, one transfer-function run of eight pulses, no jitter estimate | 319, 319 |
-| loop, tt | the bench's runs as above, then two transfer-function runs of eight pulses and the model's step run | 744, 764 |
-| loop, tt, with the settling run | as above, and the main on the bias and DAC through the fine-code step, 60 ns (about 49 s of it) | 900 |
+every other bench the same, 14,435 s (091b102), the spread being the machine's load. With the model
+and logic benches added, 16568 s (0ccfca9): the model bench alone took 6603 s, of
+which the DAC's DC tables are the largest part. What would cut it further: the lock and window runs
+carry the whole top for 417 and 325 ns at every corner; the model bench's DAC tables could come from
+one DC solution per temperature and the superposition of its switches' currents, as the ring bench's
+DAC map does at one temperature; gentler reference-buffer and pulse-generator edges would let the
+step grow around each reference edge.
 
 The DAC's DC points cost about 90 Newton iterations each whether they are solved as operating
 points of their own or as a DC sweep from the point before (a sweep of six codes took 527

@@ -32,7 +32,8 @@ row is missed or not measured. The option --samples 0 leaves out fine_lsb_mismat
 fine_monotonic, whose mismatch samples the typical corner judges. Every figure on this page comes
 from these runs of commit d711c5e, whose cells and benches are those of commit 7bbe07e, on the
 schematic with estimated wire capacitances, with two runs and other workers' jobs sharing eight
-cores.
+cores. The rings' and the DAC's mirrors were enlarged for matching after these runs (doc/failures.md,
+Ring), and the crossings have not been run again on those cells.
 
 | bench | corner | cpu_s | rows missed or not measured |
 |---|---|---|---|

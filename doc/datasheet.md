@@ -26,41 +26,55 @@ bias stop in the model's temperature limiting function at some codes and corners
 
 ## Loop figures
 
-From the CI run of commit 091b102, the sign-off benches at each corner (schematic). The lock run starts from preset
-codes 0.15 % off with the first reference edge a quarter of an output period below the phase the
-main locks to, found by three probe injections in a free run of the same deck. Power is the time
-integral of the supply currents over the window's on and off parts, weighted 0.102 and 0.898, with
-the logic's share an estimate from its netlist synthesised to the kit's typical cells (pin and wire
-capacitance at an activity of 0.02, the flip-flops' internal clock energy and leakage).
+From the CI run of commit 0ccfca9, the sign-off benches at each corner (schematic blocks; the model's rows from the C++
+model fitted from them). The lock run starts from preset codes 0.15 % off with the first reference
+edge a quarter of an output period below the phase the main locks to, found by three probe
+injections in a free run of the same deck. Power is the time integral of the supply currents over
+the window's on and off parts, weighted 0.102 and 0.898, with the logic's share an estimate from
+its netlist synthesised to the kit's typical cells (pin and wire capacitance at an activity of
+0.02, the flip-flops' internal clock energy and leakage).
 
 | row | limit | tt / slow / fast / cold |
 |---|---|---|
-| range_low: lowest frequency, real DAC (GHz) | <= 2.0 | 1.725 / 1.577 / 1.904 / 1.622 |
-| range_high: highest frequency, real DAC (GHz) | >= 3.2 | 4.375 / 3.869 / 4.844 / 3.936 |
-| band_overlap (%) | >= 0.5 | 10.9 / 10.52 / 11.1 / 10.49 |
-| fine_lsb (%) | <= 0.02 | 0.007228 / 0.00768 / 0.007905 / 0.007398 |
-| superposition: the map against the real DAC (LSB, own bound) | <= 1 | 2.168 / 3.045 / 2.272 / 3.501 |
-| drift at a fixed code (ppm/C) | <= 150 | 115.7 / 393.5 / 41.06 / 132.5 |
-| pushing at a fixed code (ppm/mV) | <= 10 | 1.075 / 1.206 / 5.05 / 2.862 |
-| lock_range at N = 32, smaller measured offset of the last rung held (%) | >= 0.6 | 0.8182 / 0 / 0.6084 / 0.8192 |
-| spur at +-0.06 %, moved to that offset by the sawtooth law (dBc) | <= -32 | -33.01 / -34.47 / -32.28 / -33.32 |
-| spur as read, at the run's own offsets (dBc) | | -32.75 / -34.54 / -30.81 / -33.44 |
-| zero-offset feedthrough (dBc) | budget -45 | -52.68 / -49.81 / -49.74 / -43.79 |
-| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -39.72 / -40.75 / not given / -37.63 |
-| replica_pull (ppm) | <= 50 | not given: readings scatter 42 / 10 / 94 / 51 ppm |
-| preset offset of the lock run (%) | 0.15 | 0.163 / 0.1546 / 0.1553 / 0.1491 |
-| phase error at the first injection (output periods) | -0.25 | -0.245 / -0.250 / -0.250 / -0.250 |
+| range_low: lowest frequency, real DAC (GHz) | <= 2.0 | 1.652 / 1.512 / 1.822 / 1.552 |
+| range_high: highest frequency, real DAC (GHz) | >= 3.2 | 4.523 / 3.994 / 5.016 / 4.076 |
+| band_overlap (%) | >= 0.5 | 11.5 / 11.08 / 11.73 / 11.11 |
+| fine_lsb (%) | <= 0.02 | 0.008123 / 0.008614 / 0.008902 / 0.008369 |
+| superposition: the map against the real DAC (LSB, own bound) | <= 1 | 1.661 / 3.123 / 1.759 / 3.329 |
+| drift at a fixed code (ppm/C) | <= 150 | 127.2 / 406.2 / 52.95 / 109.6 |
+| pushing at a fixed code (ppm/mV) | <= 10 | 1.706 / 2.722 / 6.098 / 1.33 |
+| lock_range at N = 32, smaller measured offset of the last rung held (%) | >= 0.6 | 0.8175 / 0 / 0.8166 / 0.82 |
+| spur at +-0.06 %, moved to that offset by the sawtooth law (dBc) | <= -32 | -32.65 / -34.01 / -32.05 / -33.46 |
+| spur as read, at the run's own offsets (dBc) | | -32.31 / -34.03 / -31.57 / -33.45 |
+| zero-offset feedthrough (dBc) | budget -45 | -51.3 / -48.64 / -51.74 / -44.06 |
+| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -39.68 / -40.42 / -39.34 / -37.89 |
+| replica_pull (ppm) | <= 50 | not given: readings scatter 90 / 13 / 160 / 85 ppm |
+| preset offset of the lock run (%) | 0.15 | 0.1576 / 0.1558 / 0.1448 / 0.1521 |
+| phase error at the first injection (output periods) | -0.25 | -0.251 / -0.251 / -0.250 / -0.250 |
 | lock: settle_cycles from the first injection | <= 15 | 2 / 4 / 2 / 2 |
 | lock_hold (cycles) | >= 20 | 33 / 31 / 33 / 33 |
-| out_swing into 100 fF, single-ended, smallest cycle (mV) | >= 300 | 403.5 / 391.1 / 414.4 / 373.6 |
+| out_swing into 100 fF, single-ended, smallest cycle (mV) | >= 300 | 403.7 / 391.3 / 412.8 / 373.8 |
 | stress, lock run (devices) | 0 | 0 / 0 / 9 / 0 |
-| window_disturb (ps) | <= 2 | 8.031 / 3.651 / 14.37 / 9.926 |
+| window_disturb (ps) | <= 2 | 7.271 / 4.02 / 13.26 / 8.498 |
 | fll_count, 8-cycle TEST window (counts) | 0 | 0 / 0 / 0 / 0 |
 | fll_sign | 1 | 1 / 1 / 1 / 1 |
 | stress_window (devices) | 0 | 6 / 0 / 16 / 0 |
-| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 33.28 / 32.14 / 35.23 / 24.88 |
-| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.008878, 0.01071, 0.009144, 0.01221, 0.008859 |
-| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.0009001, 0.002109, 0.001676, 0.002617, 0.001467 |
+| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 35.54 / 34.41 / 37.58 / 26.96 |
+| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.01007, 0.0118, 0.01049, 0.01308, 0.01068 |
+| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.0008918, 0.002203, 0.001783, 0.002678, 0.001526 |
+| stored offset D at 3.2 GHz, samples 1 to 5 at tt (LSB) | design 50 | 59.12, 158.8, -105.4, -61.37, -74.72 |
+| model_phase_step: model against transistors (%) | <= 20 | 1.239 / 2.624 / 0.7843 / 1.045 |
+| model_code_step: model against transistors (%) | <= 20 | 20.03 / 18.43 / 26.79 / 24.11 |
+| residual at nominal, model (%) | <= 0.06 | 0.02193 / 0.07106 / 0.01673 (tt / slow / fast) |
+| residual over samples 1 to 5, model (%) | <= 0.06 | 0.429 to 0.505 / 0.305 to 0.36 / 0.209 to 0.693 (tt / slow / fast) |
+| no_lock_loss at nominal, model (events) | 0 | 0 / 0 / 0 (tt / slow / fast) |
+| no_lock_loss over samples 1 to 5, model (events) | 0 | 6 to 32 / 19 to 54 / 6 to 27 (tt / slow / fast) |
+| cal_time, worst N, model (us) | <= 600 | 563.9 / 563.9 / 563.9 / 563.9 |
+| jitter 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.6 / 1.311 / 2.265 / 1.88 |
+| ripple_stretch, 20 mV at 1 MHz (ps pp, stretch) | <= 3 | 1.336 / 3.432 / 2.174 / 0.9864 |
+| logic_failures, logic bench (cases) | 0 | 0 of 99 |
+| logic_cal_fail | 1 | 1 |
+| logic_reset (unknown bits) | 0 | 0 |
 
 ## Register map
 
@@ -202,48 +216,49 @@ fine_gain_change_pct is the largest less the smallest fine gain (d ln f per LSB)
 tables, over their mean, each at the word that runs at 3.2 GHz in the band chosen at 42.5 C and
 taken over 32 words either side of it (one word either side reads the DAC's own step there).
 
-| figure | limit | tt |
-|---|---|---|
-| residual: the main's largest free-running offset through the ramps (%) | <= 0.06 | 0.0232 |
-| no_lock_loss: losses of lock through the ramps | 0 | 0 |
-| cal_time: reset to lock, worst N (us) | <= 600 | 560.96 |
-| jitter, 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.647 |
-| ripple_stretch, 20 mV at 1 MHz on vcc (ps pp, stretch) | <= 3 | 0.988 |
-| least fine-word headroom through the ramps (LSB) | | 735 |
-| D times the fine gain's change over the ramp, largest (ppm) | | 1.51 |
-| stored offset D near 3.2 GHz, from the fit (LSB) | design < 50 | 0.0 |
-| fine gain's change over -40 to 125 C near 3.2 GHz, 32 words either side (%) | design 3, at most 5 | 2.62 |
-| pushing of the main with the DAC, near 3.2 GHz (ppm/mV) | <= 10 | -1.85 |
-| prescaler delay, main's oa to div (ps) | | 782 |
-| transfer function points, beta at the locked point (the jitter estimate's reading) | budget 0.8 to 1.5 | 16, 0.746 |
-| the main in the phase runs against the fit's law at the same code (%) | | -0.23 |
-| model bench CPU, of which the model 56 s and the jitter estimate 91 s (s) | | 405 |
+| figure | limit | tt | slow | fast | cold |
+|---|---|---|---|---|---|
+| residual: the main's largest free-running offset through the ramps (%) | <= 0.06 | 0.02193 | 0.07106 | 0.01673 | 0.07106 |
+| no_lock_loss: losses of lock through the ramps | 0 | 0 | 0 | 0 | 0 |
+| residual just after trim, worst N (%) | | 0.007629 | 0.01074 | 0.01032 | 0.005249 |
+| cal_time: reset to lock, worst N (us) | <= 600 | 563.9 | 563.9 | 563.9 | 563.9 |
+| jitter, 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.6 | 1.311 | 2.265 | 1.88 |
+| of which ring thermal / flicker / reference path (ps) | | 1.574 / 0.2711 / 0.08008 | 1.295 / 0.1908 / 0.07962 | 2.193 / 0.56 / 0.07366 | 1.789 / 0.5708 / 0.08761 |
+| beta at the locked point, from the transfer function | budget 0.8 to 1.5 | 0.7573 | 0.7469 | 0.6217 | 0.9462 |
+| ripple_stretch, 20 mV at 1 MHz on vcc (ps pp, stretch) | <= 3 | 1.336 | 3.432 | 2.174 | 0.9864 |
+| least fine-word headroom through the ramps (LSB) | | 369 | 450 | 441 | 450 |
+| D times the fine gain's change over the ramp, largest (ppm) | | 0.8192 | 1.486 | 1.604 | 1.486 |
+| fine gain's change over -40 to 125 C near 3.2 GHz (%) | design 3, at most 5 | 2.943 | 4.158 | 3.684 | 4.158 |
+| pushing of the main with the DAC, near 3.2 GHz (ppm/mV) | <= 10 | -2.542 | -6.432 | -3.333 | -2.336 |
+| prescaler delay, main's oa to div (ps) | | 732.3 | 982.1 | 560.3 | 898.3 |
+| transfer function points | | 15 | 16 | 16 | 16 |
+| the N whose word lies nearest a band's end | | 27 | 24 | 21 | 26 |
+| model speed, least over the runs (reference cycles a CPU second) | | 1.886e+06 | 1.884e+06 | 1.867e+06 | 1.897e+06 |
+| model bench CPU (s) | | 445.5 | 476.9 | 511.4 | 462.4 |
 
-The figures are from `signoff sim` of the model bench at tt on commit ca99473, nominal (schematic
-blocks, C++ model). The ramps run at N = 20, 32 and 21 (the N whose word lies nearest a band's
-end) in both directions. No mismatch sample and no other corner was run for this table.
+The figures are from the CI run of commit 0ccfca9 (schematic blocks, C++ model). The ramps run at N = 20, 32 and the N
+whose word lies nearest a band's end, in both directions. The jitter estimate runs at nominal jobs
+only (the jitter row has no samples); doc/jitter.md gives its method.
 
-Mismatch samples 1 and 2 at tt, from `signoff sim` of the model bench with two samples on commit
-372298a (schematic blocks, C++ model; no jitter estimate, the jitter row has no samples):
+Mismatch samples 1 to 5 at tt, slow and fast, from the same run. A sample with no figure stopped
+before its model ran: at slow sample 1 no band of the main reached 3.2 GHz in the fit's table at
+125 C, and the operating points of slow sample 4's transfer-function run and fast sample 3's DAC
+tables failed from every start. Those samples leave residual and no_lock_loss unmeasured there,
+which signoff/pending lists with the rows.
 
-| figure | limit | sample 1 | sample 2 |
-|---|---|---|---|
-| residual (%) | <= 0.06 | 2.14 | 0.935 |
-| no_lock_loss: losses of lock through the six ramps | 0 | 8 | 15 |
-| cal_time (us) | <= 600 | 560.96 | 560.96 |
-| stored offset D near 3.2 GHz, from the fit (LSB) | design < 50 | -136 | -258 |
-| largest D times the fine gain's change (ppm) | | 2574 | 204 |
-| least fine-word headroom (LSB) | | 93 | 1016 |
-| replica over main at x = 0.62, -40 / 42.5 / 125 C | | 0.952 / 0.970 / 0.984 | 0.974 / 0.981 / 0.986 |
-| the main in the phase runs against the fit's law at the same code (%) | | -2.44 | +2.82 |
-| model bench CPU (s) | | 319 | 319 |
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| residual, samples 1 to 5 (%) | <= 0.06 | 0.4395, 0.4717, 0.5034, 0.505, 0.4285 | none, 0.3604, 0.3049, none, 0.3262 | 0.569, 0.6927, none, 0.2094, 0.4292 |
+| no_lock_loss, samples 1 to 5 | 0 | 18, 23, 6, 32, 28 | none, 54, 28, none, 19 | 10, 6, none, 27, 19 |
+| stored offset D near 3.2 GHz, from the fit (LSB) | design < 50 | 60.78, 161.2, -105.2, -61.54, -74.19 | none, 168.1, -160.1, none, -90.53 | 46.7, 139.5, none, -72.36, -15.48 |
+| fine gain's change over -40 to 125 C (%) | design 3, at most 5 | 7.873, 2.805, 3.227, 7.904, 3.389 | none, 3.203, 4.932, none, 5.163 | 8.744, 2.45, none, 9.903, 4.388 |
+| largest D times the fine gain's change (ppm) |  | 738.9, 145.8, 76.87, 505.2, 80.39 | none, 48.99, 218.4, none, 107.7 | 977, 128.5, none, 883.5, 150.9 |
+| model bench CPU (s) |  | 388.7, 377.7, 392.4, 397, 380.3 | 287, 375.9, 369.8, none, 330.1 | 354.7, 363.5, none, 340.1, 349.7 |
 
-Both samples miss the residual and no_lock_loss rows by far. In both the replica's law moves
-against the main's by 1 to 3 % over -40 to 125 C at the slow end of the splits (x = 0.62, 1.5 to
-1.7 GHz), which no stored offset holds, and D lies well above the 50 LSB that the residual budget
-needs. The points at that end are read over about six cycles after 4 ns of settling. In each sample
-the main ring of the phase runs (a deck of its own, with the bias, DAC and pulse generator) ran
-2.4 to 2.8 % off the law that the rings' deck gave at the same code, against 0.23 % at nominal.
+Every sample misses the residual and no_lock_loss rows. The rings' mismatch moves main against
+replica with temperature (in sample 1 at tt the stored offset reads 66 LSB calibrated at -40 C and
+102 at 125 C), which the stored offset cannot follow, and the fine gain changes more over
+temperature than at nominal. doc/failures.md (Model, Ring, DAC) holds the attempts.
 
 ### Model against the transistor loop
 
@@ -256,7 +271,7 @@ the 36th reference edge, once its pulse has passed, as the model steps it at an 
 The step run's split settles to the stepped code with the time constant dac_tau_ns, which the
 bench measures on transistors. Its settling run (benches/ring_step.sp) holds the main ring on the
 bias and the DAC alone, loaded as in the top, at the lock run's code and time step. The main's
-word steps by -32 LSB at 14 ns through lv inverters on the chip's rails, and the run ends at 60 ns.
+word steps by -32 LSB at 14 ns through lv inverters on the chip's rails, and the run ends at 100 ns.
 A line through the main's rising edges from 8 to 14 ns gives the edges at the old period. Each
 later edge's distance from that line is fitted by least squares to a frequency that settles to its
 new value with one time constant from the step. The new frequency is the one that the edges of
@@ -275,27 +290,24 @@ pulse, halving or doubling the model's injection strength moves the first inject
 at least a quarter of the step wherever beta lies in 0.5 to 1.3, and the code step's static phase
 by half: either fails the 20 % limit (a test in tests/measure holds both cases).
 
-| figure | limit | tt |
-|---|---|---|
-| model_phase_step: the model against the lock run, phase step (%) | <= 20 | 0.75 |
-| model_code_step: the model against the lock run, fine-code step (%) | <= 20 | 10.6 |
-| dac_tau_ns: the split's settling time constant after the code step (ns) | | 10.3 |
-| dac_step_pct: the main's frequency step in the settling run (%) | | -0.146 |
-| dac_settle_rms_ps: the settling fit's rms residual (ps) | | 0.41 |
-| the model's locked phase less the lock run's (ps) | | -0.58 |
-| static phase of the code step, lock run / model (ps) | | 15.48 / 15.13 |
-| transfer function points of the loop bench's fit | | 15 |
-| loop bench CPU, lock run, settling run, transfer function and model included (s) | | 900 |
+| figure | limit | tt | slow | fast | cold |
+|---|---|---|---|---|---|
+| model_phase_step: the model against the lock run, phase step (%) | <= 20 | 1.239 | 2.624 | 0.7843 | 1.045 |
+| model_code_step: the model against the lock run, fine-code step (%) | <= 20 | 20.03 | 18.43 | 26.79 | 24.11 |
+| dac_tau_ns: the split's settling time constant after the code step (ns) | | 15.06 | 13.64 | 13.02 | 14.41 |
+| dac_step_pct: the main's frequency step in the settling run (%) | | -0.1481 | -0.1266 | -0.1284 | -0.1265 |
+| dac_settle_rms_ps: the settling fit's rms residual (ps) | | 0.811 | 1.177 | 2.607 | 1.206 |
+| the model's locked phase less the lock run's (ps) | | -0.9091 | -2.053 | -0.3354 | -0.02935 |
+| static phase of the code step, lock run (ps) | | 16.08 | 14.9 | 20.29 | 11.8 |
+| static phase of the code step, model (ps) | | 15.11 | 14.93 | 18.47 | 11.89 |
+| transfer function points of the loop bench's fit | | 16 | 16 | 16 | 16 |
+| loop bench CPU, everything included (s) | | 727.8 | 790.2 | 1020 | 863.7 |
 
-The figures are from `signoff sim` of the loop bench at tt on commit 64709fb (schematic blocks,
-C++ model). After the code step the lock run's first edge moves 3.0 ps and the model's 4.6 ps, and
-the second 9.2 ps against 6.1 ps: the largest difference, 1.6 ps, is 10.6 % of the step. With the
-split stepped at once (commits 16df19f and 64786a8) the model's first edge moved 12.8 ps, 63.7 %.
-A single time constant fits the settling only roughly (0.41 ps rms). In the settling run the
-main's period first shortens for about 1 ns (the switches' kick), then covers half of its step in
-6 ns and 80 % in 12 ns, and the last fifth comes over another 20 ns. The fitted 10.3 ns spreads
-the early delay and the slow tail over the whole settling, so the model moves too early at the
-first edge and too late at the second.
+The figures are from the CI run of commit 0ccfca9 (schematic blocks, C++ model); the settling run now ends at 100 ns.
+The transistors' code step has a kick of about 1 ns, a fast half and a tail of some 20 ns, which
+one time constant follows only roughly: the model's edge moves early at the first injection after
+the step and late at the second, and model_code_step misses at tt, fast and cold (pending, with
+its attempts in doc/failures.md, Model).
 
 ## Interfaces between blocks
 
