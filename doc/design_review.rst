@@ -415,7 +415,7 @@ RUNS
      - medium
      - copies matched to 0.06 % or the share inside the ring cell; a 40 ppm budget line
      - model residual with both rings' DAC currents at three temperatures
-     - not built (pending drift-share, model)
+     - the drift share is not built (pending drift-share); the model bench reads both rings' DAC tables at three temperatures with each sample's mismatch, and the residual over the samples misses (ci; pending residual)
    * - P11
      - the lock detector cannot see fewer than 16 slips a window
      - medium
