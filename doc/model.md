@@ -105,10 +105,11 @@ At the transistor loop's 3.3 to 3.9 CPU s a simulated ns, a reference cycle cost
 the model runs a ramp about 7e8 times faster than the transistors would, and 8e7 times faster with
 every edge evaluated.
 
-`signoff sim` of the logic bench at tt gives 99 cases with 2 misses, cal_fail_flagged 1,
-reset_unknown_bits 0 and 28 CPU s. The two misses are the counts per LSB under the patterns that tilt
-the fit most: +5.5% and -14.7% against the law at N = 20. The fit in the logic gives the same slope
-as a floating-point least squares of the same counts, so the miss is the fit's own sensitivity to
-one-count errors with these windows and words (about 20% at worst by the same least squares), not
-its arithmetic. With the planted logic fault (tests/faults/logic_search_step.patch) the bench fails
-82 of 88 cases (127 CPU s).
+In the CI run of commit 0ccfca9 the logic bench gave 99 cases with no miss, cal_fail_flagged 1,
+reset_unknown_bits 0 and 26.8 CPU s. Its counts-per-LSB cases read within 0.3 % of the law at N =
+20 under the patterns that tilt the fit most. Before the main's final count was split into two
+halves 256 LSB apart and fed to the fit (doc/failures.md, Logic), the same cases missed by +5.5 %
+and -14.7 %, the least squares over the eight search counts alone being that sensitive to one-count
+errors. With the planted logic fault (tests/faults/logic_search_step.patch) the bench fails 82 of
+88 cases (signoff sim of the logic bench before that change, 127 CPU s), and the CI run's fault
+check caught it.
