@@ -91,7 +91,9 @@ cannot run.
 ## Results
 
 All figures below are model figures on the synthetic fit (model/synthetic_fit.py, no block run
-behind it), from the commands named. They check the model and the logic, not the circuits.
+behind it), from the commands named. They check the model and the logic, not the circuits. The
+table's runs were made on the logic as it stood before the main's final count was split; the
+split adds 2.8 us to the calibration (563.87 us at every N since).
 
 | run | figures |
 |---|---|
