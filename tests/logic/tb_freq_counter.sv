@@ -47,7 +47,7 @@ module tb_freq_counter;
     repeat (3) @(posedge ref_clk);
   endtask
 
-  // one window of w cycles, as the fll drives it
+  // one window of w cycles, as the window service drives it
   task automatic window(input int w, output int cnt, output real t_a, output real t_b);
     @(posedge ref_clk);
     t_a = $realtime;

@@ -358,7 +358,7 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   (edges 7 to 9); the window-off power keeps edges 5 to 9.
 - **The lock run applied its quarter-period error after four acquisition injections.** The
   reference started at 14 ns, four injections pulled the main in, and only then did the reference
-  step by a quarter period; the lead-in and the acquisition measured nothing the rows use. Fix: a
+  step by a quarter period; the run-in and the acquisition measured nothing the rows use. Fix: a
   free run of the same deck, injected three times from 12.5 ns, finds the phase the main locks to
   (the geometric limit of its probes' edge phases); the lock run's first reference edge is placed
   before the probes, on the free run's identical trajectory, where the main's edge phase lies a
