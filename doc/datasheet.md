@@ -117,7 +117,9 @@ write only (reads 0).
 | 0x20 | TIMING | 31:14 | PERIOD | rw | 100000 | cycles between tracking steps (0 acts as 1) |
 
 An accepted CTRL write that sets ENABLE restarts the sequence when ENABLE was clear or N
-changes, and clearing ENABLE stops it and powers every block down. A MANUAL write while ENABLE is
+changes, and clearing ENABLE stops it and powers every block down except the injection cascode
+bias of each ring, which has no enable and keeps drawing current from vcc through its keep-alive
+resistors and the ring's loads. A MANUAL write while ENABLE is
 set restarts it as well, and a MANUAL write with OVERRIDE set loads its band and words into the
 code register at once. A write with N outside 20 to 32 is refused whole. A TRACK_NOW request is
 kept only in tracking or on the way into it, and a request made while a step runs is served after
