@@ -68,6 +68,6 @@ Cwdiv div vss 15f ; wire estimate: 80 um of Metal2 to the logic's counter
 * output buffer of the main ring, and the replica's dummy: the same cell, never enabled
 Xout vcc vddl vss ib_buf en_out obp_m obn_m outp outn outbuf
 Xdum vccr vddl vssr vssr vssr obp_r obn_r dump dumn outbuf
-Cwdo1 dump vssr 100f ; the dummy's outputs carry the same 100 fF as the main's, for symmetry of its input
-Cwdo2 dumn vssr 100f ; as its pair
+XCdo1 dump vssr cap_cmim w=8.1u l=8.1u ; about 100 fF, the main's load, for symmetry of the dummy's input
+XCdo2 dumn vssr cap_cmim w=8.1u l=8.1u
 .ends chetrack_analog
