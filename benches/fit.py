@@ -27,11 +27,13 @@ RINGS = "mr"
 
 class Fit:
     """One corner's fit: head {key: text}, temps, x[ring][ti] (16 x 4096 splits), law[ring][ti]
-    (xs, ln f), ptf [(phi, gain)], scalars {key: value}, and comments for the file."""
+    (xs, ln f), ptf [(phi, gain)], powerup [(seconds from the bias enable, share of the fine
+    sinks' final current)], scalars {key: value}, and comments for the file."""
 
-    def __init__(self, head, temps, x, law, ptf, scalars, comments=None):
+    def __init__(self, head, temps, x, law, ptf, powerup, scalars, comments=None):
         self.head, self.temps, self.x, self.law = dict(head), [float(t) for t in temps], x, law
         self.ptf, self.scalars, self.comments = [tuple(map(float, p)) for p in ptf], dict(scalars), comments or {}
+        self.powerup = [tuple(map(float, p)) for p in powerup]
         self.check()
 
     def check(self):
@@ -65,6 +67,14 @@ class Fit:
         if np.any(np.diff(phi) <= 0) or phi[0] < -0.5 or phi[-1] > 0.5:
             raise MeasureError("fit: the phase transfer function's phases must ascend inside -0.5..0.5")
         finite("fit scalars", [self.scalars[k] for k in SCALARS])
+        if len(self.powerup) < 2:
+            raise MeasureError(f"fit: the DAC's power-up has {len(self.powerup)} points, at least 2 needed")
+        since, share = (np.array(v) for v in zip(*self.powerup))
+        finite("fit dac_powerup", since, share)
+        if since[0] < 0 or np.any(np.diff(since) <= 0):
+            raise MeasureError("fit: the DAC's power-up times must ascend from the enable")
+        if np.any(share < -0.5) or np.any(share > 4):
+            raise MeasureError("fit: a share of the DAC's power-up lies outside -0.5..4")
 
     def write(self, path):
         lines = [f"# {self.comments['top']}"] if "top" in self.comments else []
@@ -79,6 +89,9 @@ class Fit:
                 xs, lnf = self.law[ring][ti]
                 lines.append(f"ring {ring} {ti} " + " ".join(f"{a:.10g} {b:.10g}" for a, b in zip(xs, lnf)))
         lines += [f"ptf {phi:.6f} {gain:.6f}" for phi, gain in self.ptf]
+        if "dac_powerup" in self.comments:
+            lines.append(f"# {self.comments['dac_powerup']}")
+        lines += [f"dac_powerup {since:.6e} {share:.8f}" for since, share in self.powerup]
         for key in SCALARS:
             if key in self.comments:
                 lines.append(f"# {self.comments[key]}")
@@ -90,7 +103,7 @@ class Fit:
     def read(cls, path):
         if not os.path.isfile(path):
             raise MeasureError(f"fit: {path}: no such file")
-        head, temps, x, law, ptf, scalars = {}, None, {}, {}, [], {}
+        head, temps, x, law, ptf, powerup, scalars = {}, None, {}, {}, [], [], {}
         with open(path) as handle:
             for number, line in enumerate(handle, 1):
                 words = line.split("#", 1)[0].split()
@@ -120,6 +133,10 @@ class Fit:
                         if len(values) != 2:
                             raise MeasureError(f"{where}: ptf takes a phase and a gain")
                         ptf.append((float(values[0]), float(values[1])))
+                    elif key == "dac_powerup":
+                        if len(values) != 2:
+                            raise MeasureError(f"{where}: dac_powerup takes a time and a share")
+                        powerup.append((float(values[0]), float(values[1])))
                     elif key in SCALARS:
                         if len(values) != 1:
                             raise MeasureError(f"{where}: {key} takes one value")
@@ -138,7 +155,7 @@ class Fit:
                 if len(missing):
                     raise MeasureError(f"fit: {path} has no xtable of ring {ring} at temperature index {ti}, "
                                        f"band {missing[0]}")
-        return cls(head, temps, x, law, ptf, scalars)
+        return cls(head, temps, x, law, ptf, powerup, scalars)
 
 
 def temperature_weights(temps, temp):

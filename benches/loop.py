@@ -188,9 +188,10 @@ def step_fit(b, codes, law, offset):
     comments.update(top=f"loop bench at {b.corner}: the main's band map and law at {b.temp:g} C only, the "
                         "replica's tables the main's (the step run holds no replica)",
                     pushing_ppm_mv="not measured in this bench: the step run holds vcc",
-                    prescaler_delay_s="not measured in this bench: the step run counts nothing")
+                    prescaler_delay_s="not measured in this bench: the step run counts nothing",
+                    dac_powerup="not measured in this bench: the step run starts with the DAC settled")
     path = b.path("loop.fit")
-    fit.Fit(head, temps, x, laws, points, scalars, comments).write(path)
+    fit.Fit(head, temps, x, laws, points, [(0.0, 1.0), (1e-6, 1.0)], scalars, comments).write(path)
     return path
 
 

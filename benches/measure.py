@@ -655,3 +655,69 @@ def settling_tau(rising, step_time, start, stop, period, least=8):
         raise MeasureError(f"settling_tau: the step moves the last edge {abs(r) * since[-1]:.3g} s, not ten times "
                            f"the fit's residual {rms:.3g} s: no step to read")
     return tau, r, rms
+
+
+def _powerup_ports(name, t, ports, since):
+    """(t, isig_m, ilat_m, isig_r, ilat_r, fine) checked: one time axis, finite, the enable inside
+    the run, every current positive at the end, and the main's fine part above the replica's."""
+    if len(ports) != 4:
+        raise MeasureError(f"{name}: four port currents needed (isig_m, ilat_m, isig_r, ilat_r), got {len(ports)}")
+    t = np.asarray(t, float)
+    currents = [np.asarray(p, float) for p in ports]
+    finite(name, t, *currents, [since])
+    if t.ndim != 1 or any(c.shape != t.shape for c in currents):
+        raise MeasureError(f"{name}: the currents and the time axis differ in shape")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{name}: time is not strictly increasing")
+    if not t[0] <= since < t[-1]:
+        raise MeasureError(f"{name}: the enable at {since:.6e} s lies outside the run ({t[0]:.6e} to {t[-1]:.6e} s)")
+    if any(c[-1] <= 0 for c in currents):
+        raise MeasureError(f"{name}: a port current is not positive at the run's end")
+    isig_m, ilat_m, isig_r, ilat_r = currents
+    fine = (ilat_r - ilat_m) + (isig_m - isig_r)
+    if fine[-1] <= 0:
+        raise MeasureError(f"{name}: the main's fine part does not exceed the replica's at the end "
+                           "(main at word 4095 and replica at word 0 expected)")
+    return t, isig_m, ilat_m, isig_r, ilat_r, fine
+
+
+def powerup_share(t, ports, since, step=0.25e-6):
+    """(times from since, share) of the fine sinks' current over its value at the run's end, on an
+    even grid of step seconds from the enable at since to the run's end. ports are the rings' input
+    currents (isig_m, ilat_m, isig_r, ilat_r) with both rings in one band, the main's word at 4095
+    and the replica's at 0, so that main minus replica is the fine part alone."""
+    t, *_, fine = _powerup_ports("powerup_share", t, ports, since)
+    if not step > 0:
+        raise MeasureError(f"powerup_share: the grid step {step!r} is not positive")
+    grid = np.arange(0.0, t[-1] - since, step)
+    return grid, np.interp(grid + since, t, fine / fine[-1])
+
+
+def powerup_settle(t, ports, since, words=4095, span=10e-6, drift=0.25):
+    """Seconds from the enable at since until both rings' splits x = ilat / (isig + ilat) stay within
+    one fine LSB of their values at the run's end, the later of the two. An LSB of a ring's split is
+    its fine part (half of main minus replica, over words) over its total at the end. A split that
+    moved by more than drift LSB over the last span seconds had not settled, and gives no figure."""
+    t, isig_m, ilat_m, isig_r, ilat_r, fine = _powerup_ports("powerup_settle", t, ports, since)
+    if not (words > 0 and span > 0 and drift > 0):
+        raise MeasureError("powerup_settle: words, span and drift must be positive")
+    if t[-1] - span < since:
+        raise MeasureError(f"powerup_settle: the run ends within {span:.3g} s of the enable")
+    late = np.searchsorted(t, t[-1] - span)
+    worst = 0.0
+    for sig, lat in ((isig_m, ilat_m), (isig_r, ilat_r)):
+        total = sig + lat
+        x = np.divide(lat, total, out=np.zeros_like(lat), where=total > 0)
+        lsb = 0.5 * fine[-1] / words / total[-1]
+        error = np.abs(x - x[-1]) / lsb
+        if error[late:].max() > drift:
+            raise MeasureError(f"powerup_settle: a split still moved {error[late:].max():.3g} LSB over the run's "
+                               f"last {span:.3g} s: not settled")
+        outside = np.flatnonzero((error > 1.0) & (t >= since))
+        if not len(outside):
+            continue
+        k = outside[-1]
+        # the crossing of one LSB between the last sample outside and the next
+        a, b = error[k], error[k + 1]
+        worst = max(worst, t[k] + (a - 1.0) / (a - b) * (t[k + 1] - t[k]) - since)
+    return worst

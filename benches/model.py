@@ -3,8 +3,10 @@ model's fit, then the model's calibration, temperature ramps and ripple run.
 
 The DAC's splits at three temperatures come from operating points (maps.DacMap), the rings' ln f
 at a few splits a temperature from short transients on the DAC's currents (maps.ring_freqs),
-pushing from the rings on the DAC's currents with vcc 50 mV either side, and the injection's phase
-transfer function from single pulses into the free-running main on transistors (ptf.py).
+pushing from the rings on the DAC's currents with vcc 50 mV either side, the injection's phase
+transfer function from single pulses into the free-running main on transistors (ptf.py), and the
+DAC's fine part as it comes up after the bias enable (benches/dac_powerup.sp), which the model's
+calibration from reset runs on.
 """
 
 import os
@@ -15,12 +17,12 @@ from types import SimpleNamespace
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Bench  # noqa: E402
+from common import Bench, plain_deck  # noqa: E402
 import fit  # noqa: E402
 import maps  # noqa: E402
 import ptf  # noqa: E402
 import edges  # noqa: E402
-from measure import MeasureError, chain_delay  # noqa: E402
+from measure import MeasureError, chain_delay, powerup_settle, powerup_share  # noqa: E402
 
 TEMPS = (-40.0, 42.5, 125.0)
 SPLITS = 4
@@ -144,6 +146,23 @@ Cdiv div vss 20f ; the counter's input and its wire (estimate)
     return chain_delay(both, float(out[-1]))
 
 
+def dac_powerup(b):
+    """[(seconds from the enable, share)] of the fine sinks' current as the bias enable rises, and
+    the time until both rings' splits stay within one fine LSB of their final values: the bias and
+    DAC from en_bias low, the main's word at 4095 and the replica's at 0, each port into the ring's
+    own input devices."""
+    b.run("dac_powerup", plain_deck("dac_powerup"), "the bias and DAC from the bias enable", nodeset=False)
+    w = edges.read_wrdata(b.path("dac_powerup.dat"))
+    t = w["time"]
+    rises = edges.crossings(t, w["v(en_bias)"] - 0.5 * b.vddl)
+    if not len(rises):
+        raise MeasureError("dac_powerup: en_bias never rose")
+    ports = tuple(w[f"i({source})"] for source in ("vsm", "vlm", "vsr", "vlr"))
+    settle = powerup_settle(t, ports, float(rises[0]))
+    since, share = powerup_share(t, ports, float(rises[0]))
+    return list(zip(since, share)), settle
+
+
 def measured_fit(b):
     """The fit of this corner and sample, written into the run folder; returns its path."""
     tables, push = dac_tables(b)
@@ -169,11 +188,14 @@ def measured_fit(b):
     b.figure("ptf_points", len(points))
     delay = prescaler_delay(b, tables[len(TEMPS) // 2], float(np.mean(xs)))
     b.figure("prescaler_delay_ps", delay * 1e12)
+    powerup, settle = dac_powerup(b)
+    b.figure("dac_settle_us", settle * 1e6)
 
     scalars = dict({k: v for k, (v, _) in STATED.items()}, pushing_ppm_mv=pushing["m"], prescaler_delay_s=delay)
     comments = {k: c for k, (_, c) in STATED.items()}
     comments["top"] = f"model bench at {b.corner}" + (f", mismatch sample {b.seed}" if b.seed else "")
-    measured = fit.Fit(head, TEMPS, x, law, points, scalars, comments)
+    comments["dac_powerup"] = "the fine sinks' current over its final value, by seconds from the bias enable"
+    measured = fit.Fit(head, TEMPS, x, law, points, powerup, scalars, comments)
     path = b.path("model.fit")
     measured.write(path)
     b.figure("d_lsb", fit.offset_lsb(measured, b.temp, F32))
@@ -229,6 +251,7 @@ def run_model(b, path):
     cal = model("calall")
     b.figure("cal_time_us", need(cal, "cal_time_us", "calall"))
     b.figure("cal_failures", need(cal, "cal_failures", "calall"))
+    b.figure("cal_halts", need(cal, "cal_halts", "calall"))
     b.figure("residual_trim_pct", need(cal, "residual_trim_pct", "calall"))
     edge_n = int(need(cal, "band_edge_n", "calall"))
     b.figure("band_edge_n", edge_n)

@@ -1,12 +1,13 @@
 #include "chip.h"
 
+#include <cmath>
 #include <cstdio>
 #include <stdexcept>
 
 Chip::Chip(const Fit &fit, const Options &options)
     : thermal(fit), supply(fit.vdd), fit_(fit), options_(options), law_(fit.temps), dac_(fit),
       main_(fit, dac_, law_, MAIN), replica_(fit, dac_, law_, REPLICA), injection_(fit), prescaler_(fit.prescaler_delay),
-      pull_(fit.pull_ppm), period_(1.0 / fit.fref) {
+      pull_(fit.pull_ppm), powerup_(fit), period_(1.0 / fit.fref) {
   prescaler_.set_dead(options.dead_prescaler);
   main_.shift_law(options.law_ppm);
   replica_.shift_law(options.law_ppm);
@@ -71,12 +72,20 @@ double Chip::gain_ppm_per_lsb(double temp) {
   return std::log(f_high / f_low) / (high - low) * 1e6;
 }
 
+// the DAC's fine part since the bias enable, and the first cycle from which it holds still
+double Chip::share() const { return bias_on_ ? powerup_.share(static_cast<double>(cycle_ - bias_since_) * period_) : 0.0; }
+
+long Chip::settled_cycle() const {
+  return bias_on_ ? bias_since_ + static_cast<long>(std::ceil(powerup_.span() / period_)) + 1 : 0;
+}
+
 void Chip::mix(uint64_t value) {
   watch.digest ^= value;
   watch.digest *= 1099511628211ull;
 }
 
 void Chip::sample() {
+  controls_.bias = logic.en_bias();
   controls_.band = logic.band();
   controls_.word_m = Dac::word(logic.dac_m());
   controls_.word_r = Dac::word(logic.dac_r());
@@ -108,6 +117,10 @@ void Chip::edge(bool with_logic) {
   }
 
   // power
+  if (controls_.bias != bias_on_) {
+    bias_on_ = controls_.bias;
+    bias_since_ = cycle_;
+  }
   if (controls_.main != main_on_) {
     main_on_ = controls_.main;
     main_.start();
@@ -119,9 +132,9 @@ void Chip::edge(bool with_logic) {
 
   // rings
   double excess = supply.excess(t, t + period_);
-  double main_cycles = 0, replica_cycles = 0, f_main = 0;
+  double main_cycles = 0, replica_cycles = 0, f_main = 0, fine = share();
   if (main_on_) {
-    f_main = main_.frequency(controls_.band, controls_.word_m, thermal.main());
+    f_main = main_.frequency(controls_.band, controls_.word_m, thermal.main(), fine);
     main_cycles = main_.cycles(f_main, period_, excess);
     if (f_main != watched_ && n_ && (watch.locked_once || watch.always)) {
       watched_ = f_main;
@@ -129,7 +142,7 @@ void Chip::edge(bool with_logic) {
     }
   }
   if (replica_on_) {
-    double f = replica_.frequency(controls_.band, controls_.word_r, thermal.replica());
+    double f = replica_.frequency(controls_.band, controls_.word_r, thermal.replica(), fine);
     if (main_on_) f = pull_.replica(f, controls_.injection ? n_ * fit_.fref : f_main);
     replica_cycles = replica_.cycles(f, period_, excess);
   }
@@ -171,10 +184,11 @@ void Chip::quiet_edges(long count) {
     if (cycle_ >= block_end) {
       thermal.at(cycle_);
       block_end = std::min(end, thermal.steady_until());
+      if (cycle_ < settled_cycle()) block_end = std::min(block_end, settled_cycle());
       seen = 0;
     }
     edge(false);
-    if (!steady) continue;
+    if (!steady || cycle_ <= settled_cycle()) continue;
 
     history[2] = history[1], history[1] = history[0], history[0] = main_.fraction();
     wholes[2] = wholes[1], wholes[1] = wholes[0], wholes[0] = main_.whole();

@@ -70,11 +70,13 @@ class Chip {
   void observe();
   void window_patterns();
   void mix(uint64_t value);
+  double share() const;
+  long settled_cycle() const;
 
   // outputs as the blocks take them
   struct Controls {
     int band = 8, word_m = 2048, word_r = 2048;
-    bool main = false, replica = false, injection = false, replica_selected = false, prescaler = false;
+    bool bias = false, main = false, replica = false, injection = false, replica_selected = false, prescaler = false;
   } controls_;
 
   const Fit &fit_;
@@ -85,10 +87,12 @@ class Chip {
   Injection injection_;
   Prescaler prescaler_;
   Pull pull_;
+  PowerUp powerup_;
   double period_, watched_ = 0, window_cycles_ = 0;
   long cycle_ = 0, skipped_ = 0, last_toggle_ = -100, last_bus_ = -100;
   int n_ = 0;
-  bool main_on_ = false, replica_on_ = false, locked_ = false, window_ = false;
+  bool bias_on_ = false, main_on_ = false, replica_on_ = false, locked_ = false, window_ = false;
+  long bias_since_ = 0;
   bool done_ = false, fitted_ = false;
   int fit_band_ = 0, fit_word_ = 0;
   size_t window_index_ = 0;

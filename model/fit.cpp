@@ -95,6 +95,15 @@ Fit read_fit(const std::string &path) {
       if (!fit.ptf_phi.empty() && phi <= fit.ptf_phi.back()) in.fail("ptf phases not ascending");
       fit.ptf_phi.push_back(phi);
       fit.ptf_corr.push_back(in.number(args[1]));
+    } else if (key == "dac_powerup") {
+      seen[key]++;
+      if (args.size() != 2) in.fail("'dac_powerup' takes a time and a share");
+      double time = in.number(args[0]), share = in.number(args[1]);
+      if (time < 0) in.fail("dac_powerup time before the enable");
+      if (!fit.powerup_time.empty() && time <= fit.powerup_time.back()) in.fail("dac_powerup times not ascending");
+      if (share < -0.5 || share > 4) in.fail("dac_powerup share outside -0.5..4");
+      fit.powerup_time.push_back(time);
+      fit.powerup_share.push_back(share);
     } else if (key == "xtable") {
       if (args.size() != 3 + WORDS)
         in.fail("'xtable' takes ring, temperature index, band and 4096 splits, found " +
@@ -133,10 +142,11 @@ Fit read_fit(const std::string &path) {
   in.line = 0;
   auto where = path + ": ";
   for (const char *key : {"corner", "process", "vdd", "vddl", "temp", "seed", "fref_hz", "temps", "pushing_ppm_mv",
-                          "ptf", "pull_ppm", "thermal_k", "selfheat_k", "prescaler_delay_s"})
+                          "ptf", "dac_powerup", "pull_ppm", "thermal_k", "selfheat_k", "prescaler_delay_s"})
     if (!seen.count(key)) throw FitError(where + "'" + key + "' missing");
   if (fit.fref <= 0) throw FitError(where + "fref_hz must be positive");
   if (fit.ptf_phi.size() < 3) throw FitError(where + "the ptf needs three or more points");
+  if (fit.powerup_time.size() < 2) throw FitError(where + "dac_powerup needs two or more points");
   int temps = static_cast<int>(fit.temps.size());
   for (int r = 0; r < 2; r++) {
     fit.xtable[r].resize(temps * BANDS);

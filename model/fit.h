@@ -29,6 +29,7 @@ struct Fit {
 
   double pushing_ppm_mv = 0;
   std::vector<double> ptf_phi, ptf_corr;
+  std::vector<double> powerup_time, powerup_share;
   double pull_ppm = 0, thermal_k = 0, selfheat_k = 0, prescaler_delay = 0;
 
   double split(int r, int ti, int band, int word) const {

@@ -15,7 +15,8 @@ namespace {
 const char *USAGE = R"(usage: chetrack_model --fit FILE [options] RUN
 
 runs
-  calall                 cold start and calibration for every N from 20 to 32 at the fit's temperature
+  calall                 cold start and calibration for every N from 20 to 32 at the fit's temperature,
+                         the DAC coming up from the bias enable as the fit's dac_powerup gives
   ramp N up|down         calibrated at -40 C then ramped to 125 C at 0.1 C/ms, or from 125 C down
   ripple N               calibrated with 20 mV of 1 MHz ripple on vcc; edge phase over 20 ripple periods
   cal N                  one cold start and calibration (the logic bench's cases)
@@ -151,7 +152,7 @@ int run_calall(const Fit &fit, const Arguments &a) {
   long cycles = 0;
   Largest worst_time, worst_residual;
   Least edge;
-  int failures = 0;
+  int failures = 0, halts = 0;
   for (int n = 20; n <= 32; n++) {
     Chip chip(fit, a.options);
     double time = calibrate(chip, n, 1000);
@@ -163,6 +164,7 @@ int run_calall(const Fit &fit, const Arguments &a) {
       std::printf("# N = %d: no lock within 1000 us (fault %d), residual %.5f %%, band %d, fine_m %d\n", n,
                   chip.logic.fault(), residual * 100, chip.logic.band(), word);
       failures++;
+      halts += chip.logic.fault();
       time = 1000;
     } else {
       std::printf("# N = %d: lock at %.2f us, residual %.5f %%, band %d, fine_m %d, fine_r %d\n", n, time,
@@ -173,6 +175,7 @@ int run_calall(const Fit &fit, const Arguments &a) {
     edge.take(std::min(word, WORDS - 1 - word), n);
   }
   figure("cal_failures", failures);
+  figure("cal_halts", halts);
   figure("cal_time_us", worst_time.value());
   figure("cal_time_n", worst_time.tag());
   figure("residual_trim_pct", worst_residual.magnitude() * 100);
@@ -241,7 +244,9 @@ int run_ripple(const Fit &fit, const Arguments &a) {
   chip.watch.edge_phases = true;
   chip.run(static_cast<long>(20e-6 * fit.fref));
   double period = 1.0 / (n * fit.fref);
-  figure("ripple_pp_ps", (chip.watch.phase_high - chip.watch.phase_low) * period * 1e12);
+  // with no injected edge at all (a halted calibration) the edges wander over the whole period
+  double spread = chip.watch.phase_high >= chip.watch.phase_low ? chip.watch.phase_high - chip.watch.phase_low : 1.0;
+  figure("ripple_pp_ps", spread * period * 1e12);
   figure("ripple_locked", locked);
   figure("lock_losses", chip.watch.lock_losses);
   digest(chip);

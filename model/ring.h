@@ -50,21 +50,22 @@ class Ring {
     for (auto &table : fit.ring[index]) lnf_.emplace_back(table.x, table.lnf);
   }
 
-  // f = exp(lnf(x, T)), kept until its inputs move
-  double frequency(int band, int word, double temp) {
-    if (band == band_ && word == word_ && temp == temp_) return frequency_;
-    return work_out(band, word, temp);
+  // f = exp(lnf(x, T)), kept until its inputs move; share is the DAC's fine part since its enable
+  double frequency(int band, int word, double temp, double share = 1.0) {
+    if (band == band_ && word == word_ && temp == temp_ && share == share_) return frequency_;
+    return work_out(band, word, temp, share);
   }
 
-  double work_out(int band, int word, double temp) {
+  double work_out(int band, int word, double temp, double share = 1.0) {
     double weights[16];
     law_.weights(temp, weights);
-    double x = dac_.split(index_, band, word, weights);
+    double x = dac_.split(index_, band, word, weights, share);
     double lnf = 0;
     for (size_t ti = 0; ti < lnf_.size(); ti++) lnf += weights[ti] * lnf_[ti](x);
     band_ = band;
     word_ = word;
     temp_ = temp;
+    share_ = share;
     frequency_ = std::exp(lnf + shift_);
     return frequency_;
   }
@@ -106,7 +107,7 @@ class Ring {
   double pushing_, vnominal_, shift_ = 0;
   std::vector<MonotoneCurve> lnf_;
   int band_ = -1, word_ = -1;
-  double temp_ = 0, frequency_ = 0;
+  double temp_ = 0, share_ = 1.0, frequency_ = 0;
   int64_t whole_ = 0;
   double fraction_ = 0;
 };

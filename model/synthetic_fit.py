@@ -8,6 +8,8 @@ X_HIGH = 0.40
 BAND_STEP = 0.0129
 FINE_STEP = 1.556e-5
 F_LOW = 1.6e9
+# the fine sinks come up with one time constant after the bias enable, within an LSB by 20 us
+POWERUP_TAU = 2e-6
 
 
 def ring_lnf(x, temp, skew):
@@ -56,6 +58,9 @@ def main():
     for k in range(33):
         phi = -0.5 + k / 32.0
         lines.append(f"ptf {phi:.6f} {0.22 * math.sin(2 * math.pi * phi):.6f}")
+    for k in range(61):
+        since = 0.5e-6 * k
+        lines.append(f"dac_powerup {since:.6e} {1 - math.exp(-since / POWERUP_TAU):.8f}")
     lines += ["pull_ppm 20", "thermal_k 0.3", "selfheat_k 5", "prescaler_delay_s 1.2e-10"]
 
     with open(args.output, "w") as handle:

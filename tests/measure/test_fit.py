@@ -31,7 +31,8 @@ def example(**change):
     laws = {r: {ti: law(ti) for ti in range(3)} for r in "mr"}
     points = [(-0.4, 0.1), (-0.1, 0.08), (0.1, -0.05), (0.35, -0.1)]
     scalars = {"pushing_ppm_mv": -3.5, "pull_ppm": 20, "thermal_k": 0.33, "selfheat_k": 11, "prescaler_delay_s": 1.5e-10}
-    args = dict(head=head, temps=TEMPS, x=x, law=laws, ptf=points, scalars=scalars)
+    powerup = [(0.0, 0.0), (5e-6, 0.6), (10e-6, 0.95), (20e-6, 1.0)]
+    args = dict(head=head, temps=TEMPS, x=x, law=laws, ptf=points, powerup=powerup, scalars=scalars)
     args.update(change)
     return fit.Fit(**args, comments={"pull_ppm": "stated, not measured"})
 
@@ -148,6 +149,7 @@ def test_fit_round_trip(tmp_path):
             assert read.x[r][ti] == pytest.approx(written.x[r][ti], rel=1e-9)
             assert read.law[r][ti][1] == pytest.approx(written.law[r][ti][1], rel=1e-9)
     assert np.array(read.ptf) == pytest.approx(np.array(written.ptf))
+    assert np.array(read.powerup) == pytest.approx(np.array(written.powerup))
     assert read.scalars == pytest.approx(written.scalars)
 
 
@@ -160,6 +162,10 @@ def test_fit_round_trip(tmp_path):
     (lambda s: s.replace("ptf -0.100000 0.080000", "ptf -0.100000 eighty"), "garbled"),
     (lambda s: s.replace("ptf 0.350000", "ptf -0.450000"), "ascend"),
     (lambda s: s.replace("pull_ppm 20", "pull_ppm 20 30"), "one value"),
+    (lambda s: "\n".join(l for l in s.split("\n") if not l.startswith("dac_powerup")), "power-up has 0 points"),
+    (lambda s: s.replace("dac_powerup 1.000000e-05", "dac_powerup 1.000000e-06"), "ascend from the enable"),
+    (lambda s: s.replace("dac_powerup 1.000000e-05 0.95000000", "dac_powerup 1.000000e-05 9.5"), "outside -0.5..4"),
+    (lambda s: s.replace("dac_powerup 1.000000e-05 0.95000000", "dac_powerup 1.000000e-05"), "a time and a share"),
 ])
 def test_fit_garbled(tmp_path, edit, message):
     path = str(tmp_path / "model.fit")

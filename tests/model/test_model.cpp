@@ -68,6 +68,31 @@ void ring_law() {
   near("ring: pushing, 10 mV over a period (cycles)", cycles, 10.0 * (1 - 2e-6 * 10), 1e-9);
 }
 
+// the fine sinks at share s of their current: ilat = B + s (4095 - w) L of a total 1 - (1 - s) 4095 L,
+// with B = 0.25905 and L = 1e-5 giving the known law's band 0
+void powerup() {
+  Fit fit = known_law();
+  fit.powerup_time = {0, 10e-6, 20e-6};
+  fit.powerup_share = {0, 0.5, 1};
+  PowerUp power(fit);
+  near("power-up: share before the enable", power.share(-1e-6), 0, 0);
+  near("power-up: share between points", power.share(5e-6), 0.25, 1e-12);
+  near("power-up: share after the table", power.share(30e-6), 1, 0);
+  TemperatureLaw law(fit.temps);
+  Dac dac(fit);
+  double weights[16];
+  law.weights(40, weights);
+  double b = 0.25905, l = 1e-5;
+  for (double s : {0.0, 0.5, 1.0}) {
+    double want = (b + s * 3095 * l) / (1 - (1 - s) * 4095 * l);
+    near("power-up: split of word 1000 at share " + std::to_string(s), dac.split(MAIN, 0, 1000, weights, s), want, 2e-7);
+  }
+  Ring ring(fit, dac, law, MAIN);
+  check("power-up: word 1000 runs fast while the fine part is low",
+        ring.frequency(0, 1000, 40, 0.5) > ring.frequency(0, 1000, 40, 1.0), ring.frequency(0, 1000, 40, 0.5),
+        ring.frequency(0, 1000, 40, 1.0));
+}
+
 void accumulator() {
   Fit fit = known_law();
   TemperatureLaw law(fit.temps);
@@ -192,7 +217,9 @@ void fit_errors(const std::string &cases) {
                       {"unknown_key.fit", "unknown key"},
                       {"missing_xtable.fit", "xtable m 0 0 missing"},
                       {"short_xtable.fit", "4096 splits"},
-                      {"descending_ring.fit", "not ascending"}};
+                      {"descending_ring.fit", "not ascending"},
+                      {"missing_powerup.fit", "'dac_powerup' missing"},
+                      {"descending_powerup.fit", "dac_powerup times not ascending"}};
   for (auto &c : bad) {
     std::string message;
     try {
@@ -215,6 +242,7 @@ int main(int argc, char **argv) {
     return 2;
   }
   ring_law();
+  powerup();
   accumulator();
   transfer();
   prescaler();
