@@ -1,5 +1,5 @@
 * chetrack bias and DAC from en_bias low: the rings' input currents as the bias enable rises
-.param ton=1u tstop=200u tmax=100n
+.param ton=1u tstop=100u tmax=100n
 
 * supplies through the package
 Vvcc vcc_pad 0 {vdd}
@@ -91,7 +91,7 @@ Cvbg vbg vss 10f
 
 * A fine LSB is 3e-5 of a port's current, so the tolerances are tight; with en low, nodes held
 * only by leakage get a DC path from rshunt.
-.option method=gear reltol=1e-6 abstol=1e-14 rshunt=1e12
+.option method=gear reltol=1e-5 abstol=1e-14 rshunt=1e12
 .tran {tmax} {tstop} 0 {tmax}
 .control
 run

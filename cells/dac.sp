@@ -111,11 +111,27 @@ XPOL ilat sl vcc vcc sg13_hv_pmos w=64u l=3u ng=6
 * reference: iref into a diode nMOS
 * L = 8 um, so the sinks err by < 0.3 % over their drain range.
 XNR  iref iref vss vss sg13_hv_nmos w=80u l=8u ng=16
-* fine line: a copy of iref folded into a diode of four unary units (6.8 uA)
-XNC  fc   iref vss vss sg13_hv_nmos w={80u*32*512*dxf} l=8u ng=4
+* fine line: a copy of iref folded into one unary unit (1.7 uA)
+* The unit's drain is held by a follower on the gate line instead of being tied to its gate: the
+* line's 0.6 nF of gate then settles in microseconds, where a diode's own gm took over 100 us.
+* XCFD makes vfd the loop's dominant pole: at 50 um square the loop rang.
+XNC  fc   iref vss vss sg13_hv_nmos w={80u*8*512*dxf} l=8u
 XPC1 fc   fc   vcc vcc sg13_hv_pmos w=20u l=4u ng=2 ; 1:1 fold, L for matching
-XPC2 vfn  fc   vcc vcc sg13_hv_pmos w=20u l=4u ng=2
-XNFD vfn  vfn  vss vss sg13_hv_nmos w=64u l=140u ng=32 m=4
+XPC2 vfd  fc   vcc vcc sg13_hv_pmos w=20u l=4u ng=2
+XNFD vfd  vfn  vss vss sg13_hv_nmos w=64u l=140u ng=32 ; a unit, as the sinks
+XNFF vcc  vfd  vfn vss sg13_hv_nmos w=40u l=0.5u
+XNFB vfn  iref vss vss sg13_hv_nmos w=640u l=8u ng=64  ; 200 uA: the follower's pole above the loop's
+XCFD vss  vfd  vss vss sg13_hv_nmos w=70u l=70u      ; about 23 pF
+
+* start-up boost
+* A 16-fold copy of the feed charges vfd until vfn passes XKN's threshold, below its working level.
+XBS  bs   fc   vcc vcc sg13_hv_pmos w=320u l=4u ng=32
+XBK  vfd  kn   bs  vcc sg13_hv_pmos w=10u l=0.5u
+XKP  kb   vss  vcc vcc sg13_hv_pmos w=0.3u l=20u      ; weak pull-up
+XKN  kb   vfn  vss vss sg13_hv_nmos w=8u l=0.5u
+XIP  kn   kb   vcc vcc sg13_hv_pmos w=1u l=0.5u
+XIN  kn   kb   vss vss sg13_hv_nmos w=0.5u l=0.5u
+
 * band complements, shared by both rings
 XBP0 bn0 b0 vddl vddl sg13_hv_pmos w=1u l=0.5u  ; static: minimum devices
 XBN0 bn0 b0 vss  vss  sg13_hv_nmos w=0.5u l=0.5u

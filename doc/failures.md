@@ -285,6 +285,20 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   same deck. Fix: 64u/3u (0.285 LSB in that deck): -14, 24, 30, 39 and 123 LSB at tt (commit
   7a24758). A larger area at this overdrive would match better and settle slower. See the Ring
   entries for the settling.
+- **The fine gate line took 126 to 161 us to settle after the bias enable**, against the
+  sequencer's 20 us wait (dac_settle_us 125.8 / 126.3 / 133.0 / 160.8 at tt / slow / fast / cold,
+  signoff sim of the model bench at commit b19e48d, schematic). The band and fine search counted
+  while the fine sinks were still coming up, and calibration from reset halted on TARGET at 5 / 4 /
+  8 / 12 of the 13 N. Cause: vfn, the gate of every fine sink of both rings (about 0.6 nF), was a
+  diode of four units on a 6.8 uA feed, and the last part of its settling ran at the diode's own gm.
+  A boost of the feed alone cannot help for that reason. Fix: the reference unit's drain is held by
+  an nMOS follower on the gate line (200 uA), the reference is cut to one unit at 1.7 uA, 23 pF on
+  the follower's input makes the loop's dominant pole, and a 16-fold copy of the feed charges that
+  node until vfn passes an nMOS threshold. With 12 pF the loop rang (14.7 us at tt), and a 400 uA
+  follower settled in 10.6 us for twice the follower's power (hand runs of benches/dac_powerup.sp
+  at tt). The split now settles in 12.0 / 12.6 / 12.6 / 13.6 us, and in 11.1 and 12.7 us with ff
+  devices at 125 C and ss devices at -40 C on the high supplies (hand runs), and every N locks from
+  reset in 563.9 us.
 
 ## Prescaler (cells/prescaler.sp)
 - **Duty 20%**: the output pMOS pair (4 um, 100 uA) only half-switched on a 300 mV input. Fix: a

@@ -12,7 +12,7 @@ fit file that the model bench writes from block runs at its corner.
 
 | class (file) | law |
 |---|---|
-| Dac (model/dac.h) | split x of each ring from its band and fine word, interpolated in temperature from the fit's tables |
+| Dac (model/dac.h) | split x of each ring from its band and fine word, interpolated in temperature from the fit's tables; from each rise of en_bias the fine sinks carry the share s of their current that the fit's dac_powerup gives, so x = (x(4095) + s (x(w) - x(4095))) / (1 - (1 - s) (x(0) - x(4095))) in the same band |
 | Ring (model/ring.h) | f = exp(lnf(x, T)), lnf monotone cubic in x at each of the fit's temperatures and quadratic in T between them, times 1 + p (vcc - vdd); a phase accumulator in cycles |
 | Injection (model/injection.h) | at each reference edge with inj_en high, the main's edge phase (output periods, positive late) is corrected by the fit's phase transfer function, taken as periodic over one output period |
 | Prescaler (model/prescaler.h) | a toggle every 16 cycles of the ring behind the mux, each late by prescaler_delay_s; held low while en_pre or en_mux is low or the selected ring is off |
@@ -31,7 +31,7 @@ before it fires, which skips about 89% of the reference cycles of a ramp. No cyc
 the prescaler is on, within 8 cycles of a div_clk edge, or within 8 cycles of a register access. The
 blocks still move at every skipped edge. Where the main's phase returns to the same double after one
 or two edges with all inputs unchanged, the remaining edges of that die step repeat it exactly and
-are counted rather than worked out. The option --noskip clocks the logic at every edge, and
+are counted rather than worked out. Nothing is counted so until the DAC's power-up table has ended. The option --noskip clocks the logic at every edge, and
 tests/model/skip_exact.sh shows the figures and a digest of every change of the logic's outputs
 identical with and without the skip.
 
@@ -49,6 +49,7 @@ One item a line, `#` starts a comment, an unknown key or a missing table is an e
 | ptf | one point a line: the main's edge phase before a pulse (output periods, ascending over -0.5..0.5) and the phase it gains (positive earlier) |
 | pull_ppm, thermal_k, selfheat_k | the stated pull, main minus replica temperature in tracking, and the rings' junction rise |
 | prescaler_delay_s | the prescaler's delay |
+| dac_powerup | one point a line: seconds from the bias enable (ascending from 0) and the fine sinks' current as a share of its final value; two or more points, the last share held after the table |
 
 ## Runs
 
@@ -57,7 +58,7 @@ error. `--help` lists every option.
 
 | run | what it does | figures |
 |---|---|---|
-| calall | cold start and calibration for each N from 20 to 32 at the fit's temperature | cal_time_us (worst, from the first edge of reset to lock) and cal_time_n, residual_trim_pct (largest free-running offset of the main at lock) and residual_trim_n, band_edge_n and band_edge_lsb (the N whose main word lies nearest a word end), cal_failures |
+| calall | cold start and calibration for each N from 20 to 32 at the fit's temperature, the DAC coming up from the bias enable as dac_powerup gives | cal_time_us (worst, from the first edge of reset to lock) and cal_time_n, residual_trim_pct (largest free-running offset of the main at lock) and residual_trim_n, band_edge_n and band_edge_lsb (the N whose main word lies nearest a word end), cal_failures (no lock within 1000 us) and cal_halts (of those, halted on a fault) |
 | ramp N up, ramp N down | calibrated at -40 C then ramped to 125 C at 0.1 C/ms, or from 125 C down, with 2 ms after the ramp | residual_pct (largest free-running offset of the main after first lock), lock_losses, slips, headroom_lsb (least distance of either fine word from its ends after first lock), stored_offset_lsb, case1_ppm (D times the change of the fine gain from -40 to 125 C) |
 | ripple N | calibrated with 20 mV of 1 MHz ripple on vcc, then 20 us, then 20 us watched | ripple_pp_ps (peak-to-peak edge phase at the reference edges) |
 | step N | the main alone from a free-running offset and an edge phase, injections, a fine-code step, more injections; with --dac-tau-s the split settles to the new code exponentially from the step's reference edge | edge_phase_K after K injections (output periods), period_ps |
