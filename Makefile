@@ -83,10 +83,10 @@ crossings: venv
 	done; done; exit $$status
 
 # the cheap checks of the circuit faults (tests/faults/circuit_*.patch): one bench at tt alone,
-# judged on one row as signoff prints it
+# judged on one row as signoff prints it; the model bench runs its fit and calall alone
 define row_check
 	mkdir -p build
-	signoff sim signoff/chetrack.toml $(1) --corner tt --samples 0 --out build/fault-$(1)-check \
+	$(3) signoff sim signoff/chetrack.toml $(1) --corner tt --samples 0 --out build/fault-$(1)-check \
 	  > build/fault-$(1)-check.log 2>&1 || true
 	@row=$$(sed -n 's/^row $(2), //p' build/fault-$(1)-check.log); \
 	case "$$row" in \
@@ -100,7 +100,7 @@ fault-ring-check: venv
 	$(call row_check,ring,range_low)
 
 fault-model-check: venv model
-	$(call row_check,model,cal_time)
+	$(call row_check,model,cal_time,MODEL_CALALL_ONLY=1)
 
 # the behavioural loop that fixed the bench's timing, measures and lock criterion
 behav: venv

@@ -38,6 +38,7 @@ class Bench:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.cpu = 0.0
         self._bias_ns = None
+        self._dac_ns = None
         self.plain_failed = False
         self.started = time.time()
         self.provenance()
@@ -95,6 +96,29 @@ class Bench:
             if len(self._bias_ns) < 10:
                 sys.exit(f"{self.name}: the bias operating point gave {len(self._bias_ns)} nodes; see bias_op.log")
         return self._bias_ns
+
+    def dac_nodesets(self):
+        """{node: volts} inside the DAC with the bias at this corner, band 8 and both words at
+        2048, its ports into copies of the rings' input diodes. The power-up start leaves every fine
+        sink off (the fine gate line needs about 12 us), and the whole top's operating point failed
+        from there at fast; with the fine line's and sinks' nodes set to this state it converged.
+        Run once a bench."""
+        if self._dac_ns is None:
+            import maps
+            levels = maps.line_levels(8, 2048)
+            ties = "\n".join(f"R{n} {n} {'vddl' if v else 'vss'} 1k" for n, v in levels.items())
+            body = (supplies(self.vdd, self.vddl) + "Rten en_bias vddl 1k\n" + ties + "\n"
+                    "Xbias vcc vddl vss en_bias iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias\n"
+                    f"Xdac vcc vddl vss iref {maps.BITS[0]} {maps.BITS[1]} {maps.BITS[2]} isig_m ilat_m isig_r ilat_r dac\n"
+                    + maps.port_loads() + "\n"
+                    + "".join(f"V{o} {o} vss 0.9\n" for o in ("ib_rm", "ib_rr", "ib_mux", "ib_pre", "ib_buf"))
+                    + ".control\nset numdgt=12\nop\nprint all\n.endc\n")
+            text = self.run("dac_op", body, "the bias and DAC's operating point, the DAC's part of the power-up start")
+            self._dac_ns = {n: float(v) for n, v in
+                            re.findall(r"(?m)^xdac\.([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+            if len(self._dac_ns) < 10:
+                sys.exit(f"{self.name}: the DAC's operating point gave {len(self._dac_ns)} nodes; see dac_op.log")
+        return self._dac_ns
 
     @staticmethod
     def bias_paths(body):
@@ -164,13 +188,15 @@ class Bench:
         larger_gmin = ".option gmin=1e-10 itl1=500\n"
         # At fast the whole top with the sink DAC went to NaN from every other start: 1 nS on every
         # node (about 0.5 nA at a fine bit's tail, 0.2 LSB of bit 0, none of a code step's span),
-        # and for some decks a gmin of 1 nS as well, kept in the transient.
+        # and for some decks a gmin of 1 nS as well, kept in the transient. gmin stepping alone in
+        # steps of 2 solved the inject bench's pull deck at fast where every other start failed.
         shunt = ".option rshunt=1e9\n"
         shunt_gmin = ".option rshunt=1e9 gmin=1e-9\n"
         return [(self.nodesets(static), True, ""),
                 (larger_gmin + self.nodesets(static), False, larger_gmin),
                 (shunt, False, shunt), (shunt_gmin, False, shunt_gmin), ("", False, ""),
-                (".option noopiter\n", False, ".option noopiter\n")]
+                (".option noopiter\n", False, ".option noopiter\n"),
+                (".option noopiter gminfactor=2\n", False, ".option noopiter gminfactor=2\n")]
 
     def plain_start(self, name, static):
         """ngspice's own operating point with no nodesets and no options, the cheapest start.
@@ -226,10 +252,19 @@ class Bench:
     def power_up(self, name, static):
         """.nodeset lines from a power-up: ngspice's transient operating point (optran) alone, 2 us
         in 10 ns steps from every node at zero, long enough for the bias to start and settle,
-        with steps too long for the rings to keep oscillating."""
+        with steps too long for the rings to keep oscillating; the DAC's fine line, which needs
+        longer, from the DAC's own operating point (dac_nodesets)."""
         text = self.checked_op(name, static + "\n.control\noptran 0 0 0 10n 2u 0\nop\nprint all\n.endc\n",
                                "operating point by power-up", power_up=True)
-        return nodeset_lines(text, f"{self.name}: {name}")
+        lines = nodeset_lines(text, f"{self.name}: {name}")
+        if not re.search(r"(?m)^\.nodeset v\((\S+\.)?xdac\.", lines):
+            return lines
+        # the fine gate line and the sinks' drains; the switches' and band lines' nodes follow the
+        # deck's own codes, and with the DAC op's codes there the start failed
+        dac = self.dac_nodesets()
+        return re.sub(r"(?m)^(\.nodeset v\((?:\S+\.)?xdac\.)(vfd|vfn|bs|fc|x[mr]\.n[fu]\d)\)=\S+$",
+                      lambda m: f"{m.group(1)}{m.group(2)})={dac[m.group(2)]:.9g}" if m.group(2) in dac else m.group(0),
+                      lines)
 
     def op_nodesets(self, name, body, nodeset=True):
         """.nodeset lines from the deck's operating point: a transient started from it converges

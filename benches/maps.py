@@ -271,6 +271,13 @@ class BandMap(FromLog):
     code_for = DacMap.code_for
 
 
+def replace_once(text, old, new):
+    """text with its one occurrence of old replaced; a deck without it stops the bench."""
+    if text.count(old) != 1:
+        sys.exit(f"a deck holds {text.count(old)} copies of {old.strip()!r}, not one")
+    return text.replace(old, new)
+
+
 def tie(line, level):
     """Bench lines: a control line as a logic output tied to the chip's vddl or vss through 1 k,
     its other side open (1 T); set_tie switches it between runs."""

@@ -3,10 +3,10 @@ model's fit, then the model's calibration, temperature ramps and ripple run.
 
 The DAC's splits at three temperatures come from operating points (maps.DacMap), the rings' ln f
 at a few splits a temperature from short transients on the DAC's currents (maps.ring_freqs),
-pushing from the rings on the DAC's currents with vcc 50 mV either side, the injection's phase
-transfer function from single pulses into the free-running main on transistors (ptf.py), and the
-DAC's fine part as it comes up after the bias enable (benches/dac_powerup.sp), which the model's
-calibration from reset runs on.
+pushing (at nominal) from the rings on the DAC's currents with vcc 50 mV either side, the
+injection's phase transfer function from single pulses into the free-running main on transistors
+(ptf.py), and the DAC's fine part as it comes up after the bias enable (benches/dac_powerup.sp),
+which the model's calibration from reset runs on.
 """
 
 import os
@@ -33,6 +33,9 @@ RAMP_N = (20, 32)
 RIPPLE_N = 32
 DIVIDER_STOP, DIVIDER_FROM = "16n", 6e-9
 JITTER_GRID = 16                  # the transfer function's even grid for the jitter estimate
+FULL_SCALE_BANDS = (0, 8, 15)
+BAND_CHECKS = ((4, 4095), (12, 4095))
+CHECKED = 1                       # the table that carries the direct checks
 
 # stated terms, from the residual budget's design values, not measured here
 STATED = {
@@ -43,44 +46,108 @@ STATED = {
 }
 
 
+def table_ops(checked):
+    """The codes solved in one table: the superposition's fine and band codes, the full-scale word
+    in FULL_SCALE_BANDS alone, and with checked the direct checks."""
+    ops = [op for op in dict.fromkeys(maps.dac_ops())
+           if op not in maps.CHECKS and (op[1] != 4095 or op[0] in FULL_SCALE_BANDS)]
+    return ops + (list(maps.CHECKS) + list(BAND_CHECKS) if checked else [])
+
+
 def dac_tables(b):
-    """({ti: DacMap}, {tag: ((isig_m, ilat_m, isig_r, ilat_r), bias currents)}): the DAC map at
-    each of TEMPS, and the currents at one code with vcc PUSH_STEP above and below, at the
-    corner's temperature. Each code is an operating point from ngspice's own start, as DacMap's:
-    a DC sweep of the code index cost as much a point and stopped at 42.5 C in a mismatch sample,
-    where no point of it converged from the one before."""
-    deck = maps.dac_deck(b)
-    ops = maps.dac_ops()
-    per_code = "\n".join(f"alter Vkidx dc = {k}\nop\necho kidx {k}\nprint i(vsm) i(vlm) i(vsr) i(vlr)"
-                         for k in range(len(ops)))
+    """({ti: DacMap}, checks, {tag: ((isig_m, ilat_m, isig_r, ilat_r), bias currents)}): the DAC
+    map at each of TEMPS, the direct checks of the middle table (read_tables), and at nominal the
+    currents at one code with vcc PUSH_STEP above and below, at the corner's temperature. Each code
+    is an operating point of its own: a DC sweep of the code index cost as much a point and stopped
+    at 42.5 C in a mismatch sample, where no point of it converged from the one before."""
+    index = {op: k for k, op in enumerate(maps.dac_ops())}
     control = ["set numdgt=12"]
     for ti, temp in enumerate(TEMPS):
-        control += [f"echo table {ti}", f"option temp={temp}", "alter Vkidx dc = 0", "op",
-                    "print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)", per_code]
-    control += [f"option temp={b.temp}", f"alter Vkidx dc = {ops.index(PUSH_CODE)}"]
-    for tag, sign in (("up", 1), ("down", -1)):
-        control += [f"echo pushing {tag}", f"alter vvcc dc={b.vdd + sign * PUSH_STEP:.6g}", "op",
-                    "print i(vsm) i(vlm) i(vsr) i(vlr)", "print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)"]
-    body = deck[:deck.index(".control")] + ".control\n" + "\n".join(control) + "\n.endc\n"
-    return read_tables(b.run("dac_tables", body, "DAC currents over the codes at three temperatures, and at vcc +-50 mV"))
+        ops = table_ops(ti == CHECKED)
+        control += [f"echo table {ti}", f"option temp={temp}"]
+        for k, op in enumerate(ops):
+            control += [f"alter Vkidx dc = {index[op]}", "op"]
+            if k == 0:
+                control.append("print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)")
+            control += [f"echo kidx {k}", "print i(vsm) i(vlm) i(vsr) i(vlr)"]
+    # Newton alone finds no code's point here, so it is skipped: gmin stepping at a factor of 3 a
+    # step reaches the same currents (within 3e-10) in fewer iterations than ngspice's own start.
+    # Should that fail at some code, the deck runs again from ngspice's own start.
+    deck = maps.dac_deck(b)
+    head = deck[:deck.index(".control")]
+    for options in (".option noopiter gminfactor=3\n", ""):
+        body = head + options + ".control\n" + "\n".join(control) + "\n.endc\n"
+        try:
+            text = b.run("dac_tables", body, "DAC currents over the codes at three temperatures")
+            break
+        except SystemExit:
+            if not options:
+                raise
+            print("# dac_tables: gmin stepping alone failed at some code; run again from ngspice's own start")
+    if not b.seed:
+        # from ngspice's own start: gmin stepping alone failed at vcc +-50 mV
+        push = ["set numdgt=12", f"option temp={b.temp}", f"alter Vkidx dc = {index[PUSH_CODE]}"]
+        for tag, sign in (("up", 1), ("down", -1)):
+            push += [f"echo pushing {tag}", f"alter vvcc dc={b.vdd + sign * PUSH_STEP:.6g}", "op",
+                     "print i(vsm) i(vlm) i(vsr) i(vlr)", "print i(vbm) i(vbr) i(vbx) i(vbp) i(vbo)"]
+        text += b.run("dac_pushing", head + ".control\n" + "\n".join(push) + "\n.endc\n",
+                      "DAC currents at one code with vcc +-50 mV")
+    return read_tables(text, pushing=not b.seed)
 
 
-def read_tables(text):
-    """The DAC maps and pushing currents of dac_tables from its log."""
+def band_full_scale(cur, band):
+    """(isig_m, ilat_m, isig_r, ilat_r) of a band at word 4095: its word 0 plus the full-scale
+    step, quadratic in the band through the steps solved in FULL_SCALE_BANDS."""
+    for bd in FULL_SCALE_BANDS:
+        if (bd, 0) not in cur or (bd, 4095) not in cur:
+            raise MeasureError(f"band_full_scale: band {bd} was not solved at both ends of the word")
+    known = np.array(FULL_SCALE_BANDS, float)
+    steps = np.array([np.subtract(cur[(bd, 4095)], cur[(bd, 0)]) for bd in FULL_SCALE_BANDS])
+    return tuple(cur[(band, 0)][c] + np.polyval(np.polyfit(known, steps[:, c], 2), band) for c in range(4))
+
+
+def read_tables(text, pushing=True):
+    """The DAC maps, the checked table's errors and the pushing currents of dac_tables from its
+    log. Tables without direct checks carry NaN rows in their place."""
     parts = re.split(r"(?m)^(table \d+|pushing (?:up|down))[ \t]*$", text)
     found = dict(zip(parts[1::2], parts[2::2]))
-    tables = {}
+    tables, checks = {}, {}
     for ti in range(len(TEMPS)):
         if f"table {ti}" not in found:
             raise MeasureError(f"the DAC run holds no table {ti}")
-        tables[ti] = maps.DacMap.from_log(found[f"table {ti}"])
+        block = found[f"table {ti}"]
+        ops = table_ops(ti == CHECKED)
+        cur = dict(zip(ops, maps.dac_currents(block, len(ops))))
+        rows = []
+        for op in maps.dac_ops():
+            if op[1] == 4095 and op[0] not in FULL_SCALE_BANDS:
+                rows.append(band_full_scale(cur, op[0]))
+            elif op in cur:
+                rows.append(cur[op])
+            else:
+                rows.append((np.nan,) * 4)
+        tables[ti] = maps.DacMap.from_currents(maps.bias_currents(block), rows)
+        if ti == CHECKED:
+            checks["dc_err_lsb"] = tables[ti].dc_err_lsb
+            checks["band_err_lsb"] = band_error(tables[ti], cur)
     push = {}
-    for tag in ("up", "down"):
+    for tag in ("up", "down") if pushing else ():
         if f"pushing {tag}" not in found:
             raise MeasureError(f"the DAC log holds no pushing {tag}")
         block = found[f"pushing {tag}"]
         push[tag] = (maps.dac_currents("kidx 0\n" + block, 1)[0], maps.bias_currents(block))
-    return tables, push
+    return tables, checks, push
+
+
+def band_error(table, cur):
+    """The largest error (main's LSB) of the map's split against the direct operating points at
+    BAND_CHECKS, over both rings."""
+    errs = []
+    for band, word in BAND_CHECKS:
+        for ring, (si, li) in (("m", (0, 1)), ("r", (2, 3))):
+            sig, lat = cur[(band, word)][si], cur[(band, word)][li]
+            errs.append(abs(lat / (sig + lat) - table.x[ring][band, word]) / table.lsb)
+    return float(max(errs))
 
 
 def ring_lines(b, temp, ib):
@@ -89,7 +156,8 @@ def ring_lines(b, temp, ib):
 
 
 def ring_laws(b, tables, push):
-    """(xs, {ring: [ln f at xs, one array a table]}, pushing in ppm/mV of each ring)."""
+    """(xs, {ring: [ln f at xs, one array a table]}, pushing in ppm/mV of each ring, or None
+    without the pushing currents)."""
     spans = np.array([tables[ti].span() for ti in tables])
     count = SPLITS
     xs = np.linspace(spans[:, 0].min(), spans[:, 1].max(), count)
@@ -99,15 +167,17 @@ def ring_laws(b, tables, push):
         for x in xs:
             currents.append((it * (1 - x), it * x, it * (1 - x), it * x))
             extra.append(ring_lines(b, temp, tables[ti].ib))
-    for tag, sign in (("up", 1), ("down", -1)):
+    for tag, sign in (("up", 1), ("down", -1)) if push else ():
         cur, ib = push[tag]
         currents.append(cur)
-        extra.append(ring_lines(b, b.temp, ib).replace(f"alter vvcc dc={b.vdd:.6g}",
-                                                       f"alter vvcc dc={b.vdd + sign * PUSH_STEP:.6g}"))
+        extra.append(maps.replace_once(ring_lines(b, b.temp, ib), f"alter vvcc dc={b.vdd:.6g}\n",
+                                       f"alter vvcc dc={b.vdd + sign * PUSH_STEP:.6g}\n"))
     f_m, f_r, _ = maps.ring_freqs(b, tables[0], None, "model_rings", extra, currents=currents)
     laws = {}
     for ring, f in (("m", f_m), ("r", f_r)):
         laws[ring] = [np.log(f[ti * count:(ti + 1) * count]) for ti in range(len(TEMPS))]
+    if not push:
+        return xs, laws, None
     pushing = {}
     for ring, f in (("m", f_m), ("r", f_r)):
         up, down = f[-2], f[-1]
@@ -125,11 +195,12 @@ def prescaler_delay(b, table, x):
                + f"set wr_singlescale\nset wr_vecnames\ntran {maps.TMAX} {DIVIDER_STOP} 0 {maps.TMAX}\n"
                + f"wrdata prescaler.dat {probes}")
     deck = maps.rings_deck(b, table, control, replica=False)
-    deck = deck.replace(".option method=trap", f"""Ibp vcc bp {ib['vbp']:.6e}
+    deck = maps.replace_once(deck, ".control\n", f"""Ibp vcc bp {ib['vbp']:.6e}
 {maps.tie("men_pre", 1)}
 Xpre vcc vddl vss bp men_pre mp mn div prescaler
 Cdiv div vss 20f ; the counter's input and its wire (estimate)
-.option method=trap""")
+.control
+""")
     b.run("prescaler", deck, "the prescaler's delay behind the mux")
     w = edges.read_wrdata(b.path("prescaler.dat"))
     t = w["time"]
@@ -165,15 +236,17 @@ def dac_powerup(b):
 
 def measured_fit(b):
     """The fit of this corner and sample, written into the run folder; returns its path."""
-    tables, push = dac_tables(b)
-    b.figure("dac_dc_err_lsb", max(tables[ti].dc_err_lsb for ti in tables))
+    tables, checks, push = dac_tables(b)
+    b.figure("dac_dc_err_lsb", checks["dc_err_lsb"])
+    b.figure("dac_band_err_lsb", checks["band_err_lsb"])
     xs, laws, pushing = ring_laws(b, tables, push)
     for ti, temp in enumerate(TEMPS):
         for ring in "mr":
             print(f"# ring {ring} at {temp:g} C: " + ", ".join(
                 f"{x:.4f} {np.exp(v) / 1e9:.4f} GHz" for x, v in zip(xs, laws[ring][ti])))
-    b.figure("pushing_ppm_mv", pushing["m"])
-    b.figure("pushing_replica_ppm_mv", pushing["r"])
+    if pushing:
+        b.figure("pushing_ppm_mv", pushing["m"])
+        b.figure("pushing_replica_ppm_mv", pushing["r"])
     head = {"corner": b.corner, "process": os.environ.get("SIGNOFF_PROCESS", b.corner), "vdd": f"{b.vdd:g}",
             "vddl": f"{b.vddl:g}", "temp": f"{b.temp:g}", "seed": b.seed or "0", "fref_hz": "1e8"}
     x = {ring: {ti: tables[ti].x[ring] for ti in tables} for ring in "mr"}
@@ -191,8 +264,12 @@ def measured_fit(b):
     powerup, settle = dac_powerup(b)
     b.figure("dac_settle_us", settle * 1e6)
 
-    scalars = dict({k: v for k, (v, _) in STATED.items()}, pushing_ppm_mv=pushing["m"], prescaler_delay_s=delay)
+    scalars = dict({k: v for k, (v, _) in STATED.items()}, prescaler_delay_s=delay,
+                   pushing_ppm_mv=pushing["m"] if pushing else 0.0)
     comments = {k: c for k, (_, c) in STATED.items()}
+    if not pushing:
+        comments["pushing_ppm_mv"] = ("not measured in a mismatch sample: only the ripple run moves vcc, "
+                                      "and a sample runs none")
     comments["top"] = f"model bench at {b.corner}" + (f", mismatch sample {b.seed}" if b.seed else "")
     comments["dac_powerup"] = "the fine sinks' current over its final value, by seconds from the bias enable"
     measured = fit.Fit(head, TEMPS, x, law, points, powerup, scalars, comments)
@@ -222,11 +299,15 @@ def jitter_estimate(b, tables, code, points):
 
 def main():
     b = Bench("model")
+    # the planted circuit fault's check (make fault-model-check) judges cal_time alone
+    calall_only = os.environ.get("MODEL_CALALL_ONLY") == "1"
     try:
         path, tables, code, points = measured_fit(b)
-        run_model(b, path)
+        if calall_only:
+            print("# MODEL_CALALL_ONLY: calall alone; the ramps, the ripple run and the jitter estimate are not run")
+        run_model(b, path, calall_only)
         # dear, and the jitter row has no samples
-        if not b.seed:
+        if not b.seed and not calall_only:
             jitter_estimate(b, tables, code, points)
     except MeasureError as failed:
         b.done()
@@ -234,7 +315,7 @@ def main():
     b.done()
 
 
-def run_model(b, path):
+def run_model(b, path, calall_only=False):
     speeds = []
 
     def model(*args):
@@ -255,6 +336,8 @@ def run_model(b, path):
     b.figure("residual_trim_pct", need(cal, "residual_trim_pct", "calall"))
     edge_n = int(need(cal, "band_edge_n", "calall"))
     b.figure("band_edge_n", edge_n)
+    if calall_only:
+        return
     ramps = []
     for n in dict.fromkeys(RAMP_N + (edge_n,)):
         for way in ("up", "down"):
@@ -268,8 +351,10 @@ def run_model(b, path):
     b.figure("case1_ppm", float(np.abs(ramps[:, 3]).max()))
     b.figure("ramp_slips", float(ramps[:, 4].sum()))
     b.figure("ramp_faults", float(ramps[:, 5].sum()))
-    ripple = model("ripple", RIPPLE_N)
-    b.figure("ripple_pp_ps", need(ripple, "ripple_pp_ps", "ripple"))
+    # ripple_stretch has no samples
+    if not b.seed:
+        ripple = model("ripple", RIPPLE_N)
+        b.figure("ripple_pp_ps", need(ripple, "ripple_pp_ps", "ripple"))
     b.figure("cycles_per_cpu_s", min(speeds))
 
 

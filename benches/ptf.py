@@ -103,12 +103,21 @@ def placed_pulses(free_start, period, targets, gain):
     return np.array(pulses)
 
 
+OPTIONS = ".option method=trap klu"
+
+
 def run(b, band, word, pulses, name, tmax):
     """(rising edges, the free line's period and first edge before the first pulse, readings)."""
     tstop = pulses[-1] + WAKE + 2.2e-9
     write_schedule(b, pulses, tstop)
     values = dict(band=band, fine=word, pw=0, tmax=tmax, tstop=f"{tstop:.9g}")
-    b.run_from_op(name, plain_deck("inject_ring", **values), "single injections into the free-running main")
+    # breakpoints closer than 1 ps merged: a pulse's edge 0.04 ps past a time point stopped the
+    # model bench's second run at cold on a time step too small
+    deck = plain_deck("inject_ring", **values)
+    if deck.count(OPTIONS) != 1:
+        sys.exit(f"{b.name}: benches/inject_ring.sp has no line '{OPTIONS}'")
+    deck = deck.replace(OPTIONS, OPTIONS + " minbreak=1e-12")
+    b.run_from_op(name, deck, "single injections into the free-running main")
     w = edges.read_wrdata(b.path("inject_ring.dat"))
     os.replace(b.path("inject_ring.dat"), b.path(f"{name}.dat"))
     rise = edges.clean_rising(w["time"], w["v(outp)"] - w["v(outn)"], order=EDGE_ORDER)

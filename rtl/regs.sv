@@ -89,7 +89,7 @@ module regs (
       entry          <= 1'b0;
       periodic_off   <= 1'b0;
       lock_count_off <= 1'b0;
-      bias_settle    <= 14'd2000;
+      bias_settle    <= 14'd3000;        // 30 us: the DAC's fine gate line settles within it
       period         <= 18'd100_000;
       lol            <= 1'b0;
       cause          <= '0;

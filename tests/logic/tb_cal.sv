@@ -186,7 +186,7 @@ module tb_cal;
                         100.0 * worst_search, pattern_text(8, bits_search), 1e6 * u_ring.fine_range / 4096.0));
       end
       if (n_list[i] == 20)
-        check(t_us > 556.0 && t_us < 572.0, "N=20 reset to lock 556 to 572 us",
+        check(t_us > 566.0 && t_us < 582.0, "N=20 reset to lock 566 to 582 us",
               $sformatf("(%.1f us)", t_us));
       wr(A_CTRL, ctrl_word(n_list[i], 0));
     end

@@ -21,7 +21,7 @@ module tb_regs;
     rd(A_OFFSET, d);  check(d == 32'd0, "reset OFFSET", $sformatf("(%h)", d));
     rd(A_MANUAL, d);  check(d == manual_word(8, 2048, 2048, 0), "reset MANUAL", $sformatf("(%h)", d));
     rd(A_TEST, d);    check(d == test_word(1248, 200), "reset TEST", $sformatf("(%h)", d));
-    rd(A_TIMING, d);  check(d == {18'd100000, 14'd2000}, "reset TIMING", $sformatf("(%h)", d));
+    rd(A_TIMING, d);  check(d == {18'd100000, 14'd3000}, "reset TIMING", $sformatf("(%h)", d));
     rd(8'h24, d);     check(d == 32'd0, "unmapped address reads 0", $sformatf("(%h)", d));
     check(pready === 1'b1 && pslverr === 1'b0, "pready high, pslverr low", "");
     check({en_bias, en_main, en_rep, en_mux, sel, en_pre, en_out, inj_en, pw, win, lock, fault} == 13'd0,

@@ -334,18 +334,42 @@ def test_merged_points():
     assert np.array(ptf.merged(points[::-1])) == pytest.approx(np.array(ptf.merged(points)))
 
 
-def test_read_tables_known_answer_and_garbled():
-    import model
+def dac_log(model, offset=None, pushing=True):
+    """A DAC tables log of a made-up DAC: ilat = I (0.62 - 0.02 band - 7e-6 g(band) word) with the
+    fine full scale's share g quadratic in the band, and isig = I - ilat, I = 0.2 mA; offset
+    moves ilat and isig apart at one code of the checked table."""
+    total = 2e-4
     ib = "".join(f"i({n}) = 2.5e-05\n" for n in ("vbm", "vbr", "vbx", "vbp", "vbo"))
     cur = "i(vsm) = -1e-4\ni(vlm) = -1e-4\ni(vsr) = -1e-4\ni(vlr) = -1e-4\n"
-    codes = "".join(f"kidx {k}\n" + "".join(f"i({n}) = {-lat if n[1] == 'l' else lat - 2e-4:.12e}\n"
-                                           for n in ("vsm", "vlm", "vsr", "vlr"))
-                    for k, lat in enumerate(2e-4 * (0.62 - 0.02 * band - 7e-6 * word)
-                                            for band, word in model.maps.dac_ops()))
-    text = "".join(f"table {ti}\n{ib}{codes}" for ti in range(3)) + f"pushing up\n{cur}{ib}pushing down\n{cur}{ib}"
-    tables, push = model.read_tables(text)
+
+    def share(band):
+        return 1 + 0.01 * (band - 8) - 0.001 * (band - 8) ** 2
+
+    text = ""
+    for ti in range(3):
+        text += f"table {ti}\n{ib}"
+        for k, (band, word) in enumerate(model.table_ops(ti == model.CHECKED)):
+            lat = total * (0.62 - 0.02 * band - 7e-6 * share(band) * word)
+            if offset and ti == model.CHECKED and (band, word) == offset[0]:
+                lat += offset[1]
+            text += f"kidx {k}\n" + "".join(f"i({n}) = {-lat if n[1] == 'l' else lat - total:.12e}\n"
+                                            for n in ("vsm", "vlm", "vsr", "vlr"))
+    if pushing:
+        text += f"pushing up\n{cur}{ib}pushing down\n{cur}{ib}"
+    return text, share
+
+
+def test_read_tables_known_answer_and_garbled():
+    import model
+    text, share = dac_log(model)
+    tables, checks, push = model.read_tables(text)
     assert tables[2].x["m"][8, 0] == pytest.approx(0.62 - 0.16, rel=1e-9)
-    assert tables[1].x["r"][15, 4095] == pytest.approx(0.62 - 0.30 - 7e-6 * 4095, rel=1e-9)
+    assert tables[1].x["r"][15, 4095] == pytest.approx(0.62 - 0.30 - 7e-6 * share(15) * 4095, rel=1e-9)
+    # bands 4 and 11 at full scale are filled in from bands 0, 8 and 15
+    assert tables[0].x["m"][4, 4095] == pytest.approx(0.62 - 0.08 - 7e-6 * share(4) * 4095, rel=1e-9)
+    assert tables[2].x["r"][11, 4095] == pytest.approx(0.62 - 0.22 - 7e-6 * share(11) * 4095, rel=1e-9)
+    assert checks["band_err_lsb"] == pytest.approx(0, abs=1e-6)
+    assert checks["dc_err_lsb"] == pytest.approx(0, abs=1e-6)
     assert push["up"][0] == pytest.approx((1e-4,) * 4)
     with pytest.raises(MeasureError, match="no table 0"):
         model.read_tables(text.replace("table 0", "tabel 0"))
@@ -353,6 +377,33 @@ def test_read_tables_known_answer_and_garbled():
         model.read_tables(text.replace("kidx 30\n", "", 1))
     with pytest.raises(MeasureError, match="pushing down"):
         model.read_tables(text[:text.index("pushing down")])
+
+
+def test_read_tables_band_check_and_no_pushing():
+    import model
+    # 3 LSB of the split (7e-6 of it a word) moved at band 12's full scale
+    text, _ = dac_log(model, offset=((12, 4095), 3 * 7e-6 * 2e-4), pushing=False)
+    tables, checks, push = model.read_tables(text, pushing=False)
+    assert tables[1].lsb == pytest.approx(7e-6, rel=1e-9)
+    assert checks["band_err_lsb"] == pytest.approx(3, rel=1e-6)
+    assert push == {}
+    with pytest.raises(MeasureError, match="pushing up"):
+        model.read_tables(text)
+
+
+def test_band_full_scale_quadratic_either_way():
+    import model
+    # a step 1 + 0.002 band^2 over word 0's current at bands 0, 8 and 15 gives band 4's exactly
+    cur = {}
+    for band in range(16):
+        cur[(band, 0)] = (10.0 + band, 20.0 - band, 30.0, 40.0)
+        step = 1 + 0.002 * band ** 2
+        cur[(band, 4095)] = (10.0 + band + step, 20.0 - band - step, 30.0 + 2 * step, 40.0 - 2 * step)
+    got = model.band_full_scale(cur, 4)
+    assert got == pytest.approx((14 + 1.032, 16 - 1.032, 30 + 2.064, 40 - 2.064), rel=1e-12)
+    del cur[(15, 4095)]
+    with pytest.raises(MeasureError, match="band 15"):
+        model.band_full_scale(cur, 4)
 
 
 def test_fine_gain_is_not_one_word_step():

@@ -116,8 +116,9 @@ be met, and every other row that is not met must stand in signoff/pending, so it
 lock run fails or misses. `make test` builds the model (Verilator and g++), runs the logic's, the
 model's and the measurement code's tests, then `signoff run` whole; it prints the CPU time of every
 bench at every corner, signoff/pending and its wall time, and fails on SIGNOFF FAIL or ERROR.
-`.ci/run` installs what these use (Python's venv and pip, make, patch, g++, Verilator), runs `make`
-beside `make test`, and fails if either fails.
+`.ci/run` installs what these use (Python's venv and pip, make, patch, g++, Verilator) and runs
+`make test`, failing where it fails. It does not run `make` as well: the sign-off run holds the loop
+bench at tt to the same lock rows.
 
 Tools the project needs (installed on the machine, not in this repository):
 - `signoff`, the project's sign-off command. Its last line is the verdict: only SIGNOFF PASS is

@@ -113,7 +113,7 @@ write only (reads 0).
 | 0x1C | TEST | 25 | PERIODIC_OFF | rw | 0 | no periodic tracking steps |
 | 0x1C | TEST | 26 | LOCK_COUNT_OFF | rw | 0 | tracking steps skip the lock detector's count |
 | 0x1C | TEST | 31 | TRACK_NOW | w | 0 | requests one tracking step |
-| 0x20 | TIMING | 13:0 | BIAS_SETTLE | rw | 2000 | cycles for the bias, DAC and rings to settle after the enable |
+| 0x20 | TIMING | 13:0 | BIAS_SETTLE | rw | 3000 | cycles for the bias, DAC and rings to settle after the enable |
 | 0x20 | TIMING | 31:14 | PERIOD | rw | 100000 | cycles between tracking steps (0 acts as 1) |
 
 An accepted CTRL write that sets ENABLE restarts the sequence when ENABLE was clear or N
@@ -201,6 +201,7 @@ file model.fit in its run folder.
 | pushing_ppm_mv | the main on the DAC's currents at one code with vcc 50 mV above and below nominal at the package pin, the DAC's currents taken at each supply |
 | ptf | single pulses into the free-running main through refin (benches/inject_ring.sp, 12.5 ps step), each read from the ring's edges before and after it, 2 ns after each pulse left out |
 | prescaler_delay_s | from an edge of the main's oa output through the mux to div's edge, stage by stage |
+| dac_powerup | the bias and DAC on the package from en_bias low, en_bias raised by an lv inverter on the chip's rails, band 8 with the main's word at 4095 and the replica's at 0, each port into a copy of the ring's input devices (benches/dac_powerup.sp, 100 us, gear, reltol 1e-5): main minus replica is the fine part alone, read as a share of its final value every 0.25 us from the enable |
 | pull_ppm, thermal_k, selfheat_k | stated, not measured: 20 ppm (the residual budget's design value), 0.33 K (the budget's 50 ppm at 150 ppm/K) and 11 K (1 mW at the kit's 11.4 kK/W) |
 
 A pulse's phase is the edge of a line fitted to the output's rising edges before it that lies
@@ -217,6 +218,13 @@ the stored offset D = fine_m - fine_r at 3.2 GHz at the corner's temperature, in
 fine_gain_change_pct is the largest less the smallest fine gain (d ln f per LSB) over the three
 tables, over their mean, each at the word that runs at 3.2 GHz in the band chosen at 42.5 C and
 taken over 32 words either side of it (one word either side reads the DAC's own step there).
+
+dac_settle_us is read from the power-up run: the time from en_bias's crossing of half vddl until
+both rings' splits stay within one fine LSB of their values at the run's end. A ring's LSB is half
+of main minus replica over 4095, over that ring's total current, and a split that still moves a
+quarter of an LSB over the last 10 us gives no figure. The sequencer waits BIAS_SETTLE, 30 us at
+its reset value, before the band search counts, and calall starts every N from reset on the
+measured power-up.
 
 | figure | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|

@@ -294,11 +294,24 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   A boost of the feed alone cannot help for that reason. Fix: the reference unit's drain is held by
   an nMOS follower on the gate line (200 uA), the reference is cut to one unit at 1.7 uA, 23 pF on
   the follower's input makes the loop's dominant pole, and a 16-fold copy of the feed charges that
-  node until vfn passes an nMOS threshold. With 12 pF the loop rang (14.7 us at tt), and a 400 uA
-  follower settled in 10.6 us for twice the follower's power (hand runs of benches/dac_powerup.sp
-  at tt). The split now settles in 12.0 / 12.6 / 12.6 / 13.6 us, and in 11.1 and 12.7 us with ff
-  devices at 125 C and ss devices at -40 C on the high supplies (hand runs), and every N locks from
-  reset in 563.9 us.
+  node while vfn is low. With 12 pF the loop rang (14.7 us at tt), and a 400 uA follower settled in
+  10.6 us for twice the follower's power (hand runs of benches/dac_powerup.sp at tt).
+- **With a latched start-up boost the whole top found no operating point at fast** (the CI run of
+  commit df43961: the loop bench's calibration deck, the inject bench's pull deck and the window
+  deck failed from every start). The boost was a pMOS switch into the follower's input, turned off
+  by a comparator (a weak pull-up against an nMOS on vfn and an inverter). A continuous boost (the
+  copy into that node through an nMOS diode, taken to vss by an nMOS on vfn once vfn passes its
+  threshold) failed in the same three decks (signoff sim at fast on the uncommitted cells). Two
+  causes, found by hand runs of those decks: the power-up start stops after 2 us, when every fine
+  sink is still off, and Newton failed from there; and with the follower alone on vfn, the window
+  deck failed from every start, where the DAC before the fix had solved it with a 1 nS shunt on
+  every node. Fix: the power-up start takes the fine line's and the sinks' drains from the DAC's
+  own operating point (common.dac_nodesets), a weak nMOS diode (1/10 um) keeps vfn defined when
+  the follower is off, and a last start of gmin stepping alone in steps of 2 solved the pull deck.
+  Other diode sizes (1/20, 0.5/10, 1/5, 4/10 and 2/4 um) each left one of the three decks unsolved.
+  The nMOS diode's body effect stops the boost about 0.9 V short of the node's working level at
+  cold, so the split settles in 21.6 us there against 13.3 us at tt (hand runs), and
+  BIAS_SETTLE's reset value went from 2000 to 3000 cycles (30 us); cal_time rises by 10 us.
 
 ## Prescaler (cells/prescaler.sp)
 - **Duty 20%**: the output pMOS pair (4 um, 100 uA) only half-switched on a 300 mV input. Fix: a
