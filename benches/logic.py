@@ -164,6 +164,11 @@ def place(bench, fit, n, index, want):
         _, seen = bench.model(fit, "cal", n, "--trace", "--law-ppm", f"{shift:.4f}")
         return seen[index].count if len(seen) > index else None
 
+    found = secant(count, want)
+    return found if found is not None else scan(count, want)
+
+
+def secant(count, want):
     shift, low, high = 0.0, None, None
     for _ in range(16):
         got = count(shift)
@@ -189,6 +194,35 @@ def place(bench, fit, n, index, want):
         for k in range(1, 21):
             if count(shift + k * step) == want:
                 return shift + k * step
+    return None
+
+
+# Where the law's shift moves an earlier decision, the window's count jumps past its target and the
+# secant search above ends on the jump (N = 20, decision 5 at +1: 163 then 173 around -26000 ppm).
+# The count is then sought over shifts of -60 to +60 %, by steps of 1 %, and halved between two
+# steps that straddle it.
+def scan(count, want, span=6e5, steps=121):
+    seen = []
+    for k in range(steps):
+        shift = -span + 2 * span * k / (steps - 1)
+        got = count(shift)
+        if got == want:
+            return shift
+        seen.append((shift, got))
+    for (s0, c0), (s1, c1) in zip(seen, seen[1:]):
+        if c0 is None or c1 is None or (c0 - want) * (c1 - want) > 0:
+            continue
+        for _ in range(24):
+            mid = 0.5 * (s0 + s1)
+            got = count(mid)
+            if got == want:
+                return mid
+            if got is None:
+                break
+            if (c0 - want) * (got - want) < 0:
+                s1, c1 = mid, got
+            else:
+                s0, c0 = mid, got
     return None
 
 
