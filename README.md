@@ -32,9 +32,9 @@ code are not built yet; signoff/pending lists everything not yet built or not ye
 
 ## Results
 
-All figures below come from one run, the CI run of commit 0ccfca9: `.ci/run` on a clean clone of that commit, which ran
-`signoff run signoff/chetrack.toml` whole (SIGNOFF OPEN, exit 0, wall time 3769 s on 8 cores) with `make`
-beside it. Every figure is schematic, with estimated wire capacitances; nothing is extracted yet.
+All figures below come from one run, the CI run of commit eb15c1d: `.ci/run` on a clean clone of that
+commit, which ran `signoff run signoff/chetrack.toml` whole (SIGNOFF OPEN, exit 0, `make test` in
+3189 s of wall time on 8 cores). Every figure is schematic, with estimated wire capacitances; nothing is extracted yet.
 Each bench's figures at a corner are in build/signoff/chetrack/spec/BENCH/CORNER/command.log of
 that run. The model's rows come from the C++ model fitted from those blocks at each corner and
 mismatch sample. Unmet rows stand in signoff/pending with their reasons; the logic's flow and the
@@ -42,42 +42,44 @@ bring-up rows are not built yet.
 
 | row | limit | tt / slow / fast / cold |
 |---|---|---|
-| range_low: lowest frequency, real DAC (GHz) | <= 2.0 | 1.652 / 1.512 / 1.822 / 1.552 |
-| range_high: highest frequency, real DAC (GHz) | >= 3.2 | 4.523 / 3.994 / 5.016 / 4.076 |
-| band_overlap (%) | >= 0.5 | 11.5 / 11.08 / 11.73 / 11.11 |
-| fine_lsb (%) | <= 0.02 | 0.008123 / 0.008614 / 0.008902 / 0.008369 |
-| superposition: the map against the real DAC (LSB, own bound) | <= 1 | 1.661 / 3.123 / 1.759 / 3.329 |
-| drift at a fixed code (ppm/C) | <= 150 | 127.2 / 406.2 / 52.95 / 109.6 |
-| pushing at a fixed code (ppm/mV) | <= 10 | 1.706 / 2.722 / 6.098 / 1.33 |
-| lock_range at N = 32, smaller measured offset of the last rung held (%) | >= 0.6 | 0.8175 / 0 / 0.8166 / 0.82 |
-| spur at +-0.06 %, moved to that offset by the sawtooth law (dBc) | <= -32 | -32.65 / -34.01 / -32.05 / -33.46 |
-| spur as read, at the run's own offsets (dBc) | | -32.31 / -34.03 / -31.57 / -33.45 |
-| zero-offset feedthrough (dBc) | budget -45 | -51.3 / -48.64 / -51.74 / -44.06 |
-| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -39.68 / -40.42 / -39.34 / -37.89 |
+| range_low: lowest frequency, real DAC (GHz) | <= 2.0 | 1.652 / 1.513 / 1.823 / 1.553 |
+| range_high: highest frequency, real DAC (GHz) | >= 3.2 | 4.523 / 3.993 / 5.015 / 4.075 |
+| band_overlap (%) | >= 0.5 | 11.47 / 11.03 / 11.7 / 11.05 |
+| fine_lsb (%) | <= 0.02 | 0.008103 / 0.008581 / 0.008887 / 0.00834 |
+| superposition: the map against the real DAC (LSB, own bound) | <= 1 | 1.855 / 3.119 / 1.966 / 3.129 |
+| drift at a fixed code (ppm/C) | <= 150 | 127.1 / 405.9 / 52.89 / 109.4 |
+| pushing at a fixed code (ppm/mV) | <= 10 | 1.741 / 2.873 / 6.116 / 1.197 |
+| lock_range at N = 32, smaller measured offset of the last rung held (%) | >= 0.6 | 0.8094 / 0 / 0.8146 / 0.8196 |
+| spur at +-0.06 %, moved to that offset by the sawtooth law (dBc) | <= -32 | -32.86 / -34.32 / -32.08 / -33.44 |
+| spur as read, at the run's own offsets (dBc) | | -31.45 / -34.37 / -32.62 / -33.49 |
+| zero-offset feedthrough (dBc) | budget -45 | -48.89 / -48.61 / -54.58 / -44.09 |
+| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | not printed / -39.05 / -39.78 / -37.86 |
 | replica_pull (ppm) | <= 50 | not given: readings scatter 90 / 13 / 160 / 85 ppm |
-| preset offset of the lock run (%) | 0.15 | 0.1576 / 0.1558 / 0.1448 / 0.1521 |
-| phase error at the first injection (output periods) | -0.25 | -0.251 / -0.251 / -0.250 / -0.250 |
+| preset offset of the lock run (%) | 0.15 | 0.1572 / 0.1546 / 0.1604 / 0.1493 |
+| phase error at the first injection (output periods) | -0.25 | -0.250 / -0.251 / -0.253 / -0.250 |
 | lock: settle_cycles from the first injection | <= 15 | 2 / 4 / 2 / 2 |
 | lock_hold (cycles) | >= 20 | 33 / 31 / 33 / 33 |
-| out_swing into 100 fF, single-ended, smallest cycle (mV) | >= 300 | 403.7 / 391.3 / 412.8 / 373.8 |
+| out_swing into 100 fF, single-ended, smallest cycle (mV) | >= 300 | 403.6 / 391.2 / 412.6 / 373.8 |
 | stress, lock run (devices) | 0 | 0 / 0 / 9 / 0 |
-| window_disturb (ps) | <= 2 | 7.271 / 4.02 / 13.26 / 8.498 |
+| window_disturb (ps) | <= 2 | 7.554 / 3.995 / 12.97 / 8.604 |
 | fll_count, 8-cycle TEST window (counts) | 0 | 0 / 0 / 0 / 0 |
 | fll_sign | 1 | 1 / 1 / 1 / 1 |
-| stress_window (devices) | 0 | 6 / 0 / 16 / 0 |
-| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 35.54 / 34.41 / 37.58 / 26.96 |
-| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.01007, 0.0118, 0.01049, 0.01308, 0.01068 |
-| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.0008918, 0.002203, 0.001783, 0.002678, 0.001526 |
-| stored offset D at 3.2 GHz, samples 1 to 5 at tt (LSB) | design 50 | 59.12, 158.8, -105.4, -61.37, -74.72 |
-| model_phase_step: model against transistors (%) | <= 20 | 1.239 / 2.624 / 0.7843 / 1.045 |
-| model_code_step: model against transistors (%) | <= 20 | 20.03 / 18.43 / 26.79 / 24.11 |
-| residual at nominal, model (%) | <= 0.06 | 0.02193 / 0.07106 / 0.01673 (tt / slow / fast) |
-| residual over samples 1 to 5, model (%) | <= 0.06 | 0.429 to 0.505 / 0.305 to 0.36 / 0.209 to 0.693 (tt / slow / fast) |
+| stress_window (devices) | 0 | 6 / 0 / 20 / 0 |
+| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 36.09 / 35.06 / 37.9 / 27.28 |
+| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.01589, 0.008656, 0.008789, 0.00985, 0.009776 |
+| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.002407, 0.001602, 0.001484, 0.001903, 0.002338 |
+| stored offset D at 3.2 GHz, samples 1 to 5 at tt (LSB) | design 50 | -35.13, 47.38, -78.86, -151.3, 129.1 |
+| model_phase_step: model against transistors (%) | <= 20 | 0.4377 / 1.346 / 4.868 / 1.329 |
+| model_code_step: model against transistors (%) | <= 20 | 29.49 / 18.47 / 25.08 / 25.67 |
+| residual at nominal, model (%) | <= 0.06 | 0.02215 / 0.07125 / 0.01662 (tt / slow / fast) |
+| residual over samples 1 to 5, model (%) | <= 0.06 | 0.2078 to 0.7424 / 0.3051 to 0.5565 (2 gave none) / 0.4189 to 0.7263 (3 gave none) (tt / slow / fast) |
 | no_lock_loss at nominal, model (events) | 0 | 0 / 0 / 0 (tt / slow / fast) |
-| no_lock_loss over samples 1 to 5, model (events) | 0 | 6 to 32 / 19 to 54 / 6 to 27 (tt / slow / fast) |
-| cal_time, worst N, model (us) | <= 600 | 563.9 / 563.9 / 563.9 / 563.9 |
-| jitter 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.6 / 1.311 / 2.265 / 1.88 |
-| ripple_stretch, 20 mV at 1 MHz (ps pp, stretch) | <= 3 | 1.336 / 3.432 / 2.174 / 0.9864 |
+| no_lock_loss over samples 1 to 5, model (events) | 0 | 9 to 48 / 14 to 31 (2 gave none) / 19 to 20 (3 gave none) (tt / slow / fast) |
+| cal_time, worst N, model (us) | <= 600 | 573.9 / 573.9 / 573.9 / 573.9 |
+| dac_settle: the DAC's outputs within one fine LSB after en_bias (us) | <= 30 | 13.28 / 15.06 / 11.07 / 21.6 |
+| cal_reset: N of 20 to 32 that halt or do not lock from reset, model | 0 | 0 / 0 / 0 / 0 |
+| jitter 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.598 / 1.315 / 2.265 / 1.881 |
+| ripple_stretch, 20 mV at 1 MHz (ps pp, stretch) | <= 3 | 1.324 / 3.518 / 2.211 / 0.971 |
 | logic_failures, logic bench (cases) | 0 | 0 of 99 |
 | logic_cal_fail | 1 | 1 |
 | logic_reset (unknown bits) | 0 | 0 |
@@ -89,18 +91,19 @@ of the run. Plots from the same run: doc/plots/lock_transient.png (edge phase pe
 doc/plots/tuning.png (the ring bench's map at tt) and doc/plots/phase_noise.png (the jitter
 estimate's phase noise by source at tt).
 
-CPU seconds of each bench (cpu_s, the same run; total 16568 s = 276.1 core-minutes):
+CPU seconds of each bench (cpu_s, the same run; total 17417 s = 290.3 core-minutes,
+with the samples that printed none left out):
 
 | bench | tt | slow | fast | cold |
 |---|---|---|---|---|
-| ring | 221.9 | 335.4 | 266.1 | 250.0 |
-| inject | 563.1 | 554.1 | 710.1 | 635.0 |
-| loop | 727.8 | 790.2 | 1020.4 | 863.7 |
-| window | 534.7 | 536.6 | 817.3 | 652.8 |
-| ring, mismatch samples 1 to 5 | 93.4, 89.4, 93.3, 91.9, 91.4 | | | |
-| model | 445.5 | 476.9 | 511.4 | 462.4 |
-| model, mismatch samples 1 to 5 | 389, 378, 392, 397, 380 | 287, 376, 370, not printed, 330 | 355, 364, not printed, 340, 350 | |
-| logic | 26.8 | | | |
+| ring | 281.5 | 348 | 360.5 | 343.9 |
+| ring, mismatch samples 1 to 5 | 136, 131, 132, 134, 131 | | | |
+| inject | 693.8 | 720.2 | 1012 | 793.2 |
+| loop | 886.4 | 912.9 | 1128 | 982.7 |
+| window | 540.7 | 547.2 | 780.8 | 653.8 |
+| model | 458.6 | 484.9 | 526.7 | 490.6 |
+| model, mismatch samples 1 to 5 | 444, 295, 312, 329, 307 | 276, 320, 316, 178, 293 | not printed, not printed, 359, not printed, 337 | |
+| logic | 38.9 | | | |
 
 The whole run is over the 200 core-minutes that a 2-core machine would need (doc/cpu_budget.md).
 

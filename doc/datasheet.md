@@ -26,7 +26,7 @@ bias stop in the model's temperature limiting function at some codes and corners
 
 ## Loop figures
 
-From the CI run of commit 0ccfca9, the sign-off benches at each corner (schematic blocks; the model's rows from the C++
+From the CI run of commit eb15c1d, the sign-off benches at each corner (schematic blocks; the model's rows from the C++
 model fitted from them). The lock run starts from preset codes 0.15 % off with the first reference
 edge a quarter of an output period below the phase the main locks to, found by three probe
 injections in a free run of the same deck. Power is the time integral of the supply currents over
@@ -36,42 +36,44 @@ its netlist synthesised to the kit's typical cells (pin and wire capacitance at 
 
 | row | limit | tt / slow / fast / cold |
 |---|---|---|
-| range_low: lowest frequency, real DAC (GHz) | <= 2.0 | 1.652 / 1.512 / 1.822 / 1.552 |
-| range_high: highest frequency, real DAC (GHz) | >= 3.2 | 4.523 / 3.994 / 5.016 / 4.076 |
-| band_overlap (%) | >= 0.5 | 11.5 / 11.08 / 11.73 / 11.11 |
-| fine_lsb (%) | <= 0.02 | 0.008123 / 0.008614 / 0.008902 / 0.008369 |
-| superposition: the map against the real DAC (LSB, own bound) | <= 1 | 1.661 / 3.123 / 1.759 / 3.329 |
-| drift at a fixed code (ppm/C) | <= 150 | 127.2 / 406.2 / 52.95 / 109.6 |
-| pushing at a fixed code (ppm/mV) | <= 10 | 1.706 / 2.722 / 6.098 / 1.33 |
-| lock_range at N = 32, smaller measured offset of the last rung held (%) | >= 0.6 | 0.8175 / 0 / 0.8166 / 0.82 |
-| spur at +-0.06 %, moved to that offset by the sawtooth law (dBc) | <= -32 | -32.65 / -34.01 / -32.05 / -33.46 |
-| spur as read, at the run's own offsets (dBc) | | -32.31 / -34.03 / -31.57 / -33.45 |
-| zero-offset feedthrough (dBc) | budget -45 | -51.3 / -48.64 / -51.74 / -44.06 |
-| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | -39.68 / -40.42 / -39.34 / -37.89 |
+| range_low: lowest frequency, real DAC (GHz) | <= 2.0 | 1.652 / 1.513 / 1.823 / 1.553 |
+| range_high: highest frequency, real DAC (GHz) | >= 3.2 | 4.523 / 3.993 / 5.015 / 4.075 |
+| band_overlap (%) | >= 0.5 | 11.47 / 11.03 / 11.7 / 11.05 |
+| fine_lsb (%) | <= 0.02 | 0.008103 / 0.008581 / 0.008887 / 0.00834 |
+| superposition: the map against the real DAC (LSB, own bound) | <= 1 | 1.855 / 3.119 / 1.966 / 3.129 |
+| drift at a fixed code (ppm/C) | <= 150 | 127.1 / 405.9 / 52.89 / 109.4 |
+| pushing at a fixed code (ppm/mV) | <= 10 | 1.741 / 2.873 / 6.116 / 1.197 |
+| lock_range at N = 32, smaller measured offset of the last rung held (%) | >= 0.6 | 0.8094 / 0 / 0.8146 / 0.8196 |
+| spur at +-0.06 %, moved to that offset by the sawtooth law (dBc) | <= -32 | -32.86 / -34.32 / -32.08 / -33.44 |
+| spur as read, at the run's own offsets (dBc) | | -31.45 / -34.37 / -32.62 / -33.49 |
+| zero-offset feedthrough (dBc) | budget -45 | -48.89 / -48.61 / -54.58 / -44.09 |
+| spur_stretch_goal at 0.03 % (dBc, stretch) | <= -38 | not printed / -39.05 / -39.78 / -37.86 |
 | replica_pull (ppm) | <= 50 | not given: readings scatter 90 / 13 / 160 / 85 ppm |
-| preset offset of the lock run (%) | 0.15 | 0.1576 / 0.1558 / 0.1448 / 0.1521 |
-| phase error at the first injection (output periods) | -0.25 | -0.251 / -0.251 / -0.250 / -0.250 |
+| preset offset of the lock run (%) | 0.15 | 0.1572 / 0.1546 / 0.1604 / 0.1493 |
+| phase error at the first injection (output periods) | -0.25 | -0.250 / -0.251 / -0.253 / -0.250 |
 | lock: settle_cycles from the first injection | <= 15 | 2 / 4 / 2 / 2 |
 | lock_hold (cycles) | >= 20 | 33 / 31 / 33 / 33 |
-| out_swing into 100 fF, single-ended, smallest cycle (mV) | >= 300 | 403.7 / 391.3 / 412.8 / 373.8 |
+| out_swing into 100 fF, single-ended, smallest cycle (mV) | >= 300 | 403.6 / 391.2 / 412.6 / 373.8 |
 | stress, lock run (devices) | 0 | 0 / 0 / 9 / 0 |
-| window_disturb (ps) | <= 2 | 7.271 / 4.02 / 13.26 / 8.498 |
+| window_disturb (ps) | <= 2 | 7.554 / 3.995 / 12.97 / 8.604 |
 | fll_count, 8-cycle TEST window (counts) | 0 | 0 / 0 / 0 / 0 |
 | fll_sign | 1 | 1 / 1 / 1 / 1 |
-| stress_window (devices) | 0 | 6 / 0 / 16 / 0 |
-| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 35.54 / 34.41 / 37.58 / 26.96 |
-| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.01007, 0.0118, 0.01049, 0.01308, 0.01068 |
-| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.0008918, 0.002203, 0.001783, 0.002678, 0.001526 |
-| stored offset D at 3.2 GHz, samples 1 to 5 at tt (LSB) | design 50 | 59.12, 158.8, -105.4, -61.37, -74.72 |
-| model_phase_step: model against transistors (%) | <= 20 | 1.239 / 2.624 / 0.7843 / 1.045 |
-| model_code_step: model against transistors (%) | <= 20 | 20.03 / 18.43 / 26.79 / 24.11 |
-| residual at nominal, model (%) | <= 0.06 | 0.02193 / 0.07106 / 0.01673 (tt / slow / fast) |
-| residual over samples 1 to 5, model (%) | <= 0.06 | 0.429 to 0.505 / 0.305 to 0.36 / 0.209 to 0.693 (tt / slow / fast) |
+| stress_window (devices) | 0 | 6 / 0 / 20 / 0 |
+| power, 0.102 on / 0.898 off, logic estimated (mW) | <= 40 at tt | 36.09 / 35.06 / 37.9 / 27.28 |
+| fine_lsb_mismatch, samples 1 to 5 at tt (%) | <= 0.02 | 0.01589, 0.008656, 0.008789, 0.00985, 0.009776 |
+| fine_monotonic, samples 1 to 5 at tt (%) | > 0 | 0.002407, 0.001602, 0.001484, 0.001903, 0.002338 |
+| stored offset D at 3.2 GHz, samples 1 to 5 at tt (LSB) | design 50 | -35.13, 47.38, -78.86, -151.3, 129.1 |
+| model_phase_step: model against transistors (%) | <= 20 | 0.4377 / 1.346 / 4.868 / 1.329 |
+| model_code_step: model against transistors (%) | <= 20 | 29.49 / 18.47 / 25.08 / 25.67 |
+| residual at nominal, model (%) | <= 0.06 | 0.02215 / 0.07125 / 0.01662 (tt / slow / fast) |
+| residual over samples 1 to 5, model (%) | <= 0.06 | 0.2078 to 0.7424 / 0.3051 to 0.5565 (2 gave none) / 0.4189 to 0.7263 (3 gave none) (tt / slow / fast) |
 | no_lock_loss at nominal, model (events) | 0 | 0 / 0 / 0 (tt / slow / fast) |
-| no_lock_loss over samples 1 to 5, model (events) | 0 | 6 to 32 / 19 to 54 / 6 to 27 (tt / slow / fast) |
-| cal_time, worst N, model (us) | <= 600 | 563.9 / 563.9 / 563.9 / 563.9 |
-| jitter 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.6 / 1.311 / 2.265 / 1.88 |
-| ripple_stretch, 20 mV at 1 MHz (ps pp, stretch) | <= 3 | 1.336 / 3.432 / 2.174 / 0.9864 |
+| no_lock_loss over samples 1 to 5, model (events) | 0 | 9 to 48 / 14 to 31 (2 gave none) / 19 to 20 (3 gave none) (tt / slow / fast) |
+| cal_time, worst N, model (us) | <= 600 | 573.9 / 573.9 / 573.9 / 573.9 |
+| dac_settle: the DAC's outputs within one fine LSB after en_bias (us) | <= 30 | 13.28 / 15.06 / 11.07 / 21.6 |
+| cal_reset: N of 20 to 32 that halt or do not lock from reset, model | 0 | 0 / 0 / 0 / 0 |
+| jitter 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.598 / 1.315 / 2.265 / 1.881 |
+| ripple_stretch, 20 mV at 1 MHz (ps pp, stretch) | <= 3 | 1.324 / 3.518 / 2.211 / 0.971 |
 | logic_failures, logic bench (cases) | 0 | 0 of 99 |
 | logic_cal_fail | 1 | 1 |
 | logic_reset (unknown bits) | 0 | 0 |
@@ -161,6 +163,7 @@ Each block's own deck at each corner, tt / slow / fast / cold, schematic.
 | | spread of I_T over codes (%) | 0.015 | 0.020 | 0.012 | 0.014 | |
 | | bit 0 / unary carry step (LSB) | 1.03 / 0.94 | 1.14 / 0.72 | 0.94 / 1.10 | 0.96 / 1.01 | no step back |
 | | unit sink / band sink drain (V) | 0.479 / 0.412 | 0.435 / 0.356 | 0.553 / 0.494 | 0.341 / 0.282 | saturated |
+| dac with the bias (benches/dac_powerup.sp) | outputs within one fine LSB after en_bias (us) | 13.28 | 15.06 | 11.07 | 21.6 | BIAS_SETTLE, 30 |
 | ring (ideal 200 uA split, DAC and bias for pushing) | f at x = 0.29 / 0.44 / 0.62 (GHz) | 4.326 / 3.104 / 1.712 | 3.748 / 2.746 / 1.590 | 4.899 / 3.442 / 1.805 | 4.034 / 2.830 / 1.443 | covers 2.0 to 3.2 |
 | | split ratio | 2.53 | 2.36 | 2.71 | 2.80 | >= 2.5 at tt |
 | | pushing near 3.2 GHz (ppm/mV) | -1.57 | -0.41 | -3.62 | -4.48 | <= 10 |
@@ -180,7 +183,10 @@ Each block's own deck at each corner, tt / slow / fast / cold, schematic.
 | | power (mW) | 6.12 | 5.64 | 6.70 | 5.58 | <= 8 |
 
 The bias figures are its deck with the PTAT share in iref. The DAC's figures come from its deck
-with iref held at 25 uA at every corner; the code law is ratios of iref and does not move. The
+with iref held at 25 uA at every corner; the code law is ratios of iref and does not move. The DAC's
+power-up is the model bench's run of the bias and DAC from en_bias low, in the CI run of commit
+eb15c1d; the fine line's follower and start-up boost settle it, and the sequencer waits
+BIAS_SETTLE (30 us at reset) before its band search counts. The
 smallest step with mismatch is the ring bench's (fine_step_min_pct).
 The ring's figures come from its development decks with the package network: the split's
 frequencies with ideal input currents, the pushing with the DAC and bias at codes near 3.2 GHz.
@@ -228,46 +234,48 @@ measured power-up.
 
 | figure | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|
-| residual: the main's largest free-running offset through the ramps (%) | <= 0.06 | 0.02193 | 0.07106 | 0.01673 | 0.07106 |
+| residual: the main's largest free-running offset through the ramps (%) | <= 0.06 | 0.02215 | 0.07125 | 0.01662 | 0.07125 |
 | no_lock_loss: losses of lock through the ramps | 0 | 0 | 0 | 0 | 0 |
-| residual just after trim, worst N (%) | | 0.007629 | 0.01074 | 0.01032 | 0.005249 |
-| cal_time: reset to lock, worst N (us) | <= 600 | 563.9 | 563.9 | 563.9 | 563.9 |
-| jitter, 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.6 | 1.311 | 2.265 | 1.88 |
-| of which ring thermal / flicker / reference path (ps) | | 1.574 / 0.2711 / 0.08008 | 1.295 / 0.1908 / 0.07962 | 2.193 / 0.56 / 0.07366 | 1.789 / 0.5708 / 0.08761 |
-| beta at the locked point, from the transfer function | budget 0.8 to 1.5 | 0.7573 | 0.7469 | 0.6217 | 0.9462 |
-| ripple_stretch, 20 mV at 1 MHz on vcc (ps pp, stretch) | <= 3 | 1.336 | 3.432 | 2.174 | 0.9864 |
-| least fine-word headroom through the ramps (LSB) | | 369 | 450 | 441 | 450 |
-| D times the fine gain's change over the ramp, largest (ppm) | | 0.8192 | 1.486 | 1.604 | 1.486 |
-| fine gain's change over -40 to 125 C near 3.2 GHz (%) | design 3, at most 5 | 2.943 | 4.158 | 3.684 | 4.158 |
-| pushing of the main with the DAC, near 3.2 GHz (ppm/mV) | <= 10 | -2.542 | -6.432 | -3.333 | -2.336 |
-| prescaler delay, main's oa to div (ps) | | 732.3 | 982.1 | 560.3 | 898.3 |
-| transfer function points | | 15 | 16 | 16 | 16 |
+| residual just after trim, worst N (%) | | 0.01069 | 0.008728 | 0.009491 | 0.006788 |
+| cal_time: reset to lock, worst N (us) | <= 600 | 573.9 | 573.9 | 573.9 | 573.9 |
+| cal_reset: N of 20 to 32 that halt or do not lock from reset | 0 | 0 | 0 | 0 | 0 |
+| the DAC's power-up: outputs within one fine LSB after en_bias (us) | <= 30 | 13.28 | 15.06 | 11.07 | 21.6 |
+| jitter, 10 kHz to 50 MHz, estimate (ps rms) | <= 5 | 1.598 | 1.315 | 2.265 | 1.881 |
+| of which ring thermal / flicker / reference path (ps) | | 1.572 / 0.2718 / 0.08012 | 1.298 / 0.1913 / 0.0795 | 2.194 / 0.5587 / 0.07372 | 1.79 / 0.5718 / 0.08761 |
+| beta at the locked point, from the transfer function | budget 0.8 to 1.5 | 0.7583 | 0.7442 | 0.6227 | 0.9461 |
+| ripple_stretch, 20 mV at 1 MHz on vcc (ps pp, stretch) | <= 3 | 1.324 | 3.518 | 2.211 | 0.971 |
+| least fine-word headroom through the ramps (LSB) | | 364 | 443 | 438 | 443 |
+| D times the fine gain's change over the ramp, largest (ppm) | | 0.8195 | 1.288 | 1.561 | 1.288 |
+| fine gain's change over -40 to 125 C near 3.2 GHz (%) | design 3, at most 5 | 2.924 | 4.169 | 3.669 | 4.169 |
+| pushing of the main with the DAC, near 3.2 GHz (ppm/mV) | <= 10 | -2.524 | -6.542 | -3.405 | -2.3 |
+| prescaler delay, main's oa to div (ps) | | 781.6 | 982.1 | 560.3 | 898.3 |
+| transfer function points | | 16 | 16 | 16 | 16 |
 | the N whose word lies nearest a band's end | | 27 | 24 | 21 | 26 |
-| model speed, least over the runs (reference cycles a CPU second) | | 1.886e+06 | 1.884e+06 | 1.867e+06 | 1.897e+06 |
-| model bench CPU (s) | | 445.5 | 476.9 | 511.4 | 462.4 |
+| model speed, least over the runs (reference cycles a CPU second) | | 962494 | 1.143e+06 | 1.06e+06 | 942183 |
+| model bench CPU (s) | | 458.6 | 484.9 | 526.7 | 490.6 |
 
-The figures are from the CI run of commit 0ccfca9 (schematic blocks, C++ model). The ramps run at N = 20, 32 and the N
+The figures are from the CI run of commit eb15c1d (schematic blocks, C++ model). The ramps run at N = 20, 32 and the N
 whose word lies nearest a band's end, in both directions. The jitter estimate runs at nominal jobs
 only (the jitter row has no samples); doc/jitter.md gives its method.
 
 Mismatch samples 1 to 5 at tt, slow and fast, from the same run. A sample with no figure stopped
-before its model ran: at slow sample 1 no band of the main reached 3.2 GHz in the fit's table at
-125 C, and the operating points of slow sample 4's transfer-function run and fast sample 3's DAC
-tables failed from every start. Those samples leave residual and no_lock_loss unmeasured there,
-which signoff/pending lists with the rows.
+before its model ran: at slow sample 1 the replica's band 12 was not monotonic in its word in the
+fit's table at 125 C, at slow sample 4 no band of the main reached 3.2 GHz in that table, the
+operating points of the transfer-function run of fast samples 1 and 4 failed from every start, and
+at fast sample 2 the DAC tables' operating points failed. Those samples leave residual and
+no_lock_loss unmeasured there, which signoff/pending lists with the rows.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| residual, samples 1 to 5 (%) | <= 0.06 | 0.4395, 0.4717, 0.5034, 0.505, 0.4285 | none, 0.3604, 0.3049, none, 0.3262 | 0.569, 0.6927, none, 0.2094, 0.4292 |
-| no_lock_loss, samples 1 to 5 | 0 | 18, 23, 6, 32, 28 | none, 54, 28, none, 19 | 10, 6, none, 27, 19 |
-| stored offset D near 3.2 GHz, from the fit (LSB) | design < 50 | 60.78, 161.2, -105.2, -61.54, -74.19 | none, 168.1, -160.1, none, -90.53 | 46.7, 139.5, none, -72.36, -15.48 |
-| fine gain's change over -40 to 125 C (%) | design 3, at most 5 | 7.873, 2.805, 3.227, 7.904, 3.389 | none, 3.203, 4.932, none, 5.163 | 8.744, 2.45, none, 9.903, 4.388 |
-| largest D times the fine gain's change (ppm) |  | 738.9, 145.8, 76.87, 505.2, 80.39 | none, 48.99, 218.4, none, 107.7 | 977, 128.5, none, 883.5, 150.9 |
-| model bench CPU (s) |  | 388.7, 377.7, 392.4, 397, 380.3 | 287, 375.9, 369.8, none, 330.1 | 354.7, 363.5, none, 340.1, 349.7 |
+| residual, samples 1 to 5 (%) | <= 0.06 | 0.6232, 0.6706, 0.2078, 0.7424, 0.7219 | none, 0.3051, 0.3058, none, 0.5565 | none, none, 0.4189, none, 0.7263 |
+| no_lock_loss, samples 1 to 5 | 0 | 9, 32, 48, 23, 19 | none, 31, 19, none, 14 | none, none, 19, none, 20 |
+| stored offset D near 3.2 GHz, from the fit (LSB) | design < 50 | -35.13, 47.38, -78.86, -151.3, 129.1 | none, 69.09, -130, none, 69.39 | none, none, -55.97, none, 131.2 |
+| fine gain's change over -40 to 125 C (%) | design 3, at most 5 | 7.041, 2.169, 3.355, 7.648, 3.995 | none, 3.889, 5.424, none, 4.886 | none, none, 4.111, none, 4.392 |
+| largest D times the fine gain's change (ppm) | | 277.6, 64.97, 61.79, 1541, 298.7 | none, 10.89, 91.52, none, 401.9 | none, none, 76.62, none, 439.6 |
+| model bench CPU (s) | | 444.4, 295.3, 312.2, 328.6, 307.2 | 276, 320.1, 315.9, 178.4, 292.9 | none, none, 359.4, none, 336.9 |
 
 Every sample misses the residual and no_lock_loss rows. The rings' mismatch moves main against
-replica with temperature (in sample 1 at tt the stored offset reads 66 LSB calibrated at -40 C and
-102 at 125 C), which the stored offset cannot follow, and the fine gain changes more over
+replica with temperature, which the stored offset cannot follow, and the fine gain changes more over
 temperature than at nominal. doc/failures.md (Model, Ring, DAC) holds the attempts.
 
 ### Model against the transistor loop
@@ -302,18 +310,18 @@ by half: either fails the 20 % limit (a test in tests/measure holds both cases).
 
 | figure | limit | tt | slow | fast | cold |
 |---|---|---|---|---|---|
-| model_phase_step: the model against the lock run, phase step (%) | <= 20 | 1.239 | 2.624 | 0.7843 | 1.045 |
-| model_code_step: the model against the lock run, fine-code step (%) | <= 20 | 20.03 | 18.43 | 26.79 | 24.11 |
-| dac_tau_ns: the split's settling time constant after the code step (ns) | | 15.06 | 13.64 | 13.02 | 14.41 |
-| dac_step_pct: the main's frequency step in the settling run (%) | | -0.1481 | -0.1266 | -0.1284 | -0.1265 |
-| dac_settle_rms_ps: the settling fit's rms residual (ps) | | 0.811 | 1.177 | 2.607 | 1.206 |
-| the model's locked phase less the lock run's (ps) | | -0.9091 | -2.053 | -0.3354 | -0.02935 |
-| static phase of the code step, lock run (ps) | | 16.08 | 14.9 | 20.29 | 11.8 |
-| static phase of the code step, model (ps) | | 15.11 | 14.93 | 18.47 | 11.89 |
-| transfer function points of the loop bench's fit | | 16 | 16 | 16 | 16 |
-| loop bench CPU, everything included (s) | | 727.8 | 790.2 | 1020 | 863.7 |
+| model_phase_step: the model against the lock run, phase step (%) | <= 20 | 0.4377 | 1.346 | 4.868 | 1.329 |
+| model_code_step: the model against the lock run, fine-code step (%) | <= 20 | 29.49 | 18.47 | 25.08 | 25.67 |
+| dac_tau_ns: the split's settling time constant after the code step (ns) | | 9.647 | 13.58 | 14.81 | 17.07 |
+| dac_step_pct: the main's frequency step in the settling run (%) | | -0.1345 | -0.1276 | -0.162 | -0.1257 |
+| dac_settle_rms_ps: the settling fit's rms residual (ps) | | 1.679 | 1.149 | 1.83 | 1.504 |
+| the model's locked phase less the lock run's (ps) | | 0.02336 | -1.053 | 1.551 | -0.3785 |
+| static phase of the code step, lock run (ps) | | 15.97 | 14.84 | 19.97 | 11.66 |
+| static phase of the code step, model (ps) | | 16.04 | 14.18 | 16.41 | 11.27 |
+| transfer function points of the loop bench's fit | | 15 | 16 | 16 | 16 |
+| loop bench CPU, everything included (s) | | 886.4 | 912.9 | 1128 | 982.7 |
 
-The figures are from the CI run of commit 0ccfca9 (schematic blocks, C++ model); the settling run now ends at 100 ns.
+The figures are from the CI run of commit eb15c1d (schematic blocks, C++ model).
 The transistors' code step has a kick of about 1 ns, a fast half and a tail of some 20 ns, which
 one time constant follows only roughly: the model's edge moves early at the first injection after
 the step and late at the second, and model_code_step misses at tt, fast and cold (pending, with

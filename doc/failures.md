@@ -43,6 +43,13 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   the change, -51.0 ppm with the plain sum and +0.2 ppm with the term added back, the largest being
   93.3, 145.8 and 93.4 ppm.
 
+- **The logic bench could not place a search decision one count off its target** (the CI run of
+  commit 610803f, N = 20, decision 5 at +1, which failed logic_failures). Its search shifts the law by
+  secant steps and halving; where the shift also moves the band decision, the first fine window's
+  count jumps from 163 to 173 and the search ended on the jump. Fix: the search falls back to a scan
+  of the law's shift over -60 to +60 % by 1 % steps, halved between steps that straddle the target
+  (benches/logic.py); the case is placed at -59 % and locks.
+
 ## Mux (cells/mux.sp)
 - **No tail headroom at cold.** Cause: a pair fed directly at vcc - Vbe has no room for its tail when
   Vbe is 1.1 to 1.2 V at -40 C (design review R12). Fix: the inputs are AC-coupled through MIM
@@ -312,6 +319,10 @@ corner that showed them; "tt" etc. are the corners of signoff/chetrack.limits.to
   The nMOS diode's body effect stops the boost about 0.9 V short of the node's working level at
   cold, so the split settles in 21.6 us there against 13.3 us at tt (hand runs), and
   BIAS_SETTLE's reset value went from 2000 to 3000 cycles (30 us); cal_time rises by 10 us.
+  With the follower the loop bench's code-step settling reads dac_tau_ns 9.647 / 13.58 / 14.81 /
+  17.07 ns against 15.06 / 13.64 / 13.02 / 14.41 before, and model_code_step, already missed, reads
+  29.49 % at tt against 20.03 % (the CI run of commit eb15c1d against that of 0ccfca9); the row
+  stays pending.
 
 ## Prescaler (cells/prescaler.sp)
 - **Duty 20%**: the output pMOS pair (4 um, 100 uA) only half-switched on a 300 mV input. Fix: a

@@ -126,6 +126,6 @@ kicks' spacing was checked once at tt: five cycles between kicks, read from 2.5 
 gave 1.3794 ps against 1.3795 ps with three cycles, both at beta 1.0. The ring's thermal noise sets
 the estimate at every run. `make phase-noise` plots the parts from the model bench's run at tt;
 doc/plots/phase_noise.png was made from the model bench's run at tt in the CI run of commit
-0ccfca9 (schematic, with the rings and DAC as matched since). In that run the model bench's
-estimate read 1.600 / 1.311 / 2.265 / 1.880 ps at tt / slow / fast / cold, with beta read from its
-own transfer function (0.757 at tt) and the reference path's stated 0.08 ps.
+eb15c1d (schematic). In that run the model bench's estimate read 1.598 / 1.315 / 2.265 / 1.881 ps at tt / slow / fast /
+cold, with beta read from its own transfer function (0.758 at tt) and the reference path's stated
+0.08 ps.

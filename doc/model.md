@@ -94,7 +94,8 @@ cannot run.
 All figures below are model figures on the synthetic fit (model/synthetic_fit.py, no block run
 behind it), from the commands named. They check the model and the logic, not the circuits. The
 table's runs were made on the logic as it stood before the main's final count was split; the
-split adds 2.8 us to the calibration (563.87 us at every N since).
+split adds 2.8 us to the calibration (563.87 us at every N), and BIAS_SETTLE's reset value of 30 us
+in place of 20 us adds 10 us more (573.87 us).
 
 | run | figures |
 |---|---|
@@ -108,8 +109,8 @@ At the transistor loop's 3.3 to 3.9 CPU s a simulated ns, a reference cycle cost
 the model runs a ramp about 7e8 times faster than the transistors would, and 8e7 times faster with
 every edge evaluated.
 
-In the CI run of commit 0ccfca9 the logic bench gave 99 cases with no miss, cal_fail_flagged 1,
-reset_unknown_bits 0 and 26.8 CPU s. Its counts-per-LSB cases read within 0.3 % of the law at N =
+In the CI run of commit eb15c1d the logic bench gave 99 cases with no miss,
+cal_fail_flagged 1, reset_unknown_bits 0 and 38.9 CPU s. Its counts-per-LSB cases read within 0.3 % of the law at N =
 20 under the patterns that tilt the fit most. Before the main's final count was split into two
 halves 256 LSB apart and fed to the fit (doc/failures.md, Logic), the same cases missed by +5.5 %
 and -14.7 %, the least squares over the eight search counts alone being that sensitive to one-count
