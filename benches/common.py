@@ -99,20 +99,15 @@ class Bench:
 
     def dac_nodesets(self):
         """{node: volts} inside the DAC with the bias at this corner, band 8 and both words at
-        2048, its ports into copies of the rings' input diodes. The power-up start leaves every fine
+        2048, as the DAC map's deck holds it (maps.dac_deck). The power-up start leaves every fine
         sink off (the fine gate line needs about 12 us), and the whole top's operating point failed
         from there at fast; with the fine line's and sinks' nodes set to this state it converged.
         Run once a bench."""
         if self._dac_ns is None:
             import maps
-            levels = maps.line_levels(8, 2048)
-            ties = "\n".join(f"R{n} {n} {'vddl' if v else 'vss'} 1k" for n, v in levels.items())
-            body = (supplies(self.vdd, self.vddl) + "Rten en_bias vddl 1k\n" + ties + "\n"
-                    "Xbias vcc vddl vss en_bias iref ib_rm ib_rr ib_mux ib_pre ib_buf vbg bias\n"
-                    f"Xdac vcc vddl vss iref {maps.BITS[0]} {maps.BITS[1]} {maps.BITS[2]} isig_m ilat_m isig_r ilat_r dac\n"
-                    + maps.port_loads() + "\n"
-                    + "".join(f"V{o} {o} vss 0.9\n" for o in ("ib_rm", "ib_rr", "ib_mux", "ib_pre", "ib_buf"))
-                    + ".control\nset numdgt=12\nop\nprint all\n.endc\n")
+            deck = maps.dac_deck(self)
+            body = (deck[:deck.index(".control")] + ".control\nset numdgt=12\n"
+                    f"alter Vkidx dc = {maps.dac_ops().index((8, 2048))}\nop\nprint all\n.endc\n")
             text = self.run("dac_op", body, "the bias and DAC's operating point, the DAC's part of the power-up start")
             self._dac_ns = {n: float(v) for n, v in
                             re.findall(r"(?m)^xdac\.([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", text)}

@@ -14,6 +14,7 @@ import numpy as np
 
 from common import plain_deck
 import edges
+import maps
 from measure import MeasureError, injection_phase
 
 START = 4e-9          # the ring runs free from its operating point by then
@@ -113,10 +114,7 @@ def run(b, band, word, pulses, name, tmax):
     values = dict(band=band, fine=word, pw=0, tmax=tmax, tstop=f"{tstop:.9g}")
     # breakpoints closer than 1 ps merged: a pulse's edge 0.04 ps past a time point stopped the
     # model bench's second run at cold on a time step too small
-    deck = plain_deck("inject_ring", **values)
-    if deck.count(OPTIONS) != 1:
-        sys.exit(f"{b.name}: benches/inject_ring.sp has no line '{OPTIONS}'")
-    deck = deck.replace(OPTIONS, OPTIONS + " minbreak=1e-12")
+    deck = maps.replace_once(plain_deck("inject_ring", **values), OPTIONS, OPTIONS + " minbreak=1e-12")
     b.run_from_op(name, deck, "single injections into the free-running main")
     w = edges.read_wrdata(b.path("inject_ring.dat"))
     os.replace(b.path("inject_ring.dat"), b.path(f"{name}.dat"))

@@ -119,18 +119,17 @@ XNC  fc   iref vss vss sg13_hv_nmos w={80u*8*512*dxf} l=8u
 XPC1 fc   fc   vcc vcc sg13_hv_pmos w=20u l=4u ng=2 ; 1:1 fold, L for matching
 XPC2 vfd  fc   vcc vcc sg13_hv_pmos w=20u l=4u ng=2
 XNFD vfd  vfn  vss vss sg13_hv_nmos w=64u l=140u ng=32 ; a unit, as the sinks
-XNFF vcc  vfd  vfn vss sg13_hv_nmos w=40u l=0.5u
+XNFF vcc  vfd  vfn vss sg13_hv_nmos w=40u l=0.5u       ; follower: 200 uA at low Vgs
 XNFB vfn  iref vss vss sg13_hv_nmos w=640u l=8u ng=64  ; 200 uA: the follower's pole above the loop's
 XNFL vfn  vfn  vss vss sg13_hv_nmos w=1u l=10u        ; a weak diode: vfn defined with the follower off
 XCFD vss  vfd  vss vss sg13_hv_nmos w=70u l=70u      ; about 23 pF
 
 * start-up boost
 * A 16-fold copy of the feed charges vfd through XBD while vfn is low. Once vfn passes XKN's
-* threshold, below its working level, XKN takes the copy to vss and XBD is cut off. A latched
-* comparator here left the whole top's operating point unsolved at fast.
+* threshold, below its working level, XKN takes the copy to vss and XBD is cut off.
 XBS  bs   fc   vcc vcc sg13_hv_pmos w=320u l=4u ng=32 ; 27 uA
-XBD  bs   bs   vfd vss sg13_hv_nmos w=10u l=0.5u
-XKN  bs   vfn  vss vss sg13_hv_nmos w=8u l=0.5u
+XBD  bs   bs   vfd vss sg13_hv_nmos w=10u l=0.5u      ; diode: 27 uA at small drop
+XKN  bs   vfn  vss vss sg13_hv_nmos w=8u l=0.5u       ; sinks the copy once vfn is up
 
 * band complements, shared by both rings
 XBP0 bn0 b0 vddl vddl sg13_hv_pmos w=1u l=0.5u  ; static: minimum devices
